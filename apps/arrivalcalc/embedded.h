@@ -1,0 +1,9 @@
+#pragma once
+
+// Generated at build time by cmake/embed.cmake from tests/cases/lesson
+namespace arrivalcalc::lesson {
+
+extern const char netlist_text[];
+extern const char spef_text[];
+
+}  // namespace arrivalcalc::lesson

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and saw only the requirements and the plan. Each finding below came with a
+failing case, and the plan was changed for every one. The last column names the
+test or run that covers the fix today, or the row of ``signoff/pending`` that
+holds it until the part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A planted fault reruns the bench in a copy of the project. With the
+       cache keyed on raw deck text every ``.include`` path differs there, so
+       every deck misses (about 1,300 extra ngspice processes).
+     - serious
+     - The cache key is the SHA-256 of the deck text with each ``.include``
+       and ``.lib`` line replaced by the SHA-256 of the included content. The
+       cache sits at ``build/cache``, a relative path.
+     - ``BenchCache`` unit tests: one deck filled in two folders hits one
+       entry, a changed include misses, a failed run is not stored.
+   * - R2
+     - One ngspice process per table point costs about 4,400 model loads,
+       several hours on two cores.
+     - serious
+     - One session per cell, arc, side state and corner, with ``alter``
+       between transients. Budgets count sessions and CPU seconds.
+     - ``build/lib/tt/characterise.txt`` in every CI run, and the session
+       count in each closing note.
+   * - R3
+     - One switching input per bench deck leaves nand3_2's B and C and three
+       of mux2_4's arcs without an ngspice comparison.
+     - serious
+     - Each bench deck switches every input of its driver in turn.
+     - Not built yet: ``bench:nets:tuning`` and ``bench:cell:*`` on the
+       pending list.
+   * - R4
+     - A copied CMake build tree records absolute paths, so a fault's build
+       compiled the original sources and the fault was never planted.
+     - serious
+     - Every ``[[fault]]`` build removes ``build/cmake`` and configures from
+       scratch in the copy.
+     - The ``r_unit_read_as_ohms`` fault in ``signoff/arrivalcalc.toml``,
+       which must turn the lesson test from pass to fail.
+   * - R5
+     - Paths launched one Q edge only, while the calculator reports the worse
+       edge, giving a false 27% miss on inv_6 over 2 mm of met1.
+     - serious
+     - Path decks launch both Q edges after reset and compare edge for edge.
+     - Not built yet: ``bench:paths:tt``.
+   * - R6
+     - Bench loads and slews run far past the kit's index ranges, so driver
+       delays come from unchecked extrapolation.
+     - serious
+     - Our own grids cover the bench. Every load index reaches 0.5 pF and
+       buf_1's slew index reaches 10 ns. A gated bench point that needs
+       extrapolation is an error.
+     - The grid reach test in ``test_bench_cells.cpp``; signoff's arcs check
+       on our grids. The bench part is not built yet (``bench:nets:tuning``).
+   * - R7
+     - Yosys's ABC cannot map a 4-bit counter onto the eight planned cells.
+     - serious
+     - nand2_1 is characterised with the other cells.
+     - nand2_1 is in the tt Liberty now. The mapping test is not built yet
+       (``yosys:mapping:counter``).
+   * - R8
+     - The lesson's 157.9 fF Ceff is OpenSTA's own figure; a correct DMP on
+       the same tables gives about 154.6 fF.
+     - serious
+     - Our Ceff is held to a hand computation of the same equations, and
+       157.9 fF is only shown beside OpenSTA's output.
+     - Not built yet: ``calc:lesson:ceff``.
+   * - R9
+     - The table slew at Ceff was reported as the driver slew, although the
+       driver pin's 20 to 80% time in the tree response differs.
+     - minor
+     - Report the driver-pin slew from the tree response beside the table
+       slew, and compare it with ngspice.
+     - Not built yet: ``calc:tree:response`` and ``bench:nets:tuning``.
+   * - R10
+     - Lumping a net whose resistance is small against a weak driver zeroes
+       67.7 ps of real wire delay (ebufn_2 at ss, 2 mm of met3).
+     - serious
+     - The pi division is guarded by the net's own time constant only. Any
+       net with a resistor gets its wire delays from the tree response.
+     - Not built yet: ``calc:pi:model`` and ``calc:tree:response``.
+   * - R11
+     - At ss, dfrtp_2 starts with Q at 1.28 V, the first clock edge gives no Q
+       edge, the ``.measure`` fails and ngspice still exits 0.
+     - serious
+     - Sequential decks start from reset. A missing or non-finite named
+       result fails the run, naming the deck.
+     - ``BenchRunner`` unit tests on a deck with a failed ``.measure``. The
+       sequential decks are not built yet (``bench:cell:dfrtp_2``).
+   * - R12
+     - Leakage leaves ebufn_2's Z near 25% or 75% of VDD with TE_B high, so
+       the enable and disable arcs never cross 50%.
+     - serious
+     - Enable arcs start with Z held at the opposite rail; disable arcs use a
+       stated pull resistor or are listed.
+     - Not built yet: ``bench:cell:ebufn_2``.
+   * - R13
+     - Dropping missed arcs during a run lets the C1 and C2 swap pass.
+     - serious
+     - The claimed set is a committed list and a run never drops an arc.
+     - Not built yet: ``bench:claimed:arcs`` and ``fault:pi:c1_c2_swapped``.
+   * - R14
+     - As R6, on ebufn_2's falling far-end slew at ss, 4.0% low from
+       extrapolation alone.
+     - minor
+     - As R6.
+     - As R6.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Setup and hold of dfrtp_2 and dfxtp_1 go into our Liberty, but signoff
+       compares constraints only roughly and nothing of ours proves them. A
+       setup table 20 ps off, or with its rise and fall values exchanged,
+       would pass every row and give OpenSTA wrong slack.
+     - serious
+     - A gated check of our own simulates setup and hold again in ngspice, for
+       both D edges at slews off the grid and at every corner, and holds the
+       written values to 5% or 2 ps. It comes with the sequential cells.
+     - Not built yet: ``bench:constraints:setup_hold``.
