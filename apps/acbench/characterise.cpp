@@ -1,0 +1,221 @@
+#include "characterise.h"
+
+#include "cache.h"
+#include "cells.h"
+#include "deck.h"
+#include "kit.h"
+#include "liberty/liberty.h"
+#include "liberty_writer.h"
+#include "pool.h"
+#include "runner.h"
+#include "tables.h"
+#include "util/error.h"
+#include "util/text.h"
+
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+
+namespace arrivalcalc::bench {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// One ngspice session and the cell and arc that its results belong to
+struct Session {
+    std::size_t cell = 0;
+    std::size_t arc = 0;
+    bool capacitance = false;
+};
+
+std::vector<const CellDescription*> selected_cells(const CellSet& set, const std::vector<std::string>& names)
+{
+    std::vector<const CellDescription*> cells;
+    if (names.empty()) {
+        for (const CellDescription& cell : set.cells)
+            cells.push_back(&cell);
+        return cells;
+    }
+
+    // a short name is the part after the library prefix, as inv_6
+    for (const std::string& name : names) {
+        const CellDescription* found = set.find_cell(name);
+        for (const CellDescription& cell : set.cells) {
+            std::size_t separator = cell.name.rfind("__");
+            if (!found && separator != std::string::npos && cell.name.substr(separator + 2) == name)
+                found = &cell;
+        }
+        if (!found)
+            throw Error("no cell " + name + " in the cell description");
+        cells.push_back(found);
+    }
+    return cells;
+}
+
+// The Liberty's header names this, so it holds no absolute path
+std::string command_line(const CharacteriseOptions& options)
+{
+    std::string command = "acbench characterise --corner " + options.corner;
+    if (!options.cells.empty()) {
+        command += " --cells ";
+        for (std::size_t i = 0; i < options.cells.size(); ++i)
+            command += (i ? "," : "") + options.cells[i];
+    }
+    if (options.netlists != CharacteriseOptions().netlists) {
+        fs::path netlists(options.netlists);
+        if (netlists.is_absolute())
+            netlists = netlists.lexically_relative(fs::current_path());
+        command += " --netlists " + netlists.string();
+    }
+    return command;
+}
+
+std::string seconds(double value)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.1f", value);
+    return buffer;
+}
+
+std::string report_text(const std::string& command, const std::vector<const CellDescription*>& cells,
+                        const std::vector<Session>& sessions, const std::vector<RunResult>& results,
+                        double wall, int jobs)
+{
+    std::size_t hits = 0;
+    double run_now = 0.0;
+    double in_all = 0.0;
+    for (const RunResult& result : results) {
+        hits += result.cached ? 1 : 0;
+        run_now += result.cached ? 0.0 : result.cpu_seconds;
+        in_all += result.cpu_seconds;
+    }
+
+    std::string text = command + "\n\n";
+    text += "ngspice sessions: " + std::to_string(results.size()) + ", " + std::to_string(hits) +
+            " of them from the cache\n";
+    text += "ngspice CPU seconds: " + seconds(run_now) + " in this run, " + seconds(in_all) +
+            " with each cached session at the cost of the run that made it\n";
+    text += "wall seconds: " + seconds(wall) + " on " + std::to_string(jobs) + " workers\n\n";
+
+    char line[160];
+    std::snprintf(line, sizeof line, "%-28s %8s %10s %12s\n", "cell", "sessions", "from cache", "CPU seconds");
+    text += line;
+    for (std::size_t index = 0; index < cells.size(); ++index) {
+        std::size_t count = 0;
+        std::size_t cached = 0;
+        double cpu = 0.0;
+        for (std::size_t number = 0; number < sessions.size(); ++number) {
+            if (sessions[number].cell != index)
+                continue;
+            ++count;
+            cached += results[number].cached ? 1 : 0;
+            cpu += results[number].cpu_seconds;
+        }
+        std::snprintf(line, sizeof line, "%-28s %8zu %10zu %12s\n", cells[index]->name.c_str(), count, cached,
+                      seconds(cpu).c_str());
+        text += line;
+    }
+    return text;
+}
+
+}  // namespace
+
+void characterise(const CharacteriseOptions& options, std::ostream& progress)
+{
+    auto start = std::chrono::steady_clock::now();
+    fs::path decks_folder(options.decks);
+
+    // inputs
+    CellSet set = read_cells((decks_folder / "cells.json").string());
+    std::vector<const CellDescription*> cells = selected_cells(set, options.cells);
+
+    Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
+    liberty::Library header = liberty::read_liberty(kit.liberty);
+    std::map<std::string, double> areas = read_lef_areas(kit.lef);
+    std::string delay_template = read_file_text((decks_folder / "delay_arc.spice").string());
+    std::string capacitance_template = read_file_text((decks_folder / "pin_capacitance.spice").string());
+
+    Conditions conditions;
+    conditions.vdd = header.nominal_voltage;
+    conditions.temperature = header.nominal_temperature;
+    conditions.thresholds = header.thresholds;
+    if (!(conditions.vdd > 0.0))
+        throw Error(kit.liberty + ": nom_voltage is not positive");
+
+    // one session per arc and side state, and one for the pin capacitances
+    std::vector<Deck> decks;
+    std::vector<Session> sessions;
+    for (std::size_t index = 0; index < cells.size(); ++index) {
+        const CellDescription& cell = *cells[index];
+        fs::path netlist = fs::path(options.netlists) / (cell.name + ".spice");
+        if (!fs::exists(netlist))
+            throw Error("no netlist " + netlist.string() + " for cell " + cell.name);
+
+        DeckSetup setup;
+        setup.models = kit.models;
+        setup.models_section = kit.models_section;
+        setup.netlist = fs::absolute(netlist).lexically_normal().string();
+        setup.conditions = conditions;
+
+        for (std::size_t arc = 0; arc < cell.arcs.size(); ++arc) {
+            for (const SideState& side : cell.arcs[arc].side_states) {
+                decks.push_back(delay_deck(delay_template, cell, cell.arcs[arc], side, setup));
+                sessions.push_back({index, arc, false});
+            }
+        }
+        decks.push_back(capacitance_deck(capacitance_template, cell, set.pin_capacitance, setup));
+        sessions.push_back({index, 0, true});
+    }
+
+    Cache cache(options.cache);
+    std::vector<RunResult> results = run_pool(decks, cache, options.jobs, options.runs, progress);
+
+    // tables, the slowest side state of each arc
+    std::vector<CellResult> characterised(cells.size());
+    std::vector<std::vector<std::vector<ArcTables>>> side_tables(cells.size());
+    for (std::size_t index = 0; index < cells.size(); ++index) {
+        auto area = areas.find(cells[index]->name);
+        if (area == areas.end())
+            throw Error(kit.lef + ": no macro " + cells[index]->name);
+        characterised[index].cell = cells[index];
+        characterised[index].area = area->second;
+        side_tables[index].resize(cells[index]->arcs.size());
+    }
+
+    for (std::size_t number = 0; number < sessions.size(); ++number) {
+        const Session& session = sessions[number];
+        const CellDescription& cell = *cells[session.cell];
+        const Results& values = results[number].values;
+        if (session.capacitance)
+            characterised[session.cell].capacitance = pin_capacitances(decks[number], cell, conditions, values);
+        else
+            side_tables[session.cell][session.arc].push_back(
+                delay_tables(decks[number], cell, cell.arcs[session.arc], conditions, values));
+    }
+
+    for (std::size_t index = 0; index < cells.size(); ++index) {
+        for (const std::vector<ArcTables>& states : side_tables[index])
+            characterised[index].arcs.push_back(slowest_side_state(states));
+    }
+
+    // Liberty and report
+    LibraryHeader library;
+    std::size_t separator = header.name.rfind("__");
+    library.operating_conditions = separator == std::string::npos ? header.name : header.name.substr(separator + 2);
+    library.name = "arrivalcalc_" + library.operating_conditions;
+    library.command = command_line(options);
+    library.kit = &header;
+
+    fs::path folder = fs::path(options.output) / options.corner;
+    fs::create_directories(folder);
+    fs::path liberty_path = folder / ("arrivalcalc_" + options.corner + ".lib");
+    write_file(liberty_path.string(), liberty_text(library, characterised));
+
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    fs::path report_path = folder / "characterise.txt";
+    write_file(report_path.string(), report_text(library.command, cells, sessions, results, wall, options.jobs));
+    progress << "acbench: wrote " << liberty_path.string() << " and " << report_path.string() << std::endl;
+}
+
+}  // namespace arrivalcalc::bench

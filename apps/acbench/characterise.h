@@ -1,0 +1,23 @@
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace arrivalcalc::bench {
+
+struct CharacteriseOptions {
+    std::string corner = "tt";
+    std::vector<std::string> cells;              // full or short names; empty for every cell
+    std::string netlists = "build/extract";
+    int jobs = 2;
+    std::string decks = "decks";
+    std::string cache = "build/cache";
+    std::string runs = "build/runs";
+    std::string output = "build/lib";
+};
+
+// Writes OUTPUT/CORNER/arrivalcalc_CORNER.lib and characterise.txt beside it
+void characterise(const CharacteriseOptions& options, std::ostream& progress);
+
+}  // namespace arrivalcalc::bench

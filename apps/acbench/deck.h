@@ -1,0 +1,70 @@
+#pragma once
+
+#include "cells.h"
+#include "liberty/liberty.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace arrivalcalc::bench {
+
+// Contents of the .spiceinit in every run folder
+std::string spiceinit_text();
+
+struct Conditions {
+    double vdd = 0.0;                            // volts
+    double temperature = 0.0;                    // celsius
+    liberty::Thresholds thresholds;
+};
+
+struct DeckSetup {
+    std::string models;                          // file for .lib
+    std::string models_section;
+    std::string netlist;                         // file for .include, holding the cell
+    Conditions conditions;
+};
+
+struct Deck {
+    std::string name;                            // unique per session, used for its files
+    std::string text;
+    std::vector<std::string> expected;           // every named result the run must print
+};
+
+// 0 to 100% time of a straight ramp whose table slew is slew
+double ramp_time(double slew, const liberty::Thresholds& thresholds, bool rising);
+
+// Both input edges of one table point run in one transient, rising first
+struct PointTiming {
+    double ramp_up = 0.0;
+    double ramp_down = 0.0;
+    double settle = 0.0;                         // after each ramp
+    double max_step = 0.0;
+};
+
+PointTiming point_timing(double slew, double load, double output_resistance,
+                         const liberty::Thresholds& thresholds);
+
+// Every {{NAME}} in text must have a value, and every value a place
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
+                          const std::string& label);
+
+Deck delay_deck(const std::string& template_text, const CellDescription& cell, const Arc& arc,
+                const SideState& side, const DeckSetup& setup);
+
+// Each input of the cell, under each side state of the arcs it starts
+struct CapacitanceMeasurement {
+    std::string pin;
+    SideState side;
+};
+
+std::vector<CapacitanceMeasurement> capacitance_measurements(const CellDescription& cell);
+
+Deck capacitance_deck(const std::string& template_text, const CellDescription& cell,
+                      const PinCapacitanceSetup& measurement, const DeckSetup& setup);
+
+// Result names as the decks print them
+std::string point_name(const std::string& quantity, std::size_t slew, std::size_t load);
+std::string charge_name(const std::string& edge, const std::string& pin, std::size_t measurement);
+
+}  // namespace arrivalcalc::bench

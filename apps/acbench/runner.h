@@ -1,0 +1,24 @@
+#pragma once
+
+#include "cache.h"
+#include "deck.h"
+
+#include <map>
+#include <string>
+
+namespace arrivalcalc::bench {
+
+void write_file(const std::string& path, const std::string& text);
+
+// Every "name = value" line of ngspice's output, names in lower case. A line
+// naming an error, or an expected name that is missing or not finite, is an
+// Error naming the deck, because ngspice exits 0 after a failed .measure.
+std::map<std::string, double> parse_results(const std::string& output, const Deck& deck);
+
+// Runs ngspice -b on the deck in folder, with one thread, and parses its output
+RunResult run_ngspice(const Deck& deck, const std::string& folder);
+
+// From the cache, else run and store; a failed run throws and stores nothing
+RunResult run_session(const Deck& deck, Cache& cache, const std::string& folder);
+
+}  // namespace arrivalcalc::bench

@@ -1,0 +1,3 @@
+* Model library for decks whose cells hold no devices
+.lib typical
+.endl typical

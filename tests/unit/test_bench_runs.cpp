@@ -1,0 +1,311 @@
+#include "cache.h"
+#include "cells.h"
+#include "deck.h"
+#include "runner.h"
+#include "tables.h"
+#include "util/text.h"
+
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <unistd.h>
+
+using namespace arrivalcalc;
+using namespace arrivalcalc::bench;
+using arrivalcalc::testing::error_of;
+using arrivalcalc::testing::source_path;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+class TemporaryFolder {
+public:
+    explicit TemporaryFolder(const std::string& name)
+        : path_(fs::temp_directory_path() / ("acbench-" + name + "-" + std::to_string(getpid())))
+    {
+        fs::remove_all(path_);
+        fs::create_directories(path_);
+    }
+    ~TemporaryFolder() { fs::remove_all(path_); }
+
+    std::string operator/(const std::string& name) const { return (path_ / name).string(); }
+    std::string path() const { return path_.string(); }
+
+private:
+    fs::path path_;
+};
+
+void write(const std::string& path, const std::string& text)
+{
+    fs::create_directories(fs::path(path).parent_path());
+    std::ofstream(path) << text;
+}
+
+std::size_t entries(const std::string& folder)
+{
+    if (!fs::exists(folder))
+        return 0;
+    return std::distance(fs::directory_iterator(folder), fs::directory_iterator());
+}
+
+// An RC deck whose capacitor sits in a nested include under folder
+Deck rc_deck(const std::string& folder, const std::string& measure = "find v(out) at=1.5n")
+{
+    Deck deck;
+    deck.name = "rc_probe";
+    deck.text = "* rc probe\n"
+                ".include " + folder + "/load.spice\n"
+                "vin in 0 pwl(0 0 0.1n 1)\n"
+                "rin in out 1k\n"
+                "xload out holder\n"
+                ".control\n"
+                "tran 10p 2n\n"
+                "meas tran level " + measure + "\n"
+                "print level\n"
+                ".endc\n"
+                ".end\n";
+    deck.expected = {"level"};
+    return deck;
+}
+
+void write_load(const std::string& folder, const std::string& capacitance)
+{
+    write(folder + "/load.spice", ".include nested/capacitor.spice\n");
+    write(folder + "/nested/capacitor.spice", ".subckt holder out\ncload out 0 " + capacitance + "\n.ends\n");
+}
+
+}  // namespace
+
+TEST(BenchCache, SameDeckFromTwoFoldersHitsOneEntry)
+{
+    TemporaryFolder folder("cache-two-folders");
+    write_load(folder / "first", "1p");
+    write_load(folder / "second", "1p");
+    Cache cache(folder / "cache");
+
+    RunResult first = run_session(rc_deck(folder / "first"), cache, folder / "run-1");
+    RunResult second = run_session(rc_deck(folder / "second"), cache, folder / "run-2");
+
+    EXPECT_FALSE(first.cached);
+    EXPECT_TRUE(second.cached);
+    EXPECT_EQ(entries(folder / "cache"), 1u);
+    EXPECT_EQ(first.values.at("level"), second.values.at("level"));
+}
+
+TEST(BenchCache, ChangedNestedIncludeMisses)
+{
+    TemporaryFolder folder("cache-changed");
+    write_load(folder / "first", "1p");
+    write_load(folder / "second", "2p");
+    Cache cache(folder / "cache");
+
+    RunResult first = run_session(rc_deck(folder / "first"), cache, folder / "run-1");
+    RunResult second = run_session(rc_deck(folder / "second"), cache, folder / "run-2");
+
+    EXPECT_FALSE(second.cached);
+    EXPECT_EQ(entries(folder / "cache"), 2u);
+
+    // 1 - exp(-t/RC) at 1.45 ns after the ramp's middle, for 1 ns and 2 ns
+    EXPECT_NEAR(first.values.at("level"), 0.765, 0.01);
+    EXPECT_NEAR(second.values.at("level"), 0.516, 0.01);
+}
+
+TEST(BenchCache, LibrarySectionIsPartOfTheKey)
+{
+    TemporaryFolder folder("cache-section");
+    write(folder / "models.lib", ".lib typical\n.endl typical\n.lib slow\n.endl slow\n");
+    Cache cache(folder / "cache");
+
+    std::string typical = cache.key(".lib " + (folder / "models.lib") + " typical\n", folder / "run");
+    std::string slow = cache.key(".lib " + (folder / "models.lib") + " slow\n", folder / "run");
+    EXPECT_NE(typical, slow);
+}
+
+TEST(BenchCache, MissingIncludeIsAnError)
+{
+    TemporaryFolder folder("cache-missing");
+    write(folder / "load.spice", ".include nested/absent.spice\n");
+    Cache cache(folder / "cache");
+
+    std::string message = error_of([&] { cache.key(rc_deck(folder.path()).text, folder / "run"); });
+    EXPECT_NE(message.find("absent.spice"), std::string::npos) << message;
+}
+
+TEST(BenchCache, FailedRunIsNotStored)
+{
+    TemporaryFolder folder("cache-failed");
+    write_load(folder / "first", "1p");
+    Cache cache(folder / "cache");
+    Deck deck = rc_deck(folder / "first", "when v(out)=5");
+
+    std::string message = error_of([&] { run_session(deck, cache, folder / "run"); });
+    EXPECT_NE(message.find("deck rc_probe"), std::string::npos) << message;
+    EXPECT_NE(message.find("level"), std::string::npos) << message;
+    EXPECT_EQ(entries(folder / "cache"), 0u);
+}
+
+TEST(BenchRunner, FailedMeasureFailsNamingTheDeck)
+{
+    TemporaryFolder folder("runner-measure");
+    write_load(folder / "first", "1p");
+
+    // the run itself exits 0, so only the missing measure can fail it
+    std::string message = error_of([&] { run_ngspice(rc_deck(folder / "first", "when v(out)=5"), folder / "run"); });
+    EXPECT_NE(message.find("deck rc_probe"), std::string::npos) << message;
+    EXPECT_NE(message.find("level"), std::string::npos) << message;
+}
+
+TEST(BenchRunner, MissingResultFails)
+{
+    Deck deck;
+    deck.name = "probe";
+    deck.expected = {"first", "second"};
+
+    std::string message = error_of([&] { parse_results("first = 1.5e-10\n", deck); });
+    EXPECT_NE(message.find("deck probe"), std::string::npos) << message;
+    EXPECT_NE(message.find("second"), std::string::npos) << message;
+}
+
+TEST(BenchRunner, NonFiniteResultFails)
+{
+    Deck deck;
+    deck.name = "probe";
+    deck.expected = {"first"};
+
+    for (const char* value : {"nan", "inf", "-inf", "NaN"}) {
+        std::string message = error_of([&] { parse_results(std::string("first = ") + value + "\n", deck); });
+        EXPECT_NE(message.find("not a finite number"), std::string::npos) << value << ": " << message;
+    }
+}
+
+TEST(BenchRunner, ErrorLineFails)
+{
+    Deck deck;
+    deck.name = "probe";
+    deck.expected = {"first"};
+
+    std::string message = error_of([&] { parse_results("first = 1\nError: no such vector second\n", deck); });
+    EXPECT_NE(message.find("deck probe"), std::string::npos) << message;
+}
+
+TEST(BenchRunner, ReadsPrintLinesAndSkipsMeasureEchoes)
+{
+    Deck deck;
+    deck.name = "probe";
+    deck.expected = {"cell_rise_0_1"};
+
+    std::string output = "cell_rise_0_1       =  2.854456e-11 targ=  1.835446e-10 trig=  1.550000e-10\n"
+                         "cell_rise_0_1 = 2.854456e-11\n";
+    EXPECT_DOUBLE_EQ(parse_results(output, deck).at("cell_rise_0_1"), 2.854456e-11);
+
+    std::string message = error_of([&] { parse_results(output + "CELL_RISE_0_1 = 3e-11\n", deck); });
+    EXPECT_NE(message.find("printed as both"), std::string::npos) << message;
+}
+
+namespace {
+
+// Unit ramp lasting ramp into an RC of time constant tau, from the ramp's start
+double ramp_response(double time, double ramp, double tau)
+{
+    if (time <= ramp)
+        return (time - tau * (1.0 - std::exp(-time / tau))) / ramp;
+    return 1.0 - tau / ramp * (std::exp(ramp / tau) - 1.0) * std::exp(-time / tau);
+}
+
+double crossing(double level, double ramp, double tau)
+{
+    double low = 0.0;
+    double high = ramp + 60.0 * tau;
+    for (int step = 0; step < 200; ++step) {
+        double middle = (low + high) / 2.0;
+        (ramp_response(middle, ramp, tau) < level ? low : high) = middle;
+    }
+    return (low + high) / 2.0;
+}
+
+DeckSetup stand_in_setup()
+{
+    DeckSetup setup;
+    setup.models = source_path("tests/cases/bench/models.lib");
+    setup.models_section = "typical";
+    setup.netlist = source_path("tests/cases/bench/cells.spice");
+    setup.conditions.vdd = 1.8;
+    setup.conditions.temperature = 25.0;
+
+    // unequal thresholds on every edge, so that a swapped edge moves a result
+    liberty::Thresholds& thresholds = setup.conditions.thresholds;
+    thresholds.input_rise = 0.4;
+    thresholds.input_fall = 0.6;
+    thresholds.output_rise = 0.5;
+    thresholds.output_fall = 0.5;
+    thresholds.slew_lower_rise = 0.1;
+    thresholds.slew_upper_rise = 0.9;
+    thresholds.slew_lower_fall = 0.3;
+    thresholds.slew_upper_fall = 0.7;
+    thresholds.slew_derate = 0.8;
+    return setup;
+}
+
+}  // namespace
+
+TEST(BenchMeasure, DelayAndTransitionOfAnRcStandIn)
+{
+    TemporaryFolder folder("measure-delay");
+    CellSet set = read_cells(source_path("tests/cases/bench/cells.json"));
+    const CellDescription& cell = set.cells.at(0);
+    DeckSetup setup = stand_in_setup();
+    std::string templates = read_file_text(source_path("decks/delay_arc.spice"));
+
+    Deck deck = delay_deck(templates, cell, cell.arcs[0], {}, setup);
+    RunResult result = run_ngspice(deck, folder / "run");
+    ArcTables tables = delay_tables(deck, cell, cell.arcs[0], setup.conditions, result.values);
+
+    // the stand-in pulls up through 10 kohm and down through 20 kohm
+    for (std::size_t i = 0; i < cell.slew_index.size(); ++i) {
+        for (std::size_t j = 0; j < cell.load_index.size(); ++j) {
+            double slew = cell.slew_index[i];
+            double rise_tau = 10e3 * cell.load_index[j];
+            double fall_tau = 20e3 * cell.load_index[j];
+            double rise_ramp = slew * 0.8 / (0.9 - 0.1);
+            double fall_ramp = slew * 0.8 / (0.7 - 0.3);
+
+            double cell_rise = crossing(0.5, rise_ramp, rise_tau) - 0.4 * rise_ramp;
+            double cell_fall = crossing(0.5, fall_ramp, fall_tau) - 0.4 * fall_ramp;
+            double rise_transition = (crossing(0.9, rise_ramp, rise_tau) - crossing(0.1, rise_ramp, rise_tau)) / 0.8;
+            double fall_transition = (crossing(0.7, fall_ramp, fall_tau) - crossing(0.3, fall_ramp, fall_tau)) / 0.8;
+
+            SCOPED_TRACE("slew " + std::to_string(i) + ", load " + std::to_string(j));
+            EXPECT_NEAR(tables.cell_rise[i][j], cell_rise, 0.005 * cell_rise);
+            EXPECT_NEAR(tables.cell_fall[i][j], cell_fall, 0.005 * cell_fall);
+            EXPECT_NEAR(tables.rise_transition[i][j], rise_transition, 0.005 * rise_transition);
+            EXPECT_NEAR(tables.fall_transition[i][j], fall_transition, 0.005 * fall_transition);
+        }
+    }
+
+    // a step into an RC crosses half way after ln 2 time constants
+    EXPECT_NEAR(tables.cell_rise[0][1], std::log(2.0) * 10e3 * 0.1e-12, 2e-12);
+    EXPECT_NEAR(tables.cell_fall[0][1], std::log(2.0) * 20e3 * 0.1e-12, 2e-12);
+}
+
+TEST(BenchMeasure, PinCapacitanceOfCapacitors)
+{
+    TemporaryFolder folder("measure-capacitance");
+    CellSet set = read_cells(source_path("tests/cases/bench/cells.json"));
+    const CellDescription& cell = set.cells.at(0);
+    DeckSetup setup = stand_in_setup();
+    std::string templates = read_file_text(source_path("decks/pin_capacitance.spice"));
+
+    Deck deck = capacitance_deck(templates, cell, set.pin_capacitance, setup);
+    RunResult result = run_ngspice(deck, folder / "run");
+    std::map<std::string, PinCapacitance> capacitance =
+        pin_capacitances(deck, cell, setup.conditions, result.values);
+
+    // 8 fF to VGND and 4 fF to VPWR both swing by the full supply
+    EXPECT_NEAR(capacitance.at("A").rise, 12e-15, 0.05e-15);
+    EXPECT_NEAR(capacitance.at("A").fall, 12e-15, 0.05e-15);
+}

@@ -1,0 +1,59 @@
+# Characterisation decks
+
+`acbench characterise` fills the two templates here once per ngspice session
+and reads back the named results that each session prints. A delay session
+covers one cell, arc, side state and corner. It loads the models once and then
+runs one transient per table point, changing the input ramp and the load with
+`alter`. Each transient ramps the related input up and then down, so both
+output edges of the point come from the same run. A capacitance session covers
+one cell and ramps each input in turn.
+
+Placeholders are written `{{NAME}}`. A placeholder without a value, or a value
+without a placeholder, is an error, so a template and acbench cannot drift
+apart unnoticed.
+
+## Files
+
+| File | Contents |
+|---|---|
+| `cells.json` | the cells, their ports in the kit netlist's order, pins, arcs, side states and index grids |
+| `kit.json` | paths under `$PDK_ROOT` to the models, the LEF and each corner's kit Liberty, and the corner's model section |
+| `delay_arc.spice` | one arc under one side state, at every point of the cell's grid |
+| `pin_capacitance.spice` | every input of a cell, by charge over swing on each edge |
+
+## cells.json
+
+Slews are in ns and loads in pF. The input is a straight ramp, and a table
+slew is its time between the kit's slew thresholds (20 and 80% at tt) divided
+by the kit's slew derate.
+
+| Key | Meaning |
+|---|---|
+| `reach` | the last slew and load index that every grid must reach, so that the bench never reads a table by extrapolation |
+| `pin_capacitance` | the input slew and the output load of the capacitance sessions |
+| `power_pins` | the `pg_type` of each supply port; `primary_power` and `nwell` sit at the nominal voltage, the others at 0 |
+| `slew_reach_ns` | a cell's own slew reach where it differs from `reach` (10 ns for buf_1) |
+| `side_states` | the levels of the other inputs for an arc, one session each; `{}` when there are none |
+| `output_resistance_ohm` | an upper bound on the cell's output resistance, used only to make each transient long enough |
+| `slew_ns`, `load_pf` | the index grid of every table of the cell |
+
+The transient after each ramp lasts 0.3 ns plus eight time constants of
+`output_resistance_ohm` and the load. The deck measures the output at the end
+of each edge, and a point whose output has not reached its rail within 1% of
+the supply fails the run with a message that names the deck and the point. The
+fix is a larger `output_resistance_ohm`.
+
+Where a cell has several side states for an arc, every state is simulated and
+each table point takes the delay of the slowest state, with that state's
+transition. A pin's capacitance on each edge is the largest over the side
+states of the arcs that start at it. The `capacitance` attribute is the mean
+of the rise and fall values.
+
+## Grids
+
+The grids are geometric from 0.01 ns and 0.5 fF. buf_1 has extra points
+between 1.28 and 10.24 ns and between 2 and 50 fF, where its rising delay
+bends sharply and passes through zero, because under a slow ramp the cell
+switches before its input reaches 50%. Points were added wherever the curvature of a table, estimated from
+neighbouring points, would put linear interpolation between them more than 5%
+or 2 ps off.
