@@ -6,6 +6,7 @@
 #include "kit.h"
 #include "liberty/liberty.h"
 #include "liberty_writer.h"
+#include "pending.h"
 #include "pool.h"
 #include "runner.h"
 #include "tables.h"
@@ -80,7 +81,7 @@ std::string seconds(double value)
 
 std::string report_text(const std::string& command, const std::vector<const CellDescription*>& cells,
                         const std::vector<Session>& sessions, const std::vector<RunResult>& results,
-                        double wall, int jobs)
+                        double wall, int jobs, const std::map<std::string, std::string>& left_out)
 {
     std::size_t hits = 0;
     double run_now = 0.0;
@@ -116,6 +117,9 @@ std::string report_text(const std::string& command, const std::vector<const Cell
                       seconds(cpu).c_str());
         text += line;
     }
+
+    for (const auto& [cell, reason] : left_out)
+        text += "\nleft out of the Liberty: " + cell + ": " + reason + "\n";
     return text;
 }
 
@@ -129,6 +133,13 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
     // inputs
     CellSet set = read_cells((decks_folder / "cells.json").string());
     std::vector<const CellDescription*> cells = selected_cells(set, options.cells);
+
+    std::vector<PendingRow> pending = read_pending(options.pending);
+    std::vector<std::string> names;
+    for (const CellDescription* cell : cells)
+        names.push_back(cell->name);
+    std::string extraction_report = (fs::path(options.netlists) / "extract.txt").string();
+    check_extraction(read_extraction_modes(extraction_report), pending, names, extraction_report);
 
     Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
     liberty::Library header = liberty::read_liberty(kit.liberty);
@@ -207,14 +218,25 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
     library.command = command_line(options);
     library.kit = &header;
 
+    std::map<std::string, std::string> listed = cells_left_out(pending, options.corner);
+    std::map<std::string, std::string> left_out;
+    std::vector<CellResult> written;
+    for (const CellResult& result : characterised) {
+        auto row = listed.find(result.cell->name);
+        if (row == listed.end())
+            written.push_back(result);
+        else
+            left_out[row->first] = row->second;
+    }
+
     fs::path folder = fs::path(options.output) / options.corner;
     fs::create_directories(folder);
     fs::path liberty_path = folder / ("arrivalcalc_" + options.corner + ".lib");
-    write_file(liberty_path.string(), liberty_text(library, characterised));
+    write_file(liberty_path.string(), liberty_text(library, written));
 
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     fs::path report_path = folder / "characterise.txt";
-    write_file(report_path.string(), report_text(library.command, cells, sessions, results, wall, options.jobs));
+    write_file(report_path.string(), report_text(library.command, cells, sessions, results, wall, options.jobs, left_out));
     progress << "acbench: wrote " << liberty_path.string() << " and " << report_path.string() << std::endl;
 }
 

@@ -1,4 +1,5 @@
 #include "characterise.h"
+#include "write/ladder.h"
 
 #include <CLI/CLI.hpp>
 
@@ -20,15 +21,36 @@ int main(int argc, char** argv)
         ->delimiter(',');
     characterise_command->add_option("--netlists", options.netlists, "folder of CELL.spice netlists")
         ->capture_default_str();
+    characterise_command->add_option("--pending", options.pending, "list of open items")
+        ->capture_default_str();
     characterise_command->add_option("--jobs", options.jobs, "ngspice workers")
         ->capture_default_str()
         ->check(CLI::PositiveNumber);
+
+    arrivalcalc::write::Ladder ladder;
+    std::vector<std::string> loads;
+    std::string ladder_output;
+    CLI::App* ladder_command = app.add_subcommand("ladder", "write a uniform RC ladder as SPEF in 1 NS, 1 PF, 1 KOHM");
+    ladder_command->add_option("--design", ladder.design, "design name")->required();
+    ladder_command->add_option("--net", ladder.net, "net name")->required();
+    ladder_command->add_option("--driver", ladder.driver, "driver pin, inst:pin")->required();
+    ladder_command->add_option("--load", loads, "load pin at the far end, inst:pin")->required();
+    ladder_command->add_option("--resistance", ladder.resistance, "whole line, ohms")->required();
+    ladder_command->add_option("--capacitance", ladder.capacitance, "whole line, farads")->required();
+    ladder_command->add_option("--segments", ladder.segments, "segment count")->required();
+    ladder_command->add_option("--output,-o", ladder_output, "SPEF file")->required();
 
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (characterise_command->parsed())
             characterise(options, std::cerr);
+
+        if (ladder_command->parsed()) {
+            for (const std::string& load : loads)
+                ladder.loads.push_back({load, 0});
+            arrivalcalc::write::write_ladder(ladder, ladder_output);
+        }
     } catch (const std::exception& error) {
         std::cerr << "acbench: " << error.what() << "\n";
         return 1;
