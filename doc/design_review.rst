@@ -65,7 +65,7 @@ First review
      - Our own grids cover the bench. Every load index reaches 0.5 pF and
        buf_1's slew index reaches 10 ns. A gated bench point that needs
        extrapolation is an error.
-     - The grid reach test in ``test_bench_cells.cpp``; signoff's arcs check
+     - ``BenchCells.GridShortOfItsReachFails``; signoff's arcs check
        on our grids. The bench part is not built yet (``bench:nets:tuning``).
    * - R7
      - Yosys's ABC cannot map a 4-bit counter onto the eight planned cells.
