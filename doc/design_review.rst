@@ -71,8 +71,10 @@ First review
      - Yosys's ABC cannot map a 4-bit counter onto the eight planned cells.
      - serious
      - nand2_1 is characterised with the other cells.
-     - nand2_1 is in the tt Liberty now. The mapping test is not built yet
-       (``yosys:mapping:counter``).
+     - nand2_1 is characterised in every CI run, but it is left out of the
+       tt Liberty while it misses the kit median
+       (``arrivalcalc:liberty:sky130_fd_sc_hd__nand2_1/tt/present``). The
+       mapping test is not built yet (``yosys:mapping:counter``).
    * - R8
      - The lesson's 157.9 fF Ceff is OpenSTA's own figure; a correct DMP on
        the same tables gives about 154.6 fF.

@@ -32,7 +32,7 @@ calculator on a design of your own.
 | SPEF, Liberty and structural Verilog readers | built, with unit tests |
 | RC tree and Elmore delay per node, coupling capacitors grounded and counted | built |
 | Magic extraction with R and C (`magic/extract.tcl`) | inv_6, clkbuf_4, buf_1, nand2_1 |
-| Characterisation (`acbench characterise`) at tt | the same four cells, written to `build/lib/tt/` and committed under `lib/tt/` |
+| Characterisation (`acbench characterise`) at tt | the same four cells; inv_6 and clkbuf_4 are written to `build/lib/tt/` and committed under `lib/tt/`, while buf_1 and nand2_1 miss the kit median and stand on `signoff/pending` (see `doc/characterisation.md`) |
 | Moments, pi model, DMP Ceff, tree response, bench nets and paths, SDF, other corners | not built yet, each a row of `signoff/pending` |
 
 `signoff/pending` is the one list of what is not met yet, with a reason on each
