@@ -301,4 +301,10 @@ CellSet read_cells(const std::string& path)
     return read_cells_text(read_file_text(path), path);
 }
 
+std::string short_name(const std::string& name)
+{
+    std::size_t separator = name.rfind("__");
+    return separator == std::string::npos ? name : name.substr(separator + 2);
+}
+
 }  // namespace arrivalcalc::bench

@@ -62,4 +62,7 @@ struct CellSet {
 CellSet read_cells(const std::string& path);
 CellSet read_cells_text(const std::string& text, const std::string& label);
 
+// The part after the library prefix, as inv_6 of sky130_fd_sc_hd__inv_6
+std::string short_name(const std::string& name);
+
 }  // namespace arrivalcalc::bench

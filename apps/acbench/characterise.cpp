@@ -43,8 +43,7 @@ std::vector<const CellDescription*> selected_cells(const CellSet& set, const std
     for (const std::string& name : names) {
         const CellDescription* found = set.find_cell(name);
         for (const CellDescription& cell : set.cells) {
-            std::size_t separator = cell.name.rfind("__");
-            if (!found && separator != std::string::npos && cell.name.substr(separator + 2) == name)
+            if (!found && short_name(cell.name) == name)
                 found = &cell;
         }
         if (!found)
@@ -212,8 +211,7 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
 
     // Liberty and report
     LibraryHeader library;
-    std::size_t separator = header.name.rfind("__");
-    library.operating_conditions = separator == std::string::npos ? header.name : header.name.substr(separator + 2);
+    library.operating_conditions = short_name(header.name);
     library.name = "arrivalcalc_" + library.operating_conditions;
     library.command = command_line(options);
     library.kit = &header;

@@ -1,5 +1,6 @@
 #include "pending.h"
 
+#include "cells.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -11,12 +12,6 @@ namespace {
 
 const std::string liberty_prefix = "arrivalcalc:liberty:";
 const std::string present_suffix = "/present";
-
-std::string short_name(const std::string& cell)
-{
-    std::size_t separator = cell.rfind("__");
-    return separator == std::string::npos ? cell : cell.substr(separator + 2);
-}
 
 std::vector<std::string> words(const std::string& line)
 {
