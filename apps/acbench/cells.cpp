@@ -89,7 +89,7 @@ private:
         cell.name = string(member(node, "name"), "name");
         where_ = "cell " + cell.name + ": ";
         expect_keys(node, {"name", "ports", "pins", "arcs", "output_resistance_ohm", "slew_ns", "load_pf",
-                           "slew_reach_ns"});
+                           "slew_reach_ns", "settle_margin_ns"});
 
         // ports and pins
         const json& ports = member(node, "ports");
@@ -148,6 +148,8 @@ private:
         }
 
         cell.output_resistance = positive(member(node, "output_resistance_ohm"), "output_resistance_ohm");
+        if (node.contains("settle_margin_ns"))
+            cell.settle_margin = positive(node["settle_margin_ns"], "settle_margin_ns") * 1e-9;
 
         // grid
         cell.slew_index = index(member(node, "slew_ns"), "slew_ns", 1e-9);

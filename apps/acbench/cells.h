@@ -43,6 +43,10 @@ struct CellDescription {
     // transient so that the output settles between the two edges
     double output_resistance = 0.0;
 
+    // Time left after each ramp for the cell's own delay, before the
+    // output's time constants; slow internal paths (mux2_4's S) need more
+    double settle_margin = 0.3e-9;
+
     const CellPin* find_pin(const std::string& pin_name) const;
 };
 

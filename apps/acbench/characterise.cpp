@@ -134,11 +134,6 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
     std::vector<const CellDescription*> cells = selected_cells(set, options.cells);
 
     std::vector<PendingRow> pending = read_pending(options.pending);
-    std::vector<std::string> names;
-    for (const CellDescription* cell : cells)
-        names.push_back(cell->name);
-    std::string extraction_report = (fs::path(options.netlists) / "extract.txt").string();
-    check_extraction(read_extraction_modes(extraction_report), pending, names, extraction_report);
 
     Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
     liberty::Library header = liberty::read_liberty(kit.liberty);

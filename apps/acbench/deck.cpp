@@ -17,9 +17,8 @@ const char* const spiceinit_lines[] = {"set ngbehavior=hsa", "set ng_nomodcheck"
 constexpr double ramp_start = 10e-12;
 
 // Each output settles for 8 time constants of the estimated pull resistance
-// and the load after its ramp, plus a fixed margin for the cell's own delay
+// and the load after its ramp, plus the cell's margin for its own delay
 constexpr double settle_time_constants = 8.0;
-constexpr double delay_settle_margin = 0.3e-9;
 constexpr double capacitance_settle_margin = 1e-9;
 
 // About 100 steps over the slower of the input ramp and the output edge
@@ -109,15 +108,15 @@ double ramp_time(double slew, const liberty::Thresholds& thresholds, bool rising
     return slew * thresholds.slew_derate / (upper - lower);
 }
 
-PointTiming point_timing(double slew, double load, double output_resistance,
+PointTiming point_timing(double slew, double load, const CellDescription& cell,
                          const liberty::Thresholds& thresholds)
 {
     PointTiming timing;
     timing.ramp_up = ramp_time(slew, thresholds, true);
     timing.ramp_down = ramp_time(slew, thresholds, false);
 
-    double time_constant = output_resistance * load;
-    timing.settle = delay_settle_margin + settle_time_constants * time_constant;
+    double time_constant = cell.output_resistance * load;
+    timing.settle = cell.settle_margin + settle_time_constants * time_constant;
     double edge = std::max(timing.ramp_up, timing.ramp_down) + 2.0 * time_constant + edge_floor;
     timing.max_step = edge / steps_per_edge;
     return timing;
@@ -187,7 +186,7 @@ Deck delay_deck(const std::string& template_text, const CellDescription& cell, c
     for (std::size_t i = 0; i < cell.slew_index.size(); ++i) {
         for (std::size_t j = 0; j < cell.load_index.size(); ++j) {
             PointTiming timing =
-                point_timing(cell.slew_index[i], cell.load_index[j], cell.output_resistance, thresholds);
+                point_timing(cell.slew_index[i], cell.load_index[j], cell, thresholds);
             steps.push_back(number(timing.max_step));
             if (j == 0) {
                 ramps_up.push_back(number(timing.ramp_up));

@@ -42,7 +42,7 @@ struct PointTiming {
     double max_step = 0.0;
 };
 
-PointTiming point_timing(double slew, double load, double output_resistance,
+PointTiming point_timing(double slew, double load, const CellDescription& cell,
                          const liberty::Thresholds& thresholds);
 
 // Every {{NAME}} in text must have a value, and every value a place

@@ -23,6 +23,10 @@ int main(int argc, char** argv)
         ->capture_default_str();
     characterise_command->add_option("--pending", options.pending, "list of open items")
         ->capture_default_str();
+    characterise_command->add_option("--output", options.output, "folder of the CORNER/ Liberty folders")
+        ->capture_default_str();
+    characterise_command->add_option("--runs", options.runs, "folder of the workers' run folders")
+        ->capture_default_str();
     characterise_command->add_option("--jobs", options.jobs, "ngspice workers")
         ->capture_default_str()
         ->check(CLI::PositiveNumber);

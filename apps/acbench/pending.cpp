@@ -1,6 +1,5 @@
 #include "pending.h"
 
-#include "cells.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -71,45 +70,6 @@ std::map<std::string, std::string> cells_left_out(const std::vector<PendingRow>&
         result[item.substr(0, item.size() - ending.size())] = row.reason;
     }
     return result;
-}
-
-std::map<std::string, std::string> read_extraction_modes(const std::string& path)
-{
-    std::map<std::string, std::string> modes;
-    std::istringstream stream(read_file_text(path));
-    std::string line;
-    for (int number = 1; std::getline(stream, line); ++number) {
-        std::vector<std::string> parts = words(line);
-        if (parts.empty() || parts[0][0] == '#')
-            continue;
-        if (parts.size() < 2)
-            fail_at(path, number, "expected a cell and its extraction mode");
-        const std::string& mode = parts[1];
-        if (mode != "rc" && mode != "c")
-            fail_at(path, number, parts[0] + " has extraction mode '" + mode + "', not rc or c");
-        if (!modes.emplace(parts[0], mode).second)
-            fail_at(path, number, parts[0] + " is listed twice");
-    }
-    return modes;
-}
-
-void check_extraction(const std::map<std::string, std::string>& modes, const std::vector<PendingRow>& rows,
-                      const std::vector<std::string>& cells, const std::string& report_path)
-{
-    for (const std::string& cell : cells) {
-        std::string name = short_name(cell);
-        auto mode = modes.find(name);
-        if (mode == modes.end())
-            throw Error(report_path + ": no extraction of " + name);
-        if (mode->second == "rc")
-            continue;
-
-        bool listed = false;
-        for (const PendingRow& row : rows)
-            listed = listed || row.key == "extract:rc:" + name;
-        if (!listed)
-            throw Error(report_path + ": " + name + " was extracted with C only and is not on the pending list as extract:rc:" + name);
-    }
 }
 
 }  // namespace arrivalcalc::bench

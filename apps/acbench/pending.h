@@ -19,11 +19,4 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 // Cells listed as arrivalcalc:liberty:CELL/CORNER/present, to be left out of that corner's Liberty
 std::map<std::string, std::string> cells_left_out(const std::vector<PendingRow>& rows, const std::string& corner);
 
-// Mode of each cell in build/extract/extract.txt: rc, or c after a failed RC extraction
-std::map<std::string, std::string> read_extraction_modes(const std::string& path);
-
-// A C-only cell must stand on the list as extract:rc:SHORT_NAME
-void check_extraction(const std::map<std::string, std::string>& modes, const std::vector<PendingRow>& rows,
-                      const std::vector<std::string>& cells, const std::string& report_path);
-
 }  // namespace arrivalcalc::bench

@@ -8,6 +8,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstring>
@@ -23,6 +24,9 @@ namespace arrivalcalc::bench {
 namespace fs = std::filesystem;
 
 namespace {
+
+// relative spacing of six significant digits
+constexpr double print_precision = 1e-5;
 
 struct Process {
     int status = 0;
@@ -79,6 +83,20 @@ Process run_in_folder(const std::vector<std::string>& arguments, const std::stri
     return process;
 }
 
+// A measure's echo and its print can differ in the last digit: print gives
+// a negative number one significant digit less (-1.86791e-08 against
+// -1.867914e-08). Both stand for one result when they agree to that digit.
+bool same_value(const std::string& first, const std::string& second)
+{
+    if (first == second)
+        return true;
+    std::optional<double> a = parse_number(first);
+    std::optional<double> b = parse_number(second);
+    if (!a || !b)
+        return false;
+    return std::abs(*a - *b) <= print_precision * std::max(std::abs(*a), std::abs(*b));
+}
+
 }  // namespace
 
 void write_file(const std::string& path, const std::string& text)
@@ -107,8 +125,12 @@ std::map<std::string, double> parse_results(const std::string& output, const Dec
         std::string name = lowercase(match[1].str());
         std::string text = match[2].str();
         auto seen = texts.find(name);
-        if (seen != texts.end() && seen->second != text)
-            throw Error("deck " + deck.name + ": " + name + " is printed as both " + seen->second + " and " + text);
+        if (seen != texts.end()) {
+            if (!same_value(seen->second, text))
+                throw Error("deck " + deck.name + ": " + name + " is printed as both " + seen->second + " and " +
+                            text);
+            continue;
+        }
         texts[name] = text;
         if (std::optional<double> value = parse_number(text))
             values[name] = *value;

@@ -57,7 +57,7 @@ ArcTables delay_tables(const Deck& deck, const CellDescription& cell, const Arc&
                 std::abs(second - second_rail) > settled_fraction * vdd)
                 throw Error("deck " + deck.name + ": at slew " + std::to_string(i) + ", load " + std::to_string(j) +
                             " the output ends its edges at " + volts(first) + " and " + volts(second) +
-                            ", not at its rails; output_resistance_ohm is too small for this cell");
+                            ", not at its rails; output_resistance_ohm or settle_margin_ns is too small for this cell");
 
             tables.cell_rise[i][j] = value("cell_rise");
             tables.cell_fall[i][j] = value("cell_fall");

@@ -36,7 +36,7 @@ json& cell_entry(json& root, const std::string& name)
 TEST(BenchCells, ProjectGridsReachTheBench)
 {
     CellSet set = read_cells(source_path("decks/cells.json"));
-    ASSERT_EQ(set.cells.size(), 4u);
+    ASSERT_EQ(set.cells.size(), 6u);
 
     for (const CellDescription& cell : set.cells) {
         SCOPED_TRACE(cell.name);
@@ -60,6 +60,18 @@ TEST(BenchCells, GarbledFileFails)
     cell_entry(root, "sky130_fd_sc_hd__inv_6")["load_pf"] = {0.0005, 0.002, 0.001, 0.5};
     message = error_of([&] { read_cells_text(root.dump(), "unordered.json"); });
     EXPECT_NE(message.find("increase strictly"), std::string::npos) << message;
+}
+
+TEST(BenchCells, SettleMarginDefaultsAndMustBePositive)
+{
+    CellSet set = read_cells(source_path("decks/cells.json"));
+    EXPECT_DOUBLE_EQ(set.find_cell("sky130_fd_sc_hd__inv_6")->settle_margin, 0.3e-9);
+    EXPECT_DOUBLE_EQ(set.find_cell("sky130_fd_sc_hd__mux2_4")->settle_margin, 1.0e-9);
+
+    json root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__inv_6")["settle_margin_ns"] = 0.0;
+    std::string message = error_of([&] { read_cells_text(root.dump(), "margin.json"); });
+    EXPECT_NE(message.find("settle_margin_ns must be a positive number"), std::string::npos) << message;
 }
 
 TEST(BenchCells, GridShortOfItsReachFails)

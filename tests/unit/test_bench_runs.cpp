@@ -207,6 +207,28 @@ TEST(BenchRunner, ReadsPrintLinesAndSkipsMeasureEchoes)
     EXPECT_NE(message.find("printed as both"), std::string::npos) << message;
 }
 
+TEST(BenchRunner, EchoAndPrintAgreeToTheirLastDigit)
+{
+    Deck deck;
+    deck.name = "probe";
+    deck.expected = {"settled_first_0_8"};
+
+    // print drops a digit on a negative value; the first text is kept
+    std::string echo = "settled_first_0_8 = -1.867914e-08\n";
+    EXPECT_DOUBLE_EQ(parse_results(echo + "settled_first_0_8 = -1.86791e-08\n", deck).at("settled_first_0_8"),
+                     -1.867914e-08);
+
+    // 0.9e-5 and 1.1e-5 apart, relative to the larger
+    EXPECT_EQ(error_of([&] { parse_results("settled_first_0_8 = 1.000009\nsettled_first_0_8 = 1.0\n", deck); }), "");
+    std::string message =
+        error_of([&] { parse_results("settled_first_0_8 = 1.0\nsettled_first_0_8 = 1.000011\n", deck); });
+    EXPECT_NE(message.find("printed as both"), std::string::npos) << message;
+
+    // a number and a word are never one value
+    message = error_of([&] { parse_results("settled_first_0_8 = 1.0\nsettled_first_0_8 = failed\n", deck); });
+    EXPECT_NE(message.find("printed as both"), std::string::npos) << message;
+}
+
 namespace {
 
 // Unit ramp lasting ramp into an RC of time constant tau, from the ramp's start

@@ -200,7 +200,8 @@ TEST(Spef, ConnectionFields)
 TEST(Spef, CouplingCapacitorKeepsBothNodes)
 {
     std::string text = header() + "*D_NET w 0.5\n*CONN\n*I d:X O\n*CAP\n1 d:X v:3 0.5\n*END\n";
-    const spef::Capacitor& capacitor = read(text).nets.at(0).capacitors.at(0);
+    spef::Spef parsed = read(text);
+    const spef::Capacitor& capacitor = parsed.nets.at(0).capacitors.at(0);
     EXPECT_EQ(capacitor.node, "d:X");
     EXPECT_EQ(capacitor.other_node, "v:3");
     EXPECT_NEAR(capacitor.value, 0.5e-12, 1e-24);
