@@ -71,10 +71,9 @@ First review
      - Yosys's ABC cannot map a 4-bit counter onto the eight planned cells.
      - serious
      - nand2_1 is characterised with the other cells.
-     - nand2_1 is characterised in every CI run, but it is left out of the
-       tt Liberty while it misses the kit median
-       (``arrivalcalc:liberty:sky130_fd_sc_hd__nand2_1/tt/present``). The
-       mapping test is not built yet (``yosys:mapping:counter``).
+     - nand2_1 is characterised in every CI run and written into the tt
+       Liberty. The mapping test is not built yet
+       (``yosys:mapping:counter``).
    * - R8
      - The lesson's 157.9 fF Ceff is OpenSTA's own figure; a correct DMP on
        the same tables gives about 154.6 fF.
@@ -145,3 +144,65 @@ Second review
        both D edges at slews off the grid and at every corner, and holds the
        written values to 5% or 2 ps. It comes with the sequential cells.
      - Not built yet: ``bench:constraints:setup_hold``.
+
+Review of the extraction change
+-------------------------------
+
+The change from RC to capacitance-only extraction was reviewed by one reviewer
+who had no part in it. The reviewer read the model cards, the extracted
+netlists, ngspice's BSIM4 source and signoff's source, and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A capacitance-only netlist that comes out with no capacitor is judged
+       by signoff as plain, against 25% instead of 10%. With RC, the resistor
+       count was the script's only test of success.
+     - serious
+     - ``magic/extract.tcl`` fails a cell whose netlist has no capacitor on a
+       signal port, and a cell that fails to extract, naming it. A
+       ``[[goal]]`` holds ``kit_median_error_tt_extracted_pct`` to 10% and
+       fails when the figure is missing.
+     - ``extract_netlist_checks`` (``ports-none``, ``ports-one-zero``,
+       ``ports-garbled``) and ``extract_refusals`` in ctest; the goal in
+       ``signoff/arrivalcalc.toml``.
+   * - X2
+     - A command bench includes signoff's netlist file, which holds only
+       ``.include`` lines with absolute paths. A cache key that hashed
+       includes one level deep would hold those paths.
+     - serious
+     - The key replaces includes recursively, so it never holds a path.
+     - ``BenchCache.ChangedNestedIncludeMisses`` and
+       ``BenchCache.SameDeckFromTwoFoldersHitsOneEntry``.
+   * - X3
+     - The two modes differ in capacitance as well as resistance (inv_6's Y
+       holds 1.52 fF with capacitance only and 2.95 fF with ``extresist``),
+       so the gap between them is not resistance alone.
+     - minor
+     - The choice rests on the model cards. A run with ``nrd=0 nrs=0`` on
+       every device line of the RC netlists splits the two effects.
+     - The capacitance table and the nand2_1 side-by-side table in
+       ``doc/characterisation.md``, from ``tools/compare-extraction``.
+   * - X4
+     - special_nfet_01v8 has ``nrd = nrs = 0`` and no model has gate
+       resistance, so capacitance-only extraction leaves these without any
+       resistance.
+     - minor
+     - ``doc/characterisation.md`` says so. dfrtp_2's CLK to Q is measured
+       once in both modes.
+     - Not built yet: the measurement comes with the sequential cells
+       (``bench:cell:dfrtp_2``).
+   * - X5
+     - The plan's figures did not match the data (buf_1's median with
+       capacitance only is 10.5%, nand2_1's terminal resistors run from 27 to
+       256 Ω).
+     - minor
+     - The measured figures are quoted.
+     - The tables of ``doc/characterisation.md``, each naming its run.

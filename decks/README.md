@@ -35,13 +35,15 @@ by the kit's slew derate.
 | `slew_reach_ns` | a cell's own slew reach where it differs from `reach` (10 ns for buf_1) |
 | `side_states` | the levels of the other inputs for an arc, one session each; `{}` when there are none |
 | `output_resistance_ohm` | an upper bound on the cell's output resistance, used only to make each transient long enough |
+| `settle_margin_ns` | time left after each ramp for the cell's own delay, 0.3 ns unless given (1 ns for mux2_4, whose S path is slow) |
 | `slew_ns`, `load_pf` | the index grid of every table of the cell |
 
-The transient after each ramp lasts 0.3 ns plus eight time constants of
-`output_resistance_ohm` and the load. The deck measures the output at the end
-of each edge, and a point whose output has not reached its rail within 1% of
-the supply fails the run with a message that names the deck and the point. The
-fix is a larger `output_resistance_ohm`.
+The transient after each ramp lasts `settle_margin_ns` plus eight time
+constants of `output_resistance_ohm` and the load. The deck measures the
+output at the end of each edge, and a point whose output has not reached its
+rail within 1% of the supply fails the run with a message that names the deck
+and the point. The fix is a larger `output_resistance_ohm` where the point has
+a large load, and a larger `settle_margin_ns` where it has a small one.
 
 Where a cell has several side states for an arc, every state is simulated and
 each table point takes the delay of the slowest state, with that state's

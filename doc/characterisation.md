@@ -2,65 +2,205 @@
 
 We characterise the bench's cells ourselves because the calculator is held to
 ngspice, and ngspice runs the Magic-extracted netlists, not the netlists behind
-the kit's tables. The chain is short. `magic/extract.tcl` extracts each cell
-from the kit's `.mag` view with `extresist` and `ext2spice` (`cthresh 0`) into
-`build/extract/CELL.spice`, with the ports rewritten into the kit SPICE
-netlist's order. `acbench characterise` then fills the deck templates in
-`decks/`, runs them in ngspice and writes `build/lib/CORNER/arrivalcalc_CORNER.lib`.
-The copy under `lib/` is committed, and signoff's `rebuilt` check holds it
-equal to the one just built.
+the kit's tables. `magic/extract.tcl` extracts each cell from the kit's `.mag`
+view with its capacitance (`extract all`, then `ext2spice` with `cthresh 0`
+and no `extresist`) into `build/extract/CELL.spice`, with the ports rewritten
+into the kit SPICE netlist's order. `acbench characterise` then fills the deck
+templates in `decks/`, runs them in ngspice and writes
+`build/lib/CORNER/arrivalcalc_CORNER.lib`. The copy under `lib/` is committed,
+and signoff's `rebuilt` check holds it equal to the one just built.
 
 | Item | Choice |
 |---|---|
+| Cells | inv_6, clkbuf_4, buf_1, nand2_1, nand3_2, mux2_4 |
+| Extraction | capacitance only; Magic's resistors are kept for comparison runs (`EXTRACT_MODE=rc`) |
 | Device models | `libs.tech/combined/sky130.lib.spice`, section tt |
 | Sessions | one per cell, arc and side state, plus one per cell for pin capacitance; each loads the models once and changes the ramp and load with `alter` |
 | Input edge | a straight ramp whose 20 to 80% time is the index slew |
 | Thresholds, units, conditions | read from the kit's tt Liberty header and written unchanged |
 | Delay and slew | 50% to 50%, and 20 to 80% divided by the slew derate, on both output edges of one transient |
+| Side states | every state is simulated and the slowest is written per table point |
 | Pin capacitance | charge over swing on each edge, 0.1 ns ramp, 1 fF load |
 | Grids | our own, geometric, every load index to 0.5 pF and buf_1's slew index to 10.24 ns (see `decks/README.md`) |
 | Workers | two, each in its own run folder under `build/runs/`, one thread per ngspice run |
 | Cache | `build/cache/`, keyed on the SHA-256 of the deck text with every `.include` and `.lib` replaced by the SHA-256 of its content |
 
 A failed run, a missing named result or a non-finite one is an error that
-names the deck. It is never cached and never replaced by a value.
+names the deck. It is never cached and never replaced by a value. The same
+holds for extraction: a cell whose layout is missing or fails to extract, and a
+netlist with no capacitor on one of its signal ports, stop the script with the
+cell's name. Without the capacitor check a netlist that came out bare would be
+judged by signoff as a plain netlist, against 25% instead of 10%.
+
+## Arcs
+
+| Cell | Arc | Sense | Side states simulated |
+|---|---|---|---|
+| inv_6 | A to Y | negative_unate | none |
+| clkbuf_4, buf_1 | A to X | positive_unate | none |
+| nand2_1 | A, B to Y | negative_unate | the other input high |
+| nand3_2 | A, B, C to Y | negative_unate | the other two inputs high |
+| mux2_4 | A0 to X | positive_unate | S low, A1 low and high |
+| mux2_4 | A1 to X | positive_unate | S high, A0 low and high |
+| mux2_4 | S to X | positive_unate | A0 low, A1 high |
+| mux2_4 | S to X | negative_unate | A0 high, A1 low |
+
+mux2_4's S arcs are written as the kit writes them, as two timing groups
+without `when`, one for each data order. The S path is slow (a 282 ps falling
+delay into 0.5 fF at the fastest slew, in our first run of its deck), so mux2_4 leaves 1 ns rather than
+0.3 ns after each ramp for the cell's own delay (`settle_margin_ns` in
+`decks/cells.json`). With the default margin its output had not reached the
+rail at the end of the edge, and acbench stopped on that point.
+
+## Why capacitance only
+
+The device models already hold the source and drain access resistance. The
+combined models read for this change are `continuous/models_fet.spice` and,
+for special_nfet_01v8, the `sky130_fd_pr__special_nfet_01v8__tt.pm3.spice`
+that section tt includes:
+
+| Device | `nrd`, `nrs` default | `rsh` (Ω/□) | Per terminal in nand2_1 |
+|---|---|---|---|
+| nfet_01v8 | 0.14/w | 89.1·nf/w + 443.5 | 125 Ω (w = 0.65) |
+| pfet_01v8_hvt | 0.14/w | 361·nf/w + 1489 | 259 Ω (w = 1) |
+| special_nfet_01v8 | 0 | 1.0 | none |
+
+Both model cards set `rdsmod = 0`, and the access resistance `rsh·nrd` and
+`rsh·nrs` still applies (the RC run with `nrd=0 nrs=0` below is 5% faster than
+plain RC). ext2spice writes no `nrd` or `nrs`, so the defaults hold for every
+extracted device. `extresist` then adds Magic's own diffusion
+and contact resistors on top (Magic's rules give 120 and 197 Ω/□ for n and p
+diffusion and 185 and 585 Ω for their contacts). In the RC extraction of
+nand2_1 the resistors at the device source and drain terminals are:
+
+| Device | Drain | Source |
+|---|---|---|
+| X0 pfet (A) | 256.3 Ω (VPWR) | 26.6 Ω (Y) |
+| X1 nfet (A) | 140.5 Ω (Y) | 49.8 Ω to X2 (internal node) |
+| X2 nfet (B) | 49.8 Ω to X1 (internal node) | 158.0 Ω (VGND) |
+| X3 pfet (B) | 26.6 Ω (Y) | 254.1 Ω (VPWR) |
+
+So an RC-extracted device carries both the model's 125 or 259 Ω and Magic's
+27 to 256 Ω at the same terminal. We extract with capacitance only because of
+the model cards, not because that variant meets the kit median.
+
+Two things go without resistance in a capacitance-only netlist. No model has
+gate resistance, so the poly resistance that `extresist` extracts is lost.
+special_nfet_01v8 (four devices in each flip-flop) has `nrd = nrs = 0`, so its
+source and drain have no resistance at all. dfrtp_2's CLK to Q will be
+measured once in both modes when the sequential cells are characterised.
+
+The two modes differ in capacitance as well, because `extresist` splits each
+net into nodes with capacitance of their own to the substrate. The capacitance
+on each signal net, from `build/compare/MODE/netlists/extract.txt` of the run
+below, in fF:
+
+| Cell | Pin | Capacitance only | RC |
+|---|---|---|---|
+| inv_6 | A, Y | 1.500, 1.517 | 2.555, 2.948 |
+| clkbuf_4 | A, X | 0.420, 0.956 | 0.532, 1.516 |
+| buf_1 | A, X | 0.410, 0.361 | 0.504, 0.521 |
+| nand2_1 | A, B, Y | 0.342, 0.357, 0.555 | 0.574, 0.601, 1.046 |
+| nand3_2 | A, B, C, Y | 0.519, 0.616, 0.575, 1.095 | 0.824, 0.987, 0.920, 2.089 |
+| mux2_4 | A0, A1, S, X | 0.373, 0.350, 1.155, 0.949 | 0.565, 0.578, 1.548, 1.501 |
+
+The gap between the modes is therefore not resistance alone. To split the two
+effects we also characterise the RC netlists with `nrd=0 nrs=0` written on
+every device line, which keeps Magic's resistors and capacitance and removes
+the model's access resistance.
+
+## The modes against the kit
+
+`tools/compare-extraction` characterises the six cells from four kinds of
+netlist and runs `signoff run signoff/compare.toml -D mode=MODE --only
+reference` on each. The kit's plain netlist is its own subcircuit from
+`sky130_fd_sc_hd.spice`. The medians below were computed by
+`tools/kit_medians.tcl` from signoff's `models/reference.MODE.csv` of each
+run, as the error of each of our table entries relative to the kit's table
+interpolated at our index point. The library figure of each run is signoff's
+own, from its `report.json`.
+
+| Cell | Plain, signed | Plain, absolute | C only, signed | C only, absolute | RC, signed | RC, absolute | RC with nrd=0 nrs=0 |
+|---|---|---|---|---|---|---|---|
+| inv_6 | −11.9% | 11.9% | −3.1% | 5.0% | +11.9% | 11.9% | 8.2% |
+| clkbuf_4 | −14.1% | 14.1% | −3.3% | 5.5% | +7.6% | 7.6% | 4.4% |
+| buf_1 | −6.9% | 10.6% | +10.5% | 10.5% | +13.8% | 13.8% | 8.5% |
+| nand2_1 | +1.3% | 7.3% | +9.7% | 9.7% | +21.6% | 21.6% | 16.2% |
+| nand3_2 | −8.5% | 9.4% | +2.9% | 5.4% | +20.1% | 20.1% | 14.2% |
+| mux2_4 | −12.9% | 12.9% | +2.5% | 5.1% | +15.0% | 15.0% | 8.8% |
+| library | −10.1% | 11.30% | +3.7% | 5.93% | +16.3% | 16.27% | 10.03% |
+
+Every median of the last run is positive, so its signed and absolute medians
+are equal. The absolute library medians are signoff's own figures, which our
+script gives to the same first decimal. signoff judged the plain run as plain
+(`kit_median_error_tt_plain_pct`, bound 25%) and the others as extracted
+(bound 10%). These figures come from one run of
+`COMPARE_JOBS=6 tools/compare-extraction` at commit 4d04d0d on the 8-core
+development machine (4 minutes 9 seconds).
+
+One nand2_1 arc at one table point shows where the time goes: A falling with B
+high (`cell_rise`), 0.16 ns input slew, 0.05 pF load, from the same run.
+
+| Netlist | cell_rise |
+|---|---|
+| kit's plain netlist | 456.7 ps |
+| capacitance only | 464.8 ps |
+| RC | 493.8 ps |
+| RC with nrd=0 nrs=0 | 468.8 ps |
+| kit's table, interpolated | 396.9 ps |
+
+The RC netlist is 5.3% slower than the same netlist with `nrd=0 nrs=0`, which
+is the access resistance counted a second time. Without the model's share the
+RC netlist lies within 0.9% of the capacitance-only one, the rest being
+Magic's resistors against the model's and the extra capacitance. The kit's
+plain netlist in our ngspice is 15% slower than the kit's table at this point,
+so much of the distance to the kit lies in the models and the simulator, not
+in the extraction.
 
 ## Results at tt
 
-The figures come from `.ci/run` on a clean clone of commit 6417b9f with an empty
-HOME and a cold cache, on the 8-core development machine.
+The figures come from `.ci/run` on a clean clone of commit 4d04d0d with CI set,
+an empty HOME and a cold cache, on the 8-core development machine.
 
 | Figure | Value |
 |---|---|
-| ngspice sessions | 9 (5 delay, 4 pin capacitance) |
-| ngspice CPU seconds | 142.1 |
-| characterisation wall time | 74.8 s on two workers |
-| whole `.ci/run` | 195 s |
-| signoff verdict | SIGNOFF OPEN, with the two left-out cells below open |
-| kit median error at tt, written cells | 9.80% (limit 10%) |
-| signoff `arcs` | 18 of 18 items within 5% or 2 ps, on and between grid points |
+| ngspice sessions | 20 (14 delay, 6 pin capacitance) |
+| ngspice CPU seconds | 209.1 |
+| characterisation wall time | 105.3 s on two workers |
+| whole `.ci/run` | 218 s, unit tests and their sanitizer build included |
+| signoff verdict | SIGNOFF PASS |
+| kit median error at tt (signoff's figure) | 5.93% (limit 10%) |
+| signoff `arcs` | 107 of 107 items within 5% or 2 ps, on and between grid points |
 
-Signoff's `reference` check compares our tables with the kit's at the kit's
-index points. Our tables are slower than the kit's for every cell. In one
-side-by-side ngspice run of nand2_1 (A falling with B high, 122 ps ramp,
-63 fF load), the kit's plain transistor netlist rose in 537 ps, our extracted
-netlist in 581 ps, and the kit's table gives 462 ps. So part of the gap lies in
-the models and part in the extracted source and drain resistance (diffusion
-contacts of 185 and 585 ohm per cut in Magic's rules).
+Every cell is written into the tt Liberty. The per-cell medians of the same
+run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
 
-| Cell | Kit median error at tt | In the tt Liberty |
+| Cell | Signed median | Absolute median |
 |---|---|---|
-| clkbuf_4 | 7.6% | yes |
-| inv_6 | 11.9% | yes |
-| buf_1 | 13.8% | no, listed on `signoff/pending` |
-| nand2_1 | 21.6% | no, listed on `signoff/pending` |
+| inv_6 | −3.1% | 5.0% |
+| clkbuf_4 | −3.3% | 5.5% |
+| buf_1 | +10.5% | 10.5% |
+| nand2_1 | +9.7% | 9.7% |
+| nand3_2 | +2.9% | 5.4% |
+| mux2_4 | +2.5% | 5.1% |
 
-The per-cell medians were taken from signoff's `models/reference.tt.csv` of the
-run with all four cells. The library median with all four cells was 13.6%. We
-left out the cell that signoff named furthest, one at a time, until the
-library met its bar: nand2_1 first, then buf_1 (11.1% without nand2_1). A left-out
-cell is still simulated in every run, and it returns to the Liberty when its
-row leaves the pending list.
+The bound is on the library median, one figure for the corner, and per-cell
+medians are printed for the record. buf_1's tables are slower than the kit's
+at 343 of its 384 compared points, and those from the kit's plain netlist at
+99 (comparison run above), so its extracted capacitance turns it from faster
+than the kit into slower, by about the same median distance.
+
+The Liberty built in two runs of the same decks is not equal to the last
+digit: ngspice's results moved by up to about 1e-4 of a value between the run
+above and the one that wrote `lib/tt/`. signoff's `rebuilt` check allows 1% or
+0.5 ps, and passed.
+
+Signoff's `reference` check compares our tables with the kit's at our index
+points that lie inside the kit's index range, with the kit's table
+interpolated there (the index column of its `models/reference.tt.csv` holds
+our table's indices). Its library median is the figure that the `[[goal]]` in
+`signoff/arrivalcalc.toml` holds to 10%. The goal fails when the figure is
+missing, which is what a run would show if the netlists were judged as plain.
 
 ## Sequential cells
 
