@@ -42,8 +42,9 @@ First review
        of mux2_4's arcs without an ngspice comparison.
      - serious
      - Each bench deck switches every input of its driver in turn.
-     - Not built yet: ``bench:nets:tuning`` and ``bench:cell:*`` on the
-       pending list.
+     - nand3_2's three arcs and mux2_4's four are characterised and held
+       by signoff's arcs check at tt. The bench decks are not built yet
+       (``bench:nets:tuning``).
    * - R4
      - A copied CMake build tree records absolute paths, so a fault's build
        compiled the original sources and the fault was never planted.
