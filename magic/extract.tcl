@@ -84,12 +84,13 @@ foreach short $cells {
         if {![file isfile $path]} {
             error "ext2spice wrote no netlist"
         }
-        reorder_ports $path $cell [kit_ports $kit_spice $cell]
+        set ports [kit_ports $kit_spice $cell]
+        reorder_ports $path $cell $ports
         set summary [netlist_summary $path]
         if {$mode eq "rc" && [dict get $summary resistors] == 0} {
             error "RC extraction gave no resistor"
         }
-        set capacitance [signal_capacitance $path [kit_ports $kit_spice $cell] $power_ports]
+        set capacitance [signal_capacitance $path $summary $ports $power_ports]
     } message]
 
     if {$status != 0} {
@@ -100,11 +101,11 @@ foreach short $cells {
         continue
     }
 
-    set ports {}
+    set columns {}
     foreach {port farads} $capacitance {
-        lappend ports $port=[femtofarads $farads]
+        lappend columns $port=[femtofarads $farads]
     }
-    puts $report "$short $mode [dict get $summary resistors] [dict get $summary capacitors] [join $ports { }]"
+    puts $report "$short $mode [dict get $summary resistors] [dict get $summary capacitors] [join $columns { }]"
 }
 
 close $report

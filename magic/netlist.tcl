@@ -99,8 +99,8 @@ proc netlist_summary {path} {
 
 # Every signal port must carry capacitance: signoff judges a netlist with
 # none as a plain one, against a looser bound than an extracted one.
-proc signal_capacitance {path ports power_ports} {
-    set nets [dict get [netlist_summary $path] nets]
+proc signal_capacitance {path summary ports power_ports} {
+    set nets [dict get $summary nets]
     set result {}
     set bare {}
     foreach port $ports {

@@ -9,6 +9,10 @@ set nand2_ports {A B VGND VNB VPB VPWR Y}
 set inv_ports {A VGND VNB VPB VPWR Y}
 set power {VGND VNB VPB VPWR}
 
+proc port_capacitance {path ports power_ports} {
+    signal_capacitance $path [netlist_summary $path] $ports $power_ports
+}
+
 proc rounded {pairs} {
     set result {}
     foreach {name farads} $pairs {
@@ -28,27 +32,27 @@ test value-garbled {a value that is not a number fails} -body {
 
 # signal ports
 test ports-every-port {capacitance summed per signal port, power ports left out} -body {
-    rounded [signal_capacitance $cases/capacitors_on_every_port.spice $nand2_ports $power]
+    rounded [port_capacitance $cases/capacitors_on_every_port.spice $nand2_ports $power]
 } -result {A 0.200 B 0.050 Y 0.160}
 
 test ports-split-nets {extresist's split nodes count for their net} -body {
-    rounded [signal_capacitance $cases/split_nets.spice $inv_ports $power]
+    rounded [port_capacitance $cases/split_nets.spice $inv_ports $power]
 } -result {A 11.500 Y 2.250}
 
 test ports-none {a netlist without capacitors fails} -body {
-    signal_capacitance $cases/no_capacitors.spice $nand2_ports $power
+    port_capacitance $cases/no_capacitors.spice $nand2_ports $power
 } -returnCodes error -match glob -result {*no_capacitors.spice: no capacitor on signal port A, B, Y}
 
 test ports-one-zero {one port with only a zero capacitor fails, naming that port alone} -body {
-    signal_capacitance $cases/one_port_zero.spice $nand2_ports $power
+    port_capacitance $cases/one_port_zero.spice $nand2_ports $power
 } -returnCodes error -match glob -result {*one_port_zero.spice: no capacitor on signal port B}
 
 test ports-garbled {a capacitor value that is not a number fails with its line} -body {
-    signal_capacitance $cases/garbled_capacitor.spice $inv_ports $power
+    port_capacitance $cases/garbled_capacitor.spice $inv_ports $power
 } -returnCodes error -match glob -result {*garbled_capacitor.spice:6: value 'fast' is not a number}
 
 test ports-missing-file {a missing netlist fails} -body {
-    signal_capacitance $cases/absent.spice $inv_ports $power
+    port_capacitance $cases/absent.spice $inv_ports $power
 } -returnCodes error -match glob -result {*absent.spice: no such netlist}
 
 # counts
