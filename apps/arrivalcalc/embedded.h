@@ -5,5 +5,6 @@ namespace arrivalcalc::lesson {
 
 extern const char netlist_text[];
 extern const char spef_text[];
+extern const char constraints_text[];
 
 }  // namespace arrivalcalc::lesson

@@ -1,0 +1,229 @@
+#include "rc/response.h"
+
+#include "util/error.h"
+
+#include <Eigen/Sparse>
+#include <Eigen/SparseCholesky>
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+namespace arrivalcalc::rc {
+
+namespace {
+
+using SparseMatrix = Eigen::SparseMatrix<double>;
+using Vector = Eigen::VectorXd;
+
+// Nodal equations C dv/dt + G v = g e(t) over the unknown nodes. With a
+// series resistance every node is unknown; without one the root follows
+// the ramp and drops out.
+struct Network {
+    SparseMatrix conductance;
+    Vector capacitance;
+    Vector source;                              // current per unit of e(t)
+    std::vector<int> unknown;                   // tree node -> unknown, -1 for a held root
+};
+
+Network build_network(const Tree& tree, double series_resistance)
+{
+    Network network;
+    std::size_t count = tree.nodes.size();
+    bool held_root = series_resistance <= 0.0;
+
+    network.unknown.assign(count, -1);
+    int next = 0;
+    for (std::size_t i = 0; i < count; ++i) {
+        if (!(held_root && i == 0))
+            network.unknown[i] = next++;
+    }
+
+    network.capacitance = Vector::Zero(next);
+    network.source = Vector::Zero(next);
+    std::vector<Eigen::Triplet<double>> entries;
+
+    for (std::size_t i = 0; i < count; ++i) {
+        int row = network.unknown[i];
+        if (row >= 0)
+            network.capacitance[row] = tree.nodes[i].capacitance();
+    }
+
+    if (!held_root) {
+        double conductance = 1.0 / series_resistance;
+        entries.emplace_back(0, 0, conductance);
+        network.source[0] += conductance;
+    }
+
+    for (std::size_t i = 1; i < count; ++i) {
+        const Node& node = tree.nodes[i];
+        if (!(node.resistance > 0.0))
+            throw Error("net " + tree.net + ": resistor to node " + node.name + " is not positive");
+        double conductance = 1.0 / node.resistance;
+        int child = network.unknown[i];
+        int parent = network.unknown[node.parent];
+
+        entries.emplace_back(child, child, conductance);
+        if (parent >= 0) {
+            entries.emplace_back(parent, parent, conductance);
+            entries.emplace_back(child, parent, -conductance);
+            entries.emplace_back(parent, child, -conductance);
+        } else {
+            network.source[child] += conductance;
+        }
+    }
+
+    network.conductance.resize(next, next);
+    network.conductance.setFromTriplets(entries.begin(), entries.end());
+    return network;
+}
+
+// The whole net as one capacitor when it has no resistor
+Tree collapse(const Tree& tree)
+{
+    Tree single;
+    single.net = tree.net;
+    Node node;
+    node.name = tree.nodes.at(0).name;
+    node.ground_capacitance = tree.total_capacitance();
+    single.nodes.push_back(node);
+    return single;
+}
+
+struct Tracker {
+    std::vector<Crossings> times;
+    std::vector<int> passed;                    // levels passed so far, 0 to 3
+
+    explicit Tracker(std::size_t count) : times(count), passed(count, 0) {}
+
+    void step(std::size_t node, double previous_time, double previous_value, double time,
+              double value, const Levels& levels)
+    {
+        double* targets[] = {&times[node].lower, &times[node].middle, &times[node].upper};
+        double thresholds[] = {levels.lower, levels.middle, levels.upper};
+        while (passed[node] < 3 && value >= thresholds[passed[node]]) {
+            double threshold = thresholds[passed[node]];
+            double share = value > previous_value ? (threshold - previous_value) / (value - previous_value)
+                                                  : 1.0;
+            *targets[passed[node]] = previous_time + std::clamp(share, 0.0, 1.0) * (time - previous_time);
+            ++passed[node];
+        }
+    }
+
+    bool complete() const
+    {
+        return std::all_of(passed.begin(), passed.end(), [](int count) { return count == 3; });
+    }
+};
+
+double ramp_value(const RampSource& source, double time)
+{
+    if (source.duration <= 0.0)
+        return time >= source.start ? 1.0 : 0.0;
+    return std::clamp((time - source.start) / source.duration, 0.0, 1.0);
+}
+
+}  // namespace
+
+Response tree_response(const Tree& input, const RampSource& source, const Levels& levels,
+                       int ramp_step_count, int tail_step_count)
+{
+    if (ramp_step_count < 1 || tail_step_count < 1)
+        throw Error("tree response: step counts must be positive");
+    if (!(levels.lower > 0.0 && levels.lower < levels.middle && levels.middle < levels.upper &&
+          levels.upper < 1.0))
+        throw Error("tree response: crossing levels must rise strictly between 0 and 1");
+    if (!(source.duration >= 0.0) || !(source.resistance >= 0.0) || !std::isfinite(source.start))
+        throw Error("tree response: ramp duration and resistance must be finite and not negative");
+
+    const Tree tree = input.lumped ? collapse(input) : input;
+    std::size_t count = tree.nodes.size();
+    Network network = build_network(tree, source.resistance);
+    bool held_root = network.unknown[0] < 0;
+
+    // slowest time constant is at most the Elmore delay from the source
+    std::vector<double> elmore_delay = elmore(tree);
+    double time_constant = source.resistance * tree.total_capacitance() +
+                           *std::max_element(elmore_delay.begin(), elmore_delay.end());
+    double window = 6.0 * time_constant;
+    if (window <= 0.0)
+        window = std::max(source.duration, 1e-15);
+
+    Response response;
+    Tracker tracker(count);
+    Vector voltage = Vector::Zero(network.capacitance.size());
+    double time = source.start;
+    double root_value = 0.0;
+
+    auto record = [&](double previous_time, const Vector& previous, double previous_root) {
+        for (std::size_t i = 0; i < count; ++i) {
+            int row = network.unknown[i];
+            double before = row >= 0 ? previous[row] : previous_root;
+            double after = row >= 0 ? voltage[row] : root_value;
+            tracker.step(i, previous_time, before, time, after, levels);
+        }
+    };
+
+    // trapezoidal steps of one size from time to end
+    auto advance = [&](double end, int steps) {
+        double step = (end - time) / steps;
+        SparseMatrix capacitance_step(network.capacitance.size(), network.capacitance.size());
+        capacitance_step.reserve(Eigen::VectorXi::Constant(network.capacitance.size(), 1));
+        for (int i = 0; i < network.capacitance.size(); ++i)
+            capacitance_step.insert(i, i) = network.capacitance[i] / step;
+        SparseMatrix left = capacitance_step + 0.5 * network.conductance;
+        SparseMatrix right = capacitance_step - 0.5 * network.conductance;
+
+        Eigen::SimplicialLDLT<SparseMatrix> solver(left);
+        if (solver.info() != Eigen::Success)
+            throw Error("net " + tree.net + ": nodal matrix cannot be factored");
+
+        for (int k = 0; k < steps; ++k) {
+            double next_time = time + step;
+            // right-hand limit at the start of a step: a step source is on
+            double now = source.duration > 0.0 ? ramp_value(source, time) : 1.0;
+            double next = ramp_value(source, next_time);
+            Vector rhs = right * voltage + 0.5 * (now + next) * network.source;
+            Vector previous = voltage;
+            double previous_root = root_value;
+            double previous_time = time;
+
+            voltage = solver.solve(rhs);
+            if (solver.info() != Eigen::Success)
+                throw Error("net " + tree.net + ": nodal solve failed");
+            time = next_time;
+            root_value = held_root ? next : 0.0;
+            record(previous_time, previous, previous_root);
+        }
+        response.steps += steps;
+    };
+
+    if (source.duration > 0.0) {
+        advance(source.start + source.duration, ramp_step_count);
+    } else if (held_root) {
+        root_value = 1.0;
+        tracker.step(0, time, 0.0, time, 1.0, levels);
+    }
+
+    for (int attempt = 0; attempt < 4 && !tracker.complete(); ++attempt) {
+        double length = window * (1 << attempt);
+        advance(time + length, tail_step_count);
+        response.window += length;
+    }
+
+    if (!tracker.complete()) {
+        for (std::size_t i = 0; i < count; ++i) {
+            if (tracker.passed[i] < 3)
+                throw Error("net " + tree.net + ": node " + tree.nodes[i].name +
+                            " did not pass the upper level within " + std::to_string(response.steps) +
+                            " steps");
+        }
+    }
+
+    response.nodes = tracker.times;
+    if (input.lumped)
+        response.nodes.assign(input.nodes.size(), tracker.times[0]);
+    return response;
+}
+
+}  // namespace arrivalcalc::rc

@@ -1,0 +1,166 @@
+#include "timing/design.h"
+
+#include "timing/arcs.h"
+#include "util/error.h"
+
+#include <set>
+
+namespace arrivalcalc::timing {
+
+const DesignNet* Design::find(const std::string& net) const
+{
+    auto found = index.find(net);
+    return found == index.end() ? nullptr : &nets[found->second];
+}
+
+const DesignNet* Design::net_of(const std::string& instance, const std::string& pin) const
+{
+    const netlist::Instance* cell = module->find_instance(instance);
+    if (!cell)
+        return nullptr;
+    const netlist::Connection* connection = cell->find_connection(pin);
+    if (!connection || connection->net.empty())
+        return nullptr;
+    return find(connection->net);
+}
+
+Design build_design(const netlist::Netlist& netlist, const liberty::Library& library)
+{
+    Design design;
+    design.module = &netlist.top();
+    design.file = netlist.file;
+    const netlist::Module& module = *design.module;
+
+    auto net_for = [&](const std::string& name) -> DesignNet& {
+        auto found = design.index.find(name);
+        if (found != design.index.end())
+            return design.nets[found->second];
+        design.index[name] = static_cast<int>(design.nets.size());
+        design.nets.push_back(DesignNet{name, std::nullopt, {}});
+        return design.nets.back();
+    };
+
+    auto set_driver = [&](DesignNet& net, const PinRef& pin, int line) {
+        if (net.driver)
+            fail_at(netlist.file, line,
+                    "net " + net.name + " has two drivers, " + net.driver->name() + " and " + pin.name());
+        net.driver = pin;
+    };
+
+    // ports
+    for (const netlist::Signal& signal : module.signals) {
+        if (signal.kind == "wire")
+            continue;
+        if (signal.kind == "inout")
+            fail_at(netlist.file, signal.line, "inout port " + signal.name + " cannot be timed");
+        std::vector<std::string> bits;
+        if (!signal.bus) {
+            bits.push_back(signal.name);
+        } else {
+            int step = signal.msb >= signal.lsb ? -1 : 1;
+            for (int bit = signal.msb;; bit += step) {
+                bits.push_back(signal.name + "[" + std::to_string(bit) + "]");
+                if (bit == signal.lsb)
+                    break;
+            }
+        }
+        for (const std::string& bit : bits) {
+            PinRef port{"", bit, "", nullptr};
+            DesignNet& net = net_for(bit);
+            if (signal.kind == "input")
+                set_driver(net, port, signal.line);
+            else
+                net.loads.push_back(port);
+        }
+    }
+
+    // cell pins
+    for (const netlist::Instance& instance : module.instances) {
+        const liberty::Cell* cell = library.find_cell(instance.cell);
+        if (!cell)
+            fail_at(netlist.file, instance.line,
+                    "cell " + instance.cell + " of " + instance.name + " is not in " + library.file);
+        for (const netlist::Connection& connection : instance.connections) {
+            const liberty::Pin* pin = cell->find_pin(connection.pin);
+            if (!pin)
+                fail_at(netlist.file, instance.line,
+                        "cell " + instance.cell + " has no pin " + connection.pin + " in " + library.file);
+            if (connection.net.empty())
+                continue;
+            PinRef reference{instance.name, connection.pin, instance.cell, cell};
+            DesignNet& net = net_for(connection.net);
+            if (pin->direction == "output")
+                set_driver(net, reference, instance.line);
+            else if (pin->direction == "input")
+                net.loads.push_back(reference);
+            else
+                fail_at(netlist.file, instance.line,
+                        instance.name + "." + connection.pin + " is " + pin->direction + ", which is not timed");
+        }
+    }
+
+    for (const DesignNet& net : design.nets) {
+        if (!net.driver && !net.loads.empty())
+            throw Error(netlist.file + ": net " + net.name + " has loads and no driver");
+    }
+    return design;
+}
+
+std::vector<const DesignNet*> level_order(const Design& design)
+{
+    std::vector<const DesignNet*> order;
+    std::set<std::string> placed;
+    std::vector<const DesignNet*> waiting;
+
+    for (const DesignNet& net : design.nets) {
+        if (!net.driver)
+            continue;
+        if (net.driver->port()) {
+            order.push_back(&net);
+            placed.insert(net.name);
+        } else {
+            waiting.push_back(&net);
+        }
+    }
+
+    // inputs that the driver's delay arcs start from
+    auto sources = [&](const DesignNet& net) {
+        std::vector<std::string> names;
+        const liberty::Pin* output = net.driver->library_cell->find_pin(net.driver->pin);
+        for (const liberty::TimingArc& arc : output->timing) {
+            if (!is_delay_arc(arc))
+                continue;
+            const DesignNet* input = design.net_of(net.driver->instance, arc.related_pin);
+            if (!input)
+                throw Error(design.file + ": " + net.driver->instance + "." + arc.related_pin +
+                            " starts a delay arc of " + net.driver->cell + " but is not connected");
+            names.push_back(input->name);
+        }
+        return names;
+    };
+
+    while (!waiting.empty()) {
+        std::vector<const DesignNet*> still;
+        for (const DesignNet* net : waiting) {
+            bool ready = true;
+            for (const std::string& name : sources(*net))
+                ready = ready && placed.count(name) > 0;
+            if (ready)
+                order.push_back(net);
+            else
+                still.push_back(net);
+        }
+        if (still.size() == waiting.size()) {
+            std::string names;
+            for (const DesignNet* net : still)
+                names += " " + net->name;
+            throw Error(design.file + ": a loop through delay arcs holds the nets" + names);
+        }
+        for (const DesignNet* net : order)
+            placed.insert(net->name);
+        waiting.swap(still);
+    }
+    return order;
+}
+
+}  // namespace arrivalcalc::timing

@@ -1,0 +1,203 @@
+#include "write/report.h"
+
+#include <cstdio>
+#include <string>
+#include <vector>
+
+namespace arrivalcalc::write {
+
+namespace {
+
+constexpr double pico = 1e12;
+constexpr double femto = 1e15;
+
+std::string format(const char* pattern, double value)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, pattern, value);
+    return buffer;
+}
+
+std::string edge_name(bool rising)
+{
+    return rising ? "rise" : "fall";
+}
+
+std::string padded(const std::string& text, std::size_t width)
+{
+    return text.size() >= width ? text + " " : text + std::string(width - text.size(), ' ');
+}
+
+void net_header(const timing::NetResult& net, std::ostream& out)
+{
+    out << "net " << net.net << "\n";
+    out << "  driver             " << net.driver.name();
+    if (!net.driver.port())
+        out << " (" << net.driver.cell << ")";
+    out << "\n";
+    if (net.parasitics)
+        out << "  parasitics         *D_NET total " << format("%.3f fF", net.spef_total * femto) << ", "
+            << net.node_count << " nodes, " << net.resistor_count << " resistors\n";
+    else
+        out << "  parasitics         none in the SPEF: pin capacitance only\n";
+    out << "  coupling           " << net.coupling_count << " coupling capacitors grounded, total "
+        << format("%.3f fF", net.coupling_total * femto) << "\n";
+    if (net.lumped)
+        out << "  no resistor        lumped load, wire delays are zero\n";
+}
+
+void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, std::ostream& out)
+{
+    out << "\n  arc " << (arc.from_pin.empty() ? "(input port)" : arc.from_pin + " -> " + arc.to_pin) << " "
+        << edge_name(edge.rising);
+    if (!arc.from_pin.empty())
+        out << " from " << arc.from_pin << " " << edge_name(edge.input_rising) << ", " << arc.timing_type
+            << (arc.timing_sense.empty() ? "" : ", " + arc.timing_sense);
+    if (edge.failed)
+        out << "   FAILED: " << edge.failure;
+    out << "\n";
+
+    out << "    input slew       " << format("%10.3f ps", edge.input_slew * pico) << "\n";
+    out << "    capacitance      wire " << format("%.3f fF", edge.wire_capacitance * femto) << ", pins "
+        << format("%.3f fF", edge.pin_capacitance * femto) << ", total "
+        << format("%.3f fF", edge.total_capacitance * femto) << "\n";
+    out << "    moments          y1 " << format("%.4f fF", edge.moments.y1 * femto) << ", y2 "
+        << format("%.4f fF ps", edge.moments.y2 * femto * pico) << ", y3 "
+        << format("%.4f fF ps^2", edge.moments.y3 * femto * pico * pico) << "\n";
+    if (edge.pi.reduced)
+        out << "    pi model         C2 " << format("%.3f fF", edge.pi.c2 * femto) << ", R "
+            << format("%.2f ohm", edge.pi.resistance) << ", C1 " << format("%.3f fF", edge.pi.c1 * femto)
+            << "\n";
+    else if (edge.moments.y2 == 0.0)
+        out << "    pi model         not reduced: no resistance, Ceff = y1\n";
+    else
+        out << "    pi model         not reduced: -y2/y1 " << format("%.3g s", edge.pi.time_constant)
+            << " is below 1e-16 s, Ceff = y1\n";
+
+    if (arc.from_pin.empty()) {
+        out << "    driver           ideal ramp of the input slew\n";
+    } else {
+        const dcalc::CeffResult& ceff = edge.ceff;
+        out << "    Ceff             " << format("%.3f fF", ceff.ceff * femto);
+        if (edge.total_capacitance > 0.0)
+            out << " (" << format("%.1f%%", 100.0 * ceff.ceff / edge.total_capacitance) << " of total)";
+        out << ", " << ceff.iterations << " iterations, " << (ceff.converged ? "converged" : "NOT CONVERGED")
+            << (ceff.outside ? ", outside the table: extrapolated" : "") << "\n";
+        out << "    driver model     ramp " << format("%.3f ps", ceff.driver.source.duration * pico)
+            << " from " << format("%.3f ps", ceff.driver.source.start * pico) << " behind "
+            << format("%.1f ohm", ceff.driver.source.resistance) << "\n";
+        out << "    driver delay     " << format("%10.3f ps", ceff.delay * pico) << " (table at Ceff)\n";
+        out << "    table slew       " << format("%10.3f ps", ceff.table_slew * pico) << " (at Ceff)\n";
+    }
+    out << "    driver-pin slew  " << format("%10.3f ps", edge.driver_pin_slew * pico) << " (tree response, "
+        << edge.response_steps << " steps)\n";
+
+    if (edge.loads.empty())
+        return;
+    std::size_t width = 8;
+    for (const timing::LoadResult& load : edge.loads)
+        width = std::max(width, load.pin.name().size() + 2);
+    out << "    " << padded("load", width) << "  Elmore ps  wire delay ps  far-end slew ps  receiver\n";
+    for (const timing::LoadResult& load : edge.loads) {
+        out << "    " << padded(load.pin.name(), width) << format("%11.3f", load.elmore * pico)
+            << format("%15.3f", load.wire_delay * pico) << format("%17.3f", load.far_end_slew * pico);
+        if (load.receiver_delay)
+            out << "  " << load.receiver_arc << " " << format("%.3f ps", *load.receiver_delay * pico)
+                << " into " << (load.receiver_effective ? "Ceff " : "")
+                << format("%.3f fF", load.receiver_load * femto)
+                << (load.receiver_outside ? ", extrapolated" : "");
+        if (load.receiver_failed)
+            out << "  receiver Ceff NOT CONVERGED";
+        out << "\n";
+    }
+}
+
+}  // namespace
+
+void arc_report(const timing::Analysis& analysis, std::ostream& out)
+{
+    for (const timing::NetResult& net : analysis.nets) {
+        net_header(net, out);
+        for (const timing::ArcResult& arc : net.arcs) {
+            for (const timing::EdgeResult& edge : arc.edges)
+                edge_block(arc, edge, out);
+        }
+        out << "\n";
+    }
+    if (analysis.failed_edges > 0)
+        out << analysis.failed_edges << " arc edges FAILED\n";
+}
+
+void arc_csv(const timing::Analysis& analysis, std::ostream& out)
+{
+    const std::vector<std::string> columns = {
+        "net", "driver", "driver_cell", "from_pin", "to_pin", "timing_type", "timing_sense", "edge",
+        "input_edge", "status", "input_slew_ps", "wire_fF", "pin_fF", "total_fF", "coupling_count",
+        "coupling_fF", "y1_fF", "y2_fF_ps", "y3_fF_ps2", "pi_reduced", "c2_fF", "r_ohm", "c1_fF", "ceff_fF",
+        "ceff_share", "iterations", "converged", "ceff_extrapolated", "driver_delay_ps", "table_slew_ps",
+        "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "load", "load_cell", "load_pin_fF",
+        "elmore_ps", "wire_delay_ps", "far_end_slew_ps", "receiver_arc", "receiver_load_fF", "receiver_load_is_ceff",
+        "receiver_delay_ps", "receiver_extrapolated"};
+
+    auto row = [&](const std::vector<std::string>& fields) {
+        for (std::size_t i = 0; i < fields.size(); ++i)
+            out << (i ? "," : "") << fields[i];
+        out << "\n";
+    };
+    auto number = [](double value) { return format("%.6g", value); };
+    row(columns);
+
+    for (const timing::NetResult& net : analysis.nets) {
+        for (const timing::ArcResult& arc : net.arcs) {
+            for (const timing::EdgeResult& edge : arc.edges) {
+                const dcalc::CeffResult& ceff = edge.ceff;
+                bool port = arc.from_pin.empty();
+                std::vector<std::string> fields = {
+                    net.net, net.driver.name(), net.driver.cell, arc.from_pin, arc.to_pin, arc.timing_type,
+                    arc.timing_sense, edge_name(edge.rising), edge_name(edge.input_rising),
+                    edge.failed ? "failed" : "ok", number(edge.input_slew * pico),
+                    number(edge.wire_capacitance * femto), number(edge.pin_capacitance * femto),
+                    number(edge.total_capacitance * femto), std::to_string(net.coupling_count),
+                    number(net.coupling_total * femto), number(edge.moments.y1 * femto),
+                    number(edge.moments.y2 * femto * pico), number(edge.moments.y3 * femto * pico * pico),
+                    edge.pi.reduced ? "1" : "0", number(edge.pi.c2 * femto), number(edge.pi.resistance),
+                    number(edge.pi.c1 * femto)};
+                if (port) {
+                    fields.insert(fields.end(), 7, "");
+                    fields.push_back(number(edge.driver_pin_slew * pico));
+                    fields.insert(fields.end(), 3, "");
+                } else {
+                    std::vector<std::string> driver = {
+                        number(ceff.ceff * femto),
+                        edge.total_capacitance > 0.0 ? number(ceff.ceff / edge.total_capacitance) : "",
+                        std::to_string(ceff.iterations), ceff.converged ? "1" : "0", ceff.outside ? "1" : "0",
+                        number(ceff.delay * pico), number(ceff.table_slew * pico),
+                        number(edge.driver_pin_slew * pico), number(ceff.driver.source.duration * pico),
+                        number(ceff.driver.source.start * pico), number(ceff.driver.source.resistance)};
+                    fields.insert(fields.end(), driver.begin(), driver.end());
+                }
+
+                if (edge.loads.empty()) {
+                    fields.resize(columns.size());
+                    row(fields);
+                    continue;
+                }
+                for (const timing::LoadResult& load : edge.loads) {
+                    std::vector<std::string> line = fields;
+                    std::vector<std::string> tail = {
+                        load.pin.name(), load.pin.cell, number(load.pin_capacitance * femto),
+                        number(load.elmore * pico), number(load.wire_delay * pico),
+                        number(load.far_end_slew * pico), load.receiver_arc,
+                        load.receiver_delay ? number(load.receiver_load * femto) : "",
+                        load.receiver_delay ? (load.receiver_effective ? "1" : "0") : "",
+                        load.receiver_delay ? number(*load.receiver_delay * pico) : "",
+                        load.receiver_delay ? (load.receiver_outside ? "1" : "0") : ""};
+                    line.insert(line.end(), tail.begin(), tail.end());
+                    row(line);
+                }
+            }
+        }
+    }
+}
+
+}  // namespace arrivalcalc::write

@@ -1,0 +1,16 @@
+#pragma once
+
+#include "timing/calculate.h"
+
+#include <ostream>
+
+namespace arrivalcalc::write {
+
+// Per net, driver arc and edge: the quantities behind each figure, in ps,
+// fF and ohm, with a line per load pin
+void arc_report(const timing::Analysis& analysis, std::ostream& out);
+
+// One row per net, arc, edge and load pin, with every quantity of the text
+void arc_csv(const timing::Analysis& analysis, std::ostream& out);
+
+}  // namespace arrivalcalc::write
