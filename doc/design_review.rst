@@ -81,21 +81,27 @@ First review
      - serious
      - Our Ceff is held to a hand computation of the same equations, and
        157.9 fF is only shown beside OpenSTA's output.
-     - Not built yet: ``calc:lesson:ceff``.
+     - ``Lesson.BufTwoRisingCeffMatchesHandComputation`` holds our 154.4 fF
+       to 0.1 fF of an independent computation (quoted table points, RK4 on
+       the pi); ``tools/compare-lesson`` prints OpenSTA's 157.9 fF beside it.
    * - R9
      - The table slew at Ceff was reported as the driver slew, although the
        driver pin's 20 to 80% time in the tree response differs.
      - minor
      - Report the driver-pin slew from the tree response beside the table
        slew, and compare it with ngspice.
-     - Not built yet: ``calc:tree:response`` and ``bench:nets:tuning``.
+     - The arc report gives both. ``SecondSimulation`` compares the tree
+       response with ngspice on the lesson ladder. The comparison with the
+       cells in ngspice is not built yet (``bench:nets:tuning``).
    * - R10
      - Lumping a net whose resistance is small against a weak driver zeroes
        67.7 ps of real wire delay (ebufn_2 at ss, 2 mm of met3).
      - serious
      - The pi division is guarded by the net's own time constant only. Any
        net with a resistor gets its wire delays from the tree response.
-     - Not built yet: ``calc:pi:model`` and ``calc:tree:response``.
+     - ``Dmp.ShortNetOnAWeakDriverKeepsItsWireDelay`` (151 ohm, 400 fF,
+       a 67 kohm driver: wire delay within 5% of Elmore) and the guard
+       cases of ``PiModel``. The ss bench rows are not built yet.
    * - R11
      - At ss, dfrtp_2 starts with Q at 1.28 V, the first clock edge gives no Q
        edge, the ``.measure`` fails and ngspice still exits 0.
@@ -115,7 +121,8 @@ First review
      - Dropping missed arcs during a run lets the C1 and C2 swap pass.
      - serious
      - The claimed set is a committed list and a run never drops an arc.
-     - Not built yet: ``bench:claimed:arcs`` and ``fault:pi:c1_c2_swapped``.
+     - The ``pi_c1_c2_swapped`` fault fails the lesson test today. The
+       committed claimed set is not built yet (``bench:claimed:arcs``).
    * - R14
      - As R6, on ebufn_2's falling far-end slew at ss, 4.0% low from
        extrapolation alone.

@@ -1,0 +1,149 @@
+# The calculation
+
+ArrivalCalc times a design net by net in level order. Each net becomes an RC
+tree rooted at its driver pin. For every delay arc of the driver and each
+output edge we reduce the tree to a pi model, find the effective capacitance
+(Ceff) by the Dartu, Menezes and Pileggi (DMP) iteration, take the driver
+delay from the Liberty table at Ceff, and drive the whole tree with the
+converged driver model to get the wire delay and slew at every load pin. The
+far-end slews become the input slews of the next stage.
+
+| Folder | Part |
+|---|---|
+| `src/rc` | RC tree, Elmore delay, moments and pi model (`moments`), tree response (`response`) |
+| `src/dcalc` | driver fit and DMP Ceff (`dmp`) |
+| `src/timing` | constraint reader, design graph and level order, arc selection, the whole run (`calculate`) |
+| `src/write` | arc report in text and CSV |
+
+## Nets and pins
+
+A net with a `*D_NET` in the SPEF is read into a tree with the driver as root.
+Coupling capacitors are placed whole on their node as ground capacitors, and
+the report gives their count and total. Every load pin gets its Liberty
+`rise_capacitance` or `fall_capacitance` for the edge. A net that the SPEF
+does not hold is its pins only, a lumped load.
+
+An input port drives its net with an ideal ramp of the slew that
+`set_input_transition` gives it, or its clock's `set_clock_transition`. An
+input whose slew is needed by a delay arc and is not set is an error.
+
+## Moments and pi model
+
+The first three moments of the driving-point admittance, y1, y2 and y3, come
+from the tree recursion (voltage moments from root to leaves, weighted
+capacitance from leaves to root). The pi model of O'Brien and Savarino is
+
+| Element | Value |
+|---|---|
+| C1 (far) | y2² / y3 |
+| C2 (near, at the driver) | y1 − C1 |
+| R | −y3² / y2³ |
+
+When the net's own time constant −y2/y1 is below 1e-16 s the pi is not
+formed and Ceff is y1. The guard looks at the net only, never at the driver,
+and a net with any resistor still gets its wire delays from the tree.
+
+## Effective capacitance
+
+The driver is a saturated ramp behind a resistance Rd. At a trial Ceff we
+look up the table delay and slew, and take Rd from the slope of the slew
+table in load divided by ln((1 − lower)/(1 − upper)), because the tail of an
+edge into a capacitor is the RC of the driver and its load. The ramp is then
+fitted so that one capacitor Ceff behind Rd crosses the table's lower and
+middle levels at the table's times (the table edge is taken as straight
+between them). If Rd alone would be slower than the table over that span, Rd
+is lowered to fit and the ramp becomes a step.
+
+The same source then drives the pi model, solved exactly with a matrix
+exponential. The new Ceff is the charge the pi has taken when its driver
+pin crosses the middle level, divided by that level. The search starts at
+C1 + C2 and stops when Ceff moves by less than 0.1%, or fails after 30
+iterations: the arc is then reported as failed with its last values and
+`arrivalcalc` exits with status 2. The driver delay is the table delay at the
+last Ceff, and a lookup past the table's grid is flagged in the report.
+
+We match the charge up to the pi's own middle crossing, because that is
+where the driver delay is read, and fit the ramp to the lower and middle
+levels, because the charge is counted only up to that point.
+
+## Tree response
+
+For the response the ramp is fitted again at the final Ceff, this time to the
+lower and upper levels, and drives the whole tree through Rd. The nodal
+equations are stepped with the trapezoidal rule and one sparse LDLT per step
+size: 200 steps over the ramp, so its corner falls on a step, and 300 over a
+tail of six times the slowest Elmore delay from the source. The tail is
+lengthened up to three times if a node has not passed the upper level, and the
+net fails after that.
+
+| Figure | From the response |
+|---|---|
+| wire delay | load pin's middle crossing less the driver pin's |
+| driver-pin slew | driver pin's lower to upper crossing, divided by the slew derate |
+| far-end slew | the same at the load pin |
+
+Levels and the derate come from the Liberty header, and a falling edge is
+read as 1 − v/VDD.
+
+## Receivers
+
+A load pin's receiver arc is looked up at the far-end slew. Into a net with
+resistance the receiver's own DMP Ceff is used, as the next stage will find
+it; into a pin-only net the table is read at the pins' capacitance. The worst
+arc from the pin is reported with its name.
+
+## Report
+
+`arrivalcalc` prints per net, arc and edge the input slew, the wire, pin and
+total capacitance, the coupling capacitors grounded, y1 to y3, C2, R and C1,
+Ceff with its share of the total and its iteration count, the fitted driver
+model, the driver delay, the table slew at Ceff and the driver-pin slew, and
+per load pin the Elmore delay, wire delay, far-end slew and receiver delay.
+`--csv FILE` writes the same as one row per net, arc, edge and load pin.
+
+## The lesson's example beside OpenSTA
+
+`tools/compare-lesson` runs `arrivalcalc` and OpenSTA 3.1.0 with
+`dmp_ceff_elmore` (`sta/lesson.tcl`) on the lesson's netlist, SPEF and
+constraints with the kit's tt Liberty. The figures below are its output on the
+build of the commit that added this file; ctest runs it as
+`lesson_sta_compare`. They are compared figures only, and no test holds our
+figures to OpenSTA's.
+
+| Figure | Edge | ArrivalCalc | OpenSTA | Difference |
+|---|---|---|---|---|
+| input slew at drv/A (ps) | rise | 34.015 | 34.015 | 0.0% |
+| pi C2, R, C1 | rise | 29.808 fF, 590.38 Ω, 144.783 fF | the same | 0.0% |
+| Ceff (fF) | rise | 154.447 | 157.928 | −2.2% |
+| driver delay (ps) | rise | 588.975 | 600.423 | −1.9% |
+| driver-pin slew (ps) | rise | 916.312 | 840.592 | +9.0% |
+| wire delay (ps) | rise | 112.786 | 104.318 | +8.1% |
+| far-end slew (ps) | rise | 931.114 | 861.035 | +8.1% |
+| rcv delay (ps) | rise | 141.098 | 140.482 | +0.4% |
+| Ceff (fF) | fall | 130.996 | 136.948 | −4.3% |
+| driver delay (ps) | fall | 328.990 | 338.553 | −2.8% |
+| driver-pin slew (ps) | fall | 452.581 | 397.486 | +13.9% |
+| wire delay (ps) | fall | 119.198 | 100.298 | +18.8% |
+| far-end slew (ps) | fall | 483.888 | 440.337 | +9.9% |
+| rcv delay (ps) | fall | 209.923 | 200.587 | +4.7% |
+
+The hand Elmore delay at rcv/A is 106.564 ps. OpenSTA's driver-pin slew is
+also a tree response (its "driver waveform slew"), and its table slew at Ceff
+is 758.6 ps against our 742.2 ps. Which of the two is nearer ngspice is the
+reference bench's question (`bench:nets:tuning`), not this comparison's.
+
+## How each figure is checked
+
+| Figure | Check |
+|---|---|
+| Elmore delay | `Lesson.ElmoreAtReceiverMatchesHandFigure`: R·(C/2 + Cpin) |
+| y1, y2, y3 | `Moments` tests: a sparse nodal solve on a branched net, and a one-resistor case by hand |
+| C2, R, C1 | `Lesson.PiValuesToTheirRounding`: a dense nodal solve of the ladder and the lesson's 29.8 fF, 590.4 Ω and 144.8 fF |
+| Ceff and driver delay | `Lesson.BufTwoRisingCeffMatchesHandComputation`: the same equations worked independently from four quoted points of buf_2's rise tables, to 0.1 fF and 0.05 ps |
+| wire delay, driver-pin and far-end slew | `SecondSimulation`: ngspice on the same ladder and driver model, to 0.5% or 0.5 ps |
+| receiver delay and input slew | `Lesson.ReceiverDelayByHand` and the Ceff test: bilinear lookups by hand on quoted points |
+| search limits | `Dmp` tests: both bracketing starts, the iteration limit, a Ceff past the grid, a lumped net, a short net on a weak driver |
+
+Two planted faults fail the lesson test: `pi_c1_c2_swapped` (C1 and C2
+swapped in the pi reduction) and `dmp_rise_fall_swapped` (each output edge
+takes the other edge's tables).
