@@ -56,15 +56,20 @@ std::vector<NetPin> net_pins(const spef::Spef& spef, const spef::Net& net,
                  cell_pin->direction + " in " + library.file);
 
         if (!pin.driver) {
-            if (!cell_pin->capacitance && !(cell_pin->rise_capacitance && cell_pin->fall_capacitance))
-                fail_at(library.file, cell_pin->line,
-                        "pin " + pin.pin + " of " + pin.cell + " has no capacitance for both edges");
-            pin.rise_capacitance = cell_pin->capacitance_for(true);
-            pin.fall_capacitance = cell_pin->capacitance_for(false);
+            pin.rise_capacitance = load_capacitance(*cell_pin, pin.cell, library.file, true);
+            pin.fall_capacitance = load_capacitance(*cell_pin, pin.cell, library.file, false);
         }
         result.push_back(pin);
     }
     return result;
+}
+
+double load_capacitance(const liberty::Pin& pin, const std::string& cell, const std::string& library_file,
+                        bool rising)
+{
+    if (!pin.capacitance && !(pin.rise_capacitance && pin.fall_capacitance))
+        fail_at(library_file, pin.line, "pin " + pin.name + " of " + cell + " has no capacitance for both edges");
+    return pin.capacitance_for(rising);
 }
 
 PinCapacitance pin_capacitance(const std::vector<NetPin>& pins, bool rising)

@@ -28,4 +28,9 @@ std::vector<NetPin> net_pins(const spef::Spef& spef, const spef::Net& net,
 
 PinCapacitance pin_capacitance(const std::vector<NetPin>& pins, bool rising);
 
+// A load pin's capacitance for one edge; a pin without it for both edges is
+// an error naming the Liberty file and line
+double load_capacitance(const liberty::Pin& pin, const std::string& cell, const std::string& library_file,
+                        bool rising);
+
 }  // namespace arrivalcalc::rc

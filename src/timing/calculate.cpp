@@ -21,6 +21,8 @@ using Slews = std::map<std::string, std::array<std::optional<double>, 2>>;
 struct NetTree {
     rc::Tree tree;
     std::vector<int> load_nodes;                // per DesignNet load
+    rc::Moments moments;
+    rc::PiModel pi;
 };
 
 class Calculator {
@@ -63,14 +65,10 @@ private:
     {
         if (pin.port())
             return 0.0;
-        const liberty::Pin* cell_pin = pin.library_cell->find_pin(pin.pin);
-        if (!cell_pin->capacitance && !(cell_pin->rise_capacitance && cell_pin->fall_capacitance))
-            fail_at(library_.file, cell_pin->line,
-                    "pin " + pin.pin + " of " + pin.cell + " has no capacitance for both edges");
-        return cell_pin->capacitance_for(rising);
+        return rc::load_capacitance(*pin.library_cell->find_pin(pin.pin), pin.cell, library_.file, rising);
     }
 
-    NetTree build_tree(const DesignNet& net, bool rising) const
+    NetTree make_tree(const DesignNet& net, bool rising) const
     {
         NetTree result;
         const spef::Net* extracted = parasitics(net.name);
@@ -118,6 +116,20 @@ private:
         return result;
     }
 
+    // Tree, moments and pi of a net for one edge, built once: a receiver's
+    // output net is needed again when its own stage is timed
+    const NetTree& net_tree(const DesignNet& net, bool rising)
+    {
+        auto key = std::make_pair(net.name, rising);
+        auto found = trees_.find(key);
+        if (found != trees_.end())
+            return found->second;
+        NetTree tree = make_tree(net, rising);
+        tree.moments = rc::admittance_moments(tree.tree);
+        tree.pi = rc::reduce_to_pi(tree.moments);
+        return trees_[key] = std::move(tree);
+    }
+
     void fill_net(NetResult& result, const DesignNet& net, const NetTree& tree) const
     {
         result.net = net.name;
@@ -138,8 +150,8 @@ private:
         edge.wire_capacitance = tree.tree.wire_capacitance();
         edge.pin_capacitance = tree.tree.pin_capacitance();
         edge.total_capacitance = tree.tree.total_capacitance();
-        edge.moments = rc::admittance_moments(tree.tree);
-        edge.pi = rc::reduce_to_pi(edge.moments);
+        edge.moments = tree.moments;
+        edge.pi = tree.pi;
     }
 
     void respond(EdgeResult& edge, const DesignNet& net, const NetTree& tree, const rc::RampSource& source)
@@ -173,17 +185,6 @@ private:
         }
     }
 
-    // Pi model of a receiver's output net, once per net and edge
-    const rc::PiModel& output_pi(const DesignNet& net, bool rising)
-    {
-        auto key = std::make_pair(net.name, rising);
-        auto found = output_pis_.find(key);
-        if (found != output_pis_.end())
-            return found->second;
-        NetTree tree = build_tree(net, rising);
-        return output_pis_[key] = rc::reduce_to_pi(rc::admittance_moments(tree.tree));
-    }
-
     // The worst receiver arc from a load pin at its far-end slew. Into a
     // net with resistance it is the receiver's own DMP delay, as the next
     // stage will find it; otherwise the table at the pins' capacitance.
@@ -208,7 +209,7 @@ private:
                     double capacitance = 0.0;
                     bool outside = false;
                     bool effective = false;
-                    const rc::PiModel* pi = net && net->driver ? &output_pi(*net, rising_output) : nullptr;
+                    const rc::PiModel* pi = net && net->driver ? &net_tree(*net, rising_output).pi : nullptr;
                     if (pi && pi->reduced) {
                         dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising_output);
                         dcalc::CeffResult ceff =
@@ -283,9 +284,9 @@ private:
         ArcResult arc;
         arc.to_pin = port;
         arc.timing_type = "input port";
+        fill_net(result, net, net_tree(net, true));
         for (bool rising : {true, false}) {
-            NetTree tree = build_tree(net, rising);
-            fill_net(result, net, tree);
+            const NetTree& tree = net_tree(net, rising);
             EdgeResult edge;
             edge.rising = rising;
             edge.input_rising = rising;
@@ -308,8 +309,7 @@ private:
         const PinRef& driver = *net.driver;
         const liberty::Pin* output = driver.library_cell->find_pin(driver.pin);
         NetResult result;
-        std::array<NetTree, 2> trees = {build_tree(net, false), build_tree(net, true)};
-        fill_net(result, net, trees[1]);
+        fill_net(result, net, net_tree(net, true));
 
         for (const liberty::TimingArc& timing : output->timing) {
             if (!is_delay_arc(timing))
@@ -325,7 +325,7 @@ private:
                 dcalc::DriverTables tables = driver_tables(timing, rising);
                 if (!tables.delay)
                     continue;
-                const NetTree& tree = trees[rising ? 1 : 0];
+                const NetTree& tree = net_tree(net, rising);
                 EdgeResult edge;
                 edge.rising = rising;
                 edge.input_pin = timing.related_pin;
@@ -368,7 +368,7 @@ private:
     Design design_;
     std::map<std::string, const spef::Net*> parasitics_;
     Slews slews_;
-    std::map<std::pair<std::string, bool>, rc::PiModel> output_pis_;
+    std::map<std::pair<std::string, bool>, NetTree> trees_;
 };
 
 }  // namespace
