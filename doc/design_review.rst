@@ -42,17 +42,20 @@ First review
        of mux2_4's arcs without an ngspice comparison.
      - serious
      - Each bench deck switches every input of its driver in turn.
-     - nand3_2's three arcs and mux2_4's four are characterised and held
-       by signoff's arcs check at tt. The bench decks are not built yet
-       (``bench:nets:tuning``).
+     - ``acbench nets``: each deck runs one case per input and side state,
+       and ``build/bench/tt/nets.csv`` lists all eighteen arc edges of the
+       four drivers at every point (``BenchNetsDeck.SideInputsHoldTheirLevels``
+       checks the cases). Eight of them miss and stand on
+       ``signoff/pending``.
    * - R4
      - A copied CMake build tree records absolute paths, so a fault's build
        compiled the original sources and the fault was never planted.
      - serious
      - Every ``[[fault]]`` build removes ``build/cmake`` and configures from
        scratch in the copy.
-     - The ``r_unit_read_as_ohms`` fault in ``signoff/arrivalcalc.toml``,
-       which must turn the lesson test from pass to fail.
+     - The four ``[[fault]]`` entries in ``signoff/arrivalcalc.toml``: each
+       build removes ``build/cmake``, and each turns its bench row from pass
+       to fail (``doc/bench.md``).
    * - R5
      - Paths launched one Q edge only, while the calculator reports the worse
        edge, giving a false 27% miss on inv_6 over 2 mm of met1.
@@ -67,7 +70,9 @@ First review
        buf_1's slew index reaches 10 ns. A gated bench point that needs
        extrapolation is an error.
      - ``BenchCells.GridShortOfItsReachFails``; signoff's arcs check
-       on our grids. The bench part is not built yet (``bench:nets:tuning``).
+       on our grids. ``acbench nets`` fails a point whose driver lookup at
+       Ceff is flagged as extrapolated or whose far-end slew lies outside
+       buf_1's slew index.
    * - R7
      - Yosys's ABC cannot map a 4-bit counter onto the eight planned cells.
      - serious
@@ -91,8 +96,10 @@ First review
      - Report the driver-pin slew from the tree response beside the table
        slew, and compare it with ngspice.
      - The arc report gives both. ``SecondSimulation`` compares the tree
-       response with ngspice on the lesson ladder. The comparison with the
-       cells in ngspice is not built yet (``bench:nets:tuning``).
+       response with ngspice on the lesson ladder, under the saturating
+       driver and on two bench nets. The driver-pin slew rows
+       ``driver_slew_tuning`` and ``driver_slew_unseen`` hold it to ngspice
+       on the cells themselves.
    * - R10
      - Lumping a net whose resistance is small against a weak driver zeroes
        67.7 ps of real wire delay (ebufn_2 at ss, 2 mm of met3).
@@ -121,8 +128,10 @@ First review
      - Dropping missed arcs during a run lets the C1 and C2 swap pass.
      - serious
      - The claimed set is a committed list and a run never drops an arc.
-     - The ``pi_c1_c2_swapped`` fault fails the lesson test today. The
-       committed claimed set is not built yet (``bench:claimed:arcs``).
+     - ``signoff/claimed``, checked on every full bench run against the
+       drivers' arcs and ``signoff/pending`` (``BenchClaimed`` tests). The
+       ``pi_c1_c2_swapped`` fault fails ``driver_delay_unseen`` at a ratio
+       of 9.7.
    * - R14
      - As R6, on ebufn_2's falling far-end slew at ss, 4.0% low from
        extrapolation alone.
@@ -187,8 +196,10 @@ netlists, ngspice's BSIM4 source and signoff's source, and ran no simulation.
        includes one level deep would hold those paths.
      - serious
      - The key replaces includes recursively, so it never holds a path.
-     - ``BenchCache.ChangedNestedIncludeMisses`` and
-       ``BenchCache.SameDeckFromTwoFoldersHitsOneEntry``.
+     - ``BenchCache.ChangedNestedIncludeMisses``,
+       ``BenchCache.SameDeckFromTwoFoldersHitsOneEntry`` and
+       ``BenchCache.NetlistFilesOfTwoFoldersShareOneKey``; the four faults
+       run the bench with every ngspice result from the cache.
    * - X3
      - The two modes differ in capacitance as well as resistance (inv_6's Y
        holds 1.52 fF with capacitance only and 2.95 fF with ``extresist``),

@@ -12,27 +12,8 @@ proc setting {name default} {
     return $default
 }
 
-# Run a command and return what it reports instead of printing it
-proc capture {command} {
-    sta::redirect_string_begin
-    set status [catch {uplevel #0 $command} message]
-    set text [sta::redirect_string_end]
-    if {$status} {
-        puts -nonewline $text
-        fail "$command: $message"
-    }
-    return $text
-}
-
-# The reads must be silent, because a read that only warns still leaves a
-# half-annotated design that times without complaint.
-proc run_clean {command} {
-    set text [capture $command]
-    puts -nonewline $text
-    if {[regexp -line {^\s*(Warning|Error)\M.*$} $text line]} {
-        fail "$command: $line"
-    }
-}
+# capture and run_clean, which call fail
+source [file join [file dirname [info script]] common.tcl]
 
 proc number {value what} {
     if {![string is double -strict $value]} {
@@ -70,22 +51,7 @@ set netlist [setting NETLIST tests/cases/lesson/lwire.v]
 set spef [setting SPEF tests/cases/lesson/lwire-1000.spef]
 set sdc [setting SDC tests/cases/lesson/lwire.sdc]
 
-# Design and parasitics
-run_clean [list read_liberty $liberty]
-run_clean [list read_verilog $netlist]
-run_clean [list link_design lwire]
-run_clean [list set_delay_calculator dmp_ceff_elmore]
-run_clean [list read_spef $spef]
-
-# The command units come from the Liberty file. The SDC is written in ns, and
-# report_dcalc prints its pi model in Liberty units, so anything else is refused.
-foreach {quantity expected} {time ns capacitance pF resistance kohm} {
-    set unit [sta::unit_scale_abbrev_suffix $quantity]
-    if {$unit ne $expected} {
-        fail "$liberty gives $quantity in $unit, not $expected"
-    }
-}
-run_clean [list read_sdc $sdc]
+load_design $liberty $netlist lwire $spef $sdc
 
 # Arc and pin figures
 set figures {}

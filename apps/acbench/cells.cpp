@@ -309,4 +309,12 @@ std::string short_name(const std::string& name)
     return separator == std::string::npos ? name : name.substr(separator + 2);
 }
 
+std::string side_levels(const SideState& side)
+{
+    std::vector<std::string> levels;
+    for (const auto& [pin, level] : side)
+        levels.push_back(pin + "=" + std::to_string(level));
+    return join_words(levels, " ");
+}
+
 }  // namespace arrivalcalc::bench

@@ -66,6 +66,9 @@ struct CellSet {
 CellSet read_cells(const std::string& path);
 CellSet read_cells_text(const std::string& text, const std::string& label);
 
+// Side levels as "B=1 C=1", empty for none
+std::string side_levels(const SideState& side);
+
 // The part after the library prefix, as inv_6 of sky130_fd_sc_hd__inv_6
 std::string short_name(const std::string& name);
 

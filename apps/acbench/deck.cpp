@@ -32,14 +32,6 @@ std::string number(double value)
     return buffer;
 }
 
-std::string joined(const std::vector<std::string>& words, const std::string& separator)
-{
-    std::string text;
-    for (const std::string& word : words)
-        text += (text.empty() ? "" : separator) + word;
-    return text;
-}
-
 std::string source_name(const std::string& pin)
 {
     return "v_" + lowercase(pin);
@@ -55,12 +47,7 @@ std::string side_label(const SideState& side)
 
 std::string side_title(const SideState& side)
 {
-    if (side.empty())
-        return "no side inputs";
-    std::vector<std::string> levels;
-    for (const auto& [pin, level] : side)
-        levels.push_back(pin + "=" + std::to_string(level));
-    return "side inputs " + joined(levels, " ");
+    return side.empty() ? "no side inputs" : "side inputs " + side_levels(side);
 }
 
 std::string supplies(const CellDescription& cell, double vdd)
@@ -68,20 +55,20 @@ std::string supplies(const CellDescription& cell, double vdd)
     std::vector<std::string> lines;
     for (const PowerPin& pin : cell.power_pins)
         lines.push_back(source_name(pin.name) + " " + pin.name + " 0 " + number(pin.high() ? vdd : 0.0));
-    return joined(lines, "\n");
+    return join_words(lines, "\n");
 }
 
 std::map<std::string, std::string> common_values(const CellDescription& cell, const DeckSetup& setup)
 {
     return {
         {"CELL", cell.name},
-        {"SPICEINIT", "run with a .spiceinit of: " + joined({std::begin(spiceinit_lines),
+        {"SPICEINIT", "run with a .spiceinit of: " + join_words({std::begin(spiceinit_lines),
                                                              std::end(spiceinit_lines)}, "; ")},
         {"MODELS", setup.models},
         {"MODELS_SECTION", setup.models_section},
         {"NETLIST", setup.netlist},
         {"TEMPERATURE", number(setup.conditions.temperature)},
-        {"PORTS", joined(cell.ports, " ")},
+        {"PORTS", join_words(cell.ports, " ")},
         {"START", number(ramp_start)},
     };
 }
@@ -96,7 +83,7 @@ std::string trigger(const Conditions& conditions, bool input_rising)
 
 std::string spiceinit_text()
 {
-    return joined({std::begin(spiceinit_lines), std::end(spiceinit_lines)}, "\n") + "\n";
+    return join_words({std::begin(spiceinit_lines), std::end(spiceinit_lines)}, "\n") + "\n";
 }
 
 double ramp_time(double slew, const liberty::Thresholds& thresholds, bool rising)
@@ -205,11 +192,11 @@ Deck delay_deck(const std::string& template_text, const CellDescription& cell, c
         {"OUTPUT_PIN", arc.output_pin},
         {"SIDE_STATE", side_title(side)},
         {"SUPPLIES", sources},
-        {"RISE_RAMPS", joined(ramps_up, " ")},
-        {"FALL_RAMPS", joined(ramps_down, " ")},
-        {"LOADS", joined(loads, " ")},
-        {"SETTLES", joined(settles, " ")},
-        {"STEPS", joined(steps, " ")},
+        {"RISE_RAMPS", join_words(ramps_up, " ")},
+        {"FALL_RAMPS", join_words(ramps_down, " ")},
+        {"LOADS", join_words(loads, " ")},
+        {"SETTLES", join_words(settles, " ")},
+        {"STEPS", join_words(steps, " ")},
         {"SLEW_COUNT", std::to_string(cell.slew_index.size())},
         {"LOAD_COUNT", std::to_string(cell.load_index.size())},
         {"VDD", number(vdd)},
@@ -313,14 +300,14 @@ Deck capacitance_deck(const std::string& template_text, const CellDescription& c
     std::map<std::string, std::string> values = common_values(cell, setup);
     values.insert({
         {"SUPPLIES", supplies(cell, vdd)},
-        {"INPUT_SOURCES", joined(inputs, "\n")},
-        {"OUTPUT_LOADS", joined(loads, "\n")},
-        {"SAVED_CURRENTS", joined(saved, " ")},
+        {"INPUT_SOURCES", join_words(inputs, "\n")},
+        {"OUTPUT_LOADS", join_words(loads, "\n")},
+        {"SAVED_CURRENTS", join_words(saved, " ")},
         {"RISE_RAMP", number(ramp_up)},
         {"FALL_RAMP", number(ramp_down)},
         {"SETTLE", number(settle)},
         {"STEP", number(step)},
-        {"MEASUREMENTS", joined(blocks, "\n")},
+        {"MEASUREMENTS", join_words(blocks, "\n")},
     });
     deck.text = fill_template(template_text, values, deck.name);
     return deck;

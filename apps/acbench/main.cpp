@@ -1,3 +1,4 @@
+#include "bench_nets.h"
 #include "characterise.h"
 #include "write/ladder.h"
 
@@ -44,11 +45,33 @@ int main(int argc, char** argv)
     ladder_command->add_option("--segments", ladder.segments, "segment count")->required();
     ladder_command->add_option("--output,-o", ladder_output, "SPEF file")->required();
 
+    NetsOptions nets;
+    CLI::App* nets_command =
+        app.add_subcommand("nets", "time the bench nets with ngspice, the calculator and OpenSTA at one corner");
+    nets_command->add_option("--corner", nets.corner, "corner in decks/kit.json")->required();
+    nets_command->add_option("--sets", nets.sets, "sets of decks/bench.json (default: every set)")->delimiter(',');
+    nets_command->add_option("--points", nets.points, "file of 'length_um fanout layer' lines, run as a score");
+    nets_command->add_option("--drivers", nets.drivers, "driver cells (default: those of decks/bench.json)")
+        ->delimiter(',');
+    nets_command->add_option("--header", nets.header, "SPICE header with the models and conditions");
+    nets_command->add_option("--netlist", nets.netlists, "netlist file defining some of the cells");
+    nets_command->add_option("--netlists", nets.netlist_folder, "folder of CELL.spice netlists for the others")
+        ->capture_default_str();
+    nets_command->add_option("--liberty", nets.liberty, "Liberty (default: build/lib/CORNER/arrivalcalc_CORNER.lib)");
+    nets_command->add_option("--claimed", nets.claimed, "claimed arcs")->capture_default_str();
+    nets_command->add_option("--pending", nets.pending, "list of open items")->capture_default_str();
+    nets_command->add_option("--output", nets.output, "folder of the CORNER/ result folders")->capture_default_str();
+    nets_command->add_option("--runs", nets.runs, "folder of the workers' run folders")->capture_default_str();
+    nets_command->add_option("--jobs", nets.jobs, "ngspice workers")->capture_default_str()->check(CLI::PositiveNumber);
+
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (characterise_command->parsed())
             characterise(options, std::cerr);
+
+        if (nets_command->parsed())
+            bench_nets(nets, std::cout, std::cerr);
 
         if (ladder_command->parsed()) {
             for (const std::string& load : loads)

@@ -12,15 +12,6 @@ namespace {
 const std::string liberty_prefix = "arrivalcalc:liberty:";
 const std::string present_suffix = "/present";
 
-std::vector<std::string> words(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    for (std::string word; stream >> word;)
-        result.push_back(word);
-    return result;
-}
-
 }  // namespace
 
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& file_label)
@@ -34,7 +25,7 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
             continue;
 
         // key, then its reason in three words or more
-        std::vector<std::string> parts = words(line);
+        std::vector<std::string> parts = split_words(line);
         if (parts[0].find(':') == std::string::npos)
             fail_at(file_label, number, "key '" + parts[0] + "' is not NAME:CHECK[:ITEM]");
         if (parts.size() < 4)

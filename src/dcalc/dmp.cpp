@@ -6,6 +6,7 @@
 #include <Eigen/Dense>
 #include <unsupported/Eigen/MatrixFunctions>
 
+#include <algorithm>
 #include <cmath>
 
 namespace arrivalcalc::dcalc {
@@ -28,6 +29,26 @@ double table_value(const liberty::Table* table, double input_slew, double load, 
     if (outside)
         *outside = *outside || result.outside;
     return result.value;
+}
+
+// The ramp duration whose crossing spread meets the target, by doubling a
+// first guess until it brackets and then bisecting; the spread grows with
+// the duration
+template <typename Spread>
+double ramp_for_spread(const Spread& spread, double target, double guess, int steps)
+{
+    double low = 0.0;
+    double high = guess;
+    for (int i = 0; i < 60 && spread(high) < target; ++i)
+        high *= 2.0;
+    for (int i = 0; i < steps && high - low > 1e-6 * high; ++i) {
+        double middle = 0.5 * (low + high);
+        if (spread(middle) < target)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
 }
 
 }  // namespace
@@ -112,18 +133,7 @@ DriverFit fit_driver(double delay, double slew, double resistance, double capaci
         fit.source.duration = 0.0;
         fit.resistance_limited = true;
     } else {
-        double low = 0.0;
-        double high = target / (second - levels.lower);
-        for (int i = 0; i < 60 && spread(high) < target; ++i)
-            high *= 2.0;
-        for (int i = 0; i < bisection_steps; ++i) {
-            double middle = 0.5 * (low + high);
-            if (spread(middle) < target)
-                low = middle;
-            else
-                high = middle;
-        }
-        fit.source.duration = 0.5 * (low + high);
+        fit.source.duration = ramp_for_spread(spread, target, target / (second - levels.lower), bisection_steps);
     }
 
     fit.middle = capacitor_crossing(fit.source, capacitance, levels.middle);
@@ -219,6 +229,165 @@ double pi_crossing(const rc::PiModel& pi, const rc::RampSource& source, double l
     return 0.5 * (low + high);
 }
 
+double span_time(double knee, double lower, double upper)
+{
+    if (!(knee > 0.0) || !(lower > 0.0) || !(upper > lower))
+        throw Error("span time: needs a positive knee and 0 < lower < upper");
+
+    // saturated above the knee, 2x - x^2 below it
+    double time = std::max(upper - std::max(lower, knee), 0.0);
+    if (lower < knee) {
+        auto primitive = [](double x) { return 0.5 * std::log(x / (2.0 - x)); };
+        double top = std::min(upper, knee) / knee;
+        double bottom = lower / knee;
+        if (top >= 1.0)
+            top = 1.0 - 1e-15;
+        time += knee * (primitive(top) - primitive(bottom));
+    }
+    return time;
+}
+
+OutputCharacteristic output_characteristic(const DriverTables& tables, double input_slew, const EdgeLevels& edge)
+{
+    const liberty::Table& delay = *tables.delay;
+    bool load_first = !delay.variables.empty() && delay.variables[0] == "total_output_net_capacitance";
+    const std::vector<double>& loads = load_first ? delay.index_1 : delay.index_2;
+    if (loads.size() < 2)
+        throw Error("output characteristic: the delay table has fewer than two loads");
+    double small = loads[loads.size() - 2];
+    double large = loads.back();
+
+    bool outside = false;
+    double delay_slope = (table_value(tables.delay, input_slew, large, &outside) -
+                          table_value(tables.delay, input_slew, small, &outside)) / (large - small);
+    double slew_slope = edge.derate * (table_value(tables.slew, input_slew, large, &outside) -
+                                       table_value(tables.slew, input_slew, small, &outside)) / (large - small);
+
+    OutputCharacteristic result;
+    if (!(delay_slope > 0.0) || !(slew_slope > 0.0))
+        return result;
+    result.slope_ratio = slew_slope / delay_slope;
+
+    // remaining voltage over the delay and slew spans
+    const rc::Levels& levels = edge.levels;
+    auto ratio = [&](double knee) {
+        return span_time(knee, 1.0 - levels.upper, 1.0 - levels.lower) /
+               span_time(knee, 1.0 - levels.middle, 1.0);
+    };
+    double resistor = std::log((1.0 - levels.lower) / (1.0 - levels.upper)) / std::log(1.0 / (1.0 - levels.middle));
+    // a resistor's own tables land on this ratio only to rounding
+    if (result.slope_ratio >= resistor * (1.0 - 1e-9))
+        return result;
+
+    // the ratio rises from a current source's at a knee of 1 - upper
+    double low = 1.0 - levels.upper;
+    double high = 1e4;
+    if (result.slope_ratio > ratio(low)) {
+        for (int i = 0; i < bisection_steps; ++i) {
+            double middle = std::sqrt(low * high);
+            if (ratio(middle) < result.slope_ratio)
+                low = middle;
+            else
+                high = middle;
+        }
+    }
+    result.knee = low;
+
+    // delay slope = (VDD / I_saturation) span time, and I_saturation = VDD knee / (2 resistance)
+    double swing_per_current = delay_slope / span_time(result.knee, 1.0 - levels.middle, 1.0);
+    result.resistance = 0.5 * result.knee * swing_per_current;
+    return result;
+}
+
+namespace {
+
+constexpr int response_steps = 2000;
+
+// lower, middle and upper crossings of one capacitor behind the saturating
+// driver, by RK4 over the ramp and then over a tail of 40 large-signal time
+// constants
+rc::Crossings saturating_crossings(const rc::RampSource& source, double capacitance, const rc::Levels& levels)
+{
+    if (!(capacitance > 0.0))
+        throw Error("saturating driver: the load must be positive");
+    double large_signal = std::max(source.resistance, 2.0 * source.resistance / source.knee) * capacitance;
+    auto ramp = [&](double time) {
+        return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
+    };
+    auto rate = [&](double time, double value) {
+        return rc::element_current(source, ramp(time) - value).current / capacitance;
+    };
+
+    rc::Crossings crossings;
+    double targets[] = {levels.lower, levels.middle, levels.upper};
+    double* results[] = {&crossings.lower, &crossings.middle, &crossings.upper};
+    int passed = 0;
+    double time = 0.0;
+    double value = 0.0;
+    auto run = [&](double end, int steps) {
+        double step = (end - time) / steps;
+        for (int k = 0; k < steps && passed < 3; ++k) {
+            double k1 = rate(time, value);
+            double k2 = rate(time + 0.5 * step, value + 0.5 * step * k1);
+            double k3 = rate(time + 0.5 * step, value + 0.5 * step * k2);
+            double k4 = rate(time + step, value + step * k3);
+            double next = value + step * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+            while (passed < 3 && next >= targets[passed]) {
+                double share = next > value ? (targets[passed] - value) / (next - value) : 1.0;
+                *results[passed] = time + std::clamp(share, 0.0, 1.0) * step;
+                ++passed;
+            }
+            value = next;
+            time += step;
+        }
+    };
+    if (source.duration > 0.0)
+        run(source.duration, response_steps);
+    run(time + 40.0 * large_signal, response_steps);
+    if (passed < 3)
+        throw Error("saturating driver: one capacitor did not pass the upper level");
+    return crossings;
+}
+
+}  // namespace
+
+DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& characteristic,
+                         double capacitance, const EdgeLevels& edge)
+{
+    if (!(characteristic.knee > 0.0) || !(characteristic.resistance > 0.0))
+        throw Error("driver fit: the output characteristic has no knee");
+    if (!(slew > 0.0) || !std::isfinite(slew) || !std::isfinite(delay))
+        throw Error("driver fit: the table slew must be positive and the delay finite");
+
+    const rc::Levels& levels = edge.levels;
+    double target = slew * edge.derate;
+    DriverFit fit;
+    fit.source.resistance = characteristic.resistance;
+    fit.source.knee = characteristic.knee;
+
+    auto spread = [&](double ramp) {
+        rc::RampSource trial = fit.source;
+        trial.duration = ramp;
+        rc::Crossings crossings = saturating_crossings(trial, capacitance, levels);
+        return crossings.upper - crossings.lower;
+    };
+
+    // its time scales with the resistance, so a step that is too slow is scaled
+    double step_spread = spread(0.0);
+    if (step_spread >= target) {
+        fit.source.resistance *= target / step_spread;
+        fit.source.duration = 0.0;
+        fit.resistance_limited = true;
+    } else {
+        // each spread is an RK4 run, so the bisection stops at 1 ppm
+        fit.source.duration = ramp_for_spread(spread, target, target / (levels.upper - levels.lower), 60);
+    }
+
+    fit.middle = saturating_crossings(fit.source, capacitance, levels).middle;
+    fit.source.start = delay - fit.middle;
+    return fit;
+}
+
 CeffResult effective_capacitance(const DriverTables& tables, double input_slew, const rc::PiModel& pi,
                                  const EdgeLevels& edge, const CeffOptions& options)
 {
@@ -239,8 +408,15 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
         result.driver = fit_driver(result.delay, result.table_slew, result.resistance, ceff, edge, span);
     };
 
+    auto saturate = [&]() {
+        result.characteristic = output_characteristic(tables, input_slew, edge);
+        if (result.characteristic.knee > 0.0 && result.ceff > 0.0)
+            result.driver = fit_saturating(result.delay, result.table_slew, result.characteristic, result.ceff, edge);
+    };
+
     if (!pi.reduced) {
         settle(pi.c2, FitSpan::lower_upper);
+        saturate();
         result.converged = true;
         return result;
     }
@@ -268,6 +444,7 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
 
     // driver delay and response model at the last Ceff, converged or not
     settle(ceff, FitSpan::lower_upper);
+    saturate();
     return result;
 }
 

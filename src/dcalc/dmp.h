@@ -50,6 +50,32 @@ DriverFit fit_driver(double delay, double slew, double resistance, double capaci
 double slope_resistance(const DriverTables& tables, double input_slew, double capacitance,
                         const EdgeLevels& edge);
 
+// The driver's output characteristic in the alpha-power law, from the
+// tables' slopes between their two largest loads. There the input edge is
+// over long before the output, so each slope is the integral of 1/I over
+// the remaining voltage: from 100% to the middle level for the delay, and
+// across the slew levels for the slew. Their ratio sets the knee, from
+// that of a current source to that of a resistor, and the delay slope then
+// sets the current. A ratio at or past a resistor's gives no knee.
+struct OutputCharacteristic {
+    double resistance = 0.0;                    // ohm, slope at zero difference; 0 without a knee
+    double knee = 0.0;                          // share of the swing, 0 for a linear resistance
+    double slope_ratio = 0.0;                   // slew slope over delay slope
+};
+
+OutputCharacteristic output_characteristic(const DriverTables& tables, double input_slew, const EdgeLevels& edge);
+
+// Time over a span of the remaining voltage, from upper down to lower (in
+// shares of the swing), in units of C VDD / I_saturation
+double span_time(double knee, double lower, double upper);
+
+// The ramp whose lower-to-upper spread on one capacitor behind the
+// characteristic is the table's slew, started so that the middle crossing
+// falls at the table delay. When the characteristic alone is slower than
+// the table, its resistance is scaled down and the ramp is a step.
+DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& characteristic,
+                         double capacitance, const EdgeLevels& edge);
+
 // The pi model behind the driver model, in time from the ramp's start
 struct PiState {
     double near = 0.0;                          // driver-pin voltage, fraction of the swing
@@ -73,6 +99,7 @@ struct CeffResult {
     double delay = 0.0;                         // s, table delay at ceff
     double table_slew = 0.0;                    // s, table slew at ceff
     double resistance = 0.0;                    // ohm, from the slew table's slope at ceff
+    OutputCharacteristic characteristic;        // from the tables' largest loads
     DriverFit driver;                           // lower to upper, for the tree response
     std::vector<double> history;                // ceff after each iteration
 };
@@ -81,6 +108,8 @@ struct CeffResult {
 // drive the pi model with it, and set Ceff to the charge that the pi has
 // taken when its driver pin crosses the middle level, over that level. A
 // net that the pi guard left unreduced takes Ceff = y1 with no iteration.
+// The search uses the linear resistance; the driver for the tree response
+// is then fitted at Ceff behind the output characteristic where it has a knee.
 CeffResult effective_capacitance(const DriverTables& tables, double input_slew, const rc::PiModel& pi,
                                  const EdgeLevels& edge, const CeffOptions& options = {});
 

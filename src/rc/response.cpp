@@ -125,6 +125,26 @@ double ramp_value(const RampSource& source, double time)
 
 }  // namespace
 
+ElementCurrent element_current(const RampSource& source, double difference)
+{
+    if (source.knee <= 0.0)
+        return {difference / source.resistance, 1.0 / source.resistance};
+
+    // odd in the difference, so a pin that overshoots is pulled back
+    double x = std::abs(difference) / source.knee;
+    double saturation = source.knee / (2.0 * source.resistance);
+    ElementCurrent result;
+    if (x >= 1.0) {
+        result.current = saturation;
+    } else {
+        result.current = saturation * (2.0 * x - x * x);
+        result.slope = saturation * (2.0 - 2.0 * x) / source.knee;
+    }
+    if (difference < 0.0)
+        result.current = -result.current;
+    return result;
+}
+
 Response tree_response(const Tree& input, const RampSource& source, const Levels& levels,
                        int ramp_step_count, int tail_step_count)
 {
@@ -135,15 +155,37 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
         throw Error("tree response: crossing levels must rise strictly between 0 and 1");
     if (!(source.duration >= 0.0) || !(source.resistance >= 0.0) || !std::isfinite(source.start))
         throw Error("tree response: ramp duration and resistance must be finite and not negative");
+    if (!(source.knee >= 0.0) || !std::isfinite(source.knee) || (source.knee > 0.0 && !(source.resistance > 0.0)))
+        throw Error("tree response: a saturating driver needs a positive knee and resistance");
 
     const Tree tree = input.lumped ? collapse(input) : input;
     std::size_t count = tree.nodes.size();
-    Network network = build_network(tree, source.resistance);
+    bool saturating = source.knee > 0.0;
+
+    // A saturating driver is a current into the root, so the root's
+    // conductance to the ramp stays out of the matrix
+    Network network = build_network(tree, saturating ? 1.0 : source.resistance);
+    if (saturating) {
+        std::vector<Eigen::Triplet<double>> entries;
+        for (int k = 0; k < network.conductance.outerSize(); ++k) {
+            for (SparseMatrix::InnerIterator it(network.conductance, k); it; ++it) {
+                double value = it.value();
+                if (it.row() == 0 && it.col() == 0)
+                    value -= 1.0;
+                entries.emplace_back(it.row(), it.col(), value);
+            }
+        }
+        network.conductance.setFromTriplets(entries.begin(), entries.end());
+        network.source[0] = 0.0;
+    }
     bool held_root = network.unknown[0] < 0;
 
-    // slowest time constant is at most the Elmore delay from the source
+    // slowest time constant is at most the Elmore delay from the source,
+    // with a saturating driver taken at its large-signal resistance
     std::vector<double> elmore_delay = elmore(tree);
-    double time_constant = source.resistance * tree.total_capacitance() +
+    double driver_resistance = saturating ? std::max(source.resistance, 2.0 * source.resistance / source.knee)
+                                          : source.resistance;
+    double time_constant = driver_resistance * tree.total_capacitance() +
                            *std::max_element(elmore_delay.begin(), elmore_delay.end());
     double window = 6.0 * time_constant;
     if (window <= 0.0)
@@ -164,6 +206,43 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
         }
     };
 
+    // One trapezoidal step with the driver current averaged over it: the
+    // root solves v = w + u (i_before + i_after) / 2, which is monotonic in
+    // v, so bisection on the root alone finds it.
+    double current_before = 0.0;
+    auto saturating_step = [&](const Eigen::SimplicialLDLT<SparseMatrix>& solver, const SparseMatrix& right,
+                               const Vector& unit, double step) {
+        double next_time = time + step;
+        double next = ramp_value(source, next_time);
+        Vector rhs = right * voltage;
+        rhs[0] += 0.5 * current_before;
+        Vector base = solver.solve(rhs);
+        if (solver.info() != Eigen::Success)
+            throw Error("net " + tree.net + ": nodal solve failed");
+
+        auto residual = [&](double root) {
+            return root - base[0] - 0.5 * unit[0] * element_current(source, next - root).current;
+        };
+        double low = std::min({0.0, base[0], next}) - 1.0;
+        double high = std::max({1.0, base[0], next}) + 1.0;
+        for (int i = 0; i < 100 && high - low > 1e-13; ++i) {
+            double middle = 0.5 * (low + high);
+            if (residual(middle) < 0.0)
+                low = middle;
+            else
+                high = middle;
+        }
+        double root = 0.5 * (low + high);
+        double current_after = element_current(source, next - root).current;
+
+        Vector previous = voltage;
+        double previous_time = time;
+        voltage = base + 0.5 * current_after * unit;
+        current_before = current_after;
+        time = next_time;
+        record(previous_time, previous, 0.0);
+    };
+
     // trapezoidal steps of one size from time to end
     auto advance = [&](double end, int steps) {
         double step = (end - time) / steps;
@@ -178,7 +257,19 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
         if (solver.info() != Eigen::Success)
             throw Error("net " + tree.net + ": nodal matrix cannot be factored");
 
+        // the root's reply to a unit current, for the saturating driver
+        Vector unit;
+        if (saturating) {
+            Vector root = Vector::Zero(network.capacitance.size());
+            root[0] = 1.0;
+            unit = solver.solve(root);
+        }
+
         for (int k = 0; k < steps; ++k) {
+            if (saturating) {
+                saturating_step(solver, right, unit, step);
+                continue;
+            }
             double next_time = time + step;
             // right-hand limit at the start of a step: a step source is on
             double now = source.duration > 0.0 ? ramp_value(source, time) : 1.0;

@@ -7,13 +7,28 @@
 namespace arrivalcalc::rc {
 
 // A saturated ramp from 0 to 1 between start and start + duration, behind
-// a series resistance, as the driver model of one arc and edge. Zero
+// a series element, as the driver model of one arc and edge. Zero
 // resistance holds the root to the ramp itself.
+//
+// With a knee the element is a transistor's output characteristic in the
+// alpha-power law: the current rises as 2x - x^2 in x = difference / knee
+// and stays at its saturation value, knee / (2 resistance), for x >= 1.
+// resistance is then the slope at zero difference.
 struct RampSource {
     double start = 0.0;                         // s
     double duration = 0.0;                      // s, zero for a step
     double resistance = 0.0;                    // ohm
+    double knee = 0.0;                          // share of the swing, zero for a linear resistance
 };
+
+// Element current per unit of swing (A/V) and its slope, at a difference
+// between the ramp and the driver pin in shares of the swing
+struct ElementCurrent {
+    double current = 0.0;
+    double slope = 0.0;
+};
+
+ElementCurrent element_current(const RampSource& source, double difference);
 
 // Crossing levels as fractions of the swing along the edge (a falling edge
 // is read as 1 - v/VDD, so its upper slew threshold becomes the lower level)

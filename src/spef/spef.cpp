@@ -4,6 +4,7 @@
 #include "util/text.h"
 
 #include <cctype>
+#include <cmath>
 #include <set>
 
 namespace arrivalcalc::spef {
@@ -72,6 +73,14 @@ const Connection* Net::find_connection(const std::string& node) const
             return &connection;
     }
     return nullptr;
+}
+
+bool total_differs(const Net& net)
+{
+    // The limit is widened by a part in 1e9 so that a total written at
+    // exactly 1% off is not flagged through rounding in the unit scaling.
+    double limit = 0.01 * net.capacitor_sum * (1.0 + 1e-9);
+    return std::abs(net.total_capacitance - net.capacitor_sum) > limit;
 }
 
 const Net* Spef::find_net(const std::string& name) const
@@ -217,6 +226,8 @@ private:
     std::set<std::string> header_seen_;
     Net* net_ = nullptr;
     std::set<std::string> net_names_;
+    std::map<long, int> capacitor_lines_;
+    std::map<long, int> resistor_lines_;
 
     [[noreturn]] void fail(const std::string& message) const
     {
@@ -501,6 +512,8 @@ private:
 
         result_.nets.push_back(std::move(net));
         net_ = &result_.nets.back();
+        capacitor_lines_.clear();
+        resistor_lines_.clear();
         state_ = State::net;
     }
 
@@ -592,6 +605,8 @@ private:
             capacitor.other_node = resolve(fields[2].text);
         capacitor.value = value(fields.back().text, "capacitance") * result_.units.capacitance;
         capacitor.line = line_->number;
+        check_unique(capacitor_lines_, capacitor.id, "capacitor");
+        net_->capacitor_sum += capacitor.value;
         net_->capacitors.push_back(capacitor);
     }
 
@@ -607,7 +622,16 @@ private:
         resistor.node_2 = resolve(fields[2].text);
         resistor.value = value(fields[3].text, "resistance") * result_.units.resistance;
         resistor.line = line_->number;
+        check_unique(resistor_lines_, resistor.id, "resistor");
         net_->resistors.push_back(resistor);
+    }
+
+    void check_unique(std::map<long, int>& lines, long id, const char* what) const
+    {
+        auto [found, added] = lines.emplace(id, line_->number);
+        if (!added)
+            fail(std::string(what) + " id " + std::to_string(id) + " repeated in net " + net_->name +
+                 ", first at line " + std::to_string(found->second));
     }
 
     // Fields

@@ -44,6 +44,7 @@ struct Resistor {
 struct Net {
     std::string name;
     double total_capacitance = 0.0;             // farads, as written on *D_NET
+    double capacitor_sum = 0.0;                 // farads, ground and coupling, each once
     int line = 0;
     std::vector<Connection> connections;
     std::vector<Capacitor> capacitors;
@@ -51,6 +52,9 @@ struct Net {
 
     const Connection* find_connection(const std::string& node) const;
 };
+
+// The *D_NET total is more than 1% away from the sum of its capacitors
+bool total_differs(const Net& net);
 
 struct Port {
     std::string name;

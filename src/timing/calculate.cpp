@@ -141,6 +141,8 @@ private:
         if (const spef::Net* extracted = parasitics(net.name)) {
             result.parasitics = true;
             result.spef_total = extracted->total_capacitance;
+            result.spef_capacitor_sum = extracted->capacitor_sum;
+            result.spef_total_differs = spef::total_differs(*extracted);
             result.resistor_count = static_cast<int>(extracted->resistors.size());
         }
     }

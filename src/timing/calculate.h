@@ -61,6 +61,8 @@ struct NetResult {
     bool parasitics = false;                    // a *D_NET was read for it
     bool lumped = false;                        // no resistor
     double spef_total = 0.0;                    // F, as written on *D_NET
+    double spef_capacitor_sum = 0.0;            // F, its *CAP entries, coupling once
+    bool spef_total_differs = false;            // the two are more than 1% apart
     int node_count = 0;
     int resistor_count = 0;
     int coupling_count = 0;

@@ -57,4 +57,21 @@ std::string lowercase(std::string_view text)
     return result;
 }
 
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+std::string join_words(const std::vector<std::string>& words, const std::string& separator)
+{
+    std::string text;
+    for (std::size_t i = 0; i < words.size(); ++i)
+        text += (i ? separator : "") + words[i];
+    return text;
+}
+
 }  // namespace arrivalcalc

@@ -3,6 +3,7 @@
 #include <optional>
 #include <string>
 #include <string_view>
+#include <vector>
 
 namespace arrivalcalc {
 
@@ -12,5 +13,10 @@ std::optional<double> parse_number(std::string_view text);
 std::string read_file_text(const std::string& path);
 
 std::string lowercase(std::string_view text);
+
+// Whitespace-separated words of a line
+std::vector<std::string> split_words(const std::string& line);
+
+std::string join_words(const std::vector<std::string>& words, const std::string& separator);
 
 }  // namespace arrivalcalc

@@ -67,6 +67,26 @@ void check(const Ladder& ladder)
 
 }  // namespace
 
+std::string spef_header(const std::string& design, const std::string& program)
+{
+    std::string text;
+    text += "*SPEF \"IEEE 1481-1998\"\n";
+    text += "*DESIGN \"" + design + "\"\n";
+    text += "*DATE \"\"\n";
+    text += "*VENDOR \"ArrivalCalc\"\n";
+    text += "*PROGRAM \"" + program + "\"\n";
+    text += "*VERSION \"1\"\n";
+    text += "*DESIGN_FLOW \"PIN_CAP NONE\"\n";
+    text += "*DIVIDER /\n";
+    text += "*DELIMITER :\n";
+    text += "*BUS_DELIMITER [ ]\n";
+    text += "*T_UNIT 1 NS\n";
+    text += "*C_UNIT 1 PF\n";
+    text += "*R_UNIT 1 KOHM\n";
+    text += "*L_UNIT 1 HENRY\n";
+    return text;
+}
+
 std::string ladder_spef(const Ladder& ladder)
 {
     check(ladder);
@@ -83,23 +103,7 @@ std::string ladder_spef(const Ladder& ladder)
     double segment_capacitance = ladder.capacitance / segments * 1e12;
     double segment_resistance = ladder.resistance / segments * 1e-3;
 
-    std::string text;
-    text += "// Written by acbench ladder\n";
-    text += "*SPEF \"IEEE 1481-1998\"\n";
-    text += "*DESIGN \"" + ladder.design + "\"\n";
-    text += "*DATE \"\"\n";
-    text += "*VENDOR \"ArrivalCalc\"\n";
-    text += "*PROGRAM \"acbench ladder\"\n";
-    text += "*VERSION \"1\"\n";
-    text += "*DESIGN_FLOW \"PIN_CAP NONE\"\n";
-    text += "*DIVIDER /\n";
-    text += "*DELIMITER :\n";
-    text += "*BUS_DELIMITER [ ]\n";
-    text += "*T_UNIT 1 NS\n";
-    text += "*C_UNIT 1 PF\n";
-    text += "*R_UNIT 1 KOHM\n";
-    text += "*L_UNIT 1 HENRY\n";
-    text += "\n";
+    std::string text = "// Written by acbench ladder\n" + spef_header(ladder.design, "acbench ladder") + "\n";
 
     text += "*D_NET " + ladder.net + " " + trimmed(ladder.capacitance * 1e12) + "\n";
 

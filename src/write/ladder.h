@@ -22,6 +22,9 @@ struct Ladder {
     int segments = 0;
 };
 
+// SPEF header in the lesson's units: 1 NS, 1 PF, 1 KOHM
+std::string spef_header(const std::string& design, const std::string& program);
+
 // SPEF text in 1 NS, 1 PF, 1 KOHM
 std::string ladder_spef(const Ladder& ladder);
 

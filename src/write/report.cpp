@@ -10,6 +10,7 @@ namespace {
 
 constexpr double pico = 1e12;
 constexpr double femto = 1e15;
+constexpr double picofarad = 1e12;
 
 std::string format(const char* pattern, double value)
 {
@@ -40,6 +41,14 @@ void net_header(const timing::NetResult& net, std::ostream& out)
             << net.node_count << " nodes, " << net.resistor_count << " resistors\n";
     else
         out << "  parasitics         none in the SPEF: pin capacitance only\n";
+    if (net.spef_total_differs) {
+        out << "  SPEF *D_NET total " << format("%.4f pF", net.spef_total * picofarad)
+            << " differs from its capacitors' sum " << format("%.4f pF", net.spef_capacitor_sum * picofarad);
+        if (net.spef_capacitor_sum > 0.0)
+            out << " by " << format("%+.1f%%", 100.0 * (net.spef_total - net.spef_capacitor_sum) /
+                                                   net.spef_capacitor_sum);
+        out << "\n";
+    }
     out << "  coupling           " << net.coupling_count << " coupling capacitors grounded, total "
         << format("%.3f fF", net.coupling_total * femto) << "\n";
     if (net.lumped)
@@ -85,7 +94,10 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
             << (ceff.outside ? ", outside the table: extrapolated" : "") << "\n";
         out << "    driver model     ramp " << format("%.3f ps", ceff.driver.source.duration * pico)
             << " from " << format("%.3f ps", ceff.driver.source.start * pico) << " behind "
-            << format("%.1f ohm", ceff.driver.source.resistance) << "\n";
+            << format("%.1f ohm", ceff.driver.source.resistance);
+        if (ceff.driver.source.knee > 0.0)
+            out << ", saturating above " << format("%.3f", ceff.driver.source.knee) << " of the swing";
+        out << "\n";
         out << "    driver delay     " << format("%10.3f ps", ceff.delay * pico) << " (table at Ceff)\n";
         out << "    table slew       " << format("%10.3f ps", ceff.table_slew * pico) << " (at Ceff)\n";
     }
@@ -135,9 +147,9 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
         "input_edge", "status", "input_slew_ps", "wire_fF", "pin_fF", "total_fF", "coupling_count",
         "coupling_fF", "y1_fF", "y2_fF_ps", "y3_fF_ps2", "pi_reduced", "c2_fF", "r_ohm", "c1_fF", "ceff_fF",
         "ceff_share", "iterations", "converged", "ceff_extrapolated", "driver_delay_ps", "table_slew_ps",
-        "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "load", "load_cell", "load_pin_fF",
+        "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "load", "load_cell", "load_pin_fF",
         "elmore_ps", "wire_delay_ps", "far_end_slew_ps", "receiver_arc", "receiver_load_fF", "receiver_load_is_ceff",
-        "receiver_delay_ps", "receiver_extrapolated"};
+        "receiver_delay_ps", "receiver_extrapolated", "spef_capacitor_sum_fF", "spef_total_flagged"};
 
     auto row = [&](const std::vector<std::string>& fields) {
         for (std::size_t i = 0; i < fields.size(); ++i)
@@ -147,7 +159,14 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
     auto number = [](double value) { return format("%.6g", value); };
     row(columns);
 
+    // per net, empty without a *D_NET
+    const std::size_t net_columns = 2;
+
     for (const timing::NetResult& net : analysis.nets) {
+        std::vector<std::string> net_fields(net_columns, "");
+        if (net.parasitics)
+            net_fields = {number(net.spef_capacitor_sum * femto), net.spef_total_differs ? "1" : "0"};
+
         for (const timing::ArcResult& arc : net.arcs) {
             for (const timing::EdgeResult& edge : arc.edges) {
                 const dcalc::CeffResult& ceff = edge.ceff;
@@ -165,7 +184,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                 if (port) {
                     fields.insert(fields.end(), 7, "");
                     fields.push_back(number(edge.driver_pin_slew * pico));
-                    fields.insert(fields.end(), 3, "");
+                    fields.insert(fields.end(), 4, "");
                 } else {
                     std::vector<std::string> driver = {
                         number(ceff.ceff * femto),
@@ -173,12 +192,14 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                         std::to_string(ceff.iterations), ceff.converged ? "1" : "0", ceff.outside ? "1" : "0",
                         number(ceff.delay * pico), number(ceff.table_slew * pico),
                         number(edge.driver_pin_slew * pico), number(ceff.driver.source.duration * pico),
-                        number(ceff.driver.source.start * pico), number(ceff.driver.source.resistance)};
+                        number(ceff.driver.source.start * pico), number(ceff.driver.source.resistance),
+                        number(ceff.driver.source.knee)};
                     fields.insert(fields.end(), driver.begin(), driver.end());
                 }
 
                 if (edge.loads.empty()) {
-                    fields.resize(columns.size());
+                    fields.resize(columns.size() - net_columns);
+                    fields.insert(fields.end(), net_fields.begin(), net_fields.end());
                     row(fields);
                     continue;
                 }
@@ -193,6 +214,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                         load.receiver_delay ? number(*load.receiver_delay * pico) : "",
                         load.receiver_delay ? (load.receiver_outside ? "1" : "0") : ""};
                     line.insert(line.end(), tail.begin(), tail.end());
+                    line.insert(line.end(), net_fields.begin(), net_fields.end());
                     row(line);
                 }
             }

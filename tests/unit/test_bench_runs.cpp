@@ -149,6 +149,73 @@ TEST(BenchCache, FailedRunIsNotStored)
     EXPECT_EQ(entries(folder / "cache"), 0u);
 }
 
+namespace {
+
+// A deck around one run folder's netlist file, included by absolute path
+std::string netlist_deck(const std::string& netlists)
+{
+    return "* acbench bench nets probe\n"
+           ".include \"" + netlists + "\"\n"
+           "xbuffer in out buffer\n"
+           "xload out holder\n"
+           ".end\n";
+}
+
+// Signoff's netlist file only includes the cell netlists where they lie
+void write_netlists(const std::string& path, const std::vector<std::string>& cells)
+{
+    std::string text;
+    for (const std::string& cell : cells)
+        text += ".include \"" + cell + "\"\n";
+    write(path, text);
+}
+
+}  // namespace
+
+TEST(BenchCache, NetlistFilesOfTwoFoldersShareOneKey)
+{
+    TemporaryFolder folder("cache-netlists");
+    std::string buffer = folder / "cells/buffer.spice";
+    std::string holder = folder / "cells/holder.spice";
+    write(buffer, ".subckt buffer a y\nrpull a y 1k\n.ends\n");
+    write(holder, ".subckt holder out\ncload out 0 1p\n.ends\n");
+    write_netlists(folder / "first/netlists.spice", {buffer, holder});
+    write_netlists(folder / "second/netlists.spice", {buffer, holder});
+    Cache cache(folder / "cache");
+
+    std::string first = cache.key(netlist_deck(folder / "first/netlists.spice"), folder / "first");
+    std::string second = cache.key(netlist_deck(folder / "second/netlists.spice"), folder / "second");
+    EXPECT_EQ(first, second);
+
+    RunResult stored;
+    stored.values = {{"level", 0.75}};
+    stored.cpu_seconds = 1.5;
+    cache.store(first, "probe", stored);
+
+    std::optional<RunResult> loaded = Cache(folder / "cache").load(second);
+    ASSERT_TRUE(loaded.has_value());
+    EXPECT_TRUE(loaded->cached);
+    EXPECT_EQ(loaded->values.at("level"), 0.75);
+    EXPECT_EQ(entries(folder / "cache"), 1u);
+}
+
+TEST(BenchCache, ChangedCellNetlistChangesTheKey)
+{
+    TemporaryFolder folder("cache-cell-changed");
+    std::string buffer = folder / "cells/buffer.spice";
+    write(buffer, ".subckt buffer a y\nrpull a y 1k\n.ends\n");
+    write_netlists(folder / "run/netlists.spice", {buffer});
+    std::string deck = netlist_deck(folder / "run/netlists.spice");
+
+    std::string before = Cache(folder / "cache").key(deck, folder / "run");
+    EXPECT_EQ(Cache(folder / "cache").key(deck, folder / "run"), before);
+
+    // a cache reads each file once, so the changed file needs a new run's cache
+    write(buffer, ".subckt buffer a y\nrpull a y 2k\n.ends\n");
+    std::string after = Cache(folder / "cache").key(deck, folder / "run");
+    EXPECT_NE(after, before);
+}
+
 TEST(BenchRunner, FailedMeasureFailsNamingTheDeck)
 {
     TemporaryFolder folder("runner-measure");

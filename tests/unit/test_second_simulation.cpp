@@ -1,4 +1,6 @@
-// Tree response on the lesson ladder against ngspice on the same circuit
+// Tree response against ngspice on the same circuits
+#include "nets.h"
+
 #include "liberty/liberty.h"
 #include "netlist/verilog.h"
 #include "rc/pins.h"
@@ -146,6 +148,7 @@ struct Simulation {
 Simulation run_ngspice(const fs::path& folder, const std::string& deck)
 {
     std::ofstream(folder / "deck.sp") << deck;
+    std::ofstream(folder / ".spiceinit") << "set num_threads=1\n";
 
     Simulation simulation;
     std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1";
@@ -250,4 +253,321 @@ TEST(SecondSimulation, LessonRisingEdgeMatchesNgspice)
 TEST(SecondSimulation, HeldRootMatchesNgspice)
 {
     compare_with_ngspice(0.0);
+}
+
+namespace {
+
+// Crossings from ngspice, reported in time from the ramp's start
+struct Measured {
+    std::map<std::string, double> values;
+
+    double at(const std::string& name) const { return values.at(name) - deck_lead; }
+};
+
+Measured simulate(const std::string& deck, const std::vector<std::string>& names)
+{
+    const ::testing::TestInfo* test = ::testing::UnitTest::GetInstance()->current_test_info();
+    TemporaryFolder folder(std::string(test->test_suite_name()) + "-" + test->name());
+    Simulation simulation = run_ngspice(folder.path(), deck);
+
+    Measured measured;
+    EXPECT_EQ(simulation.status, 0) << "ngspice did not run cleanly\n--- deck\n"
+                                    << deck << "--- output\n" << simulation.output;
+    measured.values = parse_measures(simulation.output);
+    for (const std::string& name : names) {
+        EXPECT_TRUE(measured.values.count(name)) << name << " is missing or not finite\n--- deck\n"
+                                                 << deck << "--- output\n" << simulation.output;
+    }
+    return measured;
+}
+
+double tolerance_of(double reference, double relative, double absolute)
+{
+    return std::max(relative * std::abs(reference), absolute);
+}
+
+// Largest difference over its tolerance, for the summary line
+struct Agreement {
+    double difference = 0.0;
+    double worst_share = 0.0;
+
+    void expect(const std::string& label, double ours, double reference, double relative, double absolute)
+    {
+        double tolerance = tolerance_of(reference, relative, absolute);
+        double gap = std::abs(ours - reference);
+        difference = std::max(difference, gap);
+        worst_share = std::max(worst_share, gap / tolerance);
+        std::cout << "  " << std::left << std::setw(22) << label << " ours " << picoseconds(ours) << ", ngspice "
+                  << picoseconds(reference) << "\n";
+        EXPECT_LE(gap, tolerance) << label << ": ours " << picoseconds(ours) << ", ngspice "
+                                  << picoseconds(reference) << ", tolerance " << picoseconds(tolerance);
+    }
+
+    void report() const
+    {
+        std::cout << "  largest difference " << picoseconds(difference) << ", " << std::setprecision(3)
+                  << 100.0 * worst_share << "% of its tolerance\n";
+    }
+};
+
+// 2 mm of met1 in 40 segments, half a segment's capacitance at either end
+constexpr int ladder_segments = 40;
+constexpr double ladder_resistance = 1786.0;
+constexpr double ladder_capacitance = 345e-15;
+
+rc::Tree met1_ladder()
+{
+    rc::Tree tree;
+    tree.net = "met1_2mm";
+    for (int i = 0; i <= ladder_segments; ++i) {
+        rc::Node node;
+        node.name = "n" + std::to_string(i);
+        double share = i == 0 || i == ladder_segments ? 0.5 : 1.0;
+        node.ground_capacitance = share * ladder_capacitance / ladder_segments;
+        if (i > 0) {
+            node.parent = i - 1;
+            node.resistance = ladder_resistance / ladder_segments;
+        }
+        tree.nodes.push_back(node);
+    }
+    tree.loads.push_back(ladder_segments);
+    return tree;
+}
+
+// The deck's edge falls from 1 V to 0, so each level is read at 1 - share.
+// The element is a B source whose current is odd in the difference and
+// flat past the knee: with y the difference over the knee, clamped to
+// [-1, 1], it is I_saturation y (2 - |y|).
+std::string saturating_deck(const rc::Tree& tree, const rc::RampSource& source, const rc::Levels& levels)
+{
+    std::ostringstream deck;
+    deck << "* saturating driver on a 2 mm met1 ladder against tree_response\n";
+
+    // ladder
+    for (std::size_t i = 0; i < tree.nodes.size(); ++i) {
+        const rc::Node& node = tree.nodes[i];
+        deck << "c" << i << " n" << i << " 0 " << number(node.capacitance()) << "\n";
+        if (node.parent >= 0)
+            deck << "r" << i << " n" << i << " n" << node.parent << " " << number(node.resistance) << "\n";
+    }
+
+    // driver
+    double ramp_end = deck_lead + source.duration;
+    double stop = ramp_end + 5e-9;
+    deck << "vsrc src 0 pwl(0 1 " << number(deck_lead) << " 1 " << number(ramp_end) << " 0 " << number(stop)
+         << " 0)\n";
+    std::string clamped = "max(-1, min(1, (v(src) - v(n0)) / " + number(source.knee) + "))";
+    deck << "bdrv src n0 i = " << number(source.knee / (2.0 * source.resistance)) << " * " << clamped
+         << " * (2 - abs(" << clamped << "))\n";
+
+    // analysis
+    deck << ".option reltol=1e-6\n";
+    deck << ".tran " << number(maximum_step) << " " << number(stop) << " 0 " << number(maximum_step) << "\n";
+
+    // crossings
+    const double fractions[] = {levels.lower, levels.middle, levels.upper};
+    const int probes[] = {0, ladder_segments};
+    for (int probe = 0; probe < 2; ++probe) {
+        for (int level = 0; level < 3; ++level) {
+            deck << ".measure tran " << measure_names[probe * 3 + level] << " when v(n" << probes[probe]
+                 << ")=" << number(1.0 - fractions[level]) << " fall=1\n";
+        }
+    }
+    deck << ".end\n";
+    return deck.str();
+}
+
+// Receiver pins of one bench net, named as the bench names its loads
+std::vector<std::string> receiver_pins(const std::string& prefix, int fanout)
+{
+    std::vector<std::string> pins;
+    for (int j = 0; j < fanout; ++j)
+        pins.push_back(prefix + "_load" + std::to_string(j) + ":A");
+    return pins;
+}
+
+struct BenchNet {
+    bench::RcNetwork network;
+    std::string subcircuit;
+    std::string prefix;                          // deck nodes and measures
+};
+
+constexpr double bench_swing = 1.8;
+constexpr double bench_ramp = 166.7e-12;
+constexpr double bench_pin = 2.3e-15;
+
+std::string bench_deck(const std::vector<BenchNet>& nets, const rc::Levels& levels)
+{
+    std::ostringstream deck;
+    deck << "* bench nets under an ideal ramp against tree_response\n";
+    for (const BenchNet& net : nets)
+        deck << net.subcircuit;
+
+    // nets and their receiver pins
+    for (const BenchNet& net : nets) {
+        deck << "x" << net.prefix << " src";
+        for (std::size_t j = 0; j < net.network.receivers.size(); ++j)
+            deck << " " << net.prefix << j;
+        deck << " " << net.prefix << "_net\n";
+        for (std::size_t j = 0; j < net.network.receivers.size(); ++j)
+            deck << "c" << net.prefix << j << " " << net.prefix << j << " 0 " << number(bench_pin) << "\n";
+    }
+
+    // driver
+    double ramp_end = deck_lead + bench_ramp;
+    double stop = ramp_end + 2e-9;
+    deck << "vsrc src 0 pwl(0 0 " << number(deck_lead) << " 0 " << number(ramp_end) << " "
+         << number(bench_swing) << " " << number(stop) << " " << number(bench_swing) << ")\n";
+
+    // analysis
+    deck << ".option reltol=1e-6\n";
+    deck << ".tran " << number(maximum_step) << " " << number(stop) << " 0 " << number(maximum_step) << "\n";
+
+    // wire delay and slew at every receiver
+    std::string middle = number(levels.middle * bench_swing);
+    std::string lower = number(levels.lower * bench_swing);
+    std::string upper = number(levels.upper * bench_swing);
+    for (const BenchNet& net : nets) {
+        for (std::size_t j = 0; j < net.network.receivers.size(); ++j) {
+            std::string pin = net.prefix + std::to_string(j);
+            deck << ".measure tran " << pin << "_delay trig v(src) val=" << middle << " rise=1 targ v(" << pin
+                 << ") val=" << middle << " rise=1\n";
+            deck << ".measure tran " << pin << "_slew trig v(" << pin << ") val=" << lower << " rise=1 targ v("
+                 << pin << ") val=" << upper << " rise=1\n";
+        }
+    }
+    deck << ".end\n";
+    return deck.str();
+}
+
+}  // namespace
+
+// An inv_6-like falling edge: knee 0.5 and 280 ohm behind a 100 ps ramp
+TEST(SecondSimulation, SaturatingDriverMatchesNgspice)
+{
+    rc::Tree tree = met1_ladder();
+    rc::RampSource source;
+    source.start = 0.0;
+    source.duration = 100e-12;
+    source.resistance = 280.0;
+    source.knee = 0.5;
+    rc::Levels levels{0.2, 0.5, 0.8};
+
+    // calculator response
+    rc::Response response = rc::tree_response(tree, source, levels);
+    const rc::Crossings& root = response.nodes.at(0);
+    const rc::Crossings& far = response.nodes.at(ladder_segments);
+
+    // ngspice run
+    std::string deck = saturating_deck(tree, source, levels);
+    Measured measured = simulate(deck, {std::begin(measure_names), std::end(measure_names)});
+    if (::testing::Test::HasFailure())
+        return;
+    rc::Crossings spice_root{measured.at("root_lower"), measured.at("root_middle"), measured.at("root_upper")};
+    rc::Crossings spice_far{measured.at("far_lower"), measured.at("far_middle"), measured.at("far_upper")};
+
+    // 0.2% or 0.3 ps: trapezoidal steps on both sides, and the root's crossings in 14 ps tail steps
+    const double relative = 0.002;
+    const double absolute = 0.3e-12;
+    Agreement agreement;
+    agreement.expect("driver pin lower", root.lower, spice_root.lower, relative, absolute);
+    agreement.expect("driver pin middle", root.middle, spice_root.middle, relative, absolute);
+    agreement.expect("driver pin upper", root.upper, spice_root.upper, relative, absolute);
+    agreement.expect("far end lower", far.lower, spice_far.lower, relative, absolute);
+    agreement.expect("far end middle", far.middle, spice_far.middle, relative, absolute);
+    agreement.expect("far end upper", far.upper, spice_far.upper, relative, absolute);
+    agreement.report();
+
+    // twice the resistance lands far outside the tolerance
+    rc::RampSource doubled = source;
+    doubled.resistance *= 2.0;
+    rc::Response slow = rc::tree_response(tree, doubled, levels);
+    EXPECT_GT(std::abs(slow.nodes.at(0).middle - spice_root.middle),
+              10.0 * tolerance_of(spice_root.middle, relative, absolute));
+    EXPECT_GT(std::abs(slow.nodes.at(ladder_segments).middle - spice_far.middle),
+              10.0 * tolerance_of(spice_far.middle, relative, absolute));
+
+    // so does a falling edge read as rising, which swaps lower and upper
+    EXPECT_GT(std::abs(root.lower - spice_root.upper), 10.0 * tolerance_of(spice_root.upper, relative, absolute));
+    EXPECT_GT(std::abs(far.lower - spice_far.upper), 10.0 * tolerance_of(spice_far.upper, relative, absolute));
+}
+
+// 750 um of met1 with fanout 5 and 1500 um of met3 with fanout 6, held to
+// a 166.7 ps ramp at the driver pin, with 2.3 fF on every receiver pin
+TEST(SecondSimulation, BenchNetsUnderIdealRampMatchNgspice)
+{
+    const char* flow_home = std::getenv("FLOW_HOME");
+    ASSERT_TRUE(flow_home && *flow_home) << "FLOW_HOME is not set";
+    std::string layer_file = std::string(flow_home) + "/platforms/sky130hd/setRC.tcl";
+    ASSERT_TRUE(fs::is_regular_file(layer_file)) << layer_file << " is missing";
+
+    // bench nets
+    std::vector<BenchNet> nets;
+    const bench::NetPoint points[] = {{750.0, 5, "met1"}, {1500.0, 6, "met3"}};
+    const char* const prefixes[] = {"a", "b"};
+    for (int k = 0; k < 2; ++k) {
+        bench::WireRc wire = bench::read_layer_rc(layer_file, points[k].layer);
+        std::string prefix = prefixes[k];
+        BenchNet net;
+        net.prefix = prefix;
+        net.network = bench::bench_network(points[k], wire, bench::NetGeometry{}, prefix + "_net", prefix + "_driver:X",
+                                           receiver_pins(prefix, points[k].fanout));
+        net.subcircuit = bench::network_subcircuit(net.network, prefix + "_net");
+        nets.push_back(net);
+    }
+    ASSERT_EQ(nets[0].network.receivers.size(), 5u);
+    ASSERT_EQ(nets[1].network.receivers.size(), 6u);
+
+    // SPEF read back
+    std::vector<bench::RcNetwork> networks = {nets[0].network, nets[1].network};
+    spef::Spef parasitics = spef::read_spef_text(bench::networks_spef(networks, "bench", "unit_tests"), "bench.spef");
+
+    // calculator response
+    rc::Levels levels{0.2, 0.5, 0.8};
+    rc::RampSource source;
+    source.duration = bench_ramp;
+    std::vector<rc::Response> responses;
+    std::vector<rc::Tree> trees;
+    for (const BenchNet& net : nets) {
+        const spef::Net* found = parasitics.find_net(net.prefix + "_net");
+        ASSERT_NE(found, nullptr) << net.prefix << "_net";
+        rc::PinCapacitance pins;
+        for (int receiver : net.network.receivers)
+            pins[net.network.nodes.at(receiver).name] = bench_pin;
+        trees.push_back(rc::build_tree(parasitics, *found, pins));
+        responses.push_back(rc::tree_response(trees.back(), source, levels));
+    }
+
+    // ngspice run
+    std::vector<std::string> names;
+    for (const BenchNet& net : nets) {
+        for (std::size_t j = 0; j < net.network.receivers.size(); ++j) {
+            names.push_back(net.prefix + std::to_string(j) + "_delay");
+            names.push_back(net.prefix + std::to_string(j) + "_slew");
+        }
+    }
+    Measured measured = simulate(bench_deck(nets, levels), names);
+    if (::testing::Test::HasFailure())
+        return;
+
+    // 0.5% or 0.1 ps: trapezoidal steps of under 1 ps against ngspice's 0.1 ps
+    const double relative = 0.005;
+    const double absolute = 0.1e-12;
+    Agreement agreement;
+    for (std::size_t k = 0; k < nets.size(); ++k) {
+        const rc::Crossings& root = responses[k].nodes.at(0);
+        EXPECT_NEAR(root.middle, levels.middle * bench_ramp, 1e-18);
+        for (std::size_t j = 0; j < nets[k].network.receivers.size(); ++j) {
+            const std::string& pin = nets[k].network.nodes.at(nets[k].network.receivers[j]).name;
+            int node = trees[k].find(pin);
+            ASSERT_GE(node, 0) << pin;
+            const rc::Crossings& load = responses[k].nodes.at(node);
+            std::string name = nets[k].prefix + std::to_string(j);
+            agreement.expect(pin + " delay", load.middle - root.middle, measured.values.at(name + "_delay"), relative,
+                             absolute);
+            agreement.expect(pin + " slew", load.upper - load.lower, measured.values.at(name + "_slew"), relative,
+                             absolute);
+        }
+    }
+    agreement.report();
 }

@@ -1,8 +1,12 @@
 #include "spef/spef.h"
+#include "write/report.h"
 
 #include "test_support.h"
 
 #include <gtest/gtest.h>
+
+#include <algorithm>
+#include <sstream>
 
 using namespace arrivalcalc;
 using arrivalcalc::testing::error_of;
@@ -43,6 +47,14 @@ const std::string small_net =
 spef::Spef read(const std::string& text)
 {
     return spef::read_spef_text(text, "t.spef");
+}
+
+// small_net with another total written on *D_NET
+std::string with_total(const std::string& total)
+{
+    std::string text = header() + small_net;
+    text.replace(text.find("*D_NET w 0.5"), 12, "*D_NET w " + total);
+    return text;
 }
 
 }  // namespace
@@ -284,4 +296,196 @@ TEST(Spef, SplitPin)
     EXPECT_EQ(escaped.instance, "a[3]");
     EXPECT_EQ(escaped.pin, "Y");
     EXPECT_EQ(spef::split_pin("clk", ':').instance, "");
+}
+
+TEST(Spef, RepeatedCapacitorIdNamesLine)
+{
+    std::string text = header() + small_net;
+    text.replace(text.find("2 r:A 0.25"), 10, "1 r:A 0.25");
+    std::string message = error_of([&] { read(text); });
+    EXPECT_NE(message.find("t.spef:20: capacitor id 1 repeated in net w, first at line 19"), std::string::npos)
+        << message;
+
+    std::string third = header() + small_net;
+    third.replace(third.find("*RES"), 4, "3 d:X 0.1\n3 r:A 0.1\n*RES");
+    message = error_of([&] { read(third); });
+    EXPECT_NE(message.find("t.spef:22: capacitor id 3 repeated"), std::string::npos) << message;
+}
+
+TEST(Spef, RepeatedResistorIdNamesLine)
+{
+    std::string text = header() + small_net;
+    text.replace(text.find("1 d:X r:A 2"), 11, "1 d:X w:1 1\n1 w:1 r:A 1");
+    std::string message = error_of([&] { read(text); });
+    EXPECT_NE(message.find("t.spef:23: resistor id 1 repeated in net w, first at line 22"), std::string::npos)
+        << message;
+}
+
+// small_net already has a capacitor and a resistor numbered 1
+TEST(Spef, SameIdInTwoNetsIsAccepted)
+{
+    std::string second = small_net;
+    second.replace(second.find("*D_NET w"), 8, "*D_NET v");
+    spef::Spef parsed;
+    EXPECT_EQ(error_of([&] { parsed = read(header() + small_net + second); }), "");
+    ASSERT_EQ(parsed.nets.size(), 2u);
+    EXPECT_EQ(parsed.nets[1].capacitors[0].id, 1);
+    EXPECT_EQ(parsed.nets[1].resistors[0].id, 1);
+}
+
+TEST(Spef, CapacitorSumOfSmallNet)
+{
+    const spef::Net& net = read(header() + small_net).nets.at(0);
+    EXPECT_NEAR(net.capacitor_sum, 0.5e-12, 1e-24);
+    EXPECT_FALSE(spef::total_differs(net));
+}
+
+// capacitors sum to 0.5
+TEST(Spef, TotalFlaggedJustPastOnePercent)
+{
+    EXPECT_FALSE(spef::total_differs(read(with_total("0.505")).nets.at(0)));
+    EXPECT_FALSE(spef::total_differs(read(with_total("0.495")).nets.at(0)));
+    EXPECT_TRUE(spef::total_differs(read(with_total("0.5055")).nets.at(0)));
+    EXPECT_TRUE(spef::total_differs(read(with_total("0.4945")).nets.at(0)));
+}
+
+TEST(Spef, TotalWithoutCapacitorsFlagged)
+{
+    std::string capacitors = "*CAP\n1 d:X 0.25\n2 r:A 0.25\n";
+    std::string text = header() + small_net;
+    text.replace(text.find(capacitors), capacitors.size(), "");
+    const spef::Net& net = read(text).nets.at(0);
+    EXPECT_EQ(net.capacitor_sum, 0.0);
+    EXPECT_TRUE(spef::total_differs(net));
+}
+
+// w and v share one 0.125 coupling capacitor, which both nets list
+TEST(Spef, CouplingCapacitorSummedOnce)
+{
+    std::string text = header() +
+                       "*D_NET w 0.625\n"
+                       "*CONN\n"
+                       "*I d:X O\n"
+                       "*I r:A I\n"
+                       "*CAP\n"
+                       "1 d:X 0.25\n"
+                       "2 r:A 0.25\n"
+                       "3 r:A v:1 0.125\n"
+                       "*RES\n"
+                       "1 d:X r:A 2\n"
+                       "*END\n"
+                       "*D_NET v 0.225\n"
+                       "*CONN\n"
+                       "*I e:X O\n"
+                       "*I s:A I\n"
+                       "*CAP\n"
+                       "1 v:1 0.1\n"
+                       "3 v:1 r:A 0.125\n"
+                       "*RES\n"
+                       "1 e:X v:1 1\n"
+                       "2 v:1 s:A 1\n"
+                       "*END\n";
+    spef::Spef parsed = read(text);
+    EXPECT_NEAR(parsed.nets.at(0).capacitor_sum, 0.625e-12, 1e-24);
+    EXPECT_NEAR(parsed.nets.at(1).capacitor_sum, 0.225e-12, 1e-24);
+    EXPECT_FALSE(spef::total_differs(parsed.nets.at(0)));
+    EXPECT_FALSE(spef::total_differs(parsed.nets.at(1)));
+
+    std::string doubled = text;
+    doubled.replace(doubled.find("*D_NET w 0.625"), 14, "*D_NET w 0.750");
+    EXPECT_TRUE(spef::total_differs(read(doubled).nets.at(0)));
+
+    std::string ground_only = text;
+    ground_only.replace(ground_only.find("*D_NET w 0.625"), 14, "*D_NET w 0.500");
+    EXPECT_TRUE(spef::total_differs(read(ground_only).nets.at(0)));
+}
+
+TEST(Spef, PinLoadsStayOutOfSum)
+{
+    std::string text = header() + small_net;
+    text.replace(text.find("*I r:A I"), 8, "*I r:A I *L 0.1");
+    const spef::Net& net = read(text).nets.at(0);
+    EXPECT_NEAR(net.capacitor_sum, 0.5e-12, 1e-24);
+    EXPECT_FALSE(spef::total_differs(net));
+}
+
+TEST(Spef, LessonTotalAgreesWithCapacitors)
+{
+    spef::Spef parsed = spef::read_spef(arrivalcalc::testing::source_path("tests/cases/lesson/lwire-1000.spef"));
+    const spef::Net& net = parsed.nets.at(0);
+    EXPECT_NEAR(net.capacitor_sum, 0.1724e-12, 1e-20);
+    EXPECT_FALSE(spef::total_differs(net));
+}
+
+namespace {
+
+timing::Analysis one_net_analysis(double total, double sum, bool differs)
+{
+    timing::NetResult net;
+    net.net = "w";
+    net.driver = {"d", "X", "buf", nullptr};
+    net.parasitics = true;
+    net.spef_total = total;
+    net.spef_capacitor_sum = sum;
+    net.spef_total_differs = differs;
+    timing::ArcResult arc;
+    arc.from_pin = "A";
+    arc.to_pin = "X";
+    arc.edges.resize(1);
+    net.arcs.push_back(arc);
+
+    timing::Analysis analysis;
+    analysis.nets.push_back(net);
+    return analysis;
+}
+
+std::string text_report(const timing::Analysis& analysis)
+{
+    std::ostringstream out;
+    write::arc_report(analysis, out);
+    return out.str();
+}
+
+std::vector<std::string> csv_lines(const timing::Analysis& analysis)
+{
+    std::ostringstream out;
+    write::arc_csv(analysis, out);
+    std::istringstream in(out.str());
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);)
+        lines.push_back(line);
+    return lines;
+}
+
+}  // namespace
+
+TEST(SpefReport, DifferingTotalPrintedBothWays)
+{
+    std::string above = text_report(one_net_analysis(0.19e-12, 0.1724e-12, true));
+    EXPECT_NE(above.find("\n  SPEF *D_NET total 0.1900 pF differs from its capacitors' sum 0.1724 pF by +10.2%\n"),
+              std::string::npos)
+        << above;
+
+    std::string below = text_report(one_net_analysis(0.17e-12, 0.1724e-12, true));
+    EXPECT_NE(below.find("total 0.1700 pF differs from its capacitors' sum 0.1724 pF by -1.4%\n"),
+              std::string::npos)
+        << below;
+
+    std::string agreeing = text_report(one_net_analysis(0.1724e-12, 0.1724e-12, false));
+    EXPECT_EQ(agreeing.find("SPEF *D_NET"), std::string::npos) << agreeing;
+}
+
+TEST(SpefReport, CsvEndsWithSumAndFlag)
+{
+    std::vector<std::string> flagged = csv_lines(one_net_analysis(0.19e-12, 0.1724e-12, true));
+    ASSERT_EQ(flagged.size(), 2u);
+    std::string ending = ",spef_capacitor_sum_fF,spef_total_flagged";
+    EXPECT_EQ(flagged[0].substr(flagged[0].size() - ending.size()), ending);
+    EXPECT_EQ(flagged[0].find("net,driver,driver_cell,"), 0u);
+    EXPECT_EQ(flagged[1].substr(flagged[1].size() - 8), ",172.4,1");
+    EXPECT_EQ(std::count(flagged[0].begin(), flagged[0].end(), ','),
+              std::count(flagged[1].begin(), flagged[1].end(), ','));
+
+    std::vector<std::string> agreeing = csv_lines(one_net_analysis(0.1724e-12, 0.1724e-12, false));
+    EXPECT_EQ(agreeing[1].substr(agreeing[1].size() - 8), ",172.4,0");
 }

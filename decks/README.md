@@ -20,6 +20,8 @@ apart unnoticed.
 | `kit.json` | paths under `$PDK_ROOT` to the models, the LEF and each corner's kit Liberty, and the corner's model section |
 | `delay_arc.spice` | one arc under one side state, at every point of the cell's grid |
 | `pin_capacitance.spice` | every input of a cell, by charge over swing on each edge |
+| `bench.json` | the reference bench: drivers, receiver, input slew, segment and stub lengths, layers, the tuning and unseen points, the allowance and the largest time step |
+| `bench_nets.spice` | the four nets of one driver, layer and set, every input of the driver switched in turn (`acbench nets`) |
 
 ## cells.json
 
@@ -59,3 +61,28 @@ bends sharply and passes through zero, because under a slow ramp the cell
 switches before its input reaches 50%. Points were added wherever the curvature of a table, estimated from
 neighbouring points, would put linear interpolation between them more than 5%
 or 2 ps off.
+
+## Bench decks
+
+`acbench nets` fills `bench_nets.spice` once per driver, layer and set. The
+four nets of the deck are independent circuits on shared ideal supplies and
+inputs. Each case is one transient that ramps one input of the driver up and
+then down with the other inputs at a `side_states` level of `cells.json`,
+so every arc meets ngspice on both output edges, mux2_4's S with both data
+orders. Where an arc has several side states (mux2_4's A0 and A1), each is a
+case, and the comparison takes the one with the slowest driver delay, as the
+Liberty does.
+
+| Measure | Trigger | Target |
+|---|---|---|
+| `cC_nK_EDGE_delay` | the switched input at its input threshold | the driver pin at the output threshold |
+| `cC_nK_EDGE_dslew` | the driver pin at the first slew threshold | the driver pin at the second |
+| `cC_nK_EDGE_wireJ` | the driver pin at the output threshold | receiver J's pin at the same level |
+| `cC_nK_EDGE_farJ` | receiver J's pin at the first slew threshold | the same pin at the second |
+| `cC_nK_settled_first`, `_second` | the far end's voltage at the end of each half | |
+
+EDGE is the driver's output edge. The input ramp's 20 to 80% time is the
+bench's input slew (0.1 ns). Each half of a case lasts the cell's
+`settle_margin_ns` plus eight time constants of `output_resistance_ohm` and
+the wire's resistance into the whole load of the slowest net, and a far end
+that is not within 1% of its rail at the end of a half fails the deck.

@@ -66,15 +66,54 @@ We match the charge up to the pi's own middle crossing, because that is
 where the driver delay is read, and fit the ramp to the lower and middle
 levels, because the charge is counted only up to that point.
 
+## Output characteristic
+
+A linear Rd is a fair model of the driver while Ceff is sought, but not of
+the edge that the tree sees. Into a capacitor the transistor first delivers
+its saturation current and only near the end of the edge behaves as a
+resistor, and the slope of the slew table gives the average of the two. On a
+resistive net the driver pin reaches its tail early, where the real device
+is much stronger than that average. With the linear Rd, the first bench run
+at the tuning pairs gave driver-pin slews up to 39% slow (inv_6 falling on
+2 mm of met1), wire delays up to 14% long and far-end slews up to 19% slow.
+
+For the tree response the driver is therefore the output characteristic of
+the alpha-power law: with x = (ramp − pin) / knee, its current is
+Isat·(2x − x²) below the knee and Isat above it. We take both parameters from
+the driver's own tables between their two largest loads, where the input edge
+is over long before the output moves. There the delay slope is the integral
+of VDD/I over the remaining voltage from 100% down to the middle level, and
+the slew slope the same integral across the slew levels. Their ratio depends
+on the knee alone, from 1.2 for a current source to 2.0 for a resistor at
+20/50/80% thresholds, and the delay slope then gives Isat. A ratio at or above
+a resistor's keeps the linear Rd.
+
+| Arc at tt (our Liberty, 0.1 ns) | Slope ratio | Knee | Isat | Slope resistance |
+|---|---|---|---|---|
+| inv_6 A, falling | 1.31 | 0.53 (0.95 V) | 1.68 mA | 281 Ω |
+| inv_6 A, rising | 1.42 | 0.68 (1.23 V) | 0.74 mA | 828 Ω |
+| nand3_2 A, falling | 1.35 | 0.58 (1.04 V) | 0.24 mA | 2.18 kΩ |
+
+For inv_6 the fitted curve is close to the extracted cell's own output current
+in an ngspice DC sweep (input high): 0.74 mA at 0.2 V and 1.55 mA at 0.8 V,
+where the characteristic gives 0.64 and 1.64 mA.
+
 ## Tree response
 
 For the response the ramp is fitted again at the final Ceff, this time to the
-lower and upper levels, and drives the whole tree through Rd. The nodal
-equations are stepped with the trapezoidal rule and one sparse LDLT per step
-size: 200 steps over the ramp, so its corner falls on a step, and 300 over a
-tail of six times the slowest Elmore delay from the source. The tail is
-lengthened up to three times if a node has not passed the upper level, and the
-net fails after that.
+lower and upper levels, behind the output characteristic, by RK4 on one
+capacitor: its duration sets the spread between the two crossings and its
+start puts the middle crossing at the table delay. When the characteristic's
+own step is slower than the table, its resistance is scaled down and the ramp
+becomes a step. The ramp then drives the whole tree through the
+characteristic. The nodal equations are stepped with the trapezoidal rule
+and one sparse LDLT per step size: 200 steps over the ramp, so its corner
+falls on a step, and 300 over a tail of six times the slowest Elmore delay
+from the source, with the driver taken at its large-signal resistance
+2R/knee. Each step solves the driver pin alone by bisection, because the
+rest of the net answers linearly to the driver's current. The tail is
+lengthened up to three times if a node has not passed the upper level, and
+the net fails after that.
 
 | Figure | From the response |
 |---|---|
