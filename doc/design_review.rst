@@ -72,7 +72,7 @@ First review
      - ``BenchCells.GridShortOfItsReachFails``; signoff's arcs check
        on our grids. ``acbench nets`` fails a point whose driver lookup at
        Ceff is flagged as extrapolated or whose far-end slew lies outside
-       buf_1's slew index.
+       buf_1's slew index (``BenchEdgeCheck`` tests).
    * - R7
      - Yosys's ABC cannot map a 4-bit counter onto the eight planned cells.
      - serious

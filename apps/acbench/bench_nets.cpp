@@ -420,6 +420,25 @@ void check_settled(const DeckPlan& plan, const std::map<std::string, double>& va
     }
 }
 
+void check_edge(const timing::EdgeResult& edge, const std::vector<double>& receiver_slews, const std::string& where)
+{
+    if (edge.failed)
+        throw Error(where + " failed in the calculator: " + edge.failure);
+    if (edge.ceff.outside)
+        throw Error(where + ": the driver's table was read by extrapolation at Ceff " + number(edge.ceff.ceff) + " F");
+    if (receiver_slews.empty())
+        throw Error(where + ": the receiver has no slew index");
+
+    // The receivers' outputs are open here and in ngspice, so the calculator
+    // reads their delay below the load grid. That delay is no bench figure;
+    // the far-end slew, which is, must lie on the receiver's slew index.
+    for (const timing::LoadResult& load : edge.loads) {
+        if (load.far_end_slew < receiver_slews.front() || load.far_end_slew > receiver_slews.back())
+            throw Error(where + ": the far-end slew " + number(load.far_end_slew) + " s at " + load.pin.name() +
+                        " lies outside the receiver's slew index");
+    }
+}
+
 namespace {
 
 // OpenSTA's figures by case, instance, edge, figure and load pin
@@ -474,22 +493,9 @@ const timing::EdgeResult& calculated_edge(const timing::Analysis& analysis, cons
         for (const timing::EdgeResult& edge : arc_result.edges) {
             if (edge.rising != rising)
                 continue;
-            std::string where = "deck " + plan.name + ": net " + name + " arc " + arc.related_pin + " " +
-                                arc.timing_sense + (rising ? " rise" : " fall");
-            if (edge.failed)
-                throw Error(where + " failed in the calculator: " + edge.failure);
-            if (edge.ceff.outside)
-                throw Error(where + ": the driver's table was read by extrapolation at Ceff " +
-                            number(edge.ceff.ceff) + " F");
-
-            // The receivers' outputs are open here and in ngspice, so the
-            // calculator reads their delay below the load grid. That delay is
-            // no bench figure; the far-end slew, which is, must lie on the grid.
-            for (const timing::LoadResult& load : edge.loads) {
-                if (load.far_end_slew < receiver_slews.front() || load.far_end_slew > receiver_slews.back())
-                    throw Error(where + ": the far-end slew " + number(load.far_end_slew) + " s at " +
-                                load.pin.name() + " lies outside the receiver's slew index");
-            }
+            check_edge(edge, receiver_slews,
+                       "deck " + plan.name + ": net " + name + " arc " + arc.related_pin + " " + arc.timing_sense +
+                           (rising ? " rise" : " fall"));
             return edge;
         }
     }

@@ -3,6 +3,7 @@
 #include "cells.h"
 #include "deck.h"
 #include "liberty/liberty.h"
+#include "timing/calculate.h"
 #include "compare.h"
 #include "nets.h"
 
@@ -81,6 +82,10 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
 // Each net's far end sits at the rail that each edge drives it to, within
 // 1% of the supply
 void check_settled(const DeckPlan& plan, const std::map<std::string, double>& values, double vdd);
+
+// A compared edge must have a converged Ceff, a driver table read inside its
+// grid and every far-end slew inside the receiver's slew index (seconds)
+void check_edge(const timing::EdgeResult& edge, const std::vector<double>& receiver_slews, const std::string& where);
 
 struct NetsOptions {
     std::string corner = "tt";

@@ -6,6 +6,7 @@
 #include "pending.h"
 #include "runner.h"
 #include "spef/spef.h"
+#include "util/error.h"
 #include "util/text.h"
 
 #include "test_support.h"
@@ -1230,4 +1231,48 @@ TEST(BenchReport, SetWithoutClaimedRowsPrintsNothing)
     EXPECT_TRUE(contains(text, "wire_delay_tuning_ratio = 0.6000")) << text;
 
     EXPECT_EQ(bench_figures_text({unseen}, Allowance{}), "");
+}
+
+// Edge checks before a comparison
+
+arrivalcalc::timing::EdgeResult checked_edge(double far_end_slew)
+{
+    arrivalcalc::timing::EdgeResult edge;
+    edge.ceff.converged = true;
+    arrivalcalc::timing::LoadResult load;
+    load.pin.instance = "r0_0";
+    load.pin.pin = "A";
+    load.far_end_slew = far_end_slew;
+    edge.loads.push_back(load);
+    return edge;
+}
+
+TEST(BenchEdgeCheck, FarEndSlewOnTheReceiverIndex)
+{
+    std::vector<double> slews = {10 * ps, 1000 * ps, 10240 * ps};
+
+    EXPECT_NO_THROW(check_edge(checked_edge(10 * ps), slews, "probe"));
+    EXPECT_NO_THROW(check_edge(checked_edge(10240 * ps), slews, "probe"));
+    EXPECT_THROW(check_edge(checked_edge(9.99 * ps), slews, "probe"), arrivalcalc::Error);
+    EXPECT_THROW(check_edge(checked_edge(10240.01 * ps), slews, "probe"), arrivalcalc::Error);
+    EXPECT_THROW(check_edge(checked_edge(100 * ps), {}, "probe"), arrivalcalc::Error);
+}
+
+TEST(BenchEdgeCheck, ExtrapolatedOrFailedDriverFails)
+{
+    std::vector<double> slews = {10 * ps, 10240 * ps};
+
+    arrivalcalc::timing::EdgeResult outside = checked_edge(100 * ps);
+    outside.ceff.outside = true;
+    EXPECT_THROW(check_edge(outside, slews, "probe"), arrivalcalc::Error);
+
+    arrivalcalc::timing::EdgeResult failed = checked_edge(100 * ps);
+    failed.failed = true;
+    failed.failure = "Ceff did not converge in 30 iterations";
+    try {
+        check_edge(failed, slews, "probe");
+        ADD_FAILURE() << "a failed edge passed";
+    } catch (const arrivalcalc::Error& error) {
+        EXPECT_TRUE(contains(error.what(), "did not converge")) << error.what();
+    }
 }

@@ -335,7 +335,7 @@ TEST(Spef, SameIdInTwoNetsIsAccepted)
 
 TEST(Spef, CapacitorSumOfSmallNet)
 {
-    const spef::Net& net = read(header() + small_net).nets.at(0);
+    spef::Net net = read(header() + small_net).nets.at(0);
     EXPECT_NEAR(net.capacitor_sum, 0.5e-12, 1e-24);
     EXPECT_FALSE(spef::total_differs(net));
 }
@@ -354,7 +354,7 @@ TEST(Spef, TotalWithoutCapacitorsFlagged)
     std::string capacitors = "*CAP\n1 d:X 0.25\n2 r:A 0.25\n";
     std::string text = header() + small_net;
     text.replace(text.find(capacitors), capacitors.size(), "");
-    const spef::Net& net = read(text).nets.at(0);
+    spef::Net net = read(text).nets.at(0);
     EXPECT_EQ(net.capacitor_sum, 0.0);
     EXPECT_TRUE(spef::total_differs(net));
 }
@@ -404,7 +404,7 @@ TEST(Spef, PinLoadsStayOutOfSum)
 {
     std::string text = header() + small_net;
     text.replace(text.find("*I r:A I"), 8, "*I r:A I *L 0.1");
-    const spef::Net& net = read(text).nets.at(0);
+    spef::Net net = read(text).nets.at(0);
     EXPECT_NEAR(net.capacitor_sum, 0.5e-12, 1e-24);
     EXPECT_FALSE(spef::total_differs(net));
 }

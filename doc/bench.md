@@ -34,7 +34,8 @@ lesson's units (`*T_UNIT 1 NS`, `*C_UNIT 1 PF`, `*R_UNIT 1 KOHM`).
 
 The pairs are in `decks/bench.json`. `acbench nets --points FILE` runs other
 points from a file of `length fanout layer` lines, as a score with names of
-its own (`*_points_ratio`) and no gate.
+its own (`*_points_ratio`) and no gate; `tests/cases/bench/points.txt` is an
+example.
 
 ## Decks and designs
 
@@ -161,6 +162,7 @@ the 1750 µm met3 net missed there.
 | setRC reader, points file, bench description | `BenchLayerRc`, `BenchPoints`, `BenchDescription`: the platform's values, and each garbled or missing input failing with its file and line |
 | net description | `BenchNetwork`, `BenchNetFiles`: taps, totals, cuts, and the SPEF read back with the same values |
 | decks | `BenchNetsDeck`, `BenchSettled`: trigger edges by sense, slew levels, side levels, every result measured and printed, and a missing or non-finite measure failing the deck |
+| points on the grids | `BenchEdgeCheck`: a driver lookup flagged as extrapolated, a failed Ceff, and a far-end slew just outside buf_1's slew index each fail the point |
 | claimed list | `BenchClaimed`: garbled lines, an arc claimed and pending, an arc neither, and the committed lists against every arc |
 | CSV and figures | `BenchReport`: signs and ratios by hand, only claimed rows counted |
 | cache | `BenchCache.NetlistFilesOfTwoFoldersShareOneKey`: signoff's netlist file of absolute includes from two folders gives one entry |
