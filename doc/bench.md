@@ -87,8 +87,7 @@ Each fault is a patch under `tests/faults/`, applied by signoff to a copy of
 the project. Its build removes `build/cmake` and configures from scratch,
 because a copied build tree compiles the original sources, and builds only
 `acbench`. Every ngspice result of its bench run comes from the cache. The
-ratios are from `signoff run signoff/arrivalcalc.toml --only faults` on the
-same working tree (75 s for all four).
+ratios are from the same `.ci/run` (249 s for all four on two cores).
 
 | Fault | Row that must fail | Row's ratio, clean / planted |
 |---|---|---|
@@ -114,21 +113,20 @@ ours beside OpenSTA's, and the worst ratio per driver and figure, into
 
 ## Results at tt
 
-From `signoff run signoff/arrivalcalc.toml --only spec` on the working tree
-of the commit that added this file, with the bench decks run cold (16
-ngspice sessions). Worst error of each driver, edge, figure and set in %,
-ours / OpenSTA 3.1.0's, both against ngspice. A figure is the row with the
-largest ratio to its allowance.
+From `.ci/run` on a clean clone of commit 1cafa07, pinned to two cores,
+with every ngspice session run cold (16 bench sessions). Worst error of each
+driver, edge, figure and set in %, ours / OpenSTA 3.1.0's, both against
+ngspice. A figure is the row with the largest ratio to its allowance.
 
 | Driver, edge | driver delay tuning | driver delay unseen | wire delay tuning | wire delay unseen | driver-pin slew tuning | driver-pin slew unseen | far-end slew tuning | far-end slew unseen |
 |---|---|---|---|---|---|---|---|---|
 | clkbuf_4 rise | −3.5 / +1.7 | −3.0 / +1.0 | +1.4 / −11.2 | −3.0 / −11.7 | −3.7 / −8.6 | −1.6 / −9.1 | −3.7 / −6.3 | −1.5 / −7.3 |
-| clkbuf_4 fall | −3.6 / +2.0 | −3.3 / +1.2 | +3.8 / −6.9 | +1.9 / −6.6 | +2.9 / +2.8 | +3.1 / +2.8 | +2.4 / +11.3 | +1.1 / +8.0 |
+| clkbuf_4 fall | −3.6 / +2.0 | −3.3 / +1.2 | +3.8 / −6.9 | +1.9 / −6.6 | +2.9 / +2.8 | +3.1 / +2.8 | +2.4 / +11.3 | +1.2 / +8.0 |
 | inv_6 rise | −3.5 / +3.9 | −3.5 / +2.7 | +1.5 / −12.7 | +1.9 / −12.6 | −2.8 / −8.4 | −2.0 / −9.3 | −3.6 / −6.9 | +1.5 / −8.4 |
 | inv_6 fall | −2.4 / +7.7 | −1.6 / +7.1 | −1.7 / −6.0 | −3.1 / −5.7 | +11.9 / +15.7 | +12.0 / +16.9 | +4.2 / +24.2 | +3.9 / +20.6 |
 | nand3_2 rise | −2.3 / +2.0 | −1.6 / +1.0 | −3.0 / −6.3 | −6.6 / −9.0 | −3.2 / −5.8 | −1.3 / −5.7 | −3.2 / −5.8 | −1.2 / −4.6 |
 | nand3_2 fall | +4.7 / +5.2 | +1.6 / +2.1 | +1.3 / −4.5 | +1.9 / −3.3 | −2.2 / −2.7 | −1.6 / −3.1 | −2.3 / −3.1 | −1.7 / −2.4 |
-| mux2_4 rise | −3.1 / +1.5 | −2.7 / +1.1 | +1.3 / −11.2 | −3.1 / −11.7 | −3.7 / −8.3 | −1.6 / −8.9 | −3.7 / −6.4 | −1.5 / −7.2 |
+| mux2_4 rise | −3.1 / +1.5 | −2.7 / +1.1 | +1.3 / −11.2 | −3.1 / −11.7 | −3.7 / −8.4 | −1.6 / −8.9 | −3.7 / −6.4 | −1.5 / −7.2 |
 | mux2_4 fall | −2.8 / +0.8 | −2.7 / +0.6 | −5.9 / −4.0 | −7.5 / −4.1 | −21.6 / +6.5 | −20.1 / +6.1 | −12.5 / +18.2 | −13.4 / +13.8 |
 
 Ten of the eighteen arc edges are claimed, and their worst ratios are 0.95
@@ -140,7 +138,7 @@ receivers) and 0.70 (driver delay, unseen). The other eight miss and stand on
 |---|---|---|
 | inv_6 A falling | driver-pin slew +12.0% (+20.0 ps) | 1750 µm met1, fanout 7, unseen |
 | nand3_2 A, B, C rising | wire delay −6.6% (−4.1 ps) | to the last stub receiver of 1750 µm met3, fanout 7, unseen |
-| mux2_4 A0, A1, S (both senses) falling | driver-pin slew −20.6 to −21.6% (−75 to −78 ps) | 2000 µm met1, fanout 1, tuning |
+| mux2_4 A0, A1, S (both senses) falling | driver-pin slew −20.5 to −21.6% (−74 to −78 ps) | 2000 µm met1, fanout 1, tuning |
 
 The saturating driver of the tree response (doc/calculation.md) was chosen
 on the tuning points. With the linear driver resistance the same tuning run
@@ -174,9 +172,7 @@ the 1750 µm met3 net missed there.
 | Item | Figure |
 |---|---|
 | ngspice sessions per corner | 16 (four drivers, two layers, two sets) |
-| ngspice CPU seconds at tt, cold | 587.5 |
-| wall time of the bench at tt, cold, two workers | 310 s |
+| ngspice CPU seconds at tt, cold | 569.4 |
+| wall time of the bench at tt, cold, two workers | 302 s |
+| cold `.ci/run` on a clean clone of 1cafa07, pinned to two cores | 1047 s |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
-
-The cold `.ci/run` time on two cores is in the closing note of the issue that
-added the bench.

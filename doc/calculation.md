@@ -145,8 +145,8 @@ per load pin the Elmore delay, wire delay, far-end slew and receiver delay.
 `tools/compare-lesson` runs `arrivalcalc` and OpenSTA 3.1.0 with
 `dmp_ceff_elmore` (`sta/lesson.tcl`) on the lesson's netlist, SPEF and
 constraints with the kit's tt Liberty. The figures below are its output on the
-build of the commit that added this file; ctest runs it as
-`lesson_sta_compare`. They are compared figures only, and no test holds our
+build of commit 1cafa07, with the saturating driver of the tree response;
+ctest runs it as `lesson_sta_compare`. They are compared figures only, and no test holds our
 figures to OpenSTA's.
 
 | Figure | Edge | ArrivalCalc | OpenSTA | Difference |
@@ -155,21 +155,24 @@ figures to OpenSTA's.
 | pi C2, R, C1 | rise | 29.808 fF, 590.38 Ω, 144.783 fF | the same | 0.0% |
 | Ceff (fF) | rise | 154.447 | 157.928 | −2.2% |
 | driver delay (ps) | rise | 588.975 | 600.423 | −1.9% |
-| driver-pin slew (ps) | rise | 916.312 | 840.592 | +9.0% |
-| wire delay (ps) | rise | 112.786 | 104.318 | +8.1% |
-| far-end slew (ps) | rise | 931.114 | 861.035 | +8.1% |
-| rcv delay (ps) | rise | 141.098 | 140.482 | +0.4% |
+| driver-pin slew (ps) | rise | 879.438 | 840.592 | +4.6% |
+| wire delay (ps) | rise | 109.375 | 104.318 | +4.8% |
+| far-end slew (ps) | rise | 890.896 | 861.035 | +3.5% |
+| rcv delay (ps) | rise | 140.745 | 140.482 | +0.2% |
 | Ceff (fF) | fall | 130.996 | 136.948 | −4.3% |
 | driver delay (ps) | fall | 328.990 | 338.553 | −2.8% |
-| driver-pin slew (ps) | fall | 452.581 | 397.486 | +13.9% |
-| wire delay (ps) | fall | 119.198 | 100.298 | +18.8% |
-| far-end slew (ps) | fall | 483.888 | 440.337 | +9.9% |
-| rcv delay (ps) | fall | 209.923 | 200.587 | +4.7% |
+| driver-pin slew (ps) | fall | 410.735 | 397.486 | +3.3% |
+| wire delay (ps) | fall | 110.265 | 100.298 | +9.9% |
+| far-end slew (ps) | fall | 437.154 | 440.337 | −0.7% |
+| rcv delay (ps) | fall | 199.904 | 200.587 | −0.3% |
 
 The hand Elmore delay at rcv/A is 106.564 ps. OpenSTA's driver-pin slew is
 also a tree response (its "driver waveform slew"), and its table slew at Ceff
 is 758.6 ps against our 742.2 ps. Which of the two is nearer ngspice is the
-reference bench's question (`bench:nets:tuning`), not this comparison's.
+reference bench's question (`doc/bench.md`), not this comparison's. On the
+bench's own cells and nets, over the 16 driver, edge and set cells of each
+figure, ours is nearer ngspice in wire delay in 14, in driver-pin slew in 12
+and in far-end slew in 16, and OpenSTA's is nearer in driver delay in 11.
 
 ## How each figure is checked
 
@@ -179,10 +182,12 @@ reference bench's question (`bench:nets:tuning`), not this comparison's.
 | y1, y2, y3 | `Moments` tests: a sparse nodal solve on a branched net, and a one-resistor case by hand |
 | C2, R, C1 | `Lesson.PiValuesToTheirRounding`: a dense nodal solve of the ladder and the lesson's 29.8 fF, 590.4 Ω and 144.8 fF |
 | Ceff and driver delay | `Lesson.BufTwoRisingCeffMatchesHandComputation`: the same equations worked independently from four quoted points of buf_2's rise tables, to 0.1 fF and 0.05 ps |
-| wire delay, driver-pin and far-end slew | `SecondSimulation`: ngspice on the same ladder and driver model, to 0.5% or 0.5 ps |
+| wire delay, driver-pin and far-end slew | `SecondSimulation`: ngspice on the same ladder and linear driver, to 0.5% or 0.5 ps; the saturating driver as a behavioural source on the 2 mm met1 ladder, to 0.3 ps or 0.2%; two bench nets under an ideal ramp, to 0.1 ps or 0.5% |
+| output characteristic and its fit | `Saturating` tests: the current, the span integrals and the knee and resistance recovered from synthetic tables by hand, and the fitted ramp checked by an independent RK4 |
 | receiver delay and input slew | `Lesson.ReceiverDelayByHand` and the Ceff test: bilinear lookups by hand on quoted points |
 | search limits | `Dmp` tests: both bracketing starts, the iteration limit, a Ceff past the grid, a lumped net, a short net on a weak driver |
 
-Two planted faults fail the lesson test: `pi_c1_c2_swapped` (C1 and C2
-swapped in the pi reduction) and `dmp_rise_fall_swapped` (each output edge
-takes the other edge's tables).
+The planted faults `pi_c1_c2_swapped` (C1 and C2 swapped in the pi
+reduction) and `dmp_rise_fall_swapped` (each output edge takes the other
+edge's tables) fail the bench's driver delay at the unseen points, and still
+fail the lesson test.
