@@ -20,18 +20,8 @@ proc input_file {name} {
     return $path
 }
 
-# capture and run_clean, which call fail
+# capture, number, run_clean and load_design, which call fail
 source [file join [file dirname [info script]] common.tcl]
-
-# OpenSTA's infinity is 1e+30, so values that large are refused too
-proc number {value what} {
-    if {![string is double -strict $value]
-        || [string tolower [string trimleft $value +-]] in {nan inf infinity}
-        || abs($value) >= 1e20} {
-        fail "no number for $what (got '$value')"
-    }
-    return $value
-}
 
 proc one_pin {where name} {
     set pins [get_pins -quiet $name]

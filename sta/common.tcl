@@ -12,6 +12,16 @@ proc capture {command} {
     return $text
 }
 
+# OpenSTA's infinity is 1e+30, so values that large are refused too
+proc number {value what} {
+    if {![string is double -strict $value]
+        || [string tolower [string trimleft $value +-]] in {nan inf infinity}
+        || abs($value) >= 1e20} {
+        fail "no number for $what (got '$value')"
+    }
+    return $value
+}
+
 # Every read and constraint must be silent, because a command that only warns
 # leaves a half-annotated design that still times without complaint.
 proc run_clean {command} {

@@ -12,15 +12,8 @@ proc setting {name default} {
     return $default
 }
 
-# capture and run_clean, which call fail
+# capture, number, run_clean and load_design, which call fail
 source [file join [file dirname [info script]] common.tcl]
-
-proc number {value what} {
-    if {![string is double -strict $value]} {
-        fail "no number for $what (got '$value')"
-    }
-    return $value
-}
 
 proc pin_slew {pin edge} {
     set pins [get_pins -quiet $pin]

@@ -12,28 +12,20 @@
 
 using namespace arrivalcalc;
 
+using arrivalcalc::testing::slew_load_table;
+
 namespace {
 
 constexpr double pico = 1e-12;
 constexpr double femto = 1e-15;
 
-liberty::Table table(std::vector<double> slews, std::vector<double> loads, std::vector<std::vector<double>> values)
-{
-    liberty::Table result;
-    result.variables = {"input_net_transition", "total_output_net_capacitance"};
-    result.index_1 = std::move(slews);
-    result.index_2 = std::move(loads);
-    result.values = std::move(values);
-    return result;
-}
-
 // The kit's tt buf_2 A to X rise, the four points around the lesson's
 // driver (34 ps input slew, about 155 fF): only the lowest and highest
 // loads of this table bracket its Ceff.
 struct BufferRise {
-    liberty::Table delay = table({23.0506 * pico, 53.1329 * pico}, {107.832 * femto, 315.867 * femto},
+    liberty::Table delay = slew_load_table({23.0506 * pico, 53.1329 * pico}, {107.832 * femto, 315.867 * femto},
                                  {{431.1861 * pico, 1115.297 * pico}, {443.3682 * pico, 1128.172 * pico}});
-    liberty::Table slew = table({23.0506 * pico, 53.1329 * pico}, {107.832 * femto, 315.867 * femto},
+    liberty::Table slew = slew_load_table({23.0506 * pico, 53.1329 * pico}, {107.832 * femto, 315.867 * femto},
                                 {{521.8083 * pico, 1505.53 * pico}, {520.9821 * pico, 1507.352 * pico}});
     dcalc::DriverTables tables() const { return {&delay, &slew}; }
 };
@@ -189,8 +181,8 @@ TEST(Dmp, ShortNetOnAWeakDriverKeepsItsWireDelay)
             slew[i].push_back(50 * pico + drive * load * std::log(4.0));
         }
     }
-    liberty::Table delay_table = table(slews, loads, delay);
-    liberty::Table slew_table = table(slews, loads, slew);
+    liberty::Table delay_table = slew_load_table(slews, loads, delay);
+    liberty::Table slew_table = slew_load_table(slews, loads, slew);
 
     rc::Tree tree = ladder(151.0, 400 * femto, 10, 2 * femto);
     rc::PiModel pi = rc::reduce_to_pi(rc::admittance_moments(tree));
@@ -250,7 +242,7 @@ TEST(Dmp, ResistanceFromTheSlewSlope)
     for (int i = 0; i < 2; ++i)
         for (double load : loads)
             slew[i].push_back(20 * pico + 1000.0 * std::log(4.0) * load);
-    liberty::Table slew_table = table(slews, loads, slew);
+    liberty::Table slew_table = slew_load_table(slews, loads, slew);
     liberty::Table delay_table = slew_table;
 
     EXPECT_NEAR(dcalc::slope_resistance({&delay_table, &slew_table}, 50 * pico, 100 * femto, rising_levels()),

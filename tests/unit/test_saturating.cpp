@@ -16,6 +16,8 @@
 
 using namespace arrivalcalc;
 
+using arrivalcalc::testing::slew_load_table;
+
 namespace {
 
 constexpr double pico = 1e-12;
@@ -33,16 +35,6 @@ dcalc::EdgeLevels rising_levels()
 {
     liberty::Thresholds thresholds;
     return dcalc::edge_levels(thresholds, true);
-}
-
-liberty::Table table(std::vector<double> slews, std::vector<double> loads, std::vector<std::vector<double>> values)
-{
-    liberty::Table result;
-    result.variables = {"input_net_transition", "total_output_net_capacitance"};
-    result.index_1 = std::move(slews);
-    result.index_2 = std::move(loads);
-    result.values = std::move(values);
-    return result;
 }
 
 // Delay and slew tables that rise in load by swing_per_load times the
@@ -66,7 +58,7 @@ SyntheticTables synthetic_tables(double delay_span, double slew_span, double swi
             slew[i].push_back(10 * pico + 0.2 * slews[i] + load * swing_per_current * slew_span);
         }
     }
-    return {table(slews, loads, delay), table(slews, loads, slew)};
+    return {slew_load_table(slews, loads, delay), slew_load_table(slews, loads, slew)};
 }
 
 // The element's current, written out again away from the library
