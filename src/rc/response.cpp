@@ -16,9 +16,10 @@ namespace {
 using SparseMatrix = Eigen::SparseMatrix<double>;
 using Vector = Eigen::VectorXd;
 
-// Nodal equations C dv/dt + G v = g e(t) over the unknown nodes. With a
-// series resistance every node is unknown; without one the root follows
-// the ramp and drops out.
+// Nodal equations C dv/dt + G v = g e(t) over the unknown nodes. A held
+// root follows the ramp and drops out; otherwise every node is unknown and
+// the root meets the ramp through driver_conductance, zero when the driver
+// is a current into the root.
 struct Network {
     SparseMatrix conductance;
     Vector capacitance;
@@ -26,11 +27,10 @@ struct Network {
     std::vector<int> unknown;                   // tree node -> unknown, -1 for a held root
 };
 
-Network build_network(const Tree& tree, double series_resistance)
+Network build_network(const Tree& tree, bool held_root, double driver_conductance)
 {
     Network network;
     std::size_t count = tree.nodes.size();
-    bool held_root = series_resistance <= 0.0;
 
     network.unknown.assign(count, -1);
     int next = 0;
@@ -49,10 +49,9 @@ Network build_network(const Tree& tree, double series_resistance)
             network.capacitance[row] = tree.nodes[i].capacitance();
     }
 
-    if (!held_root) {
-        double conductance = 1.0 / series_resistance;
-        entries.emplace_back(0, 0, conductance);
-        network.source[0] += conductance;
+    if (!held_root && driver_conductance > 0.0) {
+        entries.emplace_back(0, 0, driver_conductance);
+        network.source[0] += driver_conductance;
     }
 
     for (std::size_t i = 1; i < count; ++i) {
@@ -164,21 +163,8 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
 
     // A saturating driver is a current into the root, so the root's
     // conductance to the ramp stays out of the matrix
-    Network network = build_network(tree, saturating ? 1.0 : source.resistance);
-    if (saturating) {
-        std::vector<Eigen::Triplet<double>> entries;
-        for (int k = 0; k < network.conductance.outerSize(); ++k) {
-            for (SparseMatrix::InnerIterator it(network.conductance, k); it; ++it) {
-                double value = it.value();
-                if (it.row() == 0 && it.col() == 0)
-                    value -= 1.0;
-                entries.emplace_back(it.row(), it.col(), value);
-            }
-        }
-        network.conductance.setFromTriplets(entries.begin(), entries.end());
-        network.source[0] = 0.0;
-    }
-    bool held_root = network.unknown[0] < 0;
+    bool held_root = source.resistance <= 0.0;
+    Network network = build_network(tree, held_root, saturating || held_root ? 0.0 : 1.0 / source.resistance);
 
     // slowest time constant is at most the Elmore delay from the source,
     // with a saturating driver taken at its large-signal resistance
