@@ -11,7 +11,7 @@
 * supplies
 {{SUPPLIES}}
 
-* driver inputs, shared by the four nets and set for every case
+* driver inputs of each net, set for every case
 {{SOURCES}}
 
 * nets, written from the same description as the SPEF

@@ -45,7 +45,7 @@ First review
      - ``acbench nets``: each deck runs one case per input and side state,
        and ``build/bench/tt/nets.csv`` lists all eighteen arc edges of the
        four drivers at every point (``BenchNetsDeck.SideInputsHoldTheirLevels``
-       checks the cases). Eight of them miss and stand on
+       checks the cases). Four of them miss and stand on
        ``signoff/pending``.
    * - R4
      - A copied CMake build tree records absolute paths, so a fault's build
@@ -225,3 +225,77 @@ netlists, ngspice's BSIM4 source and signoff's source, and ran no simulation.
      - minor
      - The measured figures are quoted.
      - The tables of ``doc/characterisation.md``, each naming its run.
+
+Review of the output characteristic
+-----------------------------------
+
+After the first bench run the tree response drove the net through an
+alpha-power output characteristic, with its knee and saturation current from
+the slope ratio of the slew and delay tables between their two largest
+loads, while the Ceff search kept the linear Rd. One reviewer with no part in
+that change read the requirements, the plan, the calculation notes and the
+code, ran the fit over every arc of our tt Liberty and of the kit's tt, ss
+and ff files, and ran one bench net in ngspice. Finding P1 below came from
+the later review of the plan, and is listed here because it bounds W1's fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The characteristic was fitted at the arc's own input slew. On inv_6
+       falling into 2 mm of met1 (fanout 1) its knee fell from 0.53 at 0.1
+       ns to 0.27 at 0.25 ns, and from 0.32 ns on the slope ratio reached
+       1.2, where the knee was clamped to 0.2 without a flag. Against
+       ngspice the far-end slew was 10 to 14% fast and the driver delay 6
+       to 9% low, and no bench row saw it because every point ran at 0.1
+       ns.
+     - serious
+     - The characteristic is fitted once per arc and edge at the table's
+       smallest slew and held; a ratio at or below a current source's falls
+       back to the linear Rd with a flag. Every bench point carries an input
+       slew from 0.05 to 1.0 ns. The driver-delay miss was split between the
+       table (21 to 38%) and Ceff (62 to 79%), the drivers' grids gained
+       slews and loads, and the Ceff search now uses the characteristic as
+       a drive (``doc/calculation.md``, Why a drive). On the case above the
+       far-end slew is now +3.9 to +4.4% and the driver delay −2.2 to +3.3%
+       at 0.1 to 0.5 ns; the driver-pin slew is still 9.5 to 13.5% slow,
+       and inv_6's falling arc stays on ``signoff/pending``.
+     - The eight ``[[spec]]`` rows over the new points;
+       ``Saturating.CharacteristicComesFromTheSmallestSlew``,
+       ``Saturating.RatioBelowACurrentSourceGivesALinearDriver`` and
+       ``Saturating.RatioLimitsByOnePartPerMillion``.
+   * - W2
+     - Every receiver lookup ran the whole characteristic fit and threw it
+       away; a 900-net design took 36.1 s against 12.6 s without it.
+     - serious (run time)
+     - The characteristic is fitted once per arc and edge and cached. A
+       receiver's search skips the response driver's fit.
+     - ``Dmp.ResponseDriverFollowsTheCharacteristicGiven``. The benchmark
+       against OpenSTA on large designs is not built here; it comes with
+       the flow-design issue, which times the flow's own gcd.
+   * - W3
+     - A delay table with one load, or a scalar table, ended the whole run
+       with an exception.
+     - minor
+     - Fewer than two loads gives the linear Rd with the flag
+       ``fallback_few_loads``.
+     - ``Saturating.FewLoadsGiveALinearDriver``.
+   * - P1
+     - Holding the characteristic from the smallest slew row cannot help
+       mux2_4 falling: its slope ratio is 1.16 to 1.21 at every row between
+       0.2 and 0.5 pF, because an internal node drives its output stage.
+     - serious
+     - mux2_4's load index reaches 2 pF, where an ngspice run of the
+       extracted cell gives the output stage's own ratio (1.311 to 1.314
+       between 1 and 2 pF, against 1.315 from its DC output current).
+       ``acbench characteristics`` counts the fall-backs per Liberty: none
+       of our 24 arc edges, and 177, 643 and 94 of 2,684 in the kit's tt,
+       ss and ff files.
+     - The four mux2_4 falling arc edges are claimed again and held by the
+       spec rows; ``Characteristics`` unit tests.

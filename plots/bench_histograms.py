@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-# Error histograms, worst ratios and misses by arc from an acbench nets CSV
+# Error histograms, errors by input slew, worst ratios and misses by arc from an acbench nets CSV
 
 import argparse
 import csv
@@ -17,14 +17,14 @@ from matplotlib.patches import Patch
 import numpy
 
 COLUMNS = [
-    "corner", "set", "layer", "length_um", "fanout", "driver", "instance",
-    "related_pin", "timing_sense", "side_state", "edge", "figure", "load_pin",
+    "corner", "set", "layer", "length_um", "fanout", "input_slew_ps", "driver",
+    "instance", "related_pin", "timing_sense", "side_state", "edge", "figure", "load_pin",
     "ngspice_ps", "ours_ps", "ours_error_ps", "ours_error_pct", "ours_ratio",
     "sta_ps", "sta_error_ps", "sta_error_pct", "sta_ratio", "claimed",
 ]
 OURS_NUMBERS = [
-    "length_um", "fanout", "ngspice_ps", "ours_ps", "ours_error_ps",
-    "ours_error_pct", "ours_ratio",
+    "length_um", "fanout", "input_slew_ps", "ngspice_ps", "ours_ps",
+    "ours_error_ps", "ours_error_pct", "ours_ratio",
 ]
 STA_NUMBERS = ["sta_ps", "sta_error_ps", "sta_error_pct", "sta_ratio"]
 
@@ -37,6 +37,7 @@ ARC = ["driver", "related_pin", "timing_sense", "side_state", "edge"]
 BAND_PCT = 5.0
 OURS_COLOUR = "tab:blue"
 STA_COLOUR = "tab:orange"
+EDGE_MARKERS = {"rise": "^", "fall": "v"}
 
 NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?")
 CELL_NAME = re.compile(r"[A-Za-z0-9_]+")
@@ -47,6 +48,9 @@ class BenchError(Exception):
 
 
 def parse_number(text, column, where):
+    if text == "":
+        raise BenchError(f"{where}: {column} is empty")
+
     if NUMBER.fullmatch(text):
         value = float(text)
         if math.isfinite(value):
@@ -104,8 +108,11 @@ def read_rows(path):
             row = dict(zip(header, fields))
             row["line"] = reader.line_num
 
+            slew_text = row["input_slew_ps"]
             for column in OURS_NUMBERS:
                 row[column] = parse_number(row[column], column, where)
+            if row["input_slew_ps"] <= 0:
+                raise BenchError(f"{where}: input_slew_ps {slew_text!r} is not positive")
 
             # OpenSTA gives no figure for some arcs, and then all four fields are empty
             empty = [column for column in STA_NUMBERS if row[column] == ""]
@@ -181,6 +188,64 @@ def plot_driver(driver, rows, corners, output):
     figure.suptitle(f"{driver}: error against ngspice, corner {corners}")
     figure.tight_layout(rect=(0, 0, 1, 0.94))
     path = os.path.join(output, f"errors_{driver}.png")
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+    return path
+
+
+def plot_slew(driver, rows, corners, output):
+    figure, axes = pyplot.subplots(2, 2, figsize=(12, 9), squeeze=False)
+
+    slews = [row["input_slew_ps"] for row in rows]
+    span = max(slews) - min(slews)
+    margin = max(0.08 * span, 50.0)
+    limits = (max(min(slews) - margin, 0.0), max(slews) + margin)
+
+    # ours sits left of its slew and OpenSTA's right, so equal errors do not hide each other
+    shift = 0.015 * (limits[1] - limits[0])
+
+    for index, name in enumerate(FIGURES):
+        axis = axes[index // 2][index % 2]
+        chosen = [row for row in rows if row["figure"] == name]
+        with_sta = [row for row in chosen if row["sta_error_pct"] is not None]
+
+        axis.set_title(f"{name}: {len(chosen)} rows, {len(with_sta)} from OpenSTA", fontsize=10)
+        axis.set_xlabel("input slew (ps)")
+        axis.set_ylabel("error against ngspice (%)")
+        if not chosen:
+            axis.text(0.5, 0.5, "no rows", ha="center", va="center",
+                      transform=axis.transAxes, color="grey")
+
+        for edge in EDGES:
+            ours = [row for row in chosen if row["edge"] == edge]
+            sta = [row for row in with_sta if row["edge"] == edge]
+            axis.scatter([row["input_slew_ps"] - shift for row in ours],
+                         [row["ours_error_pct"] for row in ours],
+                         marker=EDGE_MARKERS[edge], color=OURS_COLOUR, alpha=0.8, zorder=3)
+            axis.scatter([row["input_slew_ps"] + shift for row in sta],
+                         [row["sta_error_pct"] for row in sta],
+                         marker=EDGE_MARKERS[edge], color=STA_COLOUR, alpha=0.8, zorder=3)
+
+        errors = [row["ours_error_pct"] for row in chosen]
+        errors += [row["sta_error_pct"] for row in with_sta]
+        low = min(errors + [-BAND_PCT])
+        high = max(errors + [BAND_PCT])
+        for limit in (-BAND_PCT, BAND_PCT):
+            axis.axhline(limit, color="red", linestyle="--", linewidth=1)
+        axis.set_xlim(*limits)
+        axis.set_ylim(low - 0.1 * (high - low), high + 0.1 * (high - low))
+
+    handles = [
+        Patch(color=OURS_COLOUR, alpha=0.8, label="ours"),
+        Patch(color=STA_COLOUR, alpha=0.8, label="OpenSTA"),
+        Line2D([], [], color="grey", marker=EDGE_MARKERS["rise"], linestyle="", label="rise"),
+        Line2D([], [], color="grey", marker=EDGE_MARKERS["fall"], linestyle="", label="fall"),
+        Line2D([], [], color="red", linestyle="--", linewidth=1, label=f"±{BAND_PCT:g}%"),
+    ]
+    figure.legend(handles=handles, loc="upper center", ncol=5, bbox_to_anchor=(0.5, 0.955))
+    figure.suptitle(f"{driver}: error against input slew, corner {corners}")
+    figure.tight_layout(rect=(0, 0, 1, 0.93))
+    path = os.path.join(output, f"slew_{driver}.png")
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
     return path
@@ -311,8 +376,9 @@ def main():
     corners = ", ".join(sorted({row["corner"] for row in rows}))
 
     for driver in drivers:
-        plot_driver(driver, [row for row in rows if row["driver"] == driver],
-                    corners, arguments.output)
+        driver_rows = [row for row in rows if row["driver"] == driver]
+        plot_driver(driver, driver_rows, corners, arguments.output)
+        plot_slew(driver, driver_rows, corners, arguments.output)
     plot_worst_ratio(rows, drivers, corners, arguments.output)
 
     misses, arc_count = misses_by_arc(rows)

@@ -5,6 +5,7 @@
 #include "deck.h"
 #include "kit.h"
 #include "liberty/liberty.h"
+#include "liberty/nldm.h"
 #include "netlist/verilog.h"
 #include "pending.h"
 #include "pool.h"
@@ -47,6 +48,9 @@ constexpr double ramp_start = 100e-12;
 // After each input ramp every net settles for eight time constants of the
 // driver's estimated pull resistance and wire resistance into the whole load
 constexpr double settle_time_constants = 8.0;
+
+// The edge of a net with no delay at all, as in the characterisation
+constexpr double edge_floor = 50e-12;
 
 // A settled node lies within this share of the supply of its rail
 constexpr double settle_tolerance = 0.01;
@@ -147,6 +151,16 @@ std::string instance_name(std::size_t net)
     return "d" + std::to_string(net);
 }
 
+std::string input_node(std::size_t net, const std::string& pin)
+{
+    return "in" + std::to_string(net) + "_" + lowercase(pin);
+}
+
+std::string input_source(std::size_t net, const std::string& pin)
+{
+    return "v_" + input_node(net, pin);
+}
+
 std::string receiver_name(std::size_t net, std::size_t receiver)
 {
     return "r" + std::to_string(net) + "_" + std::to_string(receiver);
@@ -193,9 +207,16 @@ std::string design_verilog(const DeckPlan& plan, const std::string& receiver)
     return text;
 }
 
-std::string design_constraints(double input_slew_ns)
+// Each net's driver inputs take that net's input slew
+std::string design_constraints(const DeckPlan& plan, double time_unit)
 {
-    return "# Written by acbench nets\nset_input_transition " + number(input_slew_ns) + " [all_inputs]\n";
+    std::string text = "# Written by acbench nets\n";
+    for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+        for (const std::string& pin : input_pins(*plan.driver))
+            text += "set_input_transition " + number(plan.points[k].input_slew / time_unit) + " [get_ports " +
+                    instance_name(k) + "_" + pin + "]\n";
+    }
+    return text;
 }
 
 // OpenSTA's cases: index instance related_pin output_pin {side levels}
@@ -256,15 +277,23 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
     std::vector<std::string> supplies;
     for (const PowerPin& pin : conditions.power_pins)
         supplies.push_back("v_" + lowercase(pin.name) + " " + pin.name + " 0 " + number(pin.high() ? vdd : 0.0));
-    std::vector<std::string> sources;
-    for (const std::string& pin : input_pins(cell))
-        sources.push_back("v_in_" + lowercase(pin) + " in_" + lowercase(pin) + " 0 pwl(0 0 1e-9 0)");
+    if (plan.points.size() != plan.networks.size())
+        throw Error("deck " + plan.name + ": " + std::to_string(plan.points.size()) + " points for " +
+                    std::to_string(plan.networks.size()) + " nets");
+    if (!(plan.max_step > 0.0) || !(plan.settle > 0.0))
+        throw Error("deck " + plan.name + ": its step and settling time are not set");
+    std::vector<std::string> sources, saved;
+    for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+        if (!(plan.points[k].input_slew > 0.0))
+            throw Error("deck " + plan.name + ": net " + std::to_string(k) + " has no input slew");
+        for (const std::string& pin : input_pins(cell)) {
+            sources.push_back(input_source(k, pin) + " " + input_node(k, pin) + " 0 pwl(0 0 1e-9 0)");
+            saved.push_back("v(" + input_node(k, pin) + ")");
+        }
+    }
 
     // nets and instances
-    std::vector<std::string> subcircuits, instances, saved;
-    for (const std::string& pin : input_pins(cell))
-        saved.push_back("v(in_" + lowercase(pin) + ")");
-    double time_constant = 0.0;
+    std::vector<std::string> subcircuits, instances;
     for (std::size_t k = 0; k < plan.networks.size(); ++k) {
         const RcNetwork& network = plan.networks[k];
         std::string net = "net" + std::to_string(k);
@@ -274,7 +303,7 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
 
         std::map<std::string, std::string> driver_nodes = {{plan.output, driver_node}};
         for (const std::string& pin : input_pins(cell))
-            driver_nodes[pin] = "in_" + lowercase(pin);
+            driver_nodes[pin] = input_node(k, pin);
         instances.push_back("x" + instance_name(k) + " " + port_nodes(cell, driver_nodes) + " " + cell.name);
 
         std::string net_line = "xn" + std::to_string(k) + " " + driver_node;
@@ -288,19 +317,16 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
                                 receiver.name);
         }
         instances.push_back(net_line + " " + net);
-
-        double load = network.total_capacitance() + plan.points[k].fanout * conditions.receiver_capacitance;
-        time_constant = std::max(time_constant, (cell.output_resistance + network.total_resistance()) * load);
     }
 
-    // timing of every case
-    double ramp_up = ramp_time(conditions.input_slew, thresholds, true);
-    double ramp_down = ramp_time(conditions.input_slew, thresholds, false);
-    double settle = cell.settle_margin + settle_time_constants * time_constant;
-    double rise_end = ramp_start + ramp_up;
-    double hold = rise_end + settle;
-    double fall_end = hold + ramp_down;
-    double end = fall_end + settle;
+    // every net's ramps start together; the fall waits for the slowest
+    std::vector<double> ramps_up, ramps_down;
+    for (const NetPoint& point : plan.points) {
+        ramps_up.push_back(ramp_time(point.input_slew, thresholds, true));
+        ramps_down.push_back(ramp_time(point.input_slew, thresholds, false));
+    }
+    double hold = ramp_start + *std::max_element(ramps_up.begin(), ramps_up.end()) + plan.settle;
+    double end = hold + *std::max_element(ramps_down.begin(), ramps_down.end()) + plan.settle;
 
     std::string cases;
     for (std::size_t c = 0; c < plan.cases.size(); ++c) {
@@ -310,21 +336,25 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
                  (plan.cases[c].side.empty() ? std::string("no side inputs")
                                              : "side inputs " + side_text(plan.cases[c].side)) +
                  "\n";
-        for (const std::string& pin : input_pins(cell)) {
-            std::string source = "v_in_" + lowercase(pin);
-            if (pin == arc.related_pin) {
-                cases += "alter @" + source + "[pwl] = " +
-                         pwl({{0, 0}, {ramp_start, 0}, {rise_end, vdd}, {hold, vdd}, {fall_end, 0}}) + "\n";
-                continue;
+        for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+            for (const std::string& pin : input_pins(cell)) {
+                std::string source = input_source(k, pin);
+                if (pin == arc.related_pin) {
+                    cases += "alter @" + source + "[pwl] = " +
+                             pwl({{0, 0}, {ramp_start, 0}, {ramp_start + ramps_up[k], vdd}, {hold, vdd},
+                                  {hold + ramps_down[k], 0}}) +
+                             "\n";
+                    continue;
+                }
+                auto side = plan.cases[c].side.find(pin);
+                if (side == plan.cases[c].side.end())
+                    throw Error(cell.name + ": arc " + arc.related_pin + " leaves input " + pin + " without a level");
+                double level = side->second ? vdd : 0.0;
+                cases += "alter @" + source + "[pwl] = " + pwl({{0, level}, {1, level}}) + "\n";
             }
-            auto side = plan.cases[c].side.find(pin);
-            if (side == plan.cases[c].side.end())
-                throw Error(cell.name + ": arc " + arc.related_pin + " leaves input " + pin + " without a level");
-            double level = side->second ? vdd : 0.0;
-            cases += "alter @" + source + "[pwl] = " + pwl({{0, level}, {1, level}}) + "\n";
         }
-        cases += "tran " + number(conditions.max_step) + " " + number(end + 2.0 * conditions.max_step) + " 0 " +
-                 number(conditions.max_step) + "\n";
+        cases += "tran " + number(plan.max_step) + " " + number(end + 2.0 * plan.max_step) + " 0 " +
+                 number(plan.max_step) + "\n";
 
         std::vector<std::string> names;
         for (std::size_t k = 0; k < plan.networks.size(); ++k) {
@@ -346,7 +376,7 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
                     names.push_back(name);
                 };
                 measure(result_name(c, k, edge, "delay"),
-                        "trig v(in_" + lowercase(arc.related_pin) + ") val=" + number(input_level) +
+                        "trig v(" + input_node(k, arc.related_pin) + ") val=" + number(input_level) +
                             (input_rising ? " rise=1" : " fall=1") + " targ " + driver_node + " val=" +
                             number(middle) + cross);
                 measure(result_name(c, k, edge, "dslew"), "trig " + driver_node + " val=" + first + cross + " targ " +
@@ -437,6 +467,90 @@ void check_edge(const timing::EdgeResult& edge, const std::vector<double>& recei
             throw Error(where + ": the far-end slew " + number(load.far_end_slew) + " s at " + load.pin.name() +
                         " lies outside the receiver's slew index");
     }
+}
+
+NetTiming net_timing(const liberty::Cell& driver, const std::string& output, const NetPoint& point,
+                     const RcNetwork& network, double receiver_capacitance, double settle_margin,
+                     const liberty::Thresholds& thresholds)
+{
+    const liberty::Pin* pin = driver.find_pin(output);
+    if (!pin)
+        throw Error(driver.name + ": no output pin " + output + " in the Liberty");
+    double load = network.total_capacitance() + point.fanout * receiver_capacitance;
+    if (!(load > 0.0) || !(point.input_slew > 0.0))
+        throw Error("net " + network.net + ": needs a positive load and input slew");
+
+    // largest table delay and slew resistance over the arcs and edges
+    double delay = 0.0;
+    double resistance = 0.0;
+    bool found = false;
+    for (const liberty::TimingArc& arc : pin->timing) {
+        for (bool rising : {true, false}) {
+            const std::optional<liberty::Table>& delay_table = rising ? arc.cell_rise : arc.cell_fall;
+            const std::optional<liberty::Table>& slew_table = rising ? arc.rise_transition : arc.fall_transition;
+            if (!delay_table || !slew_table)
+                continue;
+            double tail = rising ? std::log((1.0 - thresholds.slew_lower_rise) / (1.0 - thresholds.slew_upper_rise))
+                                 : std::log(thresholds.slew_upper_fall / thresholds.slew_lower_fall);
+            double slew = liberty::lookup_slew_load(*slew_table, point.input_slew, load).value * thresholds.slew_derate;
+            delay = std::max(delay, liberty::lookup_slew_load(*delay_table, point.input_slew, load).value);
+            resistance = std::max(resistance, slew / (tail * load));
+            found = true;
+        }
+    }
+    if (!found)
+        throw Error(driver.name + ": no delay and slew tables into " + output);
+
+    double time_constant = (resistance + network.total_resistance()) * load;
+    double ramp = std::max(ramp_time(point.input_slew, thresholds, true), ramp_time(point.input_slew, thresholds, false));
+    NetTiming timing;
+    timing.edge = ramp + 2.0 * time_constant + edge_floor;
+    timing.settle = settle_margin + delay + settle_time_constants * time_constant;
+    return timing;
+}
+
+void set_deck_timing(DeckPlan& plan, const std::vector<NetTiming>& nets, double steps_per_edge)
+{
+    if (nets.empty() || !(steps_per_edge > 0.0))
+        throw Error("deck " + plan.name + ": no nets to time");
+    double fastest = nets.front().edge;
+    double slowest = nets.front().settle;
+    for (const NetTiming& net : nets) {
+        fastest = std::min(fastest, net.edge);
+        slowest = std::max(slowest, net.settle);
+    }
+    plan.max_step = fastest / steps_per_edge;
+    plan.settle = slowest;
+}
+
+double check_step(const std::map<std::string, double>& values, const std::map<std::string, double>& finer,
+                  const std::vector<std::string>& names, double relative, const std::string& deck)
+{
+    double worst = 0.0;
+    std::string worst_name;
+    for (const std::string& name : names) {
+        if (name.find("_settled_") != std::string::npos)
+            continue;
+        auto coarse = values.find(name);
+        auto fine = finer.find(name);
+        if (coarse == values.end() || fine == finer.end())
+            throw Error("deck " + deck + ": the step check has no " + name);
+        if (!(std::abs(fine->second) > 0.0))
+            throw Error("deck " + deck + ": " + name + " is zero at the finer step");
+        double change = std::abs(coarse->second - fine->second) / std::abs(fine->second);
+        if (!std::isfinite(change))
+            throw Error("deck " + deck + ": " + name + " is not finite");
+        if (change > worst || worst_name.empty()) {
+            worst = change;
+            worst_name = name;
+        }
+    }
+    if (worst_name.empty())
+        throw Error("deck " + deck + ": the step check has no result to compare");
+    if (worst > relative)
+        throw Error("deck " + deck + ": " + worst_name + " moves by " + fixed(100.0 * worst, 4) +
+                    "% at a finer step, more than " + fixed(100.0 * relative, 4) + "%");
+    return worst;
 }
 
 namespace {
@@ -552,20 +666,33 @@ BenchDescription read_description(const std::string& text, const std::string& la
     bench.set_rc = member(root, "set_rc", label).get<std::string>();
     for (const auto& [name, points] : member(root, "sets", label).items()) {
         for (const json& point : points) {
-            if (!point.is_array() || point.size() != 2 || !point[0].is_number() || !point[1].is_number_integer())
-                throw Error(label + ": set " + name + " needs [length_um, fanout] pairs");
+            if (!point.is_array() || point.size() != 3 || !point[0].is_number() || !point[1].is_number_integer() ||
+                !point[2].is_number())
+                throw Error(label + ": set " + name + " needs [length_um, fanout, input_slew_ns] triples");
             double length = point[0].get<double>();
             int fanout = point[1].get<int>();
-            if (!(length > 0.0) || fanout < 1 || fanout > 64)
-                throw Error(label + ": set " + name + " has a point of length " + number(length) + " um and fanout " +
-                            std::to_string(fanout) + "; lengths must be positive and fanouts 1 to 64");
-            bench.sets[name].push_back({length, fanout});
+            double slew = point[2].get<double>();
+            if (!(length > 0.0) || fanout < 1 || fanout > 64 || !(slew > 0.0))
+                throw Error(label + ": set " + name + " has a point of length " + number(length) + " um, fanout " +
+                            std::to_string(fanout) + " and input slew " + number(slew) +
+                            " ns; lengths and slews must be positive and fanouts 1 to 64");
+            bench.sets[name].push_back({length, fanout, "", slew * 1e-9});
         }
     }
     const json& allowance = member(root, "allowance", label);
     bench.allowance.relative = positive(allowance, "relative", label);
     bench.allowance.absolute = positive(allowance, "absolute_ps", label) * 1e-12;
-    bench.max_step = positive(root, "max_step_ps", label) * 1e-12;
+    bench.steps_per_edge = positive(root, "steps_per_edge", label);
+    const json& check = member(root, "step_check", label);
+    bench.step_check_set = member(check, "set", label).get<std::string>();
+    bench.step_check_layer = member(check, "layer", label).get<std::string>();
+    bench.step_check_divisor = positive(check, "divisor", label);
+    bench.step_check_relative = positive(check, "relative", label);
+    if (!bench.sets.count(bench.step_check_set) ||
+        std::find(bench.layers.begin(), bench.layers.end(), bench.step_check_layer) == bench.layers.end())
+        throw Error(label + ": step_check names no set and layer of the bench");
+    if (!(bench.step_check_divisor > 1.0))
+        throw Error(label + ": step_check divisor must be above 1");
     if (bench.drivers.empty() || bench.layers.empty() || bench.sets.empty())
         throw Error(label + ": drivers, layers and sets must not be empty");
     return bench;
@@ -581,7 +708,8 @@ BenchDescription read_bench(const std::string& path)
 std::string bench_csv(const std::vector<BenchRow>& rows, const Allowance& allowance)
 {
     std::string text =
-        "corner,set,layer,length_um,fanout,driver,instance,related_pin,timing_sense,side_state,edge,figure,load_pin,"
+        "corner,set,layer,length_um,fanout,input_slew_ps,driver,instance,related_pin,timing_sense,side_state,edge,"
+        "figure,load_pin,"
         "ngspice_ps,ours_ps,ours_error_ps,ours_error_pct,ours_ratio,sta_ps,sta_error_ps,sta_error_pct,sta_ratio,"
         "claimed\n";
     for (const BenchRow& row : rows) {
@@ -592,7 +720,8 @@ std::string bench_csv(const std::vector<BenchRow>& rows, const Allowance& allowa
                    fixed(allowance.ratio(value, row.ngspice), 4);
         };
         text += row.corner + "," + row.set + "," + row.layer + "," + number(row.length) + "," +
-                std::to_string(row.fanout) + "," + row.driver + "," + row.instance + "," + row.related_pin + "," +
+                std::to_string(row.fanout) + "," + fixed(row.input_slew * 1e12, 3) + "," + row.driver + "," +
+                row.instance + "," + row.related_pin + "," +
                 row.timing_sense + "," + row.side_state + "," + row.edge + "," + row.figure + "," + row.load_pin +
                 "," + fixed(row.ngspice * 1e12, 4) + "," + errors(row.ours) + "," +
                 (row.sta ? errors(*row.sta) : ",,,") + "," + (row.claimed ? "yes" : "no") + "\n";
@@ -676,8 +805,6 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     conditions.thresholds = library.thresholds;
     conditions.power_pins = receiver.power_pins;
     conditions.receiver_capacitance = std::max(receiver_pin.capacitance_for(true), receiver_pin.capacitance_for(false));
-    conditions.input_slew = bench.input_slew;
-    conditions.max_step = bench.max_step;
     if (!options.header.empty()) {
         conditions.header = ".include \"" + fs::absolute(options.header).lexically_normal().string() + "\"";
     } else {
@@ -705,7 +832,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     // points by set and layer, four nets to a deck
     std::vector<std::pair<std::string, std::vector<NetPoint>>> groups;
     if (!options.points.empty()) {
-        std::vector<NetPoint> points = read_points(options.points);
+        std::vector<NetPoint> points = read_points(options.points, bench.input_slew);
         for (const std::string& layer : {std::string("met1"), std::string("met3")}) {
             std::vector<NetPoint> on_layer;
             for (const NetPoint& point : points) {
@@ -728,8 +855,10 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                 throw Error("decks/bench.json: no set " + set);
             for (const std::string& layer : bench.layers) {
                 std::vector<NetPoint> points;
-                for (const auto& [length, fanout] : found->second)
-                    points.push_back({length, fanout, layer});
+                for (NetPoint point : found->second) {
+                    point.layer = layer;
+                    points.push_back(point);
+                }
                 groups.push_back({set, points});
             }
         }
@@ -739,6 +868,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     fs::path corner_folder = fs::path(options.output) / options.corner;
     std::vector<DeckPlan> plans;
     std::vector<Deck> decks;
+    std::vector<std::pair<std::size_t, Deck>> step_checks;    // plan index, finer deck
     std::map<std::string, WireRc> layer_rc;
     for (const CellDescription* driver : drivers) {
         std::size_t group_index = 0;
@@ -771,23 +901,55 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                     plan.cases.push_back({arc, side});
             }
 
+            const liberty::Cell* driver_cell = library.find_cell(driver->name);
+            if (!driver_cell)
+                throw Error(liberty_path + ": no driver " + driver->name);
+            std::vector<NetTiming> timings;
+            for (std::size_t k = 0; k < points.size(); ++k)
+                timings.push_back(net_timing(*driver_cell, plan.output, points[k], plan.networks[k],
+                                             conditions.receiver_capacitance, driver->settle_margin,
+                                             conditions.thresholds));
+            set_deck_timing(plan, timings, bench.steps_per_edge);
+
             fs::create_directories(plan.folder);
             write_file((plan.folder / "design.v").string(), design_verilog(plan, receiver.name));
             write_file((plan.folder / "design.spef").string(),
                        networks_spef(plan.networks, plan.top, "acbench nets"));
-            write_file((plan.folder / "design.sdc").string(), design_constraints(bench.input_slew * 1e9));
+            write_file((plan.folder / "design.sdc").string(), design_constraints(plan, library.time_unit));
             write_file((plan.folder / "cases.tcl").string(), sta_cases(plan));
 
             Deck deck = bench_deck(template_text, plan, receiver, conditions);
             write_file((plan.folder / "deck.spice").string(), deck.text);
             decks.push_back(deck);
+
+            // the same deck at a finer step, once per driver
+            if (set == bench.step_check_set && plan.layer == bench.step_check_layer) {
+                DeckPlan finer = plan;
+                finer.name += ".finer_step";
+                finer.max_step /= bench.step_check_divisor;
+                Deck check = bench_deck(template_text, finer, receiver, conditions);
+                write_file((plan.folder / "deck_finer_step.spice").string(), check.text);
+                step_checks.push_back({plans.size(), check});
+            }
             plans.push_back(std::move(plan));
         }
     }
 
     // ngspice
     Cache cache(options.cache);
-    std::vector<RunResult> results = run_pool(decks, cache, options.jobs, options.runs, progress);
+    std::vector<Deck> every_deck = decks;
+    for (const auto& [index, deck] : step_checks)
+        every_deck.push_back(deck);
+    std::vector<RunResult> results = run_pool(every_deck, cache, options.jobs, options.runs, progress);
+
+    // step checks
+    std::vector<std::pair<std::string, double>> step_changes;
+    for (std::size_t i = 0; i < step_checks.size(); ++i) {
+        const auto& [index, deck] = step_checks[i];
+        double worst = check_step(results[index].values, results[decks.size() + i].values, decks[index].expected,
+                                  bench.step_check_relative, deck.name);
+        step_changes.push_back({decks[index].name, worst});
+    }
 
     // calculator and OpenSTA on the same files
     std::string sta_script = fs::absolute(options.sta_script).lexically_normal().string();
@@ -844,6 +1006,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                     base.layer = plan.layer;
                     base.length = plan.points[k].length;
                     base.fanout = plan.points[k].fanout;
+                    base.input_slew = plan.points[k].input_slew;
                     base.driver = short_name(plan.driver->name);
                     base.instance = instance_name(k);
                     base.related_pin = arc.related_pin;
@@ -925,6 +1088,12 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     report += "ngspice CPU seconds: " + seconds_text(run_now) + " in this run, " + seconds_text(in_all) +
               " with each cached session at the cost of the run that made it\n";
     report += "wall seconds: " + seconds_text(wall) + " on " + std::to_string(options.jobs) + " workers\n\n";
+    for (const auto& [name, change] : step_changes)
+        report += "step check: " + name + " against its run at 1/" + number(bench.step_check_divisor) +
+                  " of the step, largest change " + fixed(100.0 * change, 4) + "% (limit " +
+                  fixed(100.0 * bench.step_check_relative, 4) + "%)\n";
+    if (!step_changes.empty())
+        report += "\n";
 
     // worst per driver, edge, figure and set
     char line[200];

@@ -20,13 +20,19 @@ namespace arrivalcalc::bench {
 struct BenchDescription {
     std::vector<std::string> drivers;            // full cell names
     std::string receiver;
-    double input_slew = 0.0;                     // s, Liberty slew of every driver input
+    double input_slew = 0.0;                     // s, for a points line that gives none
     NetGeometry geometry;
     std::vector<std::string> layers;
     std::string set_rc;                          // under $FLOW_HOME
-    std::map<std::string, std::vector<std::pair<double, int>>> sets;   // length um, fanout
+    std::map<std::string, std::vector<NetPoint>> sets;   // without a layer
     Allowance allowance;
-    double max_step = 0.0;                       // s
+    double steps_per_edge = 0.0;                 // largest step is the fastest edge over this
+
+    // one deck per driver run again at a share of its step
+    std::string step_check_set;
+    std::string step_check_layer;
+    double step_check_divisor = 0.0;
+    double step_check_relative = 0.0;            // largest relative change of any result
 };
 
 BenchDescription read_bench(const std::string& path);
@@ -50,6 +56,8 @@ struct DeckPlan {
     std::vector<RcNetwork> networks;
     std::vector<Case> cases;
     std::filesystem::path folder;              // design files
+    double max_step = 0.0;                     // s, from the fastest net's edge
+    double settle = 0.0;                       // s, after each ramp, from the slowest net
 };
 
 // What every deck of a run shares
@@ -60,13 +68,34 @@ struct DeckConditions {
     std::vector<std::string> netlists;
     std::vector<PowerPin> power_pins;
     double receiver_capacitance = 0.0;           // F, the larger edge
-    double input_slew = 0.0;
-    double max_step = 0.0;
 };
+
+// Each net's edge and tail from the driver's own tables at the net's input
+// slew and whole load: the time constant is the wire's resistance plus the
+// table slew's equivalent resistance, into the whole load. The deck's largest
+// step is a share of the fastest net's edge, as in the characterisation, and
+// every net settles for eight time constants after the cell's own margin and
+// its table delay.
+struct NetTiming {
+    double edge = 0.0;                           // s
+    double settle = 0.0;                         // s
+};
+
+NetTiming net_timing(const liberty::Cell& driver, const std::string& output, const NetPoint& point,
+                     const RcNetwork& network, double receiver_capacitance, double settle_margin,
+                     const liberty::Thresholds& thresholds);
+
+void set_deck_timing(DeckPlan& plan, const std::vector<NetTiming>& nets, double steps_per_edge);
+
+// The largest relative change of any measured result (the settled checks
+// left out) between a deck and its run at a finer step; a missing, zero or
+// non-finite result, or a change above relative, fails
+double check_step(const std::map<std::string, double>& values, const std::map<std::string, double>& finer,
+                  const std::vector<std::string>& names, double relative, const std::string& deck);
 
 // Verilog with one input port per driver input, the SDC, and OpenSTA's cases
 std::string design_verilog(const DeckPlan& plan, const std::string& receiver);
-std::string design_constraints(double input_slew_ns);
+std::string design_constraints(const DeckPlan& plan, double time_unit);
 std::string sta_cases(const DeckPlan& plan);
 
 // Result names as the deck prints them, as c0_n3_rise_wire2
@@ -113,6 +142,7 @@ struct BenchRow {
     std::string layer;
     double length = 0.0;                         // um
     int fanout = 0;
+    double input_slew = 0.0;                     // s
     std::string driver;                          // short name
     std::string instance;
     std::string related_pin;

@@ -1,5 +1,6 @@
 #include "bench_nets.h"
 #include "characterise.h"
+#include "characteristics.h"
 #include "write/ladder.h"
 
 #include <CLI/CLI.hpp>
@@ -50,7 +51,7 @@ int main(int argc, char** argv)
         app.add_subcommand("nets", "time the bench nets with ngspice, the calculator and OpenSTA at one corner");
     nets_command->add_option("--corner", nets.corner, "corner in decks/kit.json")->required();
     nets_command->add_option("--sets", nets.sets, "sets of decks/bench.json (default: every set)")->delimiter(',');
-    nets_command->add_option("--points", nets.points, "file of 'length_um fanout layer' lines, run as a score");
+    nets_command->add_option("--points", nets.points, "file of 'length_um fanout layer [slew_ns]' lines, run as a score");
     nets_command->add_option("--drivers", nets.drivers, "driver cells (default: those of decks/bench.json)")
         ->delimiter(',');
     nets_command->add_option("--header", nets.header, "SPICE header with the models and conditions");
@@ -64,6 +65,12 @@ int main(int argc, char** argv)
     nets_command->add_option("--runs", nets.runs, "folder of the workers' run folders")->capture_default_str();
     nets_command->add_option("--jobs", nets.jobs, "ngspice workers")->capture_default_str()->check(CLI::PositiveNumber);
 
+    CharacteristicsOptions characteristics_options;
+    CLI::App* characteristics_command = app.add_subcommand(
+        "characteristics", "list the driver output characteristic of every delay arc and edge, and the fall-backs");
+    characteristics_command->add_option("liberty", characteristics_options.files, "Liberty files")->required();
+    characteristics_command->add_flag("--summary", characteristics_options.summary, "print only the summary per file");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -72,6 +79,9 @@ int main(int argc, char** argv)
 
         if (nets_command->parsed())
             bench_nets(nets, std::cout, std::cerr);
+
+        if (characteristics_command->parsed())
+            characteristics(characteristics_options, std::cout);
 
         if (ladder_command->parsed()) {
             for (const std::string& load : loads)

@@ -85,8 +85,10 @@ WireRc read_layer_rc(const std::string& path, const std::string& layer)
     return parse_layer_rc(read_file_text(path), layer, path);
 }
 
-std::vector<NetPoint> parse_points(const std::string& text, const std::string& label)
+std::vector<NetPoint> parse_points(const std::string& text, const std::string& label, double default_slew)
 {
+    if (!(default_slew > 0.0) || !std::isfinite(default_slew))
+        throw Error(label + ": the default input slew must be positive");
     std::vector<NetPoint> points;
     std::istringstream lines(text);
     int number = 0;
@@ -95,8 +97,8 @@ std::vector<NetPoint> parse_points(const std::string& text, const std::string& l
         std::vector<std::string> words = split_words(without_comment(line));
         if (words.empty())
             continue;
-        if (words.size() != 3)
-            fail_at(label, number, "expected length_um fanout layer, got: " + line);
+        if (words.size() != 3 && words.size() != 4)
+            fail_at(label, number, "expected length_um fanout layer [slew_ns], got: " + line);
 
         std::optional<double> length = parse_number(words[0]);
         std::optional<double> fanout = parse_number(words[1]);
@@ -106,16 +108,23 @@ std::vector<NetPoint> parse_points(const std::string& text, const std::string& l
             fail_at(label, number, "fanout " + words[1] + " is not a whole number from 1 to 64");
         if (words[2] != "met1" && words[2] != "met3")
             fail_at(label, number, "layer " + words[2] + " is neither met1 nor met3");
-        points.push_back({*length, static_cast<int>(*fanout), words[2]});
+        double slew = default_slew;
+        if (words.size() == 4) {
+            std::optional<double> given = parse_number(words[3]);
+            if (!given || !(*given > 0.0) || !std::isfinite(*given))
+                fail_at(label, number, "input slew " + words[3] + " is not a positive number of nanoseconds");
+            slew = *given * 1e-9;
+        }
+        points.push_back({*length, static_cast<int>(*fanout), words[2], slew});
     }
     if (points.empty())
         throw Error(label + ": no points");
     return points;
 }
 
-std::vector<NetPoint> read_points(const std::string& path)
+std::vector<NetPoint> read_points(const std::string& path, double default_slew)
 {
-    return parse_points(read_file_text(path), path);
+    return parse_points(read_file_text(path), path, default_slew);
 }
 
 std::vector<double> receiver_taps(const NetPoint& point)

@@ -20,11 +20,13 @@ struct NetPoint {
     double length = 0.0;                         // um
     int fanout = 0;
     std::string layer;
+    double input_slew = 0.0;                     // s, Liberty slew at every driver input
 };
 
-// "length fanout layer" per line, # to the end of a line is a comment
-std::vector<NetPoint> read_points(const std::string& path);
-std::vector<NetPoint> parse_points(const std::string& text, const std::string& label);
+// "length fanout layer [slew_ns]" per line, # to the end of a line is a
+// comment; a line without a slew takes default_slew (s)
+std::vector<NetPoint> read_points(const std::string& path, double default_slew);
+std::vector<NetPoint> parse_points(const std::string& text, const std::string& label, double default_slew);
 
 struct NetGeometry {
     double segment = 25.0;                       // um

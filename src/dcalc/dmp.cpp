@@ -247,50 +247,120 @@ double span_time(double knee, double lower, double upper)
     return time;
 }
 
-OutputCharacteristic output_characteristic(const DriverTables& tables, double input_slew, const EdgeLevels& edge)
+bool OutputCharacteristic::fallback() const
 {
-    const liberty::Table& delay = *tables.delay;
-    bool load_first = !delay.variables.empty() && delay.variables[0] == "total_output_net_capacitance";
-    const std::vector<double>& loads = load_first ? delay.index_1 : delay.index_2;
-    if (loads.size() < 2)
-        throw Error("output characteristic: the delay table has fewer than two loads");
-    double small = loads[loads.size() - 2];
-    double large = loads.back();
+    return kind != CharacteristicKind::saturating && kind != CharacteristicKind::resistor;
+}
 
-    bool outside = false;
-    double delay_slope = (table_value(tables.delay, input_slew, large, &outside) -
-                          table_value(tables.delay, input_slew, small, &outside)) / (large - small);
-    double slew_slope = edge.derate * (table_value(tables.slew, input_slew, large, &outside) -
-                                       table_value(tables.slew, input_slew, small, &outside)) / (large - small);
+std::string characteristic_name(CharacteristicKind kind)
+{
+    switch (kind) {
+    case CharacteristicKind::saturating:
+        return "saturating";
+    case CharacteristicKind::resistor:
+        return "resistor";
+    case CharacteristicKind::fallback_current_source:
+        return "fallback_current_source";
+    case CharacteristicKind::fallback_few_loads:
+        return "fallback_few_loads";
+    case CharacteristicKind::fallback_slopes:
+        return "fallback_slopes";
+    }
+    return "unknown";
+}
+
+double current_source_ratio(const EdgeLevels& edge)
+{
+    return (edge.levels.upper - edge.levels.lower) / edge.levels.middle;
+}
+
+double resistor_ratio(const EdgeLevels& edge)
+{
+    return std::log((1.0 - edge.levels.lower) / (1.0 - edge.levels.upper)) /
+           std::log(1.0 / (1.0 - edge.levels.middle));
+}
+
+OutputCharacteristic output_characteristic(const DriverTables& tables, const EdgeLevels& edge)
+{
+    if (!tables.delay || !tables.slew)
+        throw Error("output characteristic: the arc has no delay or no slew table for this edge");
+
+    // load and slew axes of the delay table, by its variables
+    const liberty::Table& delay = *tables.delay;
+    const liberty::Table& slew = *tables.slew;
+    int load_axis = -1;
+    for (std::size_t axis = 0; axis < delay.variables.size() && axis < 2; ++axis) {
+        if (delay.variables[axis] == "total_output_net_capacitance")
+            load_axis = static_cast<int>(axis);
+    }
+    const std::vector<double> none;
+    const std::vector<double>& loads = load_axis == 0 ? delay.index_1 : load_axis == 1 ? delay.index_2 : none;
+    const std::vector<double>& slews = load_axis == 0 ? delay.index_2 : delay.index_1;
 
     OutputCharacteristic result;
-    if (!(delay_slope > 0.0) || !(slew_slope > 0.0))
+    if (loads.size() < 2)
         return result;
+
+    // grid positions: the smallest slew, and the two largest loads, in whatever order written
+    std::size_t row = slews.empty() ? 0 : std::min_element(slews.begin(), slews.end()) - slews.begin();
+    std::vector<std::size_t> order(loads.size());
+    for (std::size_t i = 0; i < order.size(); ++i)
+        order[i] = i;
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return loads[a] < loads[b]; });
+    std::size_t small = order[order.size() - 2];
+    std::size_t large = order.back();
+    result.fit_slew = slews.empty() ? 0.0 : slews[row];
+    result.small_load = loads[small];
+    result.large_load = loads[large];
+
+    // a slew table on the same grid is read at the same entries, another by lookup
+    auto entry = [&](const liberty::Table& table, std::size_t load) {
+        bool same_grid = table.variables == delay.variables && table.index_1 == delay.index_1 &&
+                         table.index_2 == delay.index_2;
+        if (!same_grid)
+            return table_value(&table, result.fit_slew, loads[load], nullptr);
+        std::size_t first = load_axis == 0 ? load : row;
+        std::size_t second = load_axis == 0 ? row : load;
+        if (first >= table.values.size() || second >= table.values[first].size())
+            throw Error("table at line " + std::to_string(table.line) + " does not match its index");
+        return table.values[first][second];
+    };
+
+    double span = result.large_load - result.small_load;
+    double delay_slope = (entry(delay, large) - entry(delay, small)) / span;
+    double slew_slope = edge.derate * (entry(slew, large) - entry(slew, small)) / span;
+    if (!(delay_slope > 0.0) || !(slew_slope > 0.0)) {
+        result.kind = CharacteristicKind::fallback_slopes;
+        return result;
+    }
     result.slope_ratio = slew_slope / delay_slope;
 
-    // remaining voltage over the delay and slew spans
+    // a resistor's and a current source's own tables land on their ratios only to rounding
+    if (result.slope_ratio >= resistor_ratio(edge) * (1.0 - 1e-9)) {
+        result.kind = CharacteristicKind::resistor;
+        return result;
+    }
+    if (result.slope_ratio <= current_source_ratio(edge) * (1.0 + 1e-9)) {
+        result.kind = CharacteristicKind::fallback_current_source;
+        return result;
+    }
+
+    // the ratio rises from a current source's at a knee of 1 - upper
     const rc::Levels& levels = edge.levels;
     auto ratio = [&](double knee) {
         return span_time(knee, 1.0 - levels.upper, 1.0 - levels.lower) /
                span_time(knee, 1.0 - levels.middle, 1.0);
     };
-    double resistor = std::log((1.0 - levels.lower) / (1.0 - levels.upper)) / std::log(1.0 / (1.0 - levels.middle));
-    // a resistor's own tables land on this ratio only to rounding
-    if (result.slope_ratio >= resistor * (1.0 - 1e-9))
-        return result;
-
-    // the ratio rises from a current source's at a knee of 1 - upper
     double low = 1.0 - levels.upper;
     double high = 1e4;
-    if (result.slope_ratio > ratio(low)) {
-        for (int i = 0; i < bisection_steps; ++i) {
-            double middle = std::sqrt(low * high);
-            if (ratio(middle) < result.slope_ratio)
-                low = middle;
-            else
-                high = middle;
-        }
+    for (int i = 0; i < bisection_steps; ++i) {
+        double middle = std::sqrt(low * high);
+        if (ratio(middle) < result.slope_ratio)
+            low = middle;
+        else
+            high = middle;
     }
+    result.kind = CharacteristicKind::saturating;
     result.knee = low;
 
     // delay slope = (VDD / I_saturation) span time, and I_saturation = VDD knee / (2 resistance)
@@ -315,7 +385,7 @@ rc::Crossings saturating_crossings(const rc::RampSource& source, double capacita
         return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
     };
     auto rate = [&](double time, double value) {
-        return rc::element_current(source, ramp(time) - value).current / capacitance;
+        return rc::driver_current(source, ramp(time), value) / capacitance;
     };
 
     rc::Crossings crossings;
@@ -388,8 +458,51 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
     return fit;
 }
 
+PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source, double level)
+{
+    if (!(pi.c2 > smallest_near_capacitance) || !(pi.c1 > 0.0) || !(pi.resistance > 0.0))
+        throw Error("saturating pi: needs both capacitors and the resistor");
+    double large_signal = 2.0 * source.resistance / source.knee;
+    double fast = std::min(pi.resistance * pi.c1 * pi.c2 / (pi.c1 + pi.c2), large_signal * pi.c2);
+    double step = fast / 8.0;
+    if (source.duration > 0.0)
+        step = std::min(step, source.duration / 400.0);
+    auto ramp = [&](double time) {
+        return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
+    };
+    auto rate = [&](double time, double near, double far, double& near_rate, double& far_rate) {
+        double wire = (near - far) / pi.resistance;
+        near_rate = (rc::driver_current(source, ramp(time), near) - wire) / pi.c2;
+        far_rate = wire / pi.c1;
+    };
+
+    double time = 0.0, near = 0.0, far = 0.0;
+    double limit = source.duration + 100.0 * (large_signal * pi.total() + pi.resistance * pi.c1);
+    while (time < limit) {
+        double a1, b1, a2, b2, a3, b3, a4, b4;
+        rate(time, near, far, a1, b1);
+        rate(time + 0.5 * step, near + 0.5 * step * a1, far + 0.5 * step * b1, a2, b2);
+        rate(time + 0.5 * step, near + 0.5 * step * a2, far + 0.5 * step * b2, a3, b3);
+        rate(time + step, near + step * a3, far + step * b3, a4, b4);
+        double next_near = near + step * (a1 + 2.0 * a2 + 2.0 * a3 + a4) / 6.0;
+        double next_far = far + step * (b1 + 2.0 * b2 + 2.0 * b3 + b4) / 6.0;
+        if (next_near >= level) {
+            double share = (level - near) / (next_near - near);
+            PiState state;
+            state.near = level;
+            state.charge = pi.c2 * level + pi.c1 * (far + share * (next_far - far));
+            return state;
+        }
+        near = next_near;
+        far = next_far;
+        time += step;
+    }
+    throw Error("saturating pi: the driver pin did not reach the middle level");
+}
+
 CeffResult effective_capacitance(const DriverTables& tables, double input_slew, const rc::PiModel& pi,
-                                 const EdgeLevels& edge, const CeffOptions& options)
+                                 const EdgeLevels& edge, const CeffOptions& options,
+                                 const OutputCharacteristic* characteristic)
 {
     if (!tables.delay || !tables.slew)
         throw Error("effective capacitance: the arc has no delay or no slew table for this edge");
@@ -409,9 +522,11 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
     };
 
     auto saturate = [&]() {
-        result.characteristic = output_characteristic(tables, input_slew, edge);
-        if (result.characteristic.knee > 0.0 && result.ceff > 0.0)
-            result.driver = fit_saturating(result.delay, result.table_slew, result.characteristic, result.ceff, edge);
+        if (!characteristic)
+            return;
+        result.characteristic = *characteristic;
+        if (options.response_driver && characteristic->saturating() && result.ceff > 0.0)
+            result.driver = fit_saturating(result.delay, result.table_slew, *characteristic, result.ceff, edge);
     };
 
     if (!pi.reduced) {
@@ -425,10 +540,18 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
     if (!(ceff > 0.0))
         throw Error("effective capacitance: the starting value must be positive");
 
+    bool saturating_search = characteristic && characteristic->saturating();
     for (int iteration = 1; iteration <= options.iteration_limit; ++iteration) {
-        settle(ceff, FitSpan::lower_middle);
-        double crossing = pi_crossing(pi, result.driver.source, edge.levels.middle);
-        double next = pi_state(pi, result.driver.source, crossing).charge / edge.levels.middle;
+        double next = 0.0;
+        if (saturating_search) {
+            settle(ceff, FitSpan::lower_upper);
+            DriverFit fit = fit_saturating(result.delay, result.table_slew, *characteristic, ceff, edge);
+            next = saturating_pi_middle(pi, fit.source, edge.levels.middle).charge / edge.levels.middle;
+        } else {
+            settle(ceff, FitSpan::lower_middle);
+            double crossing = pi_crossing(pi, result.driver.source, edge.levels.middle);
+            next = pi_state(pi, result.driver.source, crossing).charge / edge.levels.middle;
+        }
         if (!(next > 0.0) || !std::isfinite(next))
             throw Error("effective capacitance: the charge match gave " + std::to_string(next) + " F");
 

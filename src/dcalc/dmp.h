@@ -51,19 +51,43 @@ double slope_resistance(const DriverTables& tables, double input_slew, double ca
                         const EdgeLevels& edge);
 
 // The driver's output characteristic in the alpha-power law, from the
-// tables' slopes between their two largest loads. There the input edge is
-// over long before the output, so each slope is the integral of 1/I over
-// the remaining voltage: from 100% to the middle level for the delay, and
-// across the slew levels for the slew. Their ratio sets the knee, from
-// that of a current source to that of a resistor, and the delay slope then
-// sets the current. A ratio at or past a resistor's gives no knee.
-struct OutputCharacteristic {
-    double resistance = 0.0;                    // ohm, slope at zero difference; 0 without a knee
-    double knee = 0.0;                          // share of the swing, 0 for a linear resistance
-    double slope_ratio = 0.0;                   // slew slope over delay slope
+// tables' slopes between their two largest loads at the smallest input
+// slew, where the input is closest to a step. There the input edge is over
+// long before the output, so each slope is the integral of 1/I over the
+// remaining voltage: from 100% to the middle level for the delay, and
+// across the slew levels for the slew. Their ratio sets the knee, from that
+// of a current source to that of a resistor, and the delay slope then sets
+// the current. The characteristic belongs to the arc and edge, and is held
+// for every input slew.
+enum class CharacteristicKind {
+    saturating,                                 // knee and current fitted
+    resistor,                                   // ratio at or past a resistor's: linear Rd
+    fallback_current_source,                    // ratio at or below a current source's: linear Rd
+    fallback_few_loads,                         // fewer than two loads: linear Rd
+    fallback_slopes,                            // a slope not positive: linear Rd
 };
 
-OutputCharacteristic output_characteristic(const DriverTables& tables, double input_slew, const EdgeLevels& edge);
+struct OutputCharacteristic {
+    CharacteristicKind kind = CharacteristicKind::fallback_few_loads;
+    double resistance = 0.0;                    // ohm, slope at zero difference; 0 without a knee
+    double knee = 0.0;                          // share of the swing, 0 for a linear resistance
+    double slope_ratio = 0.0;                   // slew slope over delay slope, 0 when not formed
+    double fit_slew = 0.0;                      // s, input slew of the row fitted
+    double small_load = 0.0;                    // F, the two loads fitted
+    double large_load = 0.0;
+
+    bool saturating() const { return kind == CharacteristicKind::saturating; }
+    bool fallback() const;
+};
+
+// "saturating", "resistor", "fallback_current_source" and so on
+std::string characteristic_name(CharacteristicKind kind);
+
+// Slope ratios of the two ends of the alpha-power law at these levels
+double current_source_ratio(const EdgeLevels& edge);
+double resistor_ratio(const EdgeLevels& edge);
+
+OutputCharacteristic output_characteristic(const DriverTables& tables, const EdgeLevels& edge);
 
 // Time over a span of the remaining voltage, from upper down to lower (in
 // shares of the swing), in units of C VDD / I_saturation
@@ -83,12 +107,16 @@ struct PiState {
 };
 
 PiState pi_state(const rc::PiModel& pi, const rc::RampSource& source, double time);
+
+// The pi behind a saturating driver at the moment its driver pin reaches level
+PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source, double level);
 double pi_crossing(const rc::PiModel& pi, const rc::RampSource& source, double level);
 
 struct CeffOptions {
     int iteration_limit = 30;
     double tolerance = 1e-3;                    // relative move that ends the search
     std::optional<double> start;                // default C1 + C2
+    bool response_driver = true;                // fit the tree response's driver at the last Ceff
 };
 
 struct CeffResult {
@@ -99,18 +127,21 @@ struct CeffResult {
     double delay = 0.0;                         // s, table delay at ceff
     double table_slew = 0.0;                    // s, table slew at ceff
     double resistance = 0.0;                    // ohm, from the slew table's slope at ceff
-    OutputCharacteristic characteristic;        // from the tables' largest loads
+    OutputCharacteristic characteristic;        // the arc's own, when one was given
     DriverFit driver;                           // lower to upper, for the tree response
     std::vector<double> history;                // ceff after each iteration
 };
 
-// Dartu, Menezes and Pileggi: look up the driver at Ceff, fit the ramp,
-// drive the pi model with it, and set Ceff to the charge that the pi has
-// taken when its driver pin crosses the middle level, over that level. A
+// Dartu, Menezes and Pileggi: look up the driver at Ceff, fit its model to
+// the table, drive the pi model with it, and set Ceff to the charge that the
+// pi has taken when its driver pin crosses the middle level, over that
+// level. Given a saturating characteristic, the model is the drive behind
+// it; otherwise, and without one, the ramp behind the linear resistance. A
 // net that the pi guard left unreduced takes Ceff = y1 with no iteration.
-// The search uses the linear resistance; the driver for the tree response
-// is then fitted at Ceff behind the output characteristic where it has a knee.
+// The driver for the tree response is then fitted at the last Ceff, unless
+// options.response_driver is false.
 CeffResult effective_capacitance(const DriverTables& tables, double input_slew, const rc::PiModel& pi,
-                                 const EdgeLevels& edge, const CeffOptions& options = {});
+                                 const EdgeLevels& edge, const CeffOptions& options = {},
+                                 const OutputCharacteristic* characteristic = nullptr);
 
 }  // namespace arrivalcalc::dcalc

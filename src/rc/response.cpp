@@ -13,6 +13,8 @@ namespace arrivalcalc::rc {
 
 namespace {
 
+constexpr double opening_share = 0.1;
+
 using SparseMatrix = Eigen::SparseMatrix<double>;
 using Vector = Eigen::VectorXd;
 
@@ -144,6 +146,13 @@ ElementCurrent element_current(const RampSource& source, double difference)
     return result;
 }
 
+double driver_current(const RampSource& source, double ramp, double pin)
+{
+    if (source.knee > 0.0)
+        return ramp * element_current(source, 1.0 - pin).current;
+    return element_current(source, ramp - pin).current;
+}
+
 Response tree_response(const Tree& input, const RampSource& source, const Levels& levels,
                        int ramp_step_count, int tail_step_count)
 {
@@ -207,7 +216,7 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
             throw Error("net " + tree.net + ": nodal solve failed");
 
         auto residual = [&](double root) {
-            return root - base[0] - 0.5 * unit[0] * element_current(source, next - root).current;
+            return root - base[0] - 0.5 * unit[0] * driver_current(source, next, root);
         };
         double low = std::min({0.0, base[0], next}) - 1.0;
         double high = std::max({1.0, base[0], next}) + 1.0;
@@ -219,7 +228,7 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
                 high = middle;
         }
         double root = 0.5 * (low + high);
-        double current_after = element_current(source, next - root).current;
+        double current_after = driver_current(source, next, root);
 
         Vector previous = voltage;
         double previous_time = time;
@@ -282,6 +291,12 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
         tracker.step(0, time, 0.0, time, 1.0, levels);
     }
 
+    // Under a drive the pin often crosses its middle just after the ramp,
+    // so the tail opens with a tenth of the window at the same step count
+    if (saturating && !tracker.complete()) {
+        advance(time + opening_share * window, tail_step_count);
+        response.window += opening_share * window;
+    }
     for (int attempt = 0; attempt < 4 && !tracker.complete(); ++attempt) {
         double length = window * (1 << attempt);
         advance(time + length, tail_step_count);

@@ -10,10 +10,12 @@ namespace arrivalcalc::rc {
 // a series element, as the driver model of one arc and edge. Zero
 // resistance holds the root to the ramp itself.
 //
-// With a knee the element is a transistor's output characteristic in the
-// alpha-power law: the current rises as 2x - x^2 in x = difference / knee
-// and stays at its saturation value, knee / (2 resistance), for x >= 1.
-// resistance is then the slope at zero difference.
+// With a knee the driver is a transistor's output characteristic in the
+// alpha-power law, and the ramp is its drive: the current is ramp(t) times
+// the characteristic at the pin's remaining voltage 1 - v, as of a gate
+// that turns on over the ramp. The characteristic rises as 2x - x^2 in
+// x = remaining / knee and stays at its saturation value, knee / (2
+// resistance), for x >= 1; resistance is its slope at zero.
 struct RampSource {
     double start = 0.0;                         // s
     double duration = 0.0;                      // s, zero for a step
@@ -29,6 +31,11 @@ struct ElementCurrent {
 };
 
 ElementCurrent element_current(const RampSource& source, double difference);
+
+// The driver's current per unit of swing into the pin, at a ramp value and
+// a pin voltage in shares of the swing: the linear resistance between the
+// two, or the ramp times the characteristic at 1 - pin
+double driver_current(const RampSource& source, double ramp, double pin);
 
 // Crossing levels as fractions of the swing along the edge (a falling edge
 // is read as 1 - v/VDD, so its upper slew threshold becomes the lower level)
@@ -50,13 +57,15 @@ struct Response {
     double window = 0.0;                        // s, after the end of the ramp
 };
 
-constexpr int ramp_steps = 200;
+constexpr int ramp_steps = 400;
 constexpr int tail_steps = 300;
 
 // Trapezoidal steps on the nodal equations with one sparse LDLT per step
 // size: a fixed count over the ramp and another over the tail, so the
-// ramp's corner falls on a step. The tail is lengthened up to three times
-// until every node passes the upper level, and it is an error after that.
+// ramp's corner falls on a step. Under a drive the tail opens with a tenth
+// of its window at the tail's count. The tail is lengthened up to three
+// times until every node passes the upper level, and it is an error after
+// that.
 Response tree_response(const Tree& tree, const RampSource& source, const Levels& levels,
                        int ramp_step_count = ramp_steps, int tail_step_count = tail_steps);
 

@@ -32,6 +32,7 @@ public:
         : library_(library), spef_(spef), constraints_(constraints), options_(options),
           design_(build_design(netlist, library))
     {
+
         if (spef_) {
             for (const spef::Net& net : spef_->nets)
                 parasitics_[spef::unescape(net.name)] = &net;
@@ -116,6 +117,16 @@ private:
         return result;
     }
 
+    // Fitted once per arc and edge, and held for every input slew
+    const dcalc::OutputCharacteristic& characteristic(const dcalc::DriverTables& tables,
+                                                      const dcalc::EdgeLevels& levels)
+    {
+        auto found = characteristics_.find(tables.delay);
+        if (found != characteristics_.end())
+            return found->second;
+        return characteristics_[tables.delay] = dcalc::output_characteristic(tables, levels);
+    }
+
     // Tree, moments and pi of a net for one edge, built once: a receiver's
     // output net is needed again when its own stage is timed
     const NetTree& net_tree(const DesignNet& net, bool rising)
@@ -163,6 +174,7 @@ private:
         std::vector<double> elmore = rc::elmore(tree.tree);
         const rc::Crossings& root = response.nodes.at(0);
         edge.driver_pin_slew = (root.upper - root.lower) / levels.derate;
+        edge.response_delay = root.middle;
         edge.response_steps = response.steps;
 
         for (std::size_t i = 0; i < net.loads.size(); ++i) {
@@ -213,9 +225,12 @@ private:
                     bool effective = false;
                     const rc::PiModel* pi = net && net->driver ? &net_tree(*net, rising_output).pi : nullptr;
                     if (pi && pi->reduced) {
+                        // the search of the next stage, without its response driver
                         dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising_output);
-                        dcalc::CeffResult ceff =
-                            dcalc::effective_capacitance(tables, load.far_end_slew, *pi, levels, options_.ceff);
+                        dcalc::CeffOptions search = options_.ceff;
+                        search.response_driver = false;
+                        dcalc::CeffResult ceff = dcalc::effective_capacitance(tables, load.far_end_slew, *pi, levels,
+                                                                              search, &characteristic(tables, levels));
                         if (!ceff.converged) {
                             load.receiver_failed = true;
                             continue;
@@ -348,7 +363,8 @@ private:
                                 driver.name());
 
                 dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising);
-                edge.ceff = dcalc::effective_capacitance(tables, edge.input_slew, edge.pi, levels, options_.ceff);
+                edge.ceff = dcalc::effective_capacitance(tables, edge.input_slew, edge.pi, levels, options_.ceff,
+                                                         &characteristic(tables, levels));
                 if (!edge.ceff.converged) {
                     edge.failed = true;
                     edge.failure = "Ceff did not converge in " + std::to_string(edge.ceff.iterations) +
@@ -371,6 +387,7 @@ private:
     std::map<std::string, const spef::Net*> parasitics_;
     Slews slews_;
     std::map<std::pair<std::string, bool>, NetTree> trees_;
+    std::map<const liberty::Table*, dcalc::OutputCharacteristic> characteristics_;
 };
 
 }  // namespace

@@ -41,6 +41,7 @@ struct EdgeResult {
     rc::PiModel pi;
     dcalc::CeffResult ceff;                     // empty for a port driver
     double driver_pin_slew = 0.0;               // s, from the tree response
+    double response_delay = 0.0;                // s, driver pin's middle crossing in the tree response
     int response_steps = 0;
     std::vector<LoadResult> loads;
     bool failed = false;

@@ -29,6 +29,29 @@ std::string padded(const std::string& text, std::size_t width)
     return text.size() >= width ? text + " " : text + std::string(width - text.size(), ' ');
 }
 
+std::string characteristic_text(const dcalc::OutputCharacteristic& characteristic)
+{
+    using dcalc::CharacteristicKind;
+    std::string fitted = " at " + format("%.3f ps", characteristic.fit_slew * pico) + " between " +
+                         format("%.3f", characteristic.small_load * femto) + " and " +
+                         format("%.3f fF", characteristic.large_load * femto);
+    std::string ratio = "slope ratio " + format("%.3f", characteristic.slope_ratio);
+    switch (characteristic.kind) {
+    case CharacteristicKind::saturating:
+        return ratio + ", knee " + format("%.3f", characteristic.knee) + ", " +
+               format("%.1f ohm", characteristic.resistance) + fitted;
+    case CharacteristicKind::resistor:
+        return ratio + fitted + ", a resistor's: linear Rd";
+    case CharacteristicKind::fallback_current_source:
+        return ratio + fitted + ", FALLBACK to linear Rd: at or below a current source's";
+    case CharacteristicKind::fallback_few_loads:
+        return "FALLBACK to linear Rd: the delay table has fewer than two loads";
+    case CharacteristicKind::fallback_slopes:
+        return "FALLBACK to linear Rd: a table slope in load is not positive" + fitted;
+    }
+    return "unknown";
+}
+
 void net_header(const timing::NetResult& net, std::ostream& out)
 {
     out << "net " << net.net << "\n";
@@ -98,9 +121,13 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
         if (ceff.driver.source.knee > 0.0)
             out << ", saturating above " << format("%.3f", ceff.driver.source.knee) << " of the swing";
         out << "\n";
+        out << "    output stage     " << characteristic_text(ceff.characteristic) << "\n";
         out << "    driver delay     " << format("%10.3f ps", ceff.delay * pico) << " (table at Ceff)\n";
         out << "    table slew       " << format("%10.3f ps", ceff.table_slew * pico) << " (at Ceff)\n";
     }
+    if (!arc.from_pin.empty())
+        out << "    response delay   " << format("%10.3f ps", edge.response_delay * pico)
+            << " (driver pin's middle crossing in the tree response)\n";
     out << "    driver-pin slew  " << format("%10.3f ps", edge.driver_pin_slew * pico) << " (tree response, "
         << edge.response_steps << " steps)\n";
 
@@ -147,7 +174,8 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
         "input_edge", "status", "input_slew_ps", "wire_fF", "pin_fF", "total_fF", "coupling_count",
         "coupling_fF", "y1_fF", "y2_fF_ps", "y3_fF_ps2", "pi_reduced", "c2_fF", "r_ohm", "c1_fF", "ceff_fF",
         "ceff_share", "iterations", "converged", "ceff_extrapolated", "driver_delay_ps", "table_slew_ps",
-        "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "load", "load_cell", "load_pin_fF",
+        "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "characteristic",
+        "slope_ratio", "load", "load_cell", "load_pin_fF",
         "elmore_ps", "wire_delay_ps", "far_end_slew_ps", "receiver_arc", "receiver_load_fF", "receiver_load_is_ceff",
         "receiver_delay_ps", "receiver_extrapolated", "spef_capacitor_sum_fF", "spef_total_flagged"};
 
@@ -184,7 +212,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                 if (port) {
                     fields.insert(fields.end(), 7, "");
                     fields.push_back(number(edge.driver_pin_slew * pico));
-                    fields.insert(fields.end(), 4, "");
+                    fields.insert(fields.end(), 6, "");
                 } else {
                     std::vector<std::string> driver = {
                         number(ceff.ceff * femto),
@@ -193,7 +221,8 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                         number(ceff.delay * pico), number(ceff.table_slew * pico),
                         number(edge.driver_pin_slew * pico), number(ceff.driver.source.duration * pico),
                         number(ceff.driver.source.start * pico), number(ceff.driver.source.resistance),
-                        number(ceff.driver.source.knee)};
+                        number(ceff.driver.source.knee), dcalc::characteristic_name(ceff.characteristic.kind),
+                        number(ceff.characteristic.slope_ratio)};
                     fields.insert(fields.end(), driver.begin(), driver.end());
                 }
 

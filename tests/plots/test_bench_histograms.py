@@ -50,7 +50,9 @@ class GoodBench(unittest.TestCase):
     def test_pictures(self):
         for name, (output, _) in self.runs.items():
             with self.subTest(csv=name):
-                pictures = [f"errors_{driver}.png" for driver in DRIVERS] + ["worst_ratio.png"]
+                pictures = [
+                    f"{kind}_{driver}.png" for kind in ("errors", "slew") for driver in DRIVERS]
+                pictures.append("worst_ratio.png")
                 self.assertEqual(sorted(pictures + ["misses.txt"]), sorted(os.listdir(output)))
                 for picture in pictures:
                     path = os.path.join(output, picture)
@@ -127,6 +129,7 @@ class NoMisses(unittest.TestCase):
             with open(os.path.join(folder, "misses.txt")) as handle:
                 self.assertEqual(handle.read(), result.stdout)
             self.assertTrue(os.path.isfile(os.path.join(folder, "errors_mux2_4.png")))
+            self.assertTrue(os.path.isfile(os.path.join(folder, "slew_mux2_4.png")))
             self.assertTrue(os.path.isfile(os.path.join(folder, "worst_ratio.png")))
 
 
@@ -134,8 +137,8 @@ class Refusals(unittest.TestCase):
     CASES = [
         ("missing_column.csv", 1, "header has missing column sta_ratio"),
         ("unexpected_column.csv", 1, "header has unexpected column 'notes'"),
-        ("too_few_fields.csv", 3, "22 fields, expected 23"),
-        ("too_many_fields.csv", 4, "24 fields, expected 23"),
+        ("too_few_fields.csv", 3, "23 fields, expected 24"),
+        ("too_many_fields.csv", 4, "25 fields, expected 24"),
         ("bad_number.csv", 3, "ours_ps '12.3.4' is not a number"),
         ("bad_sta_number.csv", 3, "sta_ps 'n/a' is not a number"),
         ("not_finite_nan.csv", 4, "ours_error_pct 'nan' is not finite"),
@@ -145,6 +148,12 @@ class Refusals(unittest.TestCase):
         ("unknown_edge.csv", 4, "unknown edge 'rising'"),
         ("unknown_set.csv", 3, "unknown set 'training'"),
         ("unknown_claimed.csv", 4, "unknown claimed 'maybe'"),
+        ("missing_slew_column.csv", 1, "header has missing column input_slew_ps"),
+        ("bad_slew.csv", 3, "input_slew_ps '5O0' is not a number"),
+        ("empty_slew.csv", 3, "input_slew_ps is empty"),
+        ("not_finite_slew.csv", 3, "input_slew_ps 'inf' is not finite"),
+        ("negative_slew.csv", 3, "input_slew_ps '-550' is not positive"),
+        ("zero_slew.csv", 3, "input_slew_ps '0' is not positive"),
         ("driver_path.csv", 3, "driver '../clkbuf_4' is not a plain cell name"),
         ("header_only.csv", 1, "no rows after the header"),
         ("empty.csv", 1, "no header"),

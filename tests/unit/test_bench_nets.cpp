@@ -23,10 +23,12 @@
 #include <optional>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 using namespace arrivalcalc;
 using namespace arrivalcalc::bench;
 using arrivalcalc::testing::error_of;
+using arrivalcalc::testing::slew_load_table;
 using arrivalcalc::testing::source_path;
 using nlohmann::json;
 
@@ -345,8 +347,9 @@ TEST(BenchLayerRc, GarbledLineFailsNamingIt)
 
 TEST(BenchPoints, ReadsLinesBetweenComments)
 {
-    std::vector<NetPoint> points =
-        parse_points("# length_um fanout layer\n\n250 8 met1\n  1500.5\t1 met3   # long net\n\n   \n", "points.txt");
+    std::vector<NetPoint> points = parse_points(
+        "# length_um fanout layer [slew_ns]\n\n250 8 met1\n  1500.5\t1 met3  0.35 # long net\n\n   \n", "points.txt",
+        0.1e-9);
 
     ASSERT_EQ(points.size(), 2u);
     EXPECT_EQ(points[0].length, 250.0);
@@ -355,20 +358,33 @@ TEST(BenchPoints, ReadsLinesBetweenComments)
     EXPECT_EQ(points[1].length, 1500.5);
     EXPECT_EQ(points[1].fanout, 1);
     EXPECT_EQ(points[1].layer, "met3");
+    EXPECT_NEAR(points[1].input_slew, 0.35e-9, 1e-21);
+}
+
+TEST(BenchPoints, SlewIsAnOptionalColumnInNanoseconds)
+{
+    std::vector<NetPoint> points = parse_points("250 8 met1 0.35\n500 2 met3\n750 4 met1 1e-2\n", "points.txt", 0.1e-9);
+
+    ASSERT_EQ(points.size(), 3u);
+    EXPECT_NEAR(points[0].input_slew, 0.35e-9, 1e-21);
+    EXPECT_NEAR(points[1].input_slew, 0.1e-9, 1e-21);
+    EXPECT_NEAR(points[2].input_slew, 0.01e-9, 1e-21);
 }
 
 TEST(BenchPoints, GarbledLineFailsNamingIt)
 {
-    for (const char* line : {"250 8", "250 8 met1 extra", "long 8 met1", "250 eight met1", "0 8 met1",
-                             "-250 8 met1", "250 0 met1", "250 2.5 met1", "250 65 met1", "250 8 met2"}) {
-        std::string message = error_of([&] { parse_points("250 8 met1\n" + std::string(line) + "\n", "points.txt"); });
+    for (const char* line : {"250 8", "250 8 met1 0.1 extra", "long 8 met1", "250 eight met1", "0 8 met1",
+                             "-250 8 met1", "250 0 met1", "250 2.5 met1", "250 65 met1", "250 8 met2",
+                             "250 8 met1 fast", "250 8 met1 -0.1", "250 8 met1 0", "250 8 met1 nan"}) {
+        std::string message =
+            error_of([&] { parse_points("250 8 met1\n" + std::string(line) + "\n", "points.txt", 0.1e-9); });
         EXPECT_TRUE(contains(message, "points.txt:2:")) << line << ": " << message;
     }
 }
 
 TEST(BenchPoints, FanoutLimitsAreInside)
 {
-    std::vector<NetPoint> points = parse_points("0.001 1 met1\n4000 64 met3\n", "points.txt");
+    std::vector<NetPoint> points = parse_points("0.001 1 met1\n4000 64 met3\n", "points.txt", 0.1e-9);
     ASSERT_EQ(points.size(), 2u);
     EXPECT_EQ(points[0].fanout, 1);
     EXPECT_EQ(points[1].fanout, 64);
@@ -377,12 +393,23 @@ TEST(BenchPoints, FanoutLimitsAreInside)
 TEST(BenchPoints, EmptyFileFails)
 {
     for (const char* text : {"", "# only a comment\n\n"}) {
-        std::string message = error_of([&] { parse_points(text, "points.txt"); });
+        std::string message = error_of([&] { parse_points(text, "points.txt", 0.1e-9); });
         EXPECT_TRUE(contains(message, "points.txt")) << message;
     }
 
-    std::string message = error_of([] { read_points("tests/cases/bench/no_such_points.txt"); });
+    std::string message = error_of([] { read_points("tests/cases/bench/no_such_points.txt", 0.1e-9); });
     EXPECT_TRUE(contains(message, "no_such_points.txt")) << message;
+}
+
+TEST(BenchPoints, CommittedExampleReads)
+{
+    std::vector<NetPoint> points = read_points(source_path("tests/cases/bench/points.txt"), 0.1e-9);
+
+    ASSERT_EQ(points.size(), 4u);
+    EXPECT_NEAR(points[0].input_slew, 0.1e-9, 1e-21);
+    EXPECT_NEAR(points[1].input_slew, 0.4e-9, 1e-21);
+    EXPECT_NEAR(points[2].input_slew, 0.1e-9, 1e-21);
+    EXPECT_NEAR(points[3].input_slew, 0.08e-9, 1e-21);
 }
 
 // Bench nets
@@ -700,12 +727,56 @@ TEST(BenchDescription, CommittedFileReads)
     EXPECT_EQ(bench.set_rc, "platforms/sky130hd/setRC.tcl");
     EXPECT_NEAR(bench.allowance.relative, 0.05, 1e-15);
     EXPECT_NEAR(bench.allowance.absolute, 2e-12, 1e-24);
-    EXPECT_NEAR(bench.max_step, 2e-12, 1e-24);
+    EXPECT_EQ(bench.steps_per_edge, 100.0);
+    EXPECT_EQ(bench.step_check_set, "tuning");
+    EXPECT_EQ(bench.step_check_layer, "met1");
+    EXPECT_EQ(bench.step_check_divisor, 4.0);
+    EXPECT_NEAR(bench.step_check_relative, 1e-3, 1e-15);
 
-    using Pairs = std::vector<std::pair<double, int>>;
+    using Triples = std::vector<std::tuple<double, int, double>>;
+    auto triples = [&](const std::string& set) {
+        Triples found;
+        for (const NetPoint& point : bench.sets.at(set)) {
+            EXPECT_EQ(point.layer, "") << set;
+            found.emplace_back(point.length, point.fanout, std::round(point.input_slew * 1e15) / 1e6);
+        }
+        return found;
+    };
     ASSERT_EQ(bench.sets.size(), 2u);
-    EXPECT_EQ(bench.sets.at("tuning"), (Pairs{{250, 8}, {500, 2}, {1000, 4}, {2000, 1}}));
-    EXPECT_EQ(bench.sets.at("unseen"), (Pairs{{375, 3}, {750, 5}, {1500, 6}, {1750, 7}}));
+    EXPECT_EQ(triples("tuning"), (Triples{{250, 8, 0.05}, {500, 2, 1.0}, {1000, 4, 0.55}, {2000, 1, 0.3}}));
+    EXPECT_EQ(triples("unseen"), (Triples{{375, 3, 0.95}, {750, 5, 0.25}, {1500, 6, 0.06}, {1750, 7, 0.4}}));
+}
+
+TEST(BenchDescription, CommittedSetsShareNoValueAndSpanTheSlews)
+{
+    BenchDescription bench = read_bench(source_path("decks/bench.json"));
+    const std::vector<NetPoint>& tuning = bench.sets.at("tuning");
+    const std::vector<NetPoint>& unseen = bench.sets.at("unseen");
+
+    for (const NetPoint& first : tuning) {
+        for (const NetPoint& second : unseen) {
+            EXPECT_NE(first.length, second.length);
+            EXPECT_NE(first.fanout, second.fanout);
+            EXPECT_GT(std::abs(first.input_slew - second.input_slew), 1e-15)
+                << first.input_slew << " in both sets";
+        }
+    }
+
+    // in ns, with a little room for the conversion
+    constexpr double room = 1e-9;
+    for (const auto& [name, points] : bench.sets) {
+        SCOPED_TRACE(name);
+        std::vector<double> slews;
+        for (const NetPoint& point : points)
+            slews.push_back(point.input_slew * 1e9);
+        EXPECT_GE(*std::min_element(slews.begin(), slews.end()), 0.05 - room);
+        EXPECT_LE(*std::min_element(slews.begin(), slews.end()), 0.10 + room);
+        EXPECT_GE(*std::max_element(slews.begin(), slews.end()), 0.95 - room);
+        EXPECT_LE(*std::max_element(slews.begin(), slews.end()), 1.0 + room);
+        EXPECT_GE(std::count_if(slews.begin(), slews.end(),
+                                [&](double slew) { return slew >= 0.25 - room && slew <= 0.6 + room; }),
+                  2);
+    }
 }
 
 namespace {
@@ -725,11 +796,18 @@ std::string bench_error(const json& root)
 TEST(BenchDescription, MissingKeyFails)
 {
     for (const char* key : {"drivers", "receiver", "input_slew_ns", "segment_um", "stub_um", "layers", "set_rc",
-                            "sets", "allowance", "max_step_ps"}) {
+                            "sets", "allowance", "steps_per_edge", "step_check"}) {
         json root = committed_bench();
         root.erase(key);
         std::string message = bench_error(root);
         EXPECT_TRUE(contains(message, "bench.json")) << key << ": " << message;
+        EXPECT_TRUE(contains(message, key)) << key << ": " << message;
+    }
+
+    for (const char* key : {"set", "layer", "divisor", "relative"}) {
+        json root = committed_bench();
+        root["step_check"].erase(key);
+        std::string message = bench_error(root);
         EXPECT_TRUE(contains(message, key)) << key << ": " << message;
     }
 
@@ -738,30 +816,52 @@ TEST(BenchDescription, MissingKeyFails)
     EXPECT_TRUE(contains(bench_error(root), "relative"));
 }
 
-TEST(BenchDescription, GarbledPairFails)
+TEST(BenchDescription, GarbledTripleFails)
 {
-    for (const json& pair : {json{250, 8, 1}, json{250}, json{250, 2.5}, json{"250", 8}, json(250)}) {
+    for (const json& triple : {json{250, 8}, json{250, 8, 0.1, 1}, json{250}, json{250, 2.5, 0.1},
+                               json{"250", 8, 0.1}, json{250, 8, "0.1"}, json(250)}) {
         json root = committed_bench();
-        root["sets"]["tuning"][0] = pair;
+        root["sets"]["tuning"][0] = triple;
         std::string message = bench_error(root);
-        EXPECT_TRUE(contains(message, "bench.json")) << pair.dump() << ": " << message;
-        EXPECT_TRUE(contains(message, "tuning")) << pair.dump() << ": " << message;
+        EXPECT_TRUE(contains(message, "bench.json")) << triple.dump() << ": " << message;
+        EXPECT_TRUE(contains(message, "tuning")) << triple.dump() << ": " << message;
     }
 }
 
 TEST(BenchDescription, SetPointOutsideLimitsFails)
 {
     // points file limits
-    for (const json& pair : {json{0, 8}, json{-250, 8}, json{250, 0}, json{250, -1}}) {
+    for (const json& triple : {json{0, 8, 0.1}, json{-250, 8, 0.1}, json{250, 0, 0.1}, json{250, -1, 0.1},
+                               json{250, 8, 0.0}, json{250, 8, -0.1}}) {
         json root = committed_bench();
-        root["sets"]["tuning"][0] = pair;
+        root["sets"]["tuning"][0] = triple;
         std::string message = bench_error(root);
-        EXPECT_TRUE(contains(message, "bench.json")) << pair.dump() << ": " << message;
+        EXPECT_TRUE(contains(message, "bench.json")) << triple.dump() << ": " << message;
     }
 
     json root = committed_bench();
-    root["sets"]["tuning"][0] = json{0.001, 1};
+    root["sets"]["tuning"][0] = json{0.001, 1, 1e-3};
     EXPECT_EQ(bench_error(root), "");
+}
+
+TEST(BenchDescription, StepCheckMustNameARunDeck)
+{
+    for (const auto& [key, value] : std::vector<std::pair<std::string, json>>{
+             {"set", "sweep"}, {"layer", "met2"}, {"divisor", 1}, {"divisor", 0.5}, {"relative", 0}}) {
+        json root = committed_bench();
+        root["step_check"][key] = value;
+        std::string message = bench_error(root);
+        EXPECT_TRUE(contains(message, "bench.json")) << key << " " << value.dump() << ": " << message;
+    }
+
+    json root = committed_bench();
+    root["step_check"]["layer"] = "met3";
+    root["step_check"]["divisor"] = 1.5;
+    EXPECT_EQ(bench_error(root), "");
+
+    root = committed_bench();
+    root["steps_per_edge"] = 0;
+    EXPECT_TRUE(contains(bench_error(root), "steps_per_edge"));
 }
 
 TEST(BenchDescription, NonPositiveFigureFails)
@@ -828,7 +928,7 @@ DeckPlan probe_plan(const std::string& driver_name)
     plan.output = output_of(*plan.driver);
     plan.layer = "met1";
     plan.set = "probe";
-    plan.points = {{100.0, 2, "met1"}, {50.0, 1, "met1"}};
+    plan.points = {{100.0, 2, "met1", 0.1e-9}, {50.0, 1, "met1", 0.4e-9}};
     for (std::size_t k = 0; k < plan.points.size(); ++k)
         plan.networks.push_back(probe_network(plan.points[k], static_cast<int>(k), plan.output));
     for (std::size_t arc = 0; arc < plan.driver->arcs.size(); ++arc) {
@@ -836,6 +936,8 @@ DeckPlan probe_plan(const std::string& driver_name)
             plan.cases.push_back({arc, side});
     }
     plan.folder = "/nonexistent/bench.probe";
+    plan.max_step = 2e-12;
+    plan.settle = 1e-9;
     return plan;
 }
 
@@ -847,8 +949,6 @@ DeckConditions probe_conditions()
     conditions.netlists = {"/cells/netlists.spice"};
     conditions.power_pins = project_cell("buf_1").power_pins;
     conditions.receiver_capacitance = 1.5e-15;
-    conditions.input_slew = 0.1e-9;
-    conditions.max_step = 2e-12;
     return conditions;
 }
 
@@ -893,11 +993,11 @@ TEST(BenchNetsDeck, NegativeUnateDelayStartsAtTheOppositeInputEdge)
     EXPECT_EQ(deck.name, "bench.probe");
     EXPECT_EQ(lines_of(deck.text).at(0), "* acbench bench nets sky130_fd_sc_hd__inv_6 on met1, probe points");
     EXPECT_EQ(measure_of(deck, "c0_n0_rise_delay"),
-              "meas tran c0_n0_rise_delay trig v(in_a) val=0.9 fall=1 targ v(drv0) val=0.9 rise=1");
+              "meas tran c0_n0_rise_delay trig v(in0_a) val=0.9 fall=1 targ v(drv0) val=0.9 rise=1");
     EXPECT_EQ(measure_of(deck, "c0_n0_fall_delay"),
-              "meas tran c0_n0_fall_delay trig v(in_a) val=0.9 rise=1 targ v(drv0) val=0.9 fall=1");
+              "meas tran c0_n0_fall_delay trig v(in0_a) val=0.9 rise=1 targ v(drv0) val=0.9 fall=1");
     EXPECT_EQ(measure_of(deck, "c0_n1_rise_delay"),
-              "meas tran c0_n1_rise_delay trig v(in_a) val=0.9 fall=1 targ v(drv1) val=0.9 rise=1");
+              "meas tran c0_n1_rise_delay trig v(in1_a) val=0.9 fall=1 targ v(drv1) val=0.9 rise=1");
 }
 
 TEST(BenchNetsDeck, PositiveUnateDelayStartsAtTheSameInputEdge)
@@ -905,9 +1005,9 @@ TEST(BenchNetsDeck, PositiveUnateDelayStartsAtTheSameInputEdge)
     Deck deck = probe_deck(probe_plan("clkbuf_4"));
 
     EXPECT_EQ(measure_of(deck, "c0_n0_rise_delay"),
-              "meas tran c0_n0_rise_delay trig v(in_a) val=0.9 rise=1 targ v(drv0) val=0.9 rise=1");
+              "meas tran c0_n0_rise_delay trig v(in0_a) val=0.9 rise=1 targ v(drv0) val=0.9 rise=1");
     EXPECT_EQ(measure_of(deck, "c0_n0_fall_delay"),
-              "meas tran c0_n0_fall_delay trig v(in_a) val=0.9 fall=1 targ v(drv0) val=0.9 fall=1");
+              "meas tran c0_n0_fall_delay trig v(in0_a) val=0.9 fall=1 targ v(drv0) val=0.9 fall=1");
 }
 
 TEST(BenchNetsDeck, SlewsRunBetweenTwentyAndEightyPercent)
@@ -944,9 +1044,9 @@ TEST(BenchNetsDeck, ThresholdsFollowEachEdge)
     Deck deck = probe_deck(probe_plan("inv_6"), conditions);
 
     EXPECT_EQ(measure_of(deck, "c0_n0_rise_delay"),
-              "meas tran c0_n0_rise_delay trig v(in_a) val=1.08 fall=1 targ v(drv0) val=0.81 rise=1");
+              "meas tran c0_n0_rise_delay trig v(in0_a) val=1.08 fall=1 targ v(drv0) val=0.81 rise=1");
     EXPECT_EQ(measure_of(deck, "c0_n0_fall_delay"),
-              "meas tran c0_n0_fall_delay trig v(in_a) val=0.72 rise=1 targ v(drv0) val=0.99 fall=1");
+              "meas tran c0_n0_fall_delay trig v(in0_a) val=0.72 rise=1 targ v(drv0) val=0.99 fall=1");
     EXPECT_EQ(measure_of(deck, "c0_n0_rise_dslew"),
               "meas tran c0_n0_rise_dslew trig v(drv0) val=0.18 rise=1 targ v(drv0) val=1.62 rise=1");
     EXPECT_EQ(measure_of(deck, "c0_n0_fall_dslew"),
@@ -994,19 +1094,21 @@ TEST(BenchNetsDeck, SideInputsHoldTheirLevels)
             const Arc& arc = plan.driver->arcs[plan.cases[c].arc];
             std::size_t altered = 0;
             for (const std::string& line : block)
-                altered += line.rfind("alter @v_in_", 0) == 0 ? 1 : 0;
-            EXPECT_EQ(altered, plan.cases[c].side.size() + 1);
+                altered += line.rfind("alter @v_in", 0) == 0 ? 1 : 0;
+            EXPECT_EQ(altered, plan.networks.size() * (plan.cases[c].side.size() + 1));
 
-            std::string ramp = "alter @v_in_" + lowercase(arc.related_pin) + "[pwl] = [ 0 0 1e-10 0 ";
-            EXPECT_NE(std::find_if(block.begin(), block.end(),
-                                   [&](const std::string& line) { return line.rfind(ramp, 0) == 0; }),
-                      block.end())
-                << ramp;
-            for (const auto& [pin, level] : plan.cases[c].side) {
-                std::string volts = level ? "1.8" : "0";
-                std::string held =
-                    "alter @v_in_" + lowercase(pin) + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]";
-                EXPECT_NE(std::find(block.begin(), block.end(), held), block.end()) << held;
+            for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+                std::string source = "alter @v_in" + std::to_string(k) + "_";
+                std::string ramp = source + lowercase(arc.related_pin) + "[pwl] = [ 0 0 1e-10 0 ";
+                EXPECT_NE(std::find_if(block.begin(), block.end(),
+                                       [&](const std::string& line) { return line.rfind(ramp, 0) == 0; }),
+                          block.end())
+                    << ramp;
+                for (const auto& [pin, level] : plan.cases[c].side) {
+                    std::string volts = level ? "1.8" : "0";
+                    std::string held = source + lowercase(pin) + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]";
+                    EXPECT_NE(std::find(block.begin(), block.end(), held), block.end()) << held;
+                }
             }
         }
     }
@@ -1038,6 +1140,294 @@ TEST(BenchNetsDeck, ResultsParseOnlyWhenComplete)
     message = error_of([&] { parse_results(garbled, deck); });
     EXPECT_TRUE(contains(message, "deck bench.probe")) << message;
     EXPECT_TRUE(contains(message, removed)) << message;
+}
+
+namespace {
+
+// Times and levels of one source's pwl in a case, or none
+std::vector<double> pwl_of(const std::vector<std::string>& block, const std::string& source)
+{
+    std::string start = "alter @" + source + "[pwl] = [";
+    for (const std::string& line : block) {
+        if (line.rfind(start, 0) != 0)
+            continue;
+        std::vector<double> values;
+        for (const std::string& word : words_of(line.substr(start.size()))) {
+            if (word != "]")
+                values.push_back(parse_number(word).value_or(-1.0));
+        }
+        return values;
+    }
+    return {};
+}
+
+}  // namespace
+
+TEST(BenchNetsDeck, EachNetRampsAtItsOwnSlew)
+{
+    DeckPlan plan = probe_plan("clkbuf_4");
+    plan.max_step = 0.75e-12;
+    std::vector<std::string> block = case_lines(probe_deck(plan), 0);
+
+    // 0.1 ns and 0.4 ns between 20% and 80% are full ramps of 166.667 ps and
+    // 666.667 ps. Both start at 100 ps, and both falls wait for the slower
+    // net and the 1 ns settle, at 1766.667 ps.
+    double hold = 1766.6667 * ps;
+    for (const auto& [source, ramp] :
+         {std::pair<std::string, double>{"v_in0_a", 166.6667 * ps}, {"v_in1_a", 666.6667 * ps}}) {
+        SCOPED_TRACE(source);
+        std::vector<double> pwl = pwl_of(block, source);
+        ASSERT_EQ(pwl.size(), 10u);
+        std::vector<double> times = {0.0, 100 * ps, 100 * ps + ramp, hold, hold + ramp};
+        std::vector<double> levels = {0.0, 0.0, 1.8, 1.8, 0.0};
+        for (std::size_t i = 0; i < times.size(); ++i) {
+            EXPECT_NEAR(pwl[2 * i], times[i], 1e-3 * ps) << i;
+            EXPECT_EQ(pwl[2 * i + 1], levels[i]) << i;
+        }
+    }
+
+    // the slower fall and another settle, then two steps
+    std::vector<std::string> tran;
+    for (const std::string& line : block) {
+        if (line.rfind("tran ", 0) == 0)
+            tran = words_of(line);
+    }
+    ASSERT_EQ(tran.size(), 5u);
+    EXPECT_EQ(tran[1], "7.5e-13");
+    EXPECT_NEAR(parse_number(tran[2]).value_or(0.0), 3434.8333 * ps, 1e-3 * ps);
+    EXPECT_EQ(tran[3], "0");
+    EXPECT_EQ(tran[4], "7.5e-13");
+}
+
+TEST(BenchNetsDeck, EveryFallStartsAtTheCommonHold)
+{
+    DeckPlan plan = probe_plan("nand3_2");
+    plan.points[0].input_slew = 0.9e-9;
+    Deck deck = probe_deck(plan);
+
+    // 0.9 ns is a ramp of 1500 ps, held for the 1 ns settle
+    double hold = 2600 * ps;
+    for (std::size_t c = 0; c < plan.cases.size(); ++c) {
+        SCOPED_TRACE(c);
+        std::vector<std::string> block = case_lines(deck, c);
+        const Arc& arc = plan.driver->arcs[plan.cases[c].arc];
+        for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+            std::vector<double> pwl = pwl_of(block, "v_in" + std::to_string(k) + "_" + lowercase(arc.related_pin));
+            ASSERT_EQ(pwl.size(), 10u) << k;
+            EXPECT_NEAR(pwl[6], hold, 1e-3 * ps) << k;
+        }
+    }
+}
+
+TEST(BenchNetsDeck, PlanWithoutTimingOrSlewsFails)
+{
+    std::vector<std::pair<std::string, DeckPlan>> plans;
+    plans.push_back({"zero step", probe_plan("inv_6")});
+    plans.back().second.max_step = 0.0;
+    plans.push_back({"zero settle", probe_plan("inv_6")});
+    plans.back().second.settle = 0.0;
+    plans.push_back({"net without a slew", probe_plan("inv_6")});
+    plans.back().second.points[1].input_slew = 0.0;
+    plans.push_back({"point missing", probe_plan("inv_6")});
+    plans.back().second.points.pop_back();
+
+    for (const auto& [what, plan] : plans) {
+        std::string message = error_of([&] { probe_deck(plan); });
+        EXPECT_TRUE(contains(message, "deck bench.probe")) << what << ": " << message;
+    }
+}
+
+// Deck timing
+
+TEST(BenchDeckTiming, FastestEdgeAndSlowestSettle)
+{
+    // one net has the faster edge and the other the longer settle
+    NetTiming fast{200 * ps, 1500 * ps};
+    NetTiming slow{300 * ps, 2000 * ps};
+
+    for (bool reversed : {false, true}) {
+        SCOPED_TRACE(reversed);
+        DeckPlan plan = probe_plan("inv_6");
+        set_deck_timing(plan, reversed ? std::vector<NetTiming>{slow, fast} : std::vector<NetTiming>{fast, slow},
+                        100.0);
+        EXPECT_NEAR(plan.max_step, 2 * ps, 1e-9 * ps);
+        EXPECT_NEAR(plan.settle, 2000 * ps, 1e-9 * ps);
+    }
+
+    DeckPlan plan = probe_plan("inv_6");
+    EXPECT_NE(error_of([&] { set_deck_timing(plan, {}, 100.0); }), "");
+    EXPECT_NE(error_of([&] { set_deck_timing(plan, {fast}, 0.0); }), "");
+}
+
+namespace {
+
+// A buffer whose tables into X hold a different value at every corner
+liberty::Cell timing_cell()
+{
+    std::vector<double> slews = {0.1e-9, 0.5e-9};
+    std::vector<double> loads = {10e-15, 40e-15};
+    liberty::TimingArc arc;
+    arc.related_pin = "A";
+    arc.timing_sense = "positive_unate";
+    arc.cell_rise = slew_load_table(slews, loads, {{40 * ps, 90 * ps}, {70 * ps, 150 * ps}});
+    arc.cell_fall = slew_load_table(slews, loads, {{30 * ps, 75 * ps}, {55 * ps, 120 * ps}});
+    arc.rise_transition = slew_load_table(slews, loads, {{50 * ps, 140 * ps}, {80 * ps, 200 * ps}});
+    arc.fall_transition = slew_load_table(slews, loads, {{60 * ps, 170 * ps}, {95 * ps, 240 * ps}});
+
+    liberty::Pin input;
+    input.name = "A";
+    input.direction = "input";
+    liberty::Pin output;
+    output.name = "X";
+    output.direction = "output";
+    output.timing = {arc};
+
+    liberty::Cell cell;
+    cell.name = "timing_buffer";
+    cell.pins = {input, output};
+    return cell;
+}
+
+}  // namespace
+
+TEST(BenchDeckTiming, NetTimingByHand)
+{
+    NetPoint point{100.0, 2, "met1", 0.2e-9};
+    RcNetwork network = probe_network(point);
+    liberty::Thresholds thresholds;
+    thresholds.slew_derate = 0.5;
+
+    // 110 um of met1 is 18.961 fF and 98.219 ohm, and two 2 fF pins make a
+    // load of 22.961 fF, so the lookup sits at t = 0.25 and u = 0.43204.
+    // Rise delay is the larger, 72.342 ps, and fall slew the larger,
+    // 120.055 ps, or 120.055 x 0.5 / (ln 4 x 22.961 fF) = 1885.81 ohm. The
+    // time constant is (1885.81 + 98.219) x 22.961 fF = 45.556 ps, and the
+    // ramp 0.2 x 0.5 / 0.6 = 166.667 ps.
+    for (bool swapped : {false, true}) {
+        SCOPED_TRACE(swapped);
+        liberty::Cell cell = timing_cell();
+        if (swapped) {
+            liberty::TimingArc& arc = cell.pins[1].timing[0];
+            std::swap(arc.cell_rise, arc.cell_fall);
+            std::swap(arc.rise_transition, arc.fall_transition);
+        }
+        NetTiming timing = net_timing(cell, "X", point, network, 2e-15, 200 * ps, thresholds);
+
+        // 166.667 + 2 x 45.556 + 50 and 200 + 72.342 + 8 x 45.556
+        EXPECT_NEAR(timing.edge, 307.7785 * ps, 1e-3 * ps);
+        EXPECT_NEAR(timing.settle, 636.7896 * ps, 1e-3 * ps);
+    }
+}
+
+TEST(BenchDeckTiming, CellWithoutOutputOrTablesFails)
+{
+    NetPoint point{100.0, 2, "met1", 0.2e-9};
+    RcNetwork network = probe_network(point);
+    liberty::Thresholds thresholds;
+    liberty::Cell cell = timing_cell();
+
+    std::string message = error_of([&] { net_timing(cell, "Y", point, network, 2e-15, 200 * ps, thresholds); });
+    EXPECT_TRUE(contains(message, "timing_buffer")) << message;
+
+    liberty::Cell no_slews = timing_cell();
+    no_slews.pins[1].timing[0].rise_transition.reset();
+    no_slews.pins[1].timing[0].fall_transition.reset();
+    liberty::Cell no_arcs = timing_cell();
+    no_arcs.pins[1].timing.clear();
+    for (const liberty::Cell& bare : {no_slews, no_arcs}) {
+        message = error_of([&] { net_timing(bare, "X", point, network, 2e-15, 200 * ps, thresholds); });
+        EXPECT_TRUE(contains(message, "timing_buffer")) << message;
+    }
+}
+
+// Step check
+
+namespace {
+
+const std::vector<std::string> step_names = {"c0_n0_rise_delay", "c0_n0_rise_dslew", "c0_n0_settled_first"};
+
+std::map<std::string, double> step_values(double delay, double slew)
+{
+    return {{"c0_n0_rise_delay", delay}, {"c0_n0_rise_dslew", slew}, {"c0_n0_settled_first", 1.8}};
+}
+
+}  // namespace
+
+TEST(BenchStepCheck, LimitHoldsAtItsEdge)
+{
+    std::map<std::string, double> finer = step_values(100 * ps, 50 * ps);
+
+    double change = check_step(step_values(100 * ps * (1 + 0.999e-3), 50 * ps), finer, step_names, 1e-3, "probe");
+    EXPECT_NEAR(change, 0.999e-3, 1e-9);
+
+    std::string message = error_of(
+        [&] { check_step(step_values(100 * ps * (1 + 1.001e-3), 50 * ps), finer, step_names, 1e-3, "probe"); });
+    EXPECT_TRUE(contains(message, "deck probe")) << message;
+    EXPECT_TRUE(contains(message, "c0_n0_rise_delay")) << message;
+}
+
+TEST(BenchStepCheck, WorstChangeInEitherOrder)
+{
+    // 0.02% on the delay and -0.05% on the slew
+    std::map<std::string, double> values = step_values(100.02 * ps, 49.975 * ps);
+    std::map<std::string, double> finer = step_values(100 * ps, 50 * ps);
+
+    for (bool reversed : {false, true}) {
+        SCOPED_TRACE(reversed);
+        std::vector<std::string> names = step_names;
+        if (reversed)
+            std::reverse(names.begin(), names.end());
+        EXPECT_NEAR(check_step(values, finer, names, 1e-3, "probe"), 5e-4, 1e-9);
+    }
+}
+
+TEST(BenchStepCheck, SettledLevelsAreLeftOut)
+{
+    std::map<std::string, double> finer = step_values(100 * ps, 50 * ps);
+    finer["c0_n0_settled_first"] = 0.0;
+    EXPECT_NEAR(check_step(step_values(100 * ps, 50 * ps), finer, step_names, 1e-3, "probe"), 0.0, 1e-15);
+
+    finer.erase("c0_n0_settled_first");
+    EXPECT_EQ(error_of([&] { check_step(step_values(100 * ps, 50 * ps), finer, step_names, 1e-3, "probe"); }), "");
+
+    std::string message =
+        error_of([&] { check_step(step_values(100 * ps, 50 * ps), finer, {"c0_n0_settled_first"}, 1e-3, "probe"); });
+    EXPECT_TRUE(contains(message, "deck probe")) << message;
+}
+
+TEST(BenchStepCheck, MissingZeroOrNonFiniteResultFails)
+{
+    std::map<std::string, double> values = step_values(100 * ps, 50 * ps);
+
+    std::map<std::string, double> missing = values;
+    missing.erase("c0_n0_rise_dslew");
+    std::map<std::string, double> zero = step_values(100 * ps, 0.0);
+    std::map<std::string, double> not_finite = step_values(100 * ps, std::numeric_limits<double>::quiet_NaN());
+
+    for (const auto& finer : {missing, zero, not_finite}) {
+        std::string message = error_of([&] { check_step(values, finer, step_names, 1e-3, "probe"); });
+        EXPECT_TRUE(contains(message, "c0_n0_rise_dslew")) << message;
+    }
+    std::string message = error_of([&] { check_step(not_finite, values, step_names, 1e-3, "probe"); });
+    EXPECT_TRUE(contains(message, "c0_n0_rise_dslew")) << message;
+}
+
+// Design files
+
+TEST(BenchNetFiles, ConstraintsGiveEachNetItsOwnSlew)
+{
+    DeckPlan plan = probe_plan("nand3_2");
+
+    for (const auto& [unit, slews] : std::vector<std::pair<double, std::pair<std::string, std::string>>>{
+             {1e-9, {"0.1", "0.4"}}, {1e-12, {"100", "400"}}}) {
+        SCOPED_TRACE(unit);
+        std::vector<std::string> expected = {"# Written by acbench nets"};
+        for (const char* pin : {"A", "B", "C"})
+            expected.push_back("set_input_transition " + slews.first + " [get_ports d0_" + pin + "]");
+        for (const char* pin : {"A", "B", "C"})
+            expected.push_back("set_input_transition " + slews.second + " [get_ports d1_" + pin + "]");
+        EXPECT_EQ(lines_of(design_constraints(plan, unit)), expected);
+    }
 }
 
 // Settled far ends
@@ -1118,6 +1508,7 @@ BenchRow probe_row(double ngspice, double ours, std::optional<double> sta, bool 
     row.layer = "met1";
     row.length = 250.0;
     row.fanout = 8;
+    row.input_slew = 0.25e-9;
     row.driver = "inv_6";
     row.instance = "d0";
     row.related_pin = "A";
@@ -1166,6 +1557,18 @@ TEST(BenchReport, CsvErrorsCarryTheirSigns)
     EXPECT_EQ(row["claimed"], "yes");
     EXPECT_EQ(row["load_pin"], "r0_3/A");
     EXPECT_EQ(row["length_um"], "250");
+}
+
+TEST(BenchReport, CsvSlewFollowsFanout)
+{
+    std::string csv = bench_csv({probe_row(100 * ps, 94 * ps, 103 * ps, true)}, Allowance{});
+    std::vector<std::string> names = fields_of(lines_of(csv).at(0));
+
+    auto fanout = std::find(names.begin(), names.end(), "fanout");
+    ASSERT_NE(fanout, names.end());
+    ASSERT_NE(fanout + 1, names.end());
+    EXPECT_EQ(*(fanout + 1), "input_slew_ps");
+    EXPECT_EQ(csv_row(csv, 0)["input_slew_ps"], "250.000");
 }
 
 TEST(BenchReport, CsvLeavesMissingOpenStaFiguresEmpty)

@@ -254,6 +254,115 @@ TEST(Dmp, ResistanceFromTheSlewSlope)
     EXPECT_EQ(dcalc::slope_resistance({&delay_table, &slew_table}, 50 * pico, 100 * femto, rising_levels()), 0.0);
 }
 
+// The buffer saturates (slope ratio 983.7 / 684.1 at 23 ps), so with its
+// characteristic the search runs on the drive and lands 0.04% away from
+// the linear search's Ceff. The receiver path keeps that search but skips
+// the response driver, which is then the linear fit at the same Ceff.
+TEST(Dmp, ResponseDriverFollowsTheCharacteristicGiven)
+{
+    BufferRise buffer;
+    dcalc::EdgeLevels edge = rising_levels();
+    dcalc::OutputCharacteristic characteristic = dcalc::output_characteristic(buffer.tables(), edge);
+    ASSERT_TRUE(characteristic.saturating());
+    EXPECT_NEAR(characteristic.slope_ratio, (1505.53 - 521.8083) / (1115.297 - 431.1861), 1e-9);
+
+    dcalc::CeffResult fitted =
+        dcalc::effective_capacitance(buffer.tables(), 34.015 * pico, lesson_pi(), edge, {}, &characteristic);
+    EXPECT_TRUE(fitted.converged);
+    EXPECT_EQ(fitted.driver.source.knee, characteristic.knee);
+    EXPECT_GT(fitted.driver.source.resistance, 0.0);
+    EXPECT_TRUE(fitted.characteristic.saturating());
+
+    // no characteristic: the linear search and its own fit
+    dcalc::CeffResult linear = dcalc::effective_capacitance(buffer.tables(), 34.015 * pico, lesson_pi(), edge);
+    EXPECT_TRUE(linear.converged);
+    EXPECT_EQ(linear.driver.source.knee, 0.0);
+    EXPECT_EQ(linear.characteristic.slope_ratio, 0.0);
+    EXPECT_EQ(linear.characteristic.knee, 0.0);
+    EXPECT_NE(linear.ceff, fitted.ceff);
+    EXPECT_LT(std::abs(linear.ceff - fitted.ceff) / fitted.ceff, 0.01);
+
+    // receiver path: the drive search without the response driver
+    dcalc::CeffOptions receiver_options;
+    receiver_options.response_driver = false;
+    dcalc::CeffResult receiver = dcalc::effective_capacitance(buffer.tables(), 34.015 * pico, lesson_pi(), edge,
+                                                              receiver_options, &characteristic);
+    EXPECT_TRUE(receiver.converged);
+    EXPECT_DOUBLE_EQ(receiver.ceff, fitted.ceff);
+    EXPECT_DOUBLE_EQ(receiver.delay, fitted.delay);
+    EXPECT_EQ(receiver.iterations, fitted.iterations);
+
+    dcalc::DriverFit expected = dcalc::fit_driver(receiver.delay, receiver.table_slew, receiver.resistance,
+                                                  receiver.ceff, edge, dcalc::FitSpan::lower_upper);
+    EXPECT_EQ(receiver.driver.source.knee, 0.0);
+    EXPECT_DOUBLE_EQ(receiver.driver.source.start, expected.source.start);
+    EXPECT_DOUBLE_EQ(receiver.driver.source.duration, expected.source.duration);
+    EXPECT_DOUBLE_EQ(receiver.driver.source.resistance, expected.source.resistance);
+    EXPECT_DOUBLE_EQ(receiver.driver.middle, expected.middle);
+}
+
+// The drive search on the lesson's driver and pi. At the Ceff it returns,
+// the drive fitted there charges the pi to the same Ceff at the middle
+// level, to within the search's 1e-3 stopping move.
+TEST(Dmp, DriveSearchConvergesOnTheLessonDriver)
+{
+    BufferRise buffer;
+    dcalc::EdgeLevels edge = rising_levels();
+    dcalc::OutputCharacteristic characteristic = dcalc::output_characteristic(buffer.tables(), edge);
+    ASSERT_TRUE(characteristic.saturating());
+    rc::PiModel pi = lesson_pi();
+
+    dcalc::CeffResult result =
+        dcalc::effective_capacitance(buffer.tables(), 34.015 * pico, pi, edge, {}, &characteristic);
+    ASSERT_TRUE(result.converged);
+    EXPECT_GE(result.iterations, 1);
+    EXPECT_LT(result.iterations, 30);
+    ASSERT_EQ(result.history.size(), static_cast<std::size_t>(result.iterations));
+    EXPECT_DOUBLE_EQ(result.ceff, result.history.back());
+    EXPECT_GT(result.ceff, pi.c2);
+    EXPECT_LT(result.ceff, pi.total());
+    EXPECT_FALSE(result.outside);
+
+    // fixed point
+    dcalc::DriverFit fit = dcalc::fit_saturating(result.delay, result.table_slew, characteristic, result.ceff, edge);
+    double again = dcalc::saturating_pi_middle(pi, fit.source, edge.levels.middle).charge / edge.levels.middle;
+    EXPECT_NEAR(again / result.ceff, 1.0, 1e-3);
+
+    // the response driver is that same fit
+    EXPECT_EQ(result.driver.source.knee, characteristic.knee);
+    EXPECT_DOUBLE_EQ(result.driver.source.start, fit.source.start);
+    EXPECT_DOUBLE_EQ(result.driver.source.duration, fit.source.duration);
+    EXPECT_DOUBLE_EQ(result.driver.source.resistance, fit.source.resistance);
+
+    // the same answer from the lowest table load
+    dcalc::CeffOptions from_low;
+    from_low.start = 107.832 * femto;
+    dcalc::CeffResult low =
+        dcalc::effective_capacitance(buffer.tables(), 34.015 * pico, pi, edge, from_low, &characteristic);
+    ASSERT_TRUE(low.converged);
+    EXPECT_LT(low.iterations, 30);
+    EXPECT_LT(std::abs(low.ceff - result.ceff) / result.ceff, 2e-3) << low.ceff << " " << result.ceff;
+}
+
+// Unreduced, the whole load sits in C2 behind the ramp: tau = 100 ps and
+// a 200 ps ramp give (t + tau (exp(-t / tau) - 1)) / 200 ps, e^-1 / 2 at 100 ps
+TEST(Dmp, UnreducedPiIsOneCapacitor)
+{
+    rc::PiModel pi;
+    pi.c2 = 100 * femto;
+    pi.resistance = 300.0;
+    pi.c1 = 50 * femto;
+    pi.reduced = false;
+    rc::RampSource source;
+    source.resistance = 1000.0;
+    source.duration = 200 * pico;
+
+    dcalc::PiState state = dcalc::pi_state(pi, source, 100 * pico);
+    double near = 0.5 * std::exp(-1.0);
+    EXPECT_NEAR(state.near, near, 1e-12);
+    EXPECT_NEAR(state.charge / femto, 100.0 * near, 1e-9);
+}
+
 // Falling levels are read as 1 - v, so the upper slew threshold becomes the lower level
 TEST(Dmp, EdgeLevelsPerEdge)
 {

@@ -1,3 +1,4 @@
+#include "dcalc/dmp.h"
 #include "liberty/liberty.h"
 #include "netlist/verilog.h"
 #include "rc/pins.h"
@@ -157,6 +158,37 @@ HandPi hand_pi()
     return pi;
 }
 
+rc::PiModel pi_model(const HandPi& hand)
+{
+    rc::PiModel pi;
+    pi.c2 = hand.c2;
+    pi.resistance = hand.resistance;
+    pi.c1 = hand.c1;
+    pi.reduced = true;
+    return pi;
+}
+
+// dfxtp_1 CLK to Q rise_transition at 0.1 ns and buf_2's 1.807 fF
+double hand_input_slew()
+{
+    return bilinear(0.1 * 1e-9, 1.807 * femto, 53.1329 * pico, 122.474 * pico, 1.31045 * femto, 3.43455 * femto,
+                    29.9402 * pico, 47.4791 * pico, 29.9111 * pico, 47.4168 * pico);
+}
+
+// The kit's buf_2 A to X rise tables, whole
+dcalc::DriverTables buf_two_rise()
+{
+    const liberty::Cell* cell = lesson_run().library.find_cell("sky130_fd_sc_hd__buf_2");
+    const liberty::Pin* output = cell ? cell->find_pin("X") : nullptr;
+    if (output) {
+        for (const liberty::TimingArc& arc : output->timing) {
+            if (arc.related_pin == "A" && arc.cell_rise && arc.rise_transition)
+                return {&*arc.cell_rise, &*arc.rise_transition};
+        }
+    }
+    return {};
+}
+
 struct HandDriver {
     double ceff = 0.0;
     double delay = 0.0;
@@ -257,27 +289,62 @@ TEST(Lesson, PiValuesToTheirRounding)
     EXPECT_NEAR(rise->pi.c1 / femto, 144.8, 0.05);
 }
 
-// The RK4 steps and the interpolated crossing keep the hand figure within
-// 0.02 fF of the library's; 0.1 fF still tells a swapped edge (131 fF) or
-// a factor of two.
-TEST(Lesson, BufTwoRisingCeffMatchesHandComputation)
+// The hand figures work the linear-Rd equations, so they are held against
+// the linear search (no characteristic) on the same buf_2 rise tables,
+// input slew and pi. The RK4 steps and the interpolated crossing keep the
+// hand figure within 0.02 fF of the library's; 0.1 fF still tells a
+// swapped edge (131 fF) or a factor of two.
+TEST(Lesson, BufTwoRisingLinearCeffMatchesHandComputation)
 {
+    dcalc::DriverTables tables = buf_two_rise();
+    ASSERT_NE(tables.delay, nullptr);
+    double input_slew = hand_input_slew();
+    HandPi hand_model = hand_pi();
+    dcalc::EdgeLevels edge = dcalc::edge_levels(lesson_run().library.thresholds, true);
+
+    dcalc::CeffResult linear = dcalc::effective_capacitance(tables, input_slew, pi_model(hand_model), edge);
+    HandDriver hand = hand_ceff(hand_model, input_slew);
+    ASSERT_TRUE(linear.converged);
+    EXPECT_NEAR(linear.ceff / femto, hand.ceff / femto, 0.1);
+    EXPECT_NEAR(linear.delay / pico, hand.delay / pico, 0.05);
+    EXPECT_FALSE(linear.outside);
+    EXPECT_GT(linear.iterations, 0);
+    EXPECT_LE(linear.iterations, 30);
+
+    // the calculator's input slew, the far-end slew of the lumped q1
     timing::Analysis analysis = lesson_analysis();
     const timing::EdgeResult* rise = timing::find_edge(*timing::find_net(analysis, "w"), "A", true);
     ASSERT_NE(rise, nullptr);
-
-    // dfxtp_1 CLK to Q rise_transition at 0.1 ns and buf_2's 1.807 fF
-    double input_slew = bilinear(0.1 * 1e-9, 1.807 * femto, 53.1329 * pico, 122.474 * pico, 1.31045 * femto,
-                                 3.43455 * femto, 29.9402 * pico, 47.4791 * pico, 29.9111 * pico, 47.4168 * pico);
     EXPECT_NEAR(rise->input_slew / pico, input_slew / pico, 1e-3);
+}
 
-    HandDriver hand = hand_ceff(hand_pi(), rise->input_slew);
+// The calculator's search with buf_2's characteristic from its whole
+// tables, on the same input slew and pi
+TEST(Lesson, BufTwoRisingDriveCeffConverges)
+{
+    dcalc::DriverTables tables = buf_two_rise();
+    ASSERT_NE(tables.delay, nullptr);
+    rc::PiModel pi = pi_model(hand_pi());
+    dcalc::EdgeLevels edge = dcalc::edge_levels(lesson_run().library.thresholds, true);
+    dcalc::OutputCharacteristic characteristic = dcalc::output_characteristic(tables, edge);
+    ASSERT_TRUE(characteristic.saturating());
+
+    dcalc::CeffResult drive = dcalc::effective_capacitance(tables, hand_input_slew(), pi, edge, {}, &characteristic);
+    ASSERT_TRUE(drive.converged);
+    EXPECT_GE(drive.iterations, 1);
+    EXPECT_LT(drive.iterations, 30);
+    EXPECT_GT(drive.ceff, pi.c2);
+    EXPECT_LT(drive.ceff, pi.total());
+    EXPECT_FALSE(drive.outside);
+    EXPECT_EQ(drive.driver.source.knee, characteristic.knee);
+
+    // the analysis runs the same search
+    timing::Analysis analysis = lesson_analysis();
+    const timing::EdgeResult* rise = timing::find_edge(*timing::find_net(analysis, "w"), "A", true);
+    ASSERT_NE(rise, nullptr);
     ASSERT_TRUE(rise->ceff.converged);
-    EXPECT_NEAR(rise->ceff.ceff / femto, hand.ceff / femto, 0.1);
-    EXPECT_NEAR(rise->ceff.delay / pico, hand.delay / pico, 0.05);
-    EXPECT_FALSE(rise->ceff.outside);
-    EXPECT_GT(rise->ceff.iterations, 0);
-    EXPECT_LE(rise->ceff.iterations, 30);
+    EXPECT_EQ(rise->ceff.driver.source.knee, characteristic.knee);
+    EXPECT_NEAR(rise->ceff.ceff / drive.ceff, 1.0, 1e-3);
 }
 
 // buf_1 A to X rise at the far-end slew into ff2's D pin, 1.674 fF

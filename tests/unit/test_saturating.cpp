@@ -37,8 +37,9 @@ dcalc::EdgeLevels rising_levels()
     return dcalc::edge_levels(thresholds, true);
 }
 
-// Delay and slew tables that rise in load by swing_per_load times the
-// given spans, with an input-slew term so that no two corners agree
+// Delay and slew tables that rise in load by swing_per_current times each
+// row's spans, with an input-slew term so that no two corners agree. The
+// rows take the input slews 20, 80 and 300 ps in that order.
 struct SyntheticTables {
     liberty::Table delay;
     liberty::Table slew;
@@ -46,19 +47,82 @@ struct SyntheticTables {
     dcalc::DriverTables tables() const { return {&delay, &slew}; }
 };
 
-SyntheticTables synthetic_tables(double delay_span, double slew_span, double swing_per_current)
+struct Spans {
+    double delay = 0.0;
+    double slew = 0.0;
+};
+
+SyntheticTables synthetic_rows(const std::vector<Spans>& rows, double swing_per_current)
 {
     std::vector<double> slews = {20 * pico, 80 * pico, 300 * pico};
+    slews.resize(rows.size());
     std::vector<double> loads = {5 * femto, 20 * femto, 60 * femto, 150 * femto};
     std::vector<std::vector<double>> delay(slews.size());
     std::vector<std::vector<double>> slew(slews.size());
     for (std::size_t i = 0; i < slews.size(); ++i) {
         for (double load : loads) {
-            delay[i].push_back(15 * pico + 0.35 * slews[i] + load * swing_per_current * delay_span);
-            slew[i].push_back(10 * pico + 0.2 * slews[i] + load * swing_per_current * slew_span);
+            delay[i].push_back(15 * pico + 0.35 * slews[i] + load * swing_per_current * rows[i].delay);
+            slew[i].push_back(10 * pico + 0.2 * slews[i] + load * swing_per_current * rows[i].slew);
         }
     }
     return {slew_load_table(slews, loads, delay), slew_load_table(slews, loads, slew)};
+}
+
+SyntheticTables synthetic_tables(double delay_span, double slew_span, double swing_per_current)
+{
+    Spans spans{delay_span, slew_span};
+    return synthetic_rows({spans, spans, spans}, swing_per_current);
+}
+
+// Spans of the alpha-power law with this knee, at 20/50/80% levels
+Spans knee_spans(double knee)
+{
+    return {dcalc::span_time(knee, 0.5, 1.0), dcalc::span_time(knee, 0.2, 0.8)};
+}
+
+// The same table with its slew index written from the largest slew down
+liberty::Table descending_slews(liberty::Table table)
+{
+    std::reverse(table.index_1.begin(), table.index_1.end());
+    std::reverse(table.values.begin(), table.values.end());
+    return table;
+}
+
+// The same table with loads in index_1
+liberty::Table transposed(const liberty::Table& table)
+{
+    liberty::Table result;
+    result.variables = {table.variables[1], table.variables[0]};
+    result.index_1 = table.index_2;
+    result.index_2 = table.index_1;
+    result.values.assign(table.index_2.size(), std::vector<double>(table.index_1.size()));
+    for (std::size_t i = 0; i < table.index_1.size(); ++i)
+        for (std::size_t j = 0; j < table.index_2.size(); ++j)
+            result.values[j][i] = table.values[i][j];
+    return result;
+}
+
+// A reduced pi inside the synthetic tables' loads
+rc::PiModel small_pi()
+{
+    rc::PiModel pi;
+    pi.c2 = 20 * femto;
+    pi.resistance = 400.0;
+    pi.c1 = 60 * femto;
+    pi.reduced = true;
+    return pi;
+}
+
+void expect_same_characteristic(const dcalc::OutputCharacteristic& result,
+                                const dcalc::OutputCharacteristic& expected)
+{
+    EXPECT_EQ(dcalc::characteristic_name(result.kind), dcalc::characteristic_name(expected.kind));
+    EXPECT_DOUBLE_EQ(result.knee, expected.knee);
+    EXPECT_DOUBLE_EQ(result.resistance, expected.resistance);
+    EXPECT_DOUBLE_EQ(result.slope_ratio, expected.slope_ratio);
+    EXPECT_DOUBLE_EQ(result.fit_slew, expected.fit_slew);
+    EXPECT_DOUBLE_EQ(result.small_load, expected.small_load);
+    EXPECT_DOUBLE_EQ(result.large_load, expected.large_load);
 }
 
 // The element's current, written out again away from the library
@@ -71,17 +135,23 @@ double hand_current(double knee, double resistance, double difference)
     return difference < 0.0 ? -current : current;
 }
 
-// One capacitor behind the element, from the ramp's start, by RK4 in
-// steps of step_size with the ramp's end on a step boundary
+double hand_ramp(const rc::RampSource& source, double time)
+{
+    return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
+}
+
+// The drive: the ramp times the characteristic at the remaining voltage
+double hand_drive(const rc::RampSource& source, double time, double pin)
+{
+    return hand_ramp(source, time) * hand_current(source.knee, source.resistance, 1.0 - pin);
+}
+
+// One capacitor behind the drive, from the ramp's start, by RK4 in steps
+// of step_size with the ramp's end on a step boundary
 rc::Crossings hand_crossings(const rc::RampSource& source, double capacitance, const rc::Levels& levels,
                              double step_size)
 {
-    auto ramp = [&](double time) {
-        return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
-    };
-    auto rate = [&](double time, double value) {
-        return hand_current(source.knee, source.resistance, ramp(time) - value) / capacitance;
-    };
+    auto rate = [&](double time, double value) { return hand_drive(source, time, value) / capacitance; };
 
     rc::Crossings crossings;
     double targets[] = {levels.lower, levels.middle, levels.upper};
@@ -163,6 +233,40 @@ TEST(Saturating, ZeroKneeIsAResistor)
     }
 }
 
+// Knee 0.5 and 1 kohm again: the drive is the ramp times 0.25 mA (2x - x^2)
+// at x = (1 - pin) / 0.5, and without a knee (ramp - pin) / 1 kohm
+TEST(Saturating, DriverCurrentByHand)
+{
+    rc::RampSource source = element(0.5, 1000.0);
+
+    // gate off
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.0, 0.0), 0.0);
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.0, 0.3), 0.0);
+
+    // half on, saturated at 0.8 remaining: 0.5 * 0.25 mA
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 0.2), 0.125e-3);
+
+    // half on, 0.25 remaining (x = 0.5): 0.5 * 0.25 mA * 0.75
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 0.75), 0.09375e-3);
+
+    // fully on, 0.15 remaining (x = 0.3): 0.25 mA * 0.51
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 0.85), 0.1275e-3);
+
+    // Past the rail the remaining voltage is -0.25 (x = -0.5), so the drive
+    // pulls back: -0.25 mA * 0.75, halved at half the ramp
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 1.25), -0.1875e-3);
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 1.25), -0.09375e-3);
+
+    // the pin at the rail takes nothing
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 1.0), 0.0);
+
+    // no knee: the resistor between ramp and pin
+    rc::RampSource resistor = element(0.0, 1000.0);
+    EXPECT_DOUBLE_EQ(rc::driver_current(resistor, 0.5, 0.2), 0.3e-3);
+    EXPECT_DOUBLE_EQ(rc::driver_current(resistor, 0.0, 0.3), -0.3e-3);
+    EXPECT_DOUBLE_EQ(rc::driver_current(resistor, 1.0, 1.0), 0.0);
+}
+
 TEST(Saturating, SpanTimeByHand)
 {
     // saturated over the whole span
@@ -199,15 +303,18 @@ TEST(Saturating, CharacteristicRecoversKneeAndResistance)
 {
     double swing_per_current = 3000.0;
     for (double knee : {0.3, 0.5, 0.8}) {
-        SyntheticTables synthetic = synthetic_tables(dcalc::span_time(knee, 0.5, 1.0),
-                                                     dcalc::span_time(knee, 0.2, 0.8), swing_per_current);
-        dcalc::OutputCharacteristic result =
-            dcalc::output_characteristic(synthetic.tables(), 50 * pico, rising_levels());
+        Spans spans = knee_spans(knee);
+        SyntheticTables synthetic = synthetic_tables(spans.delay, spans.slew, swing_per_current);
+        dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), rising_levels());
 
+        EXPECT_EQ(dcalc::characteristic_name(result.kind), "saturating") << "knee " << knee;
         EXPECT_NEAR(result.knee, knee, 1e-6);
         EXPECT_NEAR(result.resistance, 0.5 * knee * swing_per_current, 1e-6 * 0.5 * knee * swing_per_current)
             << "knee " << knee;
-        EXPECT_NEAR(result.slope_ratio, dcalc::span_time(knee, 0.2, 0.8) / dcalc::span_time(knee, 0.5, 1.0), 1e-9);
+        EXPECT_NEAR(result.slope_ratio, spans.slew / spans.delay, 1e-9);
+        EXPECT_DOUBLE_EQ(result.fit_slew, 20 * pico);
+        EXPECT_DOUBLE_EQ(result.small_load, 60 * femto);
+        EXPECT_DOUBLE_EQ(result.large_load, 150 * femto);
     }
 }
 
@@ -216,29 +323,214 @@ TEST(Saturating, CharacteristicRecoversKneeAndResistance)
 // read as a resistor rather than as the largest knee the search allows.
 TEST(Saturating, ResistorTableHasNoKnee)
 {
+    EXPECT_NEAR(dcalc::resistor_ratio(rising_levels()), 2.0, 1e-15);
+
     SyntheticTables synthetic = synthetic_tables(std::log(2.0), std::log(4.0), 2000.0);
-    dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), 50 * pico, rising_levels());
+    dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), rising_levels());
+    EXPECT_EQ(dcalc::characteristic_name(result.kind), "resistor");
     EXPECT_NEAR(result.slope_ratio, 2.0, 1e-9);
     EXPECT_EQ(result.knee, 0.0);
     EXPECT_EQ(result.resistance, 0.0);
 
     // past a resistor
     SyntheticTables beyond = synthetic_tables(std::log(2.0), 1.01 * std::log(4.0), 2000.0);
-    dcalc::OutputCharacteristic past = dcalc::output_characteristic(beyond.tables(), 50 * pico, rising_levels());
+    dcalc::OutputCharacteristic past = dcalc::output_characteristic(beyond.tables(), rising_levels());
+    EXPECT_EQ(dcalc::characteristic_name(past.kind), "resistor");
     EXPECT_EQ(past.knee, 0.0);
     EXPECT_EQ(past.resistance, 0.0);
 }
 
-// A constant current spends 0.5 of C VDD / I on the delay and 0.6 on the slew
-TEST(Saturating, CurrentSourceTableHasTheSmallestKnee)
+// A constant current spends 0.5 of C VDD / I on the delay and 0.6 on the
+// slew. That ratio, and any below it, falls back to the linear resistance
+// rather than to the smallest knee of 0.2.
+TEST(Saturating, CurrentSourceTableFallsBackToTheResistance)
 {
-    SyntheticTables synthetic = synthetic_tables(0.5, 0.6, 3000.0);
-    dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), 50 * pico, rising_levels());
-    EXPECT_NEAR(result.slope_ratio, 1.2, 1e-9);
+    EXPECT_NEAR(dcalc::current_source_ratio(rising_levels()), 1.2, 1e-15);
 
-    // the ratio is flat to third order at this end, so rounding moves the knee by about 1e-5
-    EXPECT_NEAR(result.knee, 0.2, 1e-4);
-    EXPECT_NEAR(result.resistance, 0.5 * 0.2 * 3000.0, 1e-3 * 300.0);
+    SyntheticTables synthetic = synthetic_tables(0.5, 0.6, 3000.0);
+    dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), rising_levels());
+    EXPECT_NEAR(result.slope_ratio, 1.2, 1e-9);
+    EXPECT_EQ(dcalc::characteristic_name(result.kind), "fallback_current_source");
+    EXPECT_TRUE(result.fallback());
+    EXPECT_EQ(result.knee, 0.0);
+    EXPECT_EQ(result.resistance, 0.0);
+}
+
+// Ratio 1.1 at 20 ps, a knee of 0.5 in the slower rows
+TEST(Saturating, RatioBelowACurrentSourceGivesALinearDriver)
+{
+    Spans below{0.5, 0.55};
+    SyntheticTables synthetic = synthetic_rows({below, knee_spans(0.5), knee_spans(0.5)}, 3000.0);
+    dcalc::EdgeLevels edge = rising_levels();
+    dcalc::OutputCharacteristic characteristic = dcalc::output_characteristic(synthetic.tables(), edge);
+    EXPECT_EQ(dcalc::characteristic_name(characteristic.kind), "fallback_current_source");
+    EXPECT_NEAR(characteristic.slope_ratio, 1.1, 1e-9);
+    EXPECT_EQ(characteristic.knee, 0.0);
+    EXPECT_EQ(characteristic.resistance, 0.0);
+
+    for (double input_slew : {20 * pico, 300 * pico}) {
+        dcalc::CeffResult result =
+            dcalc::effective_capacitance(synthetic.tables(), input_slew, small_pi(), edge, {}, &characteristic);
+        EXPECT_TRUE(result.converged) << input_slew / pico << " ps";
+        EXPECT_EQ(result.driver.source.knee, 0.0);
+        EXPECT_GT(result.driver.source.resistance, 0.0);
+        EXPECT_EQ(dcalc::characteristic_name(result.characteristic.kind), "fallback_current_source");
+    }
+}
+
+// One load, one value, and a table in input slew only
+TEST(Saturating, FewLoadsGiveALinearDriver)
+{
+    std::vector<double> slews = {20 * pico, 80 * pico, 300 * pico};
+    liberty::Table one_load_delay = slew_load_table(slews, {50 * femto}, {{60 * pico}, {70 * pico}, {110 * pico}});
+    liberty::Table one_load_slew = slew_load_table(slews, {50 * femto}, {{80 * pico}, {85 * pico}, {120 * pico}});
+
+    liberty::Table scalar_delay;
+    scalar_delay.values = {{60 * pico}};
+    liberty::Table scalar_slew;
+    scalar_slew.values = {{80 * pico}};
+
+    liberty::Table slew_only_delay;
+    slew_only_delay.variables = {"input_net_transition"};
+    slew_only_delay.index_1 = slews;
+    slew_only_delay.values = {{60 * pico}, {70 * pico}, {110 * pico}};
+    liberty::Table slew_only_slew = slew_only_delay;
+    slew_only_slew.values = {{80 * pico}, {85 * pico}, {120 * pico}};
+
+    dcalc::EdgeLevels edge = rising_levels();
+    std::vector<dcalc::DriverTables> cases = {
+        {&one_load_delay, &one_load_slew}, {&scalar_delay, &scalar_slew}, {&slew_only_delay, &slew_only_slew}};
+    for (std::size_t i = 0; i < cases.size(); ++i) {
+        dcalc::OutputCharacteristic characteristic = dcalc::output_characteristic(cases[i], edge);
+        EXPECT_EQ(dcalc::characteristic_name(characteristic.kind), "fallback_few_loads") << "case " << i;
+        EXPECT_EQ(characteristic.knee, 0.0);
+        EXPECT_EQ(characteristic.resistance, 0.0);
+
+        dcalc::CeffResult result;
+        EXPECT_EQ(arrivalcalc::testing::error_of([&] {
+                      result = dcalc::effective_capacitance(cases[i], 50 * pico, small_pi(), edge, {}, &characteristic);
+                  }),
+                  "")
+            << "case " << i;
+        EXPECT_TRUE(result.converged) << "case " << i;
+        EXPECT_TRUE(std::isfinite(result.ceff) && result.ceff > 0.0) << "case " << i;
+        EXPECT_EQ(result.driver.source.knee, 0.0) << "case " << i;
+    }
+}
+
+// The rows at 80 and 300 ps have knees of 0.3 and a resistor's ratio, so
+// a fit at either would differ from the 0.5 of the 20 ps row
+TEST(Saturating, CharacteristicComesFromTheSmallestSlew)
+{
+    SyntheticTables synthetic =
+        synthetic_rows({knee_spans(0.5), knee_spans(0.3), {std::log(2.0), std::log(4.0)}}, 3000.0);
+    SyntheticTables first_row = synthetic_rows({knee_spans(0.5)}, 3000.0);
+    SyntheticTables second_row = synthetic_rows({knee_spans(0.3)}, 3000.0);
+    dcalc::EdgeLevels edge = rising_levels();
+
+    dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), edge);
+    dcalc::OutputCharacteristic expected = dcalc::output_characteristic(first_row.tables(), edge);
+    expect_same_characteristic(result, expected);
+    EXPECT_NEAR(result.knee, 0.5, 1e-6);
+    EXPECT_NEAR(result.resistance, 0.5 * 0.5 * 3000.0, 1e-6 * 750.0);
+    EXPECT_GT(std::abs(dcalc::output_characteristic(second_row.tables(), edge).knee - result.knee), 0.1);
+
+    // held for a lookup at any input slew
+    for (double input_slew : {20 * pico, 80 * pico, 300 * pico}) {
+        dcalc::CeffResult ceff =
+            dcalc::effective_capacitance(synthetic.tables(), input_slew, small_pi(), edge, {}, &result);
+        EXPECT_TRUE(ceff.converged) << input_slew / pico << " ps";
+        EXPECT_EQ(ceff.driver.source.knee, result.knee) << input_slew / pico << " ps";
+        expect_same_characteristic(ceff.characteristic, result);
+    }
+}
+
+// 1 ppm either side of the current source's 1.2 and the resistor's 2.0
+TEST(Saturating, RatioLimitsByOnePartPerMillion)
+{
+    struct Case {
+        double ratio;
+        std::string kind;
+    };
+    std::vector<Case> cases = {{1.2 * (1.0 + 1e-6), "saturating"},
+                               {1.2 * (1.0 - 1e-6), "fallback_current_source"},
+                               {2.0 * (1.0 - 1e-6), "saturating"},
+                               {2.0 * (1.0 + 1e-6), "resistor"}};
+    double delay_span = 0.5;
+    for (const Case& limit : cases) {
+        SyntheticTables synthetic = synthetic_tables(delay_span, limit.ratio * delay_span, 3000.0);
+        dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), rising_levels());
+        EXPECT_EQ(dcalc::characteristic_name(result.kind), limit.kind) << "ratio " << limit.ratio;
+        EXPECT_NEAR(result.slope_ratio, limit.ratio, 1e-12) << "ratio " << limit.ratio;
+        if (limit.kind == "saturating") {
+            EXPECT_GT(result.knee, 0.2) << "ratio " << limit.ratio;
+            EXPECT_GT(result.resistance, 0.0) << "ratio " << limit.ratio;
+        } else {
+            EXPECT_EQ(result.knee, 0.0) << "ratio " << limit.ratio;
+            EXPECT_EQ(result.resistance, 0.0) << "ratio " << limit.ratio;
+        }
+    }
+}
+
+// Slopes differ in every load interval and every row, so only the last
+// interval of the 20 ps row gives a slew slope of 130 ps and a delay slope
+// of 96 ps over 90 fF
+TEST(Saturating, CharacteristicUsesTheTwoLargestLoads)
+{
+    std::vector<double> slews = {20 * pico, 80 * pico, 300 * pico};
+    std::vector<double> loads = {5 * femto, 20 * femto, 60 * femto, 150 * femto};
+    liberty::Table delay = slew_load_table(slews, loads,
+                                           {{30 * pico, 42 * pico, 75 * pico, 171 * pico},
+                                            {50 * pico, 64 * pico, 100 * pico, 230 * pico},
+                                            {120 * pico, 135 * pico, 175 * pico, 300 * pico}});
+    liberty::Table slew = slew_load_table(slews, loads,
+                                          {{25 * pico, 45 * pico, 120 * pico, 250 * pico},
+                                           {60 * pico, 80 * pico, 150 * pico, 330 * pico},
+                                           {150 * pico, 170 * pico, 240 * pico, 380 * pico}});
+    dcalc::OutputCharacteristic result = dcalc::output_characteristic({&delay, &slew}, rising_levels());
+
+    EXPECT_EQ(dcalc::characteristic_name(result.kind), "saturating");
+    EXPECT_NEAR(result.slope_ratio, 130.0 / 96.0, 1e-12);
+    EXPECT_DOUBLE_EQ(result.small_load, 60 * femto);
+    EXPECT_DOUBLE_EQ(result.large_load, 150 * femto);
+
+    // the knee gives that ratio back, and the delay slope sets the resistance
+    double knee = result.knee;
+    EXPECT_NEAR(dcalc::span_time(knee, 0.2, 0.8) / dcalc::span_time(knee, 0.5, 1.0), 130.0 / 96.0, 1e-9);
+    double swing_per_current = (96 * pico / (90 * femto)) / dcalc::span_time(knee, 0.5, 1.0);
+    EXPECT_NEAR(result.resistance, 0.5 * knee * swing_per_current, 1e-9 * result.resistance);
+}
+
+// The reader takes only increasing indices, but the fit must not depend on
+// it. This fails at present: fit_slew reads 20 ps, but the table lookup
+// assumes an increasing index and extrapolates to 20 ps from the 300 and
+// 80 ps rows, which gives a slope ratio of 0.873 and fallback_current_source.
+TEST(Saturating, DescendingSlewIndexFitsAtTheSmallestSlew)
+{
+    SyntheticTables synthetic =
+        synthetic_rows({knee_spans(0.5), knee_spans(0.3), {std::log(2.0), std::log(4.0)}}, 3000.0);
+    liberty::Table delay = descending_slews(synthetic.delay);
+    liberty::Table slew = descending_slews(synthetic.slew);
+    ASSERT_DOUBLE_EQ(delay.index_1.back(), 20 * pico);
+
+    dcalc::OutputCharacteristic expected = dcalc::output_characteristic(synthetic.tables(), rising_levels());
+    dcalc::OutputCharacteristic result = dcalc::output_characteristic({&delay, &slew}, rising_levels());
+    expect_same_characteristic(result, expected);
+    EXPECT_NEAR(result.knee, 0.5, 1e-6);
+}
+
+TEST(Saturating, LoadsInIndexOneFitTheSame)
+{
+    SyntheticTables synthetic =
+        synthetic_rows({knee_spans(0.5), knee_spans(0.3), {std::log(2.0), std::log(4.0)}}, 3000.0);
+    liberty::Table delay = transposed(synthetic.delay);
+    liberty::Table slew = transposed(synthetic.slew);
+    ASSERT_EQ(delay.variables[0], "total_output_net_capacitance");
+
+    dcalc::OutputCharacteristic expected = dcalc::output_characteristic(synthetic.tables(), rising_levels());
+    dcalc::OutputCharacteristic result = dcalc::output_characteristic({&delay, &slew}, rising_levels());
+    expect_same_characteristic(result, expected);
+    EXPECT_NEAR(result.knee, 0.5, 1e-6);
 }
 
 // Knee 0.5 and 280 ohm into 100 fF: the step alone spans 20% to 80% in
@@ -269,11 +561,12 @@ TEST(Saturating, FittedRampReproducesTheTable)
         EXPECT_NEAR(fit.source.start + fit.middle, delay, 1e-18);
 
         // The fit has two free figures, the middle and the spread, so the
-        // slew levels land within about 2% of the slew of the delay less or
-        // plus half the slew, and not on it. The edge is not symmetric about
-        // its middle.
-        EXPECT_NEAR(lower, delay - 0.5 * slew, 0.03 * slew) << "slew " << slew / pico << " ps";
-        EXPECT_NEAR(upper, delay + 0.5 * slew, 0.03 * slew) << "slew " << slew / pico << " ps";
+        // slew levels need not sit evenly about the middle, and they do not.
+        // The drive is weak while the ramp turns it on, so the middle falls
+        // 4.5 to 5% of the slew after the midpoint of the slew levels.
+        double offset = (delay - 0.5 * (lower + upper)) / slew;
+        EXPECT_GT(offset, 0.04) << "slew " << slew / pico << " ps";
+        EXPECT_LT(offset, 0.055) << "slew " << slew / pico << " ps";
     }
 }
 
@@ -319,4 +612,112 @@ TEST(Saturating, FitRejectsInvalidArguments)
     EXPECT_THROW(dcalc::fit_saturating(120 * pico, 0.0, characteristic, 100 * femto, edge), Error);
     EXPECT_THROW(dcalc::fit_saturating(NAN, 150 * pico, characteristic, 100 * femto, edge), Error);
     EXPECT_THROW(dcalc::fit_saturating(120 * pico, 150 * pico, characteristic, 0.0, edge), Error);
+}
+
+// A zero load also fails further on, when the integration never passes the
+// upper level, so the message is checked to pin the load guard itself
+TEST(Saturating, FitRejectsZeroLoad)
+{
+    dcalc::OutputCharacteristic characteristic;
+    characteristic.knee = 0.5;
+    characteristic.resistance = 280.0;
+    dcalc::EdgeLevels edge = rising_levels();
+
+    for (double load : {0.0, -1 * femto}) {
+        std::string message = arrivalcalc::testing::error_of(
+            [&] { dcalc::fit_saturating(120 * pico, 150 * pico, characteristic, load, edge); });
+        EXPECT_NE(message.find("the load must be positive"), std::string::npos) << load << ": " << message;
+    }
+}
+
+namespace {
+
+// C2, R and C1 all differ, so a swap of the two capacitors or a lost
+// resistor would move the charge by far more than the tolerance
+rc::PiModel uneven_pi()
+{
+    rc::PiModel pi;
+    pi.c2 = 35 * femto;
+    pi.resistance = 750.0;
+    pi.c1 = 90 * femto;
+    pi.reduced = true;
+    return pi;
+}
+
+// The pi behind the drive by Heun steps, a method apart from the
+// library's RK4, with the far node read linearly inside the last step
+dcalc::PiState hand_pi_middle(const rc::PiModel& pi, const rc::RampSource& source, double level, double step)
+{
+    auto rates = [&](double time, double near, double far, double& near_rate, double& far_rate) {
+        double wire = (near - far) / pi.resistance;
+        near_rate = (hand_drive(source, time, near) - wire) / pi.c2;
+        far_rate = wire / pi.c1;
+    };
+
+    double time = 0.0, near = 0.0, far = 0.0;
+    for (long k = 0; k < 100000000L; ++k) {
+        double a_near, a_far, b_near, b_far;
+        rates(time, near, far, a_near, a_far);
+        rates(time + step, near + step * a_near, far + step * a_far, b_near, b_far);
+        double next_near = near + 0.5 * step * (a_near + b_near);
+        double next_far = far + 0.5 * step * (a_far + b_far);
+        if (next_near >= level) {
+            double share = (level - near) / (next_near - near);
+            dcalc::PiState state;
+            state.near = level;
+            state.charge = pi.c2 * level + pi.c1 * (far + share * (next_far - far));
+            return state;
+        }
+        near = next_near;
+        far = next_far;
+        time += step;
+    }
+    ADD_FAILURE() << "the hand integration did not reach " << level;
+    return {};
+}
+
+}  // namespace
+
+// The library steps 0.375 ps on the 150 ps ramp and 2.4 ps on the step
+// (an eighth of R C1 C2 / (C1 + C2) = 18.9 ps); the hand steps 0.02 ps.
+TEST(Saturating, PiMiddleMatchesAHandIntegration)
+{
+    rc::PiModel pi = uneven_pi();
+    rc::RampSource ramp = element(0.6, 400.0);
+    ramp.duration = 150 * pico;
+    rc::RampSource step = element(0.6, 400.0);
+
+    for (const rc::RampSource& source : {ramp, step}) {
+        for (double level : {0.5, 0.4}) {
+            dcalc::PiState ours = dcalc::saturating_pi_middle(pi, source, level);
+            dcalc::PiState hand = hand_pi_middle(pi, source, level, 0.02 * pico);
+            std::string label = "ramp " + std::to_string(source.duration / pico) + " ps, level " + std::to_string(level);
+            EXPECT_DOUBLE_EQ(ours.near, level) << label;
+            EXPECT_NEAR(ours.charge / hand.charge, 1.0, 1e-3) << label;
+
+            // the far node lags, so the charge lies between C2 alone and the whole pi at the level
+            EXPECT_GT(ours.charge, pi.c2 * level) << label;
+            EXPECT_LT(ours.charge, pi.total() * level) << label;
+        }
+    }
+}
+
+TEST(Saturating, PiMiddleNeedsTheWholePi)
+{
+    rc::RampSource source = element(0.5, 280.0);
+    source.duration = 100 * pico;
+
+    rc::PiModel no_far = uneven_pi();
+    no_far.c1 = 0.0;
+    rc::PiModel no_wire = uneven_pi();
+    no_wire.resistance = 0.0;
+    rc::PiModel no_near = uneven_pi();
+    no_near.c2 = 0.0;
+
+    for (const rc::PiModel& pi : {no_far, no_wire, no_near}) {
+        std::string message =
+            arrivalcalc::testing::error_of([&] { dcalc::saturating_pi_middle(pi, source, 0.5); });
+        EXPECT_NE(message.find("needs both capacitors and the resistor"), std::string::npos)
+            << pi.c2 << " F, " << pi.resistance << " ohm, " << pi.c1 << " F: " << message;
+    }
 }

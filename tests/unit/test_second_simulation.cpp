@@ -1,12 +1,15 @@
 // Tree response against ngspice on the same circuits
 #include "nets.h"
 
+#include "dcalc/dmp.h"
 #include "liberty/liberty.h"
 #include "netlist/verilog.h"
 #include "rc/pins.h"
 #include "rc/response.h"
 #include "rc/tree.h"
 #include "spef/spef.h"
+#include "timing/calculate.h"
+#include "timing/constraints.h"
 
 #include "test_support.h"
 
@@ -148,7 +151,7 @@ struct Simulation {
 Simulation run_ngspice(const fs::path& folder, const std::string& deck)
 {
     std::ofstream(folder / "deck.sp") << deck;
-    std::ofstream(folder / ".spiceinit") << "set num_threads=1\n";
+    std::ofstream(folder / ".spiceinit") << "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
     Simulation simulation;
     std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1";
@@ -334,10 +337,21 @@ rc::Tree met1_ladder()
     return tree;
 }
 
-// The deck's edge falls from 1 V to 0, so each level is read at 1 - share.
-// The element is a B source whose current is odd in the difference and
-// flat past the knee: with y the difference over the knee, clamped to
-// [-1, 1], it is I_saturation y (2 - |y|).
+// Current of the drive as a B-source expression, in amperes: the ramp's
+// share times I_saturation y (2 - |y|), with y the remaining voltage over
+// the knee, clamped to [-1, 1] so that it is odd and flat past the knee.
+// remaining is an expression in shares of the swing.
+std::string drive_expression(const rc::RampSource& source, double swing, const std::string& ramp,
+                             const std::string& remaining)
+{
+    std::string clamped = "max(-1, min(1, (" + remaining + ") / " + number(source.knee) + "))";
+    return number(swing * source.knee / (2.0 * source.resistance)) + " * v(" + ramp + ") * " + clamped + " * (2 - abs(" +
+           clamped + "))";
+}
+
+// The deck's edge falls from 1 V to 0, so each level is read at 1 - share
+// and the remaining voltage is v(n0) itself. The ramp is a node of its own
+// from 0 to 1 V, and the ladder starts charged to 1 V.
 std::string saturating_deck(const rc::Tree& tree, const rc::RampSource& source, const rc::Levels& levels)
 {
     std::ostringstream deck;
@@ -354,15 +368,19 @@ std::string saturating_deck(const rc::Tree& tree, const rc::RampSource& source, 
     // driver
     double ramp_end = deck_lead + source.duration;
     double stop = ramp_end + 5e-9;
-    deck << "vsrc src 0 pwl(0 1 " << number(deck_lead) << " 1 " << number(ramp_end) << " 0 " << number(stop)
-         << " 0)\n";
-    std::string clamped = "max(-1, min(1, (v(src) - v(n0)) / " + number(source.knee) + "))";
-    deck << "bdrv src n0 i = " << number(source.knee / (2.0 * source.resistance)) << " * " << clamped
-         << " * (2 - abs(" << clamped << "))\n";
+    deck << "vramp ramp 0 pwl(0 0 " << number(deck_lead) << " 0 " << number(ramp_end) << " 1 " << number(stop)
+         << " 1)\n";
+    deck << "bdrv n0 0 i = " << drive_expression(source, 1.0, "ramp", "v(n0)") << "\n";
+
+    // charged ladder
+    deck << ".ic";
+    for (std::size_t i = 0; i < tree.nodes.size(); ++i)
+        deck << " v(n" << i << ")=1";
+    deck << "\n";
 
     // analysis
     deck << ".option reltol=1e-6\n";
-    deck << ".tran " << number(maximum_step) << " " << number(stop) << " 0 " << number(maximum_step) << "\n";
+    deck << ".tran " << number(maximum_step) << " " << number(stop) << " 0 " << number(maximum_step) << " uic\n";
 
     // crossings
     const double fractions[] = {levels.lower, levels.middle, levels.upper};
@@ -442,7 +460,7 @@ std::string bench_deck(const std::vector<BenchNet>& nets, const rc::Levels& leve
 
 }  // namespace
 
-// An inv_6-like falling edge: knee 0.5 and 280 ohm behind a 100 ps ramp
+// An inv_6-like falling edge: knee 0.5 and 280 ohm, turned on over a 100 ps ramp
 TEST(SecondSimulation, SaturatingDriverMatchesNgspice)
 {
     rc::Tree tree = met1_ladder();
@@ -466,7 +484,10 @@ TEST(SecondSimulation, SaturatingDriverMatchesNgspice)
     rc::Crossings spice_root{measured.at("root_lower"), measured.at("root_middle"), measured.at("root_upper")};
     rc::Crossings spice_far{measured.at("far_lower"), measured.at("far_middle"), measured.at("far_upper")};
 
-    // 0.2% or 0.3 ps: trapezoidal steps on both sides, and the root's crossings in 14 ps tail steps
+    // 0.2% or 0.3 ps: trapezoidal steps on both sides. Under the drive the
+    // pin crosses its middle 3 ps after the ramp's end, which falls in the
+    // tail's opening tenth (1.4 ps steps); with 14 ps steps there it came
+    // out 0.42 ps late.
     const double relative = 0.002;
     const double absolute = 0.3e-12;
     Agreement agreement;
@@ -477,6 +498,11 @@ TEST(SecondSimulation, SaturatingDriverMatchesNgspice)
     agreement.expect("far end middle", far.middle, spice_far.middle, relative, absolute);
     agreement.expect("far end upper", far.upper, spice_far.upper, relative, absolute);
     agreement.report();
+
+    // four times the tail steps
+    rc::Response fine = rc::tree_response(tree, source, levels, rc::ramp_steps, 4 * rc::tail_steps);
+    EXPECT_LE(std::abs(fine.nodes.at(0).middle - spice_root.middle), 0.05e-12)
+        << "driver pin middle in " << 4 * rc::tail_steps << " tail steps " << picoseconds(fine.nodes.at(0).middle);
 
     // twice the resistance lands far outside the tolerance
     rc::RampSource doubled = source;
@@ -570,4 +596,168 @@ TEST(SecondSimulation, BenchNetsUnderIdealRampMatchNgspice)
         }
     }
     agreement.report();
+}
+
+namespace {
+
+// The calculator's figures for one edge of net w
+struct LessonDrive {
+    rc::RampSource source;
+    rc::PiModel pi;
+    dcalc::EdgeLevels edge;
+    double swing = 0.0;
+    double ceff = 0.0;
+    double delay = 0.0;
+    double table_slew = 0.0;
+    int iterations = 0;
+    bool converged = false;
+};
+
+void lesson_drives(LessonDrive& rise, LessonDrive& fall)
+{
+    std::string liberty_path = arrivalcalc::testing::kit_liberty_path();
+    ASSERT_FALSE(liberty_path.empty()) << "PDK_ROOT is not set";
+    ASSERT_TRUE(fs::is_regular_file(liberty_path)) << liberty_path << " is missing";
+
+    liberty::Library library = liberty::read_liberty(liberty_path);
+    netlist::Netlist design =
+        netlist::read_verilog(arrivalcalc::testing::source_path("tests/cases/lesson/lwire.v"));
+    spef::Spef parasitics =
+        spef::read_spef(arrivalcalc::testing::source_path("tests/cases/lesson/lwire-1000.spef"));
+    timing::Constraints constraints = timing::read_constraints(
+        arrivalcalc::testing::source_path("tests/cases/lesson/lwire.sdc"), library.time_unit);
+    timing::Analysis analysis = timing::analyse(design, library, &parasitics, constraints, {});
+    const timing::NetResult* net = timing::find_net(analysis, "w");
+    ASSERT_NE(net, nullptr);
+
+    for (bool rising : {true, false}) {
+        const timing::EdgeResult* found = timing::find_edge(*net, "A", rising);
+        ASSERT_NE(found, nullptr);
+        LessonDrive& drive = rising ? rise : fall;
+        drive.source = found->ceff.driver.source;
+        drive.pi = found->pi;
+        drive.edge = dcalc::edge_levels(library.thresholds, rising);
+        drive.swing = library.nominal_voltage;
+        drive.ceff = found->ceff.ceff;
+        drive.delay = found->ceff.delay;
+        drive.table_slew = found->ceff.table_slew;
+        drive.iterations = found->ceff.iterations;
+        drive.converged = found->ceff.converged;
+    }
+}
+
+const char* const drive_measures[] = {"pi_middle", "pi_far", "one_lower", "one_middle", "one_upper"};
+
+// The fitted drive into the pi, and separately into one capacitor of the
+// final Ceff, on a swing of VDD. Nothing ties either node to a rail at
+// time zero, so the run starts from zero volts with uic.
+std::string lesson_drive_deck(const LessonDrive& drive)
+{
+    const rc::Levels& levels = drive.edge.levels;
+    double swing = drive.swing;
+    auto remaining = [&](const std::string& node) { return "1 - v(" + node + ") / " + number(swing); };
+
+    std::ostringstream deck;
+    deck << "* lesson driver's fitted drive into its pi and into one capacitor of its Ceff\n";
+
+    // ramp
+    double ramp_end = deck_lead + drive.source.duration;
+    double stop = ramp_end + 3e-9;
+    deck << "vramp ramp 0 pwl(0 0 " << number(deck_lead) << " 0 " << number(ramp_end) << " 1 " << number(stop)
+         << " 1)\n";
+
+    // pi
+    deck << "bpi 0 near i = " << drive_expression(drive.source, swing, "ramp", remaining("near")) << "\n";
+    deck << "cnear near 0 " << number(drive.pi.c2) << "\n";
+    deck << "rwire near far " << number(drive.pi.resistance) << "\n";
+    deck << "cfar far 0 " << number(drive.pi.c1) << "\n";
+
+    // one capacitor
+    deck << "bone 0 one i = " << drive_expression(drive.source, swing, "ramp", remaining("one")) << "\n";
+    deck << "cone one 0 " << number(drive.ceff) << "\n";
+
+    // analysis
+    deck << ".option reltol=1e-6\n";
+    deck << ".tran " << number(maximum_step) << " " << number(stop) << " 0 " << number(maximum_step) << " uic\n";
+
+    // crossings
+    std::string middle = number(levels.middle * swing);
+    deck << ".measure tran pi_middle when v(near)=" << middle << " rise=1\n";
+    deck << ".measure tran pi_far find v(far) when v(near)=" << middle << " rise=1\n";
+    deck << ".measure tran one_lower when v(one)=" << number(levels.lower * swing) << " rise=1\n";
+    deck << ".measure tran one_middle when v(one)=" << middle << " rise=1\n";
+    deck << ".measure tran one_upper when v(one)=" << number(levels.upper * swing) << " rise=1\n";
+    deck << ".end\n";
+    return deck.str();
+}
+
+std::string femtofarads(double farads)
+{
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(4) << farads * 1e15 << " fF";
+    return text.str();
+}
+
+}  // namespace
+
+// The lesson's Ceff for w rising comes from the drive search. Its fitted
+// drive (start, duration, resistance and knee) goes into ngspice as a B
+// source on the pi, and the charge there when the near node crosses the
+// middle level gives Ceff again. The same drive on one capacitor of that
+// Ceff must cross the middle at the table delay and span the table slew.
+TEST(SecondSimulation, LessonDriveCeffMatchesNgspice)
+{
+    LessonDrive rise, fall;
+    lesson_drives(rise, fall);
+    if (::testing::Test::HasFatalFailure())
+        return;
+    ASSERT_TRUE(rise.converged);
+    ASSERT_GT(rise.source.knee, 0.0);
+    ASSERT_GT(rise.source.duration, 0.0);
+    ASSERT_TRUE(rise.pi.reduced);
+    std::cout << "  drive start " << picoseconds(rise.source.start) << ", ramp " << picoseconds(rise.source.duration)
+              << ", " << rise.source.resistance << " ohm, knee " << rise.source.knee << ", " << rise.iterations
+              << " iterations\n";
+
+    // ngspice run
+    std::string deck = lesson_drive_deck(rise);
+    Measured measured = simulate(deck, {std::begin(drive_measures), std::end(drive_measures)});
+    if (::testing::Test::HasFailure())
+        return;
+
+    // Ceff from the pi's charge at the middle level
+    double middle = rise.edge.levels.middle;
+    double far_share = measured.values.at("pi_far") / rise.swing;
+    double spice_ceff = (rise.pi.c2 * middle + rise.pi.c1 * far_share) / middle;
+
+    // One capacitor, from the input's middle crossing
+    double one_lower = rise.source.start + measured.at("one_lower");
+    double one_middle = rise.source.start + measured.at("one_middle");
+    double one_upper = rise.source.start + measured.at("one_upper");
+
+    // 0.5% on Ceff, within which the search's own 1e-3 stopping move fits.
+    // 0.5 ps on the times, each one of them more than 500 ps, for
+    // ngspice's 0.1 ps steps against the fit's RK4.
+    const double ceff_relative = 0.005;
+    const double time_absolute = 0.5e-12;
+    double ceff_tolerance = ceff_relative * spice_ceff;
+    std::cout << "  Ceff ours " << femtofarads(rise.ceff) << ", ngspice " << femtofarads(spice_ceff)
+              << " (far node at " << far_share << " of the swing)\n";
+    EXPECT_LE(std::abs(rise.ceff - spice_ceff), ceff_tolerance)
+        << "Ceff ours " << femtofarads(rise.ceff) << ", ngspice " << femtofarads(spice_ceff);
+
+    Agreement agreement;
+    agreement.expect("one capacitor delay", rise.delay, one_middle, 0.0, time_absolute);
+    agreement.expect("one capacitor slew", rise.table_slew * rise.edge.derate, one_upper - one_lower, 0.0,
+                     time_absolute);
+    agreement.report();
+
+    // a factor of two, the whole load or the falling edge's figures land far outside
+    EXPECT_GT(std::abs(2.0 * rise.ceff - spice_ceff), 10.0 * ceff_tolerance);
+    EXPECT_GT(std::abs(rise.pi.total() - spice_ceff), 10.0 * ceff_tolerance);
+    ASSERT_TRUE(fall.converged);
+    EXPECT_GT(std::abs(fall.ceff - spice_ceff), 10.0 * ceff_tolerance)
+        << "falling Ceff " << femtofarads(fall.ceff);
+    EXPECT_GT(std::abs(fall.delay - one_middle), 10.0 * time_absolute);
+    EXPECT_GT(std::abs(fall.table_slew * fall.edge.derate - (one_upper - one_lower)), 10.0 * time_absolute);
 }

@@ -1,0 +1,178 @@
+#include "characteristics.h"
+#include "liberty/liberty.h"
+
+#include "test_support.h"
+
+#include <gtest/gtest.h>
+
+#include <sstream>
+
+using namespace arrivalcalc;
+using namespace arrivalcalc::bench;
+using arrivalcalc::testing::error_of;
+using arrivalcalc::testing::source_path;
+using dcalc::CharacteristicKind;
+
+namespace {
+
+// Slope ratios at the 10 ps row are 1.5 from A, 1.1 from B and 2.0 from D,
+// and C has one load. B's 100 ps row alone would saturate.
+const std::string tiny_header =
+    "library (tiny) {\n"
+    "  delay_model : table_lookup;\n"
+    "  time_unit : \"1ps\";\n"
+    "  capacitive_load_unit (1, ff);\n"
+    "  voltage_unit : \"1V\";\n"
+    "  pulling_resistance_unit : \"1kohm\";\n"
+    "  nom_voltage : 1.8;\n"
+    "  lu_table_template (two_loads) {\n"
+    "    variable_1 : input_net_transition;\n"
+    "    variable_2 : total_output_net_capacitance;\n"
+    "    index_1 (\"10, 100\");\n"
+    "    index_2 (\"1, 2\");\n"
+    "  }\n"
+    "  lu_table_template (one_load) {\n"
+    "    variable_1 : input_net_transition;\n"
+    "    variable_2 : total_output_net_capacitance;\n"
+    "    index_1 (\"10, 100\");\n"
+    "    index_2 (\"1\");\n"
+    "  }\n";
+
+const std::string tiny_library = tiny_header +
+    "  cell (probe) {\n"
+    "    pin (A, B, C, D, CLK) { direction : input; capacitance : 1; }\n"
+    "    pin (Y) {\n"
+    "      direction : output;\n"
+    "      timing () {\n"
+    "        related_pin : \"A\"; timing_sense : non_unate;\n"
+    "        cell_rise (two_loads) { values (\"10, 20\", \"30, 40\"); }\n"
+    "        rise_transition (two_loads) { values (\"15, 30\", \"40, 55\"); }\n"
+    "        cell_fall (two_loads) { values (\"10, 20\", \"30, 40\"); }\n"
+    "        fall_transition (two_loads) { values (\"15, 30\", \"40, 55\"); }\n"
+    "      }\n"
+    "      timing () {\n"
+    "        related_pin : \"B\"; timing_sense : negative_unate;\n"
+    "        cell_rise (two_loads) { values (\"10, 20\", \"30, 40\"); }\n"
+    "        rise_transition (two_loads) { values (\"11, 22\", \"40, 55\"); }\n"
+    "      }\n"
+    "      timing () {\n"
+    "        related_pin : \"C\"; timing_sense : positive_unate;\n"
+    "        cell_rise (one_load) { values (\"10\", \"30\"); }\n"
+    "        rise_transition (one_load) { values (\"15\", \"40\"); }\n"
+    "      }\n"
+    "      timing () {\n"
+    "        related_pin : \"D\"; timing_sense : negative_unate;\n"
+    "        cell_rise (two_loads) { values (\"10, 20\", \"30, 40\"); }\n"
+    "        rise_transition (two_loads) { values (\"20, 40\", \"50, 70\"); }\n"
+    "      }\n"
+    "    }\n"
+    "    pin (Q) {\n"
+    "      direction : output;\n"
+    "      timing () { related_pin : \"CLK\"; timing_type : min_pulse_width; }\n"
+    "    }\n"
+    "  }\n"
+    "}\n";
+
+LibraryCharacteristics tiny()
+{
+    return library_characteristics(liberty::read_liberty_text(tiny_library, "tiny.lib"));
+}
+
+// The text with each run of spaces as one
+std::string squeezed(const std::string& text)
+{
+    std::string result;
+    for (char c : text) {
+        if (c != ' ' || result.empty() || result.back() != ' ')
+            result += c;
+    }
+    return result;
+}
+
+}  // namespace
+
+TEST(Characteristics, CountsEachArcEdgeOnce)
+{
+    LibraryCharacteristics result = tiny();
+    EXPECT_EQ(result.cells, 1);
+    EXPECT_EQ(result.arcs, 4);
+    ASSERT_EQ(result.edges.size(), 5u);
+
+    EXPECT_EQ(result.count(CharacteristicKind::saturating), 2);
+    EXPECT_EQ(result.count(CharacteristicKind::resistor), 1);
+    EXPECT_EQ(result.count(CharacteristicKind::fallback_current_source), 1);
+    EXPECT_EQ(result.count(CharacteristicKind::fallback_few_loads), 1);
+    EXPECT_EQ(result.count(CharacteristicKind::fallback_slopes), 0);
+    EXPECT_EQ(result.fallbacks(), 2);
+
+    const ArcCharacteristic& first = result.edges[0];
+    EXPECT_EQ(first.name(), "probe A -> Y non_unate rise");
+    EXPECT_NEAR(first.characteristic.slope_ratio, 1.5, 1e-9);
+    EXPECT_DOUBLE_EQ(first.characteristic.fit_slew, 10e-12);
+    EXPECT_GT(first.characteristic.knee, 0.0);
+    EXPECT_GT(first.characteristic.resistance, 0.0);
+
+    const ArcCharacteristic& current_source = result.edges[2];
+    EXPECT_EQ(current_source.name(), "probe B -> Y negative_unate rise");
+    EXPECT_NEAR(current_source.characteristic.slope_ratio, 1.1, 1e-9);
+}
+
+TEST(Characteristics, SummarySharesAndFallbackList)
+{
+    std::ostringstream out;
+    write_characteristics(tiny(), true, out);
+    std::string text = squeezed(out.str());
+
+    EXPECT_EQ(text.rfind("tiny.lib\n", 0), 0u) << text;
+    EXPECT_NE(text.find("arc edges 5 100.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("saturating 2 40.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("resistor 1 20.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("fallback_current_source 1 20.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("fallback_few_loads 1 20.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("fallback_slopes 0 0.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("probe B -> Y negative_unate rise fallback_current_source"), std::string::npos) << text;
+    EXPECT_NE(text.find("probe C -> Y positive_unate rise fallback_few_loads"), std::string::npos) << text;
+
+    // no per-arc lines in a summary
+    EXPECT_EQ(text.find("fit_slew_ps"), std::string::npos) << text;
+    std::ostringstream full;
+    write_characteristics(tiny(), false, full);
+    EXPECT_NE(squeezed(full.str()).find("probe D -> Y negative_unate rise 2.000 - - 10.00 resistor"),
+              std::string::npos)
+        << full.str();
+}
+
+TEST(Characteristics, LibraryWithoutDelayArcFails)
+{
+    std::string text = tiny_header +
+        "  cell (flop) {\n"
+        "    pin (D, CLK) { direction : input; capacitance : 1; }\n"
+        "    pin (Q) {\n"
+        "      direction : output;\n"
+        "      timing () { related_pin : \"CLK\"; timing_type : min_pulse_width; }\n"
+        "    }\n"
+        "  }\n"
+        "}\n";
+    std::string message =
+        error_of([&] { library_characteristics(liberty::read_liberty_text(text, "constraints.lib")); });
+    EXPECT_NE(message.find("constraints.lib: no delay arc"), std::string::npos) << message;
+}
+
+TEST(Characteristics, ArcWithoutItsTransitionFails)
+{
+    std::string text = tiny_library;
+    std::string cut = "        rise_transition (one_load) { values (\"15\", \"40\"); }\n";
+    text.erase(text.find(cut), cut.size());
+    std::string message = error_of([&] { library_characteristics(liberty::read_liberty_text(text, "half.lib")); });
+    EXPECT_NE(message.find("half.lib:"), std::string::npos) << message;
+    EXPECT_NE(message.find("probe C -> Y"), std::string::npos) << message;
+}
+
+TEST(Characteristics, UnreadableFileFails)
+{
+    std::string path = source_path("tests/cases/no_such_library.lib");
+    std::ostringstream out;
+    std::string message = error_of([&] { characteristics({{path}, true}, out); });
+    EXPECT_NE(message.find(path), std::string::npos) << message;
+    EXPECT_TRUE(out.str().empty());
+}

@@ -37,15 +37,21 @@ table in `doc/calculation.md`).
 
 `acbench nets --corner tt` times clkbuf_4, inv_6, nand3_2 and mux2_4 on met1
 and met3 nets with buf_1 receivers, in ngspice, in the calculator and in
-OpenSTA, from one description of each net. It writes
-`build/bench/tt/nets.csv` and `nets.txt`, and prints the worst error of each
-figure and set as a ratio to its allowance, the larger of 5% and 2 ps.
-`--points FILE` runs other points as a score, and
+OpenSTA, from one description of each net. Every point carries its own
+input slew, from 0.05 to 1.0 ns. It writes `build/bench/tt/nets.csv` and
+`nets.txt`, and prints the worst error of each figure and set as a ratio to
+its allowance, the larger of 5% and 2 ps. `--points FILE` runs other points
+(`length_um fanout layer [slew_ns]`) as a score, and
 `/usr/bin/python3 plots/bench_histograms.py --csv build/bench/tt/nets.csv --output DIR`
-draws the error histograms and lists the misses by arc. `signoff/claimed` is
-the list of driver arcs the bench gates, and every other arc stands on
-`signoff/pending` with its measured error. The method and the figures of the
-last run are in `doc/bench.md`: ten of eighteen arc edges are claimed at tt.
+draws the error histograms and the errors against input slew, and lists the
+misses by arc. `signoff/claimed` is the list of driver arcs the bench gates,
+and every other arc stands on `signoff/pending` with its measured error. The
+method and the figures of the last run are in `doc/bench.md`: fourteen of
+eighteen arc edges are claimed at tt.
+
+`acbench characteristics LIB...` prints the output characteristic that the
+calculator fits for every arc and edge of a Liberty file, and counts the arcs
+that fall back to a linear driver resistance.
 
 ## What is built
 
@@ -53,11 +59,11 @@ last run are in `doc/bench.md`: ten of eighteen arc edges are claimed at tt.
 |---|---|
 | SPEF, Liberty and structural Verilog readers | built, with unit tests |
 | RC tree and Elmore delay per node, coupling capacitors grounded and counted | built |
-| Moments y1 to y3, pi model, DMP Ceff per arc and edge, tree response, receiver delays, arc report in text and CSV | built, checked by hand computations and a second ngspice simulation (`doc/calculation.md`) |
+| Moments y1 to y3, pi model, DMP Ceff per arc and edge with the driver's held output characteristic, tree response, receiver delays, arc report in text and CSV | built, checked by hand computations and a second ngspice simulation (`doc/calculation.md`) |
 | Constraint reader (`create_clock`, `set_clock_transition`, `set_input_transition`) | built |
 | Magic extraction with capacitance only (`magic/extract.tcl`) | inv_6, clkbuf_4, buf_1, nand2_1, nand3_2, mux2_4 |
 | Characterisation (`acbench characterise`) at tt | the same six cells, written to `build/lib/tt/` and committed under `lib/tt/` (see `doc/characterisation.md`) |
-| Reference bench on nets (`acbench nets`), OpenSTA beside it (`sta/bench.tcl`), histograms (`plots/`) | the four combinational drivers at tt; eight arc edges miss and stand on `signoff/pending` (`doc/bench.md`) |
+| Reference bench on nets (`acbench nets`) over length, fanout and input slew, OpenSTA beside it (`sta/bench.tcl`), histograms (`plots/`) | the four combinational drivers at tt; four arc edges miss and stand on `signoff/pending` (`doc/bench.md`) |
 | Path report, bench paths, SDF, other corners, the sequential and three-state cells | not built yet, each a row of `signoff/pending` |
 
 `signoff/pending` is the one list of what is not met yet, with a reason on each

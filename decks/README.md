@@ -20,7 +20,7 @@ apart unnoticed.
 | `kit.json` | paths under `$PDK_ROOT` to the models, the LEF and each corner's kit Liberty, and the corner's model section |
 | `delay_arc.spice` | one arc under one side state, at every point of the cell's grid |
 | `pin_capacitance.spice` | every input of a cell, by charge over swing on each edge |
-| `bench.json` | the reference bench: drivers, receiver, input slew, segment and stub lengths, layers, the tuning and unseen points, the allowance and the largest time step |
+| `bench.json` | the reference bench: drivers, receiver, the slew of a points line without one, segment and stub lengths, layers, the tuning and unseen points with their input slews, the allowance, the steps per edge and the step check |
 | `bench_nets.spice` | the four nets of one driver, layer and set, every input of the driver switched in turn (`acbench nets`) |
 
 ## cells.json
@@ -62,27 +62,39 @@ switches before its input reaches 50%. Points were added wherever the curvature 
 neighbouring points, would put linear interpolation between them more than 5%
 or 2 ps off.
 
+The four bench drivers (clkbuf_4, inv_6, nand3_2 and mux2_4) have slews at
+0.24, 0.48 and 0.8 ns and loads at 0.15 and 0.3 pF as well, where the bench's
+nets put their Ceff and input slews. Between the old points, inv_6's falling
+delay read by linear interpolation was 1.5 to 3.4% under ngspice's (for
+example 234.1 against 242.2 ps at 0.48 ns and 0.15 pF), and that error
+adds to the calculator's. mux2_4's load index reaches 2 pF, so that its two
+largest loads lie past the edge of the internal node that drives its output
+stage, and the output characteristic fitted there is the stage's own
+(doc/calculation.md, Output characteristic).
+
 ## Bench decks
 
 `acbench nets` fills `bench_nets.spice` once per driver, layer and set. The
-four nets of the deck are independent circuits on shared ideal supplies and
-inputs. Each case is one transient that ramps one input of the driver up and
-then down with the other inputs at a `side_states` level of `cells.json`,
-so every arc meets ngspice on both output edges, mux2_4's S with both data
-orders. Where an arc has several side states (mux2_4's A0 and A1), each is a
-case, and the comparison takes the one with the slowest driver delay, as the
-Liberty does.
+four nets of the deck are independent circuits on shared ideal supplies,
+each with its own input sources. Each case is one transient that ramps one
+input of the driver of every net up and then down, each net at its own
+point's input slew, with the other inputs at a `side_states` level of
+`cells.json`, so every arc meets ngspice on both output edges, mux2_4's S
+with both data orders. Where an arc has several side states (mux2_4's A0 and
+A1), each is a case, and the comparison takes the one with the slowest
+driver delay, as the Liberty does.
 
 | Measure | Trigger | Target |
 |---|---|---|
-| `cC_nK_EDGE_delay` | the switched input at its input threshold | the driver pin at the output threshold |
+| `cC_nK_EDGE_delay` | net K's switched input at its input threshold | the driver pin at the output threshold |
 | `cC_nK_EDGE_dslew` | the driver pin at the first slew threshold | the driver pin at the second |
 | `cC_nK_EDGE_wireJ` | the driver pin at the output threshold | receiver J's pin at the same level |
 | `cC_nK_EDGE_farJ` | receiver J's pin at the first slew threshold | the same pin at the second |
 | `cC_nK_settled_first`, `_second` | the far end's voltage at the end of each half | |
 
-EDGE is the driver's output edge. The input ramp's 20 to 80% time is the
-bench's input slew (0.1 ns). Each half of a case lasts the cell's
-`settle_margin_ns` plus eight time constants of `output_resistance_ohm` and
-the wire's resistance into the whole load of the slowest net, and a far end
-that is not within 1% of its rail at the end of a half fails the deck.
+EDGE is the driver's output edge. Every net's ramps start together, and the
+falling ramps wait for the slowest net to settle. The step and the length of
+each half come from the driver's Liberty tables at each net's slew and load
+(doc/bench.md, Time step and windows), and a far end that is not within 1%
+of its rail at the end of a half fails the deck. One deck per driver also
+runs at a quarter of its step, as `deck_finer_step.spice` in its folder.

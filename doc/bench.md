@@ -27,28 +27,62 @@ starting at its middle. The line is also cut at each stub's tap, so a tap
 never moves to the nearest segment boundary. Every SPEF is written in the
 lesson's units (`*T_UNIT 1 NS`, `*C_UNIT 1 PF`, `*R_UNIT 1 KOHM`).
 
-| Set | (length, fanout) pairs, on met1 and on met3 |
-|---|---|
-| tuning | (250 µm, 8), (500 µm, 2), (1000 µm, 4), (2000 µm, 1) |
-| unseen | (375 µm, 3), (750 µm, 5), (1500 µm, 6), (1750 µm, 7) |
+Each point is a length, a fanout and the input slew of the driver, and
+every point is run on both layers. The input slews span the far-end slews
+that the bench's own long nets give the next stage (0.3 to 0.5 ns), because
+a bench held at 0.1 ns hid a 6 to 9% driver-delay miss and a 10 to 14%
+far-end slew miss on inv_6 into 2 mm of met1 (W1 in doc/design_review.rst).
 
-The pairs are in `decks/bench.json`. `acbench nets --points FILE` runs other
-points from a file of `length fanout layer` lines, as a score with names of
-its own (`*_points_ratio`) and no gate; `tests/cases/bench/points.txt` is an
-example.
+| Set | (length, fanout, input slew) |
+|---|---|
+| tuning | (250 µm, 8, 0.05 ns), (500 µm, 2, 1.0 ns), (1000 µm, 4, 0.55 ns), (2000 µm, 1, 0.3 ns) |
+| unseen | (375 µm, 3, 0.95 ns), (750 µm, 5, 0.25 ns), (1500 µm, 6, 0.06 ns), (1750 µm, 7, 0.4 ns) |
+
+The two sets share no length, fanout or slew. The tuning points are what we
+look at while designing. The unseen points were written once with the input
+slews, and no design choice is made on them. The eight pins of the (250 µm,
+8) net are a quarter of its load, so it carries the fast 0.05 ns edge, where
+the planted `pins_dropped_eight` fault moves the driver delay most.
+
+The points are in `decks/bench.json`. `acbench nets --points FILE` runs other
+points from a file of `length fanout layer [slew_ns]` lines as a score, with
+names of its own (`*_points_ratio`) and no gate. A line without a slew takes
+`input_slew_ns` of `decks/bench.json` (0.1 ns), and a garbled, zero or
+negative slew fails with the file and line. `tests/cases/bench/points.txt`
+is an example.
 
 ## Decks and designs
 
 One deck holds the four nets of one driver, layer and set, so a corner takes
 16 decks. Each deck's folder under `build/bench/CORNER/` also gets the
-design's structural Verilog (`design.v`, one input port per driver input),
-its SPEF, its SDC (`set_input_transition 0.1 [all_inputs]`) and OpenSTA's
-cases. Every input of the driver is switched in turn under each of its side
-states (nand3_2's A, B and C; mux2_4's A0 and A1 with both levels of the
-other data input, and S with both data orders), from a straight ramp of 0.1
-ns between the slew thresholds. The measures are listed in `decks/README.md`.
-The cells come from `build/extract` and the models from signoff's header, so
-the bench simulates the same netlists as signoff and the characterisation.
+design's structural Verilog (`design.v`, one input port per driver input of
+each net), its SPEF, its SDC and OpenSTA's cases. Every input of the driver
+is switched in turn under each of its side states (nand3_2's A, B and C;
+mux2_4's A0 and A1 with both levels of the other data input, and S with both
+data orders). Each net has its own input sources, ramped from a straight
+edge whose time between the slew thresholds is its point's slew, and the SDC
+gives each net's ports the same slew (`set_input_transition 0.55 [get_ports
+d2_A]`), so ngspice, the calculator and OpenSTA see one edge. The measures
+are listed in `decks/README.md`. The cells come from `build/extract` and the
+models from signoff's header, so the bench simulates the same netlists as
+signoff and the characterisation.
+
+### Time step and windows
+
+The step and windows come from the driver's own Liberty tables at each
+net's input slew and whole load, as the characterisation takes them from
+the cell's. A net's time constant is the wire's resistance plus the table
+slew's equivalent resistance (slew over ln 4 and the load), into the whole
+load. Its edge is its input ramp plus two time constants plus 50 ps, and it
+settles for eight time constants after the cell's margin and its table
+delay. The deck's largest step is a hundredth of the fastest net's edge, and
+its halves last as long as the slowest net's settling. A far end not within
+1% of its rail at the end of a half still fails the deck.
+
+Once per driver, the tuning deck on met1 (which holds the 2 mm net) runs
+again at a quarter of its step, and every measured result of the two runs
+must agree to 0.1%; the bench fails otherwise. `nets.txt` prints the largest
+change of each driver.
 
 ## Comparison
 

@@ -45,81 +45,159 @@ and a net with any resistor still gets its wire delays from the tree.
 
 ## Effective capacitance
 
-The driver is a saturated ramp behind a resistance Rd. At a trial Ceff we
-look up the table delay and slew, and take Rd from the slope of the slew
-table in load divided by ln((1 − lower)/(1 − upper)), because the tail of an
-edge into a capacitor is the RC of the driver and its load. The ramp is then
-fitted so that one capacitor Ceff behind Rd crosses the table's lower and
-middle levels at the table's times (the table edge is taken as straight
-between them). If Rd alone would be slower than the table over that span, Rd
-is lowered to fit and the ramp becomes a step.
+Every arc and edge first gets its output characteristic (below). Where the
+characteristic saturates, the driver is a drive: a ramp from 0 to 1 that
+scales the characteristic's current, as a gate turning on over the input
+edge, so the current is ramp(t) · I(1 − v) with v the driver pin's share of
+the swing. At a trial Ceff we look up the table delay and slew, and fit the
+drive's start and duration so that one capacitor Ceff crosses the lower and
+upper levels the table's slew apart, with its middle crossing at the table
+delay. The same drive then charges the pi model (RK4 on its two nodes), and
+the new Ceff is the charge that the pi holds when its near node crosses the
+middle level, divided by that level. This is the charge match of Dartu,
+Menezes and Pileggi with their linear driver replaced by our drive.
 
-The same source then drives the pi model, solved exactly with a matrix
-exponential. The new Ceff is the charge the pi has taken when its driver
-pin crosses the middle level, divided by that level. The search starts at
-C1 + C2 and stops when Ceff moves by less than 0.1%, or fails after 30
-iterations: the arc is then reported as failed with its last values and
-`arrivalcalc` exits with status 2. The driver delay is the table delay at the
-last Ceff, and a lookup past the table's grid is flagged in the report.
+Where the characteristic falls back to a linear resistance, the search is
+the linear one. The driver is a saturated ramp behind Rd, with Rd from the
+slope of the slew table in load divided by ln((1 − lower)/(1 − upper)). The
+ramp is fitted so that one capacitor behind Rd crosses the table's lower and
+middle levels at the table's times, and the pi behind the same source is
+solved exactly with a matrix exponential. If Rd alone would be slower than
+the table over that span, Rd is lowered to fit and the ramp becomes a step.
+The lesson's hand computation of buf_2's rising Ceff tests these equations.
 
-We match the charge up to the pi's own middle crossing, because that is
-where the driver delay is read, and fit the ramp to the lower and middle
-levels, because the charge is counted only up to that point.
+Both searches start at C1 + C2 and stop when Ceff moves by less than 0.1%,
+or fail after 30 iterations: the arc is then reported as failed with its
+last values and `arrivalcalc` exits with status 2. The driver delay is the
+table delay at the last Ceff, and a lookup past the table's grid is flagged
+in the report.
+
+### Why a drive
+
+With the linear driver, the inv_6 falling arc into 2 mm of met1 (fanout 1,
+our tt Liberty) came out 6 to 9% fast in driver delay at input slews of
+0.25 to 0.5 ns. We split that miss by running the extracted inv_6 in ngspice
+into one capacitor equal to our Ceff, at the same input slew. The table at
+Ceff against that run is the table's own error, and that run against the net
+is the error of Ceff.
+
+| Input slew (ns) | ngspice, net (ps) | ngspice, one capacitor at our Ceff (ps) | table at Ceff (ps) | share of the miss from the table | from Ceff |
+|---|---|---|---|---|---|
+| 0.25 | 167.3 | 160.9 | 157.0 | 38% | 62% |
+| 0.32 | 195.1 | 185.3 | 182.8 | 21% | 79% |
+| 0.5 | 256.4 | 240.9 | 232.9 | 34% | 66% |
+
+Our Ceff was 117.5, 125.5 and 143.9 fF, where the capacitor that gives
+ngspice's net delay is 126.9, 138.6 and 161.5 fF. A linear driver makes its
+current fall as soon as the pin moves, so behind the pi, whose near node
+moves first, it delivers too little charge. The real output stage under a
+slow input is nearer a current set by its gate. The table's share came from
+linear interpolation across the slew and load index, and the drivers' grids
+gained points for it (decks/README.md, Grids). These figures are from our
+ngspice runs on the build of the first commit of this change, with the
+grids as they were.
+
+We tried three searches on the bench's tuning points with the new grids:
+the linear one, a charge match behind the characteristic with the ramp in
+front of it, and the drive. The drive had the lowest worst ratio in driver
+delay (0.976 against 0.999 and 0.996) and in driver-pin slew (0.753 against
+0.782 and 0.770) over the arc edges that meet their bound, and a higher one
+in wire delay (0.675 against 0.596) and far-end slew (0.852 against 0.843
+and 0.850), all within the bound. We kept the drive because driver delay is
+the figure nearest its bound. The unseen points were run in the same runs
+and their figures were printed, but the choice was made on the tuning
+figures above.
 
 ## Output characteristic
 
-A linear Rd is a fair model of the driver while Ceff is sought, but not of
-the edge that the tree sees. Into a capacitor the transistor first delivers
-its saturation current and only near the end of the edge behaves as a
-resistor, and the slope of the slew table gives the average of the two. On a
-resistive net the driver pin reaches its tail early, where the real device
-is much stronger than that average. With the linear Rd, the first bench run
-at the tuning pairs gave driver-pin slews up to 39% slow (inv_6 falling on
-2 mm of met1), wire delays up to 14% long and far-end slews up to 19% slow.
+A linear Rd is a fair model of the driver while Ceff is sought on a
+capacitor, but not of the edge that a resistive net sees. Into a capacitor
+the transistor first delivers its saturation current and only near the end
+of the edge behaves as a resistor, and the slope of the slew table gives the
+average of the two. On a resistive net the driver pin reaches its tail
+early, where the real device is much stronger than that average. With the
+linear Rd, the first bench run gave driver-pin slews up to 39% slow (inv_6
+falling on 2 mm of met1).
 
-For the tree response the driver is therefore the output characteristic of
-the alpha-power law: with x = (ramp − pin) / knee, its current is
-Isat·(2x − x²) below the knee and Isat above it. We take both parameters from
-the driver's own tables between their two largest loads, where the input edge
+We use the alpha-power law's output characteristic: with x the remaining
+voltage over the knee, the current is Isat·(2x − x²) below the knee and
+Isat above it. We take both parameters from the driver's own tables between
+their two largest loads, at the smallest slew of the table, where the input
 is over long before the output moves. There the delay slope is the integral
 of VDD/I over the remaining voltage from 100% down to the middle level, and
 the slew slope the same integral across the slew levels. Their ratio depends
 on the knee alone, from 1.2 for a current source to 2.0 for a resistor at
-20/50/80% thresholds, and the delay slope then gives Isat. A ratio at or above
-a resistor's keeps the linear Rd.
+20/50/80% thresholds, and the delay slope then gives Isat.
 
-| Arc at tt (our Liberty, 0.1 ns) | Slope ratio | Knee | Isat | Slope resistance |
-|---|---|---|---|---|
-| inv_6 A, falling | 1.31 | 0.53 (0.95 V) | 1.68 mA | 281 Ω |
-| inv_6 A, rising | 1.42 | 0.68 (1.23 V) | 0.74 mA | 828 Ω |
-| nand3_2 A, falling | 1.35 | 0.58 (1.04 V) | 0.24 mA | 2.18 kΩ |
+The characteristic belongs to the arc and edge. It is fitted once, cached,
+and held for every input slew. Fitted at the arc's own slew, as we first
+did, it collapsed to a current source from about 0.3 ns on, because a slow
+input keeps the output stage from switching fully, and the far-end slew of
+inv_6 into 2 mm of met1 came out 10 to 14% fast (W1 in doc/design_review.rst).
 
-For inv_6 the fitted curve is close to the extracted cell's own output current
-in an ngspice DC sweep (input high): 0.74 mA at 0.2 V and 1.55 mA at 0.8 V,
-where the characteristic gives 0.64 and 1.64 mA.
+| Kind | When | Driver |
+|---|---|---|
+| `saturating` | ratio between a current source's and a resistor's | the drive behind the characteristic |
+| `resistor` | ratio at or above a resistor's | linear Rd |
+| `fallback_current_source` | ratio at or below a current source's | linear Rd, flagged |
+| `fallback_few_loads` | fewer than two loads, or a scalar table | linear Rd, flagged |
+| `fallback_slopes` | a table slope in load that is not positive | linear Rd, flagged |
+
+The report prints the kind, the slope ratio, the knee, the resistance and
+the slew and loads that were fitted, and the CSV carries the kind and the
+ratio. A fall-back never ends the run.
+
+| Arc at tt (our Liberty) | Slope ratio | Knee | Slope resistance |
+|---|---|---|---|
+| inv_6 A, falling | 1.316 | 0.535 | 286 Ω |
+| inv_6 A, rising | 1.425 | 0.683 | 830 Ω |
+| nand3_2 A, falling | 1.345 | 0.576 | 2.18 kΩ |
+| mux2_4 A0, falling | 1.311 | 0.527 | 423 Ω |
+
+A cell whose output stage is driven by an internal node needs loads large
+enough that the output edge is much slower than that node. mux2_4's falling
+arcs had a ratio of 1.16 to 1.21 between 0.2 and 0.5 pF. In an ngspice run
+of the extracted cell under a 10 ps input, the ratio settles at the output
+stage's own value (1.315, which its DC output current also gives) between 1
+and 2 pF, so mux2_4's load index reaches 2 pF. The same run gave inv_6
+falling 1.316 from 0.1 pF on.
+
+`acbench characteristics LIB...` prints the characteristic of every arc and
+edge of a Liberty file and counts the fall-backs.
+
+| Liberty | Arc edges | saturating | resistor | current source | few loads | slopes |
+|---|---|---|---|---|---|---|
+| ours, tt | 24 | 24 | 0 | 0 | 0 | 0 |
+| kit, tt_025C_1v80 | 2684 | 2506 | 1 | 151 | 0 | 26 |
+| kit, ss_n40C_1v28 | 2684 | 2041 | 0 | 617 | 0 | 26 |
+| kit, ff_n40C_1v95 | 2684 | 2584 | 6 | 68 | 0 | 26 |
+
+Every current-source fall-back in the kit's files is a falling edge, most of
+them of cells with an internal node before the output stage (or3, or4, mux4,
+xor3 and the like). The 26 slope fall-backs are the `three_state_disable`
+arcs of the ebufn, einvn and einvp cells. These counts are from the build of
+this change.
 
 ## Tree response
 
-For the response the ramp is fitted again at the final Ceff, this time to the
-lower and upper levels, behind the output characteristic, by RK4 on one
-capacitor: its duration sets the spread between the two crossings and its
-start puts the middle crossing at the table delay. When the characteristic's
-own step is slower than the table, its resistance is scaled down and the ramp
-becomes a step. The ramp then drives the whole tree through the
-characteristic. The nodal equations are stepped with the trapezoidal rule
-and one sparse LDLT per step size: 200 steps over the ramp, so its corner
-falls on a step, and 300 over a tail of six times the slowest Elmore delay
-from the source, with the driver taken at its large-signal resistance
-2R/knee. Each step solves the driver pin alone by bisection, because the
-rest of the net answers linearly to the driver's current. The tail is
-lengthened up to three times if a node has not passed the upper level, and
-the net fails after that.
+The driver fitted at the final Ceff drives the whole tree. The nodal
+equations are stepped with the trapezoidal rule and one sparse LDLT per step
+size: 400 steps over the ramp, so its corner falls on a step, and 300 over a
+tail of six times the slowest Elmore delay from the source, with the driver
+taken at its large-signal resistance 2R/knee. Under a drive, each step
+solves the driver pin alone by bisection, because the rest of the net
+answers linearly to the driver's current, and the tail opens with a tenth
+of its window at the same 300 steps, because the pin often crosses its
+middle just after the ramp ends. The tail is lengthened up to three
+times if a node has not passed the upper level, and the net fails after
+that.
 
 | Figure | From the response |
 |---|---|
 | wire delay | load pin's middle crossing less the driver pin's |
 | driver-pin slew | driver pin's lower to upper crossing, divided by the slew derate |
 | far-end slew | the same at the load pin |
+| response delay | the driver pin's middle crossing, printed beside the table delay |
 
 Levels and the derate come from the Liberty header, and a falling edge is
 read as 1 − v/VDD.
@@ -136,35 +214,38 @@ arc from the pin is reported with its name.
 `arrivalcalc` prints per net, arc and edge the input slew, the wire, pin and
 total capacitance, the coupling capacitors grounded, y1 to y3, C2, R and C1,
 Ceff with its share of the total and its iteration count, the fitted driver
-model, the driver delay, the table slew at Ceff and the driver-pin slew, and
-per load pin the Elmore delay, wire delay, far-end slew and receiver delay.
-`--csv FILE` writes the same as one row per net, arc, edge and load pin.
+model, the output characteristic (its kind, slope ratio, knee and
+resistance, or the reason for a fall-back), the driver delay, the table
+slew at Ceff, the response delay and the driver-pin slew, and per load pin
+the Elmore delay, wire delay, far-end slew and receiver delay. `--csv FILE`
+writes the same as one row per net, arc, edge and load pin, with the kind
+and the slope ratio in the columns `characteristic` and `slope_ratio`.
 
 ## The lesson's example beside OpenSTA
 
 `tools/compare-lesson` runs `arrivalcalc` and OpenSTA 3.1.0 with
 `dmp_ceff_elmore` (`sta/lesson.tcl`) on the lesson's netlist, SPEF and
-constraints with the kit's tt Liberty. The figures below are its output on the
-build of commit 1cafa07, with the saturating driver of the tree response;
-ctest runs it as `lesson_sta_compare`. They are compared figures only, and no test holds our
-figures to OpenSTA's.
+constraints with the kit's tt Liberty. The figures below are its output on
+the build of this change, with the drive of the Ceff search and the tree
+response; ctest runs it as `lesson_sta_compare`. They are compared figures
+only, and no test holds our figures to OpenSTA's.
 
 | Figure | Edge | ArrivalCalc | OpenSTA | Difference |
 |---|---|---|---|---|
-| input slew at drv/A (ps) | rise | 34.015 | 34.015 | 0.0% |
+| input slew at drv/A (ps) | rise | 34.017 | 34.015 | 0.0% |
 | pi C2, R, C1 | rise | 29.808 fF, 590.38 Ω, 144.783 fF | the same | 0.0% |
-| Ceff (fF) | rise | 154.447 | 157.928 | −2.2% |
-| driver delay (ps) | rise | 588.975 | 600.423 | −1.9% |
-| driver-pin slew (ps) | rise | 879.438 | 840.592 | +4.6% |
-| wire delay (ps) | rise | 109.375 | 104.318 | +4.8% |
-| far-end slew (ps) | rise | 890.896 | 861.035 | +3.5% |
-| rcv delay (ps) | rise | 140.745 | 140.482 | +0.2% |
-| Ceff (fF) | fall | 130.996 | 136.948 | −4.3% |
-| driver delay (ps) | fall | 328.990 | 338.553 | −2.8% |
-| driver-pin slew (ps) | fall | 410.735 | 397.486 | +3.3% |
-| wire delay (ps) | fall | 110.265 | 100.298 | +9.9% |
-| far-end slew (ps) | fall | 437.154 | 440.337 | −0.7% |
-| rcv delay (ps) | fall | 199.904 | 200.587 | −0.3% |
+| Ceff (fF) | rise | 154.461 | 157.928 | −2.2% |
+| driver delay (ps) | rise | 589.022 | 600.423 | −1.9% |
+| driver-pin slew (ps) | rise | 878.287 | 840.592 | +4.5% |
+| wire delay (ps) | rise | 109.598 | 104.318 | +5.1% |
+| far-end slew (ps) | rise | 892.289 | 861.035 | +3.6% |
+| rcv delay (ps) | rise | 140.757 | 140.482 | +0.2% |
+| Ceff (fF) | fall | 131.055 | 136.948 | −4.3% |
+| driver delay (ps) | fall | 329.087 | 338.553 | −2.8% |
+| driver-pin slew (ps) | fall | 407.883 | 397.486 | +2.6% |
+| wire delay (ps) | fall | 110.655 | 100.298 | +10.3% |
+| far-end slew (ps) | fall | 437.396 | 440.337 | −0.7% |
+| rcv delay (ps) | fall | 199.956 | 200.587 | −0.3% |
 
 The hand Elmore delay at rcv/A is 106.564 ps. OpenSTA's driver-pin slew is
 also a tree response (its "driver waveform slew"), and its table slew at Ceff
