@@ -262,10 +262,11 @@ the later review of the plan, and is listed here because it bounds W1's fix.
        slew from 0.05 to 1.0 ns. The driver-delay miss was split between the
        table (21 to 38%) and Ceff (62 to 79%), the drivers' grids gained
        slews and loads, and the Ceff search now uses the characteristic as
-       a drive (``doc/calculation.md``, Why a drive). On the case above the
-       far-end slew is now +3.9 to +4.4% and the driver delay −2.2 to +3.3%
-       at 0.1 to 0.5 ns; the driver-pin slew is still 9.5 to 13.5% slow,
-       and inv_6's falling arc stays on ``signoff/pending``.
+       a drive behind a fourth-power characteristic (``doc/calculation.md``,
+       Why a drive, Why the fourth power). On the case above the far-end
+       slew is now +0.7 to +1.6% and the driver delay −1.9 to +3.5% at 0.1
+       to 0.5 ns; the driver-pin slew is still 5.5 to 8.4% slow, and inv_6's
+       falling arc stays on ``signoff/pending``.
      - The eight ``[[spec]]`` rows over the new points;
        ``Saturating.CharacteristicComesFromTheSmallestSlew``,
        ``Saturating.RatioBelowACurrentSourceGivesALinearDriver`` and

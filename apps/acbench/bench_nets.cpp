@@ -922,11 +922,12 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
             write_file((plan.folder / "deck.spice").string(), deck.text);
             decks.push_back(deck);
 
-            // the same deck at a finer step, once per driver
+            // the same deck's first case at a finer step, once per driver
             if (set == bench.step_check_set && plan.layer == bench.step_check_layer) {
                 DeckPlan finer = plan;
                 finer.name += ".finer_step";
                 finer.max_step /= bench.step_check_divisor;
+                finer.cases.resize(1);
                 Deck check = bench_deck(template_text, finer, receiver, conditions);
                 write_file((plan.folder / "deck_finer_step.spice").string(), check.text);
                 step_checks.push_back({plans.size(), check});
@@ -946,7 +947,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     std::vector<std::pair<std::string, double>> step_changes;
     for (std::size_t i = 0; i < step_checks.size(); ++i) {
         const auto& [index, deck] = step_checks[i];
-        double worst = check_step(results[index].values, results[decks.size() + i].values, decks[index].expected,
+        double worst = check_step(results[index].values, results[decks.size() + i].values, deck.expected,
                                   bench.step_check_relative, deck.name);
         step_changes.push_back({decks[index].name, worst});
     }
@@ -1089,8 +1090,9 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
               " with each cached session at the cost of the run that made it\n";
     report += "wall seconds: " + seconds_text(wall) + " on " + std::to_string(options.jobs) + " workers\n\n";
     for (const auto& [name, change] : step_changes)
-        report += "step check: " + name + " against its run at 1/" + number(bench.step_check_divisor) +
-                  " of the step, largest change " + fixed(100.0 * change, 4) + "% (limit " +
+        report += "step check: " + name + ", first case, against its run at 1/" +
+                  number(bench.step_check_divisor) + " of the step, largest change " + fixed(100.0 * change, 4) +
+                  "% (limit " +
                   fixed(100.0 * bench.step_check_relative, 4) + "%)\n";
     if (!step_changes.empty())
         report += "\n";

@@ -234,14 +234,13 @@ double span_time(double knee, double lower, double upper)
     if (!(knee > 0.0) || !(lower > 0.0) || !(upper > lower))
         throw Error("span time: needs a positive knee and 0 < lower < upper");
 
-    // saturated above the knee, 2x - x^2 below it
+    // saturated above the knee, 1 - (1 - x)^4 below it, whose inverse has
+    // the primitive -(atanh(1 - x) + atan(1 - x)) / 2
     double time = std::max(upper - std::max(lower, knee), 0.0);
     if (lower < knee) {
-        auto primitive = [](double x) { return 0.5 * std::log(x / (2.0 - x)); };
+        auto primitive = [](double x) { return -0.5 * (std::atanh(1.0 - x) + std::atan(1.0 - x)); };
         double top = std::min(upper, knee) / knee;
         double bottom = lower / knee;
-        if (top >= 1.0)
-            top = 1.0 - 1e-15;
         time += knee * (primitive(top) - primitive(bottom));
     }
     return time;
@@ -363,9 +362,9 @@ OutputCharacteristic output_characteristic(const DriverTables& tables, const Edg
     result.kind = CharacteristicKind::saturating;
     result.knee = low;
 
-    // delay slope = (VDD / I_saturation) span time, and I_saturation = VDD knee / (2 resistance)
+    // delay slope = (VDD / I_saturation) span time, and I_saturation = VDD knee / (4 resistance)
     double swing_per_current = delay_slope / span_time(result.knee, 1.0 - levels.middle, 1.0);
-    result.resistance = 0.5 * result.knee * swing_per_current;
+    result.resistance = result.knee * swing_per_current / rc::characteristic_power;
     return result;
 }
 
@@ -380,7 +379,8 @@ rc::Crossings saturating_crossings(const rc::RampSource& source, double capacita
 {
     if (!(capacitance > 0.0))
         throw Error("saturating driver: the load must be positive");
-    double large_signal = std::max(source.resistance, 2.0 * source.resistance / source.knee) * capacitance;
+    double large_signal =
+        std::max(source.resistance, rc::characteristic_power * source.resistance / source.knee) * capacitance;
     auto ramp = [&](double time) {
         return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
     };
@@ -462,7 +462,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
 {
     if (!(pi.c2 > smallest_near_capacitance) || !(pi.c1 > 0.0) || !(pi.resistance > 0.0))
         throw Error("saturating pi: needs both capacitors and the resistor");
-    double large_signal = 2.0 * source.resistance / source.knee;
+    double large_signal = rc::characteristic_power * source.resistance / source.knee;
     double fast = std::min(pi.resistance * pi.c1 * pi.c2 / (pi.c1 + pi.c2), large_signal * pi.c2);
     double step = fast / 8.0;
     if (source.duration > 0.0)

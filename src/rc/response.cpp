@@ -133,13 +133,15 @@ ElementCurrent element_current(const RampSource& source, double difference)
 
     // odd in the difference, so a pin that overshoots is pulled back
     double x = std::abs(difference) / source.knee;
-    double saturation = source.knee / (2.0 * source.resistance);
+    double saturation = source.knee / (characteristic_power * source.resistance);
     ElementCurrent result;
     if (x >= 1.0) {
         result.current = saturation;
     } else {
-        result.current = saturation * (2.0 * x - x * x);
-        result.slope = saturation * (2.0 - 2.0 * x) / source.knee;
+        double below = 1.0 - x;
+        double cube = below * below * below;
+        result.current = saturation * (1.0 - cube * below);
+        result.slope = saturation * characteristic_power * cube / source.knee;
     }
     if (difference < 0.0)
         result.current = -result.current;
@@ -178,7 +180,8 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
     // slowest time constant is at most the Elmore delay from the source,
     // with a saturating driver taken at its large-signal resistance
     std::vector<double> elmore_delay = elmore(tree);
-    double driver_resistance = saturating ? std::max(source.resistance, 2.0 * source.resistance / source.knee)
+    double driver_resistance = saturating ? std::max(source.resistance,
+                                                     characteristic_power * source.resistance / source.knee)
                                           : source.resistance;
     double time_constant = driver_resistance * tree.total_capacitance() +
                            *std::max_element(elmore_delay.begin(), elmore_delay.end());

@@ -10,18 +10,21 @@ namespace arrivalcalc::rc {
 // a series element, as the driver model of one arc and edge. Zero
 // resistance holds the root to the ramp itself.
 //
-// With a knee the driver is a transistor's output characteristic in the
-// alpha-power law, and the ramp is its drive: the current is ramp(t) times
-// the characteristic at the pin's remaining voltage 1 - v, as of a gate
-// that turns on over the ramp. The characteristic rises as 2x - x^2 in
-// x = remaining / knee and stays at its saturation value, knee / (2
-// resistance), for x >= 1; resistance is its slope at zero.
+// With a knee the driver is a transistor's output characteristic, and the
+// ramp is its drive: the current is ramp(t) times the characteristic at the
+// pin's remaining voltage 1 - v, as of a gate that turns on over the ramp.
+// The characteristic rises as 1 - (1 - x)^4 in x = remaining / knee and
+// stays at its saturation value, knee / (4 resistance), for x >= 1;
+// resistance is its slope at zero.
 struct RampSource {
     double start = 0.0;                         // s
     double duration = 0.0;                      // s, zero for a step
     double resistance = 0.0;                    // ohm
     double knee = 0.0;                          // share of the swing, zero for a linear resistance
 };
+
+// Power of the characteristic below its knee
+constexpr int characteristic_power = 4;
 
 // Element current per unit of swing (A/V) and its slope, at a difference
 // between the ramp and the driver pin in shares of the swing

@@ -1,4 +1,4 @@
-// Alpha-power driver model against hand calculations
+// Saturating driver model against hand calculations
 #include "dcalc/dmp.h"
 #include "liberty/liberty.h"
 #include "rc/response.h"
@@ -74,10 +74,32 @@ SyntheticTables synthetic_tables(double delay_span, double slew_span, double swi
     return synthetic_rows({spans, spans, spans}, swing_per_current);
 }
 
-// Spans of the alpha-power law with this knee, at 20/50/80% levels
+// Integral of du / (1 - (1 - u / knee)^4), flat at 1 past the knee, by
+// Simpson's rule on either side of the knee
+double hand_span(double knee, double lower, double upper)
+{
+    auto inverse = [&](double remaining) {
+        double x = std::min(remaining / knee, 1.0);
+        return 1.0 / (1.0 - std::pow(1.0 - x, 4));
+    };
+    auto simpson = [&](double from, double to) {
+        if (!(to > from))
+            return 0.0;
+        const int intervals = 4000;
+        double width = (to - from) / intervals;
+        double sum = inverse(from) + inverse(to);
+        for (int i = 1; i < intervals; ++i)
+            sum += (i % 2 == 1 ? 4.0 : 2.0) * inverse(from + i * width);
+        return sum * width / 3.0;
+    };
+    double knee_point = std::clamp(knee, lower, upper);
+    return simpson(lower, knee_point) + simpson(knee_point, upper);
+}
+
+// Spans of the characteristic with this knee, at 20/50/80% levels
 Spans knee_spans(double knee)
 {
-    return {dcalc::span_time(knee, 0.5, 1.0), dcalc::span_time(knee, 0.2, 0.8)};
+    return {hand_span(knee, 0.5, 1.0), hand_span(knee, 0.2, 0.8)};
 }
 
 // The same table with its slew index written from the largest slew down
@@ -131,7 +153,7 @@ double hand_current(double knee, double resistance, double difference)
     if (knee <= 0.0)
         return difference / resistance;
     double x = std::min(std::abs(difference) / knee, 1.0);
-    double current = knee / (2.0 * resistance) * (2.0 * x - x * x);
+    double current = knee / (4.0 * resistance) * (1.0 - std::pow(1.0 - x, 4));
     return difference < 0.0 ? -current : current;
 }
 
@@ -186,7 +208,8 @@ rc::Crossings hand_crossings(const rc::RampSource& source, double capacitance, c
 
 }  // namespace
 
-// Knee 0.5 and 1 kohm: saturation at 0.25 mA per volt of swing
+// Knee 0.5 and 1 kohm: saturation at 0.5 / 4 kohm = 0.125 mA per volt of
+// swing, and the slope at zero 0.125 mA 4 / 0.5 = 1 mA/V, so 1 kohm
 TEST(Saturating, ElementCurrentByHand)
 {
     rc::RampSource source = element(0.5, 1000.0);
@@ -196,31 +219,32 @@ TEST(Saturating, ElementCurrentByHand)
     EXPECT_DOUBLE_EQ(zero.current, 0.0);
     EXPECT_DOUBLE_EQ(zero.slope, 1e-3);
 
-    // x = 0.5: 0.25 mA (1 - 0.25), slope 0.25 mA (2 - 1) / 0.5
+    // x = 0.5: 0.125 mA (1 - 0.5^4) and 0.125 mA 4 (0.5^3) / 0.5
     rc::ElementCurrent half = rc::element_current(source, 0.25);
-    EXPECT_DOUBLE_EQ(half.current, 0.1875e-3);
-    EXPECT_DOUBLE_EQ(half.slope, 0.5e-3);
+    EXPECT_DOUBLE_EQ(half.current, 0.1171875e-3);
+    EXPECT_DOUBLE_EQ(half.slope, 0.125e-3);
 
     // x = 1 and x = 2, saturated
     rc::ElementCurrent knee = rc::element_current(source, 0.5);
-    EXPECT_DOUBLE_EQ(knee.current, 0.25e-3);
+    EXPECT_DOUBLE_EQ(knee.current, 0.125e-3);
     EXPECT_DOUBLE_EQ(knee.slope, 0.0);
     rc::ElementCurrent beyond = rc::element_current(source, 1.0);
-    EXPECT_DOUBLE_EQ(beyond.current, 0.25e-3);
+    EXPECT_DOUBLE_EQ(beyond.current, 0.125e-3);
     EXPECT_DOUBLE_EQ(beyond.slope, 0.0);
 
     // odd current, even slope
     rc::ElementCurrent negative = rc::element_current(source, -0.25);
-    EXPECT_DOUBLE_EQ(negative.current, -0.1875e-3);
-    EXPECT_DOUBLE_EQ(negative.slope, 0.5e-3);
+    EXPECT_DOUBLE_EQ(negative.current, -0.1171875e-3);
+    EXPECT_DOUBLE_EQ(negative.slope, 0.125e-3);
     rc::ElementCurrent negative_saturated = rc::element_current(source, -0.8);
-    EXPECT_DOUBLE_EQ(negative_saturated.current, -0.25e-3);
+    EXPECT_DOUBLE_EQ(negative_saturated.current, -0.125e-3);
     EXPECT_DOUBLE_EQ(negative_saturated.slope, 0.0);
 
-    // x = 0.3: 0.25 mA (0.6 - 0.09) and 0.25 mA (2 - 0.6) / 0.5
+    // x = 0.3: 0.125 mA (1 - 0.7^4) = 0.125 mA (1 - 0.2401) and
+    // 0.125 mA 4 (0.7^3) / 0.5 = 0.125 mA 4 0.343 / 0.5
     rc::ElementCurrent inside = rc::element_current(source, 0.15);
-    EXPECT_DOUBLE_EQ(inside.current, 0.1275e-3);
-    EXPECT_DOUBLE_EQ(inside.slope, 0.7e-3);
+    EXPECT_DOUBLE_EQ(inside.current, 0.0949875e-3);
+    EXPECT_DOUBLE_EQ(inside.slope, 0.343e-3);
 }
 
 TEST(Saturating, ZeroKneeIsAResistor)
@@ -233,8 +257,9 @@ TEST(Saturating, ZeroKneeIsAResistor)
     }
 }
 
-// Knee 0.5 and 1 kohm again: the drive is the ramp times 0.25 mA (2x - x^2)
-// at x = (1 - pin) / 0.5, and without a knee (ramp - pin) / 1 kohm
+// Knee 0.5 and 1 kohm again: the drive is the ramp times
+// 0.125 mA (1 - (1 - x)^4) at x = (1 - pin) / 0.5, and without a knee
+// (ramp - pin) / 1 kohm
 TEST(Saturating, DriverCurrentByHand)
 {
     rc::RampSource source = element(0.5, 1000.0);
@@ -243,19 +268,19 @@ TEST(Saturating, DriverCurrentByHand)
     EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.0, 0.0), 0.0);
     EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.0, 0.3), 0.0);
 
-    // half on, saturated at 0.8 remaining: 0.5 * 0.25 mA
-    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 0.2), 0.125e-3);
+    // half on, saturated at 0.8 remaining: 0.5 * 0.125 mA
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 0.2), 0.0625e-3);
 
-    // half on, 0.25 remaining (x = 0.5): 0.5 * 0.25 mA * 0.75
-    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 0.75), 0.09375e-3);
+    // half on, 0.25 remaining (x = 0.5): 0.5 * 0.125 mA * 0.9375
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 0.75), 0.05859375e-3);
 
-    // fully on, 0.15 remaining (x = 0.3): 0.25 mA * 0.51
-    EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 0.85), 0.1275e-3);
+    // fully on, 0.15 remaining (x = 0.3): 0.125 mA * 0.7599
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 0.85), 0.0949875e-3);
 
     // Past the rail the remaining voltage is -0.25 (x = -0.5), so the drive
-    // pulls back: -0.25 mA * 0.75, halved at half the ramp
-    EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 1.25), -0.1875e-3);
-    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 1.25), -0.09375e-3);
+    // pulls back: -0.125 mA * 0.9375, halved at half the ramp
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 1.25), -0.1171875e-3);
+    EXPECT_DOUBLE_EQ(rc::driver_current(source, 0.5, 1.25), -0.05859375e-3);
 
     // the pin at the rail takes nothing
     EXPECT_DOUBLE_EQ(rc::driver_current(source, 1.0, 1.0), 0.0);
@@ -274,15 +299,27 @@ TEST(Saturating, SpanTimeByHand)
     EXPECT_NEAR(dcalc::span_time(0.1, 0.2, 0.8), 0.6, 1e-12);
 
     // Saturated from 0.8 down to the knee at 0.5, 0.3. Below it the current
-    // is 2x - x^2 with x = u / 0.5, so the rest is 0.5 times the integral of
-    // dx / (x (2 - x)) from 0.4 to 1, which is [ln(x / (2 - x)) / 2] there,
-    // (0 - ln 0.25) / 2. That gives 0.3 + 0.25 ln 4.
-    EXPECT_NEAR(dcalc::span_time(0.5, 0.2, 0.8), 0.3 + 0.25 * std::log(4.0), 1e-12);
+    // is 1 - (1 - x)^4 with x = u / 0.5, so the rest is 0.5 times the
+    // integral of dx / (1 - (1 - x)^4) from 0.4 to 1. With y = 1 - x that is
+    // dy / (1 - y^4) = (dy / (1 - y^2) + dy / (1 + y^2)) / 2 from 0 to 0.6,
+    // or (atanh 0.6 + atan 0.6) / 2, and atanh 0.6 = ln(1.6 / 0.4) / 2 = ln 2.
+    // That gives 0.3 + 0.25 (ln 2 + atan 0.6) = 0.6084.
+    EXPECT_NEAR(dcalc::span_time(0.5, 0.2, 0.8), 0.3 + 0.25 * (std::log(2.0) + std::atan(0.6)), 1e-12);
 
-    // below the knee throughout: knee [ln(x / (2 - x)) / 2] from x = 0.2 / knee to 0.8 / knee
+    // Below the knee throughout, from x = 0.2 / 4 to 0.8 / 4, so y from 0.95
+    // down to 0.8: 4 (atanh 0.95 + atan 0.95 - atanh 0.8 - atan 0.8) / 2,
+    // with atanh 0.95 = ln 39 / 2 and atanh 0.8 = ln 9 / 2
     double knee = 4.0;
-    double below = 0.5 * knee * (std::log(0.2 / 1.8) - std::log(0.05 / 1.95));
+    double below = 0.5 * knee * (0.5 * std::log(39.0) + std::atan(0.95) - 0.5 * std::log(9.0) - std::atan(0.8));
     EXPECT_NEAR(dcalc::span_time(knee, 0.2, 0.8), below, 1e-12);
+
+    // the primitive against Simpson's rule, with the knee inside the span and above it
+    for (double other_knee : {0.65, 1.3}) {
+        EXPECT_NEAR(dcalc::span_time(other_knee, 0.5, 1.0), hand_span(other_knee, 0.5, 1.0), 1e-12)
+            << "knee " << other_knee;
+        EXPECT_NEAR(dcalc::span_time(other_knee, 0.2, 0.8), hand_span(other_knee, 0.2, 0.8), 1e-12)
+            << "knee " << other_knee;
+    }
 }
 
 TEST(Saturating, SpanTimeRejectsInvalidArguments)
@@ -298,7 +335,7 @@ TEST(Saturating, SpanTimeRejectsInvalidArguments)
     EXPECT_THROW(dcalc::span_time(0.5, 0.2, not_a_number), Error);
 }
 
-// A = VDD / I_saturation of 3 kohm, so R = knee A / 2
+// A = VDD / I_saturation of 3 kohm, so R = knee A / 4
 TEST(Saturating, CharacteristicRecoversKneeAndResistance)
 {
     double swing_per_current = 3000.0;
@@ -309,7 +346,7 @@ TEST(Saturating, CharacteristicRecoversKneeAndResistance)
 
         EXPECT_EQ(dcalc::characteristic_name(result.kind), "saturating") << "knee " << knee;
         EXPECT_NEAR(result.knee, knee, 1e-6);
-        EXPECT_NEAR(result.resistance, 0.5 * knee * swing_per_current, 1e-6 * 0.5 * knee * swing_per_current)
+        EXPECT_NEAR(result.resistance, 0.25 * knee * swing_per_current, 1e-6 * 0.25 * knee * swing_per_current)
             << "knee " << knee;
         EXPECT_NEAR(result.slope_ratio, spans.slew / spans.delay, 1e-9);
         EXPECT_DOUBLE_EQ(result.fit_slew, 20 * pico);
@@ -432,7 +469,7 @@ TEST(Saturating, CharacteristicComesFromTheSmallestSlew)
     dcalc::OutputCharacteristic expected = dcalc::output_characteristic(first_row.tables(), edge);
     expect_same_characteristic(result, expected);
     EXPECT_NEAR(result.knee, 0.5, 1e-6);
-    EXPECT_NEAR(result.resistance, 0.5 * 0.5 * 3000.0, 1e-6 * 750.0);
+    EXPECT_NEAR(result.resistance, 0.25 * 0.5 * 3000.0, 1e-6 * 375.0);
     EXPECT_GT(std::abs(dcalc::output_characteristic(second_row.tables(), edge).knee - result.knee), 0.1);
 
     // held for a lookup at any input slew
@@ -496,15 +533,14 @@ TEST(Saturating, CharacteristicUsesTheTwoLargestLoads)
 
     // the knee gives that ratio back, and the delay slope sets the resistance
     double knee = result.knee;
-    EXPECT_NEAR(dcalc::span_time(knee, 0.2, 0.8) / dcalc::span_time(knee, 0.5, 1.0), 130.0 / 96.0, 1e-9);
-    double swing_per_current = (96 * pico / (90 * femto)) / dcalc::span_time(knee, 0.5, 1.0);
-    EXPECT_NEAR(result.resistance, 0.5 * knee * swing_per_current, 1e-9 * result.resistance);
+    EXPECT_NEAR(hand_span(knee, 0.2, 0.8) / hand_span(knee, 0.5, 1.0), 130.0 / 96.0, 1e-9);
+    double swing_per_current = (96 * pico / (90 * femto)) / hand_span(knee, 0.5, 1.0);
+    EXPECT_NEAR(result.resistance, 0.25 * knee * swing_per_current, 1e-9 * result.resistance);
 }
 
 // The reader takes only increasing indices, but the fit must not depend on
-// it. This fails at present: fit_slew reads 20 ps, but the table lookup
-// assumes an increasing index and extrapolates to 20 ps from the 300 and
-// 80 ps rows, which gives a slope ratio of 0.873 and fallback_current_source.
+// it: a lookup that assumed an increasing index would extrapolate to 20 ps
+// from the 300 and 80 ps rows and give a slope ratio of 0.873
 TEST(Saturating, DescendingSlewIndexFitsAtTheSmallestSlew)
 {
     SyntheticTables synthetic =
@@ -533,14 +569,14 @@ TEST(Saturating, LoadsInIndexOneFitTheSame)
     EXPECT_NEAR(result.knee, 0.5, 1e-6);
 }
 
-// Knee 0.5 and 280 ohm into 100 fF: the step alone spans 20% to 80% in
-// 100 fF 1120 ohm (0.3 + 0.25 ln 4) = 72.4 ps
+// Knee 0.5 and 280 ohm into 50 fF: the step alone spans 20% to 80% in
+// 50 fF (4 280 / 0.5 ohm) (0.3 + 0.25 (ln 2 + atan 0.6)) = 68.1 ps
 TEST(Saturating, FittedRampReproducesTheTable)
 {
     dcalc::OutputCharacteristic characteristic;
     characteristic.knee = 0.5;
     characteristic.resistance = 280.0;
-    double load = 100 * femto;
+    double load = 50 * femto;
     dcalc::EdgeLevels edge = rising_levels();
     double delay = 120 * pico;
 
@@ -563,15 +599,17 @@ TEST(Saturating, FittedRampReproducesTheTable)
         // The fit has two free figures, the middle and the spread, so the
         // slew levels need not sit evenly about the middle, and they do not.
         // The drive is weak while the ramp turns it on, so the middle falls
-        // 4.5 to 5% of the slew after the midpoint of the slew levels.
+        // 7.5% of the slew after the midpoint of the slew levels.
         double offset = (delay - 0.5 * (lower + upper)) / slew;
-        EXPECT_GT(offset, 0.04) << "slew " << slew / pico << " ps";
-        EXPECT_LT(offset, 0.055) << "slew " << slew / pico << " ps";
+        EXPECT_GT(offset, 0.07) << "slew " << slew / pico << " ps";
+        EXPECT_LT(offset, 0.08) << "slew " << slew / pico << " ps";
     }
 }
 
-// A 50 ps table slew is faster than the 72.4 ps step, so the resistance
-// is scaled by 50 / 72.4
+// Knee 0.5 and 280 ohm into 100 fF: the step alone spans 20% to 80% in
+// 100 fF (4 280 / 0.5 ohm) (0.3 + 0.25 (ln 2 + atan 0.6)) = 136.3 ps. A
+// 50 ps table slew is faster, so the resistance is scaled by 50 / 136.3 to
+// 102.7 ohm.
 TEST(Saturating, FastTableSlewLimitsTheResistance)
 {
     dcalc::OutputCharacteristic characteristic;
@@ -587,9 +625,9 @@ TEST(Saturating, FastTableSlewLimitsTheResistance)
     EXPECT_EQ(fit.source.duration, 0.0);
     EXPECT_EQ(fit.source.knee, 0.5);
 
-    // slew = C (2 R / knee) span_time(knee, 0.2, 0.8)
-    double span = 0.3 + 0.25 * std::log(4.0);
-    double resistance = slew * 0.5 / (2.0 * load * span);
+    // slew = C (4 R / knee) span_time(knee, 0.2, 0.8)
+    double span = 0.3 + 0.25 * (std::log(2.0) + std::atan(0.6));
+    double resistance = slew * 0.5 / (4.0 * load * span);
     // the fit's own RK4 interpolates its crossings linearly, good to about 2e-4
     EXPECT_NEAR(fit.source.resistance, resistance, 1e-3 * resistance);
     EXPECT_LT(fit.source.resistance, 0.75 * 280.0);

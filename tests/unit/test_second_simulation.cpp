@@ -338,15 +338,18 @@ rc::Tree met1_ladder()
 }
 
 // Current of the drive as a B-source expression, in amperes: the ramp's
-// share times I_saturation y (2 - |y|), with y the remaining voltage over
-// the knee, clamped to [-1, 1] so that it is odd and flat past the knee.
-// remaining is an expression in shares of the swing.
+// share times I_saturation = swing knee / (4 R) times
+// y (2 - |y|) (1 + (1 - |y|)^2), which is 1 - (1 - |y|)^4 with the sign of
+// y. Here y is the remaining voltage over the knee, clamped to [-1, 1] so
+// that the current is odd and flat past the knee, and remaining is an
+// expression in shares of the swing.
 std::string drive_expression(const rc::RampSource& source, double swing, const std::string& ramp,
                              const std::string& remaining)
 {
     std::string clamped = "max(-1, min(1, (" + remaining + ") / " + number(source.knee) + "))";
-    return number(swing * source.knee / (2.0 * source.resistance)) + " * v(" + ramp + ") * " + clamped + " * (2 - abs(" +
-           clamped + "))";
+    std::string below = "(1 - abs(" + clamped + "))";
+    return number(swing * source.knee / (4.0 * source.resistance)) + " * v(" + ramp + ") * " + clamped + " * (2 - abs(" +
+           clamped + ")) * (1 + " + below + " * " + below + ")";
 }
 
 // The deck's edge falls from 1 V to 0, so each level is read at 1 - share
@@ -485,9 +488,8 @@ TEST(SecondSimulation, SaturatingDriverMatchesNgspice)
     rc::Crossings spice_far{measured.at("far_lower"), measured.at("far_middle"), measured.at("far_upper")};
 
     // 0.2% or 0.3 ps: trapezoidal steps on both sides. Under the drive the
-    // pin crosses its middle 3 ps after the ramp's end, which falls in the
-    // tail's opening tenth (1.4 ps steps); with 14 ps steps there it came
-    // out 0.42 ps late.
+    // pin crosses its middle 138 ps after the ramp's end, which falls in the
+    // tail's opening tenth (2.2 ps steps).
     const double relative = 0.002;
     const double absolute = 0.3e-12;
     Agreement agreement;

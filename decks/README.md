@@ -96,5 +96,6 @@ EDGE is the driver's output edge. Every net's ramps start together, and the
 falling ramps wait for the slowest net to settle. The step and the length of
 each half come from the driver's Liberty tables at each net's slew and load
 (doc/bench.md, Time step and windows), and a far end that is not within 1%
-of its rail at the end of a half fails the deck. One deck per driver also
-runs at a quarter of its step, as `deck_finer_step.spice` in its folder.
+of its rail at the end of a half fails the deck. The first case of one deck
+per driver also runs at a quarter of its step, as `deck_finer_step.spice` in
+its folder.

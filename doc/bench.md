@@ -79,10 +79,12 @@ delay. The deck's largest step is a hundredth of the fastest net's edge, and
 its halves last as long as the slowest net's settling. A far end not within
 1% of its rail at the end of a half still fails the deck.
 
-Once per driver, the tuning deck on met1 (which holds the 2 mm net) runs
-again at a quarter of its step, and every measured result of the two runs
-must agree to 0.1%; the bench fails otherwise. `nets.txt` prints the largest
-change of each driver.
+Once per driver, the first case of the tuning deck on met1 (which holds the
+2 mm net) runs again at a quarter of its step, and every result that case
+measures must agree with the deck's own to 0.1%; the bench fails otherwise.
+One case keeps the check's cost near that of one more deck, where the whole
+of mux2_4's six cases at a quarter step cost 300 CPU seconds. `nets.txt`
+prints the largest change of each driver.
 
 ## Comparison
 

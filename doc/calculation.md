@@ -97,7 +97,8 @@ gained points for it (decks/README.md, Grids). These figures are from our
 ngspice runs on the build of the first commit of this change, with the
 grids as they were.
 
-We tried three searches on the bench's tuning points with the new grids:
+We tried three searches on the bench's tuning points with the new grids and
+the square-law characteristic then in use (next section):
 the linear one, a charge match behind the characteristic with the ramp in
 front of it, and the drive. The drive had the lowest worst ratio in driver
 delay (0.976 against 0.999 and 0.996) and in driver-pin slew (0.753 against
@@ -119,15 +120,16 @@ early, where the real device is much stronger than that average. With the
 linear Rd, the first bench run gave driver-pin slews up to 39% slow (inv_6
 falling on 2 mm of met1).
 
-We use the alpha-power law's output characteristic: with x the remaining
-voltage over the knee, the current is Isat·(2x − x²) below the knee and
-Isat above it. We take both parameters from the driver's own tables between
-their two largest loads, at the smallest slew of the table, where the input
-is over long before the output moves. There the delay slope is the integral
-of VDD/I over the remaining voltage from 100% down to the middle level, and
-the slew slope the same integral across the slew levels. Their ratio depends
-on the knee alone, from 1.2 for a current source to 2.0 for a resistor at
-20/50/80% thresholds, and the delay slope then gives Isat.
+The output characteristic has two parameters: with x the remaining voltage
+over the knee, the current is Isat·(1 − (1 − x)⁴) below the knee and Isat
+above it, and R = knee/(4·Isat) is its slope at zero. We take both
+parameters from the driver's own tables between their two largest loads, at
+the smallest slew of the table, where the input is over long before the
+output moves. There the delay slope is the integral of VDD/I over the
+remaining voltage from 100% down to the middle level, and the slew slope the
+same integral across the slew levels. Their ratio depends on the knee alone,
+from 1.2 for a current source to 2.0 for a resistor at 20/50/80%
+thresholds, and the delay slope then gives Isat.
 
 The characteristic belongs to the arc and edge. It is fitted once, cached,
 and held for every input slew. Fitted at the arc's own slew, as we first
@@ -149,10 +151,41 @@ ratio. A fall-back never ends the run.
 
 | Arc at tt (our Liberty) | Slope ratio | Knee | Slope resistance |
 |---|---|---|---|
-| inv_6 A, falling | 1.316 | 0.535 | 286 Ω |
-| inv_6 A, rising | 1.425 | 0.683 | 830 Ω |
-| nand3_2 A, falling | 1.345 | 0.576 | 2.18 kΩ |
-| mux2_4 A0, falling | 1.311 | 0.527 | 423 Ω |
+| inv_6 A, falling | 1.316 | 0.882 | 235 Ω |
+| inv_6 A, rising | 1.425 | 1.212 | 717 Ω |
+| nand3_2 A, falling | 1.345 | 0.969 | 1.82 kΩ |
+| mux2_4 A0, falling | 1.311 | 0.865 | 346 Ω |
+
+A knee above 1 (the rising edges) means that the stage never saturates
+within the swing, which the pull-up's own DC current bears out below.
+
+### Why the fourth power
+
+We first used the alpha-power law's Isat·(2x − x²). Fitted from the tables
+it is 11 to 17% under the extracted cell's own output current at small
+remaining voltage, so the tail of a driver pin's edge on a resistive net
+came out slow (inv_6 falling into 2 mm of met1, driver-pin slew +9.7% at
+0.3 ns). The table below compares each shape, fitted from our tt tables,
+with an ngspice DC sweep of the extracted inv_6, the input at its final
+level and the output held at each voltage from its rail.
+
+| Remaining voltage | 0.1 V | 0.2 V | 0.4 V | 0.8 V | 1.2 V | 1.8 V |
+|---|---|---|---|---|---|---|
+| ngspice, pull-down | 399 µA | 740 µA | 1245 µA | 1547 µA | 1653 µA | 1777 µA |
+| 2x − x² (knee 0.535) | −17% | −15% | −11% | +6% | +2% | −5% |
+| 1 − (1 − x)³ (knee 0.706) | −8% | −8% | −8% | +3% | +2% | −5% |
+| 1 − (1 − x)⁴ (knee 0.882) | −3% | −5% | −7% | +3% | +2% | −5% |
+| ngspice, pull-up | 135 µA | 254 µA | 439 µA | 630 µA | 715 µA | 802 µA |
+| 1 − (1 − x)⁴ (knee 1.212) | −4% | −4% | −4% | +1% | +2% | −5% |
+
+On the bench's tuning points, with the drive and the new grids, the worst
+ratio over every arc edge but inv_6 falling was 0.976, 0.986 and 0.989 in
+driver delay for powers 2, 3 and 4, and at most 0.900 in the other figures;
+inv_6 falling came to 1.96, 1.36 and 1.11. Powers of 5 and more put the knee
+past the swing for the falling edges as well, with no saturation left, and
+were not taken. We kept the fourth power for its fit to the device and its
+tuning figures. These runs share one set of ngspice results, and the DC
+sweep is a scratch run of the extracted cell, not a committed test.
 
 A cell whose output stage is driven by an internal node needs loads large
 enough that the output edge is much slower than that node. mux2_4's falling
@@ -184,7 +217,7 @@ The driver fitted at the final Ceff drives the whole tree. The nodal
 equations are stepped with the trapezoidal rule and one sparse LDLT per step
 size: 400 steps over the ramp, so its corner falls on a step, and 300 over a
 tail of six times the slowest Elmore delay from the source, with the driver
-taken at its large-signal resistance 2R/knee. Under a drive, each step
+taken at its large-signal resistance VDD/Isat = 4R/knee. Under a drive, each step
 solves the driver pin alone by bisection, because the rest of the net
 answers linearly to the driver's current, and the tail opens with a tenth
 of its window at the same 300 steps, because the pin often crosses its
@@ -262,13 +295,14 @@ and in far-end slew in 16, and OpenSTA's is nearer in driver delay in 11.
 | Elmore delay | `Lesson.ElmoreAtReceiverMatchesHandFigure`: R·(C/2 + Cpin) |
 | y1, y2, y3 | `Moments` tests: a sparse nodal solve on a branched net, and a one-resistor case by hand |
 | C2, R, C1 | `Lesson.PiValuesToTheirRounding`: a dense nodal solve of the ladder and the lesson's 29.8 fF, 590.4 Ω and 144.8 fF |
-| Ceff and driver delay | `Lesson.BufTwoRisingCeffMatchesHandComputation`: the same equations worked independently from four quoted points of buf_2's rise tables, to 0.1 fF and 0.05 ps |
-| wire delay, driver-pin and far-end slew | `SecondSimulation`: ngspice on the same ladder and linear driver, to 0.5% or 0.5 ps; the saturating driver as a behavioural source on the 2 mm met1 ladder, to 0.3 ps or 0.2%; two bench nets under an ideal ramp, to 0.1 ps or 0.5% |
-| output characteristic and its fit | `Saturating` tests: the current, the span integrals and the knee and resistance recovered from synthetic tables by hand, and the fitted ramp checked by an independent RK4 |
-| receiver delay and input slew | `Lesson.ReceiverDelayByHand` and the Ceff test: bilinear lookups by hand on quoted points |
-| search limits | `Dmp` tests: both bracketing starts, the iteration limit, a Ceff past the grid, a lumped net, a short net on a weak driver |
+| Ceff and driver delay, linear search | `Lesson.BufTwoRisingLinearCeffMatchesHandComputation`: the linear-Rd equations worked independently from four quoted points of buf_2's rise tables, to 0.1 fF and 0.05 ps |
+| Ceff and driver delay, drive search | `SecondSimulation.LessonDriveCeffMatchesNgspice`: the fitted drive as a behavioural source in ngspice into the lesson's pi and into one capacitor of the final Ceff, to 0.5% in Ceff and 0.5 ps in the table delay and slew; `Saturating.PiMiddleMatchesAHandIntegration` against an independent integration |
+| wire delay, driver-pin and far-end slew | `SecondSimulation`: ngspice on the same ladder and linear driver, to 0.5% or 0.5 ps; the drive as a behavioural source on the 2 mm met1 ladder, to 0.3 ps or 0.2%; two bench nets under an ideal ramp, to 0.1 ps or 0.5% |
+| output characteristic and its fit | `Saturating` tests: the current, the span integrals against Simpson's rule, the knee and resistance recovered from synthetic tables by hand, the fit at the smallest slew row and between the two largest loads, each fall-back kind and the ratio limits just inside and past, and the fitted drive checked by an independent RK4 |
+| characteristic in the report | `Report` tests: the ratio beside the knee, and each fall-back flagged in the text and the CSV |
+| receiver delay and input slew | `Lesson.ReceiverDelayByHand` and the linear Ceff test: bilinear lookups by hand on quoted points |
+| search limits | `Dmp` tests: both bracketing starts, the iteration limit, a Ceff past the grid, a lumped net, a short net on a weak driver, the drive search converging on the lesson's driver |
 
 The planted faults `pi_c1_c2_swapped` (C1 and C2 swapped in the pi
 reduction) and `dmp_rise_fall_swapped` (each output edge takes the other
-edge's tables) fail the bench's driver delay at the unseen points, and still
-fail the lesson test.
+edge's tables) fail the bench's driver delay at the unseen points.
