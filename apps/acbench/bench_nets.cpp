@@ -553,6 +553,17 @@ double check_step(const std::map<std::string, double>& values, const std::map<st
     return worst;
 }
 
+void check_claimable(const dcalc::OutputCharacteristic& characteristic, const std::string& where)
+{
+    if (characteristic.fallback())
+        throw Error(where + " falls back to the linear driver (" + dcalc::characteristic_name(characteristic.kind) +
+                    "); list it on the pending list");
+    if (characteristic.saturating() && !characteristic.settled)
+        throw Error(where + ": its output characteristic has not settled (slope ratio " +
+                    fixed(characteristic.slope_ratio, 3) + " against " + fixed(characteristic.previous_ratio, 3) +
+                    " over the loads below); extend its load index or list it on the pending list");
+}
+
 namespace {
 
 // OpenSTA's figures by case, instance, edge, figure and load pin
@@ -1015,6 +1026,10 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                     base.side_state = side_text(plan.cases[c].side);
                     base.edge = edge;
                     base.claimed = is_claimed({options.corner, base.driver, arc.related_pin, arc.timing_sense, edge});
+                    if (base.claimed)
+                        check_claimable(calculated.ceff.characteristic,
+                                        "deck " + plan.name + ": claimed arc " + base.driver + " " +
+                                            arc.related_pin + " " + arc.timing_sense + " " + edge);
 
                     auto add = [&](const std::string& figure, const std::string& load_pin, const std::string& measure,
                                    double ours, double derate) {

@@ -116,6 +116,10 @@ void check_settled(const DeckPlan& plan, const std::map<std::string, double>& va
 // grid and every far-end slew inside the receiver's slew index (seconds)
 void check_edge(const timing::EdgeResult& edge, const std::vector<double>& receiver_slews, const std::string& where);
 
+// A claimed arc must be timed by a settled saturating or resistor-like
+// characteristic: a fall-back or an unsettled fit fails the run
+void check_claimable(const dcalc::OutputCharacteristic& characteristic, const std::string& where);
+
 struct NetsOptions {
     std::string corner = "tt";
     std::vector<std::string> sets;               // empty for every set of the description

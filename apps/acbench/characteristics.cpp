@@ -73,6 +73,13 @@ int LibraryCharacteristics::fallbacks() const
     }));
 }
 
+int LibraryCharacteristics::unsettled() const
+{
+    return static_cast<int>(std::count_if(edges.begin(), edges.end(), [](const ArcCharacteristic& edge) {
+        return edge.characteristic.saturating() && !edge.characteristic.settled;
+    }));
+}
+
 double LibraryCharacteristics::share(int count) const
 {
     return edges.empty() ? 0.0 : 100.0 * count / static_cast<double>(edges.size());
@@ -157,7 +164,7 @@ void write_characteristics(const LibraryCharacteristics& result, bool summary_on
                 << optional_fixed(characteristic.knee, 3) << std::setw(12)
                 << optional_fixed(characteristic.resistance, 1) << std::setw(12)
                 << fixed(characteristic.fit_slew * 1e12, 2) << "  " << dcalc::characteristic_name(characteristic.kind)
-                << "\n";
+                << (characteristic.saturating() && !characteristic.settled ? ", not settled" : "") << "\n";
         }
     }
 
@@ -172,11 +179,18 @@ void write_characteristics(const LibraryCharacteristics& result, bool summary_on
     for (CharacteristicKind kind : every_kind)
         row(dcalc::characteristic_name(kind), result.count(kind));
     row("fallback, linear Rd", result.fallbacks());
+    row("saturating, not settled", result.unsettled());
 
     out << "fallback arc edges: " << result.fallbacks() << "\n";
     for (const ArcCharacteristic& edge : result.edges) {
         if (edge.characteristic.fallback())
             out << "  " << edge.name() << "  " << dcalc::characteristic_name(edge.characteristic.kind) << "\n";
+    }
+    out << "not settled arc edges: " << result.unsettled() << "\n";
+    for (const ArcCharacteristic& edge : result.edges) {
+        if (edge.characteristic.saturating() && !edge.characteristic.settled)
+            out << "  " << edge.name() << "  ratio " << fixed(edge.characteristic.slope_ratio, 3) << " against "
+                << fixed(edge.characteristic.previous_ratio, 3) << " below\n";
     }
 }
 

@@ -28,6 +28,7 @@ struct LibraryCharacteristics {
 
     int count(dcalc::CharacteristicKind kind) const;
     int fallbacks() const;
+    int unsettled() const;                       // saturating, but not settled
 
     // percent of every arc edge
     double share(int count) const;

@@ -15,6 +15,10 @@ namespace {
 
 constexpr int bisection_steps = 200;
 
+// Trapezoidal steps of the pi behind a drive, over its ramp and per
+// settling time constant
+constexpr double pi_steps = 2000.0;
+
 // Below this the near capacitor of the pi is left out of its equations
 constexpr double smallest_near_capacitance = 1e-20;
 
@@ -325,14 +329,27 @@ OutputCharacteristic output_characteristic(const DriverTables& tables, const Edg
         return table.values[first][second];
     };
 
-    double span = result.large_load - result.small_load;
-    double delay_slope = (entry(delay, large) - entry(delay, small)) / span;
-    double slew_slope = edge.derate * (entry(slew, large) - entry(slew, small)) / span;
+    auto ratio_between = [&](std::size_t lower, std::size_t upper) {
+        double span = loads[upper] - loads[lower];
+        double delay_slope = (entry(delay, upper) - entry(delay, lower)) / span;
+        double slew_slope = edge.derate * (entry(slew, upper) - entry(slew, lower)) / span;
+        return std::make_pair(delay_slope, slew_slope);
+    };
+    auto [delay_slope, slew_slope] = ratio_between(small, large);
     if (!(delay_slope > 0.0) || !(slew_slope > 0.0)) {
         result.kind = CharacteristicKind::fallback_slopes;
         return result;
     }
     result.slope_ratio = slew_slope / delay_slope;
+
+    // settled when the interval below gives nearly the same ratio
+    if (order.size() >= 3) {
+        auto [below_delay, below_slew] = ratio_between(order[order.size() - 3], small);
+        if (below_delay > 0.0 && below_slew > 0.0) {
+            result.previous_ratio = below_slew / below_delay;
+            result.settled = std::abs(result.slope_ratio - result.previous_ratio) <= settling_share * result.slope_ratio;
+        }
+    }
 
     // a resistor's and a current source's own tables land on their ratios only to rounding
     if (result.slope_ratio >= resistor_ratio(edge) * (1.0 - 1e-9)) {
@@ -460,32 +477,51 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
 
 PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source, double level)
 {
-    if (!(pi.c2 > smallest_near_capacitance) || !(pi.c1 > 0.0) || !(pi.resistance > 0.0))
-        throw Error("saturating pi: needs both capacitors and the resistor");
+    if (!(pi.c2 >= 0.0) || !(pi.c1 > 0.0) || !(pi.resistance > 0.0))
+        throw Error("saturating pi: needs a far capacitor and the resistor, and no negative near one");
+    if (!(source.knee > 0.0) || !(source.resistance > 0.0))
+        throw Error("saturating pi: the driver has no characteristic");
+
+    // Trapezoidal steps, the near node solved by bisection as in the tree
+    // response, so a near capacitor far below C1 (or none) stays stable
     double large_signal = rc::characteristic_power * source.resistance / source.knee;
-    double fast = std::min(pi.resistance * pi.c1 * pi.c2 / (pi.c1 + pi.c2), large_signal * pi.c2);
-    double step = fast / 8.0;
+    double settle = large_signal * pi.total() + pi.resistance * pi.c1;
+    double step = settle / pi_steps;
     if (source.duration > 0.0)
-        step = std::min(step, source.duration / 400.0);
+        step = std::min(step, source.duration / pi_steps);
+    double limit = source.duration + 100.0 * settle;
     auto ramp = [&](double time) {
         return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
     };
-    auto rate = [&](double time, double near, double far, double& near_rate, double& far_rate) {
-        double wire = (near - far) / pi.resistance;
-        near_rate = (rc::driver_current(source, ramp(time), near) - wire) / pi.c2;
-        far_rate = wire / pi.c1;
-    };
 
+    double half_conductance = 0.5 / pi.resistance;
+    double far_capacitance = pi.c1 / step;
+    double share_to_far = half_conductance / (far_capacitance + half_conductance);
     double time = 0.0, near = 0.0, far = 0.0;
-    double limit = source.duration + 100.0 * (large_signal * pi.total() + pi.resistance * pi.c1);
+    double current = rc::driver_current(source, ramp(time), near);
     while (time < limit) {
-        double a1, b1, a2, b2, a3, b3, a4, b4;
-        rate(time, near, far, a1, b1);
-        rate(time + 0.5 * step, near + 0.5 * step * a1, far + 0.5 * step * b1, a2, b2);
-        rate(time + 0.5 * step, near + 0.5 * step * a2, far + 0.5 * step * b2, a3, b3);
-        rate(time + step, near + step * a3, far + step * b3, a4, b4);
-        double next_near = near + step * (a1 + 2.0 * a2 + 2.0 * a3 + a4) / 6.0;
-        double next_far = far + step * (b1 + 2.0 * b2 + 2.0 * b3 + b4) / 6.0;
+        double next_time = time + step;
+        double next_ramp = ramp(next_time);
+        double far_base = (far * (far_capacitance - half_conductance) + half_conductance * near) /
+                          (far_capacitance + half_conductance);
+        auto residual = [&](double next_near) {
+            double next_far = far_base + share_to_far * next_near;
+            return pi.c2 / step * (next_near - near) - 0.5 * current -
+                   0.5 * rc::driver_current(source, next_ramp, next_near) + half_conductance * (near - far) +
+                   half_conductance * (next_near - next_far);
+        };
+        double low = near - 1.0;
+        double high = 2.0;
+        for (int i = 0; i < 100 && high - low > 1e-13; ++i) {
+            double middle = 0.5 * (low + high);
+            if (residual(middle) < 0.0)
+                low = middle;
+            else
+                high = middle;
+        }
+        double next_near = 0.5 * (low + high);
+        double next_far = far_base + share_to_far * next_near;
+
         if (next_near >= level) {
             double share = (level - near) / (next_near - near);
             PiState state;
@@ -495,7 +531,8 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
         }
         near = next_near;
         far = next_far;
-        time += step;
+        current = rc::driver_current(source, next_ramp, next_near);
+        time = next_time;
     }
     throw Error("saturating pi: the driver pin did not reach the middle level");
 }

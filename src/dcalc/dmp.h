@@ -75,6 +75,8 @@ struct OutputCharacteristic {
     double fit_slew = 0.0;                      // s, input slew of the row fitted
     double small_load = 0.0;                    // F, the two loads fitted
     double large_load = 0.0;
+    double previous_ratio = 0.0;                // over the load interval below, 0 without one
+    bool settled = false;                       // the two ratios agree to settling_share
 
     bool saturating() const { return kind == CharacteristicKind::saturating; }
     bool fallback() const;
@@ -83,7 +85,14 @@ struct OutputCharacteristic {
 // "saturating", "resistor", "fallback_current_source" and so on
 std::string characteristic_name(CharacteristicKind kind);
 
-// Slope ratios of the two ends of the alpha-power law at these levels
+// The slope ratio of a stage driven by an internal node still rises with
+// load: mux2_4 falling in ngspice gave 1.155, 1.278, 1.311 and 1.316 over
+// 0.2-0.5, 0.5-1, 1-2 and 2-4 pF, each change about a quarter of the last.
+// A ratio within 3% of the one over the interval below is then within about
+// 1% of its own stage's, and we call it settled.
+constexpr double settling_share = 0.03;
+
+// Slope ratios of the two ends of the characteristic at these levels
 double current_source_ratio(const EdgeLevels& edge);
 double resistor_ratio(const EdgeLevels& edge);
 

@@ -190,7 +190,7 @@ private:
             receiver(load, edge.rising);
             if (load.receiver_failed && !edge.failed) {
                 edge.failed = true;
-                edge.failure = "Ceff of receiver " + load.pin.instance + " did not converge";
+                edge.failure = "the Ceff search of receiver " + load.pin.instance + " failed";
             }
             edge.loads.push_back(load);
 
@@ -229,8 +229,14 @@ private:
                         dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising_output);
                         dcalc::CeffOptions search = options_.ceff;
                         search.response_driver = false;
-                        dcalc::CeffResult ceff = dcalc::effective_capacitance(tables, load.far_end_slew, *pi, levels,
-                                                                              search, &characteristic(tables, levels));
+                        dcalc::CeffResult ceff;
+                        try {
+                            ceff = dcalc::effective_capacitance(tables, load.far_end_slew, *pi, levels, search,
+                                                                &characteristic(tables, levels));
+                        } catch (const Error&) {
+                            load.receiver_failed = true;
+                            continue;
+                        }
                         if (!ceff.converged) {
                             load.receiver_failed = true;
                             continue;
@@ -362,15 +368,21 @@ private:
                     throw Error(design_.file + ": no slew reaches " + input_name + " for the arc to " +
                                 driver.name());
 
+                // a search or fit that cannot finish fails this arc, not the run
                 dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising);
-                edge.ceff = dcalc::effective_capacitance(tables, edge.input_slew, edge.pi, levels, options_.ceff,
-                                                         &characteristic(tables, levels));
-                if (!edge.ceff.converged) {
+                try {
+                    edge.ceff = dcalc::effective_capacitance(tables, edge.input_slew, edge.pi, levels,
+                                                             options_.ceff, &characteristic(tables, levels));
+                    if (!edge.ceff.converged) {
+                        edge.failed = true;
+                        edge.failure = "Ceff did not converge in " + std::to_string(edge.ceff.iterations) +
+                                       " iterations";
+                    }
+                    respond(edge, net, tree, edge.ceff.driver.source);
+                } catch (const Error& error) {
                     edge.failed = true;
-                    edge.failure = "Ceff did not converge in " + std::to_string(edge.ceff.iterations) +
-                                   " iterations";
+                    edge.failure = error.what();
                 }
-                respond(edge, net, tree, edge.ceff.driver.source);
                 arc.edges.push_back(edge);
             }
             if (!arc.edges.empty())

@@ -39,7 +39,10 @@ std::string characteristic_text(const dcalc::OutputCharacteristic& characteristi
     switch (characteristic.kind) {
     case CharacteristicKind::saturating:
         return ratio + ", knee " + format("%.3f", characteristic.knee) + ", " +
-               format("%.1f ohm", characteristic.resistance) + fitted;
+               format("%.1f ohm", characteristic.resistance) + fitted +
+               (characteristic.settled ? ""
+                                       : ", NOT SETTLED: ratio " + format("%.3f", characteristic.previous_ratio) +
+                                             " over the loads below");
     case CharacteristicKind::resistor:
         return ratio + fitted + ", a resistor's: linear Rd";
     case CharacteristicKind::fallback_current_source:
@@ -175,7 +178,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
         "coupling_fF", "y1_fF", "y2_fF_ps", "y3_fF_ps2", "pi_reduced", "c2_fF", "r_ohm", "c1_fF", "ceff_fF",
         "ceff_share", "iterations", "converged", "ceff_extrapolated", "driver_delay_ps", "table_slew_ps",
         "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "characteristic",
-        "slope_ratio", "load", "load_cell", "load_pin_fF",
+        "slope_ratio", "characteristic_settled", "load", "load_cell", "load_pin_fF",
         "elmore_ps", "wire_delay_ps", "far_end_slew_ps", "receiver_arc", "receiver_load_fF", "receiver_load_is_ceff",
         "receiver_delay_ps", "receiver_extrapolated", "spef_capacitor_sum_fF", "spef_total_flagged"};
 
@@ -212,7 +215,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                 if (port) {
                     fields.insert(fields.end(), 7, "");
                     fields.push_back(number(edge.driver_pin_slew * pico));
-                    fields.insert(fields.end(), 6, "");
+                    fields.insert(fields.end(), 7, "");
                 } else {
                     std::vector<std::string> driver = {
                         number(ceff.ceff * femto),
@@ -222,7 +225,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                         number(edge.driver_pin_slew * pico), number(ceff.driver.source.duration * pico),
                         number(ceff.driver.source.start * pico), number(ceff.driver.source.resistance),
                         number(ceff.driver.source.knee), dcalc::characteristic_name(ceff.characteristic.kind),
-                        number(ceff.characteristic.slope_ratio)};
+                        number(ceff.characteristic.slope_ratio), ceff.characteristic.settled ? "1" : "0"};
                     fields.insert(fields.end(), driver.begin(), driver.end());
                 }
 

@@ -380,3 +380,26 @@ TEST(Lesson, UnconvergedCeffFailsTheArc)
     EXPECT_DOUBLE_EQ(rise->ceff.ceff, rise->ceff.history.back());
     EXPECT_GE(analysis.failed_edges, 2);
 }
+
+// At a 1.5 ns input into 144.7 fF, 3 kohm and 336 fF, the drive's fit
+// switches between a ramp and a step near 283 fF. Behind the square-law
+// characteristic the search alternated there between 282.28 and 284.54 fF
+// until its limit; behind the fourth power it settles.
+TEST(Lesson, BufTwoDriveSearchSettlesWhereItsFitTurnsToAStep)
+{
+    dcalc::DriverTables tables = buf_two_rise();
+    ASSERT_NE(tables.delay, nullptr);
+    rc::PiModel pi;
+    pi.reduced = true;
+    pi.c2 = 144.7 * femto;
+    pi.resistance = 3000.0;
+    pi.c1 = 336.0 * femto;
+    dcalc::EdgeLevels edge = dcalc::edge_levels(lesson_run().library.thresholds, true);
+    dcalc::OutputCharacteristic characteristic = dcalc::output_characteristic(tables, edge);
+    ASSERT_TRUE(characteristic.saturating());
+
+    dcalc::CeffResult result = dcalc::effective_capacitance(tables, 1.5e-9, pi, edge, {}, &characteristic);
+    ASSERT_TRUE(result.converged) << result.iterations << " iterations, last " << result.ceff / femto << " fF";
+    EXPECT_GT(result.ceff, 270 * femto);
+    EXPECT_LT(result.ceff, 300 * femto);
+}

@@ -740,7 +740,7 @@ TEST(Saturating, PiMiddleMatchesAHandIntegration)
     }
 }
 
-TEST(Saturating, PiMiddleNeedsTheWholePi)
+TEST(Saturating, PiMiddleNeedsTheFarCapacitorAndTheWire)
 {
     rc::RampSource source = element(0.5, 280.0);
     source.duration = 100 * pico;
@@ -749,13 +749,31 @@ TEST(Saturating, PiMiddleNeedsTheWholePi)
     no_far.c1 = 0.0;
     rc::PiModel no_wire = uneven_pi();
     no_wire.resistance = 0.0;
-    rc::PiModel no_near = uneven_pi();
-    no_near.c2 = 0.0;
+    rc::PiModel negative_near = uneven_pi();
+    negative_near.c2 = -1 * femto;
 
-    for (const rc::PiModel& pi : {no_far, no_wire, no_near}) {
+    for (const rc::PiModel& pi : {no_far, no_wire, negative_near}) {
         std::string message =
             arrivalcalc::testing::error_of([&] { dcalc::saturating_pi_middle(pi, source, 0.5); });
-        EXPECT_NE(message.find("needs both capacitors and the resistor"), std::string::npos)
+        EXPECT_NE(message.find("needs a far capacitor and the resistor"), std::string::npos)
             << pi.c2 << " F, " << pi.resistance << " ohm, " << pi.c1 << " F: " << message;
     }
+}
+
+// A net with no capacitance at the driver pin, and one with a near
+// capacitor a millionth of the far one, give the same charge, quickly
+TEST(Saturating, PiMiddleWithoutANearCapacitor)
+{
+    rc::RampSource source = element(0.5, 280.0);
+    source.duration = 100 * pico;
+    rc::PiModel none = uneven_pi();
+    none.c2 = 0.0;
+    rc::PiModel tiny = uneven_pi();
+    tiny.c2 = 1e-6 * tiny.c1;
+
+    dcalc::PiState without = dcalc::saturating_pi_middle(none, source, 0.5);
+    dcalc::PiState with = dcalc::saturating_pi_middle(tiny, source, 0.5);
+    EXPECT_GT(without.charge, 0.0);
+    EXPECT_LT(without.charge, none.c1);
+    EXPECT_NEAR(with.charge, without.charge, 1e-3 * without.charge);
 }
