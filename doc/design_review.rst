@@ -300,3 +300,110 @@ the later review of the plan, and is listed here because it bounds W1's fix.
        ss and ff files.
      - The four mux2_4 falling arc edges are claimed again and held by the
        spec rows; ``Characteristics`` unit tests.
+
+Review of the drive and the input-slew bench
+--------------------------------------------
+
+The change above (input slews on the bench, the held characteristic, the
+drive in the Ceff search and the tree response, the denser grids, and the
+bench's step from the tables with its step check) was reviewed by one
+reviewer with no part in it, who read the requirements and the changed
+design, ran the built programs, ngspice and small harnesses against the
+library, and worked each case below. The review ran on the square-law
+characteristic, before the fourth power was adopted; each finding was
+checked here against the code as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A net with no capacitance at the driver pin (inv_6 into 200 Ω and
+       50 fF) ended the whole run in the drive's charge match ("needs both
+       capacitors"), and a near capacitor of 3e-8 pF took 174 s, because the
+       explicit RK4 step followed C2.
+     - serious
+     - The pi behind a drive is stepped by the trapezoidal rule with the
+       near node solved by bisection, stable with any C2 including none. A
+       search or fit that throws fails its arc (status 2), not the run.
+     - ``Saturating.PiMiddleWithoutANearCapacitor``,
+       ``Saturating.PiMiddleNeedsTheFarCapacitorAndTheWire``,
+       ``Saturating.DriverPinWithoutCapacitanceTimesEndToEnd`` (which also
+       found a C2 of −6e-30 F from rounding, now taken as none);
+       ``CalculateFailures`` tests and the ctests
+       ``failures_fail_the_arc`` and ``failures_downstream_fail_the_arc``
+       (an arc behind a failed one fails in turn).
+   * - D2
+     - buf_2 rising (kit tt) at a 1.5 ns input into 144.7 fF, 3 kΩ and
+       336 fF: the search alternated between 282.28 and 284.54 fF until its
+       limit, where the drive's fit turns from a ramp to a step.
+     - minor
+     - Behind the fourth power the case converges. A scan here of 3,750 pi
+       models at five slews on both edges of the kit's buf_2, and the same
+       on our inv_6, found one search that does not converge, past buf_2's
+       load grid (Ceff 325 fF against a last index of 316 fF), where the fit
+       jumps by 0.4% between iterations. It is reported as a failed arc.
+     - ``Lesson.BufTwoDriveSearchSettlesWhereItsFitTurnsToAStep``;
+       ``Lesson.UnconvergedCeffFailsTheArc``.
+   * - D3
+     - The linear fall-back is never run on the bench: with mux2_4 falling
+       forced to ``fallback_current_source`` the bench missed by a ratio of
+       4.77 (driver-pin slew +23.8%). The kit's ss file has 617 such arcs,
+       mux2_4 falling and dfrtp_2 CLK to Q falling among them.
+     - serious
+     - A claimed arc whose characteristic falls back fails the bench, so a
+       fall-back arc can only stand on ``signoff/pending``. The fall-back
+       model itself is not improved here.
+     - ``check_claimable`` in ``acbench nets`` and its tests.
+   * - D4
+     - The held characteristic depends on the last two loads. The kit's
+       mux2_4 tables stop at 0.537 pF and fit a ratio of 1.25 (1.31 is the
+       stage's own); cut to 0.5 pF, our mux2_4 gave a bench ratio of 2.04.
+       At ss the extracted mux2_4 reaches its stage's ratio only between 2
+       and 4 pF.
+     - serious
+     - The fit reports whether it has settled: its ratio within 3% of the
+       one over the interval below (``settling_share``, from mux2_4's
+       measured convergence). An unsettled claimed arc fails the bench.
+       ``acbench characteristics`` counts them: none of ours, 822, 363 and
+       745 of the kit's tt, ss and ff edges. The corner issue extends the
+       load index per corner where the fit has not settled.
+     - The settled tests of ``Saturating``, ``Report`` and
+       ``Characteristics``; ``check_claimable``.
+   * - D5
+     - With the ss models and the kit's ss tables, the step rule gave
+       15.5 ps for inv_6's met1 tuning deck, and at a quarter step a 15 ps
+       wire delay moved by 0.34% (0.05 ps), past the 0.1% check.
+     - serious
+     - Not fixed here: there is no ss Liberty or ss bench yet. The step
+       check runs at every corner that the bench runs, and the corner issue
+       must meet it there (by a step from the shortest wire delay as well
+       as the edge); ``bench:corner:ss`` stands on ``signoff/pending``.
+     - ``bench:corner:ss`` on ``signoff/pending``.
+   * - D6
+     - Budget: at tt the bench took 1,497 CPU s in the reviewer's run (524 s
+       of it the quarter-step decks), and the characterisation 631 s; six
+       drivers at three corners would not fit CI's 60 minutes on two cores.
+     - serious
+     - The step check runs the first case of one deck per driver (200 CPU
+       s at tt instead of 535). ``doc/bench.md`` gives the measured CPU
+       seconds per driver for the corner issue's budget; trimming mux2_4's
+       side-state cases is left to that issue.
+     - The Budget table of ``doc/bench.md``.
+   * - D7
+     - The change did not bring inv_6 falling within its bound (driver-pin
+       slew +11.1%), and the search was chosen over the arc edges that met
+       their bound only.
+     - serious
+     - The characteristic's power was then chosen over every arc edge,
+       misses included, and the fourth power brought inv_6 falling to a
+       ratio of 1.11 (tuning) and 1.49 (unseen). It stays on
+       ``signoff/pending``. The search was not chosen again under the
+       fourth power.
+     - ``bench:arc:tt/inv_6/A/negative_unate/fall`` on
+       ``signoff/pending``.

@@ -477,7 +477,9 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
 
 PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source, double level)
 {
-    if (!(pi.c2 >= 0.0) || !(pi.c1 > 0.0) || !(pi.resistance > 0.0))
+    // a near capacitor within rounding of zero (C2 = y1 - C1) is none
+    double near_capacitance = pi.c2 < 0.0 && pi.c2 >= -1e-9 * pi.c1 ? 0.0 : pi.c2;
+    if (!(near_capacitance >= 0.0) || !(pi.c1 > 0.0) || !(pi.resistance > 0.0))
         throw Error("saturating pi: needs a far capacitor and the resistor, and no negative near one");
     if (!(source.knee > 0.0) || !(source.resistance > 0.0))
         throw Error("saturating pi: the driver has no characteristic");
@@ -485,7 +487,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
     // Trapezoidal steps, the near node solved by bisection as in the tree
     // response, so a near capacitor far below C1 (or none) stays stable
     double large_signal = rc::characteristic_power * source.resistance / source.knee;
-    double settle = large_signal * pi.total() + pi.resistance * pi.c1;
+    double settle = large_signal * (near_capacitance + pi.c1) + pi.resistance * pi.c1;
     double step = settle / pi_steps;
     if (source.duration > 0.0)
         step = std::min(step, source.duration / pi_steps);
@@ -506,7 +508,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
                           (far_capacitance + half_conductance);
         auto residual = [&](double next_near) {
             double next_far = far_base + share_to_far * next_near;
-            return pi.c2 / step * (next_near - near) - 0.5 * current -
+            return near_capacitance / step * (next_near - near) - 0.5 * current -
                    0.5 * rc::driver_current(source, next_ramp, next_near) + half_conductance * (near - far) +
                    half_conductance * (next_near - next_far);
         };
@@ -526,7 +528,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
             double share = (level - near) / (next_near - near);
             PiState state;
             state.near = level;
-            state.charge = pi.c2 * level + pi.c1 * (far + share * (next_far - far));
+            state.charge = near_capacitance * level + pi.c1 * (far + share * (next_far - far));
             return state;
         }
         near = next_near;

@@ -10,6 +10,7 @@
 #include <algorithm>
 #include <array>
 #include <map>
+#include <set>
 
 namespace arrivalcalc::timing {
 
@@ -115,6 +116,14 @@ private:
             result.load_nodes.push_back(node);
         }
         return result;
+    }
+
+    // A failed edge leaves its load pins without a slew, so the arcs they
+    // start fail in turn instead of ending the run
+    void unreach_loads(const DesignNet& net, bool rising)
+    {
+        for (const PinRef& load : net.loads)
+            unreached_.insert({load.name(), rising});
     }
 
     // Fitted once per arc and edge, and held for every input slew
@@ -364,9 +373,19 @@ private:
                         found = true;
                     }
                 }
-                if (!found)
-                    throw Error(design_.file + ": no slew reaches " + input_name + " for the arc to " +
-                                driver.name());
+                if (!found) {
+                    bool upstream_failed = false;
+                    for (bool input_rising : input_edges(timing, rising))
+                        upstream_failed = upstream_failed || unreached_.count({input_name, input_rising});
+                    if (!upstream_failed)
+                        throw Error(design_.file + ": no slew reaches " + input_name + " for the arc to " +
+                                    driver.name());
+                    edge.failed = true;
+                    edge.failure = "no slew reaches " + input_name + ", because the arc driving it failed";
+                    unreach_loads(net, rising);
+                    arc.edges.push_back(edge);
+                    continue;
+                }
 
                 // a search or fit that cannot finish fails this arc, not the run
                 dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising);
@@ -382,6 +401,7 @@ private:
                 } catch (const Error& error) {
                     edge.failed = true;
                     edge.failure = error.what();
+                    unreach_loads(net, rising);
                 }
                 arc.edges.push_back(edge);
             }
@@ -400,6 +420,7 @@ private:
     Slews slews_;
     std::map<std::pair<std::string, bool>, NetTree> trees_;
     std::map<const liberty::Table*, dcalc::OutputCharacteristic> characteristics_;
+    std::set<std::pair<std::string, bool>> unreached_;      // pin, rising
 };
 
 }  // namespace

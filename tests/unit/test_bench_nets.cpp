@@ -1679,3 +1679,60 @@ TEST(BenchEdgeCheck, ExtrapolatedOrFailedDriverFails)
         EXPECT_TRUE(contains(error.what(), "did not converge")) << error.what();
     }
 }
+
+// Claimed arcs need a settled characteristic that is not a fall-back
+
+namespace {
+
+dcalc::OutputCharacteristic characteristic_of(dcalc::CharacteristicKind kind, bool settled)
+{
+    dcalc::OutputCharacteristic characteristic;
+    characteristic.kind = kind;
+    characteristic.settled = settled;
+    characteristic.slope_ratio = 1.316;
+    characteristic.previous_ratio = 1.278;
+    return characteristic;
+}
+
+}  // namespace
+
+TEST(BenchClaimable, SettledSaturatingAndResistorPass)
+{
+    using dcalc::CharacteristicKind;
+    EXPECT_EQ(error_of([] { check_claimable(characteristic_of(CharacteristicKind::saturating, true), "probe"); }),
+              "");
+
+    // a resistor's fit is claimable whether or not its ratios settled
+    for (bool settled : {true, false}) {
+        EXPECT_EQ(error_of([&] {
+                      check_claimable(characteristic_of(CharacteristicKind::resistor, settled), "probe");
+                  }),
+                  "")
+            << settled;
+    }
+}
+
+TEST(BenchClaimable, FallbackFails)
+{
+    using dcalc::CharacteristicKind;
+    for (CharacteristicKind kind : {CharacteristicKind::fallback_current_source, CharacteristicKind::fallback_few_loads,
+                                    CharacteristicKind::fallback_slopes}) {
+        for (bool settled : {true, false}) {
+            std::string message =
+                error_of([&] { check_claimable(characteristic_of(kind, settled), "deck d0: claimed arc"); });
+            std::string name = dcalc::characteristic_name(kind);
+            EXPECT_TRUE(contains(message, "deck d0: claimed arc falls back to the linear driver (" + name + ")"))
+                << message;
+            EXPECT_TRUE(contains(message, "pending list")) << message;
+        }
+    }
+}
+
+TEST(BenchClaimable, UnsettledSaturatingFails)
+{
+    std::string message = error_of([] {
+        check_claimable(characteristic_of(dcalc::CharacteristicKind::saturating, false), "deck d0: claimed arc");
+    });
+    EXPECT_TRUE(contains(message, "deck d0: claimed arc: its output characteristic has not settled")) << message;
+    EXPECT_TRUE(contains(message, "slope ratio 1.316 against 1.278")) << message;
+}

@@ -176,3 +176,98 @@ TEST(Characteristics, UnreadableFileFails)
     EXPECT_NE(message.find(path), std::string::npos) << message;
     EXPECT_TRUE(out.str().empty());
 }
+
+namespace {
+
+// Over 1, 2 and 4 fF at 10 ps, A's ratio is 1.5 on both intervals, B's 1.3
+// and then 1.5, and C's 1.5 and then a resistor's 2.0
+const std::string settling_library = tiny_header +
+    "  lu_table_template (three_loads) {\n"
+    "    variable_1 : input_net_transition;\n"
+    "    variable_2 : total_output_net_capacitance;\n"
+    "    index_1 (\"10, 100\");\n"
+    "    index_2 (\"1, 2, 4\");\n"
+    "  }\n"
+    "  cell (settling) {\n"
+    "    pin (A, B, C) { direction : input; capacitance : 1; }\n"
+    "    pin (Y) {\n"
+    "      direction : output;\n"
+    "      timing () {\n"
+    "        related_pin : \"A\"; timing_sense : negative_unate;\n"
+    "        cell_rise (three_loads) { values (\"10, 20, 40\", \"30, 40, 60\"); }\n"
+    "        rise_transition (three_loads) { values (\"15, 30, 60\", \"40, 55, 85\"); }\n"
+    "      }\n"
+    "      timing () {\n"
+    "        related_pin : \"B\"; timing_sense : negative_unate;\n"
+    "        cell_rise (three_loads) { values (\"10, 20, 40\", \"30, 40, 60\"); }\n"
+    "        rise_transition (three_loads) { values (\"17, 30, 60\", \"40, 55, 85\"); }\n"
+    "      }\n"
+    "      timing () {\n"
+    "        related_pin : \"C\"; timing_sense : negative_unate;\n"
+    "        cell_rise (three_loads) { values (\"10, 20, 40\", \"30, 40, 60\"); }\n"
+    "        rise_transition (three_loads) { values (\"25, 40, 80\", \"50, 65, 105\"); }\n"
+    "      }\n"
+    "    }\n"
+    "  }\n"
+    "}\n";
+
+LibraryCharacteristics settling()
+{
+    return library_characteristics(liberty::read_liberty_text(settling_library, "settling.lib"));
+}
+
+}  // namespace
+
+TEST(Characteristics, CountsUnsettledSaturatingEdges)
+{
+    LibraryCharacteristics result = settling();
+    ASSERT_EQ(result.edges.size(), 3u);
+    EXPECT_EQ(result.count(CharacteristicKind::saturating), 2);
+    EXPECT_EQ(result.count(CharacteristicKind::resistor), 1);
+    EXPECT_EQ(result.unsettled(), 1);
+
+    EXPECT_TRUE(result.edges[0].characteristic.settled);
+    EXPECT_FALSE(result.edges[1].characteristic.settled);
+    EXPECT_NEAR(result.edges[1].characteristic.previous_ratio, 1.3, 1e-9);
+
+    // an unsettled resistor is not counted
+    EXPECT_EQ(dcalc::characteristic_name(result.edges[2].characteristic.kind), "resistor");
+    EXPECT_FALSE(result.edges[2].characteristic.settled);
+
+    // two loads never settle
+    EXPECT_EQ(tiny().unsettled(), 2);
+}
+
+TEST(Characteristics, SummaryListsUnsettledEdges)
+{
+    std::ostringstream out;
+    write_characteristics(settling(), true, out);
+    std::string text = squeezed(out.str());
+    EXPECT_NE(text.find("saturating, not settled 1 33.3%"), std::string::npos) << text;
+    EXPECT_NE(text.find("not settled arc edges: 1\n settling B -> Y negative_unate rise ratio 1.500 against 1.300 "
+                        "below\n"),
+              std::string::npos)
+        << text;
+    EXPECT_EQ(text.find("settling A -> Y negative_unate rise ratio"), std::string::npos) << text;
+    EXPECT_EQ(text.find("settling C -> Y negative_unate rise ratio"), std::string::npos) << text;
+
+    // without a previous interval the ratio below reads 0
+    std::ostringstream two_loads;
+    write_characteristics(tiny(), true, two_loads);
+    text = squeezed(two_loads.str());
+    EXPECT_NE(text.find("saturating, not settled 2 40.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("not settled arc edges: 2\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("probe A -> Y non_unate rise ratio 1.500 against 0.000 below\n"), std::string::npos) << text;
+}
+
+TEST(Characteristics, FullListingMarksUnsettledEdges)
+{
+    std::ostringstream out;
+    write_characteristics(settling(), false, out);
+    std::string text = squeezed(out.str());
+    EXPECT_NE(text.find("settling A -> Y negative_unate rise 1.500"), std::string::npos) << text;
+    EXPECT_NE(text.find(" saturating\nsettling B"), std::string::npos) << text;
+    EXPECT_NE(text.find(" saturating, not settled\nsettling C"), std::string::npos) << text;
+    EXPECT_NE(text.find("settling C -> Y negative_unate rise 2.000 - - 10.00 resistor\n"), std::string::npos)
+        << text;
+}

@@ -132,3 +132,92 @@ TEST(Report, FallbackIsFlaggedInTextAndCsv)
     EXPECT_EQ(report_of(analysis).find("FALLBACK"), std::string::npos);
     EXPECT_EQ(csv_field(analysis, "characteristic"), "resistor");
 }
+
+namespace {
+
+dcalc::OutputCharacteristic saturating_characteristic(bool settled, double previous_ratio)
+{
+    dcalc::OutputCharacteristic characteristic;
+    characteristic.kind = dcalc::CharacteristicKind::saturating;
+    characteristic.slope_ratio = 1.316;
+    characteristic.previous_ratio = previous_ratio;
+    characteristic.settled = settled;
+    characteristic.knee = 0.535;
+    characteristic.resistance = 286.2;
+    characteristic.fit_slew = 10e-12;
+    characteristic.small_load = 200e-15;
+    characteristic.large_load = 500e-15;
+    return characteristic;
+}
+
+}  // namespace
+
+TEST(Report, UnsettledCharacteristicIsFlaggedInTextAndCsv)
+{
+    timing::Analysis analysis = one_edge(saturating_characteristic(false, 1.278));
+    std::string text = report_of(analysis);
+    EXPECT_NE(text.find("286.2 ohm at 10.000 ps between 200.000 and 500.000 fF, NOT SETTLED: ratio 1.278 over "
+                        "the loads below\n"),
+              std::string::npos)
+        << text;
+    EXPECT_EQ(csv_field(analysis, "characteristic_settled"), "0");
+    EXPECT_EQ(csv_field(analysis, "slope_ratio"), "1.316");
+
+    analysis = one_edge(saturating_characteristic(true, 1.311));
+    text = report_of(analysis);
+    EXPECT_NE(text.find("286.2 ohm at 10.000 ps between 200.000 and 500.000 fF\n"), std::string::npos) << text;
+    EXPECT_EQ(text.find("NOT SETTLED"), std::string::npos) << text;
+    EXPECT_EQ(csv_field(analysis, "characteristic_settled"), "1");
+}
+
+// Only a saturating fit can be unsettled, and the others print as before
+TEST(Report, SettlingIsNotPrintedForOtherKinds)
+{
+    dcalc::OutputCharacteristic resistor;
+    resistor.kind = dcalc::CharacteristicKind::resistor;
+    resistor.slope_ratio = 2.01;
+    resistor.previous_ratio = 1.5;
+    timing::Analysis analysis = one_edge(resistor);
+    EXPECT_EQ(report_of(analysis).find("NOT SETTLED"), std::string::npos) << report_of(analysis);
+    EXPECT_EQ(csv_field(analysis, "characteristic_settled"), "0");
+
+    dcalc::OutputCharacteristic few;
+    few.kind = dcalc::CharacteristicKind::fallback_few_loads;
+    analysis = one_edge(few);
+    EXPECT_EQ(report_of(analysis).find("NOT SETTLED"), std::string::npos) << report_of(analysis);
+    EXPECT_EQ(csv_field(analysis, "characteristic_settled"), "0");
+}
+
+// A port row leaves every driver column empty and keeps the load columns in place
+TEST(Report, PortRowKeepsItsColumnsAligned)
+{
+    timing::LoadResult load;
+    load.pin = {"r0", "A", "sky130_fd_sc_hd__buf_1", nullptr};
+    load.pin_capacitance = 2e-15;
+
+    timing::EdgeResult edge;
+    edge.rising = true;
+    edge.input_slew = 50e-12;
+    edge.driver_pin_slew = 50e-12;
+    edge.loads.push_back(load);
+
+    timing::ArcResult arc;
+    arc.to_pin = "a";
+    arc.timing_type = "input port";
+    arc.edges.push_back(edge);
+
+    timing::NetResult net;
+    net.net = "a";
+    net.driver = {"", "a", "", nullptr};
+    net.arcs.push_back(arc);
+
+    timing::Analysis analysis;
+    analysis.nets.push_back(net);
+
+    EXPECT_EQ(csv_field(analysis, "driver_pin_slew_ps"), "50");
+    EXPECT_EQ(csv_field(analysis, "slope_ratio"), "");
+    EXPECT_EQ(csv_field(analysis, "characteristic_settled"), "");
+    EXPECT_EQ(csv_field(analysis, "load"), "r0/A");
+    EXPECT_EQ(csv_field(analysis, "load_cell"), "sky130_fd_sc_hd__buf_1");
+    EXPECT_EQ(csv_field(analysis, "load_pin_fF"), "2");
+}

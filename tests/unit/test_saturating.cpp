@@ -1,7 +1,11 @@
 // Saturating driver model against hand calculations
 #include "dcalc/dmp.h"
 #include "liberty/liberty.h"
+#include "netlist/verilog.h"
 #include "rc/response.h"
+#include "spef/spef.h"
+#include "timing/calculate.h"
+#include "timing/constraints.h"
 #include "util/error.h"
 
 #include "test_support.h"
@@ -9,6 +13,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <limits>
 #include <string>
@@ -569,6 +574,93 @@ TEST(Saturating, LoadsInIndexOneFitTheSame)
     EXPECT_NEAR(result.knee, 0.5, 1e-6);
 }
 
+namespace {
+
+// One row at 20 ps over 5, 20, 60 and 150 fF. Slopes are in ps per fF: the
+// last interval's are last, the one below it below, and the first has a
+// resistor's ratio so that a fit that read it would show. The entries at
+// 60 and 150 fF never change, so neither does the fit.
+SyntheticTables interval_tables(Spans below, Spans last)
+{
+    std::vector<double> loads = {5 * femto, 20 * femto, 60 * femto, 150 * femto};
+    double delay_20 = 100 * pico - below.delay * 40 * pico;
+    double slew_20 = 120 * pico - below.slew * 40 * pico;
+    std::vector<double> delay = {delay_20 - 15 * pico, delay_20, 100 * pico, 100 * pico + last.delay * 90 * pico};
+    std::vector<double> slew = {slew_20 - 30 * pico, slew_20, 120 * pico, 120 * pico + last.slew * 90 * pico};
+    return {slew_load_table({20 * pico}, loads, {delay}), slew_load_table({20 * pico}, loads, {slew})};
+}
+
+}  // namespace
+
+// Ratios 1.5 over 60-150 fF and 1.5 (1 +- share) over 20-60 fF
+TEST(Saturating, SettledWithinThreePercentOfTheIntervalBelow)
+{
+    EXPECT_DOUBLE_EQ(dcalc::settling_share, 0.03);
+    dcalc::EdgeLevels edge = rising_levels();
+
+    for (double share : {0.0299, -0.0299, 0.0301, -0.0301}) {
+        double below = 1.5 * (1.0 + share);
+        SyntheticTables synthetic = interval_tables({1.0, below}, {1.0, 1.5});
+        dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), edge);
+        std::string label = "share " + std::to_string(share);
+
+        EXPECT_EQ(dcalc::characteristic_name(result.kind), "saturating") << label;
+        EXPECT_NEAR(result.slope_ratio, 1.5, 1e-12) << label;
+        EXPECT_NEAR(result.previous_ratio, below, 1e-12) << label;
+        EXPECT_EQ(result.settled, std::abs(share) < 0.03) << label;
+    }
+}
+
+// Settling is reported beside the fit and changes nothing in it
+TEST(Saturating, UnsettledCharacteristicKeepsItsFit)
+{
+    dcalc::EdgeLevels edge = rising_levels();
+    SyntheticTables settled = interval_tables({1.0, 1.5}, {1.0, 1.5});
+    SyntheticTables rising = interval_tables({1.0, 1.3}, {1.0, 1.5});
+    SyntheticTables falling = interval_tables({1.0, 1.7}, {1.0, 1.5});
+
+    dcalc::OutputCharacteristic expected = dcalc::output_characteristic(settled.tables(), edge);
+    EXPECT_TRUE(expected.settled);
+    EXPECT_NEAR(expected.previous_ratio, 1.5, 1e-12);
+    for (const SyntheticTables* synthetic : {&rising, &falling}) {
+        dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic->tables(), edge);
+        EXPECT_FALSE(result.settled) << result.previous_ratio;
+        expect_same_characteristic(result, expected);
+    }
+    EXPECT_NEAR(dcalc::output_characteristic(rising.tables(), edge).previous_ratio, 1.3, 1e-12);
+    EXPECT_NEAR(dcalc::output_characteristic(falling.tables(), edge).previous_ratio, 1.7, 1e-12);
+}
+
+TEST(Saturating, TwoLoadsNeverSettle)
+{
+    std::vector<double> loads = {60 * femto, 150 * femto};
+    liberty::Table delay = slew_load_table({20 * pico}, loads, {{60 * pico, 150 * pico}});
+    liberty::Table slew = slew_load_table({20 * pico}, loads, {{80 * pico, 215 * pico}});
+
+    dcalc::OutputCharacteristic result = dcalc::output_characteristic({&delay, &slew}, rising_levels());
+    EXPECT_EQ(dcalc::characteristic_name(result.kind), "saturating");
+    EXPECT_NEAR(result.slope_ratio, 1.5, 1e-12);
+    EXPECT_FALSE(result.settled);
+    EXPECT_EQ(result.previous_ratio, 0.0);
+}
+
+// A flat or falling slope over 20-60 fF gives no ratio there
+TEST(Saturating, NonPositiveSlopeBelowIsNotSettled)
+{
+    dcalc::EdgeLevels edge = rising_levels();
+    std::vector<Spans> cases = {{0.0, 1.5}, {-0.2, 1.5}, {1.0, 0.0}, {1.0, -0.2}};
+    for (const Spans& below : cases) {
+        SyntheticTables synthetic = interval_tables(below, {1.0, 1.5});
+        dcalc::OutputCharacteristic result = dcalc::output_characteristic(synthetic.tables(), edge);
+        std::string label = "delay " + std::to_string(below.delay) + ", slew " + std::to_string(below.slew);
+
+        EXPECT_EQ(dcalc::characteristic_name(result.kind), "saturating") << label;
+        EXPECT_NEAR(result.slope_ratio, 1.5, 1e-12) << label;
+        EXPECT_FALSE(result.settled) << label;
+        EXPECT_EQ(result.previous_ratio, 0.0) << label;
+    }
+}
+
 // Knee 0.5 and 280 ohm into 50 fF: the step alone spans 20% to 80% in
 // 50 fF (4 280 / 0.5 ohm) (0.3 + 0.25 (ln 2 + atan 0.6)) = 68.1 ps
 TEST(Saturating, FittedRampReproducesTheTable)
@@ -776,4 +868,75 @@ TEST(Saturating, PiMiddleWithoutANearCapacitor)
     EXPECT_GT(without.charge, 0.0);
     EXPECT_LT(without.charge, none.c1);
     EXPECT_NEAR(with.charge, without.charge, 1e-3 * without.charge);
+}
+
+namespace {
+
+// inv_6 drives 200 ohm into buf_1 with 50 fF at its far end and nothing at
+// the driver pin, so the pi has no near capacitor. buf_1's output is left
+// open, so a failed arc cannot end the run at the next stage.
+const std::string bare_driver_netlist =
+    "module bare (a);\n"
+    "input a;\n"
+    "wire n0;\n"
+    "sky130_fd_sc_hd__inv_6 d0 (.A(a), .Y(n0));\n"
+    "sky130_fd_sc_hd__buf_1 r0 (.A(n0), .X());\n"
+    "endmodule\n";
+
+const std::string bare_driver_spef =
+    "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"bare\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n"
+    "*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n"
+    "*D_NET n0 50\n"
+    "*CONN\n"
+    "*I d0:Y O\n"
+    "*I r0:A I\n"
+    "*CAP\n"
+    "1 r0:A 50\n"
+    "*RES\n"
+    "1 d0:Y r0:A 200\n"
+    "*END\n";
+
+}  // namespace
+
+// reduce_to_pi forms C2 = y1 - C1 and gives -6.3e-30 F for the rise and
+// +6.3e-30 F for the fall here, so a C2 within rounding of zero must be
+// taken as none
+TEST(Saturating, DriverPinWithoutCapacitanceTimesEndToEnd)
+{
+    liberty::Library library =
+        liberty::read_liberty(arrivalcalc::testing::source_path("lib/tt/arrivalcalc_tt.lib"));
+    netlist::Netlist design = netlist::read_verilog_text(bare_driver_netlist, "bare.v");
+    spef::Spef parasitics = spef::read_spef_text(bare_driver_spef, "bare.spef");
+    timing::Constraints constraints =
+        timing::read_constraints_text("set_input_transition 0.05 [get_ports a]\n", "bare.sdc", library.time_unit);
+
+    auto start = std::chrono::steady_clock::now();
+    timing::Analysis analysis = timing::analyse(design, library, &parasitics, constraints);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    EXPECT_LT(seconds, 0.5);
+    EXPECT_EQ(analysis.failed_edges, 0);
+
+    const timing::NetResult* net = timing::find_net(analysis, "n0");
+    ASSERT_NE(net, nullptr);
+    for (bool rising : {true, false}) {
+        const timing::EdgeResult* edge = timing::find_edge(*net, "A", rising);
+        ASSERT_NE(edge, nullptr) << rising;
+        std::string label = rising ? "rise" : "fall";
+
+        // the pi keeps every femtofarad on its far side
+        ASSERT_TRUE(edge->pi.reduced) << label;
+        EXPECT_NEAR(edge->pi.c2, 0.0, 1e-6 * edge->pi.c1) << label;
+        EXPECT_NEAR(edge->pi.resistance, 200.0, 1e-6 * 200.0) << label;
+
+        EXPECT_FALSE(edge->failed) << label << ": " << edge->failure;
+        EXPECT_TRUE(edge->ceff.converged) << label;
+        EXPECT_TRUE(edge->ceff.characteristic.saturating())
+            << label << ": " << dcalc::characteristic_name(edge->ceff.characteristic.kind);
+        EXPECT_GT(edge->ceff.ceff, 0.0) << label;
+        EXPECT_LE(edge->ceff.ceff, edge->total_capacitance * (1.0 + 1e-9)) << label;
+        EXPECT_EQ(edge->loads.size(), 1u) << label;
+        if (!edge->loads.empty()) {
+            EXPECT_GT(edge->loads[0].wire_delay, 0.0) << label;
+        }
+    }
 }

@@ -195,21 +195,30 @@ stage's own value (1.315, which its DC output current also gives) between 1
 and 2 pF, so mux2_4's load index reaches 2 pF. The same run gave inv_6
 falling 1.316 from 0.1 pF on.
 
-`acbench characteristics LIB...` prints the characteristic of every arc and
-edge of a Liberty file and counts the fall-backs.
+The fit also says whether it has settled: its ratio must lie within 3% of
+the ratio over the load interval just below. In mux2_4's ngspice run above,
+each doubling of the load cut the change in ratio to about a quarter, so a
+ratio that moved by 3% lies within about 1% of its stage's own. An
+unsettled fit is flagged in the report and the CSV
+(`characteristic_settled`), and the bench refuses to claim an arc whose
+characteristic is unsettled or falls back (doc/bench.md).
 
-| Liberty | Arc edges | saturating | resistor | current source | few loads | slopes |
-|---|---|---|---|---|---|---|
-| ours, tt | 24 | 24 | 0 | 0 | 0 | 0 |
-| kit, tt_025C_1v80 | 2684 | 2506 | 1 | 151 | 0 | 26 |
-| kit, ss_n40C_1v28 | 2684 | 2041 | 0 | 617 | 0 | 26 |
-| kit, ff_n40C_1v95 | 2684 | 2584 | 6 | 68 | 0 | 26 |
+`acbench characteristics LIB...` prints the characteristic of every arc and
+edge of a Liberty file and counts the fall-backs and the unsettled fits.
+
+| Liberty | Arc edges | saturating | of them not settled | resistor | current source | few loads | slopes |
+|---|---|---|---|---|---|---|---|
+| ours, tt | 24 | 24 | 0 | 0 | 0 | 0 | 0 |
+| kit, tt_025C_1v80 | 2684 | 2506 | 822 | 1 | 151 | 0 | 26 |
+| kit, ss_n40C_1v28 | 2684 | 2041 | 363 | 0 | 617 | 0 | 26 |
+| kit, ff_n40C_1v95 | 2684 | 2584 | 745 | 6 | 68 | 0 | 26 |
 
 Every current-source fall-back in the kit's files is a falling edge, most of
 them of cells with an internal node before the output stage (or3, or4, mux4,
 xor3 and the like). The 26 slope fall-backs are the `three_state_disable`
-arcs of the ebufn, einvn and einvp cells. These counts are from the build of
-this change.
+arcs of the ebufn, einvn and einvp cells. The kit's mux2_4 falling arcs,
+whose loads stop at 0.537 pF, are among the unsettled ones (ratio 1.25
+against 0.99 below). These counts are from the build of this change.
 
 ## Tree response
 
