@@ -86,6 +86,7 @@ foreach short $cells {
         }
         set ports [kit_ports $kit_spice $cell]
         reorder_ports $path $cell $ports
+        canonical_capacitors $path
         set summary [netlist_summary $path]
         if {$mode eq "rc" && [dict get $summary resistors] == 0} {
             error "RC extraction gave no resistor"

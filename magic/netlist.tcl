@@ -43,6 +43,45 @@ proc reorder_ports {path cell ports} {
     close $handle
 }
 
+# ext2spice writes the same capacitors in another order on each run, and
+# ngspice's roundoff follows the element order, so the capacitor lines are
+# put in one order (by their node pair, each pair's nodes sorted, then by
+# value) and numbered again. A run then gives the same file and the same
+# tables every time.
+proc canonical_capacitors {path} {
+    set capacitors {}
+    set others {}
+    set at -1
+    set lines [split [read_text $path] "\n"]
+    foreach line $lines {
+        if {[regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
+            if {$at < 0} {
+                set at [llength $others]
+            }
+            lappend capacitors [list {*}[lsort [list $first $second]] $value]
+            continue
+        }
+        if {[regexp {^[Cc]} $line]} {
+            error "$path: cannot read the capacitor line '$line'"
+        }
+        lappend others $line
+    }
+    if {$at < 0} {
+        return
+    }
+
+    set numbered {}
+    set index 0
+    foreach capacitor [lsort -dictionary $capacitors] {
+        lappend numbered "C$index [join $capacitor { }]"
+        incr index
+    }
+    set result [concat [lrange $others 0 [expr {$at - 1}]] $numbered [lrange $others $at end]]
+    set handle [open $path w]
+    puts -nonewline $handle [join $result "\n"]
+    close $handle
+}
+
 # A value as ext2spice prints it (0.139f, 0, 158.046), in farads or ohms
 proc spice_value {text} {
     array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}

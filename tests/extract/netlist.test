@@ -80,6 +80,36 @@ test reorder-ports-differ {ports that differ from the kit's fail} -body {
     reorder_ports $cases/capacitors_on_every_port.spice sky130_fd_sc_hd__nand2_1 {A B C VGND VNB VPB VPWR Y}
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__nand2_1: extracted ports * differ from the kit's *}
 
+# capacitor order
+proc write_lines {path lines} {
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines "\n"]
+    close $handle
+}
+
+test capacitors-one-order {the same capacitors in two orders give one file} -setup {
+    set first [file join [::tcltest::temporaryDirectory] first.spice]
+    set second [file join [::tcltest::temporaryDirectory] second.spice]
+    set head {{.subckt cell A Y VGND} {X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}}
+    write_lines $first [concat $head {{C0 Y A 0.5f} {C1 VGND Y 0.3f} {C2 A VGND 0.1f} .ends}]
+    write_lines $second [concat $head {{C0 A VGND 0.1f} {C1 A Y 0.5f} {C2 Y VGND 0.3f} .ends}]
+} -body {
+    canonical_capacitors $first
+    canonical_capacitors $second
+    list [expr {[read_text $first] eq [read_text $second]}] [lrange [split [read_text $first] "\n"] 2 5]
+} -cleanup {
+    file delete $first $second
+} -result {1 {{C0 A VGND 0.1f} {C1 A Y 0.5f} {C2 VGND Y 0.3f} .ends}}
+
+test capacitors-garbled {a capacitor line that cannot be read fails} -setup {
+    set path [file join [::tcltest::temporaryDirectory] garbled.spice]
+    write_lines $path {{.subckt cell A Y} {C0 Y A} .ends}
+} -body {
+    canonical_capacitors $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*cannot read the capacitor line 'C0 Y A'}
+
 set failed $::tcltest::numTests(Failed)
 ::tcltest::cleanupTests
 exit [expr {$failed > 0}]

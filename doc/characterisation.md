@@ -190,10 +190,13 @@ at 343 of its 384 compared points, and those from the kit's plain netlist at
 99 (comparison run above), so its extracted capacitance turns it from faster
 than the kit into slower, by about the same median distance.
 
-The Liberty built in two runs of the same decks is not equal to the last
-digit: ngspice's results moved by up to about 1e-4 of a value between the run
-above and the one that wrote `lib/tt/`. signoff's `rebuilt` check allows 1% or
-0.5 ps, and passed.
+ext2spice writes a cell's capacitors in another order on each run, and
+ngspice's roundoff follows the element order, so two extractions used to give
+tables that differed by up to about 1e-4 of a value, and a bench ratio moved
+by 0.002 between two cold runs. `magic/extract.tcl` now puts the capacitor
+lines in one order (by node pair, then value) and numbers them again, so two
+extractions give the same files and the same Liberty. signoff's `rebuilt`
+check allows 1% or 0.5 ps.
 
 Signoff's `reference` check compares our tables with the kit's at our index
 points that lie inside the kit's index range, with the kit's table
