@@ -89,8 +89,9 @@ whole comparison of plain, capacitance-only and RC netlists against the kit.
 `acbench` runs one ngspice session per cell, arc and side state, and one per
 cell for pin capacitance, with two workers. It caches each result under
 `build/cache/` and writes `build/lib/tt/arrivalcalc_tt.lib` with a short
-report beside it. From a cold cache that is 20 sessions and 209 ngspice CPU
-seconds, 105 s on two workers (`.ci/run` on a clean clone of commit 4d04d0d).
+report beside it. From a cold cache that is 20 sessions and 605 ngspice CPU
+seconds, 309 s on two workers (`.ci/run` on a clean clone of commit a933ff1,
+pinned to two cores).
 
 ## Sign-off
 

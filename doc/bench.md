@@ -54,7 +54,7 @@ is an example.
 ## Decks and designs
 
 One deck holds the four nets of one driver, layer and set, so a corner takes
-16 decks. Each deck's folder under `build/bench/CORNER/` also gets the
+16 decks and four step checks. Each deck's folder under `build/bench/CORNER/` also gets the
 design's structural Verilog (`design.v`, one input port per driver input of
 each net), its SPEF, its SDC and OpenSTA's cases. Every input of the driver
 is switched in turn under each of its side states (nand3_2's A, B and C;
@@ -130,14 +130,15 @@ Each fault is a patch under `tests/faults/`, applied by signoff to a copy of
 the project. Its build removes `build/cmake` and configures from scratch,
 because a copied build tree compiles the original sources, and builds only
 `acbench`. Every ngspice result of its bench run comes from the cache. The
-ratios are from the same `.ci/run` (249 s for all four on two cores).
+ratios are from the cold `.ci/run` of commit a933ff1 on a clean clone,
+pinned to two cores (360 s for all four).
 
 | Fault | Row that must fail | Row's ratio, clean / planted |
 |---|---|---|
-| `pins_dropped_eight`: zero pin capacitance on nets of eight or more loads | `driver_delay_tuning` | 0.95 / 3.25 |
-| `pi_c1_c2_swapped`: C1 and C2 swapped in the pi reduction | `driver_delay_unseen` | 0.70 / 9.71 |
-| `dmp_rise_fall_swapped`: each output edge takes the other edge's tables | `driver_delay_unseen` | 0.70 / 13.70 |
-| `r_unit_read_as_ohms`: `*R_UNIT 1 KOHM` read as ohms | `wire_delay_unseen` | 0.63 / 19.98 |
+| `pins_dropped_eight`: zero pin capacitance on nets of eight or more loads | `driver_delay_tuning` | 0.99 / 3.44 |
+| `pi_c1_c2_swapped`: C1 and C2 swapped in the pi reduction | `driver_delay_unseen` | 0.68 / 7.97 |
+| `dmp_rise_fall_swapped`: each output edge takes the other edge's tables | `driver_delay_unseen` | 0.68 / 14.21 |
+| `r_unit_read_as_ohms`: `*R_UNIT 1 KOHM` read as ohms | `wire_delay_unseen` | 0.998 / 19.98 |
 
 ## OpenSTA beside it
 
@@ -156,44 +157,61 @@ ours beside OpenSTA's, and the worst ratio per driver and figure, into
 
 ## Results at tt
 
-From `.ci/run` on a clean clone of commit 1cafa07, pinned to two cores,
-with every ngspice session run cold (16 bench sessions). Worst error of each
-driver, edge, figure and set in %, ours / OpenSTA 3.1.0's, both against
-ngspice. A figure is the row with the largest ratio to its allowance.
+From `acbench nets --corner tt` of commit e9a15c4 from a cold cache on this
+machine, with the Liberty and extraction that `.ci/run` builds there (both
+are repeatable since that commit). Worst error of each driver, edge, figure
+and set in %, ours / OpenSTA 3.1.0's, both against ngspice. A figure is the
+row with the largest ratio to its allowance.
 
 | Driver, edge | driver delay tuning | driver delay unseen | wire delay tuning | wire delay unseen | driver-pin slew tuning | driver-pin slew unseen | far-end slew tuning | far-end slew unseen |
 |---|---|---|---|---|---|---|---|---|
-| clkbuf_4 rise | −3.5 / +1.7 | −3.0 / +1.0 | +1.4 / −11.2 | −3.0 / −11.7 | −3.7 / −8.6 | −1.6 / −9.1 | −3.7 / −6.3 | −1.5 / −7.3 |
-| clkbuf_4 fall | −3.6 / +2.0 | −3.3 / +1.2 | +3.8 / −6.9 | +1.9 / −6.6 | +2.9 / +2.8 | +3.1 / +2.8 | +2.4 / +11.3 | +1.2 / +8.0 |
-| inv_6 rise | −3.5 / +3.9 | −3.5 / +2.7 | +1.5 / −12.7 | +1.9 / −12.6 | −2.8 / −8.4 | −2.0 / −9.3 | −3.6 / −6.9 | +1.5 / −8.4 |
-| inv_6 fall | −2.4 / +7.7 | −1.6 / +7.1 | −1.7 / −6.0 | −3.1 / −5.7 | +11.9 / +15.7 | +12.0 / +16.9 | +4.2 / +24.2 | +3.9 / +20.6 |
-| nand3_2 rise | −2.3 / +2.0 | −1.6 / +1.0 | −3.0 / −6.3 | −6.6 / −9.0 | −3.2 / −5.8 | −1.3 / −5.7 | −3.2 / −5.8 | −1.2 / −4.6 |
-| nand3_2 fall | +4.7 / +5.2 | +1.6 / +2.1 | +1.3 / −4.5 | +1.9 / −3.3 | −2.2 / −2.7 | −1.6 / −3.1 | −2.3 / −3.1 | −1.7 / −2.4 |
-| mux2_4 rise | −3.1 / +1.5 | −2.7 / +1.1 | +1.3 / −11.2 | −3.1 / −11.7 | −3.7 / −8.4 | −1.6 / −8.9 | −3.7 / −6.4 | −1.5 / −7.2 |
-| mux2_4 fall | −2.8 / +0.8 | −2.7 / +0.6 | −5.9 / −4.0 | −7.5 / −4.1 | −21.6 / +6.5 | −20.1 / +6.1 | −12.5 / +18.2 | −13.4 / +13.8 |
+| clkbuf_4 rise | −2.8 / +1.9 | −2.3 / +0.8 | −2.0 / −11.2 | −3.2 / −11.7 | −3.9 / −8.5 | −3.1 / −8.9 | −4.0 / −6.3 | −1.6 / −7.3 |
+| clkbuf_4 fall | −2.5 / +2.2 | −2.1 / +1.0 | +2.0 / −6.6 | +2.4 / −6.5 | +2.3 / +2.5 | +1.1 / +2.6 | +1.7 / +11.2 | −1.6 / +7.8 |
+| inv_6 rise | −3.3 / +3.1 | −3.4 / +2.7 | −2.2 / −12.4 | −1.8 / −12.7 | −3.7 / −6.6 | −2.7 / −9.5 | −4.5 / −7.1 | −1.4 / −8.1 |
+| inv_6 fall | +3.0 / +4.1 | −2.1 / +6.7 | +3.8 / −5.9 | +6.1 / +11.1 | +5.5 / +9.3 | +7.4 / +14.3 | +4.3 / +22.8 | +2.1 / +20.1 |
+| nand3_2 rise | −1.8 / +2.2 | −1.2 / +0.9 | −3.2 / −6.2 | −6.6 / −9.0 | −3.4 / −5.8 | −2.0 / −5.7 | −3.3 / −5.8 | −1.2 / −4.6 |
+| nand3_2 fall | +5.0 / +5.5 | +1.2 / +2.0 | +1.3 / −4.5 | +1.8 / −3.3 | −2.3 / −2.7 | −2.7 / −3.0 | −2.4 / −3.1 | −2.0 / −2.4 |
+| mux2_4 rise | −2.6 / +1.6 | −2.2 / +0.9 | −4.7 / −11.2 | −3.2 / −11.7 | −3.8 / −8.3 | −3.0 / −8.9 | −3.9 / −6.4 | −1.6 / −7.2 |
+| mux2_4 fall | −0.9 / +0.9 | −0.6 / +0.7 | −3.1 / −4.4 | −5.0 / −3.4 | −2.0 / +5.3 | −1.7 / +5.4 | −2.3 / +17.6 | −2.9 / +13.3 |
 
-Ten of the eighteen arc edges are claimed, and their worst ratios are 0.95
-(driver delay, tuning, nand3_2 falling on the 250 µm met1 net with eight
-receivers) and 0.70 (driver delay, unseen). The other eight miss and stand on
-`signoff/pending` with these errors:
+Fourteen of the eighteen arc edges are claimed. The eight spec rows, the
+worst ratio over the claimed arc edges, each at most 1:
 
-| Arc edge | Worst error | Where |
+| Figure | tuning | unseen |
 |---|---|---|
-| inv_6 A falling | driver-pin slew +12.0% (+20.0 ps) | 1750 µm met1, fanout 7, unseen |
-| nand3_2 A, B, C rising | wire delay −6.6% (−4.1 ps) | to the last stub receiver of 1750 µm met3, fanout 7, unseen |
-| mux2_4 A0, A1, S (both senses) falling | driver-pin slew −20.5 to −21.6% (−74 to −78 ps) | 2000 µm met1, fanout 1, tuning |
+| driver delay | 0.989 (nand3_2 A falling, 250 µm met1, fanout 8, 0.05 ns, +4.95%) | 0.678 |
+| wire delay | 0.630 | 0.996 (mux2_4 A0 falling, to r2_0/A of 1500 µm met1, fanout 6, 0.06 ns, −4.98%, −6.80 ps) |
+| driver-pin slew | 0.787 | 0.629 |
+| far-end slew | 0.901 (inv_6 A rising, 250 µm met1, fanout 8, 0.05 ns, −4.50%) | 0.588 |
 
-The saturating driver of the tree response (doc/calculation.md) was chosen
-on the tuning points. With the linear driver resistance the same tuning run
-gave driver-pin slews up to +39% (inv_6 falling) and only nand3_2's driver
-delay and mux2_4's falling wire delay within their allowance. mux2_4's
-falling output is driven by a slow internal node, so its tables' slopes at
-their largest loads are not yet those of a step, and the fitted knee is too
-low (0.32): its tail comes out too strong. inv_6's falling edge has the
-opposite error, because the real device's current near zero volts is
-stronger than the square law's at the same knee. The unseen points were run
-once, after that choice, and nand3_2's rising wire delay to the far half of
-the 1750 µm met3 net missed there.
+The unseen wire delay of mux2_4 falling is the row nearest its bound. In
+the cold `.ci/run` of commit a933ff1, before the extraction's capacitors
+were put in one order, the same row came to 0.998. The other four arc
+edges miss and stand on `signoff/pending`:
+
+| Arc edge | Worst error | Where | Cause |
+|---|---|---|---|
+| inv_6 A falling | driver-pin slew +7.43% (+17.06 ps, ratio 1.49) | 1750 µm met1, fanout 7, 0.4 ns, unseen; 1.11 at 1000 µm met1, fanout 4, 0.55 ns, tuning | the characteristic fitted from the tables is 3 to 7% under the cell's own current below 0.4 V, so the pin's tail on long met1 is slow |
+| nand3_2 A, B, C rising | wire delay −6.64% (−4.09 to −4.10 ps, ratio 1.33) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | buf_1's input capacitance rises as it switches; with seven linear 2.23 fF receivers ngspice gives 57.50 to 57.52 ps, where we give 57.56 ps |
+
+mux2_4's four falling arc edges missed by a ratio of 4.1 to 4.3 in the
+previous bench (driver-pin slew −20 to −22% on 2 mm of met1) and are claimed
+again. Their output characteristic now comes from loads of 1 and 2 pF,
+past the internal node. The unseen points were run once after the design
+choices of doc/calculation.md were made on the tuning points.
+
+On the failing case of the review (inv_6 falling into 2 mm of met1, fanout
+1), against ngspice:
+
+| Input slew | 0.1 ns | 0.25 ns | 0.32 ns | 0.5 ns |
+|---|---|---|---|---|
+| driver delay, before / now | +2.0 / +3.5% | −6.1 / −1.2% | −6.3 / −1.6% | −9.2 / −1.9% |
+| driver-pin slew | +11.9 / +7.0% | −23.9 / +5.8% | −23.6 / +5.5% | −20.1 / +8.4% |
+| wire delay | +1.3 / +0.0% | −3.5 / +1.8% | −4.2 / +2.3% | −1.6 / +3.8% |
+| far-end slew | +3.4 / +0.7% | −9.9 / +0.8% | −13.6 / +0.9% | −12.4 / +1.6% |
+
+"Before" is commit 783623e with its input slew set to each value, and "now"
+is commit a958a16, each on a points file of that one net.
 
 ## Checks of the bench's own code
 
@@ -241,4 +259,5 @@ are not measured. mux2_4's six side-state cases take 62% of the bench's decks.
 | Item | Figure |
 |---|---|
 | ngspice sessions per corner | 20 (four drivers, two layers, two sets, and one step check per driver) |
+| cold `.ci/run` on a clean clone of a933ff1, pinned to two cores | 1977 s (signoff's spec rows 426 s, its faults 360 s, the characterisation 309 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |

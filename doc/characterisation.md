@@ -21,7 +21,7 @@ and signoff's `rebuilt` check holds it equal to the one just built.
 | Delay and slew | 50% to 50%, and 20 to 80% divided by the slew derate, on both output edges of one transient |
 | Side states | every state is simulated and the slowest is written per table point |
 | Pin capacitance | charge over swing on each edge, 0.1 ns ramp, 1 fF load |
-| Grids | our own, geometric, every load index to 0.5 pF and buf_1's slew index to 10.24 ns (see `decks/README.md`) |
+| Grids | our own, geometric, every load index to 0.5 pF (mux2_4's to 2 pF) and buf_1's slew index to 10.24 ns, with extra slews and loads for the four bench drivers (see `decks/README.md`) |
 | Workers | two, each in its own run folder under `build/runs/`, one thread per ngspice run |
 | Cache | `build/cache/`, keyed on the SHA-256 of the deck text with every `.include` and `.lib` replaced by the SHA-256 of its content |
 
@@ -159,17 +159,18 @@ in the extraction.
 
 ## Results at tt
 
-The figures come from `.ci/run` on a clean clone of commit 4d04d0d with CI set,
-an empty HOME and a cold cache, on the 8-core development machine.
+The figures come from `.ci/run` on a clean clone of commit a933ff1 with CI
+set, an empty HOME and a cold cache, pinned to two cores of this machine,
+with the denser grids of the four bench drivers (decks/README.md, Grids).
 
 | Figure | Value |
 |---|---|
 | ngspice sessions | 20 (14 delay, 6 pin capacitance) |
-| ngspice CPU seconds | 209.1 |
-| characterisation wall time | 105.3 s on two workers |
-| whole `.ci/run` | 218 s, unit tests and their sanitizer build included |
+| ngspice CPU seconds | 604.8 (mux2_4 366.7) |
+| characterisation wall time | 308.8 s on two workers |
+| whole `.ci/run` | 1977 s, unit tests, their sanitizer build and signoff included |
 | signoff verdict | SIGNOFF PASS |
-| kit median error at tt (signoff's figure) | 5.93% (limit 10%) |
+| kit median error at tt (signoff's figure) | 5.56% (limit 10%) |
 | signoff `arcs` | 107 of 107 items within 5% or 2 ps, on and between grid points |
 
 Every cell is written into the tt Liberty. The per-cell medians of the same
@@ -177,12 +178,12 @@ run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
 
 | Cell | Signed median | Absolute median |
 |---|---|---|
-| inv_6 | −3.1% | 5.0% |
-| clkbuf_4 | −3.3% | 5.5% |
+| inv_6 | −2.4% | 4.8% |
+| clkbuf_4 | −3.5% | 5.8% |
 | buf_1 | +10.5% | 10.5% |
 | nand2_1 | +9.7% | 9.7% |
-| nand3_2 | +2.9% | 5.4% |
-| mux2_4 | +2.5% | 5.1% |
+| nand3_2 | +3.0% | 5.4% |
+| mux2_4 | +1.5% | 5.0% |
 
 The bound is on the library median, one figure for the corner, and per-cell
 medians are printed for the record. buf_1's tables are slower than the kit's
