@@ -512,16 +512,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
                    0.5 * rc::driver_current(source, next_ramp, next_near) + half_conductance * (near - far) +
                    half_conductance * (next_near - next_far);
         };
-        double low = near - 1.0;
-        double high = 2.0;
-        for (int i = 0; i < 100 && high - low > 1e-13; ++i) {
-            double middle = 0.5 * (low + high);
-            if (residual(middle) < 0.0)
-                low = middle;
-            else
-                high = middle;
-        }
-        double next_near = 0.5 * (low + high);
+        double next_near = rc::solve_rising(residual, near - 1.0, 2.0);
         double next_far = far_base + share_to_far * next_near;
 
         if (next_near >= level) {

@@ -148,6 +148,18 @@ ElementCurrent element_current(const RampSource& source, double difference)
     return result;
 }
 
+double solve_rising(const std::function<double(double)>& residual, double low, double high)
+{
+    for (int i = 0; i < 100 && high - low > 1e-13; ++i) {
+        double middle = 0.5 * (low + high);
+        if (residual(middle) < 0.0)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
 double driver_current(const RampSource& source, double ramp, double pin)
 {
     if (source.knee > 0.0)
@@ -221,16 +233,8 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
         auto residual = [&](double root) {
             return root - base[0] - 0.5 * unit[0] * driver_current(source, next, root);
         };
-        double low = std::min({0.0, base[0], next}) - 1.0;
-        double high = std::max({1.0, base[0], next}) + 1.0;
-        for (int i = 0; i < 100 && high - low > 1e-13; ++i) {
-            double middle = 0.5 * (low + high);
-            if (residual(middle) < 0.0)
-                low = middle;
-            else
-                high = middle;
-        }
-        double root = 0.5 * (low + high);
+        double root = solve_rising(residual, std::min({0.0, base[0], next}) - 1.0,
+                                   std::max({1.0, base[0], next}) + 1.0);
         double current_after = driver_current(source, next, root);
 
         Vector previous = voltage;

@@ -2,6 +2,7 @@
 
 #include "rc/tree.h"
 
+#include <functional>
 #include <vector>
 
 namespace arrivalcalc::rc {
@@ -34,6 +35,10 @@ struct ElementCurrent {
 };
 
 ElementCurrent element_current(const RampSource& source, double difference);
+
+// The root of a residual that rises with its argument, between low and
+// high, by bisection to 1e-13 of the swing
+double solve_rising(const std::function<double(double)>& residual, double low, double high);
 
 // The driver's current per unit of swing into the pin, at a ramp value and
 // a pin voltage in shares of the swing: the linear resistance between the
