@@ -33,7 +33,6 @@ public:
         : library_(library), spef_(spef), constraints_(constraints), options_(options),
           design_(build_design(netlist, library))
     {
-
         if (spef_) {
             for (const spef::Net& net : spef_->nets)
                 parasitics_[spef::unescape(net.name)] = &net;

@@ -89,8 +89,8 @@ whole comparison of plain, capacitance-only and RC netlists against the kit.
 `acbench` runs one ngspice session per cell, arc and side state, and one per
 cell for pin capacitance, with two workers. It caches each result under
 `build/cache/` and writes `build/lib/tt/arrivalcalc_tt.lib` with a short
-report beside it. From a cold cache that is 20 sessions and 605 ngspice CPU
-seconds, 309 s on two workers (`.ci/run` on a clean clone of commit a933ff1,
+report beside it. From a cold cache that is 20 sessions and 574 ngspice CPU
+seconds, 293 s on two workers (`.ci/run` on a clean clone of commit f13981f,
 pinned to two cores).
 
 ## Sign-off

@@ -130,15 +130,15 @@ Each fault is a patch under `tests/faults/`, applied by signoff to a copy of
 the project. Its build removes `build/cmake` and configures from scratch,
 because a copied build tree compiles the original sources, and builds only
 `acbench`. Every ngspice result of its bench run comes from the cache. The
-ratios are from the cold `.ci/run` of commit a933ff1 on a clean clone,
-pinned to two cores (360 s for all four).
+ratios are from the cold `.ci/run` of commit f13981f on a clean clone,
+pinned to two cores (414 s for all four).
 
 | Fault | Row that must fail | Row's ratio, clean / planted |
 |---|---|---|
 | `pins_dropped_eight`: zero pin capacitance on nets of eight or more loads | `driver_delay_tuning` | 0.99 / 3.44 |
 | `pi_c1_c2_swapped`: C1 and C2 swapped in the pi reduction | `driver_delay_unseen` | 0.68 / 7.97 |
 | `dmp_rise_fall_swapped`: each output edge takes the other edge's tables | `driver_delay_unseen` | 0.68 / 14.21 |
-| `r_unit_read_as_ohms`: `*R_UNIT 1 KOHM` read as ohms | `wire_delay_unseen` | 0.998 / 19.98 |
+| `r_unit_read_as_ohms`: `*R_UNIT 1 KOHM` read as ohms | `wire_delay_unseen` | 0.996 / 19.98 |
 
 ## OpenSTA beside it
 
@@ -157,9 +157,10 @@ ours beside OpenSTA's, and the worst ratio per driver and figure, into
 
 ## Results at tt
 
-From `acbench nets --corner tt` of commit e9a15c4 from a cold cache on this
-machine, with the Liberty and extraction that `.ci/run` builds there (both
-are repeatable since that commit). Worst error of each driver, edge, figure
+From the cold `.ci/run` of commit f13981f on a clean clone, pinned to two
+cores, whose figures equal those of a local run of e9a15c4 to the last
+digit, because the extraction and the Liberty are repeatable since that
+commit. Worst error of each driver, edge, figure
 and set in %, ours / OpenSTA 3.1.0's, both against ngspice. A figure is the
 row with the largest ratio to its allowance.
 
@@ -230,34 +231,36 @@ is commit a958a16, each on a points file of that one net.
 
 ## Budget
 
-The step and windows from the tables cut the bench's CPU time by 45% at tt.
-Both figures below come from cold runs of `acbench nets --corner tt`, one of
-commit 783623e (fixed 2 ps step, every point at 0.1 ns) and one of commit
-a958a16, side by side on this 8-core machine, each pinned to two cores of
-its own with two workers.
+The step and windows from the tables cut the bench's CPU time by about half
+at tt. CPU seconds move with the load on the machine, so the two commits were
+run cold side by side, each pinned to two cores of its own with two workers:
+commit 783623e (fixed 2 ps step, every point at 0.1 ns) and commit f13981f.
 
-| Run | ngspice sessions | CPU seconds | wall seconds |
+| Run | ngspice sessions | CPU seconds, first pair | CPU seconds, second pair |
 |---|---|---|---|
-| 783623e, 2 ps step | 16 | 1688.2 | 884 |
-| a958a16, step from the tables | 16 + 4 step checks | 921.4 + 200.0 = 1121.4 | 594 |
+| 783623e, 2 ps step | 16 | 1688.2 | 1527.0 |
+| f13981f, step from the tables | 16 decks + 4 step checks | 921.4 + 200.0 | 796.2 + 173.0 |
 
-Per driver at tt, from the same run of a958a16 (CPU seconds, the step check
-included):
+The first pair ran at a958a16's decks, which are those of f13981f, while
+other work shared the machine; the second pair with the machine otherwise
+idle. In the cold `.ci/run` of f13981f on a clean clone, pinned to two
+cores, the bench took 703.2 CPU seconds and 386 s of wall time:
 
 | Driver | Cases per deck | Four decks | Step check | In all |
 |---|---|---|---|---|
-| clkbuf_4 | 1 | 80.3 | 43.8 | 124.1 |
-| inv_6 | 1 | 79.3 | 46.9 | 126.2 |
-| nand3_2 | 3 | 194.8 | 45.0 | 239.8 |
-| mux2_4 | 6 | 567.0 | 64.3 | 631.3 |
+| clkbuf_4 | 1 | 42.5 | 29.0 | 71.5 |
+| inv_6 | 1 | 40.7 | 31.0 | 71.7 |
+| nand3_2 | 3 | 112.7 | 31.9 | 144.6 |
+| mux2_4 | 6 | 373.1 | 42.2 | 415.3 |
 
-For six drivers the corner issue can budget about 1,370 CPU seconds per
-corner, taking dfrtp_2 and ebufn_2 at one case per deck like inv_6. That is
-an estimate, since neither is on the bench yet, and the ss and ff figures
-are not measured. mux2_4's six side-state cases take 62% of the bench's decks.
+For six drivers the corner issue can budget about 850 CPU seconds per
+corner at tt, taking dfrtp_2 and ebufn_2 at one case per deck like inv_6.
+That is an estimate, since neither is on the bench yet, and the ss and ff
+figures are not measured. mux2_4's six side-state cases take 59% of the
+bench.
 
 | Item | Figure |
 |---|---|
 | ngspice sessions per corner | 20 (four drivers, two layers, two sets, and one step check per driver) |
-| cold `.ci/run` on a clean clone of a933ff1, pinned to two cores | 1977 s (signoff's spec rows 426 s, its faults 360 s, the characterisation 309 s) |
+| cold `.ci/run` on a clean clone of f13981f, pinned to two cores | 1933 s (characterisation 574 CPU s and 293 s wall, signoff's spec rows 388 s, its faults 414 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |

@@ -159,16 +159,16 @@ in the extraction.
 
 ## Results at tt
 
-The figures come from `.ci/run` on a clean clone of commit a933ff1 with CI
+The figures come from `.ci/run` on a clean clone of commit f13981f with CI
 set, an empty HOME and a cold cache, pinned to two cores of this machine,
 with the denser grids of the four bench drivers (decks/README.md, Grids).
 
 | Figure | Value |
 |---|---|
 | ngspice sessions | 20 (14 delay, 6 pin capacitance) |
-| ngspice CPU seconds | 604.8 (mux2_4 366.7) |
-| characterisation wall time | 308.8 s on two workers |
-| whole `.ci/run` | 1977 s, unit tests, their sanitizer build and signoff included |
+| ngspice CPU seconds | 574.1 |
+| characterisation wall time | 292.9 s on two workers |
+| whole `.ci/run` | 1933 s, unit tests, their sanitizer build and signoff included |
 | signoff verdict | SIGNOFF PASS |
 | kit median error at tt (signoff's figure) | 5.56% (limit 10%) |
 | signoff `arcs` | 107 of 107 items within 5% or 2 ps, on and between grid points |
