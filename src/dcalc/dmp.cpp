@@ -501,6 +501,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
     double share_to_far = half_conductance / (far_capacitance + half_conductance);
     double time = 0.0, near = 0.0, far = 0.0;
     double current = rc::driver_current(source, ramp(time), near);
+    int steps_taken = 0;
     while (time < limit) {
         double next_time = time + step;
         double next_ramp = ramp(next_time);
@@ -520,12 +521,14 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
             PiState state;
             state.near = level;
             state.charge = near_capacitance * level + pi.c1 * (far + share * (next_far - far));
+            state.steps = steps_taken + 1;
             return state;
         }
         near = next_near;
         far = next_far;
         current = rc::driver_current(source, next_ramp, next_near);
         time = next_time;
+        ++steps_taken;
     }
     throw Error("saturating pi: the driver pin did not reach the middle level");
 }

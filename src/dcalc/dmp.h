@@ -113,6 +113,7 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
 struct PiState {
     double near = 0.0;                          // driver-pin voltage, fraction of the swing
     double charge = 0.0;                        // C (fraction of the swing)
+    int steps = 0;                              // time steps taken, behind a drive
 };
 
 PiState pi_state(const rc::PiModel& pi, const rc::RampSource& source, double time);

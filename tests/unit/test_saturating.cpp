@@ -13,7 +13,6 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <limits>
 #include <string>
@@ -868,6 +867,12 @@ TEST(Saturating, PiMiddleWithoutANearCapacitor)
     EXPECT_GT(without.charge, 0.0);
     EXPECT_LT(without.charge, none.c1);
     EXPECT_NEAR(with.charge, without.charge, 1e-3 * without.charge);
+
+    // the step follows the ramp and the settling, never C2: an explicit
+    // step of a tenth of R·C2 would take millions here
+    EXPECT_EQ(with.steps, without.steps);
+    EXPECT_GT(without.steps, 0);
+    EXPECT_LE(without.steps, 20000);
 }
 
 namespace {
@@ -910,10 +915,7 @@ TEST(Saturating, DriverPinWithoutCapacitanceTimesEndToEnd)
     timing::Constraints constraints =
         timing::read_constraints_text("set_input_transition 0.05 [get_ports a]\n", "bare.sdc", library.time_unit);
 
-    auto start = std::chrono::steady_clock::now();
     timing::Analysis analysis = timing::analyse(design, library, &parasitics, constraints);
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    EXPECT_LT(seconds, 0.5);
     EXPECT_EQ(analysis.failed_edges, 0);
 
     const timing::NetResult* net = timing::find_net(analysis, "n0");
