@@ -45,13 +45,6 @@ const char* const edges[] = {"rise", "fall"};
 // first input ramp's start
 constexpr double ramp_start = 100e-12;
 
-// After each input ramp every net settles for eight time constants of the
-// driver's estimated pull resistance and wire resistance into the whole load
-constexpr double settle_time_constants = 8.0;
-
-// The edge of a net with no delay at all, as in the characterisation
-constexpr double edge_floor = 50e-12;
-
 // A settled node lies within this share of the supply of its rail
 constexpr double settle_tolerance = 0.01;
 

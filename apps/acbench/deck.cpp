@@ -16,14 +16,11 @@ const char* const spiceinit_lines[] = {"set ngbehavior=hsa", "set ng_nomodcheck"
 // first ramp's start
 constexpr double ramp_start = 10e-12;
 
-// Each output settles for 8 time constants of the estimated pull resistance
-// and the load after its ramp, plus the cell's margin for its own delay
-constexpr double settle_time_constants = 8.0;
+// Each output settles after its ramp, plus the cell's margin for its own delay
 constexpr double capacitance_settle_margin = 1e-9;
 
 // About 100 steps over the slower of the input ramp and the output edge
 constexpr double steps_per_edge = 100.0;
-constexpr double edge_floor = 50e-12;
 
 std::string number(double value)
 {

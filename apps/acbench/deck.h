@@ -31,6 +31,12 @@ struct Deck {
     std::vector<std::string> expected;           // every named result the run must print
 };
 
+// Every output settles for this many time constants after its ramp, and an
+// edge with no delay at all is taken to last edge_floor; the
+// characterisation and the bench size their transients alike
+constexpr double settle_time_constants = 8.0;
+constexpr double edge_floor = 50e-12;
+
 // 0 to 100% time of a straight ramp whose table slew is slew
 double ramp_time(double slew, const liberty::Thresholds& thresholds, bool rising);
 

@@ -27,6 +27,12 @@ double tail_constant(const EdgeLevels& edge)
     return std::log((1.0 - edge.levels.lower) / (1.0 - edge.levels.upper));
 }
 
+// The ramp's share of its swing, in time from its start
+double ramp_share(const rc::RampSource& source, double time)
+{
+    return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
+}
+
 double table_value(const liberty::Table* table, double input_slew, double load, bool* outside)
 {
     liberty::Lookup result = liberty::lookup_slew_load(*table, input_slew, load);
@@ -398,9 +404,7 @@ rc::Crossings saturating_crossings(const rc::RampSource& source, double capacita
         throw Error("saturating driver: the load must be positive");
     double large_signal =
         std::max(source.resistance, rc::characteristic_power * source.resistance / source.knee) * capacitance;
-    auto ramp = [&](double time) {
-        return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
-    };
+    auto ramp = [&](double time) { return ramp_share(source, time); };
     auto rate = [&](double time, double value) {
         return rc::driver_current(source, ramp(time), value) / capacitance;
     };
@@ -492,9 +496,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
     if (source.duration > 0.0)
         step = std::min(step, source.duration / pi_steps);
     double limit = source.duration + 100.0 * settle;
-    auto ramp = [&](double time) {
-        return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
-    };
+    auto ramp = [&](double time) { return ramp_share(source, time); };
 
     double half_conductance = 0.5 / pi.resistance;
     double far_capacitance = pi.c1 / step;
@@ -545,26 +547,32 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
         throw Error("effective capacitance: the iteration limit must be at least 1");
 
     CeffResult result;
-    auto settle = [&](double ceff, FitSpan span) {
+    auto look_up = [&](double ceff) {
         result.ceff = ceff;
         result.outside = false;
         result.delay = table_value(tables.delay, input_slew, ceff, &result.outside);
         result.table_slew = table_value(tables.slew, input_slew, ceff, &result.outside);
         result.resistance = slope_resistance(tables, input_slew, ceff, edge);
-        result.driver = fit_driver(result.delay, result.table_slew, result.resistance, ceff, edge, span);
+    };
+    auto fit_linear = [&](FitSpan span) {
+        result.driver = fit_driver(result.delay, result.table_slew, result.resistance, result.ceff, edge, span);
     };
 
-    auto saturate = [&]() {
-        if (!characteristic)
-            return;
-        result.characteristic = *characteristic;
-        if (options.response_driver && characteristic->saturating() && result.ceff > 0.0)
+    // the tree response's driver at the last Ceff: the drive where the
+    // characteristic saturates, the linear ramp otherwise
+    bool saturating_search = characteristic && characteristic->saturating();
+    auto respond = [&]() {
+        if (characteristic)
+            result.characteristic = *characteristic;
+        if (saturating_search && options.response_driver && result.ceff > 0.0)
             result.driver = fit_saturating(result.delay, result.table_slew, *characteristic, result.ceff, edge);
+        else
+            fit_linear(FitSpan::lower_upper);
     };
 
     if (!pi.reduced) {
-        settle(pi.c2, FitSpan::lower_upper);
-        saturate();
+        look_up(pi.c2);
+        respond();
         result.converged = true;
         return result;
     }
@@ -573,15 +581,14 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
     if (!(ceff > 0.0))
         throw Error("effective capacitance: the starting value must be positive");
 
-    bool saturating_search = characteristic && characteristic->saturating();
     for (int iteration = 1; iteration <= options.iteration_limit; ++iteration) {
         double next = 0.0;
+        look_up(ceff);
         if (saturating_search) {
-            settle(ceff, FitSpan::lower_upper);
             DriverFit fit = fit_saturating(result.delay, result.table_slew, *characteristic, ceff, edge);
             next = saturating_pi_middle(pi, fit.source, edge.levels.middle).charge / edge.levels.middle;
         } else {
-            settle(ceff, FitSpan::lower_middle);
+            fit_linear(FitSpan::lower_middle);
             double crossing = pi_crossing(pi, result.driver.source, edge.levels.middle);
             next = pi_state(pi, result.driver.source, crossing).charge / edge.levels.middle;
         }
@@ -599,8 +606,8 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
     }
 
     // driver delay and response model at the last Ceff, converged or not
-    settle(ceff, FitSpan::lower_upper);
-    saturate();
+    look_up(ceff);
+    respond();
     return result;
 }
 
