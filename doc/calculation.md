@@ -268,26 +268,26 @@ and the slope ratio in the columns `characteristic` and `slope_ratio`.
 `tools/compare-lesson` runs `arrivalcalc` and OpenSTA 3.1.0 with
 `dmp_ceff_elmore` (`sta/lesson.tcl`) on the lesson's netlist, SPEF and
 constraints with the kit's tt Liberty. The figures below are its output on
-the build of this change, with the drive of the Ceff search and the tree
-response; ctest runs it as `lesson_sta_compare`. They are compared figures
+the build of this change, with the drive behind the fourth-power
+characteristic in the Ceff search and the tree response; ctest runs it as `lesson_sta_compare`. They are compared figures
 only, and no test holds our figures to OpenSTA's.
 
 | Figure | Edge | ArrivalCalc | OpenSTA | Difference |
 |---|---|---|---|---|
-| input slew at drv/A (ps) | rise | 34.017 | 34.015 | 0.0% |
+| input slew at drv/A (ps) | rise | 34.016 | 34.015 | 0.0% |
 | pi C2, R, C1 | rise | 29.808 fF, 590.38 Ω, 144.783 fF | the same | 0.0% |
-| Ceff (fF) | rise | 154.461 | 157.928 | −2.2% |
-| driver delay (ps) | rise | 589.022 | 600.423 | −1.9% |
-| driver-pin slew (ps) | rise | 878.287 | 840.592 | +4.5% |
-| wire delay (ps) | rise | 109.598 | 104.318 | +5.1% |
-| far-end slew (ps) | rise | 892.289 | 861.035 | +3.6% |
-| rcv delay (ps) | rise | 140.757 | 140.482 | +0.2% |
-| Ceff (fF) | fall | 131.055 | 136.948 | −4.3% |
-| driver delay (ps) | fall | 329.087 | 338.553 | −2.8% |
-| driver-pin slew (ps) | fall | 407.883 | 397.486 | +2.6% |
-| wire delay (ps) | fall | 110.655 | 100.298 | +10.3% |
-| far-end slew (ps) | fall | 437.396 | 440.337 | −0.7% |
-| rcv delay (ps) | fall | 199.956 | 200.587 | −0.3% |
+| Ceff (fF) | rise | 154.945 | 157.928 | −1.9% |
+| driver delay (ps) | rise | 590.612 | 600.423 | −1.6% |
+| driver-pin slew (ps) | rise | 875.103 | 840.592 | +4.1% |
+| wire delay (ps) | rise | 109.169 | 104.318 | +4.7% |
+| far-end slew (ps) | rise | 888.580 | 861.035 | +3.2% |
+| rcv delay (ps) | rise | 140.724 | 140.482 | +0.2% |
+| Ceff (fF) | fall | 132.260 | 136.948 | −3.4% |
+| driver delay (ps) | fall | 331.021 | 338.553 | −2.2% |
+| driver-pin slew (ps) | fall | 404.148 | 397.486 | +1.7% |
+| wire delay (ps) | fall | 110.222 | 100.298 | +9.9% |
+| far-end slew (ps) | fall | 432.707 | 440.337 | −1.7% |
+| rcv delay (ps) | fall | 198.951 | 200.587 | −0.8% |
 
 The hand Elmore delay at rcv/A is 106.564 ps. OpenSTA's driver-pin slew is
 also a tree response (its "driver waveform slew"), and its table slew at Ceff
