@@ -86,9 +86,12 @@ First review
      - serious
      - Our Ceff is held to a hand computation of the same equations, and
        157.9 fF is only shown beside OpenSTA's output.
-     - ``Lesson.BufTwoRisingCeffMatchesHandComputation`` holds our 154.4 fF
-       to 0.1 fF of an independent computation (quoted table points, RK4 on
-       the pi); ``tools/compare-lesson`` prints OpenSTA's 157.9 fF beside it.
+     - ``Lesson.BufTwoRisingLinearCeffMatchesHandComputation`` holds the
+       linear search's 154.4 fF to 0.1 fF of an independent computation
+       (quoted table points, RK4 on the pi), and
+       ``SecondSimulation.LessonDriveCeffMatchesNgspice`` holds the drive's
+       154.9 fF to ngspice; ``tools/compare-lesson`` prints OpenSTA's
+       157.9 fF beside it.
    * - R9
      - The table slew at Ceff was reported as the driver slew, although the
        driver pin's 20 to 80% time in the tree response differs.

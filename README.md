@@ -29,8 +29,8 @@ row per net, arc, edge and load pin. The constraints file takes
 method is in `doc/calculation.md`.
 
 The comparison with OpenSTA is `tools/compare-lesson`. Its figures are
-compared, not gated: on the lesson's rising edge we find Ceff 154.4 fF and a
-driver delay of 589.0 ps where OpenSTA gives 157.9 fF and 600.4 ps (the
+compared, not gated: on the lesson's rising edge we find Ceff 154.9 fF and a
+driver delay of 590.6 ps where OpenSTA gives 157.9 fF and 600.4 ps (the
 table in `doc/calculation.md`).
 
 ## The reference bench
