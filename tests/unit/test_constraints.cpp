@@ -4,20 +4,26 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
 using namespace arrivalcalc;
 using arrivalcalc::testing::error_of;
 using arrivalcalc::testing::source_path;
 
 namespace {
 
-timing::Constraints read(const std::string& text, double time_unit = 1e-9)
+timing::Constraints read(const std::string& text, double time_unit = 1e-9, double capacitance_unit = 1e-12)
 {
-    return timing::read_constraints_text(text, "t.sdc", time_unit);
+    return timing::read_constraints_text(text, "t.sdc", time_unit, capacitance_unit);
 }
 
-std::string error_reading(const std::string& text)
+std::string error_reading(const std::string& text, double time_unit = 1e-9)
 {
-    return error_of([&] { read(text); });
+    return error_of([&] { read(text, time_unit); });
 }
 
 bool mentions(const std::string& message, const std::string& part)
@@ -124,6 +130,7 @@ TEST(Constraints, TimeUnitScales)
     EXPECT_DOUBLE_EQ(*constraints.input_transition("d", true), 20e-12);
 
     EXPECT_TRUE(mentions(error_of([] { read(clock_line, 0.0); }), "t.sdc: time unit"));
+    EXPECT_TRUE(mentions(error_of([] { read(clock_line, 1e-9, -1e-12); }), "t.sdc: capacitance unit"));
 }
 
 TEST(Constraints, ListsWaveformAndContinuations)
@@ -175,16 +182,16 @@ TEST(Constraints, MaxIsAcceptedMinIsRefused)
 
 TEST(Constraints, UnknownCommandIsAnError)
 {
-    std::string load = error_reading(clock_line + "set_load 0.01 [get_ports q]\n");
-    EXPECT_TRUE(mentions(load, "t.sdc:2: unsupported command set_load")) << load;
-    std::string delay = error_reading("# inputs\n\nset_input_delay 0.5 -clock clk d\n");
-    EXPECT_TRUE(mentions(delay, "t.sdc:3: unsupported command set_input_delay")) << delay;
+    std::string uncertainty = error_reading(clock_line + "set_clock_uncertainty 0.1 [get_clocks clk]\n");
+    EXPECT_TRUE(mentions(uncertainty, "t.sdc:2: unsupported command set_clock_uncertainty")) << uncertainty;
+    std::string fanout = error_reading("# limits\n\nset_max_fanout 8 gcd\n");
+    EXPECT_TRUE(mentions(fanout, "t.sdc:3: unsupported command set_max_fanout")) << fanout;
     std::string variable = error_reading("set x 1\n");
     EXPECT_TRUE(mentions(variable, "t.sdc:1: unsupported command set")) << variable;
 
-    std::string path = source_path("tests/cases/constraints/set_load.sdc");
+    std::string path = source_path("tests/cases/constraints/unsupported.sdc");
     std::string from_file = error_of([&] { timing::read_constraints(path); });
-    EXPECT_TRUE(mentions(from_file, path + ":2: unsupported command set_load")) << from_file;
+    EXPECT_TRUE(mentions(from_file, path + ":3: unsupported command set_clock_uncertainty")) << from_file;
 }
 
 TEST(Constraints, UnknownOptionIsAnError)
@@ -286,4 +293,494 @@ TEST(Constraints, MissingFileIsAnError)
     std::string path = source_path("tests/cases/constraints/absent.sdc");
     std::string message = error_of([&] { timing::read_constraints(path); });
     EXPECT_TRUE(mentions(message, path + ": cannot open file")) << message;
+}
+
+namespace {
+
+const std::string driving_line =
+    "set_driving_cell -lib_cell buf_2 -input_transition_rise 0.05 -input_transition_fall 0.07 ";
+
+std::vector<std::string> commands_of(const timing::Constraints& constraints)
+{
+    std::vector<std::string> result;
+    for (const timing::UnusedCommand& entry : constraints.unused)
+        result.push_back(entry.command + ":" + std::to_string(entry.line));
+    return result;
+}
+
+}  // namespace
+
+TEST(Constraints, FlowFileThenOurs)
+{
+    std::string flow = source_path("tests/fixtures/gcd/6_final.sdc");
+    std::string ours = source_path("tests/cases/gcd/transitions.sdc");
+    timing::Constraints constraints = timing::read_constraints(std::vector<std::string>{flow, ours});
+    EXPECT_EQ(constraints.file, flow + ", " + ours);
+
+    // clock from the flow, transition from ours
+    ASSERT_EQ(constraints.clocks.size(), 1u);
+    const timing::Clock& clock = constraints.clocks.front();
+    EXPECT_EQ(clock.name, "core_clock");
+    EXPECT_EQ(clock.file, flow);
+    EXPECT_EQ(clock.line, 8);
+    EXPECT_DOUBLE_EQ(clock.period, 1.1e-9);
+    EXPECT_TRUE(clock.propagated);
+    EXPECT_FALSE(clock.generated);
+    EXPECT_EQ(constraints.clock_of_port("clk"), &clock);
+    ASSERT_TRUE(clock.rise_transition && clock.fall_transition);
+    EXPECT_DOUBLE_EQ(*clock.rise_transition, 0.1e-9);
+    EXPECT_DOUBLE_EQ(*clock.fall_transition, 0.1e-9);
+
+    for (const char* port : {"req_msg[31]", "clk"}) {
+        for (bool rising : {true, false}) {
+            ASSERT_TRUE(constraints.input_transition(port, rising)) << port;
+            EXPECT_DOUBLE_EQ(*constraints.input_transition(port, rising), 0.1e-9) << port;
+        }
+    }
+    ASSERT_EQ(constraints.input_transitions.size(), 1u);
+    EXPECT_EQ(constraints.input_transitions.front().file, ours);
+    EXPECT_EQ(constraints.input_transitions.front().line, 2);
+
+    // 1 current_design, 35 set_input_delay and 18 set_output_delay
+    ASSERT_EQ(constraints.unused.size(), 54u);
+    std::map<std::string, int> counts;
+    for (const timing::UnusedCommand& entry : constraints.unused) {
+        ++counts[entry.command];
+        EXPECT_EQ(entry.file, flow);
+    }
+    EXPECT_EQ(counts, (std::map<std::string, int>{{"current_design", 1}, {"set_input_delay", 35},
+                                                   {"set_output_delay", 18}}));
+    EXPECT_EQ(constraints.unused.front().command, "current_design");
+    EXPECT_EQ(constraints.unused.front().line, 4);
+    EXPECT_EQ(constraints.unused[1].line, 10);
+    EXPECT_EQ(constraints.unused[1].ports, std::vector<std::string>{"req_msg[0]"});
+    EXPECT_EQ(constraints.unused.back().command, "set_output_delay");
+    EXPECT_EQ(constraints.unused.back().line, 62);
+    EXPECT_EQ(constraints.unused.back().ports, std::vector<std::string>{"resp_val"});
+
+    std::vector<timing::PortName> names = constraints.port_names();
+    ASSERT_EQ(names.size(), 54u);
+    EXPECT_EQ(names.front().name, "clk");
+    EXPECT_EQ(names.front().command, "create_clock");
+    EXPECT_EQ(names.back().name, "resp_val");
+    EXPECT_EQ(names.back().file, flow);
+    EXPECT_EQ(names.back().line, 62);
+
+    EXPECT_TRUE(constraints.driving_cells.empty());
+    EXPECT_TRUE(constraints.loads.empty());
+}
+
+TEST(Constraints, SeveralFilesReadInOrder)
+{
+    std::string core = source_path("tests/cases/constraints/core.sdc");
+    std::string slews = source_path("tests/cases/constraints/core_slews.sdc");
+    std::string light = source_path("tests/cases/constraints/set_load.sdc");
+
+    timing::Constraints constraints = timing::read_constraints(std::vector<std::string>{core, slews});
+    const timing::Clock* clock = constraints.find_clock("core");
+    ASSERT_NE(clock, nullptr);
+    EXPECT_EQ(clock->file, core);
+    EXPECT_DOUBLE_EQ(*clock->rise_transition, 0.1e-9);
+    EXPECT_DOUBLE_EQ(*constraints.input_transition("d", true), 0.1e-9);
+    EXPECT_DOUBLE_EQ(*constraints.port_load("q"), 0.01e-12);
+    EXPECT_EQ(constraints.loads.back().file, slews);
+    EXPECT_EQ(constraints.loads.back().line, 3);
+
+    // the later file wins the other way round too
+    timing::Constraints heavier = timing::read_constraints(std::vector<std::string>{light, core});
+    EXPECT_DOUBLE_EQ(*heavier.port_load("q"), 0.02e-12);
+    EXPECT_DOUBLE_EQ(*heavier.input_transition("d", false), 0.3e-9);
+
+    std::string early = error_of([&] { timing::read_constraints(std::vector<std::string>{slews, core}); });
+    EXPECT_TRUE(mentions(early, slews + ":1: clock core is not created")) << early;
+
+    std::string unsupported = source_path("tests/cases/constraints/unsupported.sdc");
+    std::string twice = error_of([&] { timing::read_constraints(std::vector<std::string>{core, unsupported}); });
+    EXPECT_TRUE(mentions(twice, unsupported + ":2: clock core is already created at line 1 of " + core)) << twice;
+
+    std::string absent = source_path("tests/cases/constraints/absent.sdc");
+    std::string missing = error_of([&] { timing::read_constraints(std::vector<std::string>{core, absent}); });
+    EXPECT_TRUE(mentions(missing, absent + ": cannot open file")) << missing;
+    std::string none = error_of([] { timing::read_constraints(std::vector<std::string>{}); });
+    EXPECT_TRUE(mentions(none, "no SDC file")) << none;
+}
+
+TEST(Constraints, GeneratedClock)
+{
+    timing::Constraints constraints = read(
+        clock_line +
+        "create_generated_clock -name div -source [get_pins {div_reg/CLK}] -divide_by 2 \\\n"
+        "    -master_clock [get_clocks {clk}] [get_pins {div_reg/Q}]\n"
+        "create_generated_clock -name fast -source [get_ports clk] -multiply_by 1 [get_ports {clk_out}]\n"
+        "create_generated_clock -name shifted -source [get_ports clk] -edges {1 3 5} -invert [get_pins {a/Y b[2]/Y}]\n"
+        "create_generated_clock -name again -source [get_ports clk] -divide_by 4 -add [get_pins {div_reg/Q}]\n"
+        "set_clock_transition 0.2 [all_clocks]\n"
+        "set_clock_transition -rise 0.3 [get_clocks {div}]\n"
+        "set_propagated_clock [get_clocks {div fast}]\n");
+    ASSERT_EQ(constraints.clocks.size(), 5u);
+
+    const timing::Clock* div = constraints.find_clock("div");
+    ASSERT_NE(div, nullptr);
+    EXPECT_TRUE(div->generated);
+    EXPECT_EQ(div->line, 2);
+    EXPECT_EQ(div->source, "div_reg/CLK");
+    EXPECT_FALSE(div->source_is_port);
+    EXPECT_EQ(div->pins, std::vector<std::string>{"div_reg/Q"});
+    EXPECT_TRUE(div->ports.empty());
+    EXPECT_DOUBLE_EQ(*div->rise_transition, 0.3e-9);
+    EXPECT_DOUBLE_EQ(*div->fall_transition, 0.2e-9);
+    EXPECT_TRUE(div->propagated);
+
+    const timing::Clock* fast = constraints.find_clock("fast");
+    EXPECT_EQ(fast->source, "clk");
+    EXPECT_TRUE(fast->source_is_port);
+    EXPECT_EQ(constraints.clock_of_port("clk_out"), fast);
+    EXPECT_TRUE(fast->propagated);
+
+    const timing::Clock* shifted = constraints.find_clock("shifted");
+    EXPECT_EQ(shifted->pins, (std::vector<std::string>{"a/Y", "b[2]/Y"}));
+    EXPECT_DOUBLE_EQ(*shifted->rise_transition, 0.2e-9);
+    EXPECT_FALSE(shifted->propagated);
+    EXPECT_FALSE(constraints.find_clock("clk")->propagated);
+    EXPECT_DOUBLE_EQ(*constraints.find_clock("clk")->fall_transition, 0.2e-9);
+
+    std::vector<timing::PortName> names = constraints.port_names();
+    auto named = [&](const std::string& name, int line) {
+        return std::any_of(names.begin(), names.end(), [&](const timing::PortName& entry) {
+            return entry.name == name && entry.line == line && entry.command == "create_generated_clock";
+        });
+    };
+    EXPECT_TRUE(named("clk_out", 4));
+    EXPECT_TRUE(named("clk", 4));
+    EXPECT_FALSE(named("div_reg/CLK", 2));
+}
+
+TEST(Constraints, GeneratedClockErrors)
+{
+    const std::string head = clock_line + "create_generated_clock -name div -source [get_pins {r/CLK}] ";
+
+    std::string zero = error_reading(head + "-divide_by 0 [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(zero, "t.sdc:2: -divide_by takes a positive whole number, found 0")) << zero;
+    std::string half = error_reading(head + "-multiply_by 1.5 [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(half, "t.sdc:2: -multiply_by takes a positive whole number")) << half;
+    std::string two = error_reading(head + "-divide_by 2 -edges {1 3 5} [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(two, "t.sdc:2: create_generated_clock needs exactly one of")) << two;
+    std::string edges = error_reading(head + "-edges {1 3} [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(edges, "t.sdc:2: -edges takes an odd count")) << edges;
+    std::string falling = error_reading(head + "-edges {3 2 5} [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(falling, "t.sdc:2: -edges must be whole edge numbers rising")) << falling;
+
+    std::string source = error_reading(clock_line + "create_generated_clock -name div -divide_by 2 [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(source, "t.sdc:2: create_generated_clock needs -source")) << source;
+    std::string bare = error_reading(head + "-divide_by 2 r/Q\n");
+    EXPECT_TRUE(mentions(bare, "t.sdc:2: expected [get_pins ...] or [get_ports ...], found 'r/Q'")) << bare;
+    std::string pin = error_reading(head + "-divide_by 2 [get_pins {Q}]\n");
+    EXPECT_TRUE(mentions(pin, "t.sdc:2: expected a pin as inst/pin, found Q")) << pin;
+    std::string master = error_reading(head + "-divide_by 2 -master_clock [get_clocks {slow}] [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(master, "t.sdc:2: clock slow is not created")) << master;
+    std::string duty = error_reading(head + "-multiply_by 2 -duty_cycle 50 [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(duty, "t.sdc:2: unknown option -duty_cycle for create_generated_clock")) << duty;
+
+    // a second clock on a pin needs -add
+    std::string shared = error_reading(head + "-divide_by 2 [get_pins {r/Q}]\n"
+                                              "create_generated_clock -name other -source [get_ports clk] "
+                                              "-divide_by 4 [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(shared, "t.sdc:3: pin r/Q already carries clock div from line 2")) << shared;
+}
+
+TEST(Constraints, PropagatedClock)
+{
+    timing::Constraints all = read(clock_line + "create_clock -name other -period 4 [get_ports clk2]\n"
+                                                "set_propagated_clock [all_clocks]\n");
+    EXPECT_TRUE(all.find_clock("clk")->propagated);
+    EXPECT_TRUE(all.find_clock("other")->propagated);
+
+    timing::Constraints one = read(clock_line + "create_clock -name other -period 4 [get_ports clk2]\n"
+                                                "set_propagated_clock clk\n");
+    EXPECT_TRUE(one.find_clock("clk")->propagated);
+    EXPECT_FALSE(one.find_clock("other")->propagated);
+
+    std::string port = error_reading(clock_line + "set_propagated_clock [get_ports clk]\n");
+    EXPECT_TRUE(mentions(port, "t.sdc:2: set_propagated_clock on a port or pin is not supported; give the clock"))
+        << port;
+    std::string pin = error_reading(clock_line + "set_propagated_clock [get_pins {r/CLK}]\n");
+    EXPECT_TRUE(mentions(pin, "t.sdc:2: set_propagated_clock on a port or pin is not supported")) << pin;
+    std::string unknown = error_reading(clock_line + "set_propagated_clock [get_clocks {fast}]\n");
+    EXPECT_TRUE(mentions(unknown, "t.sdc:2: clock fast is not created")) << unknown;
+    std::string empty = error_reading("set_propagated_clock [all_clocks]\n");
+    EXPECT_TRUE(mentions(empty, "t.sdc:1: [all_clocks] finds no clock")) << empty;
+    std::string option = error_reading(clock_line + "set_propagated_clock -quiet clk\n");
+    EXPECT_TRUE(mentions(option, "t.sdc:2: unknown option -quiet for set_propagated_clock")) << option;
+}
+
+TEST(Constraints, ClockTransitionOnAllClocksAndOneClock)
+{
+    const std::string clocks = clock_line + "create_clock -name other -period 4 [get_ports clk2]\n";
+    const std::string all = "set_clock_transition 0.2 [all_clocks]\n";
+    const std::string one = "set_clock_transition 0.4 [get_clocks {other}]\n";
+
+    timing::Constraints one_last = read(clocks + all + one);
+    EXPECT_DOUBLE_EQ(*one_last.find_clock("other")->rise_transition, 0.4e-9);
+    EXPECT_DOUBLE_EQ(*one_last.find_clock("clk")->rise_transition, 0.2e-9);
+
+    timing::Constraints all_last = read(clocks + one + all);
+    EXPECT_DOUBLE_EQ(*all_last.find_clock("other")->rise_transition, 0.2e-9);
+}
+
+TEST(Constraints, DrivingCell)
+{
+    timing::Constraints constraints =
+        read(clock_line + "set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin {X} -from_pin {A} \\\n"
+                          "    -input_transition_rise 0.05 -input_transition_fall 0.07 -max [get_ports {d}]\n");
+    const timing::DrivingCell* cell = constraints.driving_cell("d");
+    ASSERT_NE(cell, nullptr);
+    EXPECT_EQ(cell->cell, "sky130_fd_sc_hd__buf_4");
+    EXPECT_EQ(cell->pin, "X");
+    EXPECT_EQ(cell->from_pin, "A");
+    EXPECT_DOUBLE_EQ(cell->rise_transition, 0.05e-9);
+    EXPECT_DOUBLE_EQ(cell->fall_transition, 0.07e-9);
+    EXPECT_EQ(cell->file, "t.sdc");
+    EXPECT_EQ(cell->line, 2);
+    EXPECT_EQ(constraints.driving_cell("e"), nullptr);
+    EXPECT_FALSE(constraints.input_transition("d", true));
+
+    timing::Constraints zero =
+        read("set_driving_cell -lib_cell buf -input_transition_rise 0 -input_transition_fall 0 d\n");
+    EXPECT_DOUBLE_EQ(zero.driving_cell("d")->rise_transition, 0.0);
+    EXPECT_TRUE(zero.driving_cell("d")->pin.empty());
+}
+
+TEST(Constraints, LaterDrivingCellWins)
+{
+    for (auto [first, second] : {std::pair{"buf_2", "buf_8"}, std::pair{"buf_8", "buf_2"}}) {
+        std::string text = std::string("set_driving_cell -lib_cell ") + first +
+                           " -input_transition_rise 0.1 -input_transition_fall 0.1 [get_ports d]\n" +
+                           "set_driving_cell -lib_cell " + second +
+                           " -input_transition_rise 0.2 -input_transition_fall 0.2 [get_ports d]\n";
+        SCOPED_TRACE(text);
+        timing::Constraints constraints = read(text);
+        EXPECT_EQ(constraints.driving_cell("d")->cell, second);
+        EXPECT_DOUBLE_EQ(constraints.driving_cell("d")->rise_transition, 0.2e-9);
+    }
+
+    timing::Constraints all_last = read(driving_line + "[get_ports d]\n" +
+                                        "set_driving_cell -lib_cell buf_8 -input_transition_rise 0.2 "
+                                        "-input_transition_fall 0.2 [all_inputs]\n");
+    EXPECT_EQ(all_last.driving_cell("d")->cell, "buf_8");
+    timing::Constraints all_first = read("set_driving_cell -lib_cell buf_8 -input_transition_rise 0.2 "
+                                         "-input_transition_fall 0.2 [all_inputs]\n" +
+                                         driving_line + "[get_ports d]\n");
+    EXPECT_EQ(all_first.driving_cell("d")->cell, "buf_2");
+    EXPECT_EQ(all_first.driving_cell("e")->cell, "buf_8");
+}
+
+TEST(Constraints, DrivingCellErrors)
+{
+    std::string neither = error_reading(clock_line + "set_driving_cell -lib_cell buf -pin X [get_ports d]\n");
+    EXPECT_TRUE(mentions(neither, "t.sdc:2: set_driving_cell needs -input_transition_rise and "
+                                  "-input_transition_fall; we take no default slew")) << neither;
+    std::string rise_only = error_reading("set_driving_cell -lib_cell buf -input_transition_rise 0.1 d\n");
+    EXPECT_TRUE(mentions(rise_only, "t.sdc:1: set_driving_cell needs -input_transition_rise and")) << rise_only;
+    std::string negative = error_reading(driving_line.substr(0, driving_line.find("0.07")) + "-1e-9 d\n");
+    EXPECT_TRUE(mentions(negative, "t.sdc:1: transition must not be negative")) << negative;
+    std::string min = error_reading(driving_line + "-min d\n");
+    EXPECT_TRUE(mentions(min, "t.sdc:1: -min is not supported")) << min;
+    std::string library = error_reading(driving_line + "-library sky130 d\n");
+    EXPECT_TRUE(mentions(library, "t.sdc:1: unknown option -library for set_driving_cell")) << library;
+    std::string cell = error_reading("set_driving_cell -input_transition_rise 0 -input_transition_fall 0 d\n");
+    EXPECT_TRUE(mentions(cell, "t.sdc:1: set_driving_cell needs -lib_cell")) << cell;
+    std::string outputs = error_reading(driving_line + "[all_outputs]\n");
+    EXPECT_TRUE(mentions(outputs, "t.sdc:1: expected [get_ports ...] or [all_inputs]")) << outputs;
+}
+
+TEST(Constraints, AllInputsNoClocksSkipsClockPorts)
+{
+    timing::Constraints constraints =
+        read(clock_line + "set_input_transition 0.2 [all_inputs -no_clocks]\n" + driving_line +
+             "[all_inputs -no_clocks]\n"
+             "create_clock -name late -period 4 [get_ports clk_late]\n");
+    EXPECT_DOUBLE_EQ(*constraints.input_transition("d", true), 0.2e-9);
+    EXPECT_FALSE(constraints.input_transition("clk", true));
+    EXPECT_FALSE(constraints.input_transition("clk", false));
+    EXPECT_NE(constraints.driving_cell("d"), nullptr);
+    EXPECT_EQ(constraints.driving_cell("clk"), nullptr);
+
+    // as in OpenSTA, the list is taken when the command is read
+    EXPECT_DOUBLE_EQ(*constraints.input_transition("clk_late", true), 0.2e-9);
+    EXPECT_NE(constraints.driving_cell("clk_late"), nullptr);
+
+    timing::Constraints plain = read(clock_line + "set_input_transition 0.2 [all_inputs]\n");
+    EXPECT_DOUBLE_EQ(*plain.input_transition("clk", true), 0.2e-9);
+
+    std::string option = error_reading("set_input_transition 0.2 [all_inputs -no_clock]\n");
+    EXPECT_TRUE(mentions(option, "t.sdc:1: all_inputs takes only -no_clocks")) << option;
+}
+
+TEST(Constraints, PortLoad)
+{
+    timing::Constraints constraints = read("set_load 0.002 [all_outputs]\n"
+                                           "set_load -pin_load 0.0100 [get_ports {resp_val}]\n"
+                                           "set_load -max 0 {q r}\n");
+    EXPECT_DOUBLE_EQ(*constraints.port_load("resp_val"), 0.01e-12);
+    EXPECT_DOUBLE_EQ(*constraints.port_load("q"), 0.0);
+    EXPECT_DOUBLE_EQ(*constraints.port_load("r"), 0.0);
+    EXPECT_DOUBLE_EQ(*constraints.port_load("other"), 0.002e-12);
+    EXPECT_TRUE(constraints.loads.front().all_outputs);
+    EXPECT_EQ(constraints.loads[1].line, 2);
+    EXPECT_FALSE(read(clock_line).port_load("q"));
+
+    timing::Constraints femto = read("set_load 3 q\n", 1e-9, 1e-15);
+    EXPECT_DOUBLE_EQ(*femto.port_load("q"), 3e-15);
+}
+
+TEST(Constraints, LaterLoadWins)
+{
+    for (auto [first, second] : {std::pair{"0.01", "0.02"}, std::pair{"0.02", "0.01"}}) {
+        std::string text = std::string("set_load ") + first + " [get_ports q]\nset_load " + second + " q\n";
+        SCOPED_TRACE(text);
+        EXPECT_DOUBLE_EQ(*read(text).port_load("q"), std::stod(second) * 1e-12);
+    }
+}
+
+TEST(Constraints, LoadErrors)
+{
+    std::string negative = error_reading(clock_line + "set_load -1e-9 [get_ports q]\n");
+    EXPECT_TRUE(mentions(negative, "t.sdc:2: load must not be negative, found -1e-9")) << negative;
+    std::string garbled = error_reading(clock_line + "set_load abc [get_ports x]\n");
+    EXPECT_TRUE(mentions(garbled, "t.sdc:2: load 'abc' is not a number")) << garbled;
+    std::string net = error_reading(clock_line + "set_load 0.01 [get_nets x]\n");
+    EXPECT_TRUE(mentions(net, "t.sdc:2: set_load on a net is not supported")) << net;
+    std::string wire = error_reading("set_load -wire_load 0.01 [get_ports q]\n");
+    EXPECT_TRUE(mentions(wire, "t.sdc:1: set_load -wire_load is not supported")) << wire;
+    std::string subtract = error_reading("set_load -subtract_pin_load 0.01 [get_ports q]\n");
+    EXPECT_TRUE(mentions(subtract, "t.sdc:1: set_load -subtract_pin_load is not supported")) << subtract;
+    std::string min = error_reading("set_load -min 0.01 [get_ports q]\n");
+    EXPECT_TRUE(mentions(min, "t.sdc:1: -min is not supported")) << min;
+    std::string inputs = error_reading("set_load 0.01 [all_inputs]\n");
+    EXPECT_TRUE(mentions(inputs, "t.sdc:1: expected [get_ports ...] or [all_outputs]")) << inputs;
+    std::string ports = error_reading("set_load 0.01\n");
+    EXPECT_TRUE(mentions(ports, "t.sdc:1: set_load needs ports after the load")) << ports;
+}
+
+TEST(Constraints, UnusedCommandsAreChecked)
+{
+    timing::Constraints constraints = read(
+        "current_design gcd\n"
+        "set_units -time ns -capacitance pF -resistance kOhm -voltage V -current mA -power nW -distance um\n" +
+        clock_line +
+        "set_input_delay 0.2 -clock [get_clocks {clk}] -clock_fall -add_delay -rise -max {a b}\n"
+        "set_input_delay -min -fall 0.1 -clock clk [all_inputs -no_clocks]\n"
+        "set_output_delay -0.1 -clock [get_clocks {clk}] [get_ports {y[0]}]\n"
+        "set_false_path -setup -from [get_ports {a}] \\\n"
+        "    -through [get_pins {u1/A}] -through [get_nets n1] \\\n"
+        "    -to [list [get_ports {y[0]}]\\\n"
+        "           [get_clocks {clk}]]\n"
+        "set_max_delay -ignore_clock_latency -rise_from [get_clocks clk] -fall_to [get_cells {u2}] 0.8\n"
+        "set_min_delay -from [all_inputs] -to [all_outputs] -0.2\n");
+    EXPECT_EQ(commands_of(constraints),
+              (std::vector<std::string>{"current_design:1", "set_units:2", "set_input_delay:4", "set_input_delay:5",
+                                        "set_output_delay:6", "set_false_path:7", "set_max_delay:11",
+                                        "set_min_delay:12"}));
+    EXPECT_EQ(constraints.unused[2].ports, (std::vector<std::string>{"a", "b"}));
+    EXPECT_TRUE(constraints.unused[3].ports.empty());
+    EXPECT_EQ(constraints.unused[5].ports, (std::vector<std::string>{"a", "y[0]"}));
+    EXPECT_EQ(constraints.unused[5].file, "t.sdc");
+
+    std::vector<timing::PortName> names = constraints.port_names();
+    EXPECT_TRUE(std::any_of(names.begin(), names.end(), [](const timing::PortName& entry) {
+        return entry.name == "y[0]" && entry.command == "set_false_path" && entry.line == 7;
+    }));
+}
+
+TEST(Constraints, UnusedCommandErrors)
+{
+    std::string garbled = error_reading(clock_line + "set_input_delay 0.2x -clock clk d\n");
+    EXPECT_TRUE(mentions(garbled, "t.sdc:2: delay '0.2x' is not a number")) << garbled;
+    std::string option = error_reading(clock_line + "set_output_delay 0.2 -network_latency_included -clock clk q\n");
+    EXPECT_TRUE(mentions(option, "t.sdc:2: unknown option -network_latency_included for set_output_delay"))
+        << option;
+    std::string clock = error_reading(clock_line + "set_input_delay 0.2 -clock [get_clocks {fast}] d\n");
+    EXPECT_TRUE(mentions(clock, "t.sdc:2: clock fast is not created")) << clock;
+    std::string fall = error_reading("set_input_delay 0.2 -clock_fall d\n");
+    EXPECT_TRUE(mentions(fall, "t.sdc:1: -clock_fall needs -clock")) << fall;
+    std::string outputs = error_reading("set_input_delay 0.2 [all_outputs]\n");
+    EXPECT_TRUE(mentions(outputs, "t.sdc:1: expected [get_ports ...] or [all_inputs]")) << outputs;
+
+    std::string points = error_reading("set_false_path -setup\n");
+    EXPECT_TRUE(mentions(points, "t.sdc:1: set_false_path needs -from, -to or -through")) << points;
+    std::string bare = error_reading("set_false_path -from a\n");
+    EXPECT_TRUE(mentions(bare, "t.sdc:1: expected [get_ports ...], [get_pins ...]")) << bare;
+    std::string value = error_reading("set_max_delay -from [get_ports a]\n");
+    EXPECT_TRUE(mentions(value, "t.sdc:1: set_max_delay needs a delay")) << value;
+    std::string word = error_reading("set_min_delay -to [get_ports a] abc\n");
+    EXPECT_TRUE(mentions(word, "t.sdc:1: delay 'abc' is not a number")) << word;
+    std::string max = error_reading("set_false_path -max -to [get_ports a]\n");
+    EXPECT_TRUE(mentions(max, "t.sdc:1: unknown option -max for set_false_path")) << max;
+    std::string net = error_reading("set_false_path -from [get_nets n1]\n");
+    EXPECT_TRUE(mentions(net, "t.sdc:1: expected")) << net;
+
+    std::string design = error_reading("\ncurrent_design gcd top\n");
+    EXPECT_TRUE(mentions(design, "t.sdc:2: extra word 'top'")) << design;
+    std::string unit = error_reading("set_units -time nanoseconds\n");
+    EXPECT_TRUE(mentions(unit, "t.sdc:1: set_units -time 'nanoseconds' is not a unit such as ns")) << unit;
+}
+
+TEST(Constraints, UnitsMustMatchTheLibrary)
+{
+    EXPECT_EQ(read("set_units -time ns -capacitance pF\n").unused.size(), 1u);
+    EXPECT_EQ(read("set_units -time 1.0ns -capacitance 1pf\n").unused.size(), 1u);
+    EXPECT_EQ(read("set_units -time ps -capacitance fF\n", 1e-12, 1e-15).unused.size(), 1u);
+    EXPECT_EQ(read("set_units -time 10ps\n", 1e-11).unused.size(), 1u);
+    EXPECT_EQ(read("set_units -resistance ohm -voltage mV -distance m\n").unused.size(), 1u);
+
+    std::string time = error_reading("set_units -time ps\n");
+    EXPECT_TRUE(mentions(time, "t.sdc:1: set_units -time ps does not match the library time unit 1ns")) << time;
+    std::string slower = error_reading("set_units -time ns\n", 1e-12);
+    EXPECT_TRUE(mentions(slower, "t.sdc:1: set_units -time ns does not match the library time unit 1ps")) << slower;
+    std::string capacitance = error_reading("\nset_units -capacitance fF\n");
+    EXPECT_TRUE(mentions(capacitance,
+                         "t.sdc:2: set_units -capacitance fF does not match the library capacitance unit 1pF"))
+        << capacitance;
+    std::string option = error_reading("set_units -frequency MHz\n");
+    EXPECT_TRUE(mentions(option, "t.sdc:1: unknown option -frequency for set_units")) << option;
+}
+
+TEST(Constraints, WholeBusNamesItsBits)
+{
+    EXPECT_TRUE(timing::names_port("req_msg", "req_msg"));
+    EXPECT_TRUE(timing::names_port("req_msg", "req_msg[0]"));
+    EXPECT_TRUE(timing::names_port("req_msg", "req_msg[31]"));
+    EXPECT_TRUE(timing::names_port("req_msg[3]", "req_msg[3]"));
+    EXPECT_FALSE(timing::names_port("req_msg", "req_msg_x[0]"));
+    EXPECT_FALSE(timing::names_port("req_msg[0]", "req_msg"));
+    EXPECT_FALSE(timing::names_port("req_msg[3]", "req_msg[30]"));
+    EXPECT_FALSE(timing::names_port("a", "a[]"));
+    EXPECT_FALSE(timing::names_port("a", "a[1x]"));
+
+    timing::Constraints constraints = read("create_clock -period 2 [get_ports {clk}]\n"
+                                           "set_input_transition 0.2 [get_ports {req_msg}]\n"
+                                           "set_input_transition 0.3 [get_ports {resp_msg[3]}]\n" +
+                                           driving_line + "req_msg\n"
+                                           "set_load 0.01 {req_msg}\n");
+    EXPECT_DOUBLE_EQ(*constraints.input_transition("req_msg[5]", true), 0.2e-9);
+    EXPECT_FALSE(constraints.input_transition("req_msg_x[0]", true));
+    EXPECT_DOUBLE_EQ(*constraints.input_transition("resp_msg[3]", false), 0.3e-9);
+    EXPECT_FALSE(constraints.input_transition("resp_msg[30]", false));
+    EXPECT_FALSE(constraints.input_transition("resp_msg", false));
+    EXPECT_NE(constraints.driving_cell("req_msg[0]"), nullptr);
+    EXPECT_EQ(constraints.driving_cell("req_msg_x[0]"), nullptr);
+    EXPECT_DOUBLE_EQ(*constraints.port_load("req_msg[31]"), 0.01e-12);
+    EXPECT_FALSE(constraints.port_load("req_msg_x[0]"));
+    EXPECT_NE(constraints.clock_of_port("clk"), nullptr);
+    EXPECT_EQ(constraints.clock_of_port("clk_x[0]"), nullptr);
+}
+
+TEST(Constraints, OnlyBusBitsHoldBrackets)
+{
+    for (const char* name : {"a[b]", "a[1]x", "[1]", "a[]", "a[1][2]", "a]"}) {
+        std::string message = error_reading(std::string("set_input_transition 0.1 [get_ports {") + name + "}]\n");
+        EXPECT_TRUE(mentions(message, "t.sdc:1: brackets are only for a bus bit")) << message;
+    }
+    EXPECT_EQ(read("set_input_transition 0.1 [get_ports {a[12]}]\n").input_transitions.front().ports,
+              std::vector<std::string>{"a[12]"});
 }
