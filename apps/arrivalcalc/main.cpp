@@ -16,6 +16,7 @@
 #include <iostream>
 #include <optional>
 #include <string>
+#include <vector>
 
 using namespace arrivalcalc;
 
@@ -25,7 +26,7 @@ struct Options {
     std::string netlist;
     std::string spef;
     std::string liberty;
-    std::string constraints;
+    std::vector<std::string> constraints;
     std::string net;
     std::string csv;
 };
@@ -60,8 +61,9 @@ int run(const Options& options)
     else if (!options.spef.empty())
         parasitics = spef::read_spef(options.spef);
     timing::Constraints constraints = lesson
-        ? timing::read_constraints_text(lesson::constraints_text, "lwire.sdc (built in)", library.time_unit)
-        : timing::read_constraints(options.constraints, library.time_unit);
+        ? timing::read_constraints_text(lesson::constraints_text, "lwire.sdc (built in)", library.time_unit,
+                                          library.capacitance_unit)
+        : timing::read_constraints(options.constraints, library.time_unit, library.capacitance_unit);
 
     timing::Analysis analysis =
         timing::analyse(design, library, parasitics ? &*parasitics : nullptr, constraints);
@@ -81,6 +83,7 @@ int run(const Options& options)
 
     std::cout << "netlist " << design.file << "\nSPEF " << (parasitics ? parasitics->file : "none")
               << "\nLiberty " << library.file << "\nconstraints " << constraints.file << "\n\n";
+    write::unused_constraints(constraints, std::cout);
     write::arc_report(analysis, std::cout);
 
     if (!options.csv.empty()) {
@@ -107,7 +110,7 @@ int main(int argc, char** argv)
                    "Liberty file (default: the kit's tt corner under PDK_ROOT)")
         ->check(CLI::ExistingFile);
     app.add_option("--constraints", options.constraints,
-                   "create_clock, set_clock_transition and set_input_transition")
+                   "SDC as the flow's write_sdc writes it; repeat to read further files after it, in order")
         ->check(CLI::ExistingFile);
     app.add_option("--net", options.net, "report this net only");
     app.add_option("--csv", options.csv, "also write one row per arc, edge and load pin here");

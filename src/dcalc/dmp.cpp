@@ -61,6 +61,50 @@ double ramp_for_spread(const Spread& spread, double target, double guess, int st
     return 0.5 * (low + high);
 }
 
+// The same by the Illinois method, for a spread that costs a transient run:
+// the bracket is found by doubling as above, then false position with the
+// kept end's value halved each time it is kept twice. It ends when the
+// spread meets the target to 1e-9 or the bracket is within 1e-6.
+template <typename Spread>
+double ramp_for_spread_illinois(const Spread& spread, double target, double low_spread, double guess)
+{
+    double low = 0.0;
+    double low_value = low_spread - target;
+    double high = guess;
+    double high_value = spread(high) - target;
+    for (int i = 0; i < 60 && high_value < 0.0; ++i) {
+        low = high;
+        low_value = high_value;
+        high *= 2.0;
+        high_value = spread(high) - target;
+    }
+
+    int kept = 0;                               // +1 low kept, -1 high kept
+    for (int i = 0; i < 100 && high - low > 1e-6 * high; ++i) {
+        double middle = high_value > low_value ? low - low_value * (high - low) / (high_value - low_value)
+                                               : 0.5 * (low + high);
+        if (!(middle > low && middle < high))
+            middle = 0.5 * (low + high);
+        double value = spread(middle) - target;
+        if (std::abs(value) <= 1e-9 * target)
+            return middle;
+        if (value < 0.0) {
+            low = middle;
+            low_value = value;
+            if (kept == -1)
+                high_value *= 0.5;
+            kept = -1;
+        } else {
+            high = middle;
+            high_value = value;
+            if (kept == 1)
+                low_value *= 0.5;
+            kept = 1;
+        }
+    }
+    return 0.5 * (low + high);
+}
+
 }  // namespace
 
 EdgeLevels edge_levels(const liberty::Thresholds& thresholds, bool rising)
@@ -470,8 +514,8 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
         fit.source.duration = 0.0;
         fit.resistance_limited = true;
     } else {
-        // each spread is an RK4 run, so the bisection stops at 1 ppm
-        fit.source.duration = ramp_for_spread(spread, target, target / (levels.upper - levels.lower), 60);
+        fit.source.duration =
+            ramp_for_spread_illinois(spread, target, step_spread, target / (levels.upper - levels.lower));
     }
 
     fit.middle = saturating_crossings(fit.source, capacitance, levels).middle;
@@ -511,11 +555,13 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
                           (far_capacitance + half_conductance);
         auto residual = [&](double next_near) {
             double next_far = far_base + share_to_far * next_near;
-            return near_capacitance / step * (next_near - near) - 0.5 * current -
-                   0.5 * rc::driver_current(source, next_ramp, next_near) + half_conductance * (near - far) +
-                   half_conductance * (next_near - next_far);
+            rc::ElementCurrent drive = rc::driver_current_slope(source, next_ramp, next_near);
+            return rc::Residual{near_capacitance / step * (next_near - near) - 0.5 * current - 0.5 * drive.current +
+                                    half_conductance * (near - far) + half_conductance * (next_near - next_far),
+                                near_capacitance / step - 0.5 * drive.slope +
+                                    half_conductance * (1.0 - share_to_far)};
         };
-        double next_near = rc::solve_rising(residual, near - 1.0, 2.0);
+        double next_near = rc::solve_rising(residual, near - 1.0, 2.0, near);
         double next_far = far_base + share_to_far * next_near;
 
         if (next_near >= level) {

@@ -8,7 +8,7 @@ std::vector<NetPin> net_pins(const spef::Spef& spef, const spef::Net& net,
                              const netlist::Module& module, const liberty::Library& library)
 {
     std::vector<NetPin> result;
-    std::string net_name = spef::unescape(net.name);
+    std::string net_name = module.net_name(spef::netlist_name(net.name, spef.bus_delimiter));
 
     for (const spef::Connection& connection : net.connections) {
         NetPin pin;
@@ -19,10 +19,11 @@ std::vector<NetPin> net_pins(const spef::Spef& spef, const spef::Net& net,
         };
 
         if (connection.port) {
-            pin.pin = spef::unescape(connection.name);
-            const netlist::Signal* port = module.find_signal(pin.pin, "");
-            if (!port || port->kind == "wire")
+            pin.pin = spef::netlist_name(connection.name, spef.bus_delimiter);
+            if (!module.find_port(pin.pin))
                 fail("port " + pin.pin + " is not a port of module " + module.name);
+            if (module.net_name(pin.pin) != net_name)
+                fail("the netlist does not connect port " + pin.pin + " to " + net_name);
             if (!pin.driver) {
                 pin.rise_capacitance = connection.load.value_or(0.0);
                 pin.fall_capacitance = pin.rise_capacitance;

@@ -148,23 +148,43 @@ ElementCurrent element_current(const RampSource& source, double difference)
     return result;
 }
 
-double solve_rising(const std::function<double(double)>& residual, double low, double high)
+double solve_rising(const std::function<Residual(double)>& residual, double low, double high, double guess)
 {
-    for (int i = 0; i < 100 && high - low > 1e-13; ++i) {
-        double middle = 0.5 * (low + high);
-        if (residual(middle) < 0.0)
-            low = middle;
+    if (!(guess > low && guess < high))
+        guess = 0.5 * (low + high);
+    for (int i = 0; i < 200 && high - low > 1e-13; ++i) {
+        Residual at = residual(guess);
+        if (at.value == 0.0)
+            return guess;
+        if (at.value < 0.0)
+            low = guess;
         else
-            high = middle;
+            high = guess;
+
+        double step = at.slope > 0.0 ? at.value / at.slope : 0.0;
+        double next = guess - step;
+        if (!(at.slope > 0.0) || !(next > low && next < high))
+            next = 0.5 * (low + high);
+        else if (std::abs(step) <= 1e-15)
+            return next;
+        guess = next;
     }
-    return 0.5 * (low + high);
+    return guess;
 }
 
 double driver_current(const RampSource& source, double ramp, double pin)
 {
-    if (source.knee > 0.0)
-        return ramp * element_current(source, 1.0 - pin).current;
-    return element_current(source, ramp - pin).current;
+    return driver_current_slope(source, ramp, pin).current;
+}
+
+ElementCurrent driver_current_slope(const RampSource& source, double ramp, double pin)
+{
+    if (source.knee > 0.0) {
+        ElementCurrent element = element_current(source, 1.0 - pin);
+        return {ramp * element.current, -ramp * element.slope};
+    }
+    ElementCurrent element = element_current(source, ramp - pin);
+    return {element.current, -element.slope};
 }
 
 Response tree_response(const Tree& input, const RampSource& source, const Levels& levels,
@@ -231,10 +251,11 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
             throw Error("net " + tree.net + ": nodal solve failed");
 
         auto residual = [&](double root) {
-            return root - base[0] - 0.5 * unit[0] * driver_current(source, next, root);
+            ElementCurrent drive = driver_current_slope(source, next, root);
+            return Residual{root - base[0] - 0.5 * unit[0] * drive.current, 1.0 - 0.5 * unit[0] * drive.slope};
         };
         double root = solve_rising(residual, std::min({0.0, base[0], next}) - 1.0,
-                                   std::max({1.0, base[0], next}) + 1.0);
+                                   std::max({1.0, base[0], next}) + 1.0, base[0]);
         double current_after = driver_current(source, next, root);
 
         Vector previous = voltage;

@@ -36,14 +36,24 @@ struct ElementCurrent {
 
 ElementCurrent element_current(const RampSource& source, double difference);
 
+// A residual and its slope at one argument
+struct Residual {
+    double value = 0.0;
+    double slope = 0.0;
+};
+
 // The root of a residual that rises with its argument, between low and
-// high, by bisection to 1e-13 of the swing
-double solve_rising(const std::function<double(double)>& residual, double low, double high);
+// high, to 1e-13 of the swing: Newton steps from the guess where they stay
+// inside the bracket, bisection otherwise
+double solve_rising(const std::function<Residual(double)>& residual, double low, double high, double guess);
 
 // The driver's current per unit of swing into the pin, at a ramp value and
 // a pin voltage in shares of the swing: the linear resistance between the
 // two, or the ramp times the characteristic at 1 - pin
 double driver_current(const RampSource& source, double ramp, double pin);
+
+// That current and its slope in the pin voltage
+ElementCurrent driver_current_slope(const RampSource& source, double ramp, double pin);
 
 // Crossing levels as fractions of the swing along the edge (a falling edge
 // is read as 1 - v/VDD, so its upper slew threshold becomes the lower level)

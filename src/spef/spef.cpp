@@ -51,6 +51,27 @@ std::string unescape(const std::string& name)
     return plain;
 }
 
+std::string netlist_name(const std::string& name, const std::string& bus_delimiter)
+{
+    if (bus_delimiter.empty() || bus_delimiter == "[" || bus_delimiter == "[]")
+        return unescape(name);
+
+    // an escaped bracket is part of the name, not a bus bit
+    char open = bus_delimiter[0];
+    std::size_t end = name.size();
+    if (bus_delimiter.size() == 2) {
+        if (end < 2 || name[end - 1] != bus_delimiter[1] || name[end - 2] == '\\')
+            return unescape(name);
+        --end;
+    }
+    std::size_t start = end;
+    while (start > 0 && std::isdigit(static_cast<unsigned char>(name[start - 1])))
+        --start;
+    if (start == end || start < 2 || name[start - 1] != open || name[start - 2] == '\\')
+        return unescape(name);
+    return unescape(name.substr(0, start - 1)) + "[" + name.substr(start, end - start) + "]";
+}
+
 PinName split_pin(const std::string& name, char delimiter)
 {
     std::size_t split = std::string::npos;

@@ -105,4 +105,8 @@ PinName split_pin(const std::string& name, char delimiter);
 // Backslash escapes removed
 std::string unescape(const std::string& name);
 
+// A net or port name as the netlist names it: unescaped, and a trailing bus
+// bit in the header's *BUS_DELIMITER written as "[3]"
+std::string netlist_name(const std::string& name, const std::string& bus_delimiter);
+
 }  // namespace arrivalcalc::spef

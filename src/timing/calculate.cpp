@@ -31,11 +31,23 @@ public:
     Calculator(const netlist::Netlist& netlist, const liberty::Library& library, const spef::Spef* spef,
                const Constraints& constraints, const Options& options)
         : library_(library), spef_(spef), constraints_(constraints), options_(options),
-          design_(build_design(netlist, library))
+          design_(build_design(netlist, library, spef ? spef->divider : '/'))
     {
-        if (spef_) {
-            for (const spef::Net& net : spef_->nets)
-                parasitics_[spef::unescape(net.name)] = &net;
+        check_ports();
+        find_ideal_networks();
+        if (!spef_)
+            return;
+
+        // each *D_NET by the netlist's own name of its net
+        for (const spef::Net& net : spef_->nets) {
+            std::string name = design_.module.net_name(spef::netlist_name(net.name, spef_->bus_delimiter));
+            if (!design_.find(name))
+                fail_at(spef_->file, net.line, "*D_NET " + net.name + " is not a net of " + design_.file);
+            auto [entry, fresh] = parasitics_.emplace(name, &net);
+            if (!fresh)
+                fail_at(spef_->file, net.line,
+                        "*D_NET " + net.name + " is net " + name + " again, after line " +
+                            std::to_string(entry->second->line));
         }
     }
 
@@ -52,10 +64,84 @@ public:
             }
             analysis.nets.push_back(std::move(*result));
         }
+        receivers(analysis);
         return analysis;
     }
 
 private:
+    // every port an SDC names is a port, a port bit or a whole bus port
+    void check_ports() const
+    {
+        const netlist::Module& module = design_.module;
+        for (const PortName& port : constraints_.port_names()) {
+            bool whole = module.find_signal(port.name, "input") || module.find_signal(port.name, "output") ||
+                         module.find_signal(port.name, "inout");
+            if (!whole && !module.find_port(port.name))
+                fail_at(port.file, port.line,
+                        port.command + ": " + port.name + " is not a port of module " + module.name);
+        }
+    }
+
+    // Pins of each ideal clock's network: from its source through
+    // combinational arcs, up to the registers' clock pins
+    void find_ideal_networks()
+    {
+        const netlist::Module& module = design_.module;
+        for (const Clock& clock : constraints_.clocks) {
+            if (clock.propagated)
+                continue;
+
+            std::vector<const DesignNet*> waiting;
+            for (const netlist::Signal& signal : module.signals) {
+                if (signal.kind != "input")
+                    continue;
+                for (const std::string& bit : signal.bits()) {
+                    bool source = std::any_of(clock.ports.begin(), clock.ports.end(),
+                                              [&](const std::string& port) { return names_port(port, bit); });
+                    if (source && design_.find(bit))
+                        waiting.push_back(design_.find(bit));
+                }
+            }
+            for (const std::string& pin : clock.pins) {
+                std::size_t split = pin.rfind('/');
+                const DesignNet* net = split == std::string::npos
+                                           ? nullptr
+                                           : design_.net_of(pin.substr(0, split), pin.substr(split + 1));
+                if (!net)
+                    fail_at(clock.file, clock.line, "clock " + clock.name + ": " + pin + " is on no net");
+                waiting.push_back(net);
+            }
+
+            std::set<std::string> seen;
+            while (!waiting.empty()) {
+                const DesignNet* net = waiting.back();
+                waiting.pop_back();
+                if (!seen.insert(net->name).second)
+                    continue;
+                for (const PinRef& load : net->loads) {
+                    ideal_pins_[load.name()].insert(&clock);
+                    if (load.port())
+                        continue;
+                    for (const liberty::Pin& output : load.library_cell->pins) {
+                        for (const liberty::TimingArc& arc : output.timing) {
+                            bool combinational = arc.timing_type.empty() || arc.timing_type == "combinational";
+                            if (arc.related_pin != load.pin || !combinational || !is_delay_arc(arc))
+                                continue;
+                            if (const DesignNet* next = design_.net_of(load.instance, output.name))
+                                waiting.push_back(next);
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    // set_load wins over the SPEF's *L
+    double port_load(const std::string& port, double spef_load) const
+    {
+        return constraints_.port_load(port).value_or(spef_load);
+    }
+
     const spef::Net* parasitics(const std::string& net) const
     {
         auto found = parasitics_.find(net);
@@ -65,7 +151,7 @@ private:
     double load_pin_capacitance(const PinRef& pin, bool rising) const
     {
         if (pin.port())
-            return 0.0;
+            return port_load(pin.pin, 0.0);
         return rc::load_capacitance(*pin.library_cell->find_pin(pin.pin), pin.cell, library_.file, rising);
     }
 
@@ -94,7 +180,13 @@ private:
             return result;
         }
 
-        std::vector<rc::NetPin> pins = rc::net_pins(*spef_, *extracted, *design_.module, library_);
+        std::vector<rc::NetPin> pins = rc::net_pins(*spef_, *extracted, design_.module, library_);
+        for (rc::NetPin& pin : pins) {
+            if (pin.instance.empty() && !pin.driver) {
+                pin.rise_capacitance = port_load(pin.pin, pin.rise_capacitance);
+                pin.fall_capacitance = port_load(pin.pin, pin.fall_capacitance);
+            }
+        }
         result.tree = rc::build_tree(*spef_, *extracted, rc::pin_capacitance(pins, rising));
 
         auto node_of = [&](const PinRef& pin, bool driver) -> int {
@@ -153,6 +245,7 @@ private:
     {
         result.net = net.name;
         result.driver = *net.driver;
+        result.open = net.open;
         result.lumped = tree.tree.lumped;
         result.node_count = static_cast<int>(tree.tree.nodes.size());
         result.coupling_count = tree.tree.coupling_count;
@@ -195,11 +288,6 @@ private:
             load.elmore = elmore.at(node);
             load.wire_delay = far.middle - root.middle;
             load.far_end_slew = (far.upper - far.lower) / levels.derate;
-            receiver(load, edge.rising);
-            if (load.receiver_failed && !edge.failed) {
-                edge.failed = true;
-                edge.failure = "the Ceff search of receiver " + load.pin.instance + " failed";
-            }
             edge.loads.push_back(load);
 
             auto& seen = slews_[load.pin.name()][edge.rising ? 1 : 0];
@@ -207,80 +295,93 @@ private:
         }
     }
 
-    // The worst receiver arc from a load pin at its far-end slew. Into a
-    // net with resistance it is the receiver's own DMP delay, as the next
-    // stage will find it; otherwise the table at the pins' capacitance.
-    void receiver(LoadResult& load, bool rising)
+    // The worst receiver arc from a load pin, taken from the receiver's own
+    // stage once every net is timed, so no search is run twice. That stage
+    // times the pin at its worst slew over the arcs that reach it.
+    void receivers(Analysis& analysis) const
+    {
+        std::map<std::string, const NetResult*> timed;
+        for (const NetResult& net : analysis.nets)
+            timed[net.net] = &net;
+
+        for (NetResult& net : analysis.nets) {
+            for (ArcResult& arc : net.arcs) {
+                for (EdgeResult& edge : arc.edges) {
+                    for (LoadResult& load : edge.loads)
+                        receiver(load, edge.rising, timed);
+                }
+            }
+        }
+    }
+
+    void receiver(LoadResult& load, bool rising, const std::map<std::string, const NetResult*>& timed) const
     {
         if (load.pin.port())
             return;
         for (const liberty::Pin& output : load.pin.library_cell->pins) {
-            for (const liberty::TimingArc& arc : output.timing) {
-                if (arc.related_pin != load.pin.pin || !is_delay_arc(arc))
+            const DesignNet* net = design_.net_of(load.pin.instance, output.name);
+            auto found = net ? timed.find(net->name) : timed.end();
+            if (found == timed.end() || found->second->driver.instance != load.pin.instance ||
+                found->second->driver.pin != output.name)
+                continue;
+            for (const ArcResult& arc : found->second->arcs) {
+                if (arc.from_pin != load.pin.pin || !arc.timing)
                     continue;
-                for (bool rising_output : {true, false}) {
-                    std::vector<bool> inputs = input_edges(arc, rising_output);
+                for (const EdgeResult& stage : arc.edges) {
+                    if (!stage.constant.empty())
+                        continue;
+                    std::vector<bool> inputs = input_edges(*arc.timing, stage.rising);
                     if (std::find(inputs.begin(), inputs.end(), rising) == inputs.end())
                         continue;
-                    dcalc::DriverTables tables = driver_tables(arc, rising_output);
-                    if (!tables.delay)
+                    if (stage.failed) {
+                        load.receiver_failed = true;
                         continue;
-
-                    const DesignNet* net = design_.net_of(load.pin.instance, output.name);
-                    double delay = 0.0;
-                    double capacitance = 0.0;
-                    bool outside = false;
-                    bool effective = false;
-                    const rc::PiModel* pi = net && net->driver ? &net_tree(*net, rising_output).pi : nullptr;
-                    if (pi && pi->reduced) {
-                        // the search of the next stage, without its response driver
-                        dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising_output);
-                        dcalc::CeffOptions search = options_.ceff;
-                        search.response_driver = false;
-                        dcalc::CeffResult ceff;
-                        try {
-                            ceff = dcalc::effective_capacitance(tables, load.far_end_slew, *pi, levels, search,
-                                                                &characteristic(tables, levels));
-                        } catch (const Error&) {
-                            load.receiver_failed = true;
-                            continue;
-                        }
-                        if (!ceff.converged) {
-                            load.receiver_failed = true;
-                            continue;
-                        }
-                        delay = ceff.delay;
-                        capacitance = ceff.ceff;
-                        outside = ceff.outside;
-                        effective = true;
-                    } else {
-                        capacitance = pi ? pi->c2 : 0.0;
-                        liberty::Lookup lookup =
-                            liberty::lookup_slew_load(*tables.delay, load.far_end_slew, capacitance);
-                        delay = lookup.value;
-                        outside = lookup.outside;
                     }
-
-                    if (!load.receiver_delay || delay > *load.receiver_delay) {
-                        load.receiver_delay = delay;
-                        load.receiver_load = capacitance;
-                        load.receiver_effective = effective;
-                        load.receiver_outside = outside;
-                        load.receiver_arc = arc.related_pin + " -> " + output.name + (rising_output ? " rise" : " fall");
+                    if (!load.receiver_delay || stage.ceff.delay > *load.receiver_delay) {
+                        load.receiver_delay = stage.ceff.delay;
+                        load.receiver_load = stage.ceff.ceff;
+                        load.receiver_effective = stage.pi.reduced;
+                        load.receiver_outside = stage.ceff.outside;
+                        load.receiver_slew = stage.input_slew;
+                        load.receiver_arc = arc.from_pin + " -> " + output.name + (stage.rising ? " rise" : " fall");
                     }
                 }
             }
         }
     }
 
+    // An ideal clock's transition at its source, else the port's input transition
     std::optional<double> port_slew(const std::string& port, bool rising) const
     {
-        if (const Clock* clock = constraints_.clock_of_port(port)) {
-            const auto& transition = rising ? clock->rise_transition : clock->fall_transition;
-            if (transition)
-                return transition;
-        }
+        const Clock* clock = constraints_.clock_of_port(port);
+        if (clock && !clock->propagated)
+            return ideal_transition(*clock, rising);
         return constraints_.input_transition(port, rising);
+    }
+
+    double ideal_transition(const Clock& clock, bool rising) const
+    {
+        const std::optional<double>& transition = rising ? clock.rise_transition : clock.fall_transition;
+        if (!transition)
+            fail_at(clock.file, clock.line,
+                    "clock " + clock.name + " is ideal and has no set_clock_transition for its " +
+                        (rising ? "rise" : "fall"));
+        return *transition;
+    }
+
+    // The worst transition of the ideal clocks whose network holds the pin
+    std::optional<std::pair<double, std::string>> ideal_slew(const std::string& pin, bool rising) const
+    {
+        auto found = ideal_pins_.find(pin);
+        if (found == ideal_pins_.end())
+            return std::nullopt;
+        std::optional<std::pair<double, std::string>> worst;
+        for (const Clock* clock : found->second) {
+            double transition = ideal_transition(*clock, rising);
+            if (!worst || transition > worst->first)
+                worst = std::make_pair(transition, clock->name);
+        }
+        return worst;
     }
 
     bool starts_delay_arc(const PinRef& load) const
@@ -296,18 +397,28 @@ private:
         return false;
     }
 
-    // An input port drives its net with an ideal ramp of its constraint slew
+    // An input port drives its net with an ideal ramp of its constraint slew,
+    // or through its driving cell
     std::optional<NetResult> port_net(const DesignNet& net)
     {
         const std::string& port = net.driver->pin;
+        const Clock* clock = constraints_.clock_of_port(port);
+        if (!(clock && !clock->propagated)) {
+            if (const DrivingCell* drive = constraints_.driving_cell(port))
+                return driven_port_net(net, *drive);
+        }
+
+        bool needed = std::any_of(net.loads.begin(), net.loads.end(),
+                                  [&](const PinRef& load) { return starts_delay_arc(load); });
         std::optional<double> rise = port_slew(port, true);
         std::optional<double> fall = port_slew(port, false);
         if (!rise || !fall) {
-            for (const PinRef& load : net.loads) {
-                if (starts_delay_arc(load))
-                    throw Error(constraints_.file + ": input " + port + " drives " + load.name() +
-                                " but has no set_input_transition or clock transition for both edges");
-            }
+            if (needed)
+                throw Error(constraints_.file + ": input " + port + " drives delay arcs but has no " +
+                            (clock ? "set_input_transition or set_driving_cell, and its clock " + clock->name +
+                                         " is propagated,"
+                                   : std::string("set_input_transition or set_driving_cell")) +
+                            " for both edges");
             return std::nullopt;
         }
 
@@ -322,6 +433,8 @@ private:
             edge.rising = rising;
             edge.input_rising = rising;
             edge.input_slew = rising ? *rise : *fall;
+            if (clock && !clock->propagated)
+                edge.ideal_clock = clock->name;
             fill_edge(edge, tree);
 
             dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising);
@@ -335,6 +448,100 @@ private:
         return result;
     }
 
+    // set_driving_cell: the cell's arc into the port's net, from the
+    // command's input transitions
+    NetResult driven_port_net(const DesignNet& net, const DrivingCell& drive)
+    {
+        const liberty::Cell* cell = library_.find_cell(drive.cell);
+        if (!cell)
+            fail_at(drive.file, drive.line, "driving cell " + drive.cell + " is not in " + library_.file);
+
+        // output pin, and the arc from the input pin
+        const liberty::Pin* output = nullptr;
+        for (const liberty::Pin& pin : cell->pins) {
+            bool named = drive.pin.empty() ? pin.direction == "output" : pin.name == drive.pin;
+            if (!named)
+                continue;
+            if (output)
+                fail_at(drive.file, drive.line, drive.cell + " has more than one output; give -pin");
+            output = &pin;
+        }
+        if (!output || output->direction != "output")
+            fail_at(drive.file, drive.line, drive.cell + " has no output pin " + drive.pin);
+        const liberty::TimingArc* timing = nullptr;
+        for (const liberty::TimingArc& candidate : output->timing) {
+            if (!is_delay_arc(candidate) || (!drive.from_pin.empty() && candidate.related_pin != drive.from_pin))
+                continue;
+            if (timing && timing->related_pin != candidate.related_pin)
+                fail_at(drive.file, drive.line,
+                        drive.cell + "/" + output->name + " has arcs from more than one pin; give -from_pin");
+            if (!timing)
+                timing = &candidate;
+        }
+        if (!timing)
+            fail_at(drive.file, drive.line,
+                    drive.cell + " has no delay arc to " + output->name +
+                        (drive.from_pin.empty() ? "" : " from " + drive.from_pin));
+
+        NetResult result;
+        fill_net(result, net, net_tree(net, true));
+        ArcResult arc;
+        arc.to_pin = net.driver->pin;
+        arc.timing_type = "input port";
+        arc.timing_sense = timing->timing_sense;
+        arc.driving_cell = drive.cell + " " + timing->related_pin + " -> " + output->name;
+        for (bool rising : {true, false}) {
+            dcalc::DriverTables tables = driver_tables(*timing, rising);
+            if (!tables.delay)
+                continue;
+            EdgeResult edge;
+            edge.rising = rising;
+            edge.input_pin = timing->related_pin;
+            bool found = false;
+            for (bool input_rising : input_edges(*timing, rising)) {
+                double slew = input_rising ? drive.rise_transition : drive.fall_transition;
+                if (!found || slew > edge.input_slew) {
+                    edge.input_slew = slew;
+                    edge.input_rising = input_rising;
+                    found = true;
+                }
+            }
+            drive_edge(edge, net, tables);
+            arc.edges.push_back(edge);
+        }
+        result.arcs.push_back(arc);
+        return result;
+    }
+
+    // Ceff search and tree response of one driver edge; a search or fit
+    // that cannot finish fails this edge, not the run
+    void drive_edge(EdgeResult& edge, const DesignNet& net, const dcalc::DriverTables& tables)
+    {
+        const NetTree& tree = net_tree(net, edge.rising);
+        fill_edge(edge, tree);
+        dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, edge.rising);
+        try {
+            edge.ceff = dcalc::effective_capacitance(tables, edge.input_slew, edge.pi, levels, options_.ceff,
+                                                     &characteristic(tables, levels));
+            if (!edge.ceff.converged) {
+                edge.failed = true;
+                edge.failure = "Ceff did not converge in " + std::to_string(edge.ceff.iterations) + " iterations";
+            }
+            respond(edge, net, tree, edge.ceff.driver.source);
+        } catch (const Error& error) {
+            edge.failed = true;
+            edge.failure = error.what();
+            unreach_loads(net, edge.rising);
+        }
+    }
+
+    // The tie holding a net, or empty when it switches
+    std::string tie_of(const std::string& net) const
+    {
+        auto found = constants_.find(net);
+        return found == constants_.end() ? "" : found->second;
+    }
+
     std::optional<NetResult> cell_net(const DesignNet& net)
     {
         const PinRef& driver = *net.driver;
@@ -342,33 +549,55 @@ private:
         NetResult result;
         fill_net(result, net, net_tree(net, true));
 
+        std::string function = output->function;
+        function.erase(std::remove(function.begin(), function.end(), ' '), function.end());
+        if (function == "0" || function == "1") {
+            result.constant = driver.name() + " (" + driver.cell + ", function " + function + ")";
+            constants_[net.name] = result.constant;
+            return result;
+        }
+
+        bool switching = false;
         for (const liberty::TimingArc& timing : output->timing) {
             if (!is_delay_arc(timing))
                 continue;
             ArcResult arc;
+            arc.timing = &timing;
             arc.from_pin = timing.related_pin;
             arc.to_pin = driver.pin;
             arc.timing_type = timing.timing_type.empty() ? "combinational" : timing.timing_type;
             arc.timing_sense = timing.timing_sense;
             std::string input_name = driver.instance + "/" + timing.related_pin;
+            std::string tie = tie_of(design_.net_of(driver.instance, timing.related_pin)->name);
 
             for (bool rising : {true, false}) {
                 dcalc::DriverTables tables = driver_tables(timing, rising);
                 if (!tables.delay)
                     continue;
-                const NetTree& tree = net_tree(net, rising);
                 EdgeResult edge;
                 edge.rising = rising;
                 edge.input_pin = timing.related_pin;
-                fill_edge(edge, tree);
+                if (!tie.empty()) {
+                    edge.constant = tie;
+                    arc.edges.push_back(edge);
+                    continue;
+                }
+                switching = true;
 
-                // worst slew among the input edges that launch this one
+                // an ideal clock's transition, else the worst slew among
+                // the input edges that launch this one
                 bool found = false;
                 for (bool input_rising : input_edges(timing, rising)) {
-                    const auto& slew = slews_[input_name][input_rising ? 1 : 0];
+                    std::optional<double> slew = slews_[input_name][input_rising ? 1 : 0];
+                    std::string clock;
+                    if (auto ideal = ideal_slew(input_name, input_rising)) {
+                        slew = ideal->first;
+                        clock = ideal->second;
+                    }
                     if (slew && (!found || *slew > edge.input_slew)) {
                         edge.input_slew = *slew;
                         edge.input_rising = input_rising;
+                        edge.ideal_clock = clock;
                         found = true;
                     }
                 }
@@ -379,6 +608,7 @@ private:
                     if (!upstream_failed)
                         throw Error(design_.file + ": no slew reaches " + input_name + " for the arc to " +
                                     driver.name());
+                    fill_edge(edge, net_tree(net, rising));
                     edge.failed = true;
                     edge.failure = "no slew reaches " + input_name + ", because the arc driving it failed";
                     unreach_loads(net, rising);
@@ -386,26 +616,17 @@ private:
                     continue;
                 }
 
-                // a search or fit that cannot finish fails this arc, not the run
-                dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising);
-                try {
-                    edge.ceff = dcalc::effective_capacitance(tables, edge.input_slew, edge.pi, levels,
-                                                             options_.ceff, &characteristic(tables, levels));
-                    if (!edge.ceff.converged) {
-                        edge.failed = true;
-                        edge.failure = "Ceff did not converge in " + std::to_string(edge.ceff.iterations) +
-                                       " iterations";
-                    }
-                    respond(edge, net, tree, edge.ceff.driver.source);
-                } catch (const Error& error) {
-                    edge.failed = true;
-                    edge.failure = error.what();
-                    unreach_loads(net, rising);
-                }
+                drive_edge(edge, net, tables);
                 arc.edges.push_back(edge);
             }
             if (!arc.edges.empty())
                 result.arcs.push_back(arc);
+        }
+
+        // held through every arc
+        if (!switching && !result.arcs.empty()) {
+            result.constant = tie_of(design_.net_of(driver.instance, result.arcs.front().from_pin)->name);
+            constants_[net.name] = result.constant;
         }
         return result;
     }
@@ -420,6 +641,8 @@ private:
     std::map<std::pair<std::string, bool>, NetTree> trees_;
     std::map<const liberty::Table*, dcalc::OutputCharacteristic> characteristics_;
     std::set<std::pair<std::string, bool>> unreached_;      // pin, rising
+    std::map<std::string, std::string> constants_;          // net, the tie holding it
+    std::map<std::string, std::set<const Clock*>> ideal_pins_;  // pin, the ideal clocks reaching it
 };
 
 }  // namespace

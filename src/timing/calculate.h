@@ -21,12 +21,14 @@ struct LoadResult {
     double elmore = 0.0;                        // s
     double wire_delay = 0.0;                    // s, driver pin to load pin at the middle level
     double far_end_slew = 0.0;                  // s, Liberty slew (divided by the derate)
+    // The worst arc of the receiver's own stage from this pin
     std::string receiver_arc;                   // "A -> X rise", empty when none
     double receiver_load = 0.0;                 // F, Ceff or the lumped load
     bool receiver_effective = false;            // receiver_load is a Ceff
     std::optional<double> receiver_delay;       // s
+    double receiver_slew = 0.0;                 // s, the pin's slew in that stage: its worst
     bool receiver_outside = false;              // receiver lookup needed extrapolation
-    bool receiver_failed = false;               // its Ceff did not converge
+    bool receiver_failed = false;               // an arc of that stage failed
 };
 
 struct EdgeResult {
@@ -34,6 +36,7 @@ struct EdgeResult {
     std::string input_pin;
     bool input_rising = true;
     double input_slew = 0.0;                    // s
+    std::string ideal_clock;                    // the input slew is this ideal clock's transition
     double wire_capacitance = 0.0;              // F, ground and grounded coupling
     double pin_capacitance = 0.0;               // F, loads for this edge
     double total_capacitance = 0.0;
@@ -46,19 +49,24 @@ struct EdgeResult {
     std::vector<LoadResult> loads;
     bool failed = false;
     std::string failure;
+    std::string constant;                       // not timed: the tie that holds the input, else empty
 };
 
 struct ArcResult {
+    const liberty::TimingArc* timing = nullptr; // null for a port driver
     std::string from_pin;                       // empty for a port driver
     std::string to_pin;
     std::string timing_type;
     std::string timing_sense;
+    std::string driving_cell;                   // a port's set_driving_cell: "cell A -> X"
     std::vector<EdgeResult> edges;
 };
 
 struct NetResult {
     std::string net;
     PinRef driver;
+    std::string constant;                       // never switches: the tie that holds it, else empty
+    bool open = false;                          // an output connected to nothing
     bool parasitics = false;                    // a *D_NET was read for it
     bool lumped = false;                        // no resistor
     double spef_total = 0.0;                    // F, as written on *D_NET
@@ -83,6 +91,9 @@ struct Options {
 // Every net in level order: input ports take their constraint slew as an
 // ideal ramp, cell drivers their DMP model per delay arc and edge, and each
 // load pin's slew for the next stage is the worst over the arcs that reach it.
+// A tie cell's output (function "0" or "1") never switches, nor does a net
+// whose every delay arc starts at such a net; arcs from these are listed as
+// constant and not timed.
 Analysis analyse(const netlist::Netlist& netlist, const liberty::Library& library, const spef::Spef* spef,
                  const Constraints& constraints, const Options& options = {});
 

@@ -3,40 +3,44 @@
 #include "timing/arcs.h"
 #include "util/error.h"
 
+#include <algorithm>
 #include <set>
 
 namespace arrivalcalc::timing {
 
 const DesignNet* Design::find(const std::string& net) const
 {
-    auto found = index.find(net);
+    auto found = index.find(module.net_name(net));
     return found == index.end() ? nullptr : &nets[found->second];
 }
 
 const DesignNet* Design::net_of(const std::string& instance, const std::string& pin) const
 {
-    const netlist::Instance* cell = module->find_instance(instance);
+    const netlist::Instance* cell = module.find_instance(instance);
     if (!cell)
         return nullptr;
     const netlist::Connection* connection = cell->find_connection(pin);
-    if (!connection || connection->net.empty())
-        return nullptr;
-    return find(connection->net);
+    if (connection && !connection->net.empty())
+        return find(connection->net);
+
+    // an output left open has a net of its own pin
+    const DesignNet* open = find(instance + "/" + pin);
+    return open && open->open ? open : nullptr;
 }
 
-Design build_design(const netlist::Netlist& netlist, const liberty::Library& library)
+Design build_design(const netlist::Netlist& netlist, const liberty::Library& library, char divider)
 {
     Design design;
-    design.module = &netlist.top();
+    design.module = netlist::flatten(netlist, divider);
     design.file = netlist.file;
-    const netlist::Module& module = *design.module;
+    const netlist::Module& module = design.module;
 
     auto net_for = [&](const std::string& name) -> DesignNet& {
         auto found = design.index.find(name);
         if (found != design.index.end())
             return design.nets[found->second];
         design.index[name] = static_cast<int>(design.nets.size());
-        design.nets.push_back(DesignNet{name, std::nullopt, {}});
+        design.nets.push_back(DesignNet{name, std::nullopt, {}, false});
         return design.nets.back();
     };
 
@@ -53,20 +57,9 @@ Design build_design(const netlist::Netlist& netlist, const liberty::Library& lib
             continue;
         if (signal.kind == "inout")
             fail_at(netlist.file, signal.line, "inout port " + signal.name + " cannot be timed");
-        std::vector<std::string> bits;
-        if (!signal.bus) {
-            bits.push_back(signal.name);
-        } else {
-            int step = signal.msb >= signal.lsb ? -1 : 1;
-            for (int bit = signal.msb;; bit += step) {
-                bits.push_back(signal.name + "[" + std::to_string(bit) + "]");
-                if (bit == signal.lsb)
-                    break;
-            }
-        }
-        for (const std::string& bit : bits) {
+        for (const std::string& bit : signal.bits()) {
             PinRef port{"", bit, "", nullptr};
-            DesignNet& net = net_for(bit);
+            DesignNet& net = net_for(module.net_name(bit));
             if (signal.kind == "input")
                 set_driver(net, port, signal.line);
             else
@@ -96,6 +89,24 @@ Design build_design(const netlist::Netlist& netlist, const liberty::Library& lib
             else
                 fail_at(netlist.file, instance.line,
                         instance.name + "." + connection.pin + " is " + pin->direction + ", which is not timed");
+        }
+    }
+
+    // outputs left open, so their arcs are timed into the pin alone
+    for (const netlist::Instance& instance : module.instances) {
+        const liberty::Cell* cell = library.find_cell(instance.cell);
+        for (const liberty::Pin& pin : cell->pins) {
+            const netlist::Connection* connection = instance.find_connection(pin.name);
+            bool timed = std::any_of(pin.timing.begin(), pin.timing.end(),
+                                     [](const liberty::TimingArc& arc) { return is_delay_arc(arc); });
+            if (pin.direction != "output" || !timed || (connection && !connection->net.empty()))
+                continue;
+            std::string name = instance.name + "/" + pin.name;
+            if (design.find(name))
+                fail_at(netlist.file, instance.line, "open output " + name + " has the name of a net");
+            DesignNet& net = net_for(name);
+            net.open = true;
+            set_driver(net, PinRef{instance.name, pin.name, instance.cell, cell}, instance.line);
         }
     }
 

@@ -25,10 +25,11 @@ struct DesignNet {
     std::string name;
     std::optional<PinRef> driver;
     std::vector<PinRef> loads;
+    bool open = false;                          // an output connected to nothing, named inst/pin
 };
 
 struct Design {
-    const netlist::Module* module = nullptr;
+    netlist::Module module;                     // flat
     std::string file;
     std::vector<DesignNet> nets;
     std::map<std::string, int> index;           // net name -> nets
@@ -39,9 +40,10 @@ struct Design {
     const DesignNet* net_of(const std::string& instance, const std::string& pin) const;
 };
 
-// Every instance's cell must be in the library and every named pin on its
-// cell; a net with loads and no driver, or with two drivers, is an error.
-Design build_design(const netlist::Netlist& netlist, const liberty::Library& library);
+// The netlist flattened with the divider. Every instance's cell must be in
+// the library and every named pin on its cell; a net with loads and no
+// driver, or with two drivers, is an error.
+Design build_design(const netlist::Netlist& netlist, const liberty::Library& library, char divider = '/');
 
 // Nets in an order where every input that a driver's delay arcs start from
 // is on a net placed before it. A loop through delay arcs is an error.

@@ -1,5 +1,6 @@
 #include "write/report.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <string>
 #include <vector>
@@ -62,6 +63,8 @@ void net_header(const timing::NetResult& net, std::ostream& out)
     if (!net.driver.port())
         out << " (" << net.driver.cell << ")";
     out << "\n";
+    if (net.open)
+        out << "  open output        connected to nothing: the pin alone\n";
     if (net.parasitics)
         out << "  parasitics         *D_NET total " << format("%.3f fF", net.spef_total * femto) << ", "
             << net.node_count << " nodes, " << net.resistor_count << " resistors\n";
@@ -79,20 +82,31 @@ void net_header(const timing::NetResult& net, std::ostream& out)
         << format("%.3f fF", net.coupling_total * femto) << "\n";
     if (net.lumped)
         out << "  no resistor        lumped load, wire delays are zero\n";
+    if (!net.constant.empty())
+        out << "  constant           never switches, held by " << net.constant << "\n";
 }
 
 void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, std::ostream& out)
 {
-    out << "\n  arc " << (arc.from_pin.empty() ? "(input port)" : arc.from_pin + " -> " + arc.to_pin) << " "
-        << edge_name(edge.rising);
+    bool ideal = arc.from_pin.empty() && arc.driving_cell.empty();
+    out << "\n  arc "
+        << (!arc.from_pin.empty()       ? arc.from_pin + " -> " + arc.to_pin
+            : arc.driving_cell.empty() ? std::string("(input port)")
+                                       : "(input port, driving cell " + arc.driving_cell + ")")
+        << " " << edge_name(edge.rising);
     if (!arc.from_pin.empty())
         out << " from " << arc.from_pin << " " << edge_name(edge.input_rising) << ", " << arc.timing_type
             << (arc.timing_sense.empty() ? "" : ", " + arc.timing_sense);
     if (edge.failed)
         out << "   FAILED: " << edge.failure;
     out << "\n";
+    if (!edge.constant.empty()) {
+        out << "    not timed        " << arc.from_pin << " is held by " << edge.constant << "\n";
+        return;
+    }
 
-    out << "    input slew       " << format("%10.3f ps", edge.input_slew * pico) << "\n";
+    out << "    input slew       " << format("%10.3f ps", edge.input_slew * pico)
+        << (edge.ideal_clock.empty() ? "" : " (ideal clock " + edge.ideal_clock + ")") << "\n";
     out << "    capacitance      wire " << format("%.3f fF", edge.wire_capacitance * femto) << ", pins "
         << format("%.3f fF", edge.pin_capacitance * femto) << ", total "
         << format("%.3f fF", edge.total_capacitance * femto) << "\n";
@@ -109,7 +123,7 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
         out << "    pi model         not reduced: -y2/y1 " << format("%.3g s", edge.pi.time_constant)
             << " is below 1e-16 s, Ceff = y1\n";
 
-    if (arc.from_pin.empty()) {
+    if (ideal) {
         out << "    driver           ideal ramp of the input slew\n";
     } else {
         const dcalc::CeffResult& ceff = edge.ceff;
@@ -128,7 +142,7 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
         out << "    driver delay     " << format("%10.3f ps", ceff.delay * pico) << " (table at Ceff)\n";
         out << "    table slew       " << format("%10.3f ps", ceff.table_slew * pico) << " (at Ceff)\n";
     }
-    if (!arc.from_pin.empty())
+    if (!ideal)
         out << "    response delay   " << format("%10.3f ps", edge.response_delay * pico)
             << " (driver pin's middle crossing in the tree response)\n";
     out << "    driver-pin slew  " << format("%10.3f ps", edge.driver_pin_slew * pico) << " (tree response, "
@@ -146,15 +160,47 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
         if (load.receiver_delay)
             out << "  " << load.receiver_arc << " " << format("%.3f ps", *load.receiver_delay * pico)
                 << " into " << (load.receiver_effective ? "Ceff " : "")
-                << format("%.3f fF", load.receiver_load * femto)
-                << (load.receiver_outside ? ", extrapolated" : "");
+                << format("%.3f fF", load.receiver_load * femto) << " at "
+                << format("%.3f ps", load.receiver_slew * pico) << (load.receiver_outside ? ", extrapolated" : "");
         if (load.receiver_failed)
-            out << "  receiver Ceff NOT CONVERGED";
+            out << "  receiver arc FAILED";
         out << "\n";
     }
 }
 
 }  // namespace
+
+void unused_constraints(const timing::Constraints& constraints, std::ostream& out)
+{
+    if (constraints.unused.empty())
+        return;
+
+    // one line per command and file, with its line span
+    out << "constraints not used by the delay calculation\n";
+    std::size_t first = 0;
+    while (first < constraints.unused.size()) {
+        const timing::UnusedCommand& head = constraints.unused[first];
+        std::size_t last = first;
+        int count = 0;
+        int low = head.line;
+        int high = head.line;
+        for (std::size_t i = first; i < constraints.unused.size(); ++i) {
+            const timing::UnusedCommand& other = constraints.unused[i];
+            if (other.command != head.command || other.file != head.file)
+                break;
+            ++count;
+            low = std::min(low, other.line);
+            high = std::max(high, other.line);
+            last = i;
+        }
+        out << "  " << padded(head.command, 18) << count << (count == 1 ? " command, " : " commands, ") << head.file
+            << (low == high ? " line " + std::to_string(low)
+                            : " lines " + std::to_string(low) + " to " + std::to_string(high))
+            << "\n";
+        first = last + 1;
+    }
+    out << "\n";
+}
 
 void arc_report(const timing::Analysis& analysis, std::ostream& out)
 {
@@ -180,7 +226,8 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
         "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "characteristic",
         "slope_ratio", "characteristic_settled", "load", "load_cell", "load_pin_fF",
         "elmore_ps", "wire_delay_ps", "far_end_slew_ps", "receiver_arc", "receiver_load_fF", "receiver_load_is_ceff",
-        "receiver_delay_ps", "receiver_extrapolated", "spef_capacitor_sum_fF", "spef_total_flagged"};
+        "receiver_delay_ps", "receiver_slew_ps", "receiver_extrapolated", "spef_capacitor_sum_fF",
+        "spef_total_flagged"};
 
     auto row = [&](const std::vector<std::string>& fields) {
         for (std::size_t i = 0; i < fields.size(); ++i)
@@ -201,9 +248,18 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
         for (const timing::ArcResult& arc : net.arcs) {
             for (const timing::EdgeResult& edge : arc.edges) {
                 const dcalc::CeffResult& ceff = edge.ceff;
-                bool port = arc.from_pin.empty();
+                bool port = arc.from_pin.empty() && arc.driving_cell.empty();
+                if (!edge.constant.empty()) {
+                    std::vector<std::string> fields = {net.net, net.driver.name(), net.driver.cell, arc.from_pin,
+                                                       arc.to_pin, arc.timing_type, arc.timing_sense,
+                                                       edge_name(edge.rising), "", "constant"};
+                    fields.resize(columns.size());
+                    row(fields);
+                    continue;
+                }
                 std::vector<std::string> fields = {
-                    net.net, net.driver.name(), net.driver.cell, arc.from_pin, arc.to_pin, arc.timing_type,
+                    net.net, net.driver.name(), arc.driving_cell.empty() ? net.driver.cell : arc.driving_cell,
+                    arc.from_pin, arc.to_pin, arc.timing_type,
                     arc.timing_sense, edge_name(edge.rising), edge_name(edge.input_rising),
                     edge.failed ? "failed" : "ok", number(edge.input_slew * pico),
                     number(edge.wire_capacitance * femto), number(edge.pin_capacitance * femto),
@@ -244,6 +300,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                         load.receiver_delay ? number(load.receiver_load * femto) : "",
                         load.receiver_delay ? (load.receiver_effective ? "1" : "0") : "",
                         load.receiver_delay ? number(*load.receiver_delay * pico) : "",
+                        load.receiver_delay ? number(load.receiver_slew * pico) : "",
                         load.receiver_delay ? (load.receiver_outside ? "1" : "0") : ""};
                     line.insert(line.end(), tail.begin(), tail.end());
                     line.insert(line.end(), net_fields.begin(), net_fields.end());

@@ -10,6 +10,10 @@ namespace arrivalcalc::write {
 // fF and ohm, with a line per load pin
 void arc_report(const timing::Analysis& analysis, std::ostream& out);
 
+// The SDC commands that were read but bear only on checks, grouped by
+// command and file with their lines
+void unused_constraints(const timing::Constraints& constraints, std::ostream& out);
+
 // One row per net, arc, edge and load pin, with every quantity of the text
 void arc_csv(const timing::Analysis& analysis, std::ostream& out);
 

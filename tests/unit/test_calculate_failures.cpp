@@ -134,8 +134,8 @@ TEST(CalculateFailures, HealthyDriverFailsNothing)
 }
 
 // The rise of inv_zero_slew reads a negative table slew at 52 fF, so its
-// fit throws. The port's fall edge, which launches that rise, fails too:
-// its receiver search for d0 throws in the same way.
+// fit throws. The port's fall edge, which launches that rise, is timed, and
+// its load shows that the receiver's arc failed.
 TEST(CalculateFailures, ThrowingFitFailsItsEdgeOnly)
 {
     FailureCase failing = case_of("inv_zero_slew", false);
@@ -159,14 +159,14 @@ TEST(CalculateFailures, ThrowingFitFailsItsEdgeOnly)
     const timing::EdgeResult* port_rise = port_edge(analysis, true);
     ASSERT_NE(port_fall, nullptr);
     ASSERT_NE(port_rise, nullptr);
-    EXPECT_TRUE(port_fall->failed);
-    EXPECT_EQ(port_fall->failure, "the Ceff search of receiver d0 failed");
+    EXPECT_FALSE(port_fall->failed) << port_fall->failure;
     ASSERT_EQ(port_fall->loads.size(), 1u);
     EXPECT_TRUE(port_fall->loads[0].receiver_failed);
     EXPECT_FALSE(port_rise->failed) << port_rise->failure;
     ASSERT_EQ(port_rise->loads.size(), 1u);
     EXPECT_FALSE(port_rise->loads[0].receiver_failed);
 
+    // d0's rise, and r0's rise into its open output, which no rising slew reaches
     EXPECT_EQ(analysis.failed_edges, 2);
 
     std::ostringstream report;

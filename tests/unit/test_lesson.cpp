@@ -36,7 +36,7 @@ TEST(Lesson, ElmoreAtReceiverMatchesHandFigure)
     const spef::Net* net = parasitics.find_net("w");
     ASSERT_NE(net, nullptr);
 
-    std::vector<rc::NetPin> pins = rc::net_pins(parasitics, *net, design.top(), library);
+    std::vector<rc::NetPin> pins = rc::net_pins(parasitics, *net, netlist::flatten(design), library);
     rc::Tree tree = rc::build_tree(parasitics, *net, rc::pin_capacitance(pins, true));
     std::vector<double> delay = rc::elmore(tree);
 
@@ -68,7 +68,7 @@ TEST(Lesson, FallingEdgeUsesFallCapacitance)
     spef::Spef parasitics =
         spef::read_spef(arrivalcalc::testing::source_path("tests/cases/lesson/lwire-1000.spef"));
 
-    std::vector<rc::NetPin> pins = rc::net_pins(parasitics, parasitics.nets.at(0), design.top(), library);
+    std::vector<rc::NetPin> pins = rc::net_pins(parasitics, parasitics.nets.at(0), netlist::flatten(design), library);
     rc::Tree tree = rc::build_tree(parasitics, parasitics.nets.at(0), rc::pin_capacitance(pins, false));
     std::vector<double> delay = rc::elmore(tree);
     EXPECT_NEAR(delay[tree.find("rcv:A")], 1205.6 * (86.2e-15 + 2.015e-15), 1e-18);

@@ -93,7 +93,7 @@ void build_lesson_tree(rc::Tree& tree)
     const spef::Net* net = parasitics.find_net("w");
     ASSERT_NE(net, nullptr);
 
-    std::vector<rc::NetPin> pins = rc::net_pins(parasitics, *net, design.top(), library);
+    std::vector<rc::NetPin> pins = rc::net_pins(parasitics, *net, netlist::flatten(design), library);
     tree = rc::build_tree(parasitics, *net, rc::pin_capacitance(pins, true));
 }
 

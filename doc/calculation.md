@@ -24,8 +24,62 @@ the report gives their count and total. Every load pin gets its Liberty
 does not hold is its pins only, a lumped load.
 
 An input port drives its net with an ideal ramp of the slew that
-`set_input_transition` gives it, or its clock's `set_clock_transition`. An
-input whose slew is needed by a delay arc and is not set is an error.
+`set_input_transition` gives it, or through the model of the cell that
+`set_driving_cell` names. An input whose slew is needed by a delay arc and
+is not set is an error; we take no default.
+
+## Netlists from the flow
+
+The Verilog reader takes the netlist that the flow writes: several modules,
+bus ports and wires, bit and part selects, concatenations on either side of a
+connection, `assign` of one net to another and escaped identifiers. The top
+is the one module that no other instantiates. Before timing, the design is
+flattened: each cell of a submodule instance is named by its instance path
+with the SPEF's `*DIVIDER` (`_119_/_221_`), and every bit is one net. Nets
+joined by an `assign` or through a submodule's port are one net, named by a
+top-level port where it has one and otherwise by its name nearest the top;
+every other name of it is an alias. A `*D_NET` is matched through these
+aliases, and one that names no net of the design is an error.
+
+SPEF ports and pins are matched bit by bit. A trailing bus bit in the
+header's `*BUS_DELIMITER` (`req_msg[31]`, or `req_msg<31>`) is the
+netlist's `req_msg[31]`, and `*NAME_MAP` entries of hierarchical pins
+(`*1 _119_/_048_`) resolve before matching.
+
+## Constraints
+
+We read the SDC that the flow's `write_sdc` writes, and any further files
+after it, in order; a later command wins. Every port an SDC names must be a
+port or port bit of the design.
+
+| Command | How the calculation uses it |
+|---|---|
+| `create_clock` | makes the port a clock source |
+| `create_generated_clock` | makes the target pin a clock source of its own |
+| `set_propagated_clock` | the clock's network is timed through its buffers: its source port takes its slew from `set_input_transition` or `set_driving_cell`, and `set_clock_transition` is not used |
+| `set_clock_transition` | for an ideal clock (not propagated), the slew at its source and at every pin of its network, up to the registers' clock pins |
+| `set_input_transition` | slew of an ideal ramp at the port |
+| `set_driving_cell` | the port is driven through the named cell's arc, by the same Ceff search and tree response as a cell in the design, from its `-input_transition_rise` and `-input_transition_fall`; both are required |
+| `set_load` | capacitance at an output port, in place of the SPEF's `*L` |
+| `set_input_delay`, `set_output_delay`, `set_false_path`, `set_max_delay`, `set_min_delay`, `current_design`, `set_units` | read and listed in the report as not used by the delay calculation; `set_units` must agree with the Liberty's units |
+
+Any other command is an error with its file and line. The clock network of an
+ideal clock runs from its source through combinational arcs and stops at the
+registers' clock pins; an arc that starts on it takes the clock's
+transition as its input slew, and an ideal clock with no
+`set_clock_transition` for an edge is an error.
+
+## Constant and open pins
+
+A tie cell's output (a Liberty `function` of "0" or "1") never switches,
+and nor does the output of a cell whose every delay arc starts at such a
+net. Arcs from these pins are listed as constant in the report and the
+CSV, with the tie that holds them, and are not timed. This is less than a
+logic simulation: a gate with one input tied to its controlling value is
+still timed from its other inputs.
+
+An output connected to nothing is still timed, into its pin alone, as a
+net named `instance/pin`.
 
 ## Moments and pi model
 
@@ -52,7 +106,8 @@ edge, so the current is ramp(t) · I(1 − v) with v the driver pin's share of
 the swing. At a trial Ceff we look up the table delay and slew, and fit the
 drive's start and duration so that one capacitor Ceff crosses the lower and
 upper levels the table's slew apart, with its middle crossing at the table
-delay. The same drive then charges the pi model (RK4 on its two nodes), and
+delay. The same drive then charges the pi model (trapezoidal steps on its
+two nodes), and
 the new Ceff is the charge that the pi holds when its near node crosses the
 middle level, divided by that level. This is the charge match of Dartu,
 Menezes and Pileggi with their linear driver replaced by our drive.
@@ -227,8 +282,8 @@ equations are stepped with the trapezoidal rule and one sparse LDLT per step
 size: 400 steps over the ramp, so its corner falls on a step, and 300 over a
 tail of six times the slowest Elmore delay from the source, with the driver
 taken at its large-signal resistance VDD/Isat = 4R/knee. Under a drive, each step
-solves the driver pin alone by bisection, because the rest of the net
-answers linearly to the driver's current, and the tail opens with a tenth
+solves the driver pin alone, because the rest of the net answers linearly
+to the driver's current, and the tail opens with a tenth
 of its window at the same 300 steps, because the pin often crosses its
 middle just after the ramp ends. The tail is lengthened up to three
 times if a node has not passed the upper level, and the net fails after
@@ -244,12 +299,24 @@ that.
 Levels and the derate come from the Liberty header, and a falling edge is
 read as 1 − v/VDD.
 
+## Solvers
+
+Each implicit step (the driver pin of a tree under a drive, the near node
+of the pi behind a drive) solves one rising equation by Newton's method from
+the last value, kept inside a bracket and bisected where a step would leave
+it, to 1e-13 of the swing. The drive's ramp is fitted to the table's slew by
+the Illinois method on the duration, to 1e-9 of the slew or a bracket within
+1e-6; each trial is an RK4 run on one capacitor. The linear driver's ramp,
+whose trials are closed-form, is still bisected.
+
 ## Receivers
 
-A load pin's receiver arc is looked up at the far-end slew. Into a net with
-resistance the receiver's own DMP Ceff is used, as the next stage will find
-it; into a pin-only net the table is read at the pins' capacitance. The worst
-arc from the pin is reported with its name.
+A load pin's receiver arc is taken from the receiver's own stage once every
+net is timed: the worst delay over the arcs from that pin whose input edge
+is this edge, with its Ceff (or the lumped load) and the slew that stage
+used, which is the worst slew over the arcs that reach the pin. Where a load
+pin is reached by one arc only, that is its far-end slew. A receiver whose
+arc failed is flagged, and its own stage reports the failure.
 
 ## Report
 
