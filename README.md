@@ -24,9 +24,17 @@ sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
 
 `tools/run-example --netlist F.v --spef F.spef --constraints F.sdc --liberty F.lib`
 runs the calculator on a design of your own, and `--csv FILE` also writes one
-row per net, arc, edge and load pin. The constraints file takes
-`create_clock`, `set_clock_transition` and `set_input_transition` only. The
-method is in `doc/calculation.md`.
+row per net, arc, edge and load pin. It reads what the flow writes: a
+hierarchical netlist with buses, the OpenRCX SPEF and the SDC of
+`write_sdc`. `--constraints` can be repeated, and the files are read in
+order. The flow's SDC sets no transitions, and we take no default, so give
+them in a file of your own after it (`tests/cases/gcd/transitions.sdc`). The
+method, and how each SDC command is used, are in `doc/calculation.md`.
+
+`tools/compare-design OUT` times the flow's routed gcd (`tests/fixtures/gcd`)
+in the calculator and in OpenSTA's `dmp_ceff_elmore`, and prints the
+differences arc by arc and pin by pin with histograms in `OUT`; they are
+compared, not gated.
 
 The comparison with OpenSTA is `tools/compare-lesson`. Its figures are
 compared, not gated: on the lesson's rising edge we find Ceff 154.9 fF and a
@@ -60,7 +68,7 @@ that fall back to a linear driver resistance.
 | SPEF, Liberty and structural Verilog readers | built, with unit tests |
 | RC tree and Elmore delay per node, coupling capacitors grounded and counted | built |
 | Moments y1 to y3, pi model, DMP Ceff per arc and edge with the driver's held output characteristic, tree response, receiver delays, arc report in text and CSV | built, checked by hand computations and a second ngspice simulation (`doc/calculation.md`) |
-| Constraint reader (`create_clock`, `set_clock_transition`, `set_input_transition`) | built |
+| Hierarchical and bus netlists flattened, SPEF matched bit by bit, the flow's SDC | built; the flow's gcd beside OpenSTA in the ctest `gcd_sta_compare` |
 | Magic extraction with capacitance only (`magic/extract.tcl`) | inv_6, clkbuf_4, buf_1, nand2_1, nand3_2, mux2_4 |
 | Characterisation (`acbench characterise`) at tt | the same six cells, written to `build/lib/tt/` and committed under `lib/tt/` (see `doc/characterisation.md`) |
 | Reference bench on nets (`acbench nets`) over length, fanout and input slew, OpenSTA beside it (`sta/bench.tcl`), histograms (`plots/`) | the four combinational drivers at tt; four arc edges miss and stand on `signoff/pending` (`doc/bench.md`) |
@@ -115,8 +123,8 @@ bench's histograms into `build/bench/tt/plots/` and prints the pending list.
 |---|---|
 | ngspice | characterisation and every reference figure |
 | Magic | extraction from the kit's `.mag` views |
-| OpenSTA, Yosys | reading our Liberty, inside `signoff`; OpenSTA also times the lesson and the bench nets beside us (`sta/lesson.tcl`, `sta/bench.tcl`) |
-| Python 3 with matplotlib (Debian's `python3-matplotlib`, for `/usr/bin/python3`) | the bench's histograms |
+| OpenSTA, Yosys | reading our Liberty, inside `signoff`; OpenSTA also times the lesson, the bench nets and the flow's gcd beside us (`sta/lesson.tcl`, `sta/bench.tcl`, `sta/design.tcl`) |
+| Python 3 with matplotlib (Debian's `python3-matplotlib`, for `/usr/bin/python3`) | the bench's histograms and the gcd comparison |
 | `signoff` | sign-off of the Liberty, the faults and the committed views |
 | tclsh with tcltest | tests of the extraction's netlist checks, `tools/kit_medians.tcl`, `tools/compare_lesson.tcl` and `sta/bench.tcl` |
 | the flow's `platforms/sky130hd/setRC.tcl` under `$FLOW_HOME` | R and C per micron of the bench nets |
