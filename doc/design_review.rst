@@ -410,3 +410,117 @@ checked here against the code as it now stands.
        fourth power.
      - ``bench:arc:tt/inv_6/A/negative_unate/fall`` on
        ``signoff/pending``.
+
+Review of the flow's netlists and constraints
+---------------------------------------------
+
+The reading of the flow's files (flattened netlists, bit-by-bit SPEF
+names, the SDC's clocks, drives and loads), the tie-held and open pins, the
+receivers taken from their own stage and the new solvers were reviewed by
+one reviewer with no part in them, who read the requirements and the
+changed design in ``doc/calculation.md``, ran the built program on cases of
+their own, and timed each case in OpenSTA's ``dmp_ceff_elmore`` beside it.
+No ngspice run was made in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With an ideal clock at 0.1 ns, every combinational arc on its
+       network took 100 ps as its input slew, where the real slew at a
+       clock inverter was 345 ps (inverter 50.5 ps against OpenSTA's
+       73.5 ps), and an XOR of data with the clock fed 100 ps into a data
+       buffer whose input saw 1954 ps.
+     - serious
+     - The clock's transition is used only on the registers'
+       clock-to-output arcs; the network's buffers and gates are timed at
+       their own slews, as OpenSTA does.
+     - ``FlowDesign.IdealClockTransitionAtTheRegisters``
+   * - F2
+     - ``set_driving_cell`` with xor2 from A used only the positive-unate
+       group: the port's fall gave a far-end slew of 437 ps, where the
+       same xor2 placed in the netlist gives 680 ps (OpenSTA 684 ps).
+     - serious
+     - Every timing group from the pin is timed, each at its own input
+       edge's transition, and the loads keep the worst slew.
+     - ``FlowDesign.DrivingCellTimesEveryGroupOfItsPin`` (both orders)
+   * - F3
+     - ``set_load 0.1`` on an input port with a driving cell was ignored
+       (far-end slew 480 ps; OpenSTA 908 ps).
+     - serious
+     - An input port's ``set_load`` sits at its driver pin.
+     - ``FlowDesign.PortLoadsOnBothSides``
+   * - F4
+     - A transition on a propagated clock, a driving cell on an ideal
+       clock's port, port commands naming outputs, a clock on an output
+       port: accepted, unused and not listed.
+     - minor
+     - Each is listed with its reason beside the check-only commands. A
+       driving cell on an ideal clock's port is now used; ``set_load`` on
+       an input is now used.
+     - ``FlowDesign.CommandsWithoutEffectAreListed``
+   * - F5
+     - ``set_driving_cell`` then a later ``set_input_transition`` on one
+       port: the driving cell won, where the design said the later wins.
+     - minor
+     - The design now says a driving cell wins, as in OpenSTA, and the
+       overridden input transition is listed as not used.
+     - ``FlowDesign.CommandsWithoutEffectAreListed``
+   * - F6
+     - A generated clock on ``ff3/CLK`` also reached the other loads of
+       that net.
+     - minor
+     - A clock on a load pin starts at that pin alone; on a driver pin,
+       at its net.
+     - ``FlowDesign.GeneratedClockOnALoadPin``
+   * - F7
+     - A SPEF ``*L`` is used where OpenSTA ignores it (604 ps against
+       231 ps), and an output with no load given gets 0 fF silently.
+     - minor
+     - The report and the CSV name each output port's load source
+       (``set_load``, ``*L`` or none, the last flagged); ``*L`` is kept
+       and the difference from OpenSTA is written in the design.
+     - ``FlowDesign.PortLoadsOnBothSides``
+   * - F8
+     - A 0 Ω resistor failed the arc without a SPEF line.
+     - minor
+     - Refused when the tree is built, with its SPEF line. Merging
+       shorted nodes is not built.
+     - ``RcTree.ZeroResistorNamesItsLine``
+   * - F9
+     - An unconnected arc input, a net with loads and no driver, and a
+       loop gave the file but no line; a constant's message was garbled.
+     - minor
+     - Each names the instance's or declaration's line; the constant is
+       quoted whole.
+     - ``FlowDesign.DesignErrorsNameTheLine``
+   * - F10
+     - A constant arc read "fall from A rise", the CSV had no column for
+       the holding tie, and tie nets had no rows.
+     - minor
+     - No input edge on a constant arc; a ``held_by`` column; one row per
+       tie net.
+     - ``FlowDesign.ConstantRowsNameTheTie``
+   * - F11
+     - A virtual clock, ``create_clock -add``, a clock created again in a
+       later file, ``set_clock_uncertainty`` and ``set_clock_latency``
+       were errors.
+     - minor
+     - Read; a redefinition replaces the clock and lists the earlier one
+       as not used; uncertainty, latency, clock groups and the design-rule
+       limits (``set_max_fanout``, ``set_max_capacitance``,
+       ``set_max_transition``) are listed as not used.
+     - ``Constraints`` tests of the reader
+   * - F12
+     - An escaped top-level net ``\u1/n5`` beside instance ``u1``'s own
+       ``n5`` is refused as one flat name given twice.
+     - minor
+     - Kept as an error with its line, and written in the design as a
+       limit of flat names.
+     - ``Flatten`` tests

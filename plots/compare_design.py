@@ -15,7 +15,7 @@ import matplotlib.pyplot as pyplot
 
 OURS_COLUMNS = [
     "driver", "driver_cell", "from_pin", "timing_type", "timing_sense", "edge", "status",
-    "driver_delay_ps", "load", "wire_delay_ps",
+    "driver_delay_ps", "load", "wire_delay_ps", "held_by",
 ]
 STA_COLUMNS = [
     "kind", "driver", "driver_cell", "from_pin", "sense", "role", "edge", "load",
@@ -101,11 +101,19 @@ class Ours:
         self.failed = {}
         self.types = {}
 
+        self.ties = set()
         for row in read_csv(path, OURS_COLUMNS):
             check_choice(row, "status", STATUSES)
-            check_choice(row, "edge", EDGES)
             if row["driver"] == "":
                 raise CompareError(f"{row['where']}: driver is empty")
+
+            # a tie cell's net: one row with no arc and the tie that holds it
+            if row["status"] == "constant" and row["from_pin"] == "" and row["edge"] == "":
+                if row["held_by"] == "":
+                    raise CompareError(f"{row['where']}: constant net with no held_by")
+                self.ties.add(row["driver"])
+                continue
+            check_choice(row, "edge", EDGES)
             port = row["timing_type"] == PORT_TYPE
             arc = (row["driver"], row["from_pin"], row["timing_sense"], row["edge"])
 

@@ -78,12 +78,13 @@ int run(const Options& options)
             for (const timing::EdgeResult& edge : arc.edges)
                 only.failed_edges += edge.failed ? 1 : 0;
         }
+        only.not_used = analysis.not_used;
         analysis = only;
     }
 
     std::cout << "netlist " << design.file << "\nSPEF " << (parasitics ? parasitics->file : "none")
               << "\nLiberty " << library.file << "\nconstraints " << constraints.file << "\n\n";
-    write::unused_constraints(constraints, std::cout);
+    write::unused_constraints(constraints, analysis, std::cout);
     write::arc_report(analysis, std::cout);
 
     if (!options.csv.empty()) {

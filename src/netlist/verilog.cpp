@@ -177,8 +177,13 @@ public:
             token.kind = TokenKind::number;
             while (position_ < text_.size() && std::isdigit(static_cast<unsigned char>(text_[position_])))
                 token.text += text_[position_++];
-            if (position_ < text_.size() && text_[position_] == '\'')
-                fail_at(file_, line_, "constant " + token.text + "'... is not supported");
+            if (position_ < text_.size() && text_[position_] == '\'') {
+                std::string constant = token.text;
+                while (position_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[position_])) ||
+                                                    text_[position_] == '\'' || text_[position_] == '_'))
+                    constant += text_[position_++];
+                fail_at(file_, line_, "constant " + constant + " is not supported");
+            }
             return token;
         }
         if (c == '`')

@@ -211,6 +211,11 @@ private:
                 if (reached[edge.other])
                     fail(net_.resistors[edge.resistor].line,
                          "resistor loop at node " + tree_.nodes[edge.other].name);
+                // the nodal solve needs a conductance, and merging shorted nodes is not built
+                if (!(net_.resistors[edge.resistor].value > 0.0))
+                    fail(net_.resistors[edge.resistor].line,
+                         "resistor to node " + tree_.nodes[edge.other].name + " is not positive; a short "
+                         "between two nodes is not supported");
                 reached[edge.other] = true;
                 parent_resistor[edge.other] = edge.resistor;
                 tree_.nodes[edge.other].parent = node;

@@ -54,6 +54,7 @@ public:
     Analysis run()
     {
         Analysis analysis;
+        analysis.not_used = not_used();
         for (const DesignNet* net : level_order(design_)) {
             std::optional<NetResult> result = net->driver->port() ? port_net(*net) : cell_net(*net);
             if (!result)
@@ -82,6 +83,73 @@ private:
         }
     }
 
+    // Commands that the design's ports or clocks leave without effect
+    std::vector<NotUsed> not_used() const
+    {
+        std::vector<NotUsed> result;
+        const netlist::Module& module = design_.module;
+        std::vector<std::string> inputs, outputs;
+        for (const netlist::Signal& signal : module.signals) {
+            std::vector<std::string>& side = signal.kind == "input" ? inputs : outputs;
+            if (signal.kind != "wire") {
+                std::vector<std::string> bits = signal.bits();
+                side.insert(side.end(), bits.begin(), bits.end());
+            }
+        }
+        auto outputs_named = [&](const std::vector<std::string>& names) {
+            std::vector<std::string> found;
+            for (const std::string& bit : outputs) {
+                if (std::any_of(names.begin(), names.end(),
+                                [&](const std::string& name) { return names_port(name, bit); }))
+                    found.push_back(bit);
+            }
+            return found;
+        };
+
+        for (const Clock& clock : constraints_.clocks) {
+            if (clock.propagated && (clock.rise_transition || clock.fall_transition))
+                result.push_back({"set_clock_transition", clock.transition_file, clock.transition_line,
+                                  "clock " + clock.name + " is propagated"});
+            if (!clock.ports.empty() && clock.pins.empty() && outputs_named(clock.ports).size() == clock.ports.size())
+                result.push_back({"create_clock", clock.file, clock.line,
+                                  "its source is an output port, so no clock network starts there"});
+        }
+        for (const InputTransition& entry : constraints_.input_transitions) {
+            std::vector<std::string> named = outputs_named(entry.ports);
+            if (!named.empty())
+                result.push_back({"set_input_transition", entry.file, entry.line, "names output " + named.front()});
+
+            // a driving cell wins over an input transition
+            int driven = 0;
+            for (const std::string& bit : inputs) {
+                bool applies = entry.all_inputs || std::any_of(entry.ports.begin(), entry.ports.end(),
+                                                               [&](const std::string& name) {
+                                                                   return names_port(name, bit);
+                                                               });
+                driven += applies && constraints_.driving_cell(bit) ? 1 : 0;
+            }
+            if (driven > 0)
+                result.push_back({"set_input_transition", entry.file, entry.line,
+                                  "set_driving_cell drives " + std::to_string(driven) + " of its ports"});
+        }
+        for (const DrivingCell& drive : constraints_.driving_cells) {
+            std::vector<std::string> named = outputs_named(drive.ports);
+            if (!named.empty())
+                result.push_back({"set_driving_cell", drive.file, drive.line, "names output " + named.front()});
+        }
+        return result;
+    }
+
+    static bool combinational(const liberty::TimingArc& arc)
+    {
+        return arc.timing_type.empty() || arc.timing_type == "combinational";
+    }
+
+    static bool clocked(const liberty::TimingArc& arc)
+    {
+        return arc.timing_type == "rising_edge" || arc.timing_type == "falling_edge";
+    }
+
     // Pins of each ideal clock's network: from its source through
     // combinational arcs, up to the registers' clock pins
     void find_ideal_networks()
@@ -102,36 +170,49 @@ private:
                         waiting.push_back(design_.find(bit));
                 }
             }
+            // a clock defined on a load pin starts there, on a driver pin at its net
+            std::vector<PinRef> pins;
             for (const std::string& pin : clock.pins) {
                 std::size_t split = pin.rfind('/');
-                const DesignNet* net = split == std::string::npos
-                                           ? nullptr
-                                           : design_.net_of(pin.substr(0, split), pin.substr(split + 1));
+                std::string instance = split == std::string::npos ? "" : pin.substr(0, split);
+                std::string name = split == std::string::npos ? pin : pin.substr(split + 1);
+                const netlist::Instance* cell = module.find_instance(instance);
+                const liberty::Cell* library_cell = cell ? library_.find_cell(cell->cell) : nullptr;
+                const liberty::Pin* library_pin = library_cell ? library_cell->find_pin(name) : nullptr;
+                if (!library_pin)
+                    fail_at(clock.file, clock.line, "clock " + clock.name + ": " + pin + " is not a pin of the design");
+                const DesignNet* net = design_.net_of(instance, name);
                 if (!net)
                     fail_at(clock.file, clock.line, "clock " + clock.name + ": " + pin + " is on no net");
-                waiting.push_back(net);
+                if (library_pin->direction == "output")
+                    waiting.push_back(net);
+                else
+                    pins.push_back(PinRef{instance, name, cell->cell, library_cell});
             }
 
             std::set<std::string> seen;
+            auto reach = [&](const PinRef& load) {
+                ideal_pins_[load.name()].insert(&clock);
+                if (load.port())
+                    return;
+                for (const liberty::Pin& output : load.library_cell->pins) {
+                    for (const liberty::TimingArc& arc : output.timing) {
+                        if (arc.related_pin != load.pin || !combinational(arc) || !is_delay_arc(arc))
+                            continue;
+                        if (const DesignNet* next = design_.net_of(load.instance, output.name))
+                            waiting.push_back(next);
+                    }
+                }
+            };
+            for (const PinRef& pin : pins)
+                reach(pin);
             while (!waiting.empty()) {
                 const DesignNet* net = waiting.back();
                 waiting.pop_back();
                 if (!seen.insert(net->name).second)
                     continue;
-                for (const PinRef& load : net->loads) {
-                    ideal_pins_[load.name()].insert(&clock);
-                    if (load.port())
-                        continue;
-                    for (const liberty::Pin& output : load.library_cell->pins) {
-                        for (const liberty::TimingArc& arc : output.timing) {
-                            bool combinational = arc.timing_type.empty() || arc.timing_type == "combinational";
-                            if (arc.related_pin != load.pin || !combinational || !is_delay_arc(arc))
-                                continue;
-                            if (const DesignNet* next = design_.net_of(load.instance, output.name))
-                                waiting.push_back(next);
-                        }
-                    }
-                }
+                for (const PinRef& load : net->loads)
+                    reach(load);
             }
         }
     }
@@ -140,6 +221,20 @@ private:
     double port_load(const std::string& port, double spef_load) const
     {
         return constraints_.port_load(port).value_or(spef_load);
+    }
+
+    std::string port_load_source(const DesignNet& net, const std::string& port) const
+    {
+        if (constraints_.port_load(port))
+            return "set_load";
+        if (const spef::Net* extracted = parasitics(net.name)) {
+            for (const spef::Connection& connection : extracted->connections) {
+                if (connection.port && connection.load &&
+                    spef::netlist_name(connection.name, spef_->bus_delimiter) == port)
+                    return "*L";
+            }
+        }
+        return "none";
     }
 
     const spef::Net* parasitics(const std::string& net) const
@@ -236,6 +331,10 @@ private:
         if (found != trees_.end())
             return found->second;
         NetTree tree = make_tree(net, rising);
+
+        // set_load on an input port sits at the driver pin
+        if (net.driver && net.driver->port())
+            tree.tree.nodes.at(0).pin_capacitance += port_load(net.driver->pin, 0.0);
         tree.moments = rc::admittance_moments(tree.tree);
         tree.pi = rc::reduce_to_pi(tree.moments);
         return trees_[key] = std::move(tree);
@@ -288,6 +387,8 @@ private:
             load.elmore = elmore.at(node);
             load.wire_delay = far.middle - root.middle;
             load.far_end_slew = (far.upper - far.lower) / levels.derate;
+            if (load.pin.port())
+                load.port_load = port_load_source(net, load.pin.pin);
             edge.loads.push_back(load);
 
             auto& seen = slews_[load.pin.name()][edge.rising ? 1 : 0];
@@ -350,13 +451,25 @@ private:
         }
     }
 
-    // An ideal clock's transition at its source, else the port's input transition
-    std::optional<double> port_slew(const std::string& port, bool rising) const
+    // The port's input transition, else an ideal clock's transition at its source
+    std::optional<double> port_slew(const std::string& port, bool rising, std::string& ideal_clock) const
     {
-        const Clock* clock = constraints_.clock_of_port(port);
-        if (clock && !clock->propagated)
-            return ideal_transition(*clock, rising);
-        return constraints_.input_transition(port, rising);
+        ideal_clock.clear();
+        if (std::optional<double> transition = constraints_.input_transition(port, rising))
+            return transition;
+
+        // the worst of the ideal clocks on the port
+        std::optional<double> worst;
+        for (const Clock* clock : constraints_.clocks_of_port(port)) {
+            if (clock->propagated)
+                continue;
+            double transition = ideal_transition(*clock, rising);
+            if (!worst || transition > *worst) {
+                worst = transition;
+                ideal_clock = clock->name;
+            }
+        }
+        return worst;
     }
 
     double ideal_transition(const Clock& clock, bool rising) const
@@ -397,21 +510,20 @@ private:
         return false;
     }
 
-    // An input port drives its net with an ideal ramp of its constraint slew,
-    // or through its driving cell
+    // An input port drives its net through its driving cell, else with an
+    // ideal ramp of its constraint slew
     std::optional<NetResult> port_net(const DesignNet& net)
     {
         const std::string& port = net.driver->pin;
-        const Clock* clock = constraints_.clock_of_port(port);
-        if (!(clock && !clock->propagated)) {
-            if (const DrivingCell* drive = constraints_.driving_cell(port))
-                return driven_port_net(net, *drive);
-        }
+        if (const DrivingCell* drive = constraints_.driving_cell(port))
+            return driven_port_net(net, *drive);
 
+        const Clock* clock = constraints_.clock_of_port(port);
         bool needed = std::any_of(net.loads.begin(), net.loads.end(),
                                   [&](const PinRef& load) { return starts_delay_arc(load); });
-        std::optional<double> rise = port_slew(port, true);
-        std::optional<double> fall = port_slew(port, false);
+        std::string rise_clock, fall_clock;
+        std::optional<double> rise = port_slew(port, true, rise_clock);
+        std::optional<double> fall = port_slew(port, false, fall_clock);
         if (!rise || !fall) {
             if (needed)
                 throw Error(constraints_.file + ": input " + port + " drives delay arcs but has no " +
@@ -433,8 +545,7 @@ private:
             edge.rising = rising;
             edge.input_rising = rising;
             edge.input_slew = rising ? *rise : *fall;
-            if (clock && !clock->propagated)
-                edge.ideal_clock = clock->name;
+            edge.ideal_clock = rising ? rise_clock : fall_clock;
             fill_edge(edge, tree);
 
             dcalc::EdgeLevels levels = dcalc::edge_levels(library_.thresholds, rising);
@@ -468,48 +579,51 @@ private:
         }
         if (!output || output->direction != "output")
             fail_at(drive.file, drive.line, drive.cell + " has no output pin " + drive.pin);
-        const liberty::TimingArc* timing = nullptr;
+        std::vector<const liberty::TimingArc*> groups;
         for (const liberty::TimingArc& candidate : output->timing) {
             if (!is_delay_arc(candidate) || (!drive.from_pin.empty() && candidate.related_pin != drive.from_pin))
                 continue;
-            if (timing && timing->related_pin != candidate.related_pin)
+            if (!groups.empty() && groups.front()->related_pin != candidate.related_pin)
                 fail_at(drive.file, drive.line,
                         drive.cell + "/" + output->name + " has arcs from more than one pin; give -from_pin");
-            if (!timing)
-                timing = &candidate;
+            groups.push_back(&candidate);
         }
-        if (!timing)
+        if (groups.empty())
             fail_at(drive.file, drive.line,
                     drive.cell + " has no delay arc to " + output->name +
                         (drive.from_pin.empty() ? "" : " from " + drive.from_pin));
 
+        // each timing group, as for a cell placed in the design; the loads
+        // keep the worst slew over them
         NetResult result;
         fill_net(result, net, net_tree(net, true));
-        ArcResult arc;
-        arc.to_pin = net.driver->pin;
-        arc.timing_type = "input port";
-        arc.timing_sense = timing->timing_sense;
-        arc.driving_cell = drive.cell + " " + timing->related_pin + " -> " + output->name;
-        for (bool rising : {true, false}) {
-            dcalc::DriverTables tables = driver_tables(*timing, rising);
-            if (!tables.delay)
-                continue;
-            EdgeResult edge;
-            edge.rising = rising;
-            edge.input_pin = timing->related_pin;
-            bool found = false;
-            for (bool input_rising : input_edges(*timing, rising)) {
-                double slew = input_rising ? drive.rise_transition : drive.fall_transition;
-                if (!found || slew > edge.input_slew) {
-                    edge.input_slew = slew;
-                    edge.input_rising = input_rising;
-                    found = true;
+        for (const liberty::TimingArc* timing : groups) {
+            ArcResult arc;
+            arc.to_pin = net.driver->pin;
+            arc.timing_type = "input port";
+            arc.timing_sense = timing->timing_sense;
+            arc.driving_cell = drive.cell + " " + timing->related_pin + " -> " + output->name;
+            for (bool rising : {true, false}) {
+                dcalc::DriverTables tables = driver_tables(*timing, rising);
+                if (!tables.delay)
+                    continue;
+                EdgeResult edge;
+                edge.rising = rising;
+                edge.input_pin = timing->related_pin;
+                bool found = false;
+                for (bool input_rising : input_edges(*timing, rising)) {
+                    double slew = input_rising ? drive.rise_transition : drive.fall_transition;
+                    if (!found || slew > edge.input_slew) {
+                        edge.input_slew = slew;
+                        edge.input_rising = input_rising;
+                        found = true;
+                    }
                 }
+                drive_edge(edge, net, tables);
+                arc.edges.push_back(edge);
             }
-            drive_edge(edge, net, tables);
-            arc.edges.push_back(edge);
+            result.arcs.push_back(arc);
         }
-        result.arcs.push_back(arc);
         return result;
     }
 
@@ -584,13 +698,15 @@ private:
                 }
                 switching = true;
 
-                // an ideal clock's transition, else the worst slew among
-                // the input edges that launch this one
+                // at a register's clock pin an ideal clock's transition,
+                // else the worst slew among the input edges that launch
+                // this one
                 bool found = false;
                 for (bool input_rising : input_edges(timing, rising)) {
                     std::optional<double> slew = slews_[input_name][input_rising ? 1 : 0];
                     std::string clock;
-                    if (auto ideal = ideal_slew(input_name, input_rising)) {
+                    auto ideal = clocked(timing) ? ideal_slew(input_name, input_rising) : std::nullopt;
+                    if (ideal) {
                         slew = ideal->first;
                         clock = ideal->second;
                     }

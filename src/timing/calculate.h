@@ -17,6 +17,7 @@ namespace arrivalcalc::timing {
 struct LoadResult {
     std::string node;                           // tree node
     PinRef pin;
+    std::string port_load;                      // an output port's load from set_load, *L or none
     double pin_capacitance = 0.0;               // F, for this edge
     double elmore = 0.0;                        // s
     double wire_delay = 0.0;                    // s, driver pin to load pin at the middle level
@@ -79,9 +80,18 @@ struct NetResult {
     std::vector<ArcResult> arcs;
 };
 
+// An honoured SDC command that the design leaves without effect
+struct NotUsed {
+    std::string command;
+    std::string file;
+    int line = 0;
+    std::string reason;
+};
+
 struct Analysis {
     std::vector<NetResult> nets;                // level order
     int failed_edges = 0;
+    std::vector<NotUsed> not_used;
 };
 
 struct Options {

@@ -67,6 +67,16 @@ const Clock* Constraints::clock_of_port(const std::string& bit) const
     return nullptr;
 }
 
+std::vector<const Clock*> Constraints::clocks_of_port(const std::string& bit) const
+{
+    std::vector<const Clock*> result;
+    for (const Clock& clock : clocks) {
+        if (names_any(clock.ports, bit))
+            result.push_back(&clock);
+    }
+    return result;
+}
+
 std::optional<double> Constraints::input_transition(const std::string& bit, bool rising) const
 {
     for (auto entry = input_transitions.rbegin(); entry != input_transitions.rend(); ++entry) {
@@ -338,6 +348,7 @@ struct Objects {
     bool no_clocks = false;
     bool all_outputs = false;
     bool all_clocks = false;
+    bool design = false;                        // [current_design]
 };
 
 // Plain names are read as the getter `plain` reads them, or refused when it
@@ -464,6 +475,11 @@ private:
     double capacitance_unit_;
     Constraints result_;
 
+    // File number and line of each unused entry, and the file number of each
+    // clock, so that a redefined clock is listed in file order
+    std::vector<std::pair<std::size_t, int>> unused_places_;
+    std::map<std::string, std::size_t> clock_files_;
+
     void command(const std::vector<Word>& words)
     {
         const Word& head = words.front();
@@ -489,6 +505,14 @@ private:
             port_delay(words);
         else if (name == "set_false_path" || name == "set_max_delay" || name == "set_min_delay")
             path_exception(words);
+        else if (name == "set_clock_uncertainty")
+            set_clock_uncertainty(words);
+        else if (name == "set_clock_latency")
+            set_clock_latency(words);
+        else if (name == "set_clock_groups")
+            set_clock_groups(words);
+        else if (name == "set_max_fanout" || name == "set_max_capacitance" || name == "set_max_transition")
+            design_rule(words);
         else if (name == "set_units")
             set_units(words);
         else if (name == "current_design")
@@ -499,18 +523,25 @@ private:
 
     void create_clock(const std::vector<Word>& words)
     {
-        Arguments arguments = split(words, {{"-name", true}, {"-period", true}, {"-waveform", true}});
+        Arguments arguments =
+            split(words, {{"-name", true}, {"-period", true}, {"-waveform", true}, {"-add", false}});
         int line = words.front().line;
 
         Clock clock;
         clock.file = file_;
         clock.line = line;
 
-        // source ports
-        if (arguments.positionals.empty())
-            fail_at(file_, line, "create_clock needs a source port; virtual clocks are not supported");
+        // source ports, or none for a virtual clock
         extra_words(arguments, 1);
-        clock.ports = objects(*arguments.positionals.front(), {"get_ports", {"get_ports"}}).ports;
+        if (arguments.positionals.empty()) {
+            if (!arguments.has("-name"))
+                fail_at(file_, line, "create_clock needs -name or a source port");
+            clock.is_virtual = true;
+        } else {
+            clock.ports = objects(*arguments.positionals.front(), {"get_ports", {"get_ports"}}).ports;
+        }
+        if (arguments.has("-add") && !arguments.has("-name"))
+            fail_at(file_, arguments.line("-add"), "create_clock -add needs -name");
 
         // period
         if (!arguments.has("-period"))
@@ -540,7 +571,7 @@ private:
 
         clock.name = arguments.has("-name") ? plain_name(arguments.value("-name"), "a clock name")
                                             : clock.ports.front();
-        add_clock(std::move(clock), false);
+        add_clock(std::move(clock), arguments.has("-add"));
     }
 
     // We keep the targets and source so that the caller can find them, and
@@ -588,16 +619,13 @@ private:
             check_edges(arguments.value("-edges"));
 
         // master
-        if (arguments.has("-master_clock")) {
-            const Word& master = arguments.value("-master_clock");
-            Objects found = objects(master, {"get_clocks", {"get_clocks"}});
-            if (found.clocks.size() != 1)
-                fail_at(file_, master.line, "-master_clock takes one clock, found " + describe(master));
-            created_clock(found.clocks.front(), master.line);
-        }
+        if (arguments.has("-master_clock"))
+            one_clock(arguments.value("-master_clock"), "-master_clock");
 
         if (arguments.has("-name"))
             clock.name = plain_name(arguments.value("-name"), "a clock name");
+        else if (arguments.has("-add"))
+            fail_at(file_, arguments.line("-add"), "create_generated_clock -add needs -name");
         else
             clock.name = clock.pins.empty() ? clock.ports.front() : clock.pins.front();
         add_clock(std::move(clock), arguments.has("-add"));
@@ -615,6 +643,8 @@ private:
                 clock->rise_transition = value;
             if (chosen.fall)
                 clock->fall_transition = value;
+            clock->transition_file = file_;
+            clock->transition_line = words.front().line;
         }
     }
 
@@ -740,19 +770,13 @@ private:
         value_and_objects(arguments, head, "delay", "ports");
         number(*arguments.positionals[0], "delay");
 
-        if (arguments.has("-clock")) {
-            const Word& clock = arguments.value("-clock");
-            Objects found = objects(clock, {"get_clocks", {"get_clocks"}});
-            if (found.clocks.size() != 1)
-                fail_at(file_, clock.line, "-clock takes one clock, found " + describe(clock));
-            created_clock(found.clocks.front(), clock.line);
-        } else if (arguments.has("-clock_fall")) {
+        if (arguments.has("-clock"))
+            one_clock(arguments.value("-clock"), "-clock");
+        else if (arguments.has("-clock_fall"))
             fail_at(file_, arguments.line("-clock_fall"), "-clock_fall needs -clock");
-        }
 
         Accepted ports = head.text == "set_input_delay" ? inputs() : outputs();
-        UnusedCommand entry{head.text, objects(*arguments.positionals[1], ports).ports, file_, head.line};
-        result_.unused.push_back(std::move(entry));
+        keep({head.text, objects(*arguments.positionals[1], ports).ports, file_, head.line});
     }
 
     void path_exception(const std::vector<Word>& words)
@@ -804,7 +828,145 @@ private:
         }
         if (!points)
             fail_at(file_, head.line, head.text + " needs -from, -to or -through");
-        result_.unused.push_back(std::move(entry));
+        keep(std::move(entry));
+    }
+
+    void set_clock_uncertainty(const std::vector<Word>& words)
+    {
+        const Word& head = words.front();
+        Arguments arguments = split(words, {{"-from", true},
+                                            {"-rise_from", true},
+                                            {"-fall_from", true},
+                                            {"-to", true},
+                                            {"-rise_to", true},
+                                            {"-fall_to", true},
+                                            {"-rise", false},
+                                            {"-fall", false},
+                                            {"-setup", false},
+                                            {"-hold", false}});
+        const Option* from = one_of(arguments, {"-from", "-rise_from", "-fall_from"});
+        const Option* to = one_of(arguments, {"-to", "-rise_to", "-fall_to"});
+
+        // between clocks
+        if (from || to) {
+            if (!from || !to)
+                fail_at(file_, (from ? from : to)->flag->line,
+                        "set_clock_uncertainty between clocks needs both -from and -to");
+            if (arguments.positionals.empty())
+                fail_at(file_, head.line, "set_clock_uncertainty needs a value");
+            extra_words(arguments, 1);
+            number(*arguments.positionals.front(), "uncertainty");
+            clocks_of(*from->value);
+            clocks_of(*to->value);
+            keep({head.text, {}, file_, head.line});
+            return;
+        }
+
+        // on clocks, ports or pins; OpenSTA takes edges only between clocks
+        for (const char* edge : {"-rise", "-fall"}) {
+            if (arguments.has(edge))
+                fail_at(file_, arguments.line(edge),
+                        std::string(edge) + " is only for uncertainty between clocks, with -from and -to");
+        }
+        value_and_objects(arguments, head, "value", "clocks, ports or pins");
+        number(*arguments.positionals[0], "uncertainty");
+        const Word& list = *arguments.positionals[1];
+        Objects found = objects(list, clock_objects());
+        clocks_in(found, list.line);
+        keep({head.text, found.ports, file_, head.line});
+    }
+
+    void set_clock_latency(const std::vector<Word>& words)
+    {
+        const Word& head = words.front();
+        Arguments arguments = split(words, {{"-source", false},
+                                            {"-clock", true},
+                                            {"-rise", false},
+                                            {"-fall", false},
+                                            {"-min", false},
+                                            {"-max", false},
+                                            {"-early", false},
+                                            {"-late", false}});
+        for (const char* flag : {"-early", "-late"}) {
+            if (arguments.has(flag) && !arguments.has("-source"))
+                fail_at(file_, arguments.line(flag), std::string(flag) + " is only for source latency, with -source");
+        }
+        value_and_objects(arguments, head, "latency", "clocks, ports or pins");
+        number(*arguments.positionals[0], "latency");
+        if (arguments.has("-clock"))
+            one_clock(arguments.value("-clock"), "-clock");
+
+        const Word& list = *arguments.positionals[1];
+        Objects found = objects(list, clock_objects());
+        clocks_in(found, list.line);
+        keep({head.text, found.ports, file_, head.line});
+    }
+
+    void set_clock_groups(const std::vector<Word>& words)
+    {
+        const Word& head = words.front();
+        Arguments arguments = split(words,
+                                    {{"-name", true},
+                                     {"-logically_exclusive", false},
+                                     {"-physically_exclusive", false},
+                                     {"-asynchronous", false},
+                                     {"-allow_paths", false},
+                                     {"-group", true}},
+                                    {"-group"});
+        extra_words(arguments, 0);
+        if (arguments.has("-name"))
+            plain_name(arguments.value("-name"), "a group name");
+
+        int kinds = arguments.has("-logically_exclusive") + arguments.has("-physically_exclusive") +
+                    arguments.has("-asynchronous");
+        if (kinds != 1)
+            fail_at(file_, head.line,
+                    "set_clock_groups needs exactly one of -logically_exclusive, -physically_exclusive and "
+                    "-asynchronous");
+        if (arguments.has("-allow_paths") && !arguments.has("-asynchronous"))
+            fail_at(file_, arguments.line("-allow_paths"), "-allow_paths is only for -asynchronous groups");
+
+        if (!arguments.has("-group"))
+            fail_at(file_, head.line, "set_clock_groups needs -group");
+        for (const Option& option : arguments.sequence) {
+            if (option.flag->text == "-group")
+                clocks_of(*option.value);
+        }
+        keep({head.text, {}, file_, head.line});
+    }
+
+    // set_max_fanout, set_max_capacitance and set_max_transition
+    void design_rule(const std::vector<Word>& words)
+    {
+        const Word& head = words.front();
+        std::string what = head.text.substr(std::string("set_max_").size());
+        OptionTable table;
+        if (what == "transition")
+            table = {{"-clock_path", false}, {"-data_path", false}, {"-rise", false}, {"-fall", false}};
+        Arguments arguments = split(words, table);
+        value_and_objects(arguments, head, what, "ports or [current_design]");
+
+        const Word& value = *arguments.positionals[0];
+        if (number(value, what) < 0)
+            fail_at(file_, value.line, what + " must not be negative, found " + single(value, what));
+
+        Accepted limited{"get_ports", {"get_ports"}};
+        if (what == "fanout") {
+            limited.commands.push_back("all_inputs");
+        } else {
+            limited.commands.insert(limited.commands.begin() + 1, "get_pins");
+            limited.commands.push_back("all_outputs");
+        }
+        if (what == "transition") {
+            limited.commands.insert(limited.commands.begin() + 2, "get_clocks");
+            limited.commands.push_back("all_clocks");
+        }
+        limited.commands.push_back("current_design");
+
+        const Word& list = *arguments.positionals[1];
+        Objects found = objects(list, limited);
+        clocks_in(found, list.line);
+        keep({head.text, found.ports, file_, head.line});
     }
 
     // OpenSTA's set_units sets nothing: it checks the units against the
@@ -836,7 +998,7 @@ private:
                         "set_units " + flag + " " + text + " does not match the library " + flag.substr(1) +
                             " unit " + unit_text(expected, suffix));
         }
-        result_.unused.push_back({words.front().text, {}, file_, words.front().line});
+        keep({words.front().text, {}, file_, words.front().line});
     }
 
     void current_design(const std::vector<Word>& words)
@@ -846,7 +1008,7 @@ private:
             fail_at(file_, words.front().line, "current_design needs a design name");
         extra_words(arguments, 1);
         plain_name(*arguments.positionals.front(), "a design name");
-        result_.unused.push_back({words.front().text, {}, file_, words.front().line});
+        keep({words.front().text, {}, file_, words.front().line});
     }
 
     static OptionTable transition_options()
@@ -857,6 +1019,30 @@ private:
     static Accepted inputs() { return {"get_ports", {"get_ports", "all_inputs"}}; }
 
     static Accepted outputs() { return {"get_ports", {"get_ports", "all_outputs"}}; }
+
+    static Accepted clock_objects() { return {"get_clocks", {"get_clocks", "all_clocks", "get_ports", "get_pins"}}; }
+
+    void one_clock(const Word& word, const std::string& option)
+    {
+        Objects found = objects(word, {"get_clocks", {"get_clocks"}});
+        if (found.clocks.size() != 1)
+            fail_at(file_, word.line, option + " takes one clock, found " + describe(word));
+        created_clock(found.clocks.front(), word.line);
+    }
+
+    // The one option of the group that is given, or nullptr
+    const Option* one_of(const Arguments& arguments, const std::vector<std::string>& group)
+    {
+        const Option* result = nullptr;
+        for (const std::string& name : group) {
+            if (!arguments.has(name))
+                continue;
+            if (result)
+                fail_at(file_, arguments.line(name), result->flag->text + " and " + name + " cannot both be given");
+            result = &arguments.options.at(name);
+        }
+        return result;
+    }
 
     // Words that start with a dash are options, except negative numbers
     Arguments split(const std::vector<Word>& words, const OptionTable& table,
@@ -985,26 +1171,47 @@ private:
         return "line " + std::to_string(line) + (file == file_ ? "" : " of " + file);
     }
 
-    // Names are unique, and a port or pin carries one clock unless -add says otherwise
+    // A port or pin carries one clock unless -add says otherwise. A clock of
+    // the same name is replaced, as SDC redefines it, and kept in unused.
     void add_clock(Clock clock, bool add)
     {
-        if (const Clock* other = result_.find_clock(clock.name))
-            fail_at(file_, clock.line,
-                    "clock " + clock.name + " is already created at " + place(other->file, other->line));
+        auto earlier = std::find_if(result_.clocks.begin(), result_.clocks.end(),
+                                    [&](const Clock& other) { return other.name == clock.name; });
 
-        for (const Clock& other : result_.clocks) {
+        for (auto other = result_.clocks.begin(); other != result_.clocks.end(); ++other) {
+            if (add || other == earlier)
+                continue;
             for (const std::string& port : clock.ports) {
-                if (!add && overlaps(other.ports, port))
-                    fail_at(file_, clock.line, "port " + port + " already carries clock " + other.name + " from " +
-                                                   place(other.file, other.line));
+                if (overlaps(other->ports, port))
+                    fail_at(file_, clock.line, "port " + port + " already carries clock " + other->name + " from " +
+                                                   place(other->file, other->line));
             }
             for (const std::string& pin : clock.pins) {
-                if (!add && std::find(other.pins.begin(), other.pins.end(), pin) != other.pins.end())
-                    fail_at(file_, clock.line, "pin " + pin + " already carries clock " + other.name + " from " +
-                                                   place(other.file, other.line));
+                if (std::find(other->pins.begin(), other->pins.end(), pin) != other->pins.end())
+                    fail_at(file_, clock.line, "pin " + pin + " already carries clock " + other->name + " from " +
+                                                   place(other->file, other->line));
             }
         }
+
+        if (earlier != result_.clocks.end()) {
+            UnusedCommand entry{earlier->generated ? "create_generated_clock" : "create_clock", earlier->ports,
+                                earlier->file, earlier->line};
+            if (earlier->source_is_port)
+                entry.ports.push_back(earlier->source);
+            keep(std::move(entry), clock_files_.at(earlier->name));
+            result_.clocks.erase(earlier);
+        }
+        clock_files_[clock.name] = files_.size() - 1;
         result_.clocks.push_back(std::move(clock));
+    }
+
+    // In file order, which only an earlier clock definition can break
+    void keep(UnusedCommand entry, std::optional<std::size_t> file_number = std::nullopt)
+    {
+        std::pair<std::size_t, int> key{file_number.value_or(files_.size() - 1), entry.line};
+        auto position = std::upper_bound(unused_places_.begin(), unused_places_.end(), key);
+        result_.unused.insert(result_.unused.begin() + (position - unused_places_.begin()), std::move(entry));
+        unused_places_.insert(position, key);
     }
 
     Clock& created_clock(const std::string& name, int line)
@@ -1018,13 +1225,17 @@ private:
 
     std::vector<Clock*> clocks_of(const Word& word)
     {
-        Objects found = objects(word, {"get_clocks", {"get_clocks", "all_clocks"}});
+        return clocks_in(objects(word, {"get_clocks", {"get_clocks", "all_clocks"}}), word.line);
+    }
+
+    std::vector<Clock*> clocks_in(const Objects& found, int line)
+    {
         std::vector<Clock*> result;
         for (const std::string& name : found.clocks)
-            result.push_back(&created_clock(name, word.line));
+            result.push_back(&created_clock(name, line));
         if (found.all_clocks) {
             if (result_.clocks.empty())
-                fail_at(file_, word.line, "[all_clocks] finds no clock; none is created before this line");
+                fail_at(file_, line, "[all_clocks] finds no clock; none is created before this line");
             for (Clock& clock : result_.clocks)
                 result.push_back(&clock);
         }
@@ -1071,6 +1282,13 @@ private:
             fail_at(file_, head.line, "expected " + choices(accepted) + ", found " + describe(word));
         const std::string& command = head.text;
 
+        if (command == "current_design") {
+            if (word.words.size() > 1)
+                fail_at(file_, word.words[1].line, "current_design takes no arguments here");
+            result.design = true;
+            return;
+        }
+
         if (command.compare(0, 4, "all_") == 0) {
             for (std::size_t i = 1; i < word.words.size(); ++i) {
                 const Word& argument = word.words[i];
@@ -1111,7 +1329,8 @@ private:
             const std::string& command = accepted.commands[i];
             if (i > 0)
                 text += i + 1 == accepted.commands.size() ? " or " : ", ";
-            text += command.compare(0, 4, "all_") == 0 ? "[" + command + "]" : "[" + command + " ...]";
+            bool bare = command.compare(0, 4, "all_") == 0 || command == "current_design";
+            text += bare ? "[" + command + "]" : "[" + command + " ...]";
         }
         return text;
     }

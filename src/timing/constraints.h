@@ -16,8 +16,11 @@ struct Clock {
     std::vector<std::string> ports;             // source ports, or a generated clock's port targets
     std::optional<double> rise_transition;
     std::optional<double> fall_transition;
+    std::string transition_file;                // the last set_clock_transition naming the clock
+    int transition_line = 0;
     bool propagated = false;
     bool generated = false;
+    bool is_virtual = false;                    // created with -name and no source
     std::string source;                         // generated clocks: the -source port or inst/pin
     bool source_is_port = false;
     std::vector<std::string> pins;              // generated clocks: target pins as inst/pin
@@ -79,6 +82,7 @@ bool names_port(const std::string& name, const std::string& bit);
 struct Constraints {
     std::string file;                                   // the files read, joined with ", "
     std::vector<Clock> clocks;                          // created and generated, in file order
+                                                        // of their last definition
     std::vector<InputTransition> input_transitions;     // file order, later ones win
     std::vector<DrivingCell> driving_cells;             // file order, later ones win
     std::vector<PortLoad> loads;                        // file order, later ones win
@@ -88,6 +92,9 @@ struct Constraints {
 
     // The first clock created on the port bit, or nullptr
     const Clock* clock_of_port(const std::string& bit) const;
+
+    // Every clock on the port bit, in the order of clocks
+    std::vector<const Clock*> clocks_of_port(const std::string& bit) const;
 
     // Slew at a top-level input bit for one edge, in seconds; nothing when never set
     std::optional<double> input_transition(const std::string& bit, bool rising) const;
@@ -108,7 +115,7 @@ struct Constraints {
 // The SDC that OpenROAD's write_sdc writes, plus our own transitions, one
 // command a line (a trailing backslash continues it). These change a delay
 // or a slew:
-//   create_clock [-name NAME] -period P [-waveform {R F}] PORTS
+//   create_clock [-name NAME] -period P [-waveform {R F}] [-add] [PORTS]
 //   create_generated_clock [-name NAME] -source OBJECT
 //       (-divide_by K | -multiply_by K | -edges {E ...}) [-invert]
 //       [-master_clock CLOCK] [-add] TARGETS
@@ -118,18 +125,40 @@ struct Constraints {
 //   set_driving_cell -lib_cell CELL [-pin PIN] [-from_pin PIN]
 //       -input_transition_rise V -input_transition_fall V [-max] INPUTS
 //   set_load [-pin_load] [-max] VALUE OUTPUTS
-// These are checked and listed in unused: set_input_delay, set_output_delay,
-// set_false_path, set_max_delay, set_min_delay, set_units (its time and
-// capacitance units must be ours) and current_design.
+// These are checked and listed in unused, as they bear on checks and
+// arrivals only:
+//   set_input_delay, set_output_delay, set_false_path, set_max_delay,
+//   set_min_delay, current_design, set_units (its time and capacitance
+//   units must be ours)
+//   set_clock_uncertainty [-setup] [-hold] VALUE OBJECTS
+//   set_clock_uncertainty [-setup] [-hold] [-rise] [-fall]
+//       (-from | -rise_from | -fall_from) CLOCKS (-to | -rise_to | -fall_to) CLOCKS VALUE
+//   set_clock_latency [-source [-early] [-late]] [-clock CLOCK] [-rise] [-fall]
+//       [-min] [-max] VALUE OBJECTS
+//   set_clock_groups [-name NAME] (-logically_exclusive | -physically_exclusive
+//       | -asynchronous [-allow_paths]) -group CLOCKS [-group CLOCKS ...]
+//   set_max_fanout VALUE LIMITED
+//   set_max_capacitance VALUE LIMITED
+//   set_max_transition [-clock_path] [-data_path] [-rise] [-fall] VALUE LIMITED
 //
 // PORTS is a name, a braced list or [get_ports ...]; INPUTS also takes
 // [all_inputs] and [all_inputs -no_clocks], OUTPUTS [all_outputs]. CLOCKS is
-// a name, a braced list, [get_clocks ...] or [all_clocks]. OBJECT and TARGETS
-// are [get_ports ...] or [get_pins {inst/pin ...}]. A port name may be a bus
-// bit (a[3]) or a whole bus. We time max only, so -max reads the same as no
-// flag and -min is refused rather than dropped. Times are in time_unit and
-// loads in capacitance_unit (the Liberty units). Anything else is an error
-// naming the file and line.
+// a name, a braced list, [get_clocks ...] or [all_clocks], and OBJECTS is
+// CLOCKS, [get_ports ...] or [get_pins ...]. LIMITED is PORTS or
+// [current_design], and also [all_inputs] for fanout, [get_pins ...] and
+// [all_outputs] for capacitance and transition, and [get_clocks ...] or
+// [all_clocks] for transition. OBJECT and TARGETS are [get_ports ...] or
+// [get_pins {inst/pin ...}]. A port name may be a bus bit (a[3]) or a whole
+// bus. We time max only, so -max reads the same as no flag and -min is
+// refused rather than dropped, except in the commands listed in unused.
+// Times are in time_unit and loads in capacitance_unit (the Liberty units).
+// Anything else is an error naming the file and line.
+//
+// A create_clock with -name and no ports makes a virtual clock. A port or
+// pin carries a second clock only with -add, which needs -name. A clock
+// created again under its name is redefined: the new definition replaces
+// the old one, transitions and all, and moves to the end of clocks, and the
+// old one is listed in unused at its own file and line.
 //
 // Several files read into one set of constraints in order, and a later
 // command wins over an earlier one.

@@ -111,8 +111,13 @@ Design build_design(const netlist::Netlist& netlist, const liberty::Library& lib
     }
 
     for (const DesignNet& net : design.nets) {
-        if (!net.driver && !net.loads.empty())
-            throw Error(netlist.file + ": net " + net.name + " has loads and no driver");
+        if (!net.driver && !net.loads.empty()) {
+            const PinRef& load = net.loads.front();
+            const netlist::Signal* port = load.port() ? module.find_port(load.pin) : nullptr;
+            const netlist::Instance* instance = load.port() ? nullptr : module.find_instance(load.instance);
+            fail_at(netlist.file, port ? port->line : instance ? instance->line : 0,
+                    "net " + net.name + " has loads and no driver (" + load.name() + ")");
+        }
     }
     return design;
 }
@@ -143,8 +148,9 @@ std::vector<const DesignNet*> level_order(const Design& design)
                 continue;
             const DesignNet* input = design.net_of(net.driver->instance, arc.related_pin);
             if (!input)
-                throw Error(design.file + ": " + net.driver->instance + "." + arc.related_pin +
-                            " starts a delay arc of " + net.driver->cell + " but is not connected");
+                fail_at(design.file, design.module.find_instance(net.driver->instance)->line,
+                        net.driver->instance + "." + arc.related_pin + " starts a delay arc of " +
+                            net.driver->cell + " but is not connected");
             names.push_back(input->name);
         }
         return names;
@@ -165,7 +171,8 @@ std::vector<const DesignNet*> level_order(const Design& design)
             std::string names;
             for (const DesignNet* net : still)
                 names += " " + net->name;
-            throw Error(design.file + ": a loop through delay arcs holds the nets" + names);
+            fail_at(design.file, design.module.find_instance(still.front()->driver->instance)->line,
+                    "a loop through delay arcs holds the nets" + names);
         }
         for (const DesignNet* net : order)
             placed.insert(net->name);

@@ -94,9 +94,10 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
             : arc.driving_cell.empty() ? std::string("(input port)")
                                        : "(input port, driving cell " + arc.driving_cell + ")")
         << " " << edge_name(edge.rising);
+    if (!arc.from_pin.empty() && edge.constant.empty())
+        out << " from " << arc.from_pin << " " << edge_name(edge.input_rising);
     if (!arc.from_pin.empty())
-        out << " from " << arc.from_pin << " " << edge_name(edge.input_rising) << ", " << arc.timing_type
-            << (arc.timing_sense.empty() ? "" : ", " + arc.timing_sense);
+        out << ", " << arc.timing_type << (arc.timing_sense.empty() ? "" : ", " + arc.timing_sense);
     if (edge.failed)
         out << "   FAILED: " << edge.failure;
     out << "\n";
@@ -164,15 +165,18 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
                 << format("%.3f ps", load.receiver_slew * pico) << (load.receiver_outside ? ", extrapolated" : "");
         if (load.receiver_failed)
             out << "  receiver arc FAILED";
+        if (load.pin.port())
+            out << "  port, load " << (load.port_load == "none" ? "NONE GIVEN" : "from " + load.port_load);
         out << "\n";
     }
 }
 
 }  // namespace
 
-void unused_constraints(const timing::Constraints& constraints, std::ostream& out)
+void unused_constraints(const timing::Constraints& constraints, const timing::Analysis& analysis,
+                        std::ostream& out)
 {
-    if (constraints.unused.empty())
+    if (constraints.unused.empty() && analysis.not_used.empty())
         return;
 
     // one line per command and file, with its line span
@@ -199,6 +203,9 @@ void unused_constraints(const timing::Constraints& constraints, std::ostream& ou
             << "\n";
         first = last + 1;
     }
+    for (const timing::NotUsed& entry : analysis.not_used)
+        out << "  " << padded(entry.command, 18) << entry.file << " line " << entry.line << ": " << entry.reason
+            << "\n";
     out << "\n";
 }
 
@@ -226,12 +233,23 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
         "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "characteristic",
         "slope_ratio", "characteristic_settled", "load", "load_cell", "load_pin_fF",
         "elmore_ps", "wire_delay_ps", "far_end_slew_ps", "receiver_arc", "receiver_load_fF", "receiver_load_is_ceff",
-        "receiver_delay_ps", "receiver_slew_ps", "receiver_extrapolated", "spef_capacitor_sum_fF",
-        "spef_total_flagged"};
+        "receiver_delay_ps", "receiver_slew_ps", "receiver_extrapolated", "port_load", "held_by",
+        "spef_capacitor_sum_fF", "spef_total_flagged"};
 
+    // a field with a comma or a quote is quoted, as RFC 4180 has it
     auto row = [&](const std::vector<std::string>& fields) {
-        for (std::size_t i = 0; i < fields.size(); ++i)
-            out << (i ? "," : "") << fields[i];
+        for (std::size_t i = 0; i < fields.size(); ++i) {
+            const std::string& field = fields[i];
+            out << (i ? "," : "");
+            if (field.find_first_of(",\"\n") == std::string::npos) {
+                out << field;
+                continue;
+            }
+            out << '"';
+            for (char c : field)
+                out << (c == '"' ? "\"\"" : std::string(1, c));
+            out << '"';
+        }
         out << "\n";
     };
     auto number = [](double value) { return format("%.6g", value); };
@@ -240,21 +258,29 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
     // per net, empty without a *D_NET
     const std::size_t net_columns = 2;
 
+    // a constant row: its status and the tie that holds it
+    auto held = [&](std::vector<std::string> fields, const std::string& tie) {
+        fields.resize(columns.size());
+        fields[columns.size() - net_columns - 1] = tie;
+        row(fields);
+    };
+
     for (const timing::NetResult& net : analysis.nets) {
         std::vector<std::string> net_fields(net_columns, "");
         if (net.parasitics)
             net_fields = {number(net.spef_capacitor_sum * femto), net.spef_total_differs ? "1" : "0"};
+        if (!net.constant.empty() && net.arcs.empty())
+            held({net.net, net.driver.name(), net.driver.cell, "", net.driver.pin, "", "", "", "", "constant"},
+                 net.constant);
 
         for (const timing::ArcResult& arc : net.arcs) {
             for (const timing::EdgeResult& edge : arc.edges) {
                 const dcalc::CeffResult& ceff = edge.ceff;
                 bool port = arc.from_pin.empty() && arc.driving_cell.empty();
                 if (!edge.constant.empty()) {
-                    std::vector<std::string> fields = {net.net, net.driver.name(), net.driver.cell, arc.from_pin,
-                                                       arc.to_pin, arc.timing_type, arc.timing_sense,
-                                                       edge_name(edge.rising), "", "constant"};
-                    fields.resize(columns.size());
-                    row(fields);
+                    held({net.net, net.driver.name(), net.driver.cell, arc.from_pin, arc.to_pin, arc.timing_type,
+                          arc.timing_sense, edge_name(edge.rising), "", "constant"},
+                         edge.constant);
                     continue;
                 }
                 std::vector<std::string> fields = {
@@ -301,7 +327,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                         load.receiver_delay ? (load.receiver_effective ? "1" : "0") : "",
                         load.receiver_delay ? number(*load.receiver_delay * pico) : "",
                         load.receiver_delay ? number(load.receiver_slew * pico) : "",
-                        load.receiver_delay ? (load.receiver_outside ? "1" : "0") : ""};
+                        load.receiver_delay ? (load.receiver_outside ? "1" : "0") : "", load.port_load, ""};
                     line.insert(line.end(), tail.begin(), tail.end());
                     line.insert(line.end(), net_fields.begin(), net_fields.end());
                     row(line);

@@ -11,8 +11,10 @@ namespace arrivalcalc::write {
 void arc_report(const timing::Analysis& analysis, std::ostream& out);
 
 // The SDC commands that were read but bear only on checks, grouped by
-// command and file with their lines
-void unused_constraints(const timing::Constraints& constraints, std::ostream& out);
+// command and file with their lines, then those the design leaves without
+// effect, each with its reason
+void unused_constraints(const timing::Constraints& constraints, const timing::Analysis& analysis,
+                        std::ostream& out);
 
 // One row per net, arc, edge and load pin, with every quantity of the text
 void arc_csv(const timing::Analysis& analysis, std::ostream& out);

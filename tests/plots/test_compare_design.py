@@ -13,7 +13,7 @@ PYTHON = "/usr/bin/python3"
 
 OURS_HEADER = [
     "net", "driver", "driver_cell", "from_pin", "to_pin", "timing_type", "timing_sense", "edge",
-    "input_edge", "status", "driver_delay_ps", "load", "wire_delay_ps",
+    "input_edge", "status", "driver_delay_ps", "load", "wire_delay_ps", "held_by",
 ]
 STA_HEADER = [
     "kind", "driver", "driver_cell", "from_pin", "sense", "role", "edge", "load",
@@ -28,7 +28,8 @@ def ours(driver, from_pin, edge, delay, load="", wire="", status="ok", sense="ne
         "net": "n_" + driver.split("/")[0], "driver": driver, "driver_cell": "sky130_fd_sc_hd__inv_1",
         "from_pin": from_pin, "to_pin": driver.split("/")[-1], "timing_type": "combinational",
         "timing_sense": sense, "edge": edge, "input_edge": input_edge if status != "constant" else "",
-        "status": status, "driver_delay_ps": delay, "load": load, "wire_delay_ps": wire}
+        "status": status, "driver_delay_ps": delay, "load": load, "wire_delay_ps": wire,
+        "held_by": "t1/HI (sky130_fd_sc_hd__conb_1, function 1)" if status == "constant" else ""}
 
 
 def port(name, edge, load, wire):
@@ -190,6 +191,16 @@ class Compare(unittest.TestCase):
         self.assertIn("Excluded: 2 arc edges we hold constant, 1 wire edges from tie cells,"
                       " 1 wire edges behind constant arcs.", run.stdout)
         self.assertIn("u3/Y from A: 2 edges (negative_unate fall, negative_unate rise)", run.stdout)
+
+    def test_tie_net_row_is_read(self):
+        tie = {"net": "one", "driver": "t1/HI", "driver_cell": "sky130_fd_sc_hd__conb_1", "to_pin": "HI",
+               "status": "constant", "held_by": "t1/HI (sky130_fd_sc_hd__conb_1, function 1)"}
+        run = self.run_pair(OURS + [tie], STA)
+        self.assertEqual(run.code, 0, run.stderr)
+
+        run = self.run_pair(OURS + [dict(tie, held_by="")], STA)
+        self.assertEqual(run.code, 1)
+        self.assertIn("constant net with no held_by", run.stderr)
 
     def test_constant_arc_held_by_logic_is_excluded(self):
         ours_rows = OURS + [ours("u3/Y", "A", "rise", "", status="constant")]

@@ -4,7 +4,11 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
 #include <map>
 #include <string>
 #include <utility>
@@ -14,7 +18,31 @@ using namespace arrivalcalc;
 using arrivalcalc::testing::error_of;
 using arrivalcalc::testing::source_path;
 
+namespace fs = std::filesystem;
+
 namespace {
+
+// SDC files for one test, removed after it
+class SdcFolder {
+public:
+    explicit SdcFolder(const std::string& name)
+        : path_(fs::temp_directory_path() / ("constraints-" + name + "-" + std::to_string(getpid())))
+    {
+        fs::remove_all(path_);
+        fs::create_directories(path_);
+    }
+    ~SdcFolder() { fs::remove_all(path_); }
+
+    std::string write(const std::string& name, const std::string& text) const
+    {
+        std::string path = (path_ / name).string();
+        std::ofstream(path) << text;
+        return path;
+    }
+
+private:
+    fs::path path_;
+};
 
 timing::Constraints read(const std::string& text, double time_unit = 1e-9, double capacitance_unit = 1e-12)
 {
@@ -182,22 +210,24 @@ TEST(Constraints, MaxIsAcceptedMinIsRefused)
 
 TEST(Constraints, UnknownCommandIsAnError)
 {
-    std::string uncertainty = error_reading(clock_line + "set_clock_uncertainty 0.1 [get_clocks clk]\n");
-    EXPECT_TRUE(mentions(uncertainty, "t.sdc:2: unsupported command set_clock_uncertainty")) << uncertainty;
-    std::string fanout = error_reading("# limits\n\nset_max_fanout 8 gcd\n");
-    EXPECT_TRUE(mentions(fanout, "t.sdc:3: unsupported command set_max_fanout")) << fanout;
+    std::string multicycle = error_reading(clock_line + "set_multicycle_path 2 -from [get_ports a]\n");
+    EXPECT_TRUE(mentions(multicycle, "t.sdc:2: unsupported command set_multicycle_path")) << multicycle;
+    std::string derate = error_reading("# derates\n\nset_timing_derate -late 1.05\n");
+    EXPECT_TRUE(mentions(derate, "t.sdc:3: unsupported command set_timing_derate")) << derate;
     std::string variable = error_reading("set x 1\n");
     EXPECT_TRUE(mentions(variable, "t.sdc:1: unsupported command set")) << variable;
 
-    std::string path = source_path("tests/cases/constraints/unsupported.sdc");
+    SdcFolder folder("unknown");
+    std::string path = folder.write("case.sdc", "# a command we do not read\n" + clock_line +
+                                                    "set_case_analysis 0 [get_ports rst]\n");
     std::string from_file = error_of([&] { timing::read_constraints(path); });
-    EXPECT_TRUE(mentions(from_file, path + ":3: unsupported command set_clock_uncertainty")) << from_file;
+    EXPECT_TRUE(mentions(from_file, path + ":3: unsupported command set_case_analysis")) << from_file;
 }
 
 TEST(Constraints, UnknownOptionIsAnError)
 {
-    std::string clock = error_reading("create_clock -period 2 -add [get_ports clk]\n");
-    EXPECT_TRUE(mentions(clock, "t.sdc:1: unknown option -add for create_clock")) << clock;
+    std::string clock = error_reading("create_clock -period 2 -source clk_in [get_ports clk]\n");
+    EXPECT_TRUE(mentions(clock, "t.sdc:1: unknown option -source for create_clock")) << clock;
     std::string input = error_reading(clock_line + "set_input_transition -clock clk 0.1 d\n");
     EXPECT_TRUE(mentions(input, "t.sdc:2: unknown option -clock")) << input;
     std::string getter = error_reading("set_input_transition 0.1 [get_ports -quiet d]\n");
@@ -394,9 +424,15 @@ TEST(Constraints, SeveralFilesReadInOrder)
     std::string early = error_of([&] { timing::read_constraints(std::vector<std::string>{slews, core}); });
     EXPECT_TRUE(mentions(early, slews + ":1: clock core is not created")) << early;
 
-    std::string unsupported = source_path("tests/cases/constraints/unsupported.sdc");
-    std::string twice = error_of([&] { timing::read_constraints(std::vector<std::string>{core, unsupported}); });
-    EXPECT_TRUE(mentions(twice, unsupported + ":2: clock core is already created at line 1 of " + core)) << twice;
+    // the second file creates core again, on clk
+    std::string again = source_path("tests/cases/constraints/redefined.sdc");
+    timing::Constraints redefined = timing::read_constraints(std::vector<std::string>{core, again});
+    ASSERT_EQ(redefined.clocks.size(), 1u);
+    EXPECT_EQ(redefined.clocks.front().ports, std::vector<std::string>{"clk"});
+    EXPECT_EQ(redefined.clocks.front().file, again);
+    EXPECT_EQ(commands_of(redefined), (std::vector<std::string>{"create_clock:1", "set_clock_uncertainty:3"}));
+    EXPECT_EQ(redefined.unused.front().file, core);
+    EXPECT_EQ(redefined.unused.front().ports, std::vector<std::string>{"clk_core"});
 
     std::string absent = source_path("tests/cases/constraints/absent.sdc");
     std::string missing = error_of([&] { timing::read_constraints(std::vector<std::string>{core, absent}); });
@@ -783,4 +819,316 @@ TEST(Constraints, OnlyBusBitsHoldBrackets)
     }
     EXPECT_EQ(read("set_input_transition 0.1 [get_ports {a[12]}]\n").input_transitions.front().ports,
               std::vector<std::string>{"a[12]"});
+}
+
+TEST(Constraints, VirtualClock)
+{
+    timing::Constraints constraints = read(clock_line +
+                                           "create_clock -name v -period 4 -waveform {1 3}\n"
+                                           "set_input_delay 0.2 -clock v [get_ports d]\n"
+                                           "set_output_delay 0.3 -clock [get_clocks {v}] [get_ports q]\n"
+                                           "set_clock_transition 0.1 v\n"
+                                           "set_propagated_clock [get_clocks {v}]\n"
+                                           "set_input_transition 0.2 [all_inputs -no_clocks]\n");
+    const timing::Clock* clock = constraints.find_clock("v");
+    ASSERT_NE(clock, nullptr);
+    EXPECT_TRUE(clock->is_virtual);
+    EXPECT_TRUE(clock->ports.empty());
+    EXPECT_DOUBLE_EQ(clock->period, 4e-9);
+    EXPECT_DOUBLE_EQ(clock->rise_edge, 1e-9);
+    EXPECT_DOUBLE_EQ(clock->fall_edge, 3e-9);
+    EXPECT_DOUBLE_EQ(*clock->rise_transition, 0.1e-9);
+    EXPECT_TRUE(clock->propagated);
+    EXPECT_FALSE(constraints.find_clock("clk")->is_virtual);
+
+    EXPECT_EQ(constraints.clock_of_port("d"), nullptr);
+    EXPECT_EQ(constraints.clocks_of_port("clk"), std::vector<const timing::Clock*>{constraints.find_clock("clk")});
+    EXPECT_EQ(commands_of(constraints), (std::vector<std::string>{"set_input_delay:3", "set_output_delay:4"}));
+    EXPECT_TRUE(constraints.input_transition("d", true));
+    EXPECT_FALSE(constraints.input_transition("clk", true));
+
+    std::vector<timing::PortName> names = constraints.port_names();
+    EXPECT_EQ(std::count_if(names.begin(), names.end(),
+                            [](const timing::PortName& entry) { return entry.command == "create_clock"; }),
+              1);
+}
+
+TEST(Constraints, VirtualClockNeedsName)
+{
+    std::string nameless = error_reading(clock_line + "create_clock -period 2 -waveform {0 1}\n");
+    EXPECT_TRUE(mentions(nameless, "t.sdc:2: create_clock needs -name or a source port")) << nameless;
+    std::string period = error_reading("\ncreate_clock -name v\n");
+    EXPECT_TRUE(mentions(period, "t.sdc:2: create_clock needs -period")) << period;
+    std::string unknown = error_reading("create_clock -name v -period 2\nset_input_delay 0.1 -clock w d\n");
+    EXPECT_TRUE(mentions(unknown, "t.sdc:2: clock w is not created")) << unknown;
+}
+
+TEST(Constraints, AddedClockSharesAPort)
+{
+    const std::map<std::string, std::string> periods = {{"fast", "1"}, {"slow", "4"}};
+    for (auto [first, second] : {std::pair{"fast", "slow"}, std::pair{"slow", "fast"}}) {
+        std::string text = std::string("create_clock -name ") + first + " -period " + periods.at(first) +
+                           " [get_ports clk]\n" + "create_clock -name " + second + " -period " +
+                           periods.at(second) + " -add {clk}\n";
+        SCOPED_TRACE(text);
+        timing::Constraints constraints = read(text);
+        std::vector<const timing::Clock*> clocks = constraints.clocks_of_port("clk");
+        ASSERT_EQ(clocks.size(), 2u);
+        EXPECT_EQ(clocks[0]->name, first);
+        EXPECT_EQ(clocks[1]->name, second);
+        EXPECT_DOUBLE_EQ(clocks[0]->period, std::stod(periods.at(first)) * 1e-9);
+        EXPECT_DOUBLE_EQ(clocks[1]->period, std::stod(periods.at(second)) * 1e-9);
+        EXPECT_EQ(constraints.clock_of_port("clk"), clocks[0]);
+    }
+
+    timing::Constraints bus = read("create_clock -name whole -period 2 [get_ports {ck}]\n"
+                                   "create_clock -name bit -period 3 -add [get_ports {ck[1]}]\n");
+    ASSERT_EQ(bus.clocks_of_port("ck[1]").size(), 2u);
+    EXPECT_EQ(bus.clocks_of_port("ck[1]")[1]->name, "bit");
+    EXPECT_EQ(bus.clocks_of_port("ck[0]"), std::vector<const timing::Clock*>{bus.find_clock("whole")});
+    EXPECT_TRUE(bus.clocks_of_port("d").empty());
+
+    std::string shared = error_reading(clock_line + "create_clock -name other -period 3 [get_ports clk]\n");
+    EXPECT_TRUE(mentions(shared, "t.sdc:2: port clk already carries clock clk from line 1")) << shared;
+    std::string nameless = error_reading(clock_line + "create_clock -period 3 -add [get_ports clk]\n");
+    EXPECT_TRUE(mentions(nameless, "t.sdc:2: create_clock -add needs -name")) << nameless;
+    std::string generated = error_reading(clock_line + "create_generated_clock -source [get_ports clk] "
+                                                       "-divide_by 2 -add [get_pins {r/Q}]\n");
+    EXPECT_TRUE(mentions(generated, "t.sdc:2: create_generated_clock -add needs -name")) << generated;
+}
+
+TEST(Constraints, ClockRedefinedInLaterFile)
+{
+    SdcFolder folder("redefined");
+    std::string slow = folder.write("slow.sdc", "create_clock -name core -period 2 [get_ports clk_a]\n"
+                                                "set_clock_transition 0.1 core\n"
+                                                "set_propagated_clock core\n"
+                                                "set_input_delay 0.2 -clock core [get_ports d]\n");
+    std::string fast = folder.write("fast.sdc", "# the block's own clock\n"
+                                                "create_clock -name core -period 5 -waveform {1 2} [get_ports clk_b]\n"
+                                                "set_output_delay 0.3 -clock core [get_ports q]\n");
+
+    // fast.sdc last: its clock, with no transition
+    timing::Constraints fast_last = timing::read_constraints(std::vector<std::string>{slow, fast});
+    ASSERT_EQ(fast_last.clocks.size(), 1u);
+    const timing::Clock& clock = fast_last.clocks.front();
+    EXPECT_EQ(clock.ports, std::vector<std::string>{"clk_b"});
+    EXPECT_DOUBLE_EQ(clock.period, 5e-9);
+    EXPECT_DOUBLE_EQ(clock.rise_edge, 1e-9);
+    EXPECT_EQ(clock.file, fast);
+    EXPECT_EQ(clock.line, 2);
+    EXPECT_FALSE(clock.rise_transition);
+    EXPECT_FALSE(clock.fall_transition);
+    EXPECT_TRUE(clock.transition_file.empty());
+    EXPECT_FALSE(clock.propagated);
+    EXPECT_EQ(fast_last.clock_of_port("clk_a"), nullptr);
+
+    EXPECT_EQ(commands_of(fast_last),
+              (std::vector<std::string>{"create_clock:1", "set_input_delay:4", "set_output_delay:3"}));
+    const timing::UnusedCommand& earlier = fast_last.unused.front();
+    EXPECT_EQ(earlier.file, slow);
+    EXPECT_EQ(earlier.ports, std::vector<std::string>{"clk_a"});
+    std::vector<timing::PortName> names = fast_last.port_names();
+    EXPECT_TRUE(std::any_of(names.begin(), names.end(), [&](const timing::PortName& entry) {
+        return entry.name == "clk_a" && entry.command == "create_clock" && entry.file == slow && entry.line == 1;
+    }));
+
+    // slow.sdc last: its clock, and its transition after it
+    timing::Constraints slow_last = timing::read_constraints(std::vector<std::string>{fast, slow});
+    ASSERT_EQ(slow_last.clocks.size(), 1u);
+    EXPECT_EQ(slow_last.clocks.front().ports, std::vector<std::string>{"clk_a"});
+    EXPECT_DOUBLE_EQ(slow_last.clocks.front().period, 2e-9);
+    EXPECT_DOUBLE_EQ(slow_last.clocks.front().rise_edge, 0.0);
+    EXPECT_DOUBLE_EQ(*slow_last.clocks.front().rise_transition, 0.1e-9);
+    EXPECT_TRUE(slow_last.clocks.front().propagated);
+    EXPECT_EQ(commands_of(slow_last),
+              (std::vector<std::string>{"create_clock:2", "set_output_delay:3", "set_input_delay:4"}));
+    EXPECT_EQ(slow_last.unused.front().file, fast);
+    EXPECT_EQ(slow_last.unused.front().ports, std::vector<std::string>{"clk_b"});
+}
+
+TEST(Constraints, ClockRedefinedInOneFile)
+{
+    timing::Constraints constraints =
+        read(clock_line + "set_clock_transition 0.2 clk\n"
+                          "create_clock -name clk -period 3 [get_ports clk]\n"
+                          "create_generated_clock -name div -source [get_ports clk] -divide_by 2 [get_pins {r/Q}]\n"
+                          "create_generated_clock -name div -source [get_pins {r/CLK}] -divide_by 4 \\\n"
+                          "    [get_pins {r/Q}]\n");
+    ASSERT_EQ(constraints.clocks.size(), 2u);
+    const timing::Clock& clock = constraints.clocks[0];
+    EXPECT_EQ(clock.name, "clk");
+    EXPECT_EQ(clock.line, 3);
+    EXPECT_DOUBLE_EQ(clock.period, 3e-9);
+    EXPECT_FALSE(clock.rise_transition);
+    EXPECT_EQ(constraints.clocks[1].line, 5);
+    EXPECT_EQ(constraints.clocks[1].source, "r/CLK");
+
+    EXPECT_EQ(commands_of(constraints), (std::vector<std::string>{"create_clock:1", "create_generated_clock:4"}));
+    EXPECT_EQ(constraints.unused[1].ports, std::vector<std::string>{"clk"});
+
+    // the clock it replaces may hold the port, no other may
+    std::string taken = error_reading("create_clock -name a -period 2 clk\n"
+                                      "create_clock -name b -period 2 clk2\n"
+                                      "create_clock -name b -period 2 clk\n");
+    EXPECT_TRUE(mentions(taken, "t.sdc:3: port clk already carries clock a from line 1")) << taken;
+}
+
+TEST(Constraints, ClockUncertainty)
+{
+    timing::Constraints constraints =
+        read(clock_line + "create_clock -name v -period 4\n"
+                          "set_clock_uncertainty 0.05 [get_clocks {clk}]\n"
+                          "set_clock_uncertainty -setup 0.1 clk\n"
+                          "set_clock_uncertainty -hold -0.01 [get_ports clk]\n"
+                          "set_clock_uncertainty -hold 0.02 [get_pins {r/CLK}]\n"
+                          "set_clock_uncertainty -rise_from clk -fall_to [get_clocks {v}] -setup 0.2\n"
+                          "set_clock_uncertainty -from [all_clocks] -to {clk v} -rise 0.1\n");
+    EXPECT_EQ(commands_of(constraints),
+              (std::vector<std::string>{"set_clock_uncertainty:3", "set_clock_uncertainty:4", "set_clock_uncertainty:5",
+                                        "set_clock_uncertainty:6", "set_clock_uncertainty:7",
+                                        "set_clock_uncertainty:8"}));
+    EXPECT_TRUE(constraints.unused[0].ports.empty());
+    EXPECT_EQ(constraints.unused[2].ports, std::vector<std::string>{"clk"});
+
+    std::string garbled = error_reading(clock_line + "set_clock_uncertainty 0.1ns clk\n");
+    EXPECT_TRUE(mentions(garbled, "t.sdc:2: uncertainty '0.1ns' is not a number")) << garbled;
+    std::string between = error_reading(clock_line + "set_clock_uncertainty -from clk -to clk abc\n");
+    EXPECT_TRUE(mentions(between, "t.sdc:2: uncertainty 'abc' is not a number")) << between;
+    std::string alone = error_reading(clock_line + "set_clock_uncertainty -from clk 0.1\n");
+    EXPECT_TRUE(mentions(alone, "t.sdc:2: set_clock_uncertainty between clocks needs both -from and -to")) << alone;
+    std::string twice = error_reading(clock_line + "set_clock_uncertainty -from clk -rise_from clk -to clk 0.1\n");
+    EXPECT_TRUE(mentions(twice, "t.sdc:2: -from and -rise_from cannot both be given")) << twice;
+    std::string edge = error_reading(clock_line + "set_clock_uncertainty -rise 0.1 clk\n");
+    EXPECT_TRUE(mentions(edge, "t.sdc:2: -rise is only for uncertainty between clocks")) << edge;
+    std::string unknown = error_reading(clock_line + "set_clock_uncertainty 0.1 [get_clocks {fast}]\n");
+    EXPECT_TRUE(mentions(unknown, "t.sdc:2: clock fast is not created")) << unknown;
+    std::string objects = error_reading(clock_line + "set_clock_uncertainty 0.1\n");
+    EXPECT_TRUE(mentions(objects, "t.sdc:2: set_clock_uncertainty needs clocks, ports or pins after the value"))
+        << objects;
+    std::string extra = error_reading(clock_line + "set_clock_uncertainty -from clk -to clk 0.1 clk\n");
+    EXPECT_TRUE(mentions(extra, "t.sdc:2: extra word 'clk'")) << extra;
+    std::string net = error_reading(clock_line + "set_clock_uncertainty 0.1 [get_nets n1]\n");
+    EXPECT_TRUE(mentions(net, "t.sdc:2: expected [get_clocks ...], [all_clocks], [get_ports ...] or [get_pins ...]"))
+        << net;
+}
+
+TEST(Constraints, ClockLatency)
+{
+    timing::Constraints constraints = read(clock_line + "set_clock_latency -source -early -min 0.2 [get_clocks {clk}]\n"
+                                                        "set_clock_latency -source -late -max 0.4 clk\n"
+                                                        "set_clock_latency -rise -0.1 [get_ports {clk}]\n"
+                                                        "set_clock_latency -clock clk -fall 0.3 [get_pins {r/CLK}]\n");
+    EXPECT_EQ(commands_of(constraints),
+              (std::vector<std::string>{"set_clock_latency:2", "set_clock_latency:3", "set_clock_latency:4",
+                                        "set_clock_latency:5"}));
+    EXPECT_EQ(constraints.unused[2].ports, std::vector<std::string>{"clk"});
+    EXPECT_TRUE(constraints.unused[3].ports.empty());
+
+    std::string garbled = error_reading(clock_line + "set_clock_latency 0.3x clk\n");
+    EXPECT_TRUE(mentions(garbled, "t.sdc:2: latency '0.3x' is not a number")) << garbled;
+    std::string early = error_reading(clock_line + "set_clock_latency -early 0.3 clk\n");
+    EXPECT_TRUE(mentions(early, "t.sdc:2: -early is only for source latency, with -source")) << early;
+    std::string clock = error_reading(clock_line + "set_clock_latency -clock {clk v} 0.3 [get_pins {r/CLK}]\n");
+    EXPECT_TRUE(mentions(clock, "t.sdc:2: -clock takes one clock")) << clock;
+    std::string unknown = error_reading(clock_line + "set_clock_latency 0.3 [get_clocks {fast}]\n");
+    EXPECT_TRUE(mentions(unknown, "t.sdc:2: clock fast is not created")) << unknown;
+    std::string objects = error_reading(clock_line + "set_clock_latency 0.3\n");
+    EXPECT_TRUE(mentions(objects, "t.sdc:2: set_clock_latency needs clocks, ports or pins after the latency"))
+        << objects;
+}
+
+TEST(Constraints, ClockGroups)
+{
+    const std::string clocks = clock_line + "create_clock -name v -period 4\n"
+                                            "create_clock -name w -period 8\n";
+    timing::Constraints constraints =
+        read(clocks + "set_clock_groups -name apart -asynchronous -allow_paths -group {clk} -group [get_clocks {v w}]\n"
+                      "set_clock_groups -logically_exclusive -group clk -group v\n"
+                      "set_clock_groups -physically_exclusive -group [all_clocks]\n");
+    EXPECT_EQ(commands_of(constraints),
+              (std::vector<std::string>{"set_clock_groups:4", "set_clock_groups:5", "set_clock_groups:6"}));
+    EXPECT_TRUE(constraints.unused[0].ports.empty());
+
+    std::string kind = error_reading(clocks + "set_clock_groups -group clk -group v\n");
+    EXPECT_TRUE(mentions(kind, "t.sdc:4: set_clock_groups needs exactly one of")) << kind;
+    std::string kinds = error_reading(clocks + "set_clock_groups -asynchronous -logically_exclusive -group clk\n");
+    EXPECT_TRUE(mentions(kinds, "t.sdc:4: set_clock_groups needs exactly one of")) << kinds;
+    std::string group = error_reading(clocks + "set_clock_groups -asynchronous\n");
+    EXPECT_TRUE(mentions(group, "t.sdc:4: set_clock_groups needs -group")) << group;
+    std::string unknown = error_reading(clocks + "set_clock_groups -asynchronous -group clk -group {v fast}\n");
+    EXPECT_TRUE(mentions(unknown, "t.sdc:4: clock fast is not created")) << unknown;
+    std::string paths = error_reading(clocks + "set_clock_groups -logically_exclusive -allow_paths -group clk\n");
+    EXPECT_TRUE(mentions(paths, "t.sdc:4: -allow_paths is only for -asynchronous groups")) << paths;
+    std::string extra = error_reading(clocks + "set_clock_groups -asynchronous -group clk v\n");
+    EXPECT_TRUE(mentions(extra, "t.sdc:4: extra word 'v'")) << extra;
+    std::string ports = error_reading(clocks + "set_clock_groups -asynchronous -group [get_ports clk]\n");
+    EXPECT_TRUE(mentions(ports, "t.sdc:4: expected [get_clocks ...] or [all_clocks]")) << ports;
+}
+
+TEST(Constraints, DesignRules)
+{
+    timing::Constraints constraints = read(clock_line + "set_max_transition 0.5 [current_design]\n"
+                                                        "set_max_transition -clock_path -rise 0.2 [get_clocks {clk}]\n"
+                                                        "set_max_transition 0.3 [get_pins {r/D}]\n"
+                                                        "set_max_fanout 8 [current_design]\n"
+                                                        "set_max_fanout 4 [get_ports {d}]\n"
+                                                        "set_max_capacitance 0.1 [all_outputs]\n"
+                                                        "set_max_capacitance 0 {q}\n");
+    EXPECT_EQ(commands_of(constraints),
+              (std::vector<std::string>{"set_max_transition:2", "set_max_transition:3", "set_max_transition:4",
+                                        "set_max_fanout:5", "set_max_fanout:6", "set_max_capacitance:7",
+                                        "set_max_capacitance:8"}));
+    EXPECT_EQ(constraints.unused[4].ports, std::vector<std::string>{"d"});
+    EXPECT_EQ(constraints.unused[6].ports, std::vector<std::string>{"q"});
+
+    std::string garbled = error_reading(clock_line + "set_max_transition 0.5x [current_design]\n");
+    EXPECT_TRUE(mentions(garbled, "t.sdc:2: transition '0.5x' is not a number")) << garbled;
+    std::string negative = error_reading(clock_line + "set_max_fanout -2 [current_design]\n");
+    EXPECT_TRUE(mentions(negative, "t.sdc:2: fanout must not be negative, found -2")) << negative;
+    std::string outputs = error_reading(clock_line + "set_max_fanout 8 [all_outputs]\n");
+    EXPECT_TRUE(mentions(outputs, "t.sdc:2: expected [get_ports ...], [all_inputs] or [current_design]")) << outputs;
+    std::string clocks = error_reading(clock_line + "set_max_capacitance 0.1 [get_clocks clk]\n");
+    EXPECT_TRUE(mentions(clocks, "t.sdc:2: expected [get_ports ...], [get_pins ...], [all_outputs] or "
+                                 "[current_design]")) << clocks;
+    std::string design = error_reading(clock_line + "set_max_capacitance 0.1 [current_design gcd]\n");
+    EXPECT_TRUE(mentions(design, "t.sdc:2: current_design takes no arguments here")) << design;
+    std::string option = error_reading(clock_line + "set_max_fanout -clock_path 8 [current_design]\n");
+    EXPECT_TRUE(mentions(option, "t.sdc:2: unknown option -clock_path for set_max_fanout")) << option;
+    std::string objects = error_reading(clock_line + "set_max_transition 0.5\n");
+    EXPECT_TRUE(mentions(objects, "t.sdc:2: set_max_transition needs ports or [current_design] after the transition"))
+        << objects;
+}
+
+TEST(Constraints, ClockTransitionPlace)
+{
+    SdcFolder folder("transition");
+    std::string clocks = folder.write("clocks.sdc", clock_line);
+    std::string light = folder.write("light.sdc", "set_clock_transition 0.1 [get_clocks {clk}]\n");
+    std::string heavy = folder.write("heavy.sdc", "# slower edges\n\nset_clock_transition 0.3 clk\n");
+
+    timing::Constraints heavy_last = timing::read_constraints(std::vector<std::string>{clocks, light, heavy});
+    const timing::Clock* clock = heavy_last.find_clock("clk");
+    EXPECT_DOUBLE_EQ(*clock->rise_transition, 0.3e-9);
+    EXPECT_EQ(clock->transition_file, heavy);
+    EXPECT_EQ(clock->transition_line, 3);
+
+    timing::Constraints light_last = timing::read_constraints(std::vector<std::string>{clocks, heavy, light});
+    clock = light_last.find_clock("clk");
+    EXPECT_DOUBLE_EQ(*clock->rise_transition, 0.1e-9);
+    EXPECT_EQ(clock->transition_file, light);
+    EXPECT_EQ(clock->transition_line, 1);
+
+    // one edge is enough to move it, and [all_clocks] moves every clock
+    timing::Constraints one_edge = read(clock_line + "create_clock -name other -period 4 [get_ports clk2]\n"
+                                                     "set_clock_transition 0.2 [all_clocks]\n"
+                                                     "set_clock_transition -fall 0.4 clk\n");
+    EXPECT_EQ(one_edge.find_clock("clk")->transition_line, 4);
+    EXPECT_EQ(one_edge.find_clock("clk")->transition_file, "t.sdc");
+    EXPECT_DOUBLE_EQ(*one_edge.find_clock("clk")->rise_transition, 0.2e-9);
+    EXPECT_EQ(one_edge.find_clock("other")->transition_line, 3);
+
+    timing::Constraints none = read(clock_line);
+    EXPECT_TRUE(none.find_clock("clk")->transition_file.empty());
+    EXPECT_EQ(none.find_clock("clk")->transition_line, 0);
 }

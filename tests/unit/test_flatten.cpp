@@ -296,6 +296,19 @@ TEST(Flatten, LoneModuleThatInstantiatesItselfNamesLine)
     EXPECT_NE(message.find("t.v:1:"), std::string::npos) << message;
 }
 
+// An escaped top-level name holding the divider gives two nets one flat
+// name; it is refused, not merged
+TEST(Flatten, EscapedNameWithTheDividerIsRefused)
+{
+    const std::string text = "module sub (a);\ninput a;\nwire n5;\ncell c (.A(a), .Y(n5));\nendmodule\n"
+                             "module top (a);\ninput a;\nwire \\u1/n5 ;\n"
+                             "sub u1 (.a(a));\ncell d (.A(a), .Y(\\u1/n5 ));\nendmodule\n";
+    netlist::Netlist design = netlist::read_verilog_text(text, "t.v");
+    std::string message = error_of([&] { netlist::flatten(design); });
+    EXPECT_NE(message.find("t.v:"), std::string::npos) << message;
+    EXPECT_NE(message.find("net u1/n5 of the flat netlist is named twice"), std::string::npos) << message;
+}
+
 TEST(Flatten, TwoTopModulesIsAnError)
 {
     std::string text =

@@ -46,15 +46,15 @@ timing::Analysis analyse(const std::string& verilog, const std::string& sdc, con
     return timing::analyse(netlist, kit(), &parasitics, constraints);
 }
 
-const timing::EdgeResult& edge_of(const timing::Analysis& analysis, const std::string& net,
-                                  const std::string& from_pin, bool rising)
+// A copy, so that it outlives an analysis made in the same expression
+timing::EdgeResult edge_of(const timing::Analysis& analysis, const std::string& net, const std::string& from_pin,
+                           bool rising)
 {
     const timing::NetResult* result = timing::find_net(analysis, net);
     EXPECT_NE(result, nullptr) << net;
     const timing::EdgeResult* edge = result ? timing::find_edge(*result, from_pin, rising) : nullptr;
     EXPECT_NE(edge, nullptr) << net << " from " << from_pin;
-    static const timing::EdgeResult none;
-    return edge ? *edge : none;
+    return edge ? *edge : timing::EdgeResult{};
 }
 
 // 300 ohm and 60 fF from the driver node to a buf_1 at r:A, and 10 ohm on
@@ -179,9 +179,10 @@ TEST(FlowDesign, DrivingCellErrors)
               std::string::npos);
 }
 
-// An ideal clock's transition is the slew at every pin of its network, up to
-// the registers; a propagated clock is timed from its port's own slew
-TEST(FlowDesign, IdealClockTransitionThroughItsNetwork)
+// An ideal clock's transition is the slew at its registers' clock pins;
+// the buffers of its network are timed at their own slews, from the port's
+// input transition. A propagated clock's registers take the computed slew.
+TEST(FlowDesign, IdealClockTransitionAtTheRegisters)
 {
     const std::string verilog = "module top (clk, d, q);\ninput clk;\ninput d;\noutput q;\nwire c1, c2;\n"
                                 "sky130_fd_sc_hd__clkbuf_1 b (.A(clk), .X(c1));\n"
@@ -189,34 +190,38 @@ TEST(FlowDesign, IdealClockTransitionThroughItsNetwork)
                                 "sky130_fd_sc_hd__dfxtp_1 f (.CLK(c2), .D(d), .Q(q));\nendmodule\n";
     const std::string clock = "create_clock -name core -period 2 [get_ports clk]\n"
                               "set_clock_transition -rise 0.15 [get_clocks core]\n"
-                              "set_clock_transition -fall 0.12 [get_clocks core]\n"
-                              "set_input_transition 0.05 [all_inputs]\n";
+                              "set_clock_transition -fall 0.12 [get_clocks core]\n";
 
-    timing::Analysis ideal = analyse(verilog, clock);
-    EXPECT_NEAR(edge_of(ideal, "clk", "", true).input_slew / pico, 150.0, 1e-9);
-    EXPECT_NEAR(edge_of(ideal, "c1", "A", true).input_slew / pico, 150.0, 1e-9);
-    // the inverter's rise comes from the clock's fall
+    timing::Analysis ideal = analyse(verilog, clock + "set_input_transition 0.05 [all_inputs]\n");
+    EXPECT_NEAR(edge_of(ideal, "clk", "", true).input_slew / pico, 50.0, 1e-9);
+    EXPECT_NEAR(edge_of(ideal, "c1", "A", true).input_slew / pico, 50.0, 1e-6);
     const timing::EdgeResult& inverter = edge_of(ideal, "c2", "A", true);
-    EXPECT_NEAR(inverter.input_slew / pico, 120.0, 1e-9);
-    EXPECT_EQ(inverter.ideal_clock, "core");
-    EXPECT_NEAR(edge_of(ideal, "q", "CLK", true).input_slew / pico, 150.0, 1e-9);
+    EXPECT_EQ(inverter.ideal_clock, "");
+    EXPECT_NEAR(inverter.input_slew / pico, edge_of(ideal, "c1", "A", false).driver_pin_slew / pico, 1e-6);
+    const timing::EdgeResult& flop = edge_of(ideal, "q", "CLK", true);
+    EXPECT_NEAR(flop.input_slew / pico, 150.0, 1e-9);
+    EXPECT_EQ(flop.ideal_clock, "core");
+
+    // with no input transition the port takes the clock's own
+    timing::Analysis port = analyse(verilog, clock + "set_input_transition 0.05 [get_ports d]\n");
+    EXPECT_NEAR(edge_of(port, "clk", "", false).input_slew / pico, 120.0, 1e-9);
+    EXPECT_EQ(edge_of(port, "clk", "", false).ideal_clock, "core");
 
     // propagated: the port's input transition, then computed slews
-    timing::Analysis propagated = analyse(verilog, clock + "set_propagated_clock [get_clocks core]\n");
-    EXPECT_NEAR(edge_of(propagated, "clk", "", true).input_slew / pico, 50.0, 1e-9);
-    EXPECT_NEAR(edge_of(propagated, "c1", "A", true).input_slew / pico, 50.0, 1e-6);
-    const timing::EdgeResult& flop = edge_of(propagated, "q", "CLK", true);
-    EXPECT_EQ(flop.ideal_clock, "");
-    EXPECT_NEAR(flop.input_slew / pico, edge_of(propagated, "c2", "A", true).driver_pin_slew / pico, 1e-6);
-    EXPECT_GT(std::abs(flop.input_slew / pico - 150.0), 1.0);
+    timing::Analysis propagated =
+        analyse(verilog, clock + "set_input_transition 0.05 [all_inputs]\nset_propagated_clock [get_clocks core]\n");
+    const timing::EdgeResult& computed = edge_of(propagated, "q", "CLK", true);
+    EXPECT_EQ(computed.ideal_clock, "");
+    EXPECT_NEAR(computed.input_slew / pico, edge_of(propagated, "c2", "A", true).driver_pin_slew / pico, 1e-6);
+    EXPECT_GT(std::abs(computed.input_slew / pico - 150.0), 1.0);
 
-    // an ideal clock with no transition for an edge the network needs
+    // an ideal clock with no transition for the edge its registers need
     std::string message = error_of([&] {
         analyse(verilog, "create_clock -name core -period 2 [get_ports clk]\n"
-                         "set_clock_transition -rise 0.15 [get_clocks core]\n"
+                         "set_clock_transition -fall 0.12 [get_clocks core]\n"
                          "set_input_transition 0.05 [all_inputs]\n");
     });
-    EXPECT_NE(message.find("t.sdc:1: clock core is ideal and has no set_clock_transition for its fall"),
+    EXPECT_NE(message.find("t.sdc:1: clock core is ideal and has no set_clock_transition for its rise"),
               std::string::npos)
         << message;
 }
@@ -294,4 +299,173 @@ TEST(FlowDesign, TwoIdealClocksTakeTheLargerTransition)
         EXPECT_NEAR(flop.input_slew / pico, 200.0, 1e-9) << a << " " << b;
         EXPECT_EQ(flop.ideal_clock, a > b ? "a" : "b");
     }
+}
+
+// A driving cell with two timing groups from its pin (xor2 A to X) gives
+// both, and the load keeps the worse slew, whichever transition is larger
+TEST(FlowDesign, DrivingCellTimesEveryGroupOfItsPin)
+{
+    const std::string verilog = "module top (a);\ninput a;\n"
+                                "sky130_fd_sc_hd__buf_1 r (.A(a), .X());\nendmodule\n";
+    std::string spef = spef_of("a", "*P a I", "a", std::nullopt);
+    for (auto [rise, fall] : {std::pair{0.05, 0.6}, std::pair{0.6, 0.05}}) {
+        timing::Analysis analysis = analyse(
+            verilog,
+            "set_driving_cell -lib_cell sky130_fd_sc_hd__xor2_1 -pin X -from_pin A -input_transition_rise " +
+                std::to_string(rise) + " -input_transition_fall " + std::to_string(fall) + " [get_ports a]\n",
+            spef);
+        const timing::NetResult* net = timing::find_net(analysis, "a");
+        ASSERT_NE(net, nullptr);
+        ASSERT_EQ(net->arcs.size(), 2u);
+        EXPECT_EQ(net->arcs[0].timing_sense, "positive_unate");
+        EXPECT_EQ(net->arcs[1].timing_sense, "negative_unate");
+
+        // the buffer's rise starts at the worse rising far-end slew of the two groups
+        double worst = 0.0;
+        for (const timing::ArcResult& arc : net->arcs) {
+            for (const timing::EdgeResult& edge : arc.edges) {
+                EXPECT_FALSE(edge.failed) << edge.failure;
+                if (edge.rising)
+                    worst = std::max(worst, edge.loads.at(0).far_end_slew);
+            }
+        }
+        EXPECT_NEAR(edge_of(analysis, "r/X", "A", true).input_slew / pico, worst / pico, 1e-9);
+
+        // the negative group's rise comes from the input's fall
+        const timing::EdgeResult& negative = net->arcs[1].edges.at(0);
+        EXPECT_TRUE(negative.rising);
+        EXPECT_NEAR(negative.input_slew / pico, fall * 1000.0, 1e-9);
+    }
+}
+
+// set_load on an input port sits at its driver pin, and the report names
+// where each output port's load came from
+TEST(FlowDesign, PortLoadsOnBothSides)
+{
+    const std::string verilog = "module top (a);\ninput a;\n"
+                                "sky130_fd_sc_hd__buf_1 r (.A(a), .X());\nendmodule\n";
+    std::string spef = spef_of("a", "*P a I", "a", std::nullopt);
+    const std::string drive = "set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y "
+                              "-input_transition_rise 0.1 -input_transition_fall 0.1 [get_ports a]\n";
+    const timing::EdgeResult& bare = edge_of(analyse(verilog, drive, spef), "a", "", true);
+    const timing::EdgeResult& loaded =
+        edge_of(analyse(verilog, drive + "set_load 0.1 [get_ports a]\n", spef), "a", "", true);
+    EXPECT_NEAR((loaded.total_capacitance - bare.total_capacitance) / femto, 100.0, 1e-9);
+    EXPECT_GT(loaded.loads.at(0).far_end_slew, 1.5 * bare.loads.at(0).far_end_slew);
+
+    const std::string feed = "module top (a, y);\ninput a;\noutput y;\nwire n;\n"
+                             "sky130_fd_sc_hd__buf_2 d (.A(a), .X(n));\n"
+                             "sky130_fd_sc_hd__buf_1 r (.A(n), .X());\nassign y = n;\nendmodule\n";
+    const std::string transition = "set_input_transition 0.1 [get_ports a]\n";
+    auto source = [&](const std::string& sdc, const std::string& spef_text) {
+        for (const timing::LoadResult& load : edge_of(analyse(feed, sdc, spef_text), "y", "A", true).loads) {
+            if (load.pin.port())
+                return load.port_load;
+        }
+        return std::string("no port load");
+    };
+    EXPECT_EQ(source(transition, spef_of("y", "*I d:X O", "d:X", "")), "none");
+    EXPECT_EQ(source(transition, spef_of("y", "*I d:X O", "d:X", " *L 5")), "*L");
+    EXPECT_EQ(source(transition + "set_load 0.01 [get_ports y]\n", spef_of("y", "*I d:X O", "d:X", " *L 5")),
+              "set_load");
+
+    std::ostringstream report;
+    write::arc_report(analyse(feed, transition, spef_of("y", "*I d:X O", "d:X", "")), report);
+    EXPECT_NE(report.str().find("port, load NONE GIVEN"), std::string::npos) << report.str();
+}
+
+// A generated clock on a load pin reaches that pin, not its neighbours on
+// the net
+TEST(FlowDesign, GeneratedClockOnALoadPin)
+{
+    const std::string verilog = "module top (clk, d, q, p);\ninput clk, d;\noutput q, p;\n"
+                                "sky130_fd_sc_hd__dfxtp_1 f (.CLK(clk), .D(d), .Q(q));\n"
+                                "sky130_fd_sc_hd__dfxtp_1 g (.CLK(clk), .D(d), .Q(p));\nendmodule\n";
+    timing::Analysis analysis =
+        analyse(verilog, "create_clock -name core -period 2 [get_ports clk]\n"
+                         "set_clock_transition 0.1 [get_clocks core]\n"
+                         "create_generated_clock -name half -source [get_ports clk] -divide_by 2 [get_pins g/CLK]\n"
+                         "set_clock_transition 0.05 [get_clocks half]\n"
+                         "set_input_transition 0.1 [get_ports d]\n");
+    EXPECT_EQ(edge_of(analysis, "p", "CLK", true).ideal_clock, "core");
+    EXPECT_NEAR(edge_of(analysis, "p", "CLK", true).input_slew / pico, 100.0, 1e-9);
+    EXPECT_NEAR(edge_of(analysis, "q", "CLK", true).input_slew / pico, 100.0, 1e-9);
+
+    // the larger wins, so a slower generated clock shows at g alone
+    timing::Analysis slow =
+        analyse(verilog, "create_clock -name core -period 2 [get_ports clk]\n"
+                         "set_clock_transition 0.1 [get_clocks core]\n"
+                         "create_generated_clock -name half -source [get_ports clk] -divide_by 2 [get_pins g/CLK]\n"
+                         "set_clock_transition 0.3 [get_clocks half]\n"
+                         "set_input_transition 0.1 [get_ports d]\n");
+    EXPECT_EQ(edge_of(slow, "p", "CLK", true).ideal_clock, "half");
+    EXPECT_NEAR(edge_of(slow, "q", "CLK", true).input_slew / pico, 100.0, 1e-9);
+}
+
+// Commands the design leaves without effect are listed with their reason
+TEST(FlowDesign, CommandsWithoutEffectAreListed)
+{
+    const std::string verilog = "module top (clk, d, y);\ninput clk, d;\noutput y;\n"
+                                "sky130_fd_sc_hd__dfxtp_1 f (.CLK(clk), .D(d), .Q(y));\nendmodule\n";
+    timing::Analysis analysis = analyse(verilog, "create_clock -name core -period 2 [get_ports clk]\n"
+                                                 "set_propagated_clock [get_clocks core]\n"
+                                                 "set_clock_transition 0.1 [get_clocks core]\n"
+                                                 "set_input_transition 0.1 [get_ports {d y clk}]\n"
+                                                 "set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 "
+                                                 "-input_transition_rise 0.1 -input_transition_fall 0.1 "
+                                                 "[get_ports d]\n");
+    std::ostringstream report;
+    write::unused_constraints(timing::read_constraints_text("", "empty.sdc"), analysis, report);
+    const std::string text = report.str();
+    EXPECT_NE(text.find("set_clock_transition"), std::string::npos) << text;
+    EXPECT_NE(text.find("clock core is propagated"), std::string::npos) << text;
+    EXPECT_NE(text.find("t.sdc line 4: names output y"), std::string::npos) << text;
+    EXPECT_NE(text.find("t.sdc line 4: set_driving_cell drives 1 of its ports"), std::string::npos) << text;
+}
+
+// Netlist faults found while timing name the file and line
+TEST(FlowDesign, DesignErrorsNameTheLine)
+{
+    const std::string transition = "set_input_transition 0.1 [all_inputs]\n";
+    std::string message = error_of([&] {
+        analyse("module top (a);\ninput a;\nwire n;\nsky130_fd_sc_hd__buf_1 r (.A(n), .X());\nendmodule\n",
+                transition);
+    });
+    EXPECT_NE(message.find("t.v:4: net n has loads and no driver (r/A)"), std::string::npos) << message;
+
+    message = error_of([&] {
+        analyse("module top (a);\ninput a;\nwire n;\nsky130_fd_sc_hd__nand2_1 g (.A(a), .Y(n));\n"
+                "sky130_fd_sc_hd__buf_1 r (.A(n), .X());\nendmodule\n",
+                transition);
+    });
+    EXPECT_NE(message.find("t.v:4: g.B starts a delay arc of sky130_fd_sc_hd__nand2_1 but is not connected"),
+              std::string::npos)
+        << message;
+
+    message = error_of([&] {
+        analyse("module top (a);\ninput a;\nwire m, n;\nsky130_fd_sc_hd__nand2_1 g (.A(a), .B(n), .Y(m));\n"
+                "sky130_fd_sc_hd__buf_1 r (.A(m), .X(n));\nendmodule\n",
+                transition);
+    });
+    EXPECT_NE(message.find("t.v:"), std::string::npos) << message;
+    EXPECT_NE(message.find("a loop through delay arcs holds the nets"), std::string::npos) << message;
+}
+
+// A constant arc is labelled without an input edge, and the CSV names the tie
+TEST(FlowDesign, ConstantRowsNameTheTie)
+{
+    const std::string verilog = "module top (z);\noutput z;\nwire one;\n"
+                                "sky130_fd_sc_hd__conb_1 t (.HI(one));\n"
+                                "sky130_fd_sc_hd__buf_1 b (.A(one), .X(z));\nendmodule\n";
+    timing::Analysis analysis = analyse(verilog, "");
+    std::ostringstream report;
+    write::arc_report(analysis, report);
+    EXPECT_NE(report.str().find("arc A -> X fall, combinational, positive_unate\n"), std::string::npos)
+        << report.str();
+
+    std::ostringstream csv;
+    write::arc_csv(analysis, csv);
+    const std::string tie = "t/HI (sky130_fd_sc_hd__conb_1, function 1)";
+    EXPECT_NE(csv.str().find("one,t/HI,sky130_fd_sc_hd__conb_1,,HI,,,,,constant,"), std::string::npos) << csv.str();
+    EXPECT_NE(csv.str().find(",\"" + tie + "\",,\n"), std::string::npos) << csv.str();
 }

@@ -130,6 +130,18 @@ TEST(RcTree, ResistorLoop)
               std::string::npos);
 }
 
+// A short between two nodes is refused with its line; a resistance just
+// above zero is a resistor
+TEST(RcTree, ZeroResistorNamesItsLine)
+{
+    std::string shorted = replaced(branches, "2 n:1 b:A 200", "2 n:1 b:A 0");
+    std::string message = error_of([&] { build(shorted, {{"b:A", 5e-15}, {"c:A", 1e-15}}); });
+    EXPECT_NE(message.find("t.spef:21: net n: resistor to node b:A is not positive"), std::string::npos) << message;
+
+    std::string small = replaced(branches, "2 n:1 b:A 200", "2 n:1 b:A 1e-6");
+    EXPECT_EQ(error_of([&] { build(small, {{"b:A", 5e-15}, {"c:A", 1e-15}}); }), "");
+}
+
 TEST(RcTree, FloatingNode)
 {
     std::string floating = replaced(branches, "4 c:A 30", "4 c:A 30\n5 n:9 1");

@@ -21,12 +21,17 @@ A net with a `*D_NET` in the SPEF is read into a tree with the driver as root.
 Coupling capacitors are placed whole on their node as ground capacitors, and
 the report gives their count and total. Every load pin gets its Liberty
 `rise_capacitance` or `fall_capacitance` for the edge. A net that the SPEF
-does not hold is its pins only, a lumped load.
+does not hold is its pins only, a lumped load. A resistor of zero ohms, a
+short between two nodes, is refused with its SPEF line, because the nodal
+solve needs its conductance and merging the two nodes is not built.
 
-An input port drives its net with an ideal ramp of the slew that
-`set_input_transition` gives it, or through the model of the cell that
-`set_driving_cell` names. An input whose slew is needed by a delay arc and
-is not set is an error; we take no default.
+An input port drives its net through the model of the cell that
+`set_driving_cell` names, or else with an ideal ramp of the slew that
+`set_input_transition` gives it. An input whose slew is needed by a delay arc
+and is not set is an error; we take no default. An output port's load is its
+`set_load`, else the SPEF's `*L`, else nothing, and the report says which.
+OpenSTA does not read `*L`, so a design with `*L` and no `set_load` differs
+from it there.
 
 ## Netlists from the flow
 
@@ -39,7 +44,9 @@ with the SPEF's `*DIVIDER` (`_119_/_221_`), and every bit is one net. Nets
 joined by an `assign` or through a submodule's port are one net, named by a
 top-level port where it has one and otherwise by its name nearest the top;
 every other name of it is an alias. A `*D_NET` is matched through these
-aliases, and one that names no net of the design is an error.
+aliases, and one that names no net of the design is an error. An escaped
+name that holds the divider (`\u1/n5 ` beside instance `u1`'s own `n5`)
+would give two nets one flat name, and is refused.
 
 SPEF ports and pins are matched bit by bit. A trailing bus bit in the
 header's `*BUS_DELIMITER` (`req_msg[31]`, or `req_msg<31>`) is the
@@ -49,25 +56,35 @@ netlist's `req_msg[31]`, and `*NAME_MAP` entries of hierarchical pins
 ## Constraints
 
 We read the SDC that the flow's `write_sdc` writes, and any further files
-after it, in order; a later command wins. Every port an SDC names must be a
-port or port bit of the design.
+after it, in order; of two commands of the same kind on one port, the later
+wins. Every port an SDC names must be a port or port bit of the design.
 
 | Command | How the calculation uses it |
 |---|---|
 | `create_clock` | makes the port a clock source |
-| `create_generated_clock` | makes the target pin a clock source of its own |
-| `set_propagated_clock` | the clock's network is timed through its buffers: its source port takes its slew from `set_input_transition` or `set_driving_cell`, and `set_clock_transition` is not used |
-| `set_clock_transition` | for an ideal clock (not propagated), the slew at its source and at every pin of its network, up to the registers' clock pins |
+| `create_generated_clock` | makes the target a clock source of its own: a driver pin's whole net, or a load pin alone |
+| `set_propagated_clock` | the clock's registers take the slews computed through its network, and `set_clock_transition` is listed as not used |
+| `set_clock_transition` | for an ideal clock, the input slew of every register's clock-to-output arc on its network, and the source port's slew where the port has no `set_input_transition` |
 | `set_input_transition` | slew of an ideal ramp at the port |
-| `set_driving_cell` | the port is driven through the named cell's arc, by the same Ceff search and tree response as a cell in the design, from its `-input_transition_rise` and `-input_transition_fall`; both are required |
-| `set_load` | capacitance at an output port, in place of the SPEF's `*L` |
-| `set_input_delay`, `set_output_delay`, `set_false_path`, `set_max_delay`, `set_min_delay`, `current_design`, `set_units` | read and listed in the report as not used by the delay calculation; `set_units` must agree with the Liberty's units |
+| `set_driving_cell` | the port is driven through every timing group from the named cell's input pin to its output, by the same Ceff search and tree response as a cell in the design, from its `-input_transition_rise` and `-input_transition_fall` (both are required); it wins over `set_input_transition` |
+| `set_load` | capacitance at an output port, in place of the SPEF's `*L`, or at an input port's driver pin |
+| `set_input_delay`, `set_output_delay`, `set_false_path`, `set_max_delay`, `set_min_delay`, `set_clock_uncertainty`, `set_clock_latency`, `set_clock_groups`, `set_max_fanout`, `set_max_capacitance`, `set_max_transition`, `current_design`, `set_units` | read and listed in the report as not used by the delay calculation; `set_units` must agree with the Liberty's units |
 
-Any other command is an error with its file and line. The clock network of an
-ideal clock runs from its source through combinational arcs and stops at the
-registers' clock pins; an arc that starts on it takes the clock's
-transition as its input slew, and an ideal clock with no
-`set_clock_transition` for an edge is an error.
+A virtual clock (`create_clock -name` with no source) starts no network. A
+clock created again by name replaces the earlier one, which is listed as not
+used, and `create_clock -add` puts a second clock on a port; its registers
+then take the larger transition.
+
+Any other command is an error with its file and line. The network of an
+ideal clock runs from its source through combinational arcs to the
+registers' clock pins. Its buffers and gates are timed at the slews their
+own inputs see, as OpenSTA does, because an ideal clock only makes the
+registers' clock edges ideal. An ideal clock with no `set_clock_transition`
+for an edge that a register needs is an error. An honoured command that the
+design leaves without effect (a transition on a propagated clock, an input
+transition that a driving cell overrides, a port command naming an output
+where an input is meant) is listed with its reason beside the check-only
+commands.
 
 ## Constant and open pins
 
