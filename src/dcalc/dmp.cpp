@@ -7,6 +7,8 @@
 #include <unsupported/Eigen/MatrixFunctions>
 
 #include <algorithm>
+#include <array>
+#include <map>
 #include <cmath>
 
 namespace arrivalcalc::dcalc {
@@ -62,16 +64,16 @@ double ramp_for_spread(const Spread& spread, double target, double guess, int st
 }
 
 // The same by the Illinois method, for a spread that costs a transient run:
-// the bracket is found by doubling as above, then false position with the
-// kept end's value halved each time it is kept twice. It ends when the
-// spread meets the target to 1e-9 or the bracket is within 1e-6.
+// from a bracket (low below the target), doubled while high is still below,
+// then false position with the kept end's value halved each time it is kept
+// twice. It ends when the spread meets the target to 1e-9 or the bracket
+// is within 1e-6.
 template <typename Spread>
-double ramp_for_spread_illinois(const Spread& spread, double target, double low_spread, double guess)
+double ramp_for_spread_illinois(const Spread& spread, double target, double low, double low_spread, double high,
+                                double high_spread)
 {
-    double low = 0.0;
     double low_value = low_spread - target;
-    double high = guess;
-    double high_value = spread(high) - target;
+    double high_value = high_spread - target;
     for (int i = 0; i < 60 && high_value < 0.0; ++i) {
         low = high;
         low_value = high_value;
@@ -484,6 +486,44 @@ rc::Crossings saturating_crossings(const rc::RampSource& source, double capacita
     return crossings;
 }
 
+// Spreads of one capacitor behind the characteristic at unit resistance and
+// capacitance, for ramp durations on a geometric grid. Every time of the run
+// scales with R C, its steps included, so a fit finds its bracket here
+// before it runs a transient of its own.
+struct SpreadTable {
+    double step_spread = 0.0;                   // in units of R C
+    std::vector<double> durations;
+    std::vector<double> spreads;
+};
+
+const SpreadTable& spread_table(double knee, const rc::Levels& levels)
+{
+    constexpr double first = 1e-2;
+    constexpr double ratio = 1.15;
+    constexpr int count = 100;
+
+    thread_local std::map<std::array<double, 4>, SpreadTable> tables;
+    std::array<double, 4> key = {knee, levels.lower, levels.middle, levels.upper};
+    auto found = tables.find(key);
+    if (found != tables.end())
+        return found->second;
+
+    SpreadTable table;
+    rc::RampSource unit;
+    unit.resistance = 1.0;
+    unit.knee = knee;
+    rc::Crossings step = saturating_crossings(unit, 1.0, levels);
+    table.step_spread = step.upper - step.lower;
+    double duration = first;
+    for (int k = 0; k < count; ++k, duration *= ratio) {
+        unit.duration = duration;
+        rc::Crossings crossings = saturating_crossings(unit, 1.0, levels);
+        table.durations.push_back(duration);
+        table.spreads.push_back(crossings.upper - crossings.lower);
+    }
+    return tables[key] = std::move(table);
+}
+
 }  // namespace
 
 DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& characteristic,
@@ -500,25 +540,40 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
     fit.source.resistance = characteristic.resistance;
     fit.source.knee = characteristic.knee;
 
+    // the last run is kept, so the one that meets the target gives its middle
+    double last_duration = -1.0;
+    rc::Crossings last;
     auto spread = [&](double ramp) {
         rc::RampSource trial = fit.source;
         trial.duration = ramp;
-        rc::Crossings crossings = saturating_crossings(trial, capacitance, levels);
-        return crossings.upper - crossings.lower;
+        last = saturating_crossings(trial, capacitance, levels);
+        last_duration = ramp;
+        return last.upper - last.lower;
     };
 
     // its time scales with the resistance, so a step that is too slow is scaled
-    double step_spread = spread(0.0);
+    const SpreadTable& table = spread_table(fit.source.knee, levels);
+    double scale = fit.source.resistance * capacitance;
+    double step_spread = table.step_spread * scale;
     if (step_spread >= target) {
         fit.source.resistance *= target / step_spread;
         fit.source.duration = 0.0;
         fit.resistance_limited = true;
     } else {
-        fit.source.duration =
-            ramp_for_spread_illinois(spread, target, step_spread, target / (levels.upper - levels.lower));
+        // the bracket from the table, past its end by doubling
+        std::size_t above = 0;
+        while (above < table.spreads.size() && table.spreads[above] * scale < target)
+            ++above;
+        double low = above == 0 ? 0.0 : table.durations[above - 1] * scale;
+        double low_spread = above == 0 ? step_spread : table.spreads[above - 1] * scale;
+        double high = above < table.spreads.size() ? table.durations[above] * scale : 2.0 * low;
+        double high_spread = above < table.spreads.size() ? table.spreads[above] * scale : spread(high);
+        fit.source.duration = ramp_for_spread_illinois(spread, target, low, low_spread, high, high_spread);
     }
 
-    fit.middle = saturating_crossings(fit.source, capacitance, levels).middle;
+    if (last_duration != fit.source.duration)
+        last = saturating_crossings(fit.source, capacitance, levels);
+    fit.middle = last.middle;
     fit.source.start = delay - fit.middle;
     return fit;
 }
@@ -545,7 +600,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
     double half_conductance = 0.5 / pi.resistance;
     double far_capacitance = pi.c1 / step;
     double share_to_far = half_conductance / (far_capacitance + half_conductance);
-    double time = 0.0, near = 0.0, far = 0.0;
+    double time = 0.0, near = 0.0, far = 0.0, previous_near = 0.0;
     double current = rc::driver_current(source, ramp(time), near);
     int steps_taken = 0;
     while (time < limit) {
@@ -561,7 +616,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
                                 near_capacitance / step - 0.5 * drive.slope +
                                     half_conductance * (1.0 - share_to_far)};
         };
-        double next_near = rc::solve_rising(residual, near - 1.0, 2.0, near);
+        double next_near = rc::solve_rising(residual, near - 1.0, 2.0, near + (near - previous_near));
         double next_far = far_base + share_to_far * next_near;
 
         if (next_near >= level) {
@@ -572,6 +627,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
             state.steps = steps_taken + 1;
             return state;
         }
+        previous_near = near;
         near = next_near;
         far = next_far;
         current = rc::driver_current(source, next_ramp, next_near);

@@ -126,67 +126,6 @@ double ramp_value(const RampSource& source, double time)
 
 }  // namespace
 
-ElementCurrent element_current(const RampSource& source, double difference)
-{
-    if (source.knee <= 0.0)
-        return {difference / source.resistance, 1.0 / source.resistance};
-
-    // odd in the difference, so a pin that overshoots is pulled back
-    double x = std::abs(difference) / source.knee;
-    double saturation = source.knee / (characteristic_power * source.resistance);
-    ElementCurrent result;
-    if (x >= 1.0) {
-        result.current = saturation;
-    } else {
-        double below = 1.0 - x;
-        double cube = below * below * below;
-        result.current = saturation * (1.0 - cube * below);
-        result.slope = saturation * characteristic_power * cube / source.knee;
-    }
-    if (difference < 0.0)
-        result.current = -result.current;
-    return result;
-}
-
-double solve_rising(const std::function<Residual(double)>& residual, double low, double high, double guess)
-{
-    if (!(guess > low && guess < high))
-        guess = 0.5 * (low + high);
-    for (int i = 0; i < 200 && high - low > 1e-13; ++i) {
-        Residual at = residual(guess);
-        if (at.value == 0.0)
-            return guess;
-        if (at.value < 0.0)
-            low = guess;
-        else
-            high = guess;
-
-        double step = at.slope > 0.0 ? at.value / at.slope : 0.0;
-        double next = guess - step;
-        if (!(at.slope > 0.0) || !(next > low && next < high))
-            next = 0.5 * (low + high);
-        else if (std::abs(step) <= 1e-15)
-            return next;
-        guess = next;
-    }
-    return guess;
-}
-
-double driver_current(const RampSource& source, double ramp, double pin)
-{
-    return driver_current_slope(source, ramp, pin).current;
-}
-
-ElementCurrent driver_current_slope(const RampSource& source, double ramp, double pin)
-{
-    if (source.knee > 0.0) {
-        ElementCurrent element = element_current(source, 1.0 - pin);
-        return {ramp * element.current, -ramp * element.slope};
-    }
-    ElementCurrent element = element_current(source, ramp - pin);
-    return {element.current, -element.slope};
-}
-
 Response tree_response(const Tree& input, const RampSource& source, const Levels& levels,
                        int ramp_step_count, int tail_step_count)
 {

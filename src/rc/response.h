@@ -2,6 +2,7 @@
 
 #include "rc/tree.h"
 
+#include <cmath>
 #include <functional>
 #include <vector>
 
@@ -34,7 +35,28 @@ struct ElementCurrent {
     double slope = 0.0;
 };
 
-ElementCurrent element_current(const RampSource& source, double difference);
+// Defined here, with the solver below, so that the implicit steps inline them
+inline ElementCurrent element_current(const RampSource& source, double difference)
+{
+    if (source.knee <= 0.0)
+        return {difference / source.resistance, 1.0 / source.resistance};
+
+    // odd in the difference, so a pin that overshoots is pulled back
+    double x = std::abs(difference) / source.knee;
+    double saturation = source.knee / (characteristic_power * source.resistance);
+    ElementCurrent result;
+    if (x >= 1.0) {
+        result.current = saturation;
+    } else {
+        double below = 1.0 - x;
+        double cube = below * below * below;
+        result.current = saturation * (1.0 - cube * below);
+        result.slope = saturation * characteristic_power * cube / source.knee;
+    }
+    if (difference < 0.0)
+        result.current = -result.current;
+    return result;
+}
 
 // A residual and its slope at one argument
 struct Residual {
@@ -45,15 +67,49 @@ struct Residual {
 // The root of a residual that rises with its argument, between low and
 // high, to 1e-13 of the swing: Newton steps from the guess where they stay
 // inside the bracket, bisection otherwise
-double solve_rising(const std::function<Residual(double)>& residual, double low, double high, double guess);
+template <typename Function>
+double solve_rising(const Function& residual, double low, double high, double guess)
+{
+    if (!(guess > low && guess < high))
+        guess = 0.5 * (low + high);
+    for (int i = 0; i < 200 && high - low > 1e-13; ++i) {
+        Residual at = residual(guess);
+        if (at.value == 0.0)
+            return guess;
+        if (at.value < 0.0)
+            low = guess;
+        else
+            high = guess;
 
-// The driver's current per unit of swing into the pin, at a ramp value and
-// a pin voltage in shares of the swing: the linear resistance between the
-// two, or the ramp times the characteristic at 1 - pin
-double driver_current(const RampSource& source, double ramp, double pin);
+        double step = at.slope > 0.0 ? at.value / at.slope : 0.0;
+        double next = guess - step;
+        if (!(at.slope > 0.0) || !(next > low && next < high))
+            next = 0.5 * (low + high);
+        else if (std::abs(step) <= 1e-15)
+            return next;
+        guess = next;
+    }
+    return guess;
+}
 
-// That current and its slope in the pin voltage
-ElementCurrent driver_current_slope(const RampSource& source, double ramp, double pin);
+// The driver's current per unit of swing into the pin and its slope in the
+// pin voltage, at a ramp value and a pin voltage in shares of the swing:
+// the linear resistance between the two, or the ramp times the
+// characteristic at 1 - pin
+inline ElementCurrent driver_current_slope(const RampSource& source, double ramp, double pin)
+{
+    if (source.knee > 0.0) {
+        ElementCurrent element = element_current(source, 1.0 - pin);
+        return {ramp * element.current, -ramp * element.slope};
+    }
+    ElementCurrent element = element_current(source, ramp - pin);
+    return {element.current, -element.slope};
+}
+
+inline double driver_current(const RampSource& source, double ramp, double pin)
+{
+    return driver_current_slope(source, ramp, pin).current;
+}
 
 // Crossing levels as fractions of the swing along the edge (a falling edge
 // is read as 1 - v/VDD, so its upper slew threshold becomes the lower level)
