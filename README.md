@@ -34,7 +34,9 @@ method, and how each SDC command is used, are in `doc/calculation.md`.
 `tools/compare-design OUT` times the flow's routed gcd (`tests/fixtures/gcd`)
 in the calculator and in OpenSTA's `dmp_ceff_elmore`, and prints the
 differences arc by arc and pin by pin with histograms in `OUT`; they are
-compared, not gated.
+compared, not gated. `tools/benchmark-sta` times the calculator beside
+OpenSTA on gcd and on 10,000 bench nets written by `acbench design`; the
+figures are in `doc/bench.md`.
 
 The comparison with OpenSTA is `tools/compare-lesson`. Its figures are
 compared, not gated: on the lesson's rising edge we find Ceff 154.9 fF and a

@@ -264,3 +264,49 @@ bench.
 | ngspice sessions per corner | 20 (four drivers, two layers, two sets, and one step check per driver) |
 | cold `.ci/run` on a clean clone of f13981f, pinned to two cores | 1933 s (characterisation 574 CPU s and 293 s wall, signoff's spec rows 388 s, its faults 414 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
+
+## Run time beside OpenSTA
+
+`tools/benchmark-sta` times `arrivalcalc` and OpenSTA's `dmp_ceff_elmore`
+(`sta/benchmark.tcl`, which reads the same Verilog, SPEF, SDC and the kit's
+tt Liberty and runs `sta::find_delays`) under `/usr/bin/time`, each pinned
+to one core. It is a benchmark, not a test. The large design is written by
+`acbench design --nets 10000`: 10,000 bench nets drawn with a fixed seed from
+the bench's drivers, lengths, fanouts, slews and both layers, each an RC
+network of the bench's net writer with buf_1 receivers on output ports. It
+holds 54,425 cells and 74,475 nets (the 10,000 with parasitics, 20,050 input
+nets and 44,425 receiver outputs).
+
+Before is the calculation of commit 548f900 (every receiver ran its own
+Ceff search at each load's slew), built with the flattening netlist reader
+and bit-by-bit SPEF matching added so that it reads gcd; that build is not
+a commit of its own. After is commit 4db8755: receivers taken from their
+own stage, Newton steps and the tabled drive fit. Medians of three runs, except
+the before run of the 10,000 nets (one run of 35 minutes):
+
+| Design | Tool | Wall s | Peak RSS MiB | Time ratio to OpenSTA |
+|---|---|---|---|---|
+| gcd (504 nets with parasitics) | arrivalcalc before | 115.94 | 49.6 | 161 |
+| gcd | arrivalcalc after | 10.50 | 49.5 | 14.6 |
+| gcd | OpenSTA | 0.72 | 52.1 | 1 |
+| 10,000 bench nets | arrivalcalc before | 2120.69 | 612.2 | 44.9 |
+| 10,000 bench nets | arrivalcalc after | 311.59 | 640.2 | 6.60 |
+| 10,000 bench nets | OpenSTA | 47.21 | 253.5 | 1 |
+
+The runs were made here on 2026-12-20 with `/usr/bin/time -f '%e %M'`
+and `taskset`, one tool to a core, while other work shared the machine's
+other cores: OpenSTA on the 10,000 nets and the first after run by
+`tools/benchmark-sta`, the rest by hand with the same commands. gcd's
+before run read one SDC of the flow's `create_clock` and our transitions,
+since that code reads no other command of the flow's SDC.
+
+Most of the time left is the drive: its fit to the table (RK4 runs on one
+capacitor) and the pi behind it, three fits and two pi runs per arc edge,
+against OpenSTA's closed-form single-pole driver. The memory is the trees
+and pi models of every net, kept for both edges while the design is timed.
+The driver delays, wire delays and slews of gcd moved by at most 9e-6 of
+their value with the new solvers (0.001 ps of 115.82 ps), and one row of
+the bench by 1e-4 ps. Receiver delays changed where a pin is reached by
+more than one arc, since they are now taken at the slew the receiver's
+stage uses.
+

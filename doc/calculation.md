@@ -323,8 +323,11 @@ of the pi behind a drive) solves one rising equation by Newton's method from
 the last value, kept inside a bracket and bisected where a step would leave
 it, to 1e-13 of the swing. The drive's ramp is fitted to the table's slew by
 the Illinois method on the duration, to 1e-9 of the slew or a bracket within
-1e-6; each trial is an RK4 run on one capacitor. The linear driver's ramp,
-whose trials are closed-form, is still bisected.
+1e-6; each trial is an RK4 run on one capacitor. Every time in that run,
+its steps included, scales with R·C, so each characteristic keeps a table
+of spreads at unit R·C over ramp durations from 0.01 to about 10⁴ R·C, and a
+fit takes its first bracket from it. The linear driver's ramp, whose trials
+are closed-form, is still bisected.
 
 ## Receivers
 
@@ -380,6 +383,33 @@ reference bench's question (`doc/bench.md`), not this comparison's. On the
 bench's own cells and nets, over the 16 driver, edge and set cells of each
 figure, ours is nearer ngspice in wire delay in 14, in driver-pin slew in 12
 and in far-end slew in 16, and OpenSTA's is nearer in driver delay in 11.
+
+## The flow's gcd beside OpenSTA
+
+The ctest `gcd_sta_compare` runs `tools/compare-design` on the flow's routed
+gcd (`tests/fixtures/gcd`, read with `tests/cases/gcd/transitions.sdc`
+after the flow's SDC) and the kit's tt Liberty, in `arrivalcalc` and in
+OpenSTA's `dmp_ceff_elmore` (`sta/design.tcl`, every file read with no
+warning). It compares every arc edge and load pin and draws the differences;
+it is not gated, but a missing arc or pin on either side fails it. At commit
+4db8755:
+
+| Figure | Within | Count |
+|---|---|---|
+| driver delay | 5% or 2 ps | 1,855 of 1,858 arc edges |
+| wire delay | 0.2 ps | 1,798 of 1,802 load-pin edges |
+| wire delay | 5% or 2 ps | 1,802 of 1,802 |
+
+Ours is above OpenSTA's by 0.66% at the median. The three driver delays
+past 5% are edfxtp_1 `dpath.b_reg.out[8]` CLK to Q (+22.5 ps, +5.66%
+falling; +21.2 ps, +5.89% rising) and the buf_4 `place193` it drives
+(+9.6 ps, +6.44%, from that slew). On that register's net OpenSTA's pi
+holds 7.6 fF where ours holds 10.4 fF: the net's 2.95 fF of coupling
+capacitors, which we ground whole, are not in OpenSTA's pi as read here.
+The largest wire-delay difference is +0.25 ps (`place217` to `_119_/_161_`).
+We hold 96 arc edges constant behind gcd's two tie cells, and OpenSTA holds
+every one of their inputs too; they are left out of the comparison, as are
+the tie cells' own wires.
 
 ## How each figure is checked
 
