@@ -91,28 +91,6 @@ const CellDescription& find_described(const CellSet& cells, const std::string& n
     throw Error("no cell " + name + " in the cell description");
 }
 
-std::string output_pin(const CellDescription& cell)
-{
-    std::vector<std::string> outputs;
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction == "output")
-            outputs.push_back(pin.name);
-    }
-    if (outputs.size() != 1)
-        throw Error(cell.name + ": the bench needs exactly one output pin");
-    return outputs[0];
-}
-
-std::vector<std::string> input_pins(const CellDescription& cell)
-{
-    std::vector<std::string> inputs;
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction == "input")
-            inputs.push_back(pin.name);
-    }
-    return inputs;
-}
-
 // .subckt names defined in a netlist file and the files it includes
 void defined_subcircuits(const std::string& path, std::set<std::string>& names, int depth)
 {
@@ -160,6 +138,28 @@ std::string receiver_name(std::size_t net, std::size_t receiver)
 }
 
 }  // namespace
+
+std::string output_pin(const CellDescription& cell)
+{
+    std::vector<std::string> outputs;
+    for (const CellPin& pin : cell.pins) {
+        if (pin.direction == "output")
+            outputs.push_back(pin.name);
+    }
+    if (outputs.size() != 1)
+        throw Error(cell.name + ": the bench needs exactly one output pin");
+    return outputs[0];
+}
+
+std::vector<std::string> input_pins(const CellDescription& cell)
+{
+    std::vector<std::string> inputs;
+    for (const CellPin& pin : cell.pins) {
+        if (pin.direction == "input")
+            inputs.push_back(pin.name);
+    }
+    return inputs;
+}
 
 std::string result_name(std::size_t case_index, std::size_t net, const std::string& edge, const std::string& what)
 {

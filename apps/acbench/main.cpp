@@ -1,6 +1,7 @@
 #include "bench_nets.h"
 #include "characterise.h"
 #include "characteristics.h"
+#include "design_writer.h"
 #include "write/ladder.h"
 
 #include <CLI/CLI.hpp>
@@ -71,6 +72,13 @@ int main(int argc, char** argv)
     characteristics_command->add_option("liberty", characteristics_options.files, "Liberty files")->required();
     characteristics_command->add_flag("--summary", characteristics_options.summary, "print only the summary per file");
 
+    DesignOptions design;
+    CLI::App* design_command =
+        app.add_subcommand("design", "write design.v, design.spef and design.sdc of random bench nets");
+    design_command->add_option("--nets", design.nets, "driver nets")->capture_default_str()->check(CLI::PositiveNumber);
+    design_command->add_option("--seed", design.seed, "seed of the draws")->capture_default_str();
+    design_command->add_option("--output", design.output, "folder of the design files")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -82,6 +90,9 @@ int main(int argc, char** argv)
 
         if (characteristics_command->parsed())
             characteristics(characteristics_options, std::cout);
+
+        if (design_command->parsed())
+            write_design(design, std::cout);
 
         if (ladder_command->parsed()) {
             for (const std::string& load : loads)
