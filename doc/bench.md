@@ -160,9 +160,12 @@ ours beside OpenSTA's, and the worst ratio per driver and figure, into
 From the cold `.ci/run` of commit f13981f on a clean clone, pinned to two
 cores, whose figures equal those of a local run of e9a15c4 to the last
 digit, because the extraction and the Liberty are repeatable since that
-commit. Worst error of each driver, edge, figure
-and set in %, ours / OpenSTA 3.1.0's, both against ngspice. A figure is the
-row with the largest ratio to its allowance.
+commit. A local run of the bench at commit 1418a88, whose drive fit is
+solved by the Illinois method, gave the same figures except nand3_2 A
+rising's unseen wire delay, −6.63% where f13981f gave −6.64%, and the
+tabled fit of 4db8755 moved one row of its CSV by 1e-4 ps. Worst error of
+each driver, edge, figure and set in %, ours / OpenSTA 3.1.0's, both against
+ngspice. A figure is the row with the largest ratio to its allowance.
 
 | Driver, edge | driver delay tuning | driver delay unseen | wire delay tuning | wire delay unseen | driver-pin slew tuning | driver-pin slew unseen | far-end slew tuning | far-end slew unseen |
 |---|---|---|---|---|---|---|---|---|
@@ -193,7 +196,7 @@ edges miss and stand on `signoff/pending`:
 | Arc edge | Worst error | Where | Cause |
 |---|---|---|---|
 | inv_6 A falling | driver-pin slew +7.43% (+17.06 ps, ratio 1.49) | 1750 µm met1, fanout 7, 0.4 ns, unseen; 1.11 at 1000 µm met1, fanout 4, 0.55 ns, tuning | the characteristic fitted from the tables is 3 to 7% under the cell's own current below 0.4 V, so the pin's tail on long met1 is slow |
-| nand3_2 A, B, C rising | wire delay −6.64% (−4.09 to −4.10 ps, ratio 1.33) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | buf_1's input capacitance rises as it switches; with seven linear 2.23 fF receivers ngspice gives 57.50 to 57.52 ps, where we give 57.56 ps |
+| nand3_2 A, B, C rising | wire delay −6.63 to −6.64% (−4.09 to −4.10 ps, ratio 1.33) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | buf_1's input capacitance rises as it switches; with seven linear 2.23 fF receivers ngspice gives 57.50 to 57.52 ps, where we give 57.56 ps |
 
 mux2_4's four falling arc edges missed by a ratio of 4.1 to 4.3 in the
 previous bench (driver-pin slew −20 to −22% on 2 mm of met1) and are claimed
