@@ -469,3 +469,36 @@ TEST(FlowDesign, ConstantRowsNameTheTie)
     EXPECT_NE(csv.str().find("one,t/HI,sky130_fd_sc_hd__conb_1,,HI,,,,,constant,"), std::string::npos) << csv.str();
     EXPECT_NE(csv.str().find(",\"" + tie + "\",,\n"), std::string::npos) << csv.str();
 }
+
+// A SPEF with its own divider and bus delimiter times the same as one with
+// the netlist's own spelling
+TEST(FlowDesign, SpefDividerAndBusDelimiter)
+{
+    const std::string verilog = "module sub (i, o);\ninput i;\noutput o;\n"
+                                "sky130_fd_sc_hd__buf_2 c (.A(i), .X(o));\nendmodule\n"
+                                "module top (a, y);\ninput [1:0] a;\noutput y;\nwire w;\n"
+                                "sub u1 (.i(a[1]), .o(w));\n"
+                                "sky130_fd_sc_hd__buf_1 r (.A(w), .X(y));\nendmodule\n";
+    auto spef = [](const std::string& divider, const std::string& delimiter, const std::string& cell,
+                   const std::string& port) {
+        return "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"top\"\n*DIVIDER " + divider +
+               "\n*DELIMITER :\n*BUS_DELIMITER " + delimiter + "\n*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n"
+               "*NAME_MAP\n*1 " + cell + "\n"
+               "*D_NET w 40\n*CONN\n*I *1:X O\n*I r:A I\n*CAP\n1 *1:X 20\n2 r:A 20\n*RES\n1 *1:X r:A 500\n*END\n"
+               "*D_NET " + port + " 5\n*CONN\n*P " + port + " I\n*I u1" + divider + "c:A I\n*CAP\n1 " + port +
+               " 5\n*RES\n1 " + port + " u1" + divider + "c:A 10\n*END\n";
+    };
+    const std::string sdc = "set_input_transition 0.1 [get_ports a]\n";
+    timing::Analysis slash = analyse(verilog, sdc, spef("/", "[ ]", "u1/c", "a[1]"));
+    timing::Analysis dot = analyse(verilog, sdc, spef(".", "< >", "u1.c", "a<1>"));
+
+    for (bool rising : {true, false}) {
+        timing::EdgeResult one = edge_of(slash, "w", "A", rising);
+        timing::EdgeResult other = edge_of(dot, "w", "A", rising);
+        EXPECT_GT(one.wire_capacitance, 0.0);
+        EXPECT_EQ(one.ceff.delay, other.ceff.delay);
+        EXPECT_EQ(one.loads.at(0).wire_delay, other.loads.at(0).wire_delay);
+        EXPECT_TRUE(timing::find_net(dot, "a[1]")->parasitics);
+    }
+    EXPECT_EQ(timing::find_net(dot, "w")->driver.name(), "u1.c/X");
+}
