@@ -223,6 +223,17 @@ private:
         return constraints_.port_load(port).value_or(spef_load);
     }
 
+    // The last set_load naming an input port; [all_outputs] does not
+    double input_port_load(const std::string& port) const
+    {
+        for (auto entry = constraints_.loads.rbegin(); entry != constraints_.loads.rend(); ++entry) {
+            if (std::any_of(entry->ports.begin(), entry->ports.end(),
+                            [&](const std::string& name) { return names_port(name, port); }))
+                return entry->capacitance;
+        }
+        return 0.0;
+    }
+
     std::string port_load_source(const DesignNet& net, const std::string& port) const
     {
         if (constraints_.port_load(port))
@@ -334,7 +345,7 @@ private:
 
         // set_load on an input port sits at the driver pin
         if (net.driver && net.driver->port())
-            tree.tree.nodes.at(0).pin_capacitance += port_load(net.driver->pin, 0.0);
+            tree.tree.nodes.at(0).pin_capacitance += input_port_load(net.driver->pin);
         tree.moments = rc::admittance_moments(tree.tree);
         tree.pi = rc::reduce_to_pi(tree.moments);
         return trees_[key] = std::move(tree);

@@ -353,6 +353,11 @@ TEST(FlowDesign, PortLoadsOnBothSides)
     EXPECT_NEAR((loaded.total_capacitance - bare.total_capacitance) / femto, 100.0, 1e-9);
     EXPECT_GT(loaded.loads.at(0).far_end_slew, 1.5 * bare.loads.at(0).far_end_slew);
 
+    // [all_outputs] is not an input's load
+    const timing::EdgeResult& outputs_only =
+        edge_of(analyse(verilog, drive + "set_load 0.1 [all_outputs]\n", spef), "a", "", true);
+    EXPECT_EQ(outputs_only.total_capacitance, bare.total_capacitance);
+
     const std::string feed = "module top (a, y);\ninput a;\noutput y;\nwire n;\n"
                              "sky130_fd_sc_hd__buf_2 d (.A(a), .X(n));\n"
                              "sky130_fd_sc_hd__buf_1 r (.A(n), .X());\nassign y = n;\nendmodule\n";
