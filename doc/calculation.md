@@ -406,6 +406,10 @@ falling; +21.2 ps, +5.89% rising) and the buf_4 `place193` it drives
 (+9.6 ps, +6.44%, from that slew). On that register's net OpenSTA's pi
 holds 7.6 fF where ours holds 10.4 fF: the net's 2.95 fF of coupling
 capacitors, which we ground whole, are not in OpenSTA's pi as read here.
+In a scratch run on a copy of the SPEF with every coupling capacitor taken
+out (not committed), all 1,858 driver delays were within 5% or 2 ps (the
+largest +3.1 ps, +1.81%), the median difference was +0.54%, and every wire
+delay was within 0.2 ps.
 The largest wire-delay difference is +0.25 ps (`place217` to `_119_/_161_`).
 We hold 96 arc edges constant behind gcd's two tie cells, and OpenSTA holds
 every one of their inputs too; they are left out of the comparison, as are
