@@ -557,8 +557,7 @@ public:
                 cell.connections[connection].bits = {cell.connections[connection].net};
             }
         }
-        Module result = std::move(flat_);
-        return result;
+        return std::move(flat_);
     }
 
 private:
@@ -600,7 +599,7 @@ private:
         return id;
     }
 
-    // bits: a port bit of this copy -> its net in the parent
+    // bound: a port bit of this copy -> its net in the parent
     void expand(const Module& module, const std::string& prefix, const std::unordered_map<std::string, int>& bound,
                 int depth, std::vector<std::string>& stack)
     {
