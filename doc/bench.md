@@ -284,22 +284,28 @@ Before is the calculation of commit 548f900 (every receiver ran its own
 Ceff search at each load's slew), built with the flattening netlist reader
 and bit-by-bit SPEF matching added so that it reads gcd; that build is not
 a commit of its own. After is commit 4db8755: receivers taken from their
-own stage, Newton steps and the tabled drive fit. Medians of three runs, except
-the before run of the 10,000 nets (one run of 35 minutes):
+own stage, Newton steps and the tabled drive fit. Medians of three runs:
 
 | Design | Tool | Wall s | Peak RSS MiB | Time ratio to OpenSTA |
 |---|---|---|---|---|
 | gcd (504 nets with parasitics) | arrivalcalc before | 115.94 | 49.6 | 161 |
 | gcd | arrivalcalc after | 10.50 | 49.5 | 14.6 |
 | gcd | OpenSTA | 0.72 | 52.1 | 1 |
-| 10,000 bench nets | arrivalcalc before | 2120.69 | 612.2 | 44.9 |
+| 10,000 bench nets | arrivalcalc before | 2076.66 | 612.2 | 44.0 |
 | 10,000 bench nets | arrivalcalc after | 311.59 | 640.2 | 6.60 |
 | 10,000 bench nets | OpenSTA | 47.21 | 253.5 | 1 |
 
 The runs were made here on 2026-12-20 with `/usr/bin/time -f '%e %M'`
 and `taskset`, one tool to a core, while other work shared the machine's
 other cores: OpenSTA on the 10,000 nets and the first after run by
-`tools/benchmark-sta`, the rest by hand with the same commands. gcd's
+`tools/benchmark-sta`, the rest by hand with the same commands (the three
+before runs of the 10,000 nets took 2120.69, 2071.74 and 2076.66 s).
+
+OpenSTA's time on the 10,000 nets is mostly reading the SDC's 20,050
+`set_input_transition` lines: in a run split by command it took 49.6 s in
+`read_sdc`, 4.0 s in `read_spef` and 3.3 s in `find_delays`. Against its
+delay calculation alone our time is therefore about a hundred times
+longer, not 6.6. On gcd the split was not measured. gcd's
 before run read one SDC of the flow's `create_clock` and our transitions,
 since that code reads no other command of the flow's SDC.
 
