@@ -304,7 +304,7 @@ before runs of the 10,000 nets took 2120.69, 2071.74 and 2076.66 s).
 OpenSTA's time on the 10,000 nets is mostly reading the SDC's 20,050
 `set_input_transition` lines: in a run split by command it took 49.6 s in
 `read_sdc`, 4.0 s in `read_spef` and 3.3 s in `find_delays`. Against its
-delay calculation alone our time is therefore about a hundred times
+delay calculation alone our 311.59 s is therefore about 94 times
 longer, not 6.6. On gcd the split was not measured. gcd's
 before run read one SDC of the flow's `create_clock` and our transitions,
 since that code reads no other command of the flow's SDC.
