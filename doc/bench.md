@@ -297,17 +297,18 @@ own stage, Newton steps and the tabled drive fit. Medians of three runs:
 
 The runs were made here on 2026-12-20 with `/usr/bin/time -f '%e %M'`
 and `taskset`, one tool to a core, while other work shared the machine's
-other cores: OpenSTA on the 10,000 nets and the first after run by
-`tools/benchmark-sta`, the rest by hand with the same commands (the three
-before runs of the 10,000 nets took 2120.69, 2071.74 and 2076.66 s).
+other cores. OpenSTA's runs on the 10,000 nets and the first before run
+there were made by `tools/benchmark-sta`, the rest by hand with the same
+commands (the three before runs of the 10,000 nets took 2120.69, 2071.74
+and 2076.66 s). gcd's before run read one SDC of the flow's `create_clock`
+and our transitions, since that code reads no other command of the flow's
+SDC.
 
 OpenSTA's time on the 10,000 nets is mostly reading the SDC's 20,050
 `set_input_transition` lines: in a run split by command it took 49.6 s in
 `read_sdc`, 4.0 s in `read_spef` and 3.3 s in `find_delays`. Against its
-delay calculation alone our 311.59 s is therefore about 94 times
-longer, not 6.6. On gcd the split was not measured. gcd's
-before run read one SDC of the flow's `create_clock` and our transitions,
-since that code reads no other command of the flow's SDC.
+delay calculation alone our 311.59 s is therefore about 94 times longer,
+not 6.6. On gcd the split was not measured.
 
 Most of the time left is the drive: its fit to the table (RK4 runs on one
 capacitor) and the pi behind it, three fits and two pi runs per arc edge,
