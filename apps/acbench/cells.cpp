@@ -23,6 +23,14 @@ const CellPin* CellDescription::find_pin(const std::string& pin_name) const
     return nullptr;
 }
 
+bool CellDescription::three_state() const
+{
+    return std::any_of(pins.begin(), pins.end(), [](const CellPin& pin) { return !pin.three_state.empty(); });
+}
+
+const std::vector<std::string> delay_timing_types = {"combinational", "rising_edge", "clear",
+                                                     "three_state_enable"};
+
 const CellDescription* CellSet::find_cell(const std::string& cell_name) const
 {
     for (const CellDescription& cell : cells) {
@@ -43,7 +51,7 @@ public:
     CellSet read(const json& root)
     {
         where_ = "";
-        expect_keys(root, {"reach", "pin_capacitance", "power_pins", "cells"});
+        expect_keys(root, {"reach", "pin_capacitance", "constraints", "power_pins", "cells"});
 
         const json& reach = member(root, "reach");
         expect_keys(reach, {"slew_ns", "load_pf"});
@@ -55,6 +63,19 @@ public:
         expect_keys(capacitance, {"slew_ns", "load_pf"});
         set.pin_capacitance.slew = positive(member(capacitance, "slew_ns"), "pin_capacitance.slew_ns") * 1e-9;
         set.pin_capacitance.load = positive(member(capacitance, "load_pf"), "pin_capacitance.load_pf") * 1e-12;
+
+        bool constraints = root.contains("constraints");
+        if (constraints) {
+            const json& node = root["constraints"];
+            expect_keys(node, {"load_pf", "degrade", "resolution_ps", "count_limit"});
+            set.constraints.load = positive(member(node, "load_pf"), "constraints.load_pf") * 1e-12;
+            set.constraints.degrade = positive(member(node, "degrade"), "constraints.degrade");
+            set.constraints.resolution = positive(member(node, "resolution_ps"), "constraints.resolution_ps") * 1e-12;
+            const json& limit = member(node, "count_limit");
+            if (!limit.is_number_integer() || limit.get<int>() < 1)
+                fail("constraints.count_limit must be a positive whole number");
+            set.constraints.count_limit = limit.get<int>();
+        }
 
         std::map<std::string, std::string> power_types;
         const json& power = member(root, "power_pins");
@@ -74,6 +95,8 @@ public:
             CellDescription cell = read_cell(node, power_types);
             if (set.find_cell(cell.name))
                 fail("is described twice");
+            if (cell.sequential() && !constraints)
+                fail("a sequential cell needs the constraints setup");
             set.cells.push_back(std::move(cell));
         }
         return set;
@@ -89,7 +112,7 @@ private:
         cell.name = string(member(node, "name"), "name");
         where_ = "cell " + cell.name + ": ";
         expect_keys(node, {"name", "ports", "pins", "arcs", "output_resistance_ohm", "slew_ns", "load_pf",
-                           "slew_reach_ns", "settle_margin_ns"});
+                           "slew_reach_ns", "settle_margin_ns", "ff", "constraint_slew_ns", "capacitance_states"});
 
         // ports and pins
         const json& ports = member(node, "ports");
@@ -105,16 +128,25 @@ private:
         if (!pins.is_array() || pins.empty())
             fail("pins must be a non-empty array");
         for (const json& pin_node : pins) {
-            expect_keys(pin_node, {"name", "direction", "function"});
+            expect_keys(pin_node, {"name", "direction", "function", "clock", "three_state"});
             CellPin pin;
             pin.name = string(member(pin_node, "name"), "pin name");
             pin.direction = string(member(pin_node, "direction"), "pin direction");
-            if (pin.direction == "output")
+            if (pin.direction == "output") {
                 pin.function = string(member(pin_node, "function"), "function of " + pin.name);
-            else if (pin.direction != "input")
+                if (pin_node.contains("clock"))
+                    fail("output " + pin.name + " cannot be a clock");
+                if (pin_node.contains("three_state"))
+                    pin.three_state = string(pin_node["three_state"], "three_state of " + pin.name);
+            } else if (pin.direction != "input") {
                 fail("pin " + pin.name + " has direction " + pin.direction + ", not input or output");
-            else if (pin_node.contains("function"))
-                fail("input " + pin.name + " has a function");
+            } else if (pin_node.contains("function") || pin_node.contains("three_state")) {
+                fail("input " + pin.name + " has a function or three_state");
+            } else if (pin_node.contains("clock")) {
+                if (!pin_node["clock"].is_boolean())
+                    fail("clock of " + pin.name + " must be true or false");
+                pin.clock = pin_node["clock"].get<bool>();
+            }
             if (cell.find_pin(pin.name))
                 fail("pin " + pin.name + " is described twice");
             if (!port_names.count(pin.name))
@@ -133,6 +165,28 @@ private:
                 cell.power_pins.push_back({port, power_types.at(port)});
         }
 
+        // three-state and sequential parts
+        for (const CellPin& pin : cell.pins) {
+            if (pin.three_state.empty())
+                continue;
+            const CellPin* enable = cell.find_pin(pin.three_state);
+            if (!enable || enable->direction != "input")
+                fail("three_state of " + pin.name + " names " + pin.three_state + ", which is not an input");
+            if (!cell.find_pin(pin.function) || cell.find_pin(pin.function)->direction != "input")
+                fail("three-state output " + pin.name + " must follow one input, not " + pin.function);
+        }
+        if (node.contains("ff"))
+            cell.flip_flop = read_flip_flop(node["ff"], cell);
+        if (node.contains("constraint_slew_ns")) {
+            if (!cell.sequential())
+                fail("constraint_slew_ns needs an ff group");
+            cell.constraint_slew_index = index(node["constraint_slew_ns"], "constraint_slew_ns", 1e-9);
+        } else if (cell.sequential()) {
+            fail("a cell with an ff group needs constraint_slew_ns");
+        }
+        if (node.contains("capacitance_states"))
+            read_capacitance_states(node["capacitance_states"], cell);
+
         // arcs
         const json& arcs = member(node, "arcs");
         if (!arcs.is_array() || arcs.empty())
@@ -143,8 +197,19 @@ private:
             bool used = std::any_of(cell.arcs.begin(), cell.arcs.end(), [&](const Arc& arc) {
                 return arc.related_pin == pin.name || arc.output_pin == pin.name;
             });
+            used = used || (cell.flip_flop && cell.flip_flop->next_state == pin.name);
             if (!used)
                 fail("pin " + pin.name + " has no arc");
+        }
+        for (const CellPin& pin : cell.pins) {
+            bool measured = cell.capacitance_states.count(pin.name) > 0 ||
+                            std::any_of(cell.arcs.begin(), cell.arcs.end(), [&](const Arc& arc) {
+                                return arc.combinational() && arc.related_pin == pin.name;
+                            });
+            if (pin.direction == "input" && !measured)
+                fail("input " + pin.name + " starts no combinational arc and has no capacitance_states");
+            if (!pin.three_state.empty() && !cell.capacitance_states.count(pin.name))
+                fail("three-state output " + pin.name + " needs capacitance_states with its driver off");
         }
 
         cell.output_resistance = positive(member(node, "output_resistance_ohm"), "output_resistance_ohm");
@@ -166,13 +231,81 @@ private:
         return cell;
     }
 
+    FlipFlop read_flip_flop(const json& node, const CellDescription& cell)
+    {
+        expect_keys(node, {"clocked_on", "next_state", "clear"});
+        FlipFlop flip_flop;
+        flip_flop.clocked_on = string(member(node, "clocked_on"), "ff.clocked_on");
+        flip_flop.next_state = string(member(node, "next_state"), "ff.next_state");
+        for (const std::string& pin : {flip_flop.clocked_on, flip_flop.next_state}) {
+            if (!cell.find_pin(pin) || cell.find_pin(pin)->direction != "input")
+                fail("ff names " + pin + ", which is not an input");
+        }
+        if (!cell.find_pin(flip_flop.clocked_on)->clock)
+            fail("ff.clocked_on " + flip_flop.clocked_on + " is not marked as a clock");
+
+        // an active-low clear, as !RESET_B
+        if (node.contains("clear")) {
+            std::string clear = string(node["clear"], "ff.clear");
+            if (clear.size() < 2 || clear[0] != '!' || !cell.find_pin(clear.substr(1)) ||
+                cell.find_pin(clear.substr(1))->direction != "input")
+                fail("ff.clear must be ! and an input pin, not " + clear);
+            flip_flop.clear = clear.substr(1);
+        }
+        return flip_flop;
+    }
+
+    void read_capacitance_states(const json& node, CellDescription& cell)
+    {
+        if (!node.is_object() || node.empty())
+            fail("capacitance_states must be an object of pins");
+        for (const auto& [pin_name, states] : node.items()) {
+            const CellPin* pin = cell.find_pin(pin_name);
+            if (!pin || (pin->direction != "input" && pin->three_state.empty()))
+                fail("capacitance_states names " + pin_name + ", which is neither an input nor a three-state output");
+            if (!states.is_array() || states.empty())
+                fail("capacitance_states of " + pin_name + " must be a non-empty array");
+            for (const json& state_node : states)
+                cell.capacitance_states[pin_name].push_back(
+                    side_state(state_node, cell, pin_name, "capacitance of " + pin_name));
+        }
+    }
+
+    // every other input at 0 or 1
+    SideState side_state(const json& node, const CellDescription& cell, const std::string& swung,
+                         const std::string& name)
+    {
+        if (!node.is_object())
+            fail(name + ": a side state must be an object of pin levels");
+        SideState state;
+        for (const auto& [pin, level] : node.items()) {
+            if (!level.is_number_integer() || (level.get<int>() != 0 && level.get<int>() != 1))
+                fail(name + ": side input " + pin + " must be 0 or 1");
+            state[pin] = level.get<int>();
+        }
+        for (const CellPin& pin : cell.pins) {
+            bool side = pin.direction == "input" && pin.name != swung;
+            if (side && !state.count(pin.name))
+                fail(name + ": a side state leaves input " + pin.name + " unset");
+            if (!side && state.count(pin.name))
+                fail(name + ": a side state sets " + pin.name + ", which is not a side input");
+        }
+        for (const auto& [pin, level] : state) {
+            if (!cell.find_pin(pin))
+                fail(name + ": side input " + pin + " is not a pin");
+        }
+        return state;
+    }
+
     Arc read_arc(const json& node, const CellDescription& cell)
     {
-        expect_keys(node, {"related_pin", "output_pin", "timing_sense", "side_states"});
+        expect_keys(node, {"related_pin", "output_pin", "timing_sense", "timing_type", "side_states"});
         Arc arc;
         arc.related_pin = string(member(node, "related_pin"), "related_pin");
         arc.output_pin = string(member(node, "output_pin"), "output_pin");
         arc.timing_sense = string(member(node, "timing_sense"), "timing_sense");
+        if (node.contains("timing_type"))
+            arc.timing_type = string(node["timing_type"], "timing_type");
         std::string name = arc.related_pin + " to " + arc.output_pin;
 
         const CellPin* related = cell.find_pin(arc.related_pin);
@@ -181,6 +314,33 @@ private:
             fail("arc " + name + " starts at " + arc.related_pin + ", which is not an input");
         if (!output || output->direction != "output")
             fail("arc " + name + " ends at " + arc.output_pin + ", which is not an output");
+        if (std::find(delay_timing_types.begin(), delay_timing_types.end(), arc.timing_type) ==
+            delay_timing_types.end())
+            fail("arc " + name + " has timing_type " + arc.timing_type + ", not one of " +
+                 join_words(delay_timing_types, ", "));
+
+        // the sense each kind of arc must have; these kinds set their own inputs
+        std::string sense;
+        if (arc.timing_type == "rising_edge") {
+            sense = "non_unate";
+            if (!cell.flip_flop || cell.flip_flop->clocked_on != arc.related_pin)
+                fail("rising_edge arc " + name + " must start at the ff's clocked_on pin");
+        } else if (arc.timing_type == "clear") {
+            sense = "positive_unate";
+            if (!cell.flip_flop || cell.flip_flop->clear != arc.related_pin)
+                fail("clear arc " + name + " must start at the ff's clear pin");
+        } else if (arc.timing_type == "three_state_enable") {
+            sense = "negative_unate";
+            if (output->three_state != arc.related_pin)
+                fail("three_state_enable arc " + name + " must start at " + arc.output_pin + "'s three_state pin");
+        }
+        if (!sense.empty()) {
+            if (arc.timing_sense != sense)
+                fail(arc.timing_type + " arc " + name + " must be " + sense + ", not " + arc.timing_sense);
+            if (node.contains("side_states"))
+                fail(arc.timing_type + " arc " + name + " sets its own inputs and takes no side_states");
+            return arc;
+        }
         if (arc.timing_sense != "positive_unate" && arc.timing_sense != "negative_unate")
             fail("arc " + name + " has timing_sense " + arc.timing_sense +
                  ", not positive_unate or negative_unate");
@@ -189,25 +349,7 @@ private:
         if (!states.is_array() || states.empty())
             fail("arc " + name + " needs at least one side state ({} when there is no side input)");
         for (const json& state_node : states) {
-            if (!state_node.is_object())
-                fail("arc " + name + ": a side state must be an object of pin levels");
-            SideState state;
-            for (const auto& [pin, level] : state_node.items()) {
-                if (!level.is_number_integer() || (level.get<int>() != 0 && level.get<int>() != 1))
-                    fail("arc " + name + ": side input " + pin + " must be 0 or 1");
-                state[pin] = level.get<int>();
-            }
-            for (const CellPin& pin : cell.pins) {
-                bool side = pin.direction == "input" && pin.name != arc.related_pin;
-                if (side && !state.count(pin.name))
-                    fail("arc " + name + ": a side state leaves input " + pin.name + " unset");
-                if (!side && state.count(pin.name))
-                    fail("arc " + name + ": a side state sets " + pin.name + ", which is not a side input");
-            }
-            for (const auto& [pin, level] : state) {
-                if (!cell.find_pin(pin))
-                    fail("arc " + name + ": side input " + pin + " is not a pin");
-            }
+            SideState state = side_state(state_node, cell, arc.related_pin, "arc " + name);
             if (std::find(arc.side_states.begin(), arc.side_states.end(), state) != arc.side_states.end())
                 fail("arc " + name + " lists a side state twice");
             arc.side_states.push_back(state);

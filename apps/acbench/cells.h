@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -9,17 +10,33 @@ namespace arrivalcalc::bench {
 // Side input levels, 0 or 1, by pin name
 using SideState = std::map<std::string, int>;
 
+// Liberty's timing_type of a delay arc. Only combinational arcs take side
+// states from the description; the other kinds' decks set their own sequence.
+extern const std::vector<std::string> delay_timing_types;
+
 struct Arc {
     std::string related_pin;
     std::string output_pin;
-    std::string timing_sense;                    // positive_unate or negative_unate
-    std::vector<SideState> side_states;
+    std::string timing_sense;                    // positive_unate, negative_unate or non_unate
+    std::vector<SideState> side_states;          // combinational arcs only
+    std::string timing_type = "combinational";   // or rising_edge, clear, three_state_enable
+
+    bool combinational() const { return timing_type == "combinational"; }
 };
 
 struct CellPin {
     std::string name;
     std::string direction;                       // input or output
     std::string function;                        // outputs only
+    bool clock = false;                          // inputs only
+    std::string three_state;                     // outputs only: the pin that turns the driver off when high
+};
+
+// Liberty's ff group, with the pins it names
+struct FlipFlop {
+    std::string clocked_on;                      // pin, rising edge
+    std::string next_state;                      // pin
+    std::string clear;                           // active-low pin, or empty
 };
 
 struct PowerPin {
@@ -47,7 +64,19 @@ struct CellDescription {
     // output's time constants; slow internal paths (mux2_4's S) need more
     double settle_margin = 0.3e-9;
 
+    // Sequential cells: the ff group and the transition index of every
+    // constraint table (related and constrained pin alike), seconds
+    std::optional<FlipFlop> flip_flop;
+    std::vector<double> constraint_slew_index;
+
+    // Side states of the pin capacitance measurement for pins that start no
+    // combinational arc (a flip-flop's inputs, a three-state output with its
+    // driver off); the greatest over the states is taken
+    std::map<std::string, std::vector<SideState>> capacitance_states;
+
     const CellPin* find_pin(const std::string& pin_name) const;
+    bool sequential() const { return flip_flop.has_value(); }
+    bool three_state() const;
 };
 
 struct PinCapacitanceSetup {
@@ -55,8 +84,17 @@ struct PinCapacitanceSetup {
     double load = 0.0;                           // farads
 };
 
+// How every setup, hold, recovery, removal and pulse width search is run
+struct ConstraintSetup {
+    double load = 0.0;                           // farads on the flip-flop's output
+    double degrade = 0.0;                        // clock-to-output push-out that counts as failing, a share
+    double resolution = 0.0;                     // seconds: the bracket width at which a search ends
+    int count_limit = 0;                         // bisection steps before a search fails
+};
+
 struct CellSet {
     PinCapacitanceSetup pin_capacitance;
+    ConstraintSetup constraints;
     std::vector<CellDescription> cells;
 
     const CellDescription* find_cell(const std::string& cell_name) const;

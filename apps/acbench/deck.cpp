@@ -218,37 +218,46 @@ Deck delay_deck(const std::string& template_text, const CellDescription& cell, c
     return deck;
 }
 
-std::vector<CapacitanceMeasurement> capacitance_measurements(const CellDescription& cell)
+std::vector<CapacitanceMeasurement> capacitance_measurements(const CellDescription& cell, bool driver_off)
 {
     std::vector<CapacitanceMeasurement> measurements;
+    auto add = [&](const std::string& pin, const SideState& side) {
+        bool known = std::any_of(measurements.begin(), measurements.end(), [&](const CapacitanceMeasurement& other) {
+            return other.pin == pin && other.side == side;
+        });
+        if (!known)
+            measurements.push_back({pin, side});
+    };
+
     for (const CellPin& pin : cell.pins) {
-        if (pin.direction != "input")
+        if (driver_off ? pin.three_state.empty() : pin.direction != "input")
             continue;
         for (const Arc& arc : cell.arcs) {
-            if (arc.related_pin != pin.name)
+            if (arc.related_pin != pin.name || !arc.combinational())
                 continue;
-            for (const SideState& side : arc.side_states) {
-                bool known = std::any_of(measurements.begin(), measurements.end(),
-                                         [&](const CapacitanceMeasurement& other) {
-                                             return other.pin == pin.name && other.side == side;
-                                         });
-                if (!known)
-                    measurements.push_back({pin.name, side});
-            }
+            for (const SideState& side : arc.side_states)
+                add(pin.name, side);
+        }
+        auto states = cell.capacitance_states.find(pin.name);
+        if (states != cell.capacitance_states.end()) {
+            for (const SideState& side : states->second)
+                add(pin.name, side);
         }
     }
     return measurements;
 }
 
 Deck capacitance_deck(const std::string& template_text, const CellDescription& cell,
-                      const PinCapacitanceSetup& measurement, const DeckSetup& setup)
+                      const PinCapacitanceSetup& measurement, const DeckSetup& setup, bool driver_off)
 {
     const Conditions& conditions = setup.conditions;
     double vdd = conditions.vdd;
-    std::vector<CapacitanceMeasurement> measurements = capacitance_measurements(cell);
+    std::vector<CapacitanceMeasurement> measurements = capacitance_measurements(cell, driver_off);
+    if (measurements.empty())
+        throw Error("cell " + cell.name + ": no pin to measure" + (driver_off ? " with the driver off" : ""));
 
     Deck deck;
-    deck.name = cell.name + ".capacitance";
+    deck.name = cell.name + (driver_off ? ".capacitance_driver_off" : ".capacitance");
 
     double ramp_up = ramp_time(measurement.slew, conditions.thresholds, true);
     double ramp_down = ramp_time(measurement.slew, conditions.thresholds, false);
@@ -256,9 +265,13 @@ Deck capacitance_deck(const std::string& template_text, const CellDescription& c
                     settle_time_constants * cell.output_resistance * measurement.load;
     double step = (std::max(ramp_up, ramp_down) + edge_floor) / steps_per_edge;
 
+    auto swung = [&](const CellPin& pin) {
+        return pin.direction == "input" || (driver_off && !pin.three_state.empty());
+    };
+
     std::vector<std::string> inputs, loads, saved;
     for (const CellPin& pin : cell.pins) {
-        if (pin.direction == "output") {
+        if (!swung(pin)) {
             loads.push_back("cload_" + lowercase(pin.name) + " " + pin.name + " 0 " + number(measurement.load));
         } else {
             inputs.push_back(source_name(pin.name) + " " + pin.name + " 0 pwl(0 0 1n 0)");
@@ -272,7 +285,7 @@ Deck capacitance_deck(const std::string& template_text, const CellDescription& c
         const CapacitanceMeasurement& item = measurements[k];
         std::string block = "* " + item.pin + " swings, " + side_title(item.side) + "\n";
         for (const CellPin& pin : cell.pins) {
-            if (pin.direction != "input")
+            if (!swung(pin))
                 continue;
             std::string source = source_name(pin.name);
             bool swings = pin.name == item.pin;

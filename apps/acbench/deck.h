@@ -58,16 +58,18 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 Deck delay_deck(const std::string& template_text, const CellDescription& cell, const Arc& arc,
                 const SideState& side, const DeckSetup& setup);
 
-// Each input of the cell, under each side state of the arcs it starts
+// Each input of the cell, under each side state of the combinational arcs it
+// starts and of its capacitance_states. With driver_off, each three-state
+// output instead, which then has a source of its own in place of its load.
 struct CapacitanceMeasurement {
     std::string pin;
     SideState side;
 };
 
-std::vector<CapacitanceMeasurement> capacitance_measurements(const CellDescription& cell);
+std::vector<CapacitanceMeasurement> capacitance_measurements(const CellDescription& cell, bool driver_off = false);
 
 Deck capacitance_deck(const std::string& template_text, const CellDescription& cell,
-                      const PinCapacitanceSetup& measurement, const DeckSetup& setup);
+                      const PinCapacitanceSetup& measurement, const DeckSetup& setup, bool driver_off = false);
 
 // Result names as the decks print them
 std::string point_name(const std::string& quantity, std::size_t slew, std::size_t load);

@@ -95,9 +95,10 @@ ArcTables slowest_side_state(const std::vector<ArcTables>& states)
 }
 
 std::map<std::string, PinCapacitance> pin_capacitances(const Deck& deck, const CellDescription& cell,
-                                                       const Conditions& conditions, const Results& results)
+                                                       const Conditions& conditions, const Results& results,
+                                                       bool driver_off)
 {
-    std::vector<CapacitanceMeasurement> measurements = capacitance_measurements(cell);
+    std::vector<CapacitanceMeasurement> measurements = capacitance_measurements(cell, driver_off);
     std::map<std::string, PinCapacitance> capacitances;
     for (std::size_t k = 0; k < measurements.size(); ++k) {
         const std::string& pin = measurements[k].pin;

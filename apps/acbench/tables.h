@@ -36,6 +36,7 @@ struct PinCapacitance {
 
 // Charge over swing per edge, the greatest over the pin's side states
 std::map<std::string, PinCapacitance> pin_capacitances(const Deck& deck, const CellDescription& cell,
-                                                       const Conditions& conditions, const Results& results);
+                                                       const Conditions& conditions, const Results& results,
+                                                       bool driver_off = false);
 
 }  // namespace arrivalcalc::bench

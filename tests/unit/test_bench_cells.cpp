@@ -36,7 +36,7 @@ json& cell_entry(json& root, const std::string& name)
 TEST(BenchCells, ProjectGridsReachTheBench)
 {
     CellSet set = read_cells(source_path("decks/cells.json"));
-    ASSERT_EQ(set.cells.size(), 6u);
+    ASSERT_EQ(set.cells.size(), 9u);
 
     for (const CellDescription& cell : set.cells) {
         SCOPED_TRACE(cell.name);
@@ -86,6 +86,86 @@ TEST(BenchCells, GridShortOfItsReachFails)
     cell_entry(root, "sky130_fd_sc_hd__nand2_1")["load_pf"] = {0.0005, 0.005, 0.05, 0.2};
     message = error_of([&] { read_cells_text(root.dump(), "short.json"); });
     EXPECT_NE(message.find("short of the 0.5 pF"), std::string::npos) << message;
+}
+
+TEST(BenchCells, SequentialAndThreeStateCellsRead)
+{
+    CellSet set = read_cells(source_path("decks/cells.json"));
+    const CellDescription* dfrtp = set.find_cell("sky130_fd_sc_hd__dfrtp_2");
+    ASSERT_TRUE(dfrtp && dfrtp->sequential());
+    EXPECT_EQ(dfrtp->flip_flop->clocked_on, "CLK");
+    EXPECT_EQ(dfrtp->flip_flop->clear, "RESET_B");
+    EXPECT_EQ(dfrtp->arcs[0].timing_type, "rising_edge");
+    EXPECT_TRUE(dfrtp->find_pin("CLK")->clock);
+    EXPECT_FALSE(dfrtp->find_pin("D")->clock);
+    EXPECT_EQ(dfrtp->constraint_slew_index.size(), 4u);
+
+    const CellDescription* dfxtp = set.find_cell("sky130_fd_sc_hd__dfxtp_1");
+    ASSERT_TRUE(dfxtp && dfxtp->sequential());
+    EXPECT_TRUE(dfxtp->flip_flop->clear.empty());
+
+    const CellDescription* ebufn = set.find_cell("sky130_fd_sc_hd__ebufn_2");
+    ASSERT_TRUE(ebufn && ebufn->three_state() && !ebufn->sequential());
+    EXPECT_EQ(ebufn->find_pin("Z")->three_state, "TE_B");
+
+    EXPECT_DOUBLE_EQ(set.constraints.load, 0.005e-12);
+    EXPECT_EQ(set.constraints.count_limit, 16);
+}
+
+TEST(BenchCells, SequentialDescriptionFaultsFail)
+{
+    json root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__dfrtp_2")["ff"]["clear"] = "RESET_B";
+    std::string message = error_of([&] { read_cells_text(root.dump(), "clear.json"); });
+    EXPECT_NE(message.find("ff.clear must be ! and an input pin"), std::string::npos) << message;
+
+    root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__dfrtp_2")["arcs"][0]["timing_sense"] = "positive_unate";
+    message = error_of([&] { read_cells_text(root.dump(), "sense.json"); });
+    EXPECT_NE(message.find("rising_edge arc CLK to Q must be non_unate"), std::string::npos) << message;
+
+    root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__dfxtp_1")["arcs"][0]["related_pin"] = "D";
+    message = error_of([&] { read_cells_text(root.dump(), "clocked.json"); });
+    EXPECT_NE(message.find("must start at the ff's clocked_on pin"), std::string::npos) << message;
+
+    root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__dfxtp_1").erase("constraint_slew_ns");
+    message = error_of([&] { read_cells_text(root.dump(), "index.json"); });
+    EXPECT_NE(message.find("needs constraint_slew_ns"), std::string::npos) << message;
+
+    root = project_cells();
+    root.erase("constraints");
+    message = error_of([&] { read_cells_text(root.dump(), "setup.json"); });
+    EXPECT_NE(message.find("needs the constraints setup"), std::string::npos) << message;
+
+    root = project_cells();
+    root["constraints"]["count_limit"] = 0;
+    message = error_of([&] { read_cells_text(root.dump(), "limit.json"); });
+    EXPECT_NE(message.find("count_limit must be a positive whole number"), std::string::npos) << message;
+
+    root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__dfrtp_2")["capacitance_states"].erase("RESET_B");
+    message = error_of([&] { read_cells_text(root.dump(), "states.json"); });
+    EXPECT_NE(message.find("input RESET_B starts no combinational arc"), std::string::npos) << message;
+}
+
+TEST(BenchCells, ThreeStateDescriptionFaultsFail)
+{
+    json root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__ebufn_2")["capacitance_states"].erase("Z");
+    std::string message = error_of([&] { read_cells_text(root.dump(), "off.json"); });
+    EXPECT_NE(message.find("needs capacitance_states with its driver off"), std::string::npos) << message;
+
+    root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__ebufn_2")["pins"][2]["three_state"] = "Q";
+    message = error_of([&] { read_cells_text(root.dump(), "enable.json"); });
+    EXPECT_NE(message.find("which is not an input"), std::string::npos) << message;
+
+    root = project_cells();
+    cell_entry(root, "sky130_fd_sc_hd__ebufn_2")["arcs"][1]["side_states"] = json::array({{{"A", 1}}});
+    message = error_of([&] { read_cells_text(root.dump(), "sides.json"); });
+    EXPECT_NE(message.find("takes no side_states"), std::string::npos) << message;
 }
 
 TEST(BenchCells, SideStateMustSetEveryOtherInput)
