@@ -1,7 +1,9 @@
 #include "characterise.h"
 
+#include "arc_sequences.h"
 #include "cache.h"
 #include "cells.h"
+#include "constraint_search.h"
 #include "deck.h"
 #include "kit.h"
 #include "liberty/liberty.h"
@@ -24,10 +26,12 @@ namespace fs = std::filesystem;
 namespace {
 
 // One ngspice session and the cell and arc that its results belong to
+enum class SessionKind { delay, registered, enable, capacitance, capacitance_driver_off };
+
 struct Session {
     std::size_t cell = 0;
     std::size_t arc = 0;
-    bool capacitance = false;
+    SessionKind kind = SessionKind::delay;
 };
 
 std::vector<const CellDescription*> selected_cells(const CellSet& set, const std::vector<std::string>& names)
@@ -80,7 +84,8 @@ std::string seconds(double value)
 
 std::string report_text(const std::string& command, const std::vector<const CellDescription*>& cells,
                         const std::vector<Session>& sessions, const std::vector<RunResult>& results,
-                        double wall, int jobs, const std::map<std::string, std::string>& left_out)
+                        const SearchRun& constraint_run, double wall, int jobs,
+                        const std::map<std::string, std::string>& left_out)
 {
     std::size_t hits = 0;
     double run_now = 0.0;
@@ -96,7 +101,12 @@ std::string report_text(const std::string& command, const std::vector<const Cell
             " of them from the cache\n";
     text += "ngspice CPU seconds: " + seconds(run_now) + " in this run, " + seconds(in_all) +
             " with each cached session at the cost of the run that made it\n";
-    text += "wall seconds: " + seconds(wall) + " on " + std::to_string(jobs) + " workers\n\n";
+    text += "constraint searches: " + std::to_string(constraint_run.searches.size()) + " in " +
+            std::to_string(constraint_run.steps) + " steps, " + std::to_string(constraint_run.sessions) +
+            " sessions (" + std::to_string(constraint_run.cached_sessions) + " of them from the cache), " +
+            std::to_string(constraint_run.transients) + " transients, " + seconds(constraint_run.cpu_seconds) +
+            " ngspice CPU seconds with each cached session at the cost of the run that made it\n";
+    text += "wall seconds: " + seconds(wall) + " on " + std::to_string(jobs) + " workers, the searches included\n\n";
 
     char line[160];
     std::snprintf(line, sizeof line, "%-28s %8s %10s %12s\n", "cell", "sessions", "from cache", "CPU seconds");
@@ -140,6 +150,8 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
     std::map<std::string, double> areas = read_lef_areas(kit.lef);
     std::string delay_template = read_file_text((decks_folder / "delay_arc.spice").string());
     std::string capacitance_template = read_file_text((decks_folder / "pin_capacitance.spice").string());
+    std::string sequence_template = read_file_text((decks_folder / "arc_sequence.spice").string());
+    std::string constraint_template = read_file_text((decks_folder / "constraint_search.spice").string());
 
     Conditions conditions;
     conditions.vdd = header.nominal_voltage;
@@ -151,6 +163,8 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
     // one session per arc and side state, and one for the pin capacitances
     std::vector<Deck> decks;
     std::vector<Session> sessions;
+    std::vector<const CellDescription*> sequential;
+    std::vector<DeckSetup> sequential_setups;
     for (std::size_t index = 0; index < cells.size(); ++index) {
         const CellDescription& cell = *cells[index];
         fs::path netlist = fs::path(options.netlists) / (cell.name + ".spice");
@@ -166,11 +180,25 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
         for (std::size_t arc = 0; arc < cell.arcs.size(); ++arc) {
             for (const SideState& side : cell.arcs[arc].side_states) {
                 decks.push_back(delay_deck(delay_template, cell, cell.arcs[arc], side, setup));
-                sessions.push_back({index, arc, false});
+                sessions.push_back({index, arc, SessionKind::delay});
+            }
+            if (cell.arcs[arc].timing_type == "three_state_enable") {
+                decks.push_back(enable_deck(sequence_template, cell, cell.arcs[arc], setup));
+                sessions.push_back({index, arc, SessionKind::enable});
             }
         }
+        if (cell.sequential()) {
+            decks.push_back(register_deck(sequence_template, cell, setup));
+            sessions.push_back({index, 0, SessionKind::registered});
+            sequential.push_back(&cell);
+            sequential_setups.push_back(setup);
+        }
         decks.push_back(capacitance_deck(capacitance_template, cell, set.pin_capacitance, setup));
-        sessions.push_back({index, 0, true});
+        sessions.push_back({index, 0, SessionKind::capacitance});
+        if (cell.three_state()) {
+            decks.push_back(capacitance_deck(capacitance_template, cell, set.pin_capacitance, setup, true));
+            sessions.push_back({index, 0, SessionKind::capacitance_driver_off});
+        }
     }
 
     Cache cache(options.cache);
@@ -192,16 +220,48 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
         const Session& session = sessions[number];
         const CellDescription& cell = *cells[session.cell];
         const Results& values = results[number].values;
-        if (session.capacitance)
-            characterised[session.cell].capacitance = pin_capacitances(decks[number], cell, conditions, values);
-        else
+        std::map<std::string, PinCapacitance>& capacitance = characterised[session.cell].capacitance;
+        switch (session.kind) {
+        case SessionKind::delay:
             side_tables[session.cell][session.arc].push_back(
                 delay_tables(decks[number], cell, cell.arcs[session.arc], conditions, values));
+            break;
+        case SessionKind::enable:
+            side_tables[session.cell][session.arc].push_back(enable_tables(decks[number], cell, conditions, values));
+            break;
+        case SessionKind::registered: {
+            std::vector<ArcTables> tables = register_tables(decks[number], cell, conditions, values);
+            for (std::size_t arc = 0; arc < tables.size(); ++arc)
+                side_tables[session.cell][arc].push_back(tables[arc]);
+            break;
+        }
+        case SessionKind::capacitance:
+        case SessionKind::capacitance_driver_off:
+            for (const auto& [pin, value] : pin_capacitances(decks[number], cell, conditions, values,
+                                                             session.kind == SessionKind::capacitance_driver_off))
+                capacitance[pin] = value;
+            break;
+        }
     }
 
     for (std::size_t index = 0; index < cells.size(); ++index) {
         for (const std::vector<ArcTables>& states : side_tables[index])
             characterised[index].arcs.push_back(slowest_side_state(states));
+    }
+
+    // constraints of the flip-flops, every search in lockstep
+    std::vector<std::vector<ConstraintTable>> constraints;
+    SearchRun constraint_run;
+    if (!sequential.empty()) {
+        constraint_run = run_searches(sequential, set.constraints, sequential_setups, constraint_template, cache,
+                                      options.jobs, options.runs, progress);
+        constraints = constraint_tables(sequential, constraint_run.searches);
+    }
+    for (std::size_t number = 0; number < sequential.size(); ++number) {
+        for (CellResult& result : characterised) {
+            if (result.cell == sequential[number])
+                result.constraints = constraints.at(number);
+        }
     }
 
     // Liberty and report
@@ -229,7 +289,8 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
 
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     fs::path report_path = folder / "characterise.txt";
-    write_file(report_path.string(), report_text(library.command, cells, sessions, results, wall, options.jobs, left_out));
+    write_file(report_path.string(), report_text(library.command, cells, sessions, results, constraint_run, wall, options.jobs,
+                                                           left_out));
     progress << "acbench: wrote " << liberty_path.string() << " and " << report_path.string() << std::endl;
 }
 

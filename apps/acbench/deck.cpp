@@ -22,18 +22,6 @@ constexpr double capacitance_settle_margin = 1e-9;
 // About 100 steps over the slower of the input ramp and the output edge
 constexpr double steps_per_edge = 100.0;
 
-std::string number(double value)
-{
-    char buffer[48];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
-
-std::string source_name(const std::string& pin)
-{
-    return "v_" + lowercase(pin);
-}
-
 std::string side_label(const SideState& side)
 {
     std::string label;
@@ -47,15 +35,35 @@ std::string side_title(const SideState& side)
     return side.empty() ? "no side inputs" : "side inputs " + side_levels(side);
 }
 
-std::string supplies(const CellDescription& cell, double vdd)
+std::string trigger(const Conditions& conditions, bool input_rising)
+{
+    double level = input_rising ? conditions.thresholds.input_rise : conditions.thresholds.input_fall;
+    return "val=" + spice_number(level * conditions.vdd) + (input_rising ? " rise=1" : " fall=1");
+}
+
+}  // namespace
+
+std::string spice_number(double value)
+{
+    char buffer[48];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+std::string source_name(const std::string& pin)
+{
+    return "v_" + lowercase(pin);
+}
+
+std::string supply_sources(const CellDescription& cell, double vdd)
 {
     std::vector<std::string> lines;
     for (const PowerPin& pin : cell.power_pins)
-        lines.push_back(source_name(pin.name) + " " + pin.name + " 0 " + number(pin.high() ? vdd : 0.0));
+        lines.push_back(source_name(pin.name) + " " + pin.name + " 0 " + spice_number(pin.high() ? vdd : 0.0));
     return join_words(lines, "\n");
 }
 
-std::map<std::string, std::string> common_values(const CellDescription& cell, const DeckSetup& setup)
+std::map<std::string, std::string> deck_values(const CellDescription& cell, const DeckSetup& setup)
 {
     return {
         {"CELL", cell.name},
@@ -64,19 +72,11 @@ std::map<std::string, std::string> common_values(const CellDescription& cell, co
         {"MODELS", setup.models},
         {"MODELS_SECTION", setup.models_section},
         {"NETLIST", setup.netlist},
-        {"TEMPERATURE", number(setup.conditions.temperature)},
+        {"TEMPERATURE", spice_number(setup.conditions.temperature)},
         {"PORTS", join_words(cell.ports, " ")},
-        {"START", number(ramp_start)},
+        {"START", spice_number(ramp_start)},
     };
 }
-
-std::string trigger(const Conditions& conditions, bool input_rising)
-{
-    double level = input_rising ? conditions.thresholds.input_rise : conditions.thresholds.input_fall;
-    return "val=" + number(level * conditions.vdd) + (input_rising ? " rise=1" : " fall=1");
-}
-
-}  // namespace
 
 std::string spiceinit_text()
 {
@@ -161,9 +161,9 @@ Deck delay_deck(const std::string& template_text, const CellDescription& cell, c
         deck.name += "." + side_label(side);
 
     // sources
-    std::string sources = supplies(cell, vdd);
+    std::string sources = supply_sources(cell, vdd);
     for (const auto& [pin, level] : side)
-        sources += "\n" + source_name(pin) + " " + pin + " 0 " + number(level ? vdd : 0.0);
+        sources += "\n" + source_name(pin) + " " + pin + " 0 " + spice_number(level ? vdd : 0.0);
 
     // per point timing
     std::vector<std::string> ramps_up, ramps_down, loads, settles, steps;
@@ -171,19 +171,19 @@ Deck delay_deck(const std::string& template_text, const CellDescription& cell, c
         for (std::size_t j = 0; j < cell.load_index.size(); ++j) {
             PointTiming timing =
                 point_timing(cell.slew_index[i], cell.load_index[j], cell, thresholds);
-            steps.push_back(number(timing.max_step));
+            steps.push_back(spice_number(timing.max_step));
             if (j == 0) {
-                ramps_up.push_back(number(timing.ramp_up));
-                ramps_down.push_back(number(timing.ramp_down));
+                ramps_up.push_back(spice_number(timing.ramp_up));
+                ramps_down.push_back(spice_number(timing.ramp_down));
             }
             if (i == 0) {
-                loads.push_back(number(cell.load_index[j]));
-                settles.push_back(number(timing.settle));
+                loads.push_back(spice_number(cell.load_index[j]));
+                settles.push_back(spice_number(timing.settle));
             }
         }
     }
 
-    std::map<std::string, std::string> values = common_values(cell, setup);
+    std::map<std::string, std::string> values = deck_values(cell, setup);
     values.insert({
         {"RELATED_PIN", arc.related_pin},
         {"OUTPUT_PIN", arc.output_pin},
@@ -196,15 +196,15 @@ Deck delay_deck(const std::string& template_text, const CellDescription& cell, c
         {"STEPS", join_words(steps, " ")},
         {"SLEW_COUNT", std::to_string(cell.slew_index.size())},
         {"LOAD_COUNT", std::to_string(cell.load_index.size())},
-        {"VDD", number(vdd)},
+        {"VDD", spice_number(vdd)},
         {"CELL_RISE_TRIGGER", trigger(conditions, positive)},
         {"CELL_FALL_TRIGGER", trigger(conditions, !positive)},
-        {"OUTPUT_RISE_LEVEL", number(thresholds.output_rise * vdd)},
-        {"OUTPUT_FALL_LEVEL", number(thresholds.output_fall * vdd)},
-        {"SLEW_LOWER_RISE", number(thresholds.slew_lower_rise * vdd)},
-        {"SLEW_UPPER_RISE", number(thresholds.slew_upper_rise * vdd)},
-        {"SLEW_LOWER_FALL", number(thresholds.slew_lower_fall * vdd)},
-        {"SLEW_UPPER_FALL", number(thresholds.slew_upper_fall * vdd)},
+        {"OUTPUT_RISE_LEVEL", spice_number(thresholds.output_rise * vdd)},
+        {"OUTPUT_FALL_LEVEL", spice_number(thresholds.output_fall * vdd)},
+        {"SLEW_LOWER_RISE", spice_number(thresholds.slew_lower_rise * vdd)},
+        {"SLEW_UPPER_RISE", spice_number(thresholds.slew_upper_rise * vdd)},
+        {"SLEW_LOWER_FALL", spice_number(thresholds.slew_lower_fall * vdd)},
+        {"SLEW_UPPER_FALL", spice_number(thresholds.slew_upper_fall * vdd)},
     });
     deck.text = fill_template(template_text, values, deck.name);
 
@@ -272,7 +272,7 @@ Deck capacitance_deck(const std::string& template_text, const CellDescription& c
     std::vector<std::string> inputs, loads, saved;
     for (const CellPin& pin : cell.pins) {
         if (!swung(pin)) {
-            loads.push_back("cload_" + lowercase(pin.name) + " " + pin.name + " 0 " + number(measurement.load));
+            loads.push_back("cload_" + lowercase(pin.name) + " " + pin.name + " 0 " + spice_number(measurement.load));
         } else {
             inputs.push_back(source_name(pin.name) + " " + pin.name + " 0 pwl(0 0 1n 0)");
             saved.push_back("i(" + source_name(pin.name) + ")");
@@ -289,12 +289,12 @@ Deck capacitance_deck(const std::string& template_text, const CellDescription& c
                 continue;
             std::string source = source_name(pin.name);
             bool swings = pin.name == item.pin;
-            std::string low = number(swings ? 0.0 : (item.side.at(pin.name) ? vdd : 0.0));
-            std::string high = swings ? number(vdd) : low;
+            std::string low = spice_number(swings ? 0.0 : (item.side.at(pin.name) ? vdd : 0.0));
+            std::string high = swings ? spice_number(vdd) : low;
             block += "alter @" + source + "[pwl] = [ 0 " + low + " $&t_start " + low + " $&t_rise " + high +
                      " $&t_hold " + high + " $&t_fall " + low + " ]\n";
         }
-        block += "tran " + number(step) + " $&t_stop\n";
+        block += "tran " + spice_number(step) + " $&t_stop\n";
 
         std::string source = source_name(item.pin);
         std::string rise = charge_name("rise", item.pin, k);
@@ -307,16 +307,16 @@ Deck capacitance_deck(const std::string& template_text, const CellDescription& c
         deck.expected.push_back(fall);
     }
 
-    std::map<std::string, std::string> values = common_values(cell, setup);
+    std::map<std::string, std::string> values = deck_values(cell, setup);
     values.insert({
-        {"SUPPLIES", supplies(cell, vdd)},
+        {"SUPPLIES", supply_sources(cell, vdd)},
         {"INPUT_SOURCES", join_words(inputs, "\n")},
         {"OUTPUT_LOADS", join_words(loads, "\n")},
         {"SAVED_CURRENTS", join_words(saved, " ")},
-        {"RISE_RAMP", number(ramp_up)},
-        {"FALL_RAMP", number(ramp_down)},
-        {"SETTLE", number(settle)},
-        {"STEP", number(step)},
+        {"RISE_RAMP", spice_number(ramp_up)},
+        {"FALL_RAMP", spice_number(ramp_down)},
+        {"SETTLE", spice_number(settle)},
+        {"STEP", spice_number(step)},
         {"MEASUREMENTS", join_words(blocks, "\n")},
     });
     deck.text = fill_template(template_text, values, deck.name);

@@ -51,6 +51,14 @@ struct PointTiming {
 PointTiming point_timing(double slew, double load, const CellDescription& cell,
                          const liberty::Thresholds& thresholds);
 
+// Shared pieces of every deck: %.9g numbers, v_PIN sources, the supply
+// sources, and the values of CELL, SPICEINIT, MODELS, MODELS_SECTION,
+// NETLIST, TEMPERATURE, PORTS and START
+std::string spice_number(double value);
+std::string source_name(const std::string& pin);
+std::string supply_sources(const CellDescription& cell, double vdd);
+std::map<std::string, std::string> deck_values(const CellDescription& cell, const DeckSetup& setup);
+
 // Every {{NAME}} in text must have a value, and every value a place
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& label);

@@ -39,7 +39,26 @@ std::string list(const std::vector<double>& values, double unit)
 struct Grid {
     std::string name;
     const std::vector<double>* slews;
-    const std::vector<double>* loads;
+    std::vector<double> loads;
+};
+
+// A three-state output's capacitance with its driver off, the mean of its
+// edges. The load index stays the external load, as signoff's arcs check
+// simulates it, although OpenSTA adds this value to the net's load.
+double own_capacitance(const CellResult& result, const CellPin& pin)
+{
+    auto found = result.capacitance.find(pin.name);
+    if (found == result.capacitance.end())
+        throw Error("cell " + result.cell->name + ": three-state output " + pin.name + " has no measured capacitance");
+    return (found->second.rise + found->second.fall) / 2.0;
+}
+
+// A constraint template: related and constrained transitions on one index,
+// or the related transition alone for pulse widths
+struct ConstraintGrid {
+    std::string name;
+    const std::vector<double>* slews;
+    bool two_dimensional = true;
 };
 
 class Writer {
@@ -68,21 +87,46 @@ private:
     {
         for (const CellResult& result : cells_) {
             const CellDescription& cell = *result.cell;
-            if (grid_of(cell))
+            if (!cell.sequential())
+                continue;
+            std::string size = std::to_string(cell.constraint_slew_index.size());
+            for (bool two_dimensional : {true, false}) {
+                if (constraint_grid_of(cell, two_dimensional))
+                    continue;
+                std::string base = two_dimensional ? "constraint_" + size + "x" + size : "width_" + size;
+                std::string name = base;
+                for (int suffix = 2; named(name); ++suffix)
+                    name = base + "_" + std::to_string(suffix);
+                constraint_grids_.push_back({name, &cell.constraint_slew_index, two_dimensional});
+            }
+        }
+
+        for (const CellResult& result : cells_) {
+            const CellDescription& cell = *result.cell;
+            if (grid_of(result))
                 continue;
             std::string base =
                 "delay_" + std::to_string(cell.slew_index.size()) + "x" + std::to_string(cell.load_index.size());
             std::string name = base;
             for (int suffix = 2; named(name); ++suffix)
                 name = base + "_" + std::to_string(suffix);
-            grids_.push_back({name, &cell.slew_index, &cell.load_index});
+            grids_.push_back({name, &cell.slew_index, cell.load_index});
         }
     }
 
-    const Grid* grid_of(const CellDescription& cell) const
+    const Grid* grid_of(const CellResult& result) const
     {
         for (const Grid& grid : grids_) {
-            if (*grid.slews == cell.slew_index && *grid.loads == cell.load_index)
+            if (*grid.slews == result.cell->slew_index && grid.loads == result.cell->load_index)
+                return &grid;
+        }
+        return nullptr;
+    }
+
+    const ConstraintGrid* constraint_grid_of(const CellDescription& cell, bool two_dimensional) const
+    {
+        for (const ConstraintGrid& grid : constraint_grids_) {
+            if (*grid.slews == cell.constraint_slew_index && grid.two_dimensional == two_dimensional)
                 return &grid;
         }
         return nullptr;
@@ -91,6 +135,10 @@ private:
     bool named(const std::string& name) const
     {
         for (const Grid& grid : grids_) {
+            if (grid.name == name)
+                return true;
+        }
+        for (const ConstraintGrid& grid : constraint_grids_) {
             if (grid.name == name)
                 return true;
         }
@@ -157,8 +205,18 @@ private:
                  << "    variable_1 : input_net_transition;\n"
                  << "    variable_2 : total_output_net_capacitance;\n"
                  << "    index_1 (\"" << list(*grid.slews, time_unit_) << "\");\n"
-                 << "    index_2 (\"" << list(*grid.loads, capacitance_unit_) << "\");\n"
+                 << "    index_2 (\"" << list(grid.loads, capacitance_unit_) << "\");\n"
                  << "  }\n";
+        }
+        for (const ConstraintGrid& grid : constraint_grids_) {
+            out_ << "  lu_table_template (" << grid.name << ") {\n"
+                 << "    variable_1 : related_pin_transition;\n";
+            if (grid.two_dimensional)
+                out_ << "    variable_2 : constrained_pin_transition;\n";
+            out_ << "    index_1 (\"" << list(*grid.slews, time_unit_) << "\");\n";
+            if (grid.two_dimensional)
+                out_ << "    index_2 (\"" << list(*grid.slews, time_unit_) << "\");\n";
+            out_ << "  }\n";
         }
     }
 
@@ -179,6 +237,14 @@ private:
 
         out_ << "  cell (" << cell.name << ") {\n"
              << "    area : " << number(result.area) << ";\n";
+        if (cell.flip_flop) {
+            out_ << "    ff (\"IQ\", \"IQ_N\") {\n"
+                 << "      clocked_on : \"" << cell.flip_flop->clocked_on << "\";\n"
+                 << "      next_state : \"" << cell.flip_flop->next_state << "\";\n";
+            if (!cell.flip_flop->clear.empty())
+                out_ << "      clear : \"!" << cell.flip_flop->clear << "\";\n";
+            out_ << "    }\n";
+        }
         for (const PowerPin& pin : cell.power_pins) {
             out_ << "    pg_pin (" << pin.name << ") {\n"
                  << "      pg_type : " << pin.type << ";\n"
@@ -200,12 +266,57 @@ private:
         out_ << "  }\n";
     }
 
-    // capacitance is the mean of the two edges
     void input_pin(const CellResult& result, const CellPin& pin)
+    {
+        if (pin.clock)
+            out_ << "      clock : true;\n";
+        capacitance(result, pin);
+        for (const ConstraintTable& group : result.constraints) {
+            if (group.pin == pin.name)
+                constraint(*result.cell, group);
+        }
+    }
+
+    void constraint(const CellDescription& cell, const ConstraintTable& group)
+    {
+        bool width = group.timing_type == "min_pulse_width";
+        const ConstraintGrid* grid = constraint_grid_of(cell, !width);
+        if (!grid)
+            throw Error("cell " + cell.name + " has constraints but no constraint index");
+        if (!group.rise_constraint && !group.fall_constraint)
+            throw Error("cell " + cell.name + ": " + group.timing_type + " of " + group.pin + " has no table");
+
+        out_ << "      timing () {\n"
+             << "        related_pin : \"" << group.related_pin << "\";\n";
+        if (!group.related_output_pin.empty())
+            out_ << "        related_output_pin : \"" << group.related_output_pin << "\";\n";
+        out_ << "        timing_type : " << group.timing_type << ";\n";
+        if (group.rise_constraint)
+            constraint_table("rise_constraint", *grid, *group.rise_constraint, cell);
+        if (group.fall_constraint)
+            constraint_table("fall_constraint", *grid, *group.fall_constraint, cell);
+        out_ << "      }\n";
+    }
+
+    // the table's shape must be the template's: one row for a pulse width
+    void constraint_table(const std::string& name, const ConstraintGrid& grid, const Table& values,
+                          const CellDescription& cell)
+    {
+        std::size_t size = grid.slews->size();
+        bool shaped = grid.two_dimensional ? values.size() == size : values.size() == 1;
+        for (const std::vector<double>& row : values)
+            shaped = shaped && row.size() == size;
+        if (!shaped)
+            throw Error("cell " + cell.name + ": a " + name + " table does not fit template " + grid.name);
+        table(name, grid.name, values);
+    }
+
+    // the mean of the two edges; a three-state output's with its driver off
+    void capacitance(const CellResult& result, const CellPin& pin)
     {
         auto found = result.capacitance.find(pin.name);
         if (found == result.capacitance.end())
-            throw Error("cell " + result.cell->name + ": input " + pin.name + " has no measured capacitance");
+            throw Error("cell " + result.cell->name + ": pin " + pin.name + " has no measured capacitance");
         const PinCapacitance& capacitance = found->second;
         out_ << "      capacitance : " << number((capacitance.rise + capacitance.fall) / 2.0 / capacitance_unit_)
              << ";\n"
@@ -216,9 +327,13 @@ private:
     void output_pin(const CellResult& result, const CellPin& pin)
     {
         const CellDescription& cell = *result.cell;
-        const Grid* grid = grid_of(cell);
-        out_ << "      function : \"" << pin.function << "\";\n"
-             << "      max_capacitance : " << number(cell.load_index.back() / capacitance_unit_) << ";\n";
+        const Grid* grid = grid_of(result);
+        out_ << "      function : \"" << pin.function << "\";\n";
+        if (!pin.three_state.empty()) {
+            out_ << "      three_state : \"" << pin.three_state << "\";\n"
+                 << "      capacitance : " << number(own_capacitance(result, pin) / capacitance_unit_) << ";\n";
+        }
+        out_ << "      max_capacitance : " << number(grid->loads.back() / capacitance_unit_) << ";\n";
 
         for (std::size_t index = 0; index < cell.arcs.size(); ++index) {
             const Arc& arc = cell.arcs[index];
@@ -228,7 +343,7 @@ private:
             out_ << "      timing () {\n"
                  << "        related_pin : \"" << arc.related_pin << "\";\n"
                  << "        timing_sense : " << arc.timing_sense << ";\n"
-                 << "        timing_type : combinational;\n";
+                 << "        timing_type : " << arc.timing_type << ";\n";
             table("cell_rise", grid->name, tables.cell_rise);
             table("cell_fall", grid->name, tables.cell_fall);
             table("rise_transition", grid->name, tables.rise_transition);
@@ -237,8 +352,11 @@ private:
         }
     }
 
+    // a table the arc does not have (a clear arc's rise) is empty
     void table(const std::string& name, const std::string& template_name, const Table& values)
     {
+        if (values.empty())
+            return;
         out_ << "        " << name << " (" << template_name << ") {\n"
              << "          values (";
         for (std::size_t i = 0; i < values.size(); ++i) {
@@ -253,6 +371,7 @@ private:
     const LibraryHeader& header_;
     const std::vector<CellResult>& cells_;
     std::vector<Grid> grids_;
+    std::vector<ConstraintGrid> constraint_grids_;
     std::ostringstream out_;
     double time_unit_ = 0.0;
     double capacitance_unit_ = 0.0;

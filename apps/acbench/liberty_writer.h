@@ -1,6 +1,7 @@
 #pragma once
 
 #include "cells.h"
+#include "constraint_search.h"
 #include "liberty/liberty.h"
 #include "tables.h"
 
@@ -15,6 +16,7 @@ struct CellResult {
     double area = 0.0;                           // square microns
     std::map<std::string, PinCapacitance> capacitance;
     std::vector<ArcTables> arcs;                 // in the order of cell->arcs
+    std::vector<ConstraintTable> constraints;    // sequential cells only
 };
 
 struct LibraryHeader {
