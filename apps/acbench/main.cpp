@@ -1,6 +1,7 @@
 #include "bench_nets.h"
 #include "characterise.h"
 #include "characteristics.h"
+#include "constraint_check.h"
 #include "design_writer.h"
 #include "write/ladder.h"
 
@@ -79,6 +80,23 @@ int main(int argc, char** argv)
     design_command->add_option("--seed", design.seed, "seed of the draws")->capture_default_str();
     design_command->add_option("--output", design.output, "folder of the design files")->required();
 
+    ConstraintOptions constraints;
+    CLI::App* constraints_command = app.add_subcommand(
+        "constraints", "search the setup and hold of one flip-flop in ngspice off the grid and compare the Liberty's");
+    constraints_command->add_option("--corner", constraints.corner, "corner in decks/kit.json")->required();
+    constraints_command->add_option("--cell", constraints.cell, "cell, full or short name")->required();
+    constraints_command->add_option("--header", constraints.header, "SPICE header with the models and conditions");
+    constraints_command->add_option("--netlist", constraints.netlists, "netlist file defining the cell");
+    constraints_command->add_option("--liberty", constraints.liberty,
+                                    "Liberty (default: build/lib/CORNER/arrivalcalc_CORNER.lib)");
+    constraints_command->add_option("--runs", constraints.runs, "folder of the workers' run folders")
+        ->capture_default_str();
+    constraints_command->add_option("--cache", constraints.cache, "folder of cached results")->capture_default_str();
+    constraints_command->add_option("--output", constraints.output, "report (default: build/constraints/CORNER/CELL.txt)");
+    constraints_command->add_option("--jobs", constraints.jobs, "ngspice workers")
+        ->capture_default_str()
+        ->check(CLI::PositiveNumber);
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -93,6 +111,9 @@ int main(int argc, char** argv)
 
         if (design_command->parsed())
             write_design(design, std::cout);
+
+        if (constraints_command->parsed())
+            check_constraints(constraints, std::cout, std::cerr);
 
         if (ladder_command->parsed()) {
             for (const std::string& load : loads)

@@ -84,8 +84,6 @@ const Names pin_skipped_groups = {"internal_power"};
 const Names timing_ignored = {
     "related_output_pin", "sdf_cond", "sim_opt", "violation_delay_degrade_pct"};
 
-const Names timing_skipped_groups = {"fall_constraint", "rise_constraint"};
-
 const Names time_variables = {
     "input_net_transition", "related_pin_transition", "constrained_pin_transition"};
 
@@ -504,8 +502,10 @@ private:
                     target = &result.rise_transition;
                 else if (name == "fall_transition")
                     target = &result.fall_transition;
-                else if (timing_skipped_groups.count(name))
-                    continue;
+                else if (name == "rise_constraint")
+                    target = &result.rise_constraint;
+                else if (name == "fall_constraint")
+                    target = &result.fall_constraint;
                 else
                     fail(statement, "unknown group '" + name + "' in timing");
                 if (*target)

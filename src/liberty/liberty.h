@@ -33,6 +33,10 @@ struct TimingArc {
     std::optional<Table> cell_fall;
     std::optional<Table> rise_transition;
     std::optional<Table> fall_transition;
+
+    // by related and constrained pin transition; 1-D for min_pulse_width
+    std::optional<Table> rise_constraint;
+    std::optional<Table> fall_constraint;
     int line = 0;
 };
 

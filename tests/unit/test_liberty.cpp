@@ -277,3 +277,127 @@ TEST(Liberty, KitTypicalLibrary)
     EXPECT_NEAR(arc.cell_rise->values[0][0], 0.0490569e-9, 1e-18);
     EXPECT_NEAR(arc.cell_rise->index_2[6], 0.130015e-12, 1e-21);
 }
+
+namespace {
+
+const std::string flop_library =
+    "library (flops) {\n"                                                       // 1
+    "  delay_model : table_lookup;\n"                                           // 2
+    "  time_unit : \"1ns\";\n"                                                  // 3
+    "  capacitive_load_unit (1, pf);\n"                                         // 4
+    "  lu_table_template (vio_2x3) {\n"                                         // 5
+    "    variable_1 : related_pin_transition;\n"                                // 6
+    "    variable_2 : constrained_pin_transition;\n"                            // 7
+    "    index_1 (\"0.01, 0.5\");\n"                                            // 8
+    "    index_2 (\"0.01, 0.5, 1.5\");\n"                                       // 9
+    "  }\n"                                                                     // 10
+    "  lu_table_template (pulse_2) {\n"                                         // 11
+    "    variable_1 : related_pin_transition;\n"                                // 12
+    "    index_1 (\"0.01, 1.5\");\n"                                            // 13
+    "  }\n"                                                                     // 14
+    "  cell (dff) {\n"                                                          // 15
+    "    ff (IQ, IQN) { clocked_on : \"CLK\"; next_state : \"D\"; }\n"          // 16
+    "    pin (CLK) {\n"                                                         // 17
+    "      direction : input; clock : true; capacitance : 0.002;\n"            // 18
+    "      timing () {\n"                                                       // 19
+    "        related_pin : \"CLK\"; timing_type : min_pulse_width;\n"          // 20
+    "        rise_constraint (pulse_2) { values (\"0.2, 0.4\"); }\n"            // 21
+    "        fall_constraint (pulse_2) { values (\"0.25, 0.45\"); }\n"          // 22
+    "      }\n"                                                                 // 23
+    "    }\n"                                                                   // 24
+    "    pin (D) {\n"                                                           // 25
+    "      direction : input; capacitance : 0.002;\n"                           // 26
+    "      timing () {\n"                                                       // 27
+    "        related_pin : \"CLK\"; timing_type : setup_rising;\n"             // 28
+    "        violation_delay_degrade_pct : 10;\n"                               // 29
+    "        rise_constraint (vio_2x3) {\n"                                     // 30
+    "          values (\"0.05, 0.15, 0.25\", \\\n"                              // 31
+    "                  \"-0.01, 0.09, 0.15\");\n"                               // 32
+    "        }\n"                                                               // 33
+    "        fall_constraint (vio_2x3) {\n"                                     // 34
+    "          index_1 (\"0.02, 0.6\");\n"                                      // 35
+    "          values (\"0.1, 0.3, 0.6\", \"0.0, 0.2, 0.5\");\n"                // 36
+    "        }\n"                                                               // 37
+    "      }\n"                                                                 // 38
+    "      timing () {\n"                                                       // 39
+    "        related_pin : \"CLK\"; timing_type : hold_rising;\n"              // 40
+    "        rise_constraint (vio_2x3) {\n"                                     // 41
+    "          values (\"-0.03, -0.1, -0.2\", \"0.02, -0.05, -0.15\");\n"       // 42
+    "        }\n"                                                               // 43
+    "      }\n"                                                                 // 44
+    "    }\n"                                                                   // 45
+    "    pin (Q) { direction : output; function : \"IQ\"; }\n"                  // 46
+    "  }\n"                                                                     // 47
+    "}\n";                                                                      // 48
+
+liberty::Library read_flops(const std::string& text)
+{
+    return liberty::read_liberty_text(text, "flops.lib");
+}
+
+}  // namespace
+
+TEST(Liberty, ConstraintTablesInBothShapes)
+{
+    liberty::Library library = read_flops(flop_library);
+    const liberty::Cell* cell = library.find_cell("dff");
+    ASSERT_NE(cell, nullptr);
+
+    const liberty::Pin* d = cell->find_pin("D");
+    ASSERT_EQ(d->timing.size(), 2u);
+    const liberty::TimingArc& setup = d->timing[0];
+    EXPECT_EQ(setup.timing_type, "setup_rising");
+    EXPECT_EQ(setup.related_pin, "CLK");
+    EXPECT_FALSE(setup.cell_rise);
+
+    const liberty::Table& rise = *setup.rise_constraint;
+    EXPECT_EQ(rise.line, 30);
+    ASSERT_EQ(rise.variables.size(), 2u);
+    EXPECT_EQ(rise.variables[0], "related_pin_transition");
+    EXPECT_EQ(rise.variables[1], "constrained_pin_transition");
+    EXPECT_DOUBLE_EQ(rise.index_1[1], 0.5e-9);
+    EXPECT_DOUBLE_EQ(rise.index_2[2], 1.5e-9);
+    EXPECT_DOUBLE_EQ(rise.values[0][2], 0.25e-9);
+    EXPECT_DOUBLE_EQ(rise.values[1][0], -0.01e-9);
+
+    const liberty::Table& fall = *setup.fall_constraint;
+    EXPECT_DOUBLE_EQ(fall.index_1[0], 0.02e-9);
+    EXPECT_DOUBLE_EQ(fall.values[1][1], 0.2e-9);
+
+    const liberty::TimingArc& hold = d->timing[1];
+    EXPECT_EQ(hold.timing_type, "hold_rising");
+    EXPECT_DOUBLE_EQ(hold.rise_constraint->values[0][1], -0.1e-9);
+    EXPECT_FALSE(hold.fall_constraint);
+
+    const liberty::TimingArc& pulse = cell->find_pin("CLK")->timing.at(0);
+    EXPECT_EQ(pulse.timing_type, "min_pulse_width");
+    ASSERT_TRUE(pulse.fall_constraint);
+    EXPECT_TRUE(pulse.fall_constraint->index_2.empty());
+    ASSERT_EQ(pulse.fall_constraint->values.size(), 2u);
+    EXPECT_DOUBLE_EQ(pulse.fall_constraint->values[1][0], 0.45e-9);
+    EXPECT_DOUBLE_EQ(pulse.rise_constraint->index_1[1], 1.5e-9);
+}
+
+TEST(Liberty, GarbledConstraintTableNamesFileAndLine)
+{
+    std::string bad_number = replaced(flop_library, "\"-0.01, 0.09, 0.15\"", "\"-0.01, 0.09x, 0.15\"");
+    std::string message = error_of([&] { read_flops(bad_number); });
+    EXPECT_NE(message.find("flops.lib:31:"), std::string::npos) << message;
+
+    std::string short_row = replaced(flop_library, "\"0.0, 0.2, 0.5\"", "\"0.0, 0.2\"");
+    message = error_of([&] { read_flops(short_row); });
+    EXPECT_NE(message.find("flops.lib:36:"), std::string::npos) << message;
+
+    std::string twice = replaced(flop_library, "        fall_constraint (vio_2x3) {",
+                                 "        rise_constraint (vio_2x3) {");
+    message = error_of([&] { read_flops(twice); });
+    EXPECT_NE(message.find("flops.lib:34: second rise_constraint"), std::string::npos) << message;
+
+    std::string unknown_template = replaced(flop_library, "fall_constraint (pulse_2)", "fall_constraint (pulse_9)");
+    message = error_of([&] { read_flops(unknown_template); });
+    EXPECT_NE(message.find("flops.lib:22:"), std::string::npos) << message;
+
+    std::string stray = replaced(flop_library, "index_1 (\"0.02, 0.6\");", "index_1 (\"0.02, 0.6\"); scale : 2;");
+    message = error_of([&] { read_flops(stray); });
+    EXPECT_NE(message.find("flops.lib:35:"), std::string::npos) << message;
+}

@@ -1,0 +1,755 @@
+#include "constraint_check.h"
+
+#include "cache.h"
+#include "kit.h"
+#include "liberty/nldm.h"
+#include "pool.h"
+#include "runner.h"
+#include "util/error.h"
+#include "util/text.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <sstream>
+
+namespace arrivalcalc::bench {
+
+namespace fs = std::filesystem;
+
+const std::vector<SlewPair> check_slews = {{0.1e-9, 0.4e-9}, {1.1e-9, 0.9e-9}};
+
+namespace {
+
+// allowance of a written value
+constexpr double allowance_share = 0.05;
+constexpr double allowance_floor = 2e-12;
+
+// Q counts as at a rail within this share of the supply
+constexpr double rail_tolerance = 0.1;
+
+// RESET_B is held low from 0 and released with a fast edge, and the first
+// clock edge follows after a gap well past any recovery time
+constexpr double reset_release = 0.2e-9;
+constexpr double reset_ramp = 20e-12;
+constexpr double recovery_gap = 1e-9;
+
+// about 100 steps over the faster input ramp, as in the characterisation
+constexpr double steps_per_edge = 100.0;
+
+std::string number(double value)
+{
+    char buffer[48];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+std::string fixed(double value, int digits)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+    return buffer;
+}
+
+std::string pwl(const std::vector<std::pair<double, double>>& points)
+{
+    std::string text = "[";
+    for (const auto& [time, value] : points)
+        text += " " + number(time) + " " + number(value);
+    return text + " ]";
+}
+
+std::string source_for(const std::string& pin)
+{
+    return "v_" + lowercase(pin);
+}
+
+bool is_slew_variable(const std::string& variable, bool related)
+{
+    return variable == (related ? "related_pin_transition" : "constrained_pin_transition");
+}
+
+// share of a straight ramp at which it crosses the input threshold
+double crossing_share(const liberty::Thresholds& thresholds, bool rising)
+{
+    return rising ? thresholds.input_rise : 1.0 - thresholds.input_fall;
+}
+
+// .subckt names of a netlist file and the files it includes
+bool defines_subcircuit(const std::string& path, const std::string& name, int depth)
+{
+    if (depth > 8)
+        throw Error(path + ": includes nest too deep");
+    std::istringstream lines(read_file_text(path));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string keyword, argument;
+        words >> keyword >> argument;
+        keyword = lowercase(keyword);
+        if (keyword == ".subckt" && argument == name)
+            return true;
+        if (keyword == ".include" || keyword == ".inc") {
+            if (argument.size() >= 2 && (argument.front() == '"' || argument.front() == '\''))
+                argument = argument.substr(1, argument.size() - 2);
+            fs::path included(argument);
+            if (included.is_relative())
+                included = fs::path(path).parent_path() / included;
+            if (defines_subcircuit(included.string(), name, depth + 1))
+                return true;
+        }
+    }
+    return false;
+}
+
+const CellDescription& described_cell(const CellSet& cells, const std::string& name)
+{
+    for (const CellDescription& cell : cells.cells) {
+        if (cell.name == name || short_name(cell.name) == name)
+            return cell;
+    }
+    throw Error("no cell " + name + " in the cell description");
+}
+
+// The one group of pin against the clock with this timing_type
+const liberty::TimingArc& constraint_group(const liberty::Cell& cell, const std::string& pin_name,
+                                           const std::string& clock, const std::string& timing_type,
+                                           const std::string& file)
+{
+    const liberty::Pin* pin = cell.find_pin(pin_name);
+    if (!pin)
+        fail_at(file, cell.line, "cell " + cell.name + " has no pin " + pin_name);
+    const liberty::TimingArc* found = nullptr;
+    for (const liberty::TimingArc& arc : pin->timing) {
+        if (arc.related_pin != clock || arc.timing_type != timing_type)
+            continue;
+        if (found)
+            fail_at(file, arc.line, "cell " + cell.name + " has a second " + timing_type + " group of " +
+                                        pin_name + " against " + clock);
+        found = &arc;
+    }
+    if (!found)
+        fail_at(file, pin->line, "cell " + cell.name + " has no " + timing_type + " group of " + pin_name +
+                                     " against " + clock);
+    for (const auto& [table, name] : {std::pair{&found->rise_constraint, "rise_constraint"},
+                                      std::pair{&found->fall_constraint, "fall_constraint"}}) {
+        if (!*table)
+            fail_at(file, found->line, "the " + timing_type + " group of " + cell.name + "/" + pin_name +
+                                           " has no " + name);
+    }
+    return *found;
+}
+
+std::string output_of(const CellDescription& cell)
+{
+    std::vector<std::string> outputs;
+    for (const CellPin& pin : cell.pins) {
+        if (pin.direction == "output")
+            outputs.push_back(pin.name);
+    }
+    if (outputs.size() != 1)
+        throw Error(cell.name + ": the constraint check needs exactly one output pin");
+    return outputs[0];
+}
+
+std::string spiceinit_summary()
+{
+    std::string text = spiceinit_text();
+    while (!text.empty() && text.back() == '\n')
+        text.pop_back();
+    for (std::size_t at = text.find('\n'); at != std::string::npos; at = text.find('\n', at))
+        text.replace(at, 1, "; ");
+    return text;
+}
+
+std::string slew_text(const SlewPair& slews)
+{
+    return "CLK " + fixed(slews.clock * 1e9, 2) + " ns, D " + fixed(slews.data * 1e9, 2) + " ns";
+}
+
+}  // namespace
+
+double written_constraint(const liberty::Table& table, const SlewPair& slews, const std::string& where)
+{
+    if (table.variables.size() != 2 || table.index_2.empty())
+        throw Error(where + ": the table is not two-dimensional");
+
+    bool related_first = is_slew_variable(table.variables[0], true) && is_slew_variable(table.variables[1], false);
+    bool related_second = is_slew_variable(table.variables[1], true) && is_slew_variable(table.variables[0], false);
+    if (!related_first && !related_second)
+        throw Error(where + ": the table is indexed by " + table.variables[0] + " and " + table.variables[1] +
+                    ", not related_pin_transition and constrained_pin_transition");
+
+    double first = related_first ? slews.clock : slews.data;
+    double second = related_first ? slews.data : slews.clock;
+    liberty::Lookup lookup = liberty::lookup(table, first, second);
+    if (lookup.outside)
+        throw Error(where + ": " + slew_text(slews) + " lies outside the table's grid");
+    return lookup.value;
+}
+
+double check_ratio(double written, double simulated)
+{
+    return std::abs(written - simulated) / std::max(allowance_share * std::abs(simulated), allowance_floor);
+}
+
+double worst_signed(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw Error("no values to take the worst of");
+    double worst = values[0];
+    for (double value : values) {
+        if (std::abs(value) > std::abs(worst))
+            worst = value;
+    }
+    return worst;
+}
+
+// Sweep search
+
+SweepSearch::SweepSearch(double low, double high, const SweepSettings& settings)
+    : settings_(settings), low_(low), high_(high)
+{
+    if (!(high > low))
+        throw Error("a sweep needs its high end above its low end");
+    if (settings.count < 2 || settings.step_limit < 1 || !(settings.resolution > 0.0))
+        throw Error("a sweep needs at least 2 trials a step, 1 step and a positive resolution");
+}
+
+std::vector<double> SweepSearch::offsets() const
+{
+    std::vector<double> result;
+    if (!open())
+        return result;
+    int count = settings_.count;
+    for (int i = 0; i < count; ++i) {
+        if (bounded_)
+            result.push_back(low_ + (high_ - low_) * (i + 1) / (count + 1));
+        else
+            result.push_back(low_ + (high_ - low_) * i / (count - 1));
+    }
+    return result;
+}
+
+void SweepSearch::record(const std::vector<bool>& passed)
+{
+    std::vector<double> tried = offsets();
+    if (tried.empty())
+        throw Error("a closed sweep was given results");
+    if (passed.size() != tried.size())
+        throw Error("a sweep step of " + std::to_string(tried.size()) + " trials was given " +
+                    std::to_string(passed.size()) + " results");
+    ++steps_;
+    trials_ += static_cast<int>(tried.size());
+
+    // a refining step knows that its low end fails and its high end passes
+    std::vector<double> points = tried;
+    std::vector<bool> outcomes = passed;
+    if (bounded_) {
+        points.insert(points.begin(), low_);
+        outcomes.insert(outcomes.begin(), false);
+        points.push_back(high_);
+        outcomes.push_back(true);
+    }
+
+    auto first_fail = std::find(outcomes.begin(), outcomes.end(), false);
+    auto first_pass = first_fail == outcomes.end() ? outcomes.end() : std::find(first_fail, outcomes.end(), true);
+    if (first_pass == outcomes.end()) {
+        failure_ = "the sweep from " + fixed(points.front() * 1e12, 3) + " to " + fixed(points.back() * 1e12, 3) +
+                   " ps shows no fail followed by a pass";
+        return;
+    }
+    std::size_t index = first_pass - outcomes.begin();
+    low_ = points[index - 1];
+    high_ = points[index];
+    bounded_ = true;
+
+    if (high_ - low_ < settings_.resolution) {
+        value_ = high_;
+        return;
+    }
+    if (steps_ >= settings_.step_limit)
+        failure_ = "the interval is still " + fixed((high_ - low_) * 1e12, 3) + " ps after " +
+                   std::to_string(steps_) + " steps";
+}
+
+// Trials
+
+std::string trial_name(const std::string& quantity, std::size_t trial)
+{
+    return quantity + "_" + std::to_string(trial);
+}
+
+TrialOutcome read_trial(const std::map<std::string, double>& values, std::size_t trial, const std::string& deck)
+{
+    auto value = [&](const std::string& quantity) {
+        std::string name = trial_name(quantity, trial);
+        auto found = values.find(name);
+        if (found == values.end())
+            throw Error("deck " + deck + ": no result " + name);
+        if (!std::isfinite(found->second))
+            throw Error("deck " + deck + ": " + name + " is not a finite number");
+        return found->second;
+    };
+
+    TrialOutcome outcome;
+    outcome.start = value("q_start");
+    outcome.end = value("q_end");
+    double crossed = value("crossed");
+    if (crossed != 0.0 && crossed != 1.0)
+        throw Error("deck " + deck + ": " + trial_name("crossed", trial) + " is " + number(crossed) +
+                    ", not 0 or 1");
+    outcome.crossed = crossed == 1.0;
+    outcome.delay = value("delay");
+    return outcome;
+}
+
+void check_start(const TrialOutcome& outcome, bool rising_output, double vdd, const std::string& where)
+{
+    double rail = rising_output ? 0.0 : vdd;
+    if (std::abs(outcome.start - rail) > rail_tolerance * vdd)
+        throw Error(where + ": Q is at " + number(outcome.start) + " V when the clock edge under test starts, not at " +
+                    number(rail) + " V, so the trial did not reach its known state");
+}
+
+bool trial_passes(const TrialOutcome& outcome, bool rising_output, double reference, double degrade, double vdd)
+{
+    double rail = rising_output ? vdd : 0.0;
+    return outcome.crossed && outcome.delay <= (1.0 + degrade) * reference &&
+           std::abs(outcome.end - rail) <= rail_tolerance * vdd;
+}
+
+std::pair<double, double> first_bracket(const SlewPair& slews, const liberty::Thresholds& thresholds)
+{
+    double clock = ramp_time(slews.clock, thresholds, true);
+    double data = std::max(ramp_time(slews.data, thresholds, true), ramp_time(slews.data, thresholds, false));
+    double half = 0.5 * (clock + data);
+    return {-half - 0.5e-9, half + 1e-9};
+}
+
+// The first clock edge captures the opposite of the level under test, the
+// clock falls and the edge under test comes once both D's changes and the
+// bracket fit before it, each with the cell's settling time to spare
+TrialWaves trial_waves(const Trial& trial, const CheckSetup& setup)
+{
+    const liberty::Thresholds& thresholds = setup.thresholds;
+    const SlewPair& slews = setup.slews.at(trial.pair);
+    double vdd = setup.vdd;
+    double settle = setup.settle;
+
+    double clock_up = ramp_time(slews.clock, thresholds, true);
+    double clock_down = ramp_time(slews.clock, thresholds, false);
+    double data_up = ramp_time(slews.data, thresholds, true);
+    double data_down = ramp_time(slews.data, thresholds, false);
+    double data_longest = std::max(data_up, data_down);
+    auto data_ramp = [&](bool rising) { return rising ? data_up : data_down; };
+
+    // clock edges
+    double first_edge = reset_release + reset_ramp + recovery_gap;
+    double clock_fall = first_edge + clock_up + settle;
+    double earliest = clock_fall;
+    double middle = clock_fall + clock_down + settle + clock_up * thresholds.input_rise;
+    if (trial.kind == CheckKind::setup)
+        middle = std::max(middle, earliest + data_longest + trial.high);
+    else if (trial.kind == CheckKind::hold)
+        middle = std::max(middle, earliest + data_longest + settle + data_longest - trial.low);
+    else
+        middle = std::max(middle, earliest + data_longest + 2.0 * settle);
+
+    TrialWaves waves;
+    waves.clock_middle = middle;
+    waves.edge_start = middle - clock_up * thresholds.input_rise;
+    waves.end = middle + clock_up * (1.0 - thresholds.input_rise) + settle;
+    waves.step = (std::min({clock_up, data_up, data_down}) + edge_floor) / steps_per_edge;
+    waves.clock = {{0.0, 0.0},
+                   {first_edge, 0.0},
+                   {first_edge + clock_up, vdd},
+                   {clock_fall, vdd},
+                   {clock_fall + clock_down, 0.0},
+                   {waves.edge_start, 0.0},
+                   {waves.edge_start + clock_up, vdd}};
+
+    // data
+    bool rising = trial.data_rising;
+    double level = rising ? vdd : 0.0;
+    double other = rising ? 0.0 : vdd;
+    double under_test = data_ramp(rising);
+    double share = crossing_share(thresholds, rising);
+    if (trial.kind == CheckKind::setup) {
+        double start = middle - trial.offset - under_test * share;
+        if (start < earliest)
+            throw Error("setup offset " + number(trial.offset) + " s lies beyond its bracket");
+        waves.data = {{0.0, other}, {start, other}, {start + under_test, level}};
+    } else if (trial.kind == CheckKind::hold) {
+        double captured_end = earliest + data_ramp(!rising);
+        double start = middle + trial.offset - under_test * share;
+        if (start < captured_end + settle)
+            throw Error("hold offset " + number(trial.offset) + " s lies beyond its bracket");
+        waves.data = {{0.0, level}, {earliest, level}, {captured_end, other}, {start, other}, {start + under_test, level}};
+    } else {
+        waves.data = {{0.0, other}, {earliest, other}, {earliest + under_test, level}};
+    }
+    return waves;
+}
+
+Deck check_deck(const std::string& template_text, const CheckSetup& setup, const std::vector<Trial>& trials,
+                int step)
+{
+    const CellDescription& cell = *setup.cell;
+    const liberty::Thresholds& thresholds = setup.thresholds;
+    double vdd = setup.vdd;
+    std::string output = "v(" + setup.output_pin + ")";
+
+    Deck deck;
+    deck.name = "constraints." + short_name(cell.name) + ".step" + std::to_string(step);
+
+    // supplies and inputs
+    std::vector<std::string> supplies;
+    for (const PowerPin& pin : cell.power_pins)
+        supplies.push_back(source_for(pin.name) + " " + pin.name + " 0 " + number(pin.high() ? vdd : 0.0));
+    std::vector<std::string> sources = {source_for(setup.clock_pin) + " " + setup.clock_pin + " 0 pwl(0 0 1e-9 0)",
+                                        source_for(setup.data_pin) + " " + setup.data_pin + " 0 pwl(0 0 1e-9 0)"};
+    if (!setup.clear_pin.empty())
+        sources.push_back(source_for(setup.clear_pin) + " " + setup.clear_pin + " 0 pwl(0 0 " +
+                          number(reset_release) + " 0 " + number(reset_release + reset_ramp) + " " + number(vdd) + ")");
+    for (const CellPin& pin : cell.pins) {
+        bool driven = pin.name == setup.clock_pin || pin.name == setup.data_pin || pin.name == setup.clear_pin;
+        if (pin.direction == "input" && !driven)
+            throw Error(cell.name + ": the constraint check gives input " + pin.name + " no level");
+    }
+
+    std::string blocks;
+    for (std::size_t k = 0; k < trials.size(); ++k) {
+        const Trial& trial = trials[k];
+        TrialWaves waves = trial_waves(trial, setup);
+        bool rising_output = trial.rising_output();
+        double level = (rising_output ? thresholds.output_rise : thresholds.output_fall) * vdd;
+        std::string middle = number(waves.clock_middle);
+        std::string end = number(waves.end);
+        auto name = [&](const std::string& quantity) { return trial_name(quantity, k); };
+
+        std::string title = trial.kind == CheckKind::setup  ? "setup"
+                            : trial.kind == CheckKind::hold ? "hold"
+                                                            : "reference";
+        title += std::string(", D ") + (trial.data_rising ? "rising" : "falling") + ", " +
+                 slew_text(setup.slews.at(trial.pair));
+        if (trial.kind != CheckKind::reference)
+            title += ", offset " + fixed(trial.offset * 1e12, 4) + " ps";
+
+        blocks += "\n* trial " + std::to_string(k) + ": " + title + "\n";
+        blocks += "alter @" + source_for(setup.clock_pin) + "[pwl] = " + pwl(waves.clock) + "\n";
+        blocks += "alter @" + source_for(setup.data_pin) + "[pwl] = " + pwl(waves.data) + "\n";
+        blocks += "tran " + number(waves.step) + " " + number(waves.end + waves.step) + " 0 " + number(waves.step) + "\n";
+        blocks += "meas tran " + name("q_start") + " find " + output + " at=" + number(waves.edge_start) + "\n";
+        blocks += "meas tran " + name("q_end") + " find " + output + " at=" + end + "\n";
+        blocks += "meas tran " + name("q_top") + " max " + output + " from=" + middle + " to=" + end + "\n";
+        blocks += "meas tran " + name("q_bottom") + " min " + output + " from=" + middle + " to=" + end + "\n";
+        blocks += "let " + name("crossed") + " = 0\n";
+        blocks += "let " + name("delay") + " = 0\n";
+        blocks += "if " + name("q_top") + " > " + number(level) + "\n";
+        blocks += "  if " + name("q_bottom") + " < " + number(level) + "\n";
+        blocks += "    meas tran " + name("q_cross") + " when " + output + "=" + number(level) + " cross=last from=" +
+                  middle + " to=" + end + "\n";
+        blocks += "    let " + name("crossed") + " = 1\n";
+        blocks += "    let " + name("delay") + " = " + name("q_cross") + " - " + middle + "\n";
+        blocks += "  end\nend\n";
+        for (const char* quantity : {"q_start", "q_end", "crossed", "delay"}) {
+            blocks += "print " + name(quantity) + "\n";
+            deck.expected.push_back(name(quantity));
+        }
+        blocks += "destroy all\n";
+    }
+
+    std::vector<std::string> netlist_lines;
+    for (const std::string& netlist : setup.netlists)
+        netlist_lines.push_back(".include \"" + netlist + "\"");
+
+    std::map<std::string, std::string> values = {
+        {"CELL", cell.name},
+        {"STEP", std::to_string(step)},
+        {"TRIAL_COUNT", std::to_string(trials.size())},
+        {"SPICEINIT", "run with a .spiceinit of: " + spiceinit_summary()},
+        {"HEADER", setup.header},
+        {"NETLISTS", join_words(netlist_lines, "\n")},
+        {"SUPPLIES", join_words(supplies, "\n")},
+        {"SOURCES", join_words(sources, "\n")},
+        {"PORTS", join_words(cell.ports, " ")},
+        {"OUTPUT_PIN", setup.output_pin},
+        {"LOAD", number(setup.load)},
+        {"SAVED", "v(" + setup.clock_pin + ") v(" + setup.data_pin + ") " + output},
+        {"TRIALS", blocks},
+    };
+    deck.text = fill_template(template_text, values, "decks/constraint_check.spice");
+    return deck;
+}
+
+// Figures
+
+std::string check_figures(const std::vector<CheckRow>& rows)
+{
+    if (rows.empty())
+        throw Error("no constraint rows to report");
+
+    std::string text;
+    double ratio = 0.0;
+    for (const char* group : {"setup", "hold"}) {
+        for (const char* edge : {"rise", "fall"}) {
+            std::vector<double> percents, picoseconds;
+            for (const CheckRow& row : rows) {
+                if (row.group != group || row.edge != edge)
+                    continue;
+                double error = row.written - row.simulated;
+                percents.push_back(100.0 * error / std::max(std::abs(row.simulated), 1e-15));
+                picoseconds.push_back(error * 1e12);
+            }
+            if (percents.empty())
+                throw Error(std::string("no ") + group + " " + edge + " rows to report");
+            std::string prefix = std::string(group) + "_" + edge + "_error";
+            text += prefix + "_pct = " + fixed(worst_signed(percents), 3) + "\n";
+            text += prefix + "_ps = " + fixed(worst_signed(picoseconds), 3) + "\n";
+        }
+    }
+    for (const CheckRow& row : rows)
+        ratio = std::max(ratio, check_ratio(row.written, row.simulated));
+    text += "setup_hold_ratio = " + fixed(ratio, 4) + "\n";
+    return text;
+}
+
+// The command
+
+namespace {
+
+struct Search {
+    std::string group;
+    bool data_rising = true;
+    std::size_t pair = 0;
+    double written = 0.0;
+    double low = 0.0;
+    double high = 0.0;
+    SweepSearch sweep;
+};
+
+std::string report_text(const ConstraintOptions& options, const std::string& liberty_path, const CheckSetup& setup,
+                        const std::vector<Search>& searches, const std::vector<RunResult>& sessions,
+                        const std::vector<std::vector<double>>& references, const SweepSettings& settings)
+{
+    std::size_t hits = 0;
+    double run_now = 0.0;
+    double in_all = 0.0;
+    for (const RunResult& result : sessions) {
+        hits += result.cached ? 1 : 0;
+        run_now += result.cached ? 0.0 : result.cpu_seconds;
+        in_all += result.cpu_seconds;
+    }
+
+    std::string text = "acbench constraints --corner " + options.corner + " --cell " + setup.cell->name + "\n\n";
+    text += "Liberty: " + liberty_path + "\n";
+    std::string models = setup.header;
+    std::replace(models.begin(), models.end(), '\n', ' ');
+    text += "models: " + models + "\n";
+    for (const std::string& netlist : setup.netlists)
+        text += "netlist: " + netlist + "\n";
+    text += "ngspice sessions: " + std::to_string(sessions.size()) + ", " + std::to_string(hits) +
+            " of them from the cache\n";
+    text += "ngspice CPU seconds: " + fixed(run_now, 1) + " in this run, " + fixed(in_all, 1) +
+            " with each cached session at the cost of the run that made it\n";
+    text += "sweep: " + std::to_string(settings.count) + " trials a step, at most " +
+            std::to_string(settings.step_limit) + " steps, done under " + fixed(settings.resolution * 1e12, 2) +
+            " ps\n\n";
+
+    char line[256];
+    std::snprintf(line, sizeof line, "%-6s %-5s %7s %7s %11s %13s %10s %9s %7s %6s %7s\n", "group", "edge", "CLK_ns",
+                  "D_ns", "written_ps", "simulated_ps", "error_ps", "error_%", "ratio", "steps", "trials");
+    text += line;
+    std::string failures;
+    for (const Search& search : searches) {
+        const SlewPair& slews = setup.slews[search.pair];
+        std::string edge = search.data_rising ? "rise" : "fall";
+        if (const std::optional<double>& value = search.sweep.value()) {
+            double error = search.written - *value;
+            std::snprintf(line, sizeof line, "%-6s %-5s %7.2f %7.2f %11.3f %13.3f %10.3f %9.3f %7.4f %6d %7d\n",
+                          search.group.c_str(), edge.c_str(), slews.clock * 1e9, slews.data * 1e9,
+                          search.written * 1e12, *value * 1e12, error * 1e12,
+                          100.0 * error / std::max(std::abs(*value), 1e-15), check_ratio(search.written, *value),
+                          search.sweep.steps(), search.sweep.trials());
+        } else {
+            std::snprintf(line, sizeof line, "%-6s %-5s %7.2f %7.2f %11.3f %13s %10s %9s %7s %6d %7d\n",
+                          search.group.c_str(), edge.c_str(), slews.clock * 1e9, slews.data * 1e9,
+                          search.written * 1e12, "failed", "-", "-", "-", search.sweep.steps(),
+                          search.sweep.trials());
+            failures += search.group + " " + edge + " at " + slew_text(slews) + ": " +
+                        (search.sweep.failure().empty() ? "not finished" : search.sweep.failure()) + "\n";
+        }
+        text += line;
+    }
+
+    text += "\nreference CLK to Q delay of the last session (ps):\n";
+    for (std::size_t pair = 0; pair < references.size(); ++pair)
+        text += "  " + slew_text(setup.slews[pair]) + ": Q rising " + fixed(references[pair][1] * 1e12, 3) +
+                ", Q falling " + fixed(references[pair][0] * 1e12, 3) + "\n";
+    if (!failures.empty())
+        text += "\nfailed searches:\n" + failures;
+    return text;
+}
+
+}  // namespace
+
+void check_constraints(const ConstraintOptions& options, std::ostream& out, std::ostream& progress)
+{
+    fs::path decks_folder(options.decks);
+
+    // descriptions
+    CellSet cells = read_cells((decks_folder / "cells.json").string());
+    const CellDescription& cell = described_cell(cells, options.cell);
+    if (!cell.flip_flop)
+        throw Error(cell.name + " has no ff group in the cell description, so it has no setup or hold to check");
+    const FlipFlop& flip_flop = *cell.flip_flop;
+
+    std::string liberty_path = options.liberty.empty()
+                                   ? "build/lib/" + options.corner + "/arrivalcalc_" + options.corner + ".lib"
+                                   : options.liberty;
+    liberty::Library library = liberty::read_liberty(liberty_path);
+    const liberty::Cell* written_cell = library.find_cell(cell.name);
+    if (!written_cell)
+        throw Error(liberty_path + ": no cell " + cell.name);
+    if (!(library.nominal_voltage > 0.0))
+        throw Error(liberty_path + ": nom_voltage is not positive");
+    std::string template_text = read_file_text((decks_folder / "constraint_check.spice").string());
+
+    // setup shared by the trials
+    CheckSetup setup;
+    setup.cell = &cell;
+    setup.clock_pin = flip_flop.clocked_on;
+    setup.data_pin = flip_flop.next_state;
+    setup.clear_pin = flip_flop.clear;
+    setup.output_pin = output_of(cell);
+    setup.slews = check_slews;
+    setup.vdd = library.nominal_voltage;
+    setup.thresholds = library.thresholds;
+    setup.load = cells.constraints.load;
+    setup.settle = cell.settle_margin + settle_time_constants * cell.output_resistance * setup.load;
+    if (!options.header.empty()) {
+        setup.header = ".include \"" + fs::absolute(options.header).lexically_normal().string() + "\"";
+    } else {
+        Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
+        setup.header = ".lib \"" + kit.models + "\" " + kit.models_section + "\n.temp " +
+                       number(library.nominal_temperature);
+    }
+    bool defined = false;
+    for (const std::string& netlist : options.netlists) {
+        defined = defined || defines_subcircuit(netlist, cell.name, 0);
+        setup.netlists.push_back(fs::absolute(netlist).lexically_normal().string());
+    }
+    if (!defined) {
+        fs::path netlist = fs::path(options.netlist_folder) / (cell.name + ".spice");
+        if (!fs::exists(netlist))
+            throw Error("no netlist " + netlist.string() + " for cell " + cell.name);
+        setup.netlists.push_back(fs::absolute(netlist).lexically_normal().string());
+    }
+
+    // eight searches from the written tables
+    SweepSettings settings;
+    settings.resolution = cells.constraints.resolution;
+    std::vector<Search> searches;
+    for (const char* group : {"setup", "hold"}) {
+        std::string timing_type = std::string(group) + "_rising";
+        const liberty::TimingArc& arc =
+            constraint_group(*written_cell, setup.data_pin, setup.clock_pin, timing_type, liberty_path);
+        for (bool rising : {true, false}) {
+            const liberty::Table& table = rising ? *arc.rise_constraint : *arc.fall_constraint;
+            std::string where = liberty_path + ":" + std::to_string(table.line);
+            for (std::size_t pair = 0; pair < setup.slews.size(); ++pair) {
+                auto [low, high] = first_bracket(setup.slews[pair], setup.thresholds);
+                searches.push_back({group, rising, pair, written_constraint(table, setup.slews[pair], where), low,
+                                    high, SweepSearch(low, high, settings)});
+            }
+        }
+    }
+
+    // steps in lockstep, one session each
+    Cache cache(options.cache);
+    std::vector<RunResult> sessions;
+    std::vector<std::vector<double>> references(setup.slews.size(), std::vector<double>(2, 0.0));
+    for (int step = 1;; ++step) {
+        std::vector<Trial> trials;
+        for (std::size_t pair = 0; pair < setup.slews.size(); ++pair) {
+            for (bool rising : {false, true})
+                trials.push_back({CheckKind::reference, rising, pair, 0.0, 0.0, 0.0});
+        }
+        std::size_t reference_count = trials.size();
+        std::vector<std::pair<std::size_t, std::size_t>> spans(searches.size(), {0, 0});
+        for (std::size_t index = 0; index < searches.size(); ++index) {
+            const Search& search = searches[index];
+            std::size_t first = trials.size();
+            CheckKind kind = search.group == "setup" ? CheckKind::setup : CheckKind::hold;
+            for (double offset : search.sweep.offsets())
+                trials.push_back({kind, search.data_rising, search.pair, offset, search.low, search.high});
+            spans[index] = {first, trials.size()};
+        }
+        if (trials.size() == reference_count)
+            break;
+
+        Deck deck = check_deck(template_text, setup, trials, step);
+        progress << "acbench: " << cell.name << " step " << step << ": " << trials.size() - reference_count
+                 << " trials and " << reference_count << " references" << std::endl;
+        RunResult result = run_pool({deck}, cache, options.jobs, options.runs, progress).at(0);
+        sessions.push_back(result);
+
+        std::vector<TrialOutcome> outcomes;
+        for (std::size_t k = 0; k < trials.size(); ++k) {
+            outcomes.push_back(read_trial(result.values, k, deck.name));
+            check_start(outcomes[k], trials[k].rising_output(), setup.vdd,
+                        "deck " + deck.name + ", trial " + std::to_string(k));
+        }
+        for (std::size_t k = 0; k < reference_count; ++k) {
+            const Trial& trial = trials[k];
+            const TrialOutcome& outcome = outcomes[k];
+            double rail = trial.rising_output() ? setup.vdd : 0.0;
+            if (!outcome.crossed || !(outcome.delay > 0.0) || std::abs(outcome.end - rail) > rail_tolerance * setup.vdd)
+                throw Error("deck " + deck.name + ": reference trial " + std::to_string(k) +
+                            " did not switch Q to its new rail");
+            references[trial.pair][trial.rising_output() ? 1 : 0] = outcome.delay;
+        }
+        for (std::size_t index = 0; index < searches.size(); ++index) {
+            auto [first, last] = spans[index];
+            if (first == last)
+                continue;
+            std::vector<bool> passed;
+            for (std::size_t k = first; k < last; ++k) {
+                bool rising_output = trials[k].rising_output();
+                double reference = references[trials[k].pair][rising_output ? 1 : 0];
+                passed.push_back(trial_passes(outcomes[k], rising_output, reference, cells.constraints.degrade,
+                                              setup.vdd));
+            }
+            searches[index].sweep.record(passed);
+        }
+    }
+
+    // report and figures
+    std::string report_path = options.output.empty()
+                                  ? "build/constraints/" + options.corner + "/" + cell.name + ".txt"
+                                  : options.output;
+    if (fs::path(report_path).has_parent_path())
+        fs::create_directories(fs::path(report_path).parent_path());
+    write_file(report_path, report_text(options, fs::absolute(liberty_path).lexically_normal().string(), setup,
+                                        searches, sessions, references, settings));
+    progress << "acbench: wrote " << report_path << std::endl;
+
+    std::vector<CheckRow> rows;
+    std::string failures;
+    for (const Search& search : searches) {
+        std::string label = search.group + " " + (search.data_rising ? "rise" : "fall") + " at " +
+                            slew_text(setup.slews[search.pair]);
+        if (!search.sweep.value())
+            failures += (failures.empty() ? "" : "\n") + cell.name + ": the " + label + " search failed: " +
+                        search.sweep.failure();
+        else
+            rows.push_back({search.group, search.data_rising ? "rise" : "fall", setup.slews[search.pair],
+                            search.written, *search.sweep.value()});
+    }
+    if (!failures.empty())
+        throw Error(failures);
+    out << check_figures(rows);
+}
+
+}  // namespace arrivalcalc::bench
