@@ -119,16 +119,21 @@ proc check_levels {where instance related sides} {
 }
 
 # Of the arcs from the related pin, case analysis marks the ones whose sense
-# disagrees with the function as disabled by constant. One must remain.
+# disagrees with the function as disabled by constant. One must remain. A
+# flip-flop's clock to output arc has no function sense, and is taken as it is.
 proc sensitised_edge {where from to} {
     set chosen {}
     set seen {}
     foreach edge [get_timing_edges -from $from -to $to] {
         set sense [get_property $edge sense]
         set function_sense [$edge sim_timing_sense]
-        lappend seen "$sense (function $function_sense, disabled [$edge is_disabled_constant])"
-        if {![$edge is_disabled_constant] && $sense eq $function_sense
-            && $sense in {positive_unate negative_unate}} {
+        set role [$edge role]
+        lappend seen "$sense (function $function_sense, $role, disabled [$edge is_disabled_constant])"
+        if {[$edge is_disabled_constant]} {
+            continue
+        }
+        if {$role eq "Reg Clk to Q"
+            || ($sense eq $function_sense && $sense in {positive_unate negative_unate})} {
             lappend chosen $edge
         }
     }
@@ -152,15 +157,22 @@ proc other_edges {instance chosen to} {
     return $others
 }
 
-# Delay and driver slew of one arc, from report_dcalc
-proc dcalc_figures {where instance related output sense edge} {
+# Delay and driver slew of one arc, from report_dcalc. The input edge is the
+# one that the arc's own timing arc into this output edge starts from.
+proc dcalc_figures {where instance related output chosen edge} {
     set symbols {rise ^ fall v}
     set output_symbol [dict get $symbols $edge]
-    if {$sense eq "negative_unate"} {
-        set input_symbol [dict get $symbols [expr {$edge eq "rise" ? "fall" : "rise"}]]
-    } else {
-        set input_symbol $output_symbol
+    set sense [get_property $chosen sense]
+    set input_symbols {}
+    foreach arc [$chosen timing_arcs] {
+        if {[$arc to_edge] eq $output_symbol} {
+            lappend input_symbols [$arc from_edge]
+        }
     }
+    if {[llength $input_symbols] != 1} {
+        fail "$where: [llength $input_symbols] input edges launch the $edge edge, not one"
+    }
+    set input_symbol [lindex $input_symbols 0]
 
     set report [capture [list report_dcalc -from $instance/$related -to $instance/$output -max -digits 7]]
     set sections {}
@@ -199,7 +211,8 @@ proc dcalc_figures {where instance related output sense edge} {
 proc case_figures {where instance related output} {
     set from [one_pin $where $instance/$related]
     set to [one_pin $where $instance/$output]
-    if {[get_property $from direction] ne "input" || [get_property $to direction] ne "output"} {
+    # a three-state output reads as tristate
+    if {[get_property $from direction] ne "input" || [get_property $to direction] ni {output tristate}} {
         fail "$where: $instance/$related -> $instance/$output is not an input to an output"
     }
 
@@ -215,7 +228,6 @@ proc case_figures {where instance related output} {
     set loads [lsort -dictionary $loads]
 
     set chosen [sensitised_edge $where $from $to]
-    set sense [get_property $chosen sense]
     set others [other_edges $instance $chosen $to]
     if {$others ne {}} {
         run_clean [list set_disable_timing $others]
@@ -230,10 +242,10 @@ proc case_figures {where instance related output} {
         set slew [number [get_property $to slew_max_$edge] "$where $edge driver slew"]
 
         # A guard that the graph's values came from this arc alone
-        lassign [dcalc_figures $where $instance $related $output $sense $edge] report_delay report_slew
+        lassign [dcalc_figures $where $instance $related $output $chosen $edge] report_delay report_slew
         if {abs($report_delay - $delay) > 1e-6 || abs($report_slew - $slew) > 1e-6} {
             fail "$where: $edge delay $delay and slew $slew differ from report_dcalc's\
-                  $report_delay and $report_slew for the $sense arc"
+                  $report_delay and $report_slew for the [get_property $chosen sense] arc"
         }
         lappend figures $edge driver_delay - $delay $edge driver_slew - $slew
 

@@ -1,5 +1,6 @@
 #include "bench_nets.h"
 
+#include "bench_sequential.h"
 #include "cache.h"
 #include "claimed.h"
 #include "deck.h"
@@ -44,6 +45,9 @@ const char* const edges[] = {"rise", "fall"};
 
 // first input ramp's start
 constexpr double ramp_start = 100e-12;
+
+// bears on no delay or slew
+constexpr double clock_period = 10e-9;
 
 // A settled node lies within this share of the supply of its rail
 constexpr double settle_tolerance = 0.01;
@@ -200,16 +204,34 @@ std::string design_verilog(const DeckPlan& plan, const std::string& receiver)
     return text;
 }
 
-// Each net's driver inputs take that net's input slew
+// Each net's driver inputs take that net's input slew. A flip-flop's clock
+// ports carry one propagated clock, because OpenSTA times a clocked arc only
+// from a clock, and its other inputs take the deck's control slew.
 std::string design_constraints(const DeckPlan& plan, double time_unit)
 {
+    const CellDescription& cell = *plan.driver;
+    bool clocked = std::any_of(plan.cases.begin(), plan.cases.end(),
+                               [&](const Case& entry) { return clocked_arc(cell.arcs[entry.arc]); });
+    std::string clock_pin = clocked ? cell.flip_flop->clocked_on : "";
+
     std::string text = "# Written by acbench nets\n";
+    std::vector<std::string> clock_ports;
+    std::string transitions;
     for (std::size_t k = 0; k < plan.networks.size(); ++k) {
-        for (const std::string& pin : input_pins(*plan.driver))
-            text += "set_input_transition " + number(plan.points[k].input_slew / time_unit) + " [get_ports " +
-                    instance_name(k) + "_" + pin + "]\n";
+        for (const std::string& pin : input_pins(cell)) {
+            std::string port = instance_name(k) + "_" + pin;
+            double slew = clocked && pin != clock_pin ? control_slew : plan.points[k].input_slew;
+            transitions += "set_input_transition " + number(slew / time_unit) + " [get_ports " + port + "]\n";
+            if (pin == clock_pin)
+                clock_ports.push_back(port);
+        }
     }
-    return text;
+    if (clocked) {
+        text += "create_clock -name bench_clock -period " + number(clock_period / time_unit) + " [get_ports {" +
+                join_words(clock_ports, " ") + "}]\n";
+        text += "set_propagated_clock [get_clocks bench_clock]\n";
+    }
+    return text + transitions;
 }
 
 // OpenSTA's cases: index instance related_pin output_pin {side levels}
@@ -318,20 +340,32 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
         ramps_up.push_back(ramp_time(point.input_slew, thresholds, true));
         ramps_down.push_back(ramp_time(point.input_slew, thresholds, false));
     }
-    double hold = ramp_start + *std::max_element(ramps_up.begin(), ramps_up.end()) + plan.settle;
-    double end = hold + *std::max_element(ramps_down.begin(), ramps_down.end()) + plan.settle;
+    double slowest_up = *std::max_element(ramps_up.begin(), ramps_up.end());
+    double slowest_down = *std::max_element(ramps_down.begin(), ramps_down.end());
+    double hold = ramp_start + slowest_up + plan.settle;
+    double end = hold + slowest_down + plan.settle;
+    double control = std::max(ramp_time(control_slew, thresholds, true), ramp_time(control_slew, thresholds, false));
+    ClockedTimes clock_times = clocked_times(ramp_start, control, slowest_up, slowest_down, plan.settle);
 
     std::string cases;
     for (std::size_t c = 0; c < plan.cases.size(); ++c) {
         const Arc& arc = cell.arcs[plan.cases[c].arc];
+        bool clocked = clocked_arc(arc);
         bool positive = arc.timing_sense == "positive_unate";
         cases += "\n* case " + std::to_string(c) + ": " + arc.related_pin + " to " + arc.output_pin + ", " +
-                 (plan.cases[c].side.empty() ? std::string("no side inputs")
-                                             : "side inputs " + side_text(plan.cases[c].side)) +
+                 (clocked ? std::string("clocked from reset")
+                  : plan.cases[c].side.empty() ? std::string("no side inputs")
+                                               : "side inputs " + side_text(plan.cases[c].side)) +
                  "\n";
         for (std::size_t k = 0; k < plan.networks.size(); ++k) {
             for (const std::string& pin : input_pins(cell)) {
                 std::string source = input_source(k, pin);
+                if (clocked) {
+                    cases += "alter @" + source + "[pwl] = " +
+                             pwl(clocked_source(cell, pin, clock_times, control, ramps_up[k], ramps_down[k], vdd)) +
+                             "\n";
+                    continue;
+                }
                 if (pin == arc.related_pin) {
                     cases += "alter @" + source + "[pwl] = " +
                              pwl({{0, 0}, {ramp_start, 0}, {ramp_start + ramps_up[k], vdd}, {hold, vdd},
@@ -346,7 +380,18 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
                 cases += "alter @" + source + "[pwl] = " + pwl({{0, level}, {1, level}}) + "\n";
             }
         }
-        cases += "tran " + number(plan.max_step) + " " + number(end + 2.0 * plan.max_step) + " 0 " +
+
+        // A clocked case counts each output edge's crossings only after its
+        // own clock window opens, past the reset release for the rise.
+        double first_settled = clocked ? clock_times.first_hold : hold;
+        double second_settled = clocked ? clock_times.second_hold : end;
+        double run_end = clocked ? clock_times.end : end;
+        auto window = [&](bool rising) {
+            if (!clocked)
+                return std::string();
+            return " td=" + number(rising ? clock_times.release : clock_times.data_fall);
+        };
+        cases += "tran " + number(plan.max_step) + " " + number(run_end + 2.0 * plan.max_step) + " 0 " +
                  number(plan.max_step) + "\n";
 
         std::vector<std::string> names;
@@ -355,12 +400,13 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
             for (const char* edge_name : edges) {
                 std::string edge = edge_name;
                 bool rising = edge == "rise";
-                bool input_rising = rising == positive;
+                bool input_rising = clocked || rising == positive;
                 double middle = (rising ? thresholds.output_rise : thresholds.output_fall) * vdd;
                 double input_level = (input_rising ? thresholds.input_rise : thresholds.input_fall) * vdd;
                 double lower = (rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) * vdd;
                 double upper = (rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) * vdd;
-                std::string cross = rising ? " rise=1" : " fall=1";
+                std::string cross = window(rising) + (rising ? " rise=1" : " fall=1");
+                std::string input_cross = window(rising) + (input_rising ? " rise=1" : " fall=1");
                 std::string first = number(rising ? lower : upper);
                 std::string second = number(rising ? upper : lower);
 
@@ -369,9 +415,8 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
                     names.push_back(name);
                 };
                 measure(result_name(c, k, edge, "delay"),
-                        "trig v(" + input_node(k, arc.related_pin) + ") val=" + number(input_level) +
-                            (input_rising ? " rise=1" : " fall=1") + " targ " + driver_node + " val=" +
-                            number(middle) + cross);
+                        "trig v(" + input_node(k, arc.related_pin) + ") val=" + number(input_level) + input_cross +
+                            " targ " + driver_node + " val=" + number(middle) + cross);
                 measure(result_name(c, k, edge, "dslew"), "trig " + driver_node + " val=" + first + cross + " targ " +
                                                               driver_node + " val=" + second + cross);
                 for (std::size_t j = 0; j < plan.networks[k].receivers.size(); ++j) {
@@ -387,7 +432,8 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
             // the far end settles after each edge
             std::string far = "v(rcv" + std::to_string(k) + "_" + std::to_string(plan.networks[k].receivers.size() - 1) +
                               ")";
-            for (const auto& [what, at] : {std::pair<std::string, double>{"first", hold}, {"second", end}}) {
+            for (const auto& [what, at] :
+                 {std::pair<std::string, double>{"first", first_settled}, {"second", second_settled}}) {
                 std::string name = "c" + std::to_string(c) + "_n" + std::to_string(k) + "_settled_" + what;
                 cases += "meas tran " + name + " find " + far + " at=" + number(at) + "\n";
                 names.push_back(name);
@@ -426,9 +472,11 @@ Deck bench_deck(const std::string& template_text, const DeckPlan& plan, const Ce
 void check_settled(const DeckPlan& plan, const std::map<std::string, double>& values, double vdd)
 {
     for (std::size_t c = 0; c < plan.cases.size(); ++c) {
-        bool positive = plan.driver->arcs[plan.cases[c].arc].timing_sense == "positive_unate";
+        const Arc& arc = plan.driver->arcs[plan.cases[c].arc];
+        bool rises_first = clocked_arc(arc) || arc.timing_sense == "positive_unate";
         for (std::size_t k = 0; k < plan.networks.size(); ++k) {
-            for (const auto& [what, high] : {std::pair<std::string, bool>{"first", positive}, {"second", !positive}}) {
+            for (const auto& [what, high] :
+                 {std::pair<std::string, bool>{"first", rises_first}, {"second", !rises_first}}) {
                 std::string name = "c" + std::to_string(c) + "_n" + std::to_string(k) + "_settled_" + what;
                 auto found = values.find(name);
                 if (found == values.end())
@@ -464,7 +512,7 @@ void check_edge(const timing::EdgeResult& edge, const std::vector<double>& recei
 
 NetTiming net_timing(const liberty::Cell& driver, const std::string& output, const NetPoint& point,
                      const RcNetwork& network, double receiver_capacitance, double settle_margin,
-                     const liberty::Thresholds& thresholds)
+                     const liberty::Thresholds& thresholds, const std::vector<std::string>& related_pins)
 {
     const liberty::Pin* pin = driver.find_pin(output);
     if (!pin)
@@ -478,6 +526,9 @@ NetTiming net_timing(const liberty::Cell& driver, const std::string& output, con
     double resistance = 0.0;
     bool found = false;
     for (const liberty::TimingArc& arc : pin->timing) {
+        if (!related_pins.empty() &&
+            std::find(related_pins.begin(), related_pins.end(), arc.related_pin) == related_pins.end())
+            continue;
         for (bool rising : {true, false}) {
             const std::optional<liberty::Table>& delay_table = rising ? arc.cell_rise : arc.cell_fall;
             const std::optional<liberty::Table>& slew_table = rising ? arc.rise_transition : arc.fall_transition;
@@ -492,7 +543,8 @@ NetTiming net_timing(const liberty::Cell& driver, const std::string& output, con
         }
     }
     if (!found)
-        throw Error(driver.name + ": no delay and slew tables into " + output);
+        throw Error(driver.name + ": no delay and slew tables into " + output +
+                    (related_pins.empty() ? "" : " from " + join_words(related_pins, ", ")));
 
     double time_constant = (resistance + network.total_resistance()) * load;
     double ramp = std::max(ramp_time(point.input_slew, thresholds, true), ramp_time(point.input_slew, thresholds, false));
@@ -900,9 +952,12 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                                                       "n" + std::to_string(k), instance_name(k) + ":" + plan.output,
                                                       pins));
             }
-            for (std::size_t arc = 0; arc < driver->arcs.size(); ++arc) {
-                for (const SideState& side : driver->arcs[arc].side_states)
-                    plan.cases.push_back({arc, side});
+            plan.cases = bench_cases(*driver);
+            std::vector<std::string> related_pins;
+            for (const Case& entry : plan.cases) {
+                const std::string& pin = driver->arcs[entry.arc].related_pin;
+                if (std::find(related_pins.begin(), related_pins.end(), pin) == related_pins.end())
+                    related_pins.push_back(pin);
             }
 
             const liberty::Cell* driver_cell = library.find_cell(driver->name);
@@ -912,7 +967,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
             for (std::size_t k = 0; k < points.size(); ++k)
                 timings.push_back(net_timing(*driver_cell, plan.output, points[k], plan.networks[k],
                                              conditions.receiver_capacitance, driver->settle_margin,
-                                             conditions.thresholds));
+                                             conditions.thresholds, related_pins));
             set_deck_timing(plan, timings, bench.steps_per_edge);
 
             fs::create_directories(plan.folder);
@@ -962,6 +1017,8 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     std::vector<ArcEdge> every;
     for (const CellDescription* driver : drivers) {
         for (const Arc& arc : driver->arcs) {
+            if (!bench_arc(arc))
+                continue;
             for (const char* edge : edges)
                 every.push_back({options.corner, short_name(driver->name), arc.related_pin, arc.timing_sense, edge});
         }
@@ -987,6 +1044,8 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
         for (std::size_t k = 0; k < plan.networks.size(); ++k) {
             for (std::size_t arc_index = 0; arc_index < plan.driver->arcs.size(); ++arc_index) {
                 const Arc& arc = plan.driver->arcs[arc_index];
+                if (!bench_arc(arc))
+                    continue;
                 for (const char* edge_name : edges) {
                     std::string edge = edge_name;
                     bool rising = edge == "rise";
@@ -1004,6 +1063,13 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                         throw Error("deck " + plan.name + ": no case for arc " + arc.related_pin);
                     std::size_t c = *chosen;
                     const timing::EdgeResult& calculated = calculated_edge(analysis, plan, k, arc, rising, receiver.slew_index);
+
+                    // a clock port's slew must be its input transition, not an ideal clock's
+                    if (!calculated.ideal_clock.empty() ||
+                        std::abs(calculated.input_slew - plan.points[k].input_slew) > 1e-6 * plan.points[k].input_slew)
+                        throw Error("deck " + plan.name + ": the calculator times " + instance_name(k) + "/" +
+                                    arc.related_pin + " at " + number(calculated.input_slew) + " s, not the net's " +
+                                    number(plan.points[k].input_slew) + " s");
 
                     BenchRow base;
                     base.corner = options.corner;

@@ -75,7 +75,8 @@ struct DeckConditions {
 // table slew's equivalent resistance, into the whole load. The deck's largest
 // step is a share of the fastest net's edge, as in the characterisation, and
 // every net settles for eight time constants after the cell's own margin and
-// its table delay.
+// its table delay. Only the arcs from related_pins count, or every arc into
+// the output when it is empty.
 struct NetTiming {
     double edge = 0.0;                           // s
     double settle = 0.0;                         // s
@@ -83,7 +84,7 @@ struct NetTiming {
 
 NetTiming net_timing(const liberty::Cell& driver, const std::string& output, const NetPoint& point,
                      const RcNetwork& network, double receiver_capacitance, double settle_margin,
-                     const liberty::Thresholds& thresholds);
+                     const liberty::Thresholds& thresholds, const std::vector<std::string>& related_pins = {});
 
 void set_deck_timing(DeckPlan& plan, const std::vector<NetTiming>& nets, double steps_per_edge);
 

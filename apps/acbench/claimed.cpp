@@ -40,8 +40,10 @@ std::vector<ArcEdge> parse_claimed(const std::string& text, const std::string& l
         if (words.size() != 5)
             fail_at(label, number, "expected corner driver related_pin timing_sense edge, got: " + line);
         ArcEdge arc{words[0], words[1], words[2], words[3], words[4], number};
-        if (arc.timing_sense != "positive_unate" && arc.timing_sense != "negative_unate")
-            fail_at(label, number, "timing sense " + arc.timing_sense + " is neither positive_unate nor negative_unate");
+        if (arc.timing_sense != "positive_unate" && arc.timing_sense != "negative_unate" &&
+            arc.timing_sense != "non_unate")
+            fail_at(label, number, "timing sense " + arc.timing_sense +
+                                       " is not positive_unate, negative_unate or non_unate");
         if (arc.edge != "rise" && arc.edge != "fall")
             fail_at(label, number, "edge " + arc.edge + " is neither rise nor fall");
         for (const ArcEdge& earlier : claimed) {

@@ -1,4 +1,5 @@
 #include "bench_nets.h"
+#include "bench_sequential.h"
 #include "cells.h"
 #include "claimed.h"
 #include "compare.h"
@@ -6,6 +7,7 @@
 #include "pending.h"
 #include "runner.h"
 #include "spef/spef.h"
+#include "timing/constraints.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -643,7 +645,7 @@ TEST(BenchClaimed, ReadsArcEdges)
 TEST(BenchClaimed, GarbledLineFailsNamingIt)
 {
     for (const char* line : {"tt inv_6 A negative_unate", "tt inv_6 A negative_unate rise extra",
-                             "tt inv_6 A non_unate fall", "tt inv_6 A negative_unate up",
+                             "tt inv_6 A unate fall", "tt inv_6 A negative_unate up",
                              "tt inv_6 A negative_unate rise"}) {
         std::string message = error_of([&] { parse_claimed(claims_text + line + "\n", "claimed"); });
         EXPECT_TRUE(contains(message, "claimed:3:")) << line << ": " << message;
@@ -700,11 +702,13 @@ TEST(BenchClaimed, CommittedListsCoverEveryDriverArc)
         const CellDescription* driver = cells.find_cell(name);
         ASSERT_NE(driver, nullptr) << name;
         for (const Arc& arc : driver->arcs) {
+            if (!bench_arc(arc))
+                continue;
             for (const char* edge : {"rise", "fall"})
                 every.push_back({"tt", short_name(driver->name), arc.related_pin, arc.timing_sense, edge});
         }
     }
-    ASSERT_EQ(every.size(), 18u);
+    ASSERT_EQ(every.size(), 22u);
 
     std::vector<ArcEdge> claimed = read_claimed(source_path("signoff/claimed"));
     std::vector<PendingRow> pending = read_pending(source_path("signoff/pending"));
@@ -718,7 +722,8 @@ TEST(BenchDescription, CommittedFileReads)
     BenchDescription bench = read_bench(source_path("decks/bench.json"));
 
     EXPECT_EQ(bench.drivers, (std::vector<std::string>{"sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_6",
-                                                       "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__mux2_4"}));
+                                                       "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__mux2_4",
+                                                       "sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__ebufn_2"}));
     EXPECT_EQ(bench.receiver, "sky130_fd_sc_hd__buf_1");
     EXPECT_NEAR(bench.input_slew, 0.1e-9, 1e-21);
     EXPECT_EQ(bench.geometry.segment, 25.0);
@@ -931,10 +936,7 @@ DeckPlan probe_plan(const std::string& driver_name)
     plan.points = {{100.0, 2, "met1", 0.1e-9}, {50.0, 1, "met1", 0.4e-9}};
     for (std::size_t k = 0; k < plan.points.size(); ++k)
         plan.networks.push_back(probe_network(plan.points[k], static_cast<int>(k), plan.output));
-    for (std::size_t arc = 0; arc < plan.driver->arcs.size(); ++arc) {
-        for (const SideState& side : plan.driver->arcs[arc].side_states)
-            plan.cases.push_back({arc, side});
-    }
+    plan.cases = bench_cases(*plan.driver);
     plan.folder = "/nonexistent/bench.probe";
     plan.max_step = 2e-12;
     plan.settle = 1e-9;
@@ -1055,7 +1057,7 @@ TEST(BenchNetsDeck, ThresholdsFollowEachEdge)
 
 TEST(BenchNetsDeck, EveryResultIsMeasuredAndPrinted)
 {
-    for (const char* driver : {"inv_6", "clkbuf_4", "nand3_2", "mux2_4"}) {
+    for (const char* driver : {"inv_6", "clkbuf_4", "nand3_2", "mux2_4", "dfrtp_2", "ebufn_2"}) {
         SCOPED_TRACE(driver);
         DeckPlan plan = probe_plan(driver);
         Deck deck = probe_deck(plan);
@@ -1319,6 +1321,50 @@ TEST(BenchDeckTiming, NetTimingByHand)
     }
 }
 
+TEST(BenchDeckTiming, OnlyTheBenchArcsCount)
+{
+    NetPoint point{100.0, 2, "met1", 0.2e-9};
+    RcNetwork network = probe_network(point);
+    liberty::Thresholds thresholds;
+    thresholds.slew_derate = 0.5;
+
+    // a slower arc from CLK beside the by-hand arc from A, in either order
+    liberty::Cell cell = timing_cell();
+    liberty::TimingArc slow = cell.pins[1].timing[0];
+    slow.related_pin = "CLK";
+    for (std::optional<liberty::Table>* table :
+         {&slow.cell_rise, &slow.cell_fall, &slow.rise_transition, &slow.fall_transition}) {
+        for (std::vector<double>& row : (*table)->values) {
+            for (double& value : row)
+                value *= 3.0;
+        }
+    }
+
+    for (bool reversed : {false, true}) {
+        SCOPED_TRACE(reversed);
+        liberty::Cell both = cell;
+        if (reversed)
+            both.pins[1].timing.insert(both.pins[1].timing.begin(), slow);
+        else
+            both.pins[1].timing.push_back(slow);
+
+        NetTiming from_a = net_timing(both, "X", point, network, 2e-15, 200 * ps, thresholds, {"A"});
+        EXPECT_NEAR(from_a.edge, 307.7785 * ps, 1e-3 * ps);
+        EXPECT_NEAR(from_a.settle, 636.7896 * ps, 1e-3 * ps);
+
+        NetTiming every = net_timing(both, "X", point, network, 2e-15, 200 * ps, thresholds);
+        NetTiming from_clock = net_timing(both, "X", point, network, 2e-15, 200 * ps, thresholds, {"CLK"});
+        EXPECT_GT(every.settle, from_a.settle * 2.0);
+        EXPECT_NEAR(every.edge, from_clock.edge, 1e-6 * ps);
+        EXPECT_NEAR(every.settle, from_clock.settle, 1e-6 * ps);
+    }
+
+    std::string message =
+        error_of([&] { net_timing(cell, "X", point, network, 2e-15, 200 * ps, thresholds, {"TE_B"}); });
+    EXPECT_TRUE(contains(message, "timing_buffer")) << message;
+    EXPECT_TRUE(contains(message, "TE_B")) << message;
+}
+
 TEST(BenchDeckTiming, CellWithoutOutputOrTablesFails)
 {
     NetPoint point{100.0, 2, "met1", 0.2e-9};
@@ -1494,6 +1540,283 @@ TEST(BenchSettled, MissingValueFails)
     std::map<std::string, double> values = settled(plan, 0.0, 1.8);
     values.erase("c0_n1_settled_second");
     EXPECT_NE(error_of([&] { check_settled(plan, values, 1.8); }), "");
+}
+
+// Clocked and three-state drivers
+
+namespace {
+
+struct SourceEdge {
+    double start = 0.0;
+    double end = 0.0;
+    bool rising = false;
+};
+
+// Every change of level in a pwl of time and level pairs
+std::vector<SourceEdge> source_edges(const std::vector<double>& pwl)
+{
+    std::vector<SourceEdge> found;
+    for (std::size_t i = 2; i + 1 < pwl.size(); i += 2) {
+        if (pwl[i + 1] != pwl[i - 1])
+            found.push_back({pwl[i - 2], pwl[i], pwl[i + 1] > pwl[i - 1]});
+    }
+    return found;
+}
+
+// The time of every td= in a line, in order
+std::vector<double> delays_of(const std::string& line)
+{
+    std::vector<double> delays;
+    for (const std::string& word : words_of(line)) {
+        if (word.rfind("td=", 0) == 0)
+            delays.push_back(parse_number(word.substr(3)).value_or(-1.0));
+    }
+    return delays;
+}
+
+std::string measure_name(const std::string& line)
+{
+    std::vector<std::string> words = words_of(line);
+    return words.size() > 2 ? words[2] : "";
+}
+
+}  // namespace
+
+TEST(BenchCases, OnePerSideStateAndOnePerClockedArc)
+{
+    std::vector<Case> flip_flop = bench_cases(project_cell("dfrtp_2"));
+    ASSERT_EQ(flip_flop.size(), 1u);
+    EXPECT_EQ(project_cell("dfrtp_2").arcs[flip_flop[0].arc].related_pin, "CLK");
+    EXPECT_TRUE(flip_flop[0].side.empty());
+
+    std::vector<Case> three_state = bench_cases(project_cell("ebufn_2"));
+    ASSERT_EQ(three_state.size(), 1u);
+    EXPECT_EQ(project_cell("ebufn_2").arcs[three_state[0].arc].related_pin, "A");
+    EXPECT_EQ(three_state[0].side, (SideState{{"TE_B", 0}}));
+
+    EXPECT_EQ(bench_cases(project_cell("mux2_4")).size(), 6u);
+    EXPECT_EQ(bench_cases(project_cell("nand3_2")).size(), 3u);
+}
+
+TEST(BenchCases, ClockedArcMustStartAtTheClock)
+{
+    CellDescription from_data = project_cell("dfrtp_2");
+    from_data.arcs[0].related_pin = "D";
+    std::string message = error_of([&] { bench_cases(from_data); });
+    EXPECT_TRUE(contains(message, "sky130_fd_sc_hd__dfrtp_2")) << message;
+    EXPECT_TRUE(contains(message, "from D")) << message;
+
+    CellDescription no_flip_flop = project_cell("dfrtp_2");
+    no_flip_flop.flip_flop.reset();
+    EXPECT_NE(error_of([&] { bench_cases(no_flip_flop); }), "");
+}
+
+TEST(BenchClockedDeck, TimesByHand)
+{
+    // 100 ps start, 16.667 ps control edges, 500 ps and 600 ps clock ramps
+    // and 2 ns to settle
+    ClockedTimes times = clocked_times(100 * ps, 16.667 * ps, 500 * ps, 600 * ps, 2000 * ps);
+    EXPECT_NEAR(times.control_start, 100 * ps, 1e-6 * ps);
+    EXPECT_NEAR(times.release, 116.667 * ps, 1e-6 * ps);
+    EXPECT_NEAR(times.first_clock, 1116.667 * ps, 1e-6 * ps);
+    EXPECT_NEAR(times.first_hold, 3616.667 * ps, 1e-6 * ps);
+    EXPECT_NEAR(times.data_fall, 4216.667 * ps, 1e-6 * ps);
+    EXPECT_NEAR(times.second_clock, 5233.334 * ps, 1e-6 * ps);
+    EXPECT_NEAR(times.second_hold, 7733.334 * ps, 1e-6 * ps);
+    EXPECT_NEAR(times.end, 8333.334 * ps, 1e-6 * ps);
+
+    EXPECT_NE(error_of([] { clocked_times(100 * ps, 0.0, 500 * ps, 600 * ps, 2000 * ps); }), "");
+    EXPECT_NE(error_of([] { clocked_times(100 * ps, 16.667 * ps, 500 * ps, 600 * ps, 0.0); }), "");
+}
+
+TEST(BenchClockedDeck, ResetHeldLowUntilReleasedBeforeTheFirstClock)
+{
+    DeckPlan plan = probe_plan("dfrtp_2");
+    ASSERT_EQ(plan.cases.size(), 1u);
+    std::vector<std::string> block = case_lines(probe_deck(plan), 0);
+
+    for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+        SCOPED_TRACE(k);
+        std::string net = "v_in" + std::to_string(k) + "_";
+        std::vector<double> reset = pwl_of(block, net + "reset_b");
+        std::vector<double> data = pwl_of(block, net + "d");
+        std::vector<double> clock = pwl_of(block, net + "clk");
+        ASSERT_GE(reset.size(), 2u);
+        EXPECT_EQ(reset[0], 0.0);
+        EXPECT_EQ(reset[1], 0.0);
+
+        // one fast release, then the clock's two pulses
+        std::vector<SourceEdge> release = source_edges(reset);
+        std::vector<SourceEdge> clock_edges = source_edges(clock);
+        std::vector<SourceEdge> data_edges = source_edges(data);
+        ASSERT_EQ(release.size(), 1u);
+        EXPECT_TRUE(release[0].rising);
+        EXPECT_LT(release[0].end - release[0].start, 20 * ps);
+        ASSERT_EQ(clock_edges.size(), 4u);
+        for (std::size_t i = 0; i < clock_edges.size(); ++i)
+            EXPECT_EQ(clock_edges[i].rising, i % 2 == 0) << i;
+        EXPECT_GE(clock_edges[0].start - release[0].end, clock_lead * (1 - 1e-9));
+
+        // each clock's ramp takes its net's slew: 0.1 ns and 0.4 ns over 60%
+        double ramp = plan.points[k].input_slew / 0.6;
+        EXPECT_NEAR(clock_edges[0].end - clock_edges[0].start, ramp, 1e-3 * ps);
+        EXPECT_NEAR(clock_edges[2].end - clock_edges[2].start, ramp, 1e-3 * ps);
+
+        // D is high for the first clock and low for the second, and changes
+        // only while the clock is low
+        ASSERT_EQ(data_edges.size(), 2u);
+        EXPECT_TRUE(data_edges[0].rising);
+        EXPECT_FALSE(data_edges[1].rising);
+        EXPECT_LE(data_edges[0].end, release[0].end);
+        EXPECT_GE(clock_edges[0].start - data_edges[0].end, clock_lead * (1 - 1e-9));
+        EXPECT_GE(data_edges[1].start, clock_edges[1].end);
+        EXPECT_GE(clock_edges[2].start - data_edges[1].end, clock_lead * (1 - 1e-9));
+    }
+}
+
+TEST(BenchClockedDeck, EveryMeasureCountsAfterTheRelease)
+{
+    DeckPlan plan = probe_plan("dfrtp_2");
+    std::vector<std::string> block = case_lines(probe_deck(plan), 0);
+
+    std::size_t counted = 0;
+    for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+        SCOPED_TRACE(k);
+        std::string net = "v_in" + std::to_string(k) + "_";
+        double release = source_edges(pwl_of(block, net + "reset_b")).at(0).end;
+        std::vector<SourceEdge> clock = source_edges(pwl_of(block, net + "clk"));
+        ASSERT_EQ(clock.size(), 4u);
+
+        std::string prefix = "meas tran c0_n" + std::to_string(k) + "_";
+        for (const std::string& line : block) {
+            if (line.rfind(prefix, 0) != 0)
+                continue;
+            std::string name = measure_name(line);
+            std::vector<std::string> words = words_of(line);
+
+            // settled levels: high while the first clock is high, low while the second is
+            if (contains(name, "_settled_")) {
+                double at = parse_number(words.back().substr(3)).value_or(-1.0);
+                bool first = contains(name, "first");
+                EXPECT_GT(at, clock[first ? 0 : 2].end) << name;
+                EXPECT_LE(at, clock[first ? 1 : 3].start) << name;
+                continue;
+            }
+
+            // the rise counts from the release, the fall from past the first clock
+            std::vector<double> delays = delays_of(line);
+            ASSERT_EQ(delays.size(), 2u) << line;
+            bool rising = contains(name, "_rise_");
+            for (double delay : delays) {
+                EXPECT_GE(delay, release) << line;
+                if (rising) {
+                    EXPECT_LT(delay, clock[0].start) << line;
+                } else {
+                    EXPECT_GE(delay, clock[1].end) << line;
+                    EXPECT_LT(delay, clock[2].start) << line;
+                }
+            }
+
+            // the clock's rise starts both output edges
+            bool delay = contains(name, "_delay");
+            EXPECT_TRUE(contains(line, rising || delay ? " rise=1 targ " : " fall=1 targ ")) << line;
+            EXPECT_EQ(line.substr(line.size() - 7), rising ? " rise=1" : " fall=1") << line;
+            if (delay) {
+                EXPECT_TRUE(contains(line, "trig v(in" + std::to_string(k) + "_clk) val=0.9 td=")) << line;
+            }
+            ++counted;
+        }
+    }
+
+    // 12 of net 0 and 8 of net 1
+    EXPECT_EQ(counted, 20u);
+}
+
+TEST(BenchClockedDeck, MissingQMeasureFailsTheDeck)
+{
+    Deck deck = probe_deck(probe_plan("dfrtp_2"));
+
+    std::string complete;
+    for (const std::string& name : deck.expected)
+        complete += name + " = 2.5e-10\n";
+    EXPECT_EQ(parse_results(complete, deck).size(), deck.expected.size());
+
+    for (const char* removed : {"c0_n0_rise_delay", "c0_n0_fall_delay", "c0_n0_fall_dslew", "c0_n1_rise_wire0",
+                                "c0_n1_fall_far0", "c0_n1_settled_second"}) {
+        std::string output;
+        for (const std::string& name : deck.expected) {
+            if (name != removed)
+                output += name + " = 2.5e-10\n";
+        }
+        std::string message = error_of([&] { parse_results(output, deck); });
+        EXPECT_TRUE(contains(message, "deck bench.probe")) << removed << ": " << message;
+        EXPECT_TRUE(contains(message, removed)) << message;
+    }
+}
+
+TEST(BenchClockedDeck, SettledHighAfterTheFirstClockAndLowAfterTheSecond)
+{
+    DeckPlan plan = probe_plan("dfrtp_2");
+
+    EXPECT_EQ(error_of([&] { check_settled(plan, settled(plan, 1.8 - 0.0162, 0.0162), 1.8); }), "");
+    for (const auto& [first, second] :
+         std::vector<std::pair<double, double>>{{0.0, 1.8}, {1.8 - 0.0198, 0.0}, {1.8, 0.0198}}) {
+        std::string message = error_of([&] { check_settled(plan, settled(plan, first, second), 1.8); });
+        EXPECT_TRUE(contains(message, "deck bench.probe")) << first << " " << second << ": " << message;
+    }
+}
+
+TEST(BenchClockedDeck, ConstraintsCarryAPropagatedClock)
+{
+    DeckPlan plan = probe_plan("dfrtp_2");
+    std::string text = design_constraints(plan, 1e-9);
+    EXPECT_EQ(lines_of(text), (std::vector<std::string>{
+                                  "# Written by acbench nets",
+                                  "create_clock -name bench_clock -period 10 [get_ports {d0_CLK d1_CLK}]",
+                                  "set_propagated_clock [get_clocks bench_clock]",
+                                  "set_input_transition 0.1 [get_ports d0_CLK]",
+                                  "set_input_transition 0.01 [get_ports d0_D]",
+                                  "set_input_transition 0.01 [get_ports d0_RESET_B]",
+                                  "set_input_transition 0.4 [get_ports d1_CLK]",
+                                  "set_input_transition 0.01 [get_ports d1_D]",
+                                  "set_input_transition 0.01 [get_ports d1_RESET_B]",
+                              }));
+
+    // our reader takes each clock port's slew from its input transition
+    timing::Constraints constraints = timing::read_constraints_text(text, "design.sdc");
+    ASSERT_EQ(constraints.clocks.size(), 1u);
+    EXPECT_TRUE(constraints.clocks[0].propagated);
+    EXPECT_EQ(constraints.clocks[0].ports, (std::vector<std::string>{"d0_CLK", "d1_CLK"}));
+    for (bool rising : {true, false}) {
+        EXPECT_NEAR(constraints.input_transition("d0_CLK", rising).value_or(0.0), 0.1e-9, 1e-21);
+        EXPECT_NEAR(constraints.input_transition("d1_CLK", rising).value_or(0.0), 0.4e-9, 1e-21);
+        EXPECT_NEAR(constraints.input_transition("d1_RESET_B", rising).value_or(0.0), 0.01e-9, 1e-21);
+    }
+
+    EXPECT_EQ(sta_cases(plan), "0 d0 CLK Q {}\n0 d1 CLK Q {}\n");
+}
+
+TEST(BenchThreeStateDeck, EnableHeldLowInEveryNet)
+{
+    DeckPlan plan = probe_plan("ebufn_2");
+    Deck deck = probe_deck(plan);
+    ASSERT_EQ(plan.cases.size(), 1u);
+    EXPECT_TRUE(case_lines(deck, 1).empty());
+
+    std::vector<std::string> block = case_lines(deck, 0);
+    for (std::size_t k = 0; k < plan.networks.size(); ++k) {
+        SCOPED_TRACE(k);
+        std::string net = "v_in" + std::to_string(k) + "_";
+        EXPECT_EQ(pwl_of(block, net + "te_b"), (std::vector<double>{0.0, 0.0, 1.0, 0.0}));
+        std::vector<SourceEdge> input = source_edges(pwl_of(block, net + "a"));
+        ASSERT_EQ(input.size(), 2u);
+        EXPECT_TRUE(input[0].rising);
+    }
+    EXPECT_EQ(measure_of(deck, "c0_n0_rise_delay"),
+              "meas tran c0_n0_rise_delay trig v(in0_a) val=0.9 rise=1 targ v(drv0) val=0.9 rise=1");
+
+    // OpenSTA holds the enable by case analysis
+    EXPECT_EQ(sta_cases(plan), "0 d0 A Z {TE_B 0}\n0 d1 A Z {TE_B 0}\n");
 }
 
 // CSV and figures
