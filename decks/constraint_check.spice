@@ -6,8 +6,9 @@
 
 * Looser than the delay decks, because a trial is judged and not tabled. On
 * one step of the characterisation's constraint search (58 trials of
-* dfrtp_2), these settings at a quarter of the step moved no Q crossing by
-* more than 0.12 ps from reltol=1e-5 chgtol=1e-18, in a quarter of the time.
+* dfrtp_2), these settings with a step four times coarser moved no Q
+* crossing by more than 0.12 ps from reltol=1e-5 chgtol=1e-18 at the fine
+* step, in a quarter of the time.
 .option reltol=1e-4 chgtol=1e-16
 
 * supplies

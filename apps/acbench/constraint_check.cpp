@@ -35,15 +35,10 @@ constexpr double reset_release = 0.2e-9;
 constexpr double reset_ramp = 20e-12;
 constexpr double recovery_gap = 1e-9;
 
-// about 100 steps over the faster input ramp, as in the characterisation
-constexpr double steps_per_edge = 100.0;
+// about 25 steps over the faster input ramp, as in the characterisation's
+// constraint search, because a trial is only judged
+constexpr double steps_per_edge = 25.0;
 
-std::string number(double value)
-{
-    char buffer[48];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
 
 std::string fixed(double value, int digits)
 {
@@ -56,7 +51,7 @@ std::string pwl(const std::vector<std::pair<double, double>>& points)
 {
     std::string text = "[";
     for (const auto& [time, value] : points)
-        text += " " + number(time) + " " + number(value);
+        text += " " + spice_number(time) + " " + spice_number(value);
     return text + " ]";
 }
 
@@ -297,7 +292,7 @@ TrialOutcome read_trial(const std::map<std::string, double>& values, std::size_t
     outcome.end = value("q_end");
     double crossed = value("crossed");
     if (crossed != 0.0 && crossed != 1.0)
-        throw Error("deck " + deck + ": " + trial_name("crossed", trial) + " is " + number(crossed) +
+        throw Error("deck " + deck + ": " + trial_name("crossed", trial) + " is " + spice_number(crossed) +
                     ", not 0 or 1");
     outcome.crossed = crossed == 1.0;
     outcome.delay = value("delay");
@@ -308,8 +303,8 @@ void check_start(const TrialOutcome& outcome, bool rising_output, double vdd, co
 {
     double rail = rising_output ? 0.0 : vdd;
     if (std::abs(outcome.start - rail) > rail_tolerance * vdd)
-        throw Error(where + ": Q is at " + number(outcome.start) + " V when the clock edge under test starts, not at " +
-                    number(rail) + " V, so the trial did not reach its known state");
+        throw Error(where + ": Q is at " + spice_number(outcome.start) + " V when the clock edge under test starts, not at " +
+                    spice_number(rail) + " V, so the trial did not reach its known state");
 }
 
 bool trial_passes(const TrialOutcome& outcome, bool rising_output, double reference, double degrade, double vdd)
@@ -378,13 +373,13 @@ TrialWaves trial_waves(const Trial& trial, const CheckSetup& setup)
     if (trial.kind == CheckKind::setup) {
         double start = middle - trial.offset - under_test * share;
         if (start < earliest)
-            throw Error("setup offset " + number(trial.offset) + " s lies beyond its bracket");
+            throw Error("setup offset " + spice_number(trial.offset) + " s lies beyond its bracket");
         waves.data = {{0.0, other}, {start, other}, {start + under_test, level}};
     } else if (trial.kind == CheckKind::hold) {
         double captured_end = earliest + data_ramp(!rising);
         double start = middle + trial.offset - under_test * share;
         if (start < captured_end + settle)
-            throw Error("hold offset " + number(trial.offset) + " s lies beyond its bracket");
+            throw Error("hold offset " + spice_number(trial.offset) + " s lies beyond its bracket");
         waves.data = {{0.0, level}, {earliest, level}, {captured_end, other}, {start, other}, {start + under_test, level}};
     } else {
         waves.data = {{0.0, other}, {earliest, other}, {earliest + under_test, level}};
@@ -406,12 +401,12 @@ Deck check_deck(const std::string& template_text, const CheckSetup& setup, const
     // supplies and inputs
     std::vector<std::string> supplies;
     for (const PowerPin& pin : cell.power_pins)
-        supplies.push_back(source_for(pin.name) + " " + pin.name + " 0 " + number(pin.high() ? vdd : 0.0));
+        supplies.push_back(source_for(pin.name) + " " + pin.name + " 0 " + spice_number(pin.high() ? vdd : 0.0));
     std::vector<std::string> sources = {source_for(setup.clock_pin) + " " + setup.clock_pin + " 0 pwl(0 0 1e-9 0)",
                                         source_for(setup.data_pin) + " " + setup.data_pin + " 0 pwl(0 0 1e-9 0)"};
     if (!setup.clear_pin.empty())
         sources.push_back(source_for(setup.clear_pin) + " " + setup.clear_pin + " 0 pwl(0 0 " +
-                          number(reset_release) + " 0 " + number(reset_release + reset_ramp) + " " + number(vdd) + ")");
+                          spice_number(reset_release) + " 0 " + spice_number(reset_release + reset_ramp) + " " + spice_number(vdd) + ")");
     for (const CellPin& pin : cell.pins) {
         bool driven = pin.name == setup.clock_pin || pin.name == setup.data_pin || pin.name == setup.clear_pin;
         if (pin.direction == "input" && !driven)
@@ -424,8 +419,8 @@ Deck check_deck(const std::string& template_text, const CheckSetup& setup, const
         TrialWaves waves = trial_waves(trial, setup);
         bool rising_output = trial.rising_output();
         double level = (rising_output ? thresholds.output_rise : thresholds.output_fall) * vdd;
-        std::string middle = number(waves.clock_middle);
-        std::string end = number(waves.end);
+        std::string middle = spice_number(waves.clock_middle);
+        std::string end = spice_number(waves.end);
         auto name = [&](const std::string& quantity) { return trial_name(quantity, k); };
 
         std::string title = trial.kind == CheckKind::setup  ? "setup"
@@ -439,16 +434,16 @@ Deck check_deck(const std::string& template_text, const CheckSetup& setup, const
         blocks += "\n* trial " + std::to_string(k) + ": " + title + "\n";
         blocks += "alter @" + source_for(setup.clock_pin) + "[pwl] = " + pwl(waves.clock) + "\n";
         blocks += "alter @" + source_for(setup.data_pin) + "[pwl] = " + pwl(waves.data) + "\n";
-        blocks += "tran " + number(waves.step) + " " + number(waves.end + waves.step) + " 0 " + number(waves.step) + "\n";
-        blocks += "meas tran " + name("q_start") + " find " + output + " at=" + number(waves.edge_start) + "\n";
+        blocks += "tran " + spice_number(waves.step) + " " + spice_number(waves.end + waves.step) + " 0 " + spice_number(waves.step) + "\n";
+        blocks += "meas tran " + name("q_start") + " find " + output + " at=" + spice_number(waves.edge_start) + "\n";
         blocks += "meas tran " + name("q_end") + " find " + output + " at=" + end + "\n";
         blocks += "meas tran " + name("q_top") + " max " + output + " from=" + middle + " to=" + end + "\n";
         blocks += "meas tran " + name("q_bottom") + " min " + output + " from=" + middle + " to=" + end + "\n";
         blocks += "let " + name("crossed") + " = 0\n";
         blocks += "let " + name("delay") + " = 0\n";
-        blocks += "if " + name("q_top") + " > " + number(level) + "\n";
-        blocks += "  if " + name("q_bottom") + " < " + number(level) + "\n";
-        blocks += "    meas tran " + name("q_cross") + " when " + output + "=" + number(level) + " cross=last from=" +
+        blocks += "if " + name("q_top") + " > " + spice_number(level) + "\n";
+        blocks += "  if " + name("q_bottom") + " < " + spice_number(level) + "\n";
+        blocks += "    meas tran " + name("q_cross") + " when " + output + "=" + spice_number(level) + " cross=last from=" +
                   middle + " to=" + end + "\n";
         blocks += "    let " + name("crossed") + " = 1\n";
         blocks += "    let " + name("delay") + " = " + name("q_cross") + " - " + middle + "\n";
@@ -475,7 +470,7 @@ Deck check_deck(const std::string& template_text, const CheckSetup& setup, const
         {"SOURCES", join_words(sources, "\n")},
         {"PORTS", join_words(cell.ports, " ")},
         {"OUTPUT_PIN", setup.output_pin},
-        {"LOAD", number(setup.load)},
+        {"LOAD", spice_number(setup.load)},
         {"SAVED", "v(" + setup.clock_pin + ") v(" + setup.data_pin + ") " + output},
         {"TRIALS", blocks},
     };
@@ -633,7 +628,7 @@ void check_constraints(const ConstraintOptions& options, std::ostream& out, std:
     } else {
         Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
         setup.header = ".lib \"" + kit.models + "\" " + kit.models_section + "\n.temp " +
-                       number(library.nominal_temperature);
+                       spice_number(library.nominal_temperature);
     }
     bool defined = false;
     for (const std::string& netlist : options.netlists) {

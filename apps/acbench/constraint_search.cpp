@@ -30,12 +30,12 @@ constexpr double time_grain = 1e-18;
 // Q within this share of the swing of a rail is at that rail
 constexpr double rail_share = 0.1;
 
-std::string number(double value)
-{
-    char buffer[48];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
-}
+// A trial that Q must survive unmoved (removal, the clear pulse) is watched
+// this long past its edges, because near the boundary the latch resolves
+// late: with RESET_B released 355 ps after a 0.6 ns CLK edge, Q rose 2.0 ns
+// after the release.
+constexpr double resolve_wait = 4e-9;
+
 
 std::string in_nanoseconds(double seconds)
 {
@@ -51,10 +51,6 @@ std::string in_volts(double volts)
     return buffer;
 }
 
-std::string input_source(const std::string& pin)
-{
-    return "v_" + lowercase(pin);
-}
 
 // Parts of a straight ramp before and after its 50% point
 double before_threshold(double ramp, bool rising, const liberty::Thresholds& thresholds)
@@ -177,7 +173,7 @@ std::string supplies(const CellDescription& cell, double vdd)
 {
     std::vector<std::string> lines;
     for (const PowerPin& pin : cell.power_pins)
-        lines.push_back(input_source(pin.name) + " " + pin.name + " 0 " + number(pin.high() ? vdd : 0.0));
+        lines.push_back(source_name(pin.name) + " " + pin.name + " 0 " + spice_number(pin.high() ? vdd : 0.0));
     return join_words(lines, "\n");
 }
 
@@ -195,7 +191,7 @@ std::string pwl_text(const std::vector<std::pair<double, double>>& points)
 {
     std::string text = "[";
     for (const auto& [time, level] : points)
-        text += " " + number(time) + " " + number(level);
+        text += " " + spice_number(time) + " " + spice_number(level);
     return text + " ]";
 }
 
@@ -276,26 +272,26 @@ std::string trial_text(const SearchTrial& trial, const std::string& output_pin, 
     std::string n = trial.name;
     std::string text = "* " + n + ": " + trial.title + "\n";
     for (const auto& [pin, points] : trial.sources)
-        text += "alter @" + input_source(pin) + "[pwl] = " + pwl_text(points) + "\n";
-    text += "tran " + number(trial.step) + " " + number(trial.stop + trial.step) + "\n";
-    text += "meas tran " + n + "_before find " + q + " at=" + number(trial.edge) + "\n";
-    text += "meas tran " + n + "_end find " + q + " at=" + number(trial.stop) + "\n";
+        text += "alter @" + source_name(pin) + "[pwl] = " + pwl_text(points) + "\n";
+    text += "tran " + spice_number(trial.step) + " " + spice_number(trial.stop + trial.step) + "\n";
+    text += "meas tran " + n + "_before find " + q + " at=" + spice_number(trial.edge) + "\n";
+    text += "meas tran " + n + "_end find " + q + " at=" + spice_number(trial.stop) + "\n";
 
     // The last crossing exists only when Q starts and ends on opposite sides,
     // and a failed meas is an error, so it is asked for only then.
     if (trial.check == TrialCheck::captured) {
-        std::string middle = number(0.5 * vdd);
+        std::string middle = spice_number(0.5 * vdd);
         std::string wrong = trial.value ? " lt " : " gt ";
         std::string right = trial.value ? " gt " : " lt ";
-        text += "let " + n + "_cross = " + number(trial.stop) + "\n";
+        text += "let " + n + "_cross = " + spice_number(trial.stop) + "\n";
         text += "if " + n + "_before" + wrong + middle + "\n";
         text += "  if " + n + "_end" + right + middle + "\n";
-        text += "    meas tran " + n + "_cross when " + q + "=" + middle + " cross=last from=" + number(trial.edge) +
-                " to=" + number(trial.stop) + "\n";
+        text += "    meas tran " + n + "_cross when " + q + "=" + middle + " cross=last from=" + spice_number(trial.edge) +
+                " to=" + spice_number(trial.stop) + "\n";
         text += "  end\nend\n";
     }
     if (trial.check == TrialCheck::ignored)
-        text += "meas tran " + n + "_peak max " + q + " from=" + number(trial.window) + " to=" + number(trial.stop) +
+        text += "meas tran " + n + "_peak max " + q + " from=" + spice_number(trial.window) + " to=" + spice_number(trial.stop) +
                 "\n";
 
     for (const std::string& name : result_names(trial))
@@ -651,10 +647,16 @@ SearchTrial plan_trial(const CellDescription& cell, const PointSearch& search, d
 
     case SearchKind::recovery:
     case SearchKind::removal: {
+        // RESET_B holds Q low and D high from time 0, and no clock edge
+        // comes before the trial's own. Removal depends on this history: at
+        // a 0.6 ns CLK and a fast RESET_B it came out between 355 and 373 ps
+        // after a first clock edge under reset, 375 ps with D raised 1 ns
+        // before the edge, and between 415 and 450 ps with D high throughout
         trial.check = search.kind == SearchKind::recovery ? TrialCheck::captured : TrialCheck::ignored;
-        Start state = start(0, false, true, timing);
+        Start state;
+        state.data = Waveform(vdd);
+        double window = first_edge + settled_lead;
         double clear_ramp = ramp_time(search.constrained_slew, thresholds, true);
-        double window = prepare_data(state, 1, timing);
         double lead = search.kind == SearchKind::recovery ? offset : -offset;
         double edge = window + std::max(settled_lead + before(related_up, true), lead + before(clear_ramp, true));
         double release = edge - lead;
@@ -663,6 +665,8 @@ SearchTrial plan_trial(const CellDescription& cell, const PointSearch& search, d
         trial.window = window;
         trial.edge = edge;
         trial.stop = std::max(edge + after(related_up, true), release + after(clear_ramp, true)) + timing.settle;
+        if (search.kind == SearchKind::removal)
+            trial.stop += resolve_wait;
         return finish(cell, state, trial);
     }
 
@@ -691,16 +695,19 @@ SearchTrial plan_trial(const CellDescription& cell, const PointSearch& search, d
     }
 
     case SearchKind::clear_low: {
+        // CLK stays high, so the slave latch is open to the master's 1 when
+        // RESET_B returns: the harder of the two clock levels
         trial.check = TrialCheck::cleared;
         if (!has_clear)
             throw Error("cell " + cell.name + " has no clear pin to pulse");
-        Start state = start(1, true, true, timing);
+        Start state = start(1, true, false, timing);
+        state.window += timing.settle;
         double clear_down = ramp_time(search.related_slew, thresholds, false);
         double edge = state.window + before(clear_down, false);
         double end = pulse(state.clear, edge, offset, clear_down, related_up, 0.0, thresholds);
         trial.window = state.window;
         trial.edge = edge;
-        trial.stop = std::max(edge + after(clear_down, false), end) + timing.settle;
+        trial.stop = std::max(edge + after(clear_down, false), end) + timing.settle + resolve_wait;
         return finish(cell, state, trial);
     }
     }
@@ -749,7 +756,7 @@ Deck constraint_deck(const std::string& template_text, const CellDescription& ce
 
     std::vector<std::string> sources, saved;
     for (const std::string& pin : input_pins(cell)) {
-        sources.push_back(input_source(pin) + " " + pin + " 0 pwl(0 0 1n 0)");
+        sources.push_back(source_name(pin) + " " + pin + " 0 pwl(0 0 1n 0)");
         saved.push_back("v(" + pin + ")");
     }
     saved.push_back("v(" + output + ")");
@@ -776,12 +783,12 @@ Deck constraint_deck(const std::string& template_text, const CellDescription& ce
         {"MODELS", setup.models},
         {"MODELS_SECTION", setup.models_section},
         {"NETLIST", setup.netlist},
-        {"TEMPERATURE", number(setup.conditions.temperature)},
+        {"TEMPERATURE", spice_number(setup.conditions.temperature)},
         {"SUPPLIES", supplies(cell, vdd)},
         {"INPUT_SOURCES", join_words(sources, "\n")},
         {"PORTS", join_words(cell.ports, " ")},
         {"OUTPUT_PIN", output},
-        {"LOAD", number(load)},
+        {"LOAD", spice_number(load)},
         {"SAVED", join_words(saved, " ")},
         {"TRIALS", join_words(blocks, "\n")},
     };

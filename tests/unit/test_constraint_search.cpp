@@ -246,7 +246,8 @@ TEST(ConstraintSearch, ClockRestsLowBeforeEveryJudgedEdge)
     // pulse width instead; the slow clock with a fast D was the worst case
     Flop flop;
     for (const PointSearch& search : plan_searches(*flop.cell, 0, flop.set.constraints, flop.timing)) {
-        if (search.kind == SearchKind::clock_low || search.kind == SearchKind::clear_low || search.column != 0)
+        if (search.kind == SearchKind::clock_low || search.kind == SearchKind::clear_low ||
+            search.kind == SearchKind::recovery || search.kind == SearchKind::removal || search.column != 0)
             continue;
         for (double offset : {search.bisection.fail_end(), 0.0, search.bisection.pass_end()}) {
             SearchTrial trial = plan_trial(*flop.cell, search, offset, flop.timing);
@@ -260,6 +261,40 @@ TEST(ConstraintSearch, ClockRestsLowBeforeEveryJudgedEdge)
             EXPECT_EQ(clock[rise - 1].second, 0.0) << trial.title;
             EXPECT_GE(clock[rise].first - clock[rise - 1].first, 1e-9 - 1e-15) << trial.title;
         }
+    }
+}
+
+TEST(ConstraintSearch, RecoveryAndRemovalStartFromResetAlone)
+{
+    // a first clock edge under reset shortened removal, so none comes
+    Flop flop;
+    int checked = 0;
+    for (const PointSearch& search : plan_searches(*flop.cell, 0, flop.set.constraints, flop.timing)) {
+        if (search.kind != SearchKind::recovery && search.kind != SearchKind::removal)
+            continue;
+        SearchTrial trial = plan_trial(*flop.cell, search, search.bisection.pass_end(), flop.timing);
+        const auto& clock = source_of(trial, "CLK");
+        const auto& clear = source_of(trial, "RESET_B");
+        int rises = 0;
+        for (std::size_t k = 0; k + 1 < clock.size(); ++k)
+            rises += clock[k].second == 0.0 && clock[k + 1].second > 0.0 ? 1 : 0;
+        EXPECT_EQ(rises, 1) << trial.title;
+        EXPECT_EQ(clear.front().second, 0.0) << trial.title;
+        ++checked;
+    }
+    EXPECT_EQ(checked, 32);
+}
+
+TEST(ConstraintSearch, ClearPulseComesWithTheClockHigh)
+{
+    Flop flop;
+    for (const PointSearch& search : plan_searches(*flop.cell, 0, flop.set.constraints, flop.timing)) {
+        if (search.kind != SearchKind::clear_low)
+            continue;
+        SearchTrial trial = plan_trial(*flop.cell, search, search.bisection.pass_end(), flop.timing);
+        const auto& clock = source_of(trial, "CLK");
+        EXPECT_EQ(clock.back().second, 1.8) << trial.title;
+        EXPECT_LT(clock.back().first, trial.edge) << trial.title;
     }
 }
 
