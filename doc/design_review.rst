@@ -524,3 +524,119 @@ No ngspice run was made in this review.
      - Kept as an error with its line, and written in the design as a
        limit of flat names.
      - ``Flatten`` tests
+
+Review of the sequential and three-state cells
+----------------------------------------------
+
+The characterisation of dfrtp_2, dfxtp_1 and ebufn_2 (the delay decks from
+reset, the constraint searches and their criterion, our own check of setup
+and hold, the three-state enable arc and Z's capacitance) was reviewed by one
+reviewer with no part in it, who read the requirements and the changed
+design, the kit's files and the extracted netlists, and ran ngspice trials of
+their own (bisections of dfxtp_1's setup and hold at the 16 grid points and
+at 20 points off the grid, recovery, removal and pulse-width sweeps, the
+enable arc with and without the switch) and one OpenSTA run. The reviewer
+read no project source. Each finding was checked here against the files
+before the design was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - OpenSTA adds a three-state output's own capacitance to the load of
+       the net it drives (``report_dcalc`` on the kit's ebufn_2 gave
+       4.95 fF, 2.75 fF of it Z's own), and the kit shifts ebufn_2's load
+       index by that amount. With our Z capacitance of 5.00 fF and an index
+       of external load, OpenSTA looks our tables up about 5 fF too high.
+     - serious
+     - Not adopted. We wrote the kit's convention (index shifted by Z's
+       5.00 fF) and ran signoff on it: its arcs check simulates the index
+       as the external load and failed six items (A to Z falling at 15 fF:
+       table 295.7 ps against 312 ps). Our index stays the external load,
+       the calculator adds no driver pin capacitance, and OpenSTA's
+       ebufn_2 figures with our Liberty carry the extra load.
+     - the row ``sta:liberty:ebufn_2/Z/capacitance`` of
+       ``signoff/pending``; the bench's OpenSTA column
+   * - Q2
+     - On the 4-point index (0.01, 0.2, 0.6, 1.5 ns), bilinear setup and
+       hold miss 5% or 2 ps at 21 of 80 points off the grid (worst
+       setup_f at CLK 1.1 ns and D 0.03 ns, +8.6 ps on −36.6 ps), mostly
+       near zero values and in the first D interval. Both pairs of our
+       check pass there (worst 1.9%), so the check cannot see this.
+     - serious
+     - Open. A denser index (about 7 points per axis) triples the search
+       time at every corner, which the CI budget does not hold with ss and
+       ff to come. The check keeps its two pairs, chosen before these
+       figures. We name the weakness here and in the closing note of the
+       sequential-cell issue.
+     - not covered
+   * - Q3
+     - A full-swing pulse cannot be narrower than its own ramp (slew/0.6),
+       so at 0.5 and 1.5 ns there is no failing end for a pulse width;
+       the kit writes that floor.
+     - serious
+     - Our pulse-width search runs from a triangle that just reaches 50%
+       to a full-swing pulse, so a failing end exists at every slew, and
+       it writes the narrowest triangle that works, below the kit's floor.
+     - signoff's arcs check simulates one pulse width of each group
+   * - Q4
+     - Brackets were not given, signs differ between groups (hold to
+       −0.51 ns, recovery negative, removal positive), and ss values run
+       to several ns.
+     - serious
+     - Every bracket reaches the settled lead plus the longer part of each
+       ramp on both sides of the clock edge, so neither sign is assumed;
+       the widest (1.5 ns on both pins) is 7 ns, 14 halvings to 0.5 ps,
+       under the count limit of 16. Sizing at ss comes with the corners.
+     - ``ConstraintSearch.BisectionPastItsCountLimitFailsWithoutAValue``,
+       ``ConstraintSearch.BracketWhoseEndsAgreeFails``
+   * - Q5
+     - Our check shares the criterion and conventions with the
+       characterisation, so an error both share (the hold edge mapped by Q
+       edge, a 20% push-out) passes it.
+     - minor
+     - The check has its own decks, code and search method, and catches
+       exchanged rise and fall tables and transposed axes at its pairs. A
+       comparison anchored on the kit's tables is not built.
+     - ``ConstraintCheck.BilinearOffTheGridInBothAxes``
+   * - Q6
+     - The rising and falling reference delays differ (0.5228 and
+       0.5307 ns at CLK 1.5 ns), moving the 10% limit by 8 ps.
+     - minor
+     - One reference per clock slew and Q edge, simulated in the first
+       step.
+     - no test of its own
+   * - Q7
+     - A Q glitch that crosses 50% twice is not rejected; the delay is not
+       monotonic in the offset, though the verdict was in every sweep.
+     - minor
+     - The verdict takes Q's last 50% crossing before the trial's end and
+       Q's level there, so a glitch that returns fails the trial.
+     - no test of its own
+   * - Q8
+     - Removal is judged by Q staying low, not by push-out, so it does not
+       measure what the kit's removal measures.
+     - minor
+     - Stated in ``doc/characterisation.md``; removal trials hold D high.
+     - the text
+   * - Q9
+     - The 1 ns between the release of RESET_B and the first clock edge is
+       enough only because the release is fast (the kit's ss recovery at
+       1.5 ns is 1.17 ns).
+     - minor
+     - The release uses the grid's fastest ramp, as stated.
+     - ``ArcSequences.RegisterDeckStartsFromResetAndCountsAfterIt``
+   * - Q10
+     - The switch that holds Z: with 1 kΩ on, 1e12 Ω off or opening
+       0.5 ps before the ramp, enable delays moved by 0.1 ps or less.
+     - none
+     - Kept. The switch now opens where TE_B crosses 50%; released at
+       the ramp's start, the rising slew at 1.6 ns and 0.5 fF came out
+       at 507 ps against signoff's 204 ps.
+     - ``ArcSequences.EnableDeckHoldsTheOutputAtTheOtherRail``

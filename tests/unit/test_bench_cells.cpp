@@ -187,7 +187,7 @@ CellDescription two_input_cell()
 {
     CellDescription cell;
     cell.name = "probe";
-    cell.pins = {{"A", "input", ""}, {"B", "input", ""}, {"Y", "output", "(!A) | (!B)"}};
+    cell.pins = {{"A", "input", "", false, ""}, {"B", "input", "", false, ""}, {"Y", "output", "(!A) | (!B)", false, ""}};
     cell.arcs = {{"A", "Y", "negative_unate", {{{"B", 1}}, {{"B", 0}}}}};
     return cell;
 }

@@ -71,10 +71,12 @@ that fall back to a linear driver resistance.
 | RC tree and Elmore delay per node, coupling capacitors grounded and counted | built |
 | Moments y1 to y3, pi model, DMP Ceff per arc and edge with the driver's held output characteristic, tree response, receiver delays, arc report in text and CSV | built, checked by hand computations and a second ngspice simulation (`doc/calculation.md`) |
 | Hierarchical and bus netlists flattened, SPEF matched bit by bit, the flow's SDC | built; the flow's gcd beside OpenSTA in the ctest `gcd_sta_compare` |
-| Magic extraction with capacitance only (`magic/extract.tcl`) | inv_6, clkbuf_4, buf_1, nand2_1, nand3_2, mux2_4 |
-| Characterisation (`acbench characterise`) at tt | the same six cells, written to `build/lib/tt/` and committed under `lib/tt/` (see `doc/characterisation.md`) |
-| Reference bench on nets (`acbench nets`) over length, fanout and input slew, OpenSTA beside it (`sta/bench.tcl`), histograms (`plots/`) | the four combinational drivers at tt; four arc edges miss and stand on `signoff/pending` (`doc/bench.md`) |
-| Path report, bench paths, SDF, other corners, the sequential and three-state cells | not built yet, each a row of `signoff/pending` |
+| Magic extraction with capacitance only (`magic/extract.tcl`) | inv_6, clkbuf_4, buf_1, nand2_1, nand3_2, mux2_4, dfrtp_2, dfxtp_1, ebufn_2 |
+| Characterisation (`acbench characterise`) at tt | the same nine cells with the flip-flops' setup, hold, recovery, removal and pulse widths and ebufn_2's enable arc, written to `build/lib/tt/` and committed under `lib/tt/` (see `doc/characterisation.md`) |
+| Our own check of setup and hold (`acbench constraints`) | dfrtp_2 and dfxtp_1 at two pairs of slews off the grid, a `[[spec]]` row each |
+| Reference bench on nets (`acbench nets`) over length, fanout and input slew, OpenSTA beside it (`sta/bench.tcl`), histograms (`plots/`) | six drivers at tt (dfrtp_2 from CLK to Q, ebufn_2 from A to Z); six arc edges miss and stand on `signoff/pending` (`doc/bench.md`) |
+| ebufn_2's `three_state_disable` arc | left out of the Liberty, with its reason on `signoff/pending` |
+| Path report, bench paths, SDF, other corners | not built yet, each a row of `signoff/pending` |
 
 `signoff/pending` is the one list of what is not met yet, with a reason on each
 row.
@@ -82,7 +84,7 @@ row.
 ## Characterising the cells
 
 ```
-EXTRACT_CELLS="inv_6 clkbuf_4 buf_1 nand2_1 nand3_2 mux2_4" magic -dnull -noconsole \
+EXTRACT_CELLS="inv_6 clkbuf_4 buf_1 nand2_1 nand3_2 mux2_4 dfrtp_2 dfxtp_1 ebufn_2" magic -dnull -noconsole \
   -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/extract.tcl
 build/cmake/acbench characterise --corner tt
 ```

@@ -1,8 +1,9 @@
 # The reference bench
 
-The bench holds the calculator to ngspice on long nets. Each combinational
-driver (clkbuf_4, inv_6, nand3_2 and mux2_4) drives straight met1 and met3
-lines loaded with buf_1 receivers, and ngspice runs the very same network
+The bench holds the calculator to ngspice on long nets. Each driver
+(clkbuf_4, inv_6, nand3_2, mux2_4, dfrtp_2 from CLK to Q and ebufn_2 from A to
+Z with TE_B low) drives straight met1 and met3 lines loaded with buf_1
+receivers, and ngspice runs the very same network
 that the calculator and OpenSTA read. `acbench nets` writes each network once,
 from one description, as SPEF for the calculator and OpenSTA and as a SPICE
 subcircuit for ngspice, and compares four figures per arc and edge: driver
@@ -54,7 +55,7 @@ is an example.
 ## Decks and designs
 
 One deck holds the four nets of one driver, layer and set, so a corner takes
-16 decks and four step checks. Each deck's folder under `build/bench/CORNER/` also gets the
+24 decks and six step checks. Each deck's folder under `build/bench/CORNER/` also gets the
 design's structural Verilog (`design.v`, one input port per driver input of
 each net), its SPEF, its SDC and OpenSTA's cases. Every input of the driver
 is switched in turn under each of its side states (nand3_2's A, B and C;
@@ -66,6 +67,19 @@ d2_A]`), so ngspice, the calculator and OpenSTA see one edge. The measures
 are listed in `decks/README.md`. The cells come from `build/extract` and the
 models from signoff's header, so the bench simulates the same netlists as
 signoff and the characterisation.
+
+dfrtp_2 cannot be switched up and down like a gate. Its deck holds RESET_B
+low from time 0 and releases it with a 0.01 ns edge as D rises, then 1 ns
+later raises CLK with the net's slew (Q rises) and lowers it, lowers D, and
+1 ns later raises CLK again (Q falls). Every Q measure counts from the
+release, the falling edge's from after the first clock fall, and Q is
+checked at its rail at the end of each clock-high period. The SDC puts one
+propagated clock on every CLK port with the net's slew and 0.01 ns on D and
+RESET_B, and the run fails if the calculator times an arc at any slew other
+than the net's. ebufn_2's TE_B is held at 0 in the deck and in OpenSTA (by
+case analysis). Our calculator has no `set_case_analysis`, so in its design
+TE_B stays a port, TE_B to Z is timed as well, and only A to Z is compared.
+The clear arc of dfrtp_2 and the enable arc of ebufn_2 are no bench case.
 
 ### Time step and windows
 
@@ -111,7 +125,7 @@ are the `[[spec]]` rows, each at most 1.
 ## Claimed arcs
 
 `signoff/claimed` lists every driver arc and output edge that the bench
-gates. Every arc edge of the four drivers is either claimed or stands on
+gates. Every arc edge of the six drivers is either claimed or stands on
 `signoff/pending` as `bench:arc:CORNER/DRIVER/PIN/SENSE/EDGE` with its
 measured error, never both. The bench checks this against `decks/cells.json`
 on every full run and fails when a claimed arc has no result. A run never

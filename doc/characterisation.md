@@ -12,10 +12,11 @@ and signoff's `rebuilt` check holds it equal to the one just built.
 
 | Item | Choice |
 |---|---|
-| Cells | inv_6, clkbuf_4, buf_1, nand2_1, nand3_2, mux2_4 |
+| Cells | inv_6, clkbuf_4, buf_1, nand2_1, nand3_2, mux2_4, dfrtp_2, dfxtp_1, ebufn_2 |
 | Extraction | capacitance only; Magic's resistors are kept for comparison runs (`EXTRACT_MODE=rc`) |
 | Device models | `libs.tech/combined/sky130.lib.spice`, section tt |
-| Sessions | one per cell, arc and side state, plus one per cell for pin capacitance; each loads the models once and changes the ramp and load with `alter` |
+| Sessions | one per cell, arc and side state, one per flip-flop for its delay arcs, one per three-state enable arc, plus one per cell for pin capacitance (two for a three-state cell); each loads the models once and changes the ramp and load with `alter` |
+| Constraints | setup, hold, recovery, removal and pulse widths of the flip-flops by bisection, every search of the corner in lockstep (see Sequential cells) |
 | Input edge | a straight ramp whose 20 to 80% time is the index slew |
 | Thresholds, units, conditions | read from the kit's tt Liberty header and written unchanged |
 | Delay and slew | 50% to 50%, and 20 to 80% divided by the slew derate, on both output edges of one transient |
@@ -87,8 +88,25 @@ the model cards, not because that variant meets the kit median.
 Two things go without resistance in a capacitance-only netlist. No model has
 gate resistance, so the poly resistance that `extresist` extracts is lost.
 special_nfet_01v8 (four devices in each flip-flop) has `nrd = nrs = 0`, so its
-source and drain have no resistance at all. dfrtp_2's CLK to Q will be
-measured once in both modes when the sequential cells are characterised.
+source and drain have no resistance at all. We measured dfrtp_2's CLK to Q
+once in both modes, with `acbench characterise --cells dfrtp_2` on
+`build/extract` and on an `EXTRACT_MODE=rc` extraction, at tt, from the code
+of commit 5d3ffe8. At 0.08 ns and 20 fF:
+
+| Table | Capacitance only | RC | Difference | Median over the 144 points |
+|---|---|---|---|---|
+| cell_rise | 438.4 ps | 445.1 ps | +1.5% | +1.6% |
+| cell_fall | 480.9 ps | 476.5 ps | −0.9% | −0.8% |
+| rise_transition | 126.6 ps | 141.0 ps | +11.4% | +11.1% |
+| fall_transition | 82.7 ps | 91.2 ps | +10.3% | +13.9% |
+
+The delays move by less than 2% at that point (−3 to +7% over the table), so
+the resistance that capacitance-only extraction leaves out, special_nfet_01v8's
+included, is not a large part of CLK to Q. The transitions move by 10 to 15%.
+Both the capacitance on Q (0.416 fF with capacitance only, 0.707 fF with RC,
+from `extract.txt` of the two runs) and the resistors on Q's output stage
+change between the modes, and we did not separate the two. The RC session took
+710 ngspice CPU seconds against 305 s for capacitance only.
 
 The two modes differ in capacitance as well, because `extresist` splits each
 net into nodes with capacitance of their own to the substrate. The capacitance
@@ -208,12 +226,116 @@ missing, which is what a run would show if the netlists were judged as plain.
 
 ## Sequential cells
 
-dfrtp_2 and dfxtp_1 are not characterised yet. When they are, their decks
-start with RESET_B low, release it before the first clock edge and clock known
-values so that Q toggles both ways, and every edge is measured by count after
-that window. Setup and hold of D are found by bisection with a count limit.
-Signoff compares constraints only roughly, so the written setup and hold values
-get a gated check of our own: a second ngspice search, for both D edges, at
-input slews off the grid and at every corner, holds each written value to 5%
-or 2 ps. The row `bench:constraints:setup_hold` on the pending list stands
-until that check runs in CI.
+dfrtp_2 and dfxtp_1 are described in `decks/cells.json` by their `ff` group
+(`clocked_on`, `next_state` and, for dfrtp_2, `clear : "!RESET_B"`), as the
+kit's Liberty describes them. We write the same groups and timing types as the
+kit: CLK to Q as `rising_edge` and `non_unate` with both Q edges, RESET_B to Q
+as `clear` (`cell_fall` and `fall_transition` only), `setup_rising` and
+`hold_rising` of D against CLK for both D edges, `recovery_rising` and
+`removal_rising` of RESET_B, and `min_pulse_width` of CLK (high and low) and of
+RESET_B (low), each with `related_output_pin : "Q"`.
+
+**Delay arcs.** One session per cell (`decks/arc_sequence.spice`) runs one
+transient per table point. Each transient holds RESET_B low from time 0 and
+releases it with a fast edge 1 ns before the first clock edge, which is far
+more than any recovery time of these cells. It then clocks a 0 in, so that a
+cell without a reset also starts from a known value, raises D and clocks it
+in (Q rises), lowers D and clocks it in (Q falls). dfrtp_2 then clocks a 1 in
+again and lowers RESET_B with the point's slew (Q falls through the clear
+arc). Each clock edge of the sequence has the point's slew, and D and the
+release use the grid's fastest ramp, half a phase away from any clock edge.
+Every measure starts at its own edge (`td`), so only edges after the reset
+window are counted, and Q is checked at its rail before and after each
+measured edge (within 1% of the supply). A check that fails, a missing
+measure or a failed run stops the characterisation with the deck's name, as
+for the other cells (finding R11 of the design review).
+
+**Constraints.** Every setup, hold, recovery, removal and pulse width is
+found by bisection on the time between the 50% points of the two input
+ramps (for a pulse, between its own two 50% points), with 5 fF on Q. A trial
+passes when the edge under test leaves Q at the intended value, Q's last 50%
+crossing comes no later than 1.1 times the reference CLK to Q delay of that
+Q edge after CLK's 50% point, and Q is still within 10% of that rail at the
+end of the trial. The reference delays, one per clock slew and Q edge, are
+simulated in the first step with D settled long before and after the edge.
+The 10% push-out is the kit's own criterion for setup, hold and recovery
+(`violation_delay_degrade_pct : 10` on its constraint groups). For hold the
+intended value is the one D had before it changed after the edge. Removal
+is judged differently, because the clock edge must then be ignored: it
+passes when Q stays within 10% of 0, watched for 4 ns past the trial's
+edges, since near the boundary the latch resolves late (Q rose 2.0 ns after
+a release 355 ps behind a 0.6 ns CLK edge). Removal depends on the cell's
+history. At a 0.6 ns CLK and a fast RESET_B it came out between 355 and
+373 ps after a first clock edge under reset, at 375 ps with D raised 1 ns
+before the edge, and between 415 and 450 ps with D high from time 0, and
+signoff's arcs check found the cell still failing at 393.6 ps. Recovery and
+removal trials therefore start from RESET_B low and D high at time 0, with
+no clock edge before the trial's own, the longest of the three. The RESET_B pulse passes when Q falls to within 10% of 0 and
+stays there for the same 4 ns; CLK is held high through it, so that the
+slave latch is open to the master when RESET_B returns, which is the harder
+of the two clock levels. A pulse width runs from a triangle that just reaches
+50% to a full-swing pulse, so at slow slews the written width can be a
+triangle narrower than the pulse's own ramp.
+
+Constraint trials are judged, not tabled, so their decks use `reltol=1e-4
+chgtol=1e-16` and a step four times a delay deck's. On one step of the
+search (58 trials of dfrtp_2) that moved no Q crossing by more than 0.12 ps
+from the delay decks' settings, in a quarter of the CPU time.
+
+| Setting | Value | Reason |
+|---|---|---|
+| load on Q | 5 fF | a light load, so that the push-out is the latch's own |
+| push-out | 10% of the reference CLK to Q delay | the kit's criterion |
+| resolution | 0.5 ps | a quarter of the 2 ps floor of our check below |
+| bracket | the settled lead (1 ns) plus the longer part of each ramp, on both sides of the clock edge; pulses from a triangle reaching 50% to a full-swing pulse 1 ns wider | no sign is assumed (hold and recovery are often negative) |
+| count limit | 16 steps | the widest bracket (7 ns, both pins at 1.5 ns) needs 14 halvings to reach 0.5 ps, one more step simulates both ends; a search still open after 16 fails with no value |
+| index | 0.01, 0.2, 0.6, 1.5 ns for both pins | reaches the kit's 1.5 ns; the two middle points keep bilinear interpolation within our check's 5% |
+
+Each search starts with both ends of its bracket simulated: an end that does
+not give the expected verdict fails the search, and so does one still open at
+the count limit. Nothing is defaulted. The searches of all cells at a corner
+advance in lockstep: each step is one session per cell, holding one
+transient per open search, and every step of every cell finishes before the
+next begins, so the two workers stay busy and each step is cached.
+
+**Our check of setup and hold.** signoff only simulates each constraint at
+one grid point, and only checks that the cell works at the value and fails
+30% short of it. Our own check (`acbench constraints`) searches setup and
+hold again in ngspice for both D edges at two pairs of slews off the grid
+(CLK 0.1 ns with D 0.4 ns, and CLK 1.1 ns with D 0.9 ns, the second in the
+last interval of both indexes), with its own decks and its own method, a
+sweep of evenly spaced offsets refined until the interval is under 0.5 ps.
+Each written value, interpolated bilinearly from our Liberty, must lie within
+5% or 2 ps, whichever is larger, of the value found. It runs as a `[[bench]]`
+of signoff per flip-flop with a `[[spec]]` row on the worst ratio, so it
+gates CI. A cell whose constraints miss is left out of the Liberty and listed
+by name with its error.
+
+## Three-state cells
+
+ebufn_2's Z is written with `three_state : "TE_B"` and `function : "A"`.
+A to Z is an ordinary `combinational` arc simulated with TE_B held low.
+TE_B to Z is `three_state_enable` (`negative_unate`): each table point turns
+the driver off with Z at one rail, changes A, and turns the driver on with the
+point's slew, so that Z leaves the opposite rail, first rising, then falling
+(finding R12). An ideal switch (100 Ω on, 1e15 Ω off) holds Z at the rail
+it will leave until TE_B crosses its 50% threshold, where the arc's delay
+starts, and Z must be within 10% of that rail there, or the deck fails.
+Without the switch, A's change pushes the floating Z past the supply (2.2 V
+into 0.5 fF in our first run). With the switch opened at the start of the
+enable ramp instead, the driver, already partly on, draws Z off the rail long
+before TE_B's threshold on a slow ramp: at 1.6 ns and 0.5 fF the rising 20 to
+80% time came out at 507 ps against 205 ps, and signoff's arcs check, which
+measured 204 ps there, failed the table by 149%. Released at the threshold,
+the same point gives 288.1 ps and 204.6 ps, against signoff's 289.7 ps and
+204 ps.
+
+`three_state_disable` is not characterised. Its delay is set by the pull
+resistor and the level chosen as the end of the edge, neither of which the
+calculator or the bench uses, because the bench holds TE_B low on every net.
+It is listed on signoff/pending by name with this reason.
+
+Liberty asks for a three-state output's capacitance with the driver off, so
+Z's capacitance comes from a second capacitance session in which Z is swung by
+a source with TE_B high (A low and high, the greater taken). A and TE_B are
+measured as other inputs, TE_B with A at both levels.
