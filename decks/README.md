@@ -1,6 +1,6 @@
 # Characterisation decks
 
-`acbench characterise` fills the two templates here once per ngspice session
+`acbench characterise` fills the templates here once per ngspice session
 and reads back the named results that each session prints. A delay session
 covers one cell, arc, side state and corner. It loads the models once and then
 runs one transient per table point, changing the input ramp and the load with
@@ -19,9 +19,12 @@ apart unnoticed.
 | `cells.json` | the cells, their ports in the kit netlist's order, pins, arcs, side states and index grids |
 | `kit.json` | paths under `$PDK_ROOT` to the models, the LEF and each corner's kit Liberty, and the corner's model section |
 | `delay_arc.spice` | one arc under one side state, at every point of the cell's grid |
-| `pin_capacitance.spice` | every input of a cell, by charge over swing on each edge |
+| `pin_capacitance.spice` | every input of a cell, by charge over swing on each edge; for a three-state cell also its output, swung with the driver off |
+| `arc_sequence.spice` | a flip-flop's CLK to Q and clear arcs from reset, or a three-state enable arc from the opposite rail, at every point of the cell's grid |
+| `constraint_search.spice` | one step of the lockstep setup, hold, recovery, removal and pulse-width searches of one flip-flop |
+| `constraint_check.spice` | one step of our own setup and hold check (`acbench constraints`) |
 | `bench.json` | the reference bench: drivers, receiver, the slew of a points line without one, segment and stub lengths, layers, the tuning and unseen points with their input slews, the allowance, the steps per edge and the step check |
-| `bench_nets.spice` | the four nets of one driver, layer and set, every input of the driver switched in turn (`acbench nets`) |
+| `bench_nets.spice` | the four nets of one driver, layer and set, every input of the driver switched in turn, or dfrtp_2 clocked from reset (`acbench nets`) |
 
 ## cells.json
 
@@ -37,7 +40,12 @@ by the kit's slew derate.
 | `slew_reach_ns` | a cell's own slew reach where it differs from `reach` (10 ns for buf_1) |
 | `side_states` | the levels of the other inputs for an arc, one session each; `{}` when there are none |
 | `output_resistance_ohm` | an upper bound on the cell's output resistance, used only to make each transient long enough |
-| `settle_margin_ns` | time left after each ramp for the cell's own delay, 0.3 ns unless given (1 ns for mux2_4, whose S path is slow) |
+| `settle_margin_ns` | time left after each ramp for the cell's own delay, 0.3 ns unless given (1 ns for mux2_4, whose S path is slow, and for the flip-flops) |
+| `timing_type` | `combinational` unless given; `rising_edge`, `clear` and `three_state_enable` arcs take no side states, their decks set the inputs |
+| `ff` | a flip-flop's `clocked_on`, `next_state` and active-low `clear`, as Liberty's ff group |
+| `constraint_slew_ns` | the index of both pins of every constraint table of a flip-flop |
+| `capacitance_states` | side states of the capacitance measurement for pins that start no combinational arc, and for a three-state output with its driver off |
+| `constraints` | the load on Q (5 fF), the push-out that fails a trial (10%), the resolution (0.5 ps) and the count limit (16 steps) of every constraint search |
 | `slew_ns`, `load_pf` | the index grid of every table of the cell |
 
 The transient after each ramp lasts `settle_margin_ns` plus eight time

@@ -171,9 +171,10 @@ ours beside OpenSTA's, and the worst ratio per driver and figure, into
 
 ## Results at tt
 
-From the cold `.ci/run` of commit f13981f on a clean clone, pinned to two
-cores, whose figures equal those of a local run of e9a15c4 to the last
-digit, because the extraction and the Liberty are repeatable since that
+From the cold `.ci/run` of commit e0981e6 on a clean clone, pinned to two
+cores. Its rows of the four combinational drivers equal those of the cold
+`.ci/run` of commit f13981f, whose figures equal those of a local run of
+e9a15c4 to the last digit, because the extraction and the Liberty are repeatable since that
 commit. A local run of the bench at commit 1418a88, whose drive fit is
 solved by the Illinois method, gave the same figures except nand3_2 A
 rising's unseen wire delay, −6.63% where f13981f gave −6.64%, and the
@@ -191,8 +192,18 @@ ngspice. A figure is the row with the largest ratio to its allowance.
 | nand3_2 fall | +5.0 / +5.5 | +1.2 / +2.0 | +1.3 / −4.5 | +1.8 / −3.3 | −2.3 / −2.7 | −2.7 / −3.0 | −2.4 / −3.1 | −2.0 / −2.4 |
 | mux2_4 rise | −2.6 / +1.6 | −2.2 / +0.9 | −4.7 / −11.2 | −3.2 / −11.7 | −3.8 / −8.3 | −3.0 / −8.9 | −3.9 / −6.4 | −1.6 / −7.2 |
 | mux2_4 fall | −0.9 / +0.9 | −0.6 / +0.7 | −3.1 / −4.4 | −5.0 / −3.4 | −2.0 / +5.3 | −1.7 / +5.4 | −2.3 / +17.6 | −2.9 / +13.3 |
+| dfrtp_2 rise | −1.3 / +1.1 | −0.9 / +0.7 | −3.2 / −6.3 | −6.6 / −9.0 | −3.3 / −5.7 | −1.9 / −5.8 | −3.2 / −5.2 | −1.3 / −4.7 |
+| dfrtp_2 fall | −1.8 / +1.1 | −1.4 / +0.6 | +2.0 / −6.7 | +2.2 / −6.0 | +1.4 / +1.8 | −0.7 / +1.8 | −1.4 / +8.6 | −1.8 / +5.8 |
+| ebufn_2 rise | +1.1 / +7.2 | −0.5 / +5.2 | −7.4 / −8.4 | −10.0 / −10.8 | −2.9 / +4.3 | −1.2 / +4.9 | −2.8 / +4.4 | −1.2 / +4.9 |
+| ebufn_2 fall | +3.0 / +7.5 | +0.8 / +3.7 | +1.5 / −6.7 | +2.2 / −5.4 | −2.9 / +6.2 | −2.9 / +5.1 | −1.8 / +5.7 | −2.2 / +5.0 |
 
-Fourteen of the eighteen arc edges are claimed. The eight spec rows, the
+OpenSTA's ebufn_2 delays run high because it adds Z's own 5.00 fF (driver
+off) to each net's load, while our load index is the external load, as
+signoff's arcs check simulates it (the row `sta:liberty:ebufn_2/Z/capacitance`
+of `signoff/pending`). The kit shifts its index by Z's capacitance instead;
+written that way, our table failed six items of signoff's arcs check.
+
+Sixteen of the twenty-two arc edges are claimed. The eight spec rows, the
 worst ratio over the claimed arc edges, each at most 1:
 
 | Figure | tuning | unseen |
@@ -205,12 +216,15 @@ worst ratio over the claimed arc edges, each at most 1:
 The unseen wire delay of mux2_4 falling is the row nearest its bound. In
 the cold `.ci/run` of commit a933ff1, before the extraction's capacitors
 were put in one order, the same row came to 0.998. The other four arc
-edges miss and stand on `signoff/pending`:
+edges miss, and so do dfrtp_2's and ebufn_2's rising edges, and all six
+stand on `signoff/pending`:
 
 | Arc edge | Worst error | Where | Cause |
 |---|---|---|---|
 | inv_6 A falling | driver-pin slew +7.43% (+17.06 ps, ratio 1.49) | 1750 µm met1, fanout 7, 0.4 ns, unseen; 1.11 at 1000 µm met1, fanout 4, 0.55 ns, tuning | the characteristic fitted from the tables is 3 to 7% under the cell's own current below 0.4 V, so the pin's tail on long met1 is slow |
 | nand3_2 A, B, C rising | wire delay −6.63 to −6.64% (−4.09 to −4.10 ps, ratio 1.33) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | buf_1's input capacitance rises as it switches; with seven linear 2.23 fF receivers ngspice gives 57.50 to 57.52 ps, where we give 57.56 ps |
+| dfrtp_2 CLK rising | wire delay −6.62% (−4.08 ps, ratio 1.32) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | as nand3_2's: with seven linear 2.23 fF receivers ngspice gives 57.52 ps, where we give 57.56 ps (single ngspice runs of the net with the decks of commit 9110893) |
+| ebufn_2 A rising | wire delay −10.01% (−5.82 ps, ratio 2.00) | to r1_4/A of 750 µm met1, fanout 5, 0.25 ns, unseen; 1.48 at 1000 µm met1, fanout 4, 0.55 ns, tuning | as nand3_2's, under a 1.65 ns driver-pin rise: with five linear 2.23 fF receivers ngspice gives 52.25 ps, where we give 52.30 ps |
 
 mux2_4's four falling arc edges missed by a ratio of 4.1 to 4.3 in the
 previous bench (driver-pin slew −20 to −22% on 2 mm of met1) and are claimed
@@ -270,16 +284,15 @@ cores, the bench took 703.2 CPU seconds and 386 s of wall time:
 | nand3_2 | 3 | 112.7 | 31.9 | 144.6 |
 | mux2_4 | 6 | 373.1 | 42.2 | 415.3 |
 
-For six drivers the corner issue can budget about 850 CPU seconds per
-corner at tt, taking dfrtp_2 and ebufn_2 at one case per deck like inv_6.
-That is an estimate, since neither is on the bench yet, and the ss and ff
-figures are not measured. mux2_4's six side-state cases take 59% of the
-bench.
+mux2_4's six side-state cases took 59% of that bench. With six drivers, in
+the cold `.ci/run` of commit e0981e6, the bench took 636.8 CPU seconds in
+30 sessions and 417.1 s of wall time (dfrtp_2 and ebufn_2 have one case per
+deck). The ss and ff figures are not measured.
 
 | Item | Figure |
 |---|---|
-| ngspice sessions per corner | 20 (four drivers, two layers, two sets, and one step check per driver) |
-| cold `.ci/run` on a clean clone of f13981f, pinned to two cores | 1933 s (characterisation 574 CPU s and 293 s wall, signoff's spec rows 388 s, its faults 414 s) |
+| ngspice sessions per corner | 30 (six drivers, two layers, two sets, and one step check per driver) |
+| cold `.ci/run` on a clean clone of e0981e6, pinned to two cores | 2751 s (characterisation 956.2 CPU s for the delay and capacitance sessions and 1424.9 CPU s for the constraint searches, 1245.3 s wall; signoff's spec rows 417 s, its faults 344 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
 ## Run time beside OpenSTA

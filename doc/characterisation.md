@@ -177,19 +177,21 @@ in the extraction.
 
 ## Results at tt
 
-The figures come from `.ci/run` on a clean clone of commit f13981f with CI
+The figures come from `.ci/run` on a clean clone of commit e0981e6 with CI
 set, an empty HOME and a cold cache, pinned to two cores of this machine,
-with the denser grids of the four bench drivers (decks/README.md, Grids).
+with the denser grids of the four combinational bench drivers
+(decks/README.md, Grids).
 
 | Figure | Value |
 |---|---|
-| ngspice sessions | 20 (14 delay, 6 pin capacitance) |
-| ngspice CPU seconds | 574.1 |
-| characterisation wall time | 292.9 s on two workers |
-| whole `.ci/run` | 1933 s, unit tests, their sanitizer build and signoff included |
+| ngspice sessions | 28 (14 combinational delay, 2 flip-flop, 1 enable, 11 pin capacitance) and 60 of the constraint searches (15 steps of four) |
+| ngspice CPU seconds | 956.2, and 1424.9 for the 2980 constraint trials |
+| characterisation wall time | 1245.3 s on two workers |
+| whole `.ci/run` | 2751 s, unit tests, their sanitizer build and signoff included |
 | signoff verdict | SIGNOFF PASS |
 | kit median error at tt (signoff's figure) | 5.56% (limit 10%) |
-| signoff `arcs` | 107 of 107 items within 5% or 2 ps, on and between grid points |
+| kit median error of the constraints at tt (signoff's figure, for the record) | 11.53% |
+| signoff `arcs` | 165 of 165 items within 5% or 2 ps, on and between grid points, and every setup, hold, recovery, removal and pulse width |
 
 Every cell is written into the tt Liberty. The per-cell medians of the same
 run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
@@ -202,6 +204,9 @@ run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
 | nand2_1 | +9.7% | 9.7% |
 | nand3_2 | +3.0% | 5.4% |
 | mux2_4 | +1.5% | 5.0% |
+| dfrtp_2 | +3.9% | 5.7% |
+| dfxtp_1 | +4.8% | 5.7% |
+| ebufn_2 | +5.6% | 6.0% |
 
 The bound is on the library median, one figure for the corner, and per-cell
 medians are printed for the record. buf_1's tables are slower than the kit's
@@ -309,7 +314,20 @@ Each written value, interpolated bilinearly from our Liberty, must lie within
 5% or 2 ps, whichever is larger, of the value found. It runs as a `[[bench]]`
 of signoff per flip-flop with a `[[spec]]` row on the worst ratio, so it
 gates CI. A cell whose constraints miss is left out of the Liberty and listed
-by name with its error.
+by name with its error. In the `.ci/run` of commit e0981e6 every written
+value held, with the worst error of each cell and D edge:
+
+| Cell | setup, D rising | setup, D falling | hold, D rising | hold, D falling | worst ratio |
+|---|---|---|---|---|---|
+| dfrtp_2 | −1.56 ps (−1.25%) | −2.68 ps (−0.85%) | +2.07 ps (+2.22%) | +4.35 ps (+2.63%) | 0.525 |
+| dfxtp_1 | −1.56 ps (−1.38%) | −2.47 ps (−0.78%) | +1.62 ps (+2.01%) | +3.68 ps (+2.07%) | 0.414 |
+
+The error is the written value less the searched one, at the pair of slews
+with the larger ratio to the larger of 5% and 2 ps. The check took 82.7 and
+70.1 ngspice CPU seconds in three sessions per cell. The 4-point index does
+not hold this bound everywhere off the grid: the design review's bisections
+of dfxtp_1 (finding Q2) put 21 of 80 points off the grid outside it, so a
+denser index is still owed.
 
 ## Three-state cells
 
