@@ -225,10 +225,7 @@ void Waveform::ramp(double start, double duration, double level)
 
 std::string Waveform::pwl() const
 {
-    std::string text = "[";
-    for (const auto& [time, level] : points_)
-        text += " " + spice_number(time) + " " + spice_number(level);
-    return text + " ]";
+    return pwl_values(points_);
 }
 
 Deck register_deck(const std::string& template_text, const CellDescription& cell, const DeckSetup& setup)

@@ -143,28 +143,6 @@ std::string receiver_name(std::size_t net, std::size_t receiver)
 
 }  // namespace
 
-std::string output_pin(const CellDescription& cell)
-{
-    std::vector<std::string> outputs;
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction == "output")
-            outputs.push_back(pin.name);
-    }
-    if (outputs.size() != 1)
-        throw Error(cell.name + ": the bench needs exactly one output pin");
-    return outputs[0];
-}
-
-std::vector<std::string> input_pins(const CellDescription& cell)
-{
-    std::vector<std::string> inputs;
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction == "input")
-            inputs.push_back(pin.name);
-    }
-    return inputs;
-}
-
 std::string result_name(std::size_t case_index, std::size_t net, const std::string& edge, const std::string& what)
 {
     return "c" + std::to_string(case_index) + "_n" + std::to_string(net) + "_" + edge + "_" + what;

@@ -94,10 +94,6 @@ void set_deck_timing(DeckPlan& plan, const std::vector<NetTiming>& nets, double 
 double check_step(const std::map<std::string, double>& values, const std::map<std::string, double>& finer,
                   const std::vector<std::string>& names, double relative, const std::string& deck);
 
-// The one output pin of a bench driver, and its input pins in order
-std::string output_pin(const CellDescription& cell);
-std::vector<std::string> input_pins(const CellDescription& cell);
-
 // Verilog with one input port per driver input, the SDC, and OpenSTA's cases
 std::string design_verilog(const DeckPlan& plan, const std::string& receiver);
 std::string design_constraints(const DeckPlan& plan, double time_unit);

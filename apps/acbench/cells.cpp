@@ -445,6 +445,28 @@ CellSet read_cells(const std::string& path)
     return read_cells_text(read_file_text(path), path);
 }
 
+std::string output_pin(const CellDescription& cell)
+{
+    std::vector<std::string> outputs;
+    for (const CellPin& pin : cell.pins) {
+        if (pin.direction == "output")
+            outputs.push_back(pin.name);
+    }
+    if (outputs.size() != 1)
+        throw Error(cell.name + ": needs exactly one output pin");
+    return outputs[0];
+}
+
+std::vector<std::string> input_pins(const CellDescription& cell)
+{
+    std::vector<std::string> inputs;
+    for (const CellPin& pin : cell.pins) {
+        if (pin.direction == "input")
+            inputs.push_back(pin.name);
+    }
+    return inputs;
+}
+
 std::string short_name(const std::string& name)
 {
     std::size_t separator = name.rfind("__");

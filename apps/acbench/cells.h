@@ -107,6 +107,11 @@ CellSet read_cells_text(const std::string& text, const std::string& label);
 // Side levels as "B=1 C=1", empty for none
 std::string side_levels(const SideState& side);
 
+// The one output pin of a cell, an Error for none or several, and its input
+// pins in order
+std::string output_pin(const CellDescription& cell);
+std::vector<std::string> input_pins(const CellDescription& cell);
+
 // The part after the library prefix, as inv_6 of sky130_fd_sc_hd__inv_6
 std::string short_name(const std::string& name);
 

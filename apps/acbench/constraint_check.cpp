@@ -47,18 +47,7 @@ std::string fixed(double value, int digits)
     return buffer;
 }
 
-std::string pwl(const std::vector<std::pair<double, double>>& points)
-{
-    std::string text = "[";
-    for (const auto& [time, value] : points)
-        text += " " + spice_number(time) + " " + spice_number(value);
-    return text + " ]";
-}
 
-std::string source_for(const std::string& pin)
-{
-    return "v_" + lowercase(pin);
-}
 
 bool is_slew_variable(const std::string& variable, bool related)
 {
@@ -135,17 +124,6 @@ const liberty::TimingArc& constraint_group(const liberty::Cell& cell, const std:
     return *found;
 }
 
-std::string output_of(const CellDescription& cell)
-{
-    std::vector<std::string> outputs;
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction == "output")
-            outputs.push_back(pin.name);
-    }
-    if (outputs.size() != 1)
-        throw Error(cell.name + ": the constraint check needs exactly one output pin");
-    return outputs[0];
-}
 
 std::string spiceinit_summary()
 {
@@ -399,13 +377,10 @@ Deck check_deck(const std::string& template_text, const CheckSetup& setup, const
     deck.name = "constraints." + short_name(cell.name) + ".step" + std::to_string(step);
 
     // supplies and inputs
-    std::vector<std::string> supplies;
-    for (const PowerPin& pin : cell.power_pins)
-        supplies.push_back(source_for(pin.name) + " " + pin.name + " 0 " + spice_number(pin.high() ? vdd : 0.0));
-    std::vector<std::string> sources = {source_for(setup.clock_pin) + " " + setup.clock_pin + " 0 pwl(0 0 1e-9 0)",
-                                        source_for(setup.data_pin) + " " + setup.data_pin + " 0 pwl(0 0 1e-9 0)"};
+    std::vector<std::string> sources = {source_name(setup.clock_pin) + " " + setup.clock_pin + " 0 pwl(0 0 1e-9 0)",
+                                        source_name(setup.data_pin) + " " + setup.data_pin + " 0 pwl(0 0 1e-9 0)"};
     if (!setup.clear_pin.empty())
-        sources.push_back(source_for(setup.clear_pin) + " " + setup.clear_pin + " 0 pwl(0 0 " +
+        sources.push_back(source_name(setup.clear_pin) + " " + setup.clear_pin + " 0 pwl(0 0 " +
                           spice_number(reset_release) + " 0 " + spice_number(reset_release + reset_ramp) + " " + spice_number(vdd) + ")");
     for (const CellPin& pin : cell.pins) {
         bool driven = pin.name == setup.clock_pin || pin.name == setup.data_pin || pin.name == setup.clear_pin;
@@ -432,8 +407,8 @@ Deck check_deck(const std::string& template_text, const CheckSetup& setup, const
             title += ", offset " + fixed(trial.offset * 1e12, 4) + " ps";
 
         blocks += "\n* trial " + std::to_string(k) + ": " + title + "\n";
-        blocks += "alter @" + source_for(setup.clock_pin) + "[pwl] = " + pwl(waves.clock) + "\n";
-        blocks += "alter @" + source_for(setup.data_pin) + "[pwl] = " + pwl(waves.data) + "\n";
+        blocks += "alter @" + source_name(setup.clock_pin) + "[pwl] = " + pwl_values(waves.clock) + "\n";
+        blocks += "alter @" + source_name(setup.data_pin) + "[pwl] = " + pwl_values(waves.data) + "\n";
         blocks += "tran " + spice_number(waves.step) + " " + spice_number(waves.end + waves.step) + " 0 " + spice_number(waves.step) + "\n";
         blocks += "meas tran " + name("q_start") + " find " + output + " at=" + spice_number(waves.edge_start) + "\n";
         blocks += "meas tran " + name("q_end") + " find " + output + " at=" + end + "\n";
@@ -466,7 +441,7 @@ Deck check_deck(const std::string& template_text, const CheckSetup& setup, const
         {"SPICEINIT", "run with a .spiceinit of: " + spiceinit_summary()},
         {"HEADER", setup.header},
         {"NETLISTS", join_words(netlist_lines, "\n")},
-        {"SUPPLIES", join_words(supplies, "\n")},
+        {"SUPPLIES", supply_sources(cell, vdd)},
         {"SOURCES", join_words(sources, "\n")},
         {"PORTS", join_words(cell.ports, " ")},
         {"OUTPUT_PIN", setup.output_pin},
@@ -617,7 +592,7 @@ void check_constraints(const ConstraintOptions& options, std::ostream& out, std:
     setup.clock_pin = flip_flop.clocked_on;
     setup.data_pin = flip_flop.next_state;
     setup.clear_pin = flip_flop.clear;
-    setup.output_pin = output_of(cell);
+    setup.output_pin = output_pin(cell);
     setup.slews = check_slews;
     setup.vdd = library.nominal_voltage;
     setup.thresholds = library.thresholds;

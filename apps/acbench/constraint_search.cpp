@@ -125,20 +125,6 @@ double pulse(Waveform& wave, double first, double width, double first_ramp, doub
     return end;
 }
 
-std::string output_pin(const CellDescription& cell)
-{
-    std::string found;
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction != "output")
-            continue;
-        if (!found.empty())
-            throw Error("cell " + cell.name + ": constraint searches need a single output");
-        found = pin.name;
-    }
-    if (found.empty())
-        throw Error("cell " + cell.name + ": no output");
-    return found;
-}
 
 const FlipFlop& flip_flop(const CellDescription& cell)
 {
@@ -169,31 +155,8 @@ std::optional<std::size_t> reference_slew(const PointSearch& search)
     }
 }
 
-std::string supplies(const CellDescription& cell, double vdd)
-{
-    std::vector<std::string> lines;
-    for (const PowerPin& pin : cell.power_pins)
-        lines.push_back(source_name(pin.name) + " " + pin.name + " 0 " + spice_number(pin.high() ? vdd : 0.0));
-    return join_words(lines, "\n");
-}
 
-std::vector<std::string> input_pins(const CellDescription& cell)
-{
-    std::vector<std::string> pins;
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction == "input")
-            pins.push_back(pin.name);
-    }
-    return pins;
-}
 
-std::string pwl_text(const std::vector<std::pair<double, double>>& points)
-{
-    std::string text = "[";
-    for (const auto& [time, level] : points)
-        text += " " + spice_number(time) + " " + spice_number(level);
-    return text + " ]";
-}
 
 }  // namespace
 
@@ -272,7 +235,7 @@ std::string trial_text(const SearchTrial& trial, const std::string& output_pin, 
     std::string n = trial.name;
     std::string text = "* " + n + ": " + trial.title + "\n";
     for (const auto& [pin, points] : trial.sources)
-        text += "alter @" + source_name(pin) + "[pwl] = " + pwl_text(points) + "\n";
+        text += "alter @" + source_name(pin) + "[pwl] = " + pwl_values(points) + "\n";
     text += "tran " + spice_number(trial.step) + " " + spice_number(trial.stop + trial.step) + "\n";
     text += "meas tran " + n + "_before find " + q + " at=" + spice_number(trial.edge) + "\n";
     text += "meas tran " + n + "_end find " + q + " at=" + spice_number(trial.stop) + "\n";
@@ -784,7 +747,7 @@ Deck constraint_deck(const std::string& template_text, const CellDescription& ce
         {"MODELS_SECTION", setup.models_section},
         {"NETLIST", setup.netlist},
         {"TEMPERATURE", spice_number(setup.conditions.temperature)},
-        {"SUPPLIES", supplies(cell, vdd)},
+        {"SUPPLIES", supply_sources(cell, vdd)},
         {"INPUT_SOURCES", join_words(sources, "\n")},
         {"PORTS", join_words(cell.ports, " ")},
         {"OUTPUT_PIN", output},

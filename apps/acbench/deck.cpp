@@ -78,6 +78,14 @@ std::map<std::string, std::string> deck_values(const CellDescription& cell, cons
     };
 }
 
+std::string pwl_values(const std::vector<std::pair<double, double>>& points)
+{
+    std::string text = "[";
+    for (const auto& [time, level] : points)
+        text += " " + spice_number(time) + " " + spice_number(level);
+    return text + " ]";
+}
+
 std::string spiceinit_text()
 {
     return join_words({std::begin(spiceinit_lines), std::end(spiceinit_lines)}, "\n") + "\n";

@@ -59,6 +59,9 @@ std::string source_name(const std::string& pin);
 std::string supply_sources(const CellDescription& cell, double vdd);
 std::map<std::string, std::string> deck_values(const CellDescription& cell, const DeckSetup& setup);
 
+// Time and level pairs as the vector of an alter @v[pwl]: [ t v t v ... ]
+std::string pwl_values(const std::vector<std::pair<double, double>>& points);
+
 // Every {{NAME}} in text must have a value, and every value a place
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& label);
