@@ -303,9 +303,14 @@ tt Liberty and runs `sta::find_delays`) under `/usr/bin/time`, each pinned
 to one core. It is a benchmark, not a test. The large design is written by
 `acbench design --nets 10000`: 10,000 bench nets drawn with a fixed seed from
 the bench's drivers, lengths, fanouts, slews and both layers, each an RC
-network of the bench's net writer with buf_1 receivers on output ports. It
-holds 54,425 cells and 74,475 nets (the 10,000 with parasitics, 20,050 input
-nets and 44,425 receiver outputs).
+network of the bench's net writer with buf_1 receivers on output ports. At
+commit 4db8755, with the bench's four combinational drivers, it held 54,425
+cells and 74,475 nets (the 10,000 with parasitics, 20,050 input nets and
+44,425 receiver outputs). Since dfrtp_2 and ebufn_2 joined the bench (commit
+9110893) it draws from six drivers, and with the kit's Liberty ebufn_2's
+TE_B to Z arcs on long nets fall outside the kit's 0.13 pF load index and
+fail (16 failed arc edges in a 50-net design of seed 1), so the figures
+below have not been run again.
 
 Before is the calculation of commit 548f900 (every receiver ran its own
 Ceff search at each load's slew), built with the flattening netlist reader
