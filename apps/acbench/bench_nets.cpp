@@ -95,30 +95,6 @@ const CellDescription& find_described(const CellSet& cells, const std::string& n
     throw Error("no cell " + name + " in the cell description");
 }
 
-// .subckt names defined in a netlist file and the files it includes
-void defined_subcircuits(const std::string& path, std::set<std::string>& names, int depth)
-{
-    if (depth > 8)
-        throw Error(path + ": includes nest too deep");
-    std::istringstream lines(read_file_text(path));
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        std::string keyword, argument;
-        words >> keyword >> argument;
-        keyword = lowercase(keyword);
-        if (keyword == ".subckt")
-            names.insert(argument);
-        if (keyword == ".include" || keyword == ".inc") {
-            if (argument.size() >= 2 && (argument.front() == '"' || argument.front() == '\''))
-                argument = argument.substr(1, argument.size() - 2);
-            fs::path included(argument);
-            if (included.is_relative())
-                included = fs::path(path).parent_path() / included;
-            defined_subcircuits(included.string(), names, depth + 1);
-        }
-    }
-}
-
 
 
 std::string instance_name(std::size_t net)
@@ -848,7 +824,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     }
     std::set<std::string> defined;
     for (const std::string& netlist : options.netlists) {
-        defined_subcircuits(netlist, defined, 0);
+        defined_subcircuits(netlist, defined);
         conditions.netlists.push_back(fs::absolute(netlist).lexically_normal().string());
     }
     std::vector<const CellDescription*> simulated = drivers;

@@ -60,32 +60,6 @@ double crossing_share(const liberty::Thresholds& thresholds, bool rising)
     return rising ? thresholds.input_rise : 1.0 - thresholds.input_fall;
 }
 
-// .subckt names of a netlist file and the files it includes
-bool defines_subcircuit(const std::string& path, const std::string& name, int depth)
-{
-    if (depth > 8)
-        throw Error(path + ": includes nest too deep");
-    std::istringstream lines(read_file_text(path));
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        std::string keyword, argument;
-        words >> keyword >> argument;
-        keyword = lowercase(keyword);
-        if (keyword == ".subckt" && argument == name)
-            return true;
-        if (keyword == ".include" || keyword == ".inc") {
-            if (argument.size() >= 2 && (argument.front() == '"' || argument.front() == '\''))
-                argument = argument.substr(1, argument.size() - 2);
-            fs::path included(argument);
-            if (included.is_relative())
-                included = fs::path(path).parent_path() / included;
-            if (defines_subcircuit(included.string(), name, depth + 1))
-                return true;
-        }
-    }
-    return false;
-}
-
 const CellDescription& described_cell(const CellSet& cells, const std::string& name)
 {
     for (const CellDescription& cell : cells.cells) {
@@ -605,12 +579,12 @@ void check_constraints(const ConstraintOptions& options, std::ostream& out, std:
         setup.header = ".lib \"" + kit.models + "\" " + kit.models_section + "\n.temp " +
                        spice_number(library.nominal_temperature);
     }
-    bool defined = false;
+    std::set<std::string> defined;
     for (const std::string& netlist : options.netlists) {
-        defined = defined || defines_subcircuit(netlist, cell.name, 0);
+        defined_subcircuits(netlist, defined);
         setup.netlists.push_back(fs::absolute(netlist).lexically_normal().string());
     }
-    if (!defined) {
+    if (!defined.count(cell.name)) {
         fs::path netlist = fs::path(options.netlist_folder) / (cell.name + ".spice");
         if (!fs::exists(netlist))
             throw Error("no netlist " + netlist.string() + " for cell " + cell.name);

@@ -5,9 +5,13 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <filesystem>
 #include <set>
+#include <sstream>
 
 namespace arrivalcalc::bench {
+
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -84,6 +88,29 @@ std::string pwl_values(const std::vector<std::pair<double, double>>& points)
     for (const auto& [time, level] : points)
         text += " " + spice_number(time) + " " + spice_number(level);
     return text + " ]";
+}
+
+void defined_subcircuits(const std::string& path, std::set<std::string>& names, int depth)
+{
+    if (depth > 8)
+        throw Error(path + ": includes nest too deep");
+    std::istringstream lines(read_file_text(path));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string keyword, argument;
+        words >> keyword >> argument;
+        keyword = lowercase(keyword);
+        if (keyword == ".subckt")
+            names.insert(argument);
+        if (keyword == ".include" || keyword == ".inc") {
+            if (argument.size() >= 2 && (argument.front() == '"' || argument.front() == '\''))
+                argument = argument.substr(1, argument.size() - 2);
+            fs::path included(argument);
+            if (included.is_relative())
+                included = fs::path(path).parent_path() / included;
+            defined_subcircuits(included.string(), names, depth + 1);
+        }
+    }
 }
 
 std::string spiceinit_text()

@@ -4,6 +4,7 @@
 #include "liberty/liberty.h"
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -58,6 +59,10 @@ std::string spice_number(double value);
 std::string source_name(const std::string& pin);
 std::string supply_sources(const CellDescription& cell, double vdd);
 std::map<std::string, std::string> deck_values(const CellDescription& cell, const DeckSetup& setup);
+
+// .subckt names defined in a netlist file and the files it includes, at
+// most eight deep
+void defined_subcircuits(const std::string& path, std::set<std::string>& names, int depth = 0);
 
 // Time and level pairs as the vector of an alter @v[pwl]: [ t v t v ... ]
 std::string pwl_values(const std::vector<std::pair<double, double>>& points);
