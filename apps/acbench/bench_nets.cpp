@@ -676,9 +676,18 @@ BenchDescription read_description(const std::string& text, const std::string& la
     bench.set_rc = member(root, "set_rc", label).get<std::string>();
     for (const auto& [name, points] : member(root, "sets", label).items()) {
         for (const json& point : points) {
-            if (!point.is_array() || point.size() != 3 || !point[0].is_number() || !point[1].is_number_integer() ||
-                !point[2].is_number())
-                throw Error(label + ": set " + name + " needs [length_um, fanout, input_slew_ns] triples");
+            if (!point.is_array() || point.size() < 3 || point.size() > 4 || !point[0].is_number() ||
+                !point[1].is_number_integer() || !point[2].is_number() || (point.size() == 4 && !point[3].is_string()))
+                throw Error(label + ": set " + name + " needs [length_um, fanout, input_slew_ns] triples, each with" +
+                            " an optional receiver layout");
+            ReceiverLayout layout = ReceiverLayout::far_half;
+            if (point.size() == 4) {
+                try {
+                    layout = receiver_layout(point[3].get<std::string>());
+                } catch (const Error& error) {
+                    throw Error(label + ": set " + name + ": " + error.what());
+                }
+            }
             double length = point[0].get<double>();
             int fanout = point[1].get<int>();
             double slew = point[2].get<double>();
@@ -686,7 +695,7 @@ BenchDescription read_description(const std::string& text, const std::string& la
                 throw Error(label + ": set " + name + " has a point of length " + number(length) + " um, fanout " +
                             std::to_string(fanout) + " and input slew " + number(slew) +
                             " ns; lengths and slews must be positive and fanouts 1 to 64");
-            bench.sets[name].push_back({length, fanout, "", slew * 1e-9});
+            bench.sets[name].push_back({length, fanout, "", slew * 1e-9, layout});
         }
     }
     const json& allowance = member(root, "allowance", label);
@@ -1031,6 +1040,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                     base.layer = plan.layer;
                     base.length = plan.points[k].length;
                     base.fanout = plan.points[k].fanout;
+                    base.layout = plan.points[k].layout;
                     base.input_slew = plan.points[k].input_slew;
                     base.driver = short_name(plan.driver->name);
                     base.instance = instance_name(k);
@@ -1169,7 +1179,9 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
                 continue;
             worst.consider(row.ours, row.ngspice, bench.allowance,
                            row.figure + " " + row.set + " " + row.layer + " " + number(row.length) + " um fanout " +
-                               std::to_string(row.fanout) + (row.load_pin == "-" ? "" : " at " + row.load_pin));
+                               std::to_string(row.fanout) +
+                               (row.layout == ReceiverLayout::whole_line ? " over the whole line" : "") +
+                               (row.load_pin == "-" ? "" : " at " + row.load_pin));
         }
         if (!worst.found)
             continue;

@@ -147,6 +147,7 @@ struct BenchRow {
     std::string layer;
     double length = 0.0;                         // um
     int fanout = 0;
+    ReceiverLayout layout = ReceiverLayout::far_half;
     double input_slew = 0.0;                     // s
     std::string driver;                          // short name
     std::string instance;

@@ -85,6 +85,20 @@ WireRc read_layer_rc(const std::string& path, const std::string& layer)
     return parse_layer_rc(read_file_text(path), layer, path);
 }
 
+ReceiverLayout receiver_layout(const std::string& word)
+{
+    if (word == "far_half")
+        return ReceiverLayout::far_half;
+    if (word == "whole_line")
+        return ReceiverLayout::whole_line;
+    throw Error("receiver layout " + word + " is neither far_half nor whole_line");
+}
+
+std::string layout_name(ReceiverLayout layout)
+{
+    return layout == ReceiverLayout::whole_line ? "whole_line" : "far_half";
+}
+
 std::vector<NetPoint> parse_points(const std::string& text, const std::string& label, double default_slew)
 {
     if (!(default_slew > 0.0) || !std::isfinite(default_slew))
@@ -97,8 +111,8 @@ std::vector<NetPoint> parse_points(const std::string& text, const std::string& l
         std::vector<std::string> words = split_words(without_comment(line));
         if (words.empty())
             continue;
-        if (words.size() != 3 && words.size() != 4)
-            fail_at(label, number, "expected length_um fanout layer [slew_ns], got: " + line);
+        if (words.size() < 3 || words.size() > 5)
+            fail_at(label, number, "expected length_um fanout layer [slew_ns] [layout], got: " + line);
 
         std::optional<double> length = parse_number(words[0]);
         std::optional<double> fanout = parse_number(words[1]);
@@ -108,14 +122,28 @@ std::vector<NetPoint> parse_points(const std::string& text, const std::string& l
             fail_at(label, number, "fanout " + words[1] + " is not a whole number from 1 to 64");
         if (words[2] != "met1" && words[2] != "met3")
             fail_at(label, number, "layer " + words[2] + " is neither met1 nor met3");
+
+        // a layout, when given, is the last word
+        ReceiverLayout layout = ReceiverLayout::far_half;
+        std::size_t end = words.size();
+        if (end > 3 && !parse_number(words.back())) {
+            try {
+                layout = receiver_layout(words.back());
+            } catch (const Error& error) {
+                fail_at(label, number, error.what());
+            }
+            --end;
+        }
+        if (end > 4)
+            fail_at(label, number, "expected length_um fanout layer [slew_ns] [layout], got: " + line);
         double slew = default_slew;
-        if (words.size() == 4) {
+        if (end == 4) {
             std::optional<double> given = parse_number(words[3]);
             if (!given || !(*given > 0.0) || !std::isfinite(*given))
                 fail_at(label, number, "input slew " + words[3] + " is not a positive number of nanoseconds");
             slew = *given * 1e-9;
         }
-        points.push_back({*length, static_cast<int>(*fanout), words[2], slew});
+        points.push_back({*length, static_cast<int>(*fanout), words[2], slew, layout});
     }
     if (points.empty())
         throw Error(label + ": no points");
@@ -131,8 +159,12 @@ std::vector<double> receiver_taps(const NetPoint& point)
 {
     std::vector<double> taps;
     int spread = point.fanout - 1;
-    for (int j = 0; j < spread; ++j)
-        taps.push_back(point.length / 2.0 + j * (point.length / 2.0) / spread);
+    for (int j = 0; j < spread; ++j) {
+        if (point.layout == ReceiverLayout::whole_line)
+            taps.push_back((j + 1) * point.length / point.fanout);
+        else
+            taps.push_back(point.length / 2.0 + j * (point.length / 2.0) / spread);
+    }
     taps.push_back(point.length);
     return taps;
 }

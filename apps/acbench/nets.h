@@ -16,15 +16,27 @@ struct WireRc {
 WireRc read_layer_rc(const std::string& path, const std::string& layer);
 WireRc parse_layer_rc(const std::string& text, const std::string& layer, const std::string& label);
 
+// Where the receivers sit along the line
+enum class ReceiverLayout {
+    far_half,                                    // the last at the far end, the others from the middle on
+    whole_line,                                  // every length / fanout, the last at the far end
+};
+
 struct NetPoint {
     double length = 0.0;                         // um
     int fanout = 0;
     std::string layer;
     double input_slew = 0.0;                     // s, Liberty slew at every driver input
+    ReceiverLayout layout = ReceiverLayout::far_half;
 };
 
-// "length fanout layer [slew_ns]" per line, # to the end of a line is a
-// comment; a line without a slew takes default_slew (s)
+// "far_half" or "whole_line"; any other word throws
+ReceiverLayout receiver_layout(const std::string& word);
+std::string layout_name(ReceiverLayout layout);
+
+// "length fanout layer [slew_ns] [layout]" per line, # to the end of a line
+// is a comment; a line without a slew takes default_slew (s), and one
+// without a layout is far_half
 std::vector<NetPoint> read_points(const std::string& path, double default_slew);
 std::vector<NetPoint> parse_points(const std::string& text, const std::string& label, double default_slew);
 
@@ -34,7 +46,8 @@ struct NetGeometry {
 };
 
 // Distance of each receiver's tap from the driver, in um. The last receiver
-// sits at the far end and the others are spread evenly over the far half.
+// sits at the far end and the others are spread evenly over the far half,
+// or over the whole line.
 std::vector<double> receiver_taps(const NetPoint& point);
 
 struct RcNode {

@@ -377,11 +377,28 @@ TEST(BenchPoints, GarbledLineFailsNamingIt)
 {
     for (const char* line : {"250 8", "250 8 met1 0.1 extra", "long 8 met1", "250 eight met1", "0 8 met1",
                              "-250 8 met1", "250 0 met1", "250 2.5 met1", "250 65 met1", "250 8 met2",
-                             "250 8 met1 fast", "250 8 met1 -0.1", "250 8 met1 0", "250 8 met1 nan"}) {
+                             "250 8 met1 fast", "250 8 met1 -0.1", "250 8 met1 0", "250 8 met1 nan",
+                             "250 8 met1 whole_line 0.1", "250 8 met1 0.1 whole_line far_half",
+                             "250 8 met1 0.1 0.2 whole_line", "250 8 met1 0.1 Whole_line"}) {
         std::string message =
             error_of([&] { parse_points("250 8 met1\n" + std::string(line) + "\n", "points.txt", 0.1e-9); });
         EXPECT_TRUE(contains(message, "points.txt:2:")) << line << ": " << message;
     }
+}
+
+TEST(BenchPoints, LayoutIsAnOptionalLastWord)
+{
+    std::vector<NetPoint> points =
+        parse_points("1500 8 met1 0.5 whole_line\n1500 8 met1 whole_line\n1500 8 met1 far_half\n1500 8 met1\n",
+                     "points.txt", 0.1e-9);
+
+    ASSERT_EQ(points.size(), 4u);
+    EXPECT_EQ(points[0].layout, ReceiverLayout::whole_line);
+    EXPECT_NEAR(points[0].input_slew, 0.5e-9, 1e-21);
+    EXPECT_EQ(points[1].layout, ReceiverLayout::whole_line);
+    EXPECT_NEAR(points[1].input_slew, 0.1e-9, 1e-21);
+    EXPECT_EQ(points[2].layout, ReceiverLayout::far_half);
+    EXPECT_EQ(points[3].layout, ReceiverLayout::far_half);
 }
 
 TEST(BenchPoints, FanoutLimitsAreInside)
@@ -438,11 +455,31 @@ TEST(BenchNetwork, TapsSpreadOverTheFarHalf)
     EXPECT_EQ(taps[7], 250.0);
 }
 
+TEST(BenchNetwork, TapsSpreadOverTheWholeLine)
+{
+    NetPoint point{1500.0, 8, "met1", 0.5e-9, ReceiverLayout::whole_line};
+    std::vector<double> taps = receiver_taps(point);
+    ASSERT_EQ(taps.size(), 8u);
+    for (int j = 0; j < 8; ++j)
+        EXPECT_NEAR(taps[j], 187.5 * (j + 1), 1e-9) << j;
+
+    // one receiver is the far end in either layout
+    point.fanout = 1;
+    EXPECT_EQ(receiver_taps(point), std::vector<double>{1500.0});
+
+    RcNetwork network = probe_network({1500.0, 8, "met1", 0.5e-9, ReceiverLayout::whole_line});
+    std::vector<double> distance = resistance_from_driver(network);
+    ASSERT_EQ(network.receivers.size(), 8u);
+    EXPECT_NEAR(distance.at(network.receivers[0]), met1_rc.resistance * (187.5 + 10.0), 1e-9);
+    EXPECT_NEAR(distance.at(network.receivers[7]), met1_rc.resistance * 1500.0, 1e-9);
+}
+
 TEST(BenchNetwork, TotalsMatchLengthAndStubs)
 {
     for (const NetPoint& point : std::vector<NetPoint>{
              {250, 8, "met1"}, {500, 2, "met1"}, {1000, 4, "met1"}, {2000, 1, "met1"}, {375, 3, "met1"},
-             {750, 5, "met1"}, {1500, 6, "met1"}, {1750, 7, "met1"}, {260, 3, "met1"}}) {
+             {750, 5, "met1"}, {1500, 6, "met1"}, {1750, 7, "met1"}, {260, 3, "met1"},
+             {1500, 8, "met1", 0.5e-9, ReceiverLayout::whole_line}, {260, 3, "met1", 0.1e-9, ReceiverLayout::whole_line}}) {
         SCOPED_TRACE(std::to_string(point.length) + " um, fanout " + std::to_string(point.fanout));
         RcNetwork network = probe_network(point);
 
@@ -747,9 +784,19 @@ TEST(BenchDescription, CommittedFileReads)
         }
         return found;
     };
-    ASSERT_EQ(bench.sets.size(), 2u);
+    ASSERT_EQ(bench.sets.size(), 3u);
     EXPECT_EQ(triples("tuning"), (Triples{{250, 8, 0.05}, {500, 2, 1.0}, {1000, 4, 0.55}, {2000, 1, 0.3}}));
     EXPECT_EQ(triples("unseen"), (Triples{{375, 3, 0.95}, {750, 5, 0.25}, {1500, 6, 0.06}, {1750, 7, 0.4}}));
+    EXPECT_EQ(triples("review"), (Triples{{1545, 2, 0.589}, {1580, 2, 0.9}, {1500, 8, 0.5}}));
+
+    // only the review's eight receivers cover the whole line
+    for (const auto& [name, points] : bench.sets) {
+        for (const NetPoint& point : points) {
+            bool whole = name == "review" && point.fanout == 8;
+            EXPECT_EQ(point.layout, whole ? ReceiverLayout::whole_line : ReceiverLayout::far_half)
+                << name << " " << point.length;
+        }
+    }
 }
 
 TEST(BenchDescription, CommittedSetsShareNoValueAndSpanTheSlews)
@@ -767,9 +814,11 @@ TEST(BenchDescription, CommittedSetsShareNoValueAndSpanTheSlews)
         }
     }
 
-    // in ns, with a little room for the conversion
+    // in ns, with a little room for the conversion; the review set holds
+    // the points where misses were found, not a spread of slews
     constexpr double room = 1e-9;
-    for (const auto& [name, points] : bench.sets) {
+    for (const std::string& name : {std::string("tuning"), std::string("unseen")}) {
+        const std::vector<NetPoint>& points = bench.sets.at(name);
         SCOPED_TRACE(name);
         std::vector<double> slews;
         for (const NetPoint& point : points)
@@ -824,7 +873,8 @@ TEST(BenchDescription, MissingKeyFails)
 TEST(BenchDescription, GarbledTripleFails)
 {
     for (const json& triple : {json{250, 8}, json{250, 8, 0.1, 1}, json{250}, json{250, 2.5, 0.1},
-                               json{"250", 8, 0.1}, json{250, 8, "0.1"}, json(250)}) {
+                               json{"250", 8, 0.1}, json{250, 8, "0.1"}, json(250), json{250, 8, 0.1, "sideways"},
+                               json{250, 8, 0.1, "whole_line", "far_half"}}) {
         json root = committed_bench();
         root["sets"]["tuning"][0] = triple;
         std::string message = bench_error(root);
