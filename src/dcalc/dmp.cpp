@@ -32,7 +32,7 @@ double tail_constant(const EdgeLevels& edge)
 // The ramp's share of its swing, in time from its start
 double ramp_share(const rc::RampSource& source, double time)
 {
-    return source.duration > 0.0 ? std::clamp(time / source.duration, 0.0, 1.0) : 1.0;
+    return source.duration > 0.0 ? rc::ramp_level(source, time) : 1.0;
 }
 
 double table_value(const liberty::Table* table, double input_slew, double load, bool* outside)
@@ -381,6 +381,18 @@ OutputCharacteristic output_characteristic(const DriverTables& tables, const Edg
         return table.values[first][second];
     };
 
+    // delay and slew at zero load, from the two smallest loads
+    auto at_zero_load = [&](const liberty::Table& table) {
+        std::size_t first = order[0];
+        std::size_t second = order[1];
+        double low = entry(table, first);
+        double high = entry(table, second);
+        return low - (high - low) / (loads[second] - loads[first]) * loads[first];
+    };
+    double zero_load_slew = edge.derate * at_zero_load(slew);
+    if (zero_load_slew > 0.0)
+        result.internal_ratio = at_zero_load(delay) / zero_load_slew;
+
     auto ratio_between = [&](std::size_t lower, std::size_t upper) {
         double span = loads[upper] - loads[lower];
         double delay_slope = (entry(delay, upper) - entry(delay, lower)) / span;
@@ -434,6 +446,7 @@ OutputCharacteristic output_characteristic(const DriverTables& tables, const Edg
     // delay slope = (VDD / I_saturation) span time, and I_saturation = VDD knee / (4 resistance)
     double swing_per_current = delay_slope / span_time(result.knee, 1.0 - levels.middle, 1.0);
     result.resistance = result.knee * swing_per_current / rc::characteristic_power;
+    result.drive_shape = result.internal_ratio > internal_stage_ratio ? internal_drive_shape : 1.0;
     return result;
 }
 
@@ -496,14 +509,14 @@ struct SpreadTable {
     std::vector<double> spreads;
 };
 
-const SpreadTable& spread_table(double knee, const rc::Levels& levels)
+const SpreadTable& spread_table(double knee, double shape, const rc::Levels& levels)
 {
     constexpr double first = 1e-2;
     constexpr double ratio = 1.15;
     constexpr int count = 100;
 
-    thread_local std::map<std::array<double, 4>, SpreadTable> tables;
-    std::array<double, 4> key = {knee, levels.lower, levels.middle, levels.upper};
+    thread_local std::map<std::array<double, 5>, SpreadTable> tables;
+    std::array<double, 5> key = {knee, shape, levels.lower, levels.middle, levels.upper};
     auto found = tables.find(key);
     if (found != tables.end())
         return found->second;
@@ -512,6 +525,7 @@ const SpreadTable& spread_table(double knee, const rc::Levels& levels)
     rc::RampSource unit;
     unit.resistance = 1.0;
     unit.knee = knee;
+    unit.shape = shape;
     rc::Crossings step = saturating_crossings(unit, 1.0, levels);
     table.step_spread = step.upper - step.lower;
     double duration = first;
@@ -539,6 +553,7 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
     DriverFit fit;
     fit.source.resistance = characteristic.resistance;
     fit.source.knee = characteristic.knee;
+    fit.source.shape = characteristic.drive_shape;
 
     // the last run is kept, so the one that meets the target gives its middle
     double last_duration = -1.0;
@@ -552,7 +567,7 @@ DriverFit fit_saturating(double delay, double slew, const OutputCharacteristic& 
     };
 
     // its time scales with the resistance, so a step that is too slow is scaled
-    const SpreadTable& table = spread_table(fit.source.knee, levels);
+    const SpreadTable& table = spread_table(fit.source.knee, fit.source.shape, levels);
     double scale = fit.source.resistance * capacitance;
     double step_spread = table.step_spread * scale;
     if (step_spread >= target) {

@@ -77,6 +77,8 @@ struct OutputCharacteristic {
     double large_load = 0.0;
     double previous_ratio = 0.0;                // over the load interval below, 0 without one
     bool settled = false;                       // the two ratios agree to settling_share
+    double internal_ratio = 0.0;                // delay over slew at zero load and the fitted slew
+    double drive_shape = 1.0;                   // power of the drive's ramp
 
     bool saturating() const { return kind == CharacteristicKind::saturating; }
     bool fallback() const;
@@ -91,6 +93,14 @@ std::string characteristic_name(CharacteristicKind kind);
 // A ratio within 3% of the one over the interval below is then within about
 // 1% of its own stage's, and we call it settled.
 constexpr double settling_share = 0.03;
+
+// A stage whose delay at zero load and the smallest slew exceeds this many
+// times its own slew there switches behind an internal node, whose edge
+// approaches its rail as an RC edge does. Its drive then rises as
+// 1 - (1 - s)^internal_drive_shape over the ramp's share s, and a stage
+// driven by the input pin itself keeps the straight ramp.
+constexpr double internal_stage_ratio = 3.0;
+constexpr double internal_drive_shape = 2.0;
 
 // Slope ratios of the two ends of the characteristic at these levels
 double current_source_ratio(const EdgeLevels& edge);

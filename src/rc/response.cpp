@@ -119,9 +119,7 @@ struct Tracker {
 
 double ramp_value(const RampSource& source, double time)
 {
-    if (source.duration <= 0.0)
-        return time >= source.start ? 1.0 : 0.0;
-    return std::clamp((time - source.start) / source.duration, 0.0, 1.0);
+    return ramp_level(source, time - source.start);
 }
 
 }  // namespace
@@ -136,6 +134,8 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
         throw Error("tree response: crossing levels must rise strictly between 0 and 1");
     if (!(source.duration >= 0.0) || !(source.resistance >= 0.0) || !std::isfinite(source.start))
         throw Error("tree response: ramp duration and resistance must be finite and not negative");
+    if (!(source.shape >= 1.0) || !std::isfinite(source.shape))
+        throw Error("tree response: the drive's power must be finite and at least 1");
     if (!(source.knee >= 0.0) || !std::isfinite(source.knee) || (source.knee > 0.0 && !(source.resistance > 0.0)))
         throw Error("tree response: a saturating driver needs a positive knee and resistance");
 
@@ -251,8 +251,12 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
         response.steps += steps;
     };
 
+    // A shaped drive starts shape times steeper than the straight ramp and
+    // its ramp is longer, so it takes shape times the steps to keep the
+    // same step over its steep part
     if (source.duration > 0.0) {
-        advance(source.start + source.duration, ramp_step_count);
+        int count = static_cast<int>(std::ceil(ramp_step_count * std::max(1.0, source.shape)));
+        advance(source.start + source.duration, count);
     } else if (held_root) {
         root_value = 1.0;
         tracker.step(0, time, 0.0, time, 1.0, levels);

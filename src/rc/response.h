@@ -2,6 +2,7 @@
 
 #include "rc/tree.h"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <vector>
@@ -23,7 +24,17 @@ struct RampSource {
     double duration = 0.0;                      // s, zero for a step
     double resistance = 0.0;                    // ohm
     double knee = 0.0;                          // share of the swing, zero for a linear resistance
+    double shape = 1.0;                         // drive power: 1 - (1 - s)^shape of the ramp's share s
 };
+
+// The ramp's level at a time from its start
+inline double ramp_level(const RampSource& source, double time)
+{
+    if (source.duration <= 0.0)
+        return time >= 0.0 ? 1.0 : 0.0;
+    double share = std::clamp(time / source.duration, 0.0, 1.0);
+    return source.shape == 1.0 ? share : 1.0 - std::pow(1.0 - share, source.shape);
+}
 
 // Power of the characteristic below its knee
 constexpr int characteristic_power = 4;

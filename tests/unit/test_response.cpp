@@ -357,3 +357,67 @@ TEST(Response, ResistorMustBePositive)
         EXPECT_THROW(rc::tree_response(tree, ramp(0.0, 100.0), {}), Error);
     }
 }
+
+// Drive power
+
+TEST(Response, RampLevelFollowsItsPower)
+{
+    rc::RampSource straight = ramp(100e-12);
+    rc::RampSource shaped = straight;
+    shaped.shape = 2.0;
+
+    EXPECT_DOUBLE_EQ(rc::ramp_level(straight, 25e-12), 0.25);
+    EXPECT_DOUBLE_EQ(rc::ramp_level(shaped, 25e-12), 1.0 - 0.75 * 0.75);
+    EXPECT_DOUBLE_EQ(rc::ramp_level(shaped, 50e-12), 0.75);
+    for (const rc::RampSource& source : {straight, shaped}) {
+        EXPECT_EQ(rc::ramp_level(source, -1e-12), 0.0);
+        EXPECT_EQ(rc::ramp_level(source, 0.0), 0.0);
+        EXPECT_EQ(rc::ramp_level(source, 100e-12), 1.0);
+        EXPECT_EQ(rc::ramp_level(source, 1e-9), 1.0);
+    }
+
+    // a step is on from its start, whatever its power
+    rc::RampSource step = shaped;
+    step.duration = 0.0;
+    EXPECT_EQ(rc::ramp_level(step, -1e-15), 0.0);
+    EXPECT_EQ(rc::ramp_level(step, 0.0), 1.0);
+}
+
+// Into one capacitor at full saturation current a drive falls behind a step
+// by its deficit: T / 2 for the straight ramp and T / 3 for the power 2
+TEST(Response, ShapedDriveOnOneCapacitorByHand)
+{
+    // saturation current knee / (4 R) = 2.5 mA per unit of swing, flat down
+    // to 1% of the swing, so 1 pF reaches the middle after 200 ps of it
+    rc::RampSource straight = ramp(200e-12);
+    straight.resistance = 1.0;
+    straight.knee = 0.01;
+    rc::RampSource shaped = straight;
+    shaped.shape = 2.0;
+
+    rc::Tree tree = one_capacitor(1e-12);
+    rc::Levels levels;
+    double step_time = levels.middle * 1e-12 / (straight.knee / (4.0 * straight.resistance));
+    ASSERT_NEAR(step_time, 200e-12, 1e-18);
+
+    rc::Crossings straight_crossings = rc::tree_response(tree, straight, levels).nodes[0];
+    rc::Crossings shaped_crossings = rc::tree_response(tree, shaped, levels).nodes[0];
+    EXPECT_NEAR(straight_crossings.middle, step_time + 200e-12 / 2.0, 0.05e-12);
+    EXPECT_NEAR(shaped_crossings.middle, step_time + 200e-12 / 3.0, 0.05e-12);
+
+    // the upper level is reached after both ramps, 120 ps after the middle
+    EXPECT_NEAR(straight_crossings.upper - straight_crossings.middle, 120e-12, 0.05e-12);
+    EXPECT_NEAR(shaped_crossings.upper - shaped_crossings.middle, 120e-12, 0.05e-12);
+}
+
+TEST(Response, DrivePowerMustBeAtLeastOne)
+{
+    rc::Tree tree = one_resistor(5e-15, 400.0, 25e-15);
+    for (double shape : {0.999999, 0.0, -2.0, std::numeric_limits<double>::quiet_NaN(),
+                         std::numeric_limits<double>::infinity()}) {
+        rc::RampSource source = ramp(10e-12, 400.0);
+        source.shape = shape;
+        std::string message = error_of([&] { rc::tree_response(tree, source, {}); });
+        EXPECT_NE(message.find("power must be finite and at least 1"), std::string::npos) << shape << ": " << message;
+    }
+}

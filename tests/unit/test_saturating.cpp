@@ -942,3 +942,57 @@ TEST(Saturating, DriverPinWithoutCapacitanceTimesEndToEnd)
         }
     }
 }
+
+// Zero-load delay over zero-load slew at the smallest slew, from the two
+// smallest loads: 45 ps over 15 ps sits on the limit, and a part per
+// million either way decides the drive's power
+TEST(Saturating, InternalRatioSetsTheDrivePower)
+{
+    std::vector<double> slews = {20 * pico, 200 * pico};
+    std::vector<double> loads = {5 * femto, 20 * femto, 60 * femto, 150 * femto};
+    auto characteristic = [&](double zero_load_delay) {
+        std::vector<std::vector<double>> delay(2), slew(2);
+        for (int row = 0; row < 2; ++row) {
+            for (double load : loads)
+                delay[row].push_back(zero_load_delay + row * 80 * pico + load * (pico / femto));
+            double offset = row * 60 * pico;
+            slew[row] = {offset + 20 * pico, offset + 35 * pico, offset + 75 * pico, offset + 196.5 * pico};
+        }
+        liberty::Table delay_table = slew_load_table(slews, loads, delay);
+        liberty::Table slew_table = slew_load_table(slews, loads, slew);
+        return dcalc::output_characteristic({&delay_table, &slew_table}, rising_levels());
+    };
+
+    dcalc::OutputCharacteristic above = characteristic(45 * pico * (1.0 + 1e-6));
+    dcalc::OutputCharacteristic below = characteristic(45 * pico * (1.0 - 1e-6));
+    ASSERT_TRUE(above.saturating());
+    ASSERT_TRUE(below.saturating());
+    EXPECT_NEAR(above.internal_ratio, 3.0 * (1.0 + 1e-6), 1e-9);
+    EXPECT_NEAR(below.internal_ratio, 3.0 * (1.0 - 1e-6), 1e-9);
+    EXPECT_EQ(above.drive_shape, dcalc::internal_drive_shape);
+    EXPECT_EQ(below.drive_shape, 1.0);
+
+    // the power reaches the fitted drive; the characteristic is the same
+    EXPECT_EQ(above.knee, below.knee);
+    dcalc::EdgeLevels edge = rising_levels();
+    dcalc::DriverFit shaped = dcalc::fit_saturating(300 * pico, 120 * pico, above, 60 * femto, edge);
+    dcalc::DriverFit straight = dcalc::fit_saturating(300 * pico, 120 * pico, below, 60 * femto, edge);
+    EXPECT_EQ(shaped.source.shape, dcalc::internal_drive_shape);
+    EXPECT_EQ(straight.source.shape, 1.0);
+    EXPECT_GT(shaped.source.duration, 1.05 * straight.source.duration);
+
+    // each still crosses the table's delay and slew on the capacitor
+    rc::Tree tree;
+    tree.net = "c";
+    rc::Node node;
+    node.name = "pin";
+    node.parent = -1;
+    node.pin_capacitance = 60 * femto;
+    tree.nodes.push_back(node);
+    tree.loads.push_back(0);
+    for (const dcalc::DriverFit& fit : {shaped, straight}) {
+        rc::Crossings crossings = rc::tree_response(tree, fit.source, edge.levels).nodes[0];
+        EXPECT_NEAR(crossings.middle, 300 * pico, 0.05 * pico) << fit.source.shape;
+        EXPECT_NEAR(crossings.upper - crossings.lower, 120 * pico, 0.05 * pico) << fit.source.shape;
+    }
+}

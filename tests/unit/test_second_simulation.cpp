@@ -337,18 +337,21 @@ rc::Tree met1_ladder()
     return tree;
 }
 
-// Current of the drive as a B-source expression, in amperes: the ramp's
-// share times I_saturation = swing knee / (4 R) times
-// y (2 - |y|) (1 + (1 - |y|)^2), which is 1 - (1 - |y|)^4 with the sign of
-// y. Here y is the remaining voltage over the knee, clamped to [-1, 1] so
-// that the current is odd and flat past the knee, and remaining is an
-// expression in shares of the swing.
+// Current of the drive as a B-source expression, in amperes: the drive
+// 1 - (1 - s)^shape of the ramp's share s times I_saturation =
+// swing knee / (4 R) times y (2 - |y|) (1 + (1 - |y|)^2), which is
+// 1 - (1 - |y|)^4 with the sign of y. Here y is the remaining voltage over
+// the knee, clamped to [-1, 1] so that the current is odd and flat past the
+// knee, and remaining is an expression in shares of the swing.
 std::string drive_expression(const rc::RampSource& source, double swing, const std::string& ramp,
                              const std::string& remaining)
 {
     std::string clamped = "max(-1, min(1, (" + remaining + ") / " + number(source.knee) + "))";
     std::string below = "(1 - abs(" + clamped + "))";
-    return number(swing * source.knee / (4.0 * source.resistance)) + " * v(" + ramp + ") * " + clamped + " * (2 - abs(" +
+    std::string drive = "v(" + ramp + ")";
+    if (source.shape != 1.0)
+        drive = "(1 - pow(max(0, 1 - v(" + ramp + ")), " + number(source.shape) + "))";
+    return number(swing * source.knee / (4.0 * source.resistance)) + " * " + drive + " * " + clamped + " * (2 - abs(" +
            clamped + ")) * (1 + " + below + " * " + below + ")";
 }
 
@@ -717,9 +720,12 @@ TEST(SecondSimulation, LessonDriveCeffMatchesNgspice)
     ASSERT_GT(rise.source.knee, 0.0);
     ASSERT_GT(rise.source.duration, 0.0);
     ASSERT_TRUE(rise.pi.reduced);
+
+    // buf_2 switches behind an internal node, so this is the shaped drive
+    EXPECT_EQ(rise.source.shape, dcalc::internal_drive_shape);
     std::cout << "  drive start " << picoseconds(rise.source.start) << ", ramp " << picoseconds(rise.source.duration)
-              << ", " << rise.source.resistance << " ohm, knee " << rise.source.knee << ", " << rise.iterations
-              << " iterations\n";
+              << ", power " << rise.source.shape << ", " << rise.source.resistance << " ohm, knee "
+              << rise.source.knee << ", " << rise.iterations << " iterations\n";
 
     // ngspice run
     std::string deck = lesson_drive_deck(rise);
