@@ -80,6 +80,13 @@ int LibraryCharacteristics::unsettled() const
     }));
 }
 
+int LibraryCharacteristics::shaped() const
+{
+    return static_cast<int>(std::count_if(edges.begin(), edges.end(), [](const ArcCharacteristic& edge) {
+        return edge.characteristic.saturating() && edge.characteristic.drive_shape != 1.0;
+    }));
+}
+
 double LibraryCharacteristics::share(int count) const
 {
     return edges.empty() ? 0.0 : 100.0 * count / static_cast<double>(edges.size());
@@ -155,7 +162,8 @@ void write_characteristics(const LibraryCharacteristics& result, bool summary_on
         }
         out << std::left << std::setw(cell_width) << "cell" << "  " << std::setw(arc_width) << "arc"
             << "  edge" << std::right << std::setw(8) << "ratio" << std::setw(8) << "knee" << std::setw(12)
-            << "rd_ohm" << std::setw(12) << "fit_slew_ps" << "  kind\n";
+            << "rd_ohm" << std::setw(12) << "fit_slew_ps" << std::setw(13) << "zero_load_ds" << std::setw(7)
+            << "drive" << "  kind\n";
         for (const ArcCharacteristic& edge : result.edges) {
             const dcalc::OutputCharacteristic& characteristic = edge.characteristic;
             out << std::left << std::setw(cell_width) << edge.cell << "  " << std::setw(arc_width) << edge.arc
@@ -163,7 +171,9 @@ void write_characteristics(const LibraryCharacteristics& result, bool summary_on
                 << optional_fixed(characteristic.slope_ratio, 3) << std::setw(8)
                 << optional_fixed(characteristic.knee, 3) << std::setw(12)
                 << optional_fixed(characteristic.resistance, 1) << std::setw(12)
-                << fixed(characteristic.fit_slew * 1e12, 2) << "  " << dcalc::characteristic_name(characteristic.kind)
+                << fixed(characteristic.fit_slew * 1e12, 2) << std::setw(13)
+                << optional_fixed(characteristic.internal_ratio, 2) << std::setw(7)
+                << fixed(characteristic.drive_shape, 0) << "  " << dcalc::characteristic_name(characteristic.kind)
                 << (characteristic.saturating() && !characteristic.settled ? ", not settled" : "") << "\n";
         }
     }
@@ -180,6 +190,7 @@ void write_characteristics(const LibraryCharacteristics& result, bool summary_on
         row(dcalc::characteristic_name(kind), result.count(kind));
     row("fallback, linear Rd", result.fallbacks());
     row("saturating, not settled", result.unsettled());
+    row("saturating, shaped drive", result.shaped());
 
     out << "fallback arc edges: " << result.fallbacks() << "\n";
     for (const ArcCharacteristic& edge : result.edges) {

@@ -29,6 +29,7 @@ struct LibraryCharacteristics {
     int count(dcalc::CharacteristicKind kind) const;
     int fallbacks() const;
     int unsettled() const;                       // saturating, but not settled
+    int shaped() const;                          // saturating, behind an internal node
 
     // percent of every arc edge
     double share(int count) const;

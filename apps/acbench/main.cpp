@@ -53,7 +53,7 @@ int main(int argc, char** argv)
         app.add_subcommand("nets", "time the bench nets with ngspice, the calculator and OpenSTA at one corner");
     nets_command->add_option("--corner", nets.corner, "corner in decks/kit.json")->required();
     nets_command->add_option("--sets", nets.sets, "sets of decks/bench.json (default: every set)")->delimiter(',');
-    nets_command->add_option("--points", nets.points, "file of 'length_um fanout layer [slew_ns]' lines, run as a score");
+    nets_command->add_option("--points", nets.points, "file of 'length_um fanout layer [slew_ns] [layout]' lines, run as a score");
     nets_command->add_option("--drivers", nets.drivers, "driver cells (default: those of decks/bench.json)")
         ->delimiter(',');
     nets_command->add_option("--header", nets.header, "SPICE header with the models and conditions");

@@ -130,6 +130,7 @@ TEST(Characteristics, SummarySharesAndFallbackList)
     EXPECT_NE(text.find("fallback_current_source 1 20.0%"), std::string::npos) << text;
     EXPECT_NE(text.find("fallback_few_loads 1 20.0%"), std::string::npos) << text;
     EXPECT_NE(text.find("fallback_slopes 0 0.0%"), std::string::npos) << text;
+    EXPECT_NE(text.find("saturating, shaped drive 0 0.0%"), std::string::npos) << text;
     EXPECT_NE(text.find("probe B -> Y negative_unate rise fallback_current_source"), std::string::npos) << text;
     EXPECT_NE(text.find("probe C -> Y positive_unate rise fallback_few_loads"), std::string::npos) << text;
 
@@ -137,7 +138,7 @@ TEST(Characteristics, SummarySharesAndFallbackList)
     EXPECT_EQ(text.find("fit_slew_ps"), std::string::npos) << text;
     std::ostringstream full;
     write_characteristics(tiny(), false, full);
-    EXPECT_NE(squeezed(full.str()).find("probe D -> Y negative_unate rise 2.000 - - 10.00 resistor"),
+    EXPECT_NE(squeezed(full.str()).find("probe D -> Y negative_unate rise 2.000 - - 10.00 - 1 resistor"),
               std::string::npos)
         << full.str();
 }
@@ -268,6 +269,43 @@ TEST(Characteristics, FullListingMarksUnsettledEdges)
     EXPECT_NE(text.find("settling A -> Y negative_unate rise 1.500"), std::string::npos) << text;
     EXPECT_NE(text.find(" saturating\nsettling B"), std::string::npos) << text;
     EXPECT_NE(text.find(" saturating, not settled\nsettling C"), std::string::npos) << text;
-    EXPECT_NE(text.find("settling C -> Y negative_unate rise 2.000 - - 10.00 resistor\n"), std::string::npos)
+    EXPECT_NE(text.find("settling C -> Y negative_unate rise 2.000 - - 10.00 - 1 resistor\n"), std::string::npos)
         << text;
+}
+
+// A's zero-load delay is 39 ps against an 8.6 ps slew, B's 9 against 8.6.
+// With two loads neither fit can be called settled.
+TEST(Characteristics, CountsShapedDrives)
+{
+    std::string text = tiny_header +
+        "  cell (stages) {\n"
+        "    pin (A, B) { direction : input; capacitance : 1; }\n"
+        "    pin (Y) {\n"
+        "      direction : output;\n"
+        "      timing () {\n"
+        "        related_pin : \"A\"; timing_sense : positive_unate;\n"
+        "        cell_rise (two_loads) { values (\"40, 41\", \"60, 61\"); }\n"
+        "        rise_transition (two_loads) { values (\"10, 11.4\", \"30, 31.4\"); }\n"
+        "      }\n"
+        "      timing () {\n"
+        "        related_pin : \"B\"; timing_sense : positive_unate;\n"
+        "        cell_rise (two_loads) { values (\"10, 11\", \"30, 31\"); }\n"
+        "        rise_transition (two_loads) { values (\"10, 11.4\", \"30, 31.4\"); }\n"
+        "      }\n"
+        "    }\n"
+        "  }\n"
+        "}\n";
+    LibraryCharacteristics result = library_characteristics(liberty::read_liberty_text(text, "stages.lib"));
+    ASSERT_EQ(result.edges.size(), 2u);
+    EXPECT_NEAR(result.edges[0].characteristic.internal_ratio, 39.0 / 8.6, 1e-9);
+    EXPECT_NEAR(result.edges[1].characteristic.internal_ratio, 9.0 / 8.6, 1e-9);
+    EXPECT_EQ(result.shaped(), 1);
+
+    std::ostringstream out;
+    write_characteristics(result, false, out);
+    std::string listing = squeezed(out.str());
+    EXPECT_NE(listing.find("stages A -> Y positive_unate rise 1.400"), std::string::npos) << listing;
+    EXPECT_NE(listing.find(" 10.00 4.53 2 saturating, not settled\nstages B"), std::string::npos) << listing;
+    EXPECT_NE(listing.find(" 10.00 1.05 1 saturating, not settled\n"), std::string::npos) << listing;
+    EXPECT_NE(listing.find("saturating, shaped drive 1 50.0%"), std::string::npos) << listing;
 }
