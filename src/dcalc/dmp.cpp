@@ -389,9 +389,11 @@ OutputCharacteristic output_characteristic(const DriverTables& tables, const Edg
         double high = entry(table, second);
         return low - (high - low) / (loads[second] - loads[first]) * loads[first];
     };
+    // not formed where either extrapolates to zero or below
+    double zero_load_delay = at_zero_load(delay);
     double zero_load_slew = edge.derate * at_zero_load(slew);
-    if (zero_load_slew > 0.0)
-        result.internal_ratio = at_zero_load(delay) / zero_load_slew;
+    if (zero_load_delay > 0.0 && zero_load_slew > 0.0)
+        result.internal_ratio = zero_load_delay / zero_load_slew;
 
     auto ratio_between = [&](std::size_t lower, std::size_t upper) {
         double span = loads[upper] - loads[lower];

@@ -77,7 +77,8 @@ struct OutputCharacteristic {
     double large_load = 0.0;
     double previous_ratio = 0.0;                // over the load interval below, 0 without one
     bool settled = false;                       // the two ratios agree to settling_share
-    double internal_ratio = 0.0;                // delay over slew at zero load and the fitted slew
+    double internal_ratio = 0.0;                // delay over slew at zero load and the fitted slew, 0 when
+                                                // either is not positive
     double drive_shape = 1.0;                   // power of the drive's ramp
 
     bool saturating() const { return kind == CharacteristicKind::saturating; }

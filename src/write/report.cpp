@@ -234,7 +234,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
         "input_edge", "status", "input_slew_ps", "wire_fF", "pin_fF", "total_fF", "coupling_count",
         "coupling_fF", "y1_fF", "y2_fF_ps", "y3_fF_ps2", "pi_reduced", "c2_fF", "r_ohm", "c1_fF", "ceff_fF",
         "ceff_share", "iterations", "converged", "ceff_extrapolated", "driver_delay_ps", "table_slew_ps",
-        "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "characteristic",
+        "driver_pin_slew_ps", "ramp_ps", "ramp_start_ps", "driver_ohm", "driver_knee", "drive_power", "characteristic",
         "slope_ratio", "characteristic_settled", "load", "load_cell", "load_pin_fF",
         "elmore_ps", "wire_delay_ps", "far_end_slew_ps", "receiver_arc", "receiver_load_fF", "receiver_load_is_ceff",
         "receiver_delay_ps", "receiver_slew_ps", "receiver_extrapolated", "port_load", "held_by",
@@ -301,7 +301,7 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                 if (port) {
                     fields.insert(fields.end(), 7, "");
                     fields.push_back(number(edge.driver_pin_slew * pico));
-                    fields.insert(fields.end(), 7, "");
+                    fields.insert(fields.end(), 8, "");
                 } else {
                     std::vector<std::string> driver = {
                         number(ceff.ceff * femto),
@@ -310,7 +310,8 @@ void arc_csv(const timing::Analysis& analysis, std::ostream& out)
                         number(ceff.delay * pico), number(ceff.table_slew * pico),
                         number(edge.driver_pin_slew * pico), number(ceff.driver.source.duration * pico),
                         number(ceff.driver.source.start * pico), number(ceff.driver.source.resistance),
-                        number(ceff.driver.source.knee), dcalc::characteristic_name(ceff.characteristic.kind),
+                        number(ceff.driver.source.knee), number(ceff.driver.source.shape),
+                        dcalc::characteristic_name(ceff.characteristic.kind),
                         number(ceff.characteristic.slope_ratio), ceff.characteristic.settled ? "1" : "0"};
                     fields.insert(fields.end(), driver.begin(), driver.end());
                 }

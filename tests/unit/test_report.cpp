@@ -119,9 +119,12 @@ TEST(Report, ShapedDrivePrintsItsPowerAndRatio)
               std::string::npos)
         << text;
 
-    // the straight ramp says nothing of it
+    EXPECT_EQ(csv_field(analysis, "drive_power"), "2");
+
+    // the straight ramp says nothing of it in the text
     driver.source.shape = 1.0;
     EXPECT_EQ(report_of(analysis).find("drive 1 - (1 - s)"), std::string::npos);
+    EXPECT_EQ(csv_field(analysis, "drive_power"), "1");
 }
 
 TEST(Report, FallbackIsFlaggedInTextAndCsv)

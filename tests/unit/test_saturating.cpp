@@ -950,13 +950,13 @@ TEST(Saturating, InternalRatioSetsTheDrivePower)
 {
     std::vector<double> slews = {20 * pico, 200 * pico};
     std::vector<double> loads = {5 * femto, 20 * femto, 60 * femto, 150 * femto};
-    auto characteristic = [&](double zero_load_delay) {
+    auto characteristic = [&](double zero_load_delay, double second_slew = 35 * pico) {
         std::vector<std::vector<double>> delay(2), slew(2);
         for (int row = 0; row < 2; ++row) {
             for (double load : loads)
                 delay[row].push_back(zero_load_delay + row * 80 * pico + load * (pico / femto));
             double offset = row * 60 * pico;
-            slew[row] = {offset + 20 * pico, offset + 35 * pico, offset + 75 * pico, offset + 196.5 * pico};
+            slew[row] = {offset + 20 * pico, offset + second_slew, offset + 75 * pico, offset + 196.5 * pico};
         }
         liberty::Table delay_table = slew_load_table(slews, loads, delay);
         liberty::Table slew_table = slew_load_table(slews, loads, slew);
@@ -971,6 +971,16 @@ TEST(Saturating, InternalRatioSetsTheDrivePower)
     EXPECT_NEAR(below.internal_ratio, 3.0 * (1.0 - 1e-6), 1e-9);
     EXPECT_EQ(above.drive_shape, dcalc::internal_drive_shape);
     EXPECT_EQ(below.drive_shape, 1.0);
+
+    // a zero-load delay or slew at or below zero forms no ratio: the straight ramp
+    dcalc::OutputCharacteristic no_delay = characteristic(-1 * pico);
+    ASSERT_TRUE(no_delay.saturating());
+    EXPECT_EQ(no_delay.internal_ratio, 0.0);
+    EXPECT_EQ(no_delay.drive_shape, 1.0);
+    dcalc::OutputCharacteristic no_slew = characteristic(45 * pico, 80 * pico);
+    ASSERT_TRUE(no_slew.saturating());
+    EXPECT_EQ(no_slew.internal_ratio, 0.0);
+    EXPECT_EQ(no_slew.drive_shape, 1.0);
 
     // the power reaches the fitted drive; the characteristic is the same
     EXPECT_EQ(above.knee, below.knee);
