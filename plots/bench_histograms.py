@@ -30,7 +30,7 @@ STA_NUMBERS = ["sta_ps", "sta_error_ps", "sta_error_pct", "sta_ratio"]
 
 FIGURES = ["driver_delay", "driver_slew", "wire_delay", "far_end_slew"]
 EDGES = ["rise", "fall"]
-SETS = ["tuning", "unseen", "points"]
+SETS = ["tuning", "unseen", "review", "points"]
 CLAIMED = ["yes", "no"]
 
 ARC = ["driver", "related_pin", "timing_sense", "side_state", "edge"]

@@ -133,6 +133,14 @@ class NoMisses(unittest.TestCase):
             self.assertTrue(os.path.isfile(os.path.join(folder, "worst_ratio.png")))
 
 
+class ReviewSet(unittest.TestCase):
+    def test_is_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(os.path.join(CASES, "review_set.csv"), folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("No misses", result.stdout)
+
+
 class Refusals(unittest.TestCase):
     CASES = [
         ("missing_column.csv", 1, "header has missing column sta_ratio"),
