@@ -640,3 +640,81 @@ before the design was changed.
        the ramp's start, the rising slew at 1.6 ns and 0.5 fF came out
        at 507 ps against signoff's 204 ps.
      - ``ArcSequences.EnableDeckHoldsTheOutputAtTheOtherRail``
+
+Review of the drive's shape
+---------------------------
+
+The drive of a stage behind an internal node (1 − (1 − s)² over its ramp,
+chosen by the zero-load delay over slew) was reviewed by one reviewer with no
+part in it, who read the requirements and the changed design and ran ngspice
+on the extracted cells beside the calculator, used as a program, on nets of
+their own (met1 and met3, 100 µm to 2 mm, one to eight buf_1 receivers, a
+receiver 25 µm from the driver, input slews of 0.05 and 1.5 ns). The reviewer
+read no project source. The first row is the fault that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D0
+     - Every bench receiver sat in the far half of its line. mux2_4
+       falling's wire delay to a receiver 188 µm along 1500 µm of met1 was
+       10.9% short (ratio 2.19).
+     - serious
+     - The shaped drive, and a review set that gates.
+     - ``wire_delay_review``
+   * - D1
+     - The zero-load test sits near its limit for some arc edges and moves
+       with the file: buf_1 rising is 2.77 in our Liberty and 3.09 in the
+       kit's tt, 2.98 in the kit's ff. The kit's ebufn_2 A rising, whose
+       loads start at 3.254 fF, extrapolates its slew to −0.60 ps, so only
+       the sign kept the straight ramp. Flipping the power on buf_1 rising
+       and ebufn_2 A rising moved no worst ratio of the reviewer's runs.
+     - minor
+     - A zero-load delay or slew at or below zero now forms no ratio, and
+       the drive is the straight ramp. The limit stays at 3; the power of
+       a stage near it is a choice between two drives that gave the same
+       figures there. A power taken from the cell's netlist is not built,
+       because the calculator reads Liberty alone.
+     - ``Saturating.InternalRatioSetsTheDrivePower``
+   * - D2
+     - The power could not be read from the report or the CSV (the
+       reviewer's build printed neither), and the step count of the tree
+       response did not show it plainly.
+     - minor
+     - The text report prints the power and the ratio, and the CSV has a
+       ``drive_power`` column.
+     - ``Report.ShapedDrivePrintsItsPowerAndRatio``
+   * - D3
+     - Rising wire delay into buf_1 receivers is short under slow
+       driver-pin edges (buf_1 A rising into 2 mm of met3, fanout 8: −10.0%,
+       ratio 2.01; dfrtp_2 CLK to Q rising: −7.0%, ratio 1.41). With linear
+       2.23 fF receivers ngspice gives the calculated figure, and the power
+       does not move it.
+     - none for the change
+     - None here. The arc edges that miss so are unclaimed and stand on
+       ``signoff/pending`` with this cause; clkbuf_4 and mux2_4 rising came
+       to 0.71 on the same net.
+     - ``signoff/pending``
+   * - D4
+     - mux2_4 A0 falling with A1 low (the faster side state) misses its
+       driver-pin slew by −10.9% (ratio 2.18) at 250 µm, 1.5 ns, because
+       the one table holds the slowest side state.
+     - none for the change
+     - None. The bench compares the slowest side state, as the Liberty
+       holds it (doc/bench.md, Comparison).
+     - the text
+   * - D5
+     - The shaped drive on the claimed arc edges: worst ratios over the
+       reviewer's nets 0.79 in wire delay (mux2_4 A0 falling) and at most
+       0.71 elsewhere; at 1.5 ns the power 2 came out a little over the
+       straight ramp (clkbuf_4 falling wire delay −3.3%, ratio 0.67) and
+       stayed inside the bound.
+     - none
+     - Kept.
+     - the review set and the reviewer's runs

@@ -51,7 +51,7 @@ OpenSTA, from one description of each net. Every point carries its own
 input slew, from 0.05 to 1.0 ns. It writes `build/bench/tt/nets.csv` and
 `nets.txt`, and prints the worst error of each figure and set as a ratio to
 its allowance, the larger of 5% and 2 ps. `--points FILE` runs other points
-(`length_um fanout layer [slew_ns]`) as a score, and
+(`length_um fanout layer [slew_ns] [layout]`) as a score, and
 `/usr/bin/python3 plots/bench_histograms.py --csv build/bench/tt/nets.csv --output DIR`
 draws the error histograms and the errors against input slew, and lists the
 misses by arc. `signoff/claimed` is the list of driver arcs the bench gates,
@@ -111,7 +111,7 @@ The project needs `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/arrivalcalc.toml` reads our Liberty in OpenSTA and Yosys,
 simulates its arcs again in ngspice on the very netlists we characterised,
 compares it with the kit's tables, checks that the committed Liberty equals the
-one just built, runs the reference bench against its eight `[[spec]]` rows,
+one just built, runs the reference bench against its twelve `[[spec]]` rows,
 and plants our faults, each of which must fail its bench row. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`.

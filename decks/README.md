@@ -23,7 +23,7 @@ apart unnoticed.
 | `arc_sequence.spice` | a flip-flop's CLK to Q and clear arcs from reset, or a three-state enable arc from the opposite rail, at every point of the cell's grid |
 | `constraint_search.spice` | one step of the lockstep setup, hold, recovery, removal and pulse-width searches of one flip-flop |
 | `constraint_check.spice` | one step of our own setup and hold check (`acbench constraints`) |
-| `bench.json` | the reference bench: drivers, receiver, the slew of a points line without one, segment and stub lengths, layers, the tuning and unseen points with their input slews, the allowance, the steps per edge and the step check |
+| `bench.json` | the reference bench: drivers, receiver, the slew of a points line without one, segment and stub lengths, layers, the tuning, unseen and review points with their input slews (and a receiver layout where it is not the far half), the allowance, the steps per edge and the step check |
 | `bench_nets.spice` | the four nets of one driver, layer and set, every input of the driver switched in turn, or dfrtp_2 clocked from reset (`acbench nets`) |
 
 ## cells.json

@@ -117,10 +117,12 @@ and a net with any resistor still gets its wire delays from the tree.
 ## Effective capacitance
 
 Every arc and edge first gets its output characteristic (below). Where the
-characteristic saturates, the driver is a drive: a ramp from 0 to 1 that
+characteristic saturates, the driver is a drive: a rise from 0 to 1 that
 scales the characteristic's current, as a gate turning on over the input
-edge, so the current is ramp(t) · I(1 − v) with v the driver pin's share of
-the swing. At a trial Ceff we look up the table delay and slew, and fit the
+edge, so the current is drive(t) · I(1 − v) with v the driver pin's share of
+the swing. Over the drive's ramp, whose share of its duration is s, the drive
+is s itself where the input pin drives the output stage, and 1 − (1 − s)²
+where the output stage follows an internal node (Drive shape, below). At a trial Ceff we look up the table delay and slew, and fit the
 drive's start and duration so that one capacitor Ceff crosses the lower and
 upper levels the table's slew apart, with its middle crossing at the table
 delay. The same drive then charges the pi model (trapezoidal steps on its
@@ -180,6 +182,59 @@ and 0.850), all within the bound. We kept the drive because driver delay is
 the figure nearest its bound. The unseen points were run in the same runs
 and their figures were printed, but the choice was made on the tuning
 figures above.
+
+### Drive shape
+
+The gate of an output stage that follows an internal node approaches its
+rail as an RC edge does, so the stage's current rises steeply and then levels
+off. A straight ramp fitted to the same table delay and slew keeps rising
+until its end, and on a long net it was still rising when the driver pin
+crossed its middle. The pin's slope there came out too steep, and the wire
+delay to the receivers near the driver short. We split that miss on mux2_4
+A0 falling (A1 and S low, 0.5 ns input, 1500 µm of met1 with eight buf_1
+receivers spread over the whole line) by driving the same net and receivers
+in ngspice with our fitted drive as a B source, beside the extracted cell.
+
+| Run | Wire delay to the first receiver (188 µm) | to the last (1500 µm) | Driver-pin slew |
+|---|---|---|---|
+| extracted mux2_4 | 39.99 ps | 185.25 ps | 348.4 ps |
+| our drive, straight ramp, as a B source | 35.77 ps | 179.60 ps | 326.4 ps |
+| our drive, 1 − (1 − s)², as a B source | 38.52 ps | 185.05 ps | 331.7 ps |
+
+The cell's output current there, as a share of its peak, was 0.23, 0.49,
+0.66, 0.80, 0.90 and 0.97 at 50 ps steps from its start, where 1 − (1 − s)²
+over 375 ps gives 0.25, 0.46, 0.64, 0.78, 0.89 and 0.96. These are scratch
+runs of the build of that change, not committed tests.
+
+The tables tell which stages follow an internal node. At the smallest input
+slew we extrapolate the delay and the slew to zero load from the two
+smallest loads. A stage driven by the input pin starts to move as soon as
+the input passes its threshold, so its zero-load delay is comparable with
+its own edge, while a stage behind an internal node first waits for that
+node. Where the zero-load delay is more than three times the zero-load slew,
+the drive takes the power 2.
+
+| Arc edges (our tt Liberty) | Zero-load delay over slew | Drive |
+|---|---|---|
+| inv_6 A, nand2_1 A and B, nand3_2 A, B and C, ebufn_2 TE_B rising | 1.08 to 2.48 | straight |
+| buf_1 A rising, ebufn_2 A rising | 2.77, 2.56 | straight |
+| buf_1 A falling, clkbuf_4 A, ebufn_2 A falling and TE_B falling | 4.01 to 4.96 | 1 − (1 − s)² |
+| mux2_4, every arc edge | 4.50 to 6.52 | 1 − (1 − s)² |
+| dfrtp_2 CLK to Q, RESET_B to Q | 5.68 to 11.92 | 1 − (1 − s)² |
+
+We tried the power 2 on every drive first. mux2_4 falling then held, but
+inv_6 rising missed on the review set and nand3_2 A falling on the tuning
+set, both single-stage cells whose gate is the input ramp itself. With the
+rule above, we chose the power on the tuning points, over the rows of the
+arc edges that it changes:
+
+| Power | 1 | 1.5 | 2 | 3 | 4 | 6 |
+|---|---|---|---|---|---|---|
+| worst ratio | 0.793 | 0.772 | 0.763 | 0.753 | 0.748 | 0.789 |
+| mean ratio | 0.195 | 0.181 | 0.179 | 0.185 | 0.190 | 0.195 |
+
+Power 2 has the lowest mean and lies within 0.015 of the lowest worst. The
+unseen and review figures of these runs were printed and not used.
 
 ## Output characteristic
 
@@ -276,27 +331,32 @@ unsettled fit is flagged in the report and the CSV
 characteristic is unsettled or falls back (doc/bench.md).
 
 `acbench characteristics LIB...` prints the characteristic of every arc and
-edge of a Liberty file and counts the fall-backs and the unsettled fits.
+edge of a Liberty file with its zero-load delay over slew and the drive's
+power, and counts the fall-backs, the unsettled fits and the shaped drives.
 
-| Liberty | Arc edges | saturating | of them not settled | resistor | current source | few loads | slopes |
-|---|---|---|---|---|---|---|---|
-| ours, tt | 24 | 24 | 0 | 0 | 0 | 0 | 0 |
-| kit, tt_025C_1v80 | 2684 | 2506 | 822 | 1 | 151 | 0 | 26 |
-| kit, ss_n40C_1v28 | 2684 | 2041 | 363 | 0 | 617 | 0 | 26 |
-| kit, ff_n40C_1v95 | 2684 | 2584 | 745 | 6 | 68 | 0 | 26 |
+| Liberty | Arc edges | saturating | of them not settled | of them shaped | resistor | current source | few loads | slopes |
+|---|---|---|---|---|---|---|---|---|
+| ours, tt | 33 | 33 | 0 | 18 | 0 | 0 | 0 | 0 |
+| kit, tt_025C_1v80 | 2684 | 2506 | 822 | 1529 | 1 | 151 | 0 | 26 |
+| kit, ss_n40C_1v28 | 2684 | 2041 | 363 | 1017 | 0 | 617 | 0 | 26 |
+| kit, ff_n40C_1v95 | 2684 | 2584 | 745 | 1603 | 6 | 68 | 0 | 26 |
 
 Every current-source fall-back in the kit's files is a falling edge, most of
 them of cells with an internal node before the output stage (or3, or4, mux4,
 xor3 and the like). The 26 slope fall-backs are the `three_state_disable`
 arcs of the ebufn, einvn and einvp cells. The kit's mux2_4 falling arcs,
 whose loads stop at 0.537 pF, are among the unsettled ones (ratio 1.25
-against 0.99 below). These counts are from the build of this change.
+against 0.99 below). The rule of the drive's shape puts buf_1 rising on
+either side of its limit: 2.77 in our Liberty, 3.09 in the kit's tt file.
+These counts are from `acbench characteristics --summary` on the build of
+the commit that added the shaped drives.
 
 ## Tree response
 
 The driver fitted at the final Ceff drives the whole tree. The nodal
 equations are stepped with the trapezoidal rule and one sparse LDLT per step
-size: 400 steps over the ramp, so its corner falls on a step, and 300 over a
+size: 400 steps over the ramp (400 times the power for a shaped drive, which
+starts that much steeper), so its corner falls on a step, and 300 over a
 tail of six times the slowest Elmore delay from the source, with the driver
 taken at its large-signal resistance VDD/Isat = 4R/knee. Under a drive, each step
 solves the driver pin alone, because the rest of the net answers linearly
