@@ -121,24 +121,18 @@ class GoodBench(unittest.TestCase):
 
 class NoMisses(unittest.TestCase):
     def test_says_so(self):
-        with tempfile.TemporaryDirectory() as folder:
-            result = run(os.path.join(CASES, "no_misses.csv"), folder)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertIn("No misses", result.stdout)
-            self.assertIn("1 arcs", result.stdout)
-            with open(os.path.join(folder, "misses.txt")) as handle:
-                self.assertEqual(handle.read(), result.stdout)
-            self.assertTrue(os.path.isfile(os.path.join(folder, "errors_mux2_4.png")))
-            self.assertTrue(os.path.isfile(os.path.join(folder, "slew_mux2_4.png")))
-            self.assertTrue(os.path.isfile(os.path.join(folder, "worst_ratio.png")))
-
-
-class ReviewSet(unittest.TestCase):
-    def test_is_read(self):
-        with tempfile.TemporaryDirectory() as folder:
-            result = run(os.path.join(CASES, "review_set.csv"), folder)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertIn("No misses", result.stdout)
+        # the same rows, the second with its unseen rows in the review set
+        for name in ("no_misses.csv", "review_set.csv"):
+            with self.subTest(csv=name), tempfile.TemporaryDirectory() as folder:
+                result = run(os.path.join(CASES, name), folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertIn("No misses", result.stdout)
+                self.assertIn("1 arcs", result.stdout)
+                with open(os.path.join(folder, "misses.txt")) as handle:
+                    self.assertEqual(handle.read(), result.stdout)
+                self.assertTrue(os.path.isfile(os.path.join(folder, "errors_mux2_4.png")))
+                self.assertTrue(os.path.isfile(os.path.join(folder, "slew_mux2_4.png")))
+                self.assertTrue(os.path.isfile(os.path.join(folder, "worst_ratio.png")))
 
 
 class Refusals(unittest.TestCase):
