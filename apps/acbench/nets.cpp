@@ -94,11 +94,6 @@ ReceiverLayout receiver_layout(const std::string& word)
     throw Error("receiver layout " + word + " is neither far_half nor whole_line");
 }
 
-std::string layout_name(ReceiverLayout layout)
-{
-    return layout == ReceiverLayout::whole_line ? "whole_line" : "far_half";
-}
-
 std::vector<NetPoint> parse_points(const std::string& text, const std::string& label, double default_slew)
 {
     if (!(default_slew > 0.0) || !std::isfinite(default_slew))

@@ -32,7 +32,6 @@ struct NetPoint {
 
 // "far_half" or "whole_line"; any other word throws
 ReceiverLayout receiver_layout(const std::string& word);
-std::string layout_name(ReceiverLayout layout);
 
 // "length fanout layer [slew_ns] [layout]" per line, # to the end of a line
 // is a comment; a line without a slew takes default_slew (s), and one
