@@ -117,8 +117,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`.
 
 CI runs `.ci/run`: it installs what it uses, passes the unit tests (once more
-under AddressSanitizer and UndefinedBehaviorSanitizer, in `build/sanitize`),
-extracts and characterises the cells, runs `signoff run` whole, draws the
+under AddressSanitizer and UndefinedBehaviorSanitizer, in `build/sanitize`,
+beside the extraction and the characterisation), extracts and characterises
+the cells, runs `signoff run` whole, draws the
 bench's histograms into `build/bench/tt/plots/` and prints the pending list.
 
 ## Tools

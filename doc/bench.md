@@ -306,12 +306,19 @@ cores, the bench took 703.2 CPU seconds and 386 s of wall time:
 mux2_4's six side-state cases took 59% of that bench. With six drivers, in
 the cold `.ci/run` of commit e0981e6, the bench took 636.8 CPU seconds in
 30 sessions and 417.1 s of wall time (dfrtp_2 and ebufn_2 have one case per
-deck). The ss and ff figures are not measured.
+deck). With the review set, in the cold `.ci/run` of commit b67c78a on a
+clean clone on this machine's eight cores, the bench took 1518.9 CPU
+seconds in 42 sessions and 797.7 s of wall time, the review set's twelve
+decks 205.3 CPU seconds of it. The same run's characterisation took 1.58
+times the CPU seconds of e0981e6's for the same decks, so the two runs'
+figures differ by the machine as well. The ss and ff figures are not
+measured.
 
 | Item | Figure |
 |---|---|
 | ngspice sessions per corner | 42 (six drivers, two layers, three sets, and one step check per driver) |
 | cold `.ci/run` on a clean clone of e0981e6, pinned to two cores | 2751 s (characterisation 956.2 CPU s for the delay and capacitance sessions and 1424.9 CPU s for the constraint searches, 1245.3 s wall; signoff's spec rows 417 s, its faults 344 s) |
+| cold `.ci/run` on a clean clone of b67c78a, eight cores, every step in turn | 3673 s (characterisation 1554.6 and 2203.3 CPU s, 1942.3 s wall; signoff's spec rows 799 s, its faults 217 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
 ## Run time beside OpenSTA
