@@ -29,11 +29,6 @@ double tail_constant(const EdgeLevels& edge)
     return std::log((1.0 - edge.levels.lower) / (1.0 - edge.levels.upper));
 }
 
-// The ramp's share of its swing, in time from its start
-double ramp_share(const rc::RampSource& source, double time)
-{
-    return source.duration > 0.0 ? rc::ramp_level(source, time) : 1.0;
-}
 
 double table_value(const liberty::Table* table, double input_slew, double load, bool* outside)
 {
@@ -465,7 +460,7 @@ rc::Crossings saturating_crossings(const rc::RampSource& source, double capacita
         throw Error("saturating driver: the load must be positive");
     double large_signal =
         std::max(source.resistance, rc::characteristic_power * source.resistance / source.knee) * capacitance;
-    auto ramp = [&](double time) { return ramp_share(source, time); };
+    auto ramp = [&](double time) { return rc::ramp_level(source, time); };
     auto rate = [&](double time, double value) {
         return rc::driver_current(source, ramp(time), value) / capacitance;
     };
@@ -612,7 +607,7 @@ PiState saturating_pi_middle(const rc::PiModel& pi, const rc::RampSource& source
     if (source.duration > 0.0)
         step = std::min(step, source.duration / pi_steps);
     double limit = source.duration + 100.0 * settle;
-    auto ramp = [&](double time) { return ramp_share(source, time); };
+    auto ramp = [&](double time) { return rc::ramp_level(source, time); };
 
     double half_conductance = 0.5 / pi.resistance;
     double far_capacitance = pi.c1 / step;

@@ -255,7 +255,7 @@ Response tree_response(const Tree& input, const RampSource& source, const Levels
     // its ramp is longer, so it takes shape times the steps to keep the
     // same step over its steep part
     if (source.duration > 0.0) {
-        int count = static_cast<int>(std::ceil(ramp_step_count * std::max(1.0, source.shape)));
+        int count = static_cast<int>(std::ceil(ramp_step_count * source.shape));
         advance(source.start + source.duration, count);
     } else if (held_root) {
         root_value = 1.0;
