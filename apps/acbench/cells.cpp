@@ -112,7 +112,8 @@ private:
         cell.name = string(member(node, "name"), "name");
         where_ = "cell " + cell.name + ": ";
         expect_keys(node, {"name", "ports", "pins", "arcs", "output_resistance_ohm", "slew_ns", "load_pf",
-                           "slew_reach_ns", "settle_margin_ns", "ff", "constraint_slew_ns", "capacitance_states"});
+                           "slew_reach_ns", "settle_margin_ns", "ff", "constraint_slew_ns", "constraint_check_ns",
+                           "capacitance_states"});
 
         // ports and pins
         const json& ports = member(node, "ports");
@@ -184,6 +185,13 @@ private:
         } else if (cell.sequential()) {
             fail("a cell with an ff group needs constraint_slew_ns");
         }
+        if (node.contains("constraint_check_ns")) {
+            if (!cell.sequential())
+                fail("constraint_check_ns needs an ff group");
+            cell.constraint_checks = read_constraint_checks(node["constraint_check_ns"], cell);
+        } else if (cell.sequential()) {
+            fail("a cell with an ff group needs constraint_check_ns");
+        }
         if (node.contains("capacitance_states"))
             read_capacitance_states(node["capacitance_states"], cell);
 
@@ -229,6 +237,40 @@ private:
             fail("load index ends at " + picofarads(cell.load_index.back()) + ", short of the " +
                  picofarads(load_reach_) + " it must reach");
         return cell;
+    }
+
+    // [CLK, constrained pin] pairs strictly inside the constraint index
+    ConstraintChecks read_constraint_checks(const json& node, const CellDescription& cell)
+    {
+        expect_keys(node, {"setup_hold", "recovery_removal"});
+        bool clear = !cell.flip_flop->clear.empty();
+        if (clear != node.contains("recovery_removal"))
+            fail(clear ? "constraint_check_ns needs recovery_removal, because the ff group has a clear"
+                       : "constraint_check_ns has recovery_removal, but the ff group has no clear");
+        auto pairs = [&](const std::string& key) {
+            std::string label = "constraint_check_ns." + key;
+            const json& list = member(node, key);
+            if (!list.is_array() || list.empty())
+                fail(label + " must be a non-empty array");
+            std::vector<SlewPair> result;
+            const std::vector<double>& grid = cell.constraint_slew_index;
+            for (const json& pair : list) {
+                if (!pair.is_array() || pair.size() != 2)
+                    fail(label + " must hold [CLK, pin] pairs of slews");
+                SlewPair slews{positive(pair[0], label) * 1e-9, positive(pair[1], label) * 1e-9};
+                for (double slew : {slews.clock, slews.constrained}) {
+                    if (!(slew > grid.front() && slew < grid.back()))
+                        fail(label + ": " + nanoseconds(slew) + " lies outside the constraint index");
+                }
+                result.push_back(slews);
+            }
+            return result;
+        };
+        ConstraintChecks checks;
+        checks.setup_hold = pairs("setup_hold");
+        if (clear)
+            checks.recovery_removal = pairs("recovery_removal");
+        return checks;
     }
 
     FlipFlop read_flip_flop(const json& node, const CellDescription& cell)

@@ -39,6 +39,20 @@ struct FlipFlop {
     std::string clear;                           // active-low pin, or empty
 };
 
+// Input slews of one constraint point, seconds: the related pin (the
+// clock) and the constrained pin
+struct SlewPair {
+    double clock = 0.0;
+    double constrained = 0.0;
+};
+
+// Points off the constraint grid at which acbench constraints searches the
+// written values again
+struct ConstraintChecks {
+    std::vector<SlewPair> setup_hold;
+    std::vector<SlewPair> recovery_removal;      // cells with a clear pin only
+};
+
 struct PowerPin {
     std::string name;
     std::string type;                            // primary_power, primary_ground, nwell or pwell
@@ -68,6 +82,7 @@ struct CellDescription {
     // constraint table (related and constrained pin alike), seconds
     std::optional<FlipFlop> flip_flop;
     std::vector<double> constraint_slew_index;
+    ConstraintChecks constraint_checks;
 
     // Side states of the pin capacitance measurement for pins that start no
     // combinational arc (a flip-flop's inputs, a three-state output with its

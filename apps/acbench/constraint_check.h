@@ -12,16 +12,6 @@
 
 namespace arrivalcalc::bench {
 
-// Input slews of one check point, seconds
-struct SlewPair {
-    double clock = 0.0;
-    double data = 0.0;
-};
-
-// Off the constraint grid (0.01, 0.2, 0.6, 1.5 ns) in both axes, the second
-// in the last interval
-extern const std::vector<SlewPair> check_slews;
-
 // The written value at the pair, bilinear between the table's points. The
 // table must be indexed by related_pin_transition and constrained_pin_transition
 // (either order) and hold the pair inside its grid.
@@ -33,9 +23,10 @@ double check_ratio(double written, double simulated);
 // The value of largest magnitude, sign kept; the first of equals
 double worst_signed(const std::vector<double>& values);
 
+// Six trials a step take a 3.7 ns bracket to 0.5 ps in five steps
 struct SweepSettings {
-    int count = 24;                              // trials per step
-    int step_limit = 6;
+    int count = 6;                               // trials per step
+    int step_limit = 8;
     double resolution = 0.5e-12;                 // seconds
 };
 
@@ -72,11 +63,13 @@ private:
 };
 
 // What a deck prints for one trial: Q at the start of the clock edge under
-// test and at the end of the trial, and Q's last crossing of its output
-// threshold after the clock's input threshold, when there is one
+// test, at the end of the trial and at its highest from the trial's first
+// edge on, and Q's last crossing of its output threshold after the clock's
+// input threshold, when there is one
 struct TrialOutcome {
     double start = 0.0;                          // volts
     double end = 0.0;                            // volts
+    double peak = 0.0;                           // volts
     bool crossed = false;
     double delay = 0.0;                          // seconds
 };
@@ -94,12 +87,20 @@ void check_start(const TrialOutcome& outcome, bool rising_output, double vdd, co
 // ends within 10% of the supply of its new rail
 bool trial_passes(const TrialOutcome& outcome, bool rising_output, double reference, double degrade, double vdd);
 
-enum class CheckKind { setup, hold, reference };
+// Removal: Q never leaves 10% of the supply of ground
+bool trial_ignored(const TrialOutcome& outcome, double vdd);
 
-// One transient. For setup and hold, data_rising is D's edge under test and
-// offset the constraint being tried: setup = t(CLK) - t(D), hold = t(D) -
-// t(CLK), both at the input thresholds. A reference captures data_rising's
-// new level with D settled long before and after.
+enum class CheckKind { setup, hold, recovery, removal, reference };
+
+// setup, hold, recovery, removal or reference
+std::string kind_name(CheckKind kind);
+
+// One transient. offset is the constraint being tried, between the input
+// thresholds: setup = t(CLK) - t(D), hold = t(D) - t(CLK), recovery = t(CLK)
+// - t(RESET_B), removal = t(RESET_B) - t(CLK). data_rising is D's edge under
+// test; recovery and removal raise RESET_B with D high from time 0 and no
+// clock edge before the trial's own. A reference captures data_rising's new
+// level with D settled long before and after.
 struct Trial {
     CheckKind kind = CheckKind::setup;
     bool data_rising = true;
@@ -108,14 +109,25 @@ struct Trial {
     double low = 0.0;                            // the search's first bracket, which sets the timeline
     double high = 0.0;
 
-    // Q's new level: D's new level for setup, its old one for hold
-    bool rising_output() const { return kind == CheckKind::hold ? !data_rising : data_rising; }
+    // Q's new level: D's new level for setup, its old one for hold, 1 for
+    // recovery; removal passes when Q stays at 0
+    bool rising_output() const
+    {
+        if (kind == CheckKind::hold)
+            return !data_rising;
+        if (kind == CheckKind::recovery || kind == CheckKind::removal)
+            return true;
+        return data_rising;
+    }
 };
 
-// The trial's sources and judging times, seconds from 0
+// The trial's sources and judging times, seconds from 0; clear is empty for
+// a cell without one
 struct TrialWaves {
     std::vector<std::pair<double, double>> clock;
     std::vector<std::pair<double, double>> data;
+    std::vector<std::pair<double, double>> clear;
+    double watch = 0.0;                          // the trial's first edge starts
     double edge_start = 0.0;                     // the clock edge under test starts
     double clock_middle = 0.0;                   // and crosses its input threshold
     double end = 0.0;
@@ -138,14 +150,14 @@ struct CheckSetup {
     std::vector<std::string> netlists;           // absolute paths
 };
 
-// A search's first bracket: half the clock and data ramps, and 0.5 ns below
-// and 1 ns above that
+// A search's first bracket: half the clock and constrained pin's ramps, and
+// 0.5 ns below and 1 ns above that
 std::pair<double, double> first_bracket(const SlewPair& slews, const liberty::Thresholds& thresholds);
 
 TrialWaves trial_waves(const Trial& trial, const CheckSetup& setup);
 
 // One session: every trial in order, each printing q_start_K, q_end_K,
-// crossed_K and delay_K
+// q_peak_K, crossed_K and delay_K
 Deck check_deck(const std::string& template_text, const CheckSetup& setup, const std::vector<Trial>& trials,
                 int step);
 
@@ -165,20 +177,23 @@ struct ConstraintOptions {
 
 // One searched value beside the written one
 struct CheckRow {
-    std::string group;                           // setup or hold
-    std::string edge;                            // rise or fall, of D
+    std::string group;                           // setup, hold, recovery or removal
+    std::string edge;                            // rise or fall, of the constrained pin
     SlewPair slews;
     double written = 0.0;                        // seconds
     double simulated = 0.0;
 };
 
 // "name = number" lines: the worst signed error of each group and edge in %
-// and ps, and setup_hold_ratio over every row
-std::string check_figures(const std::vector<CheckRow>& rows);
+// and ps, setup_hold_ratio over the setup and hold rows and, with a clear,
+// recovery_removal_ratio over the recovery and removal rows. A group and edge
+// without rows throws.
+std::string check_figures(const std::vector<CheckRow>& rows, bool clear);
 
 // Searches the cell's setup_rising and hold_rising values of D against the
-// clock at every pair and edge, writes the report and prints the figures on
-// out. A missing group, failed search or failed run throws.
+// clock, both D edges, and recovery_rising and removal_rising of the clear
+// pin, at the cell's check points, writes the report and prints the figures
+// on out. A missing group, failed search or failed run throws.
 void check_constraints(const ConstraintOptions& options, std::ostream& out, std::ostream& progress);
 
 }  // namespace arrivalcalc::bench

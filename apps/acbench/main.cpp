@@ -82,7 +82,7 @@ int main(int argc, char** argv)
 
     ConstraintOptions constraints;
     CLI::App* constraints_command = app.add_subcommand(
-        "constraints", "search the setup and hold of one flip-flop in ngspice off the grid and compare the Liberty's");
+        "constraints", "search the constraints of one flip-flop in ngspice off the grid and compare the Liberty's");
     constraints_command->add_option("--corner", constraints.corner, "corner in decks/kit.json")->required();
     constraints_command->add_option("--cell", constraints.cell, "cell, full or short name")->required();
     constraints_command->add_option("--header", constraints.header, "SPICE header with the models and conditions");

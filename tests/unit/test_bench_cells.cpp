@@ -150,6 +150,49 @@ TEST(BenchCells, SequentialDescriptionFaultsFail)
     EXPECT_NE(message.find("input RESET_B starts no combinational arc"), std::string::npos) << message;
 }
 
+// Check points lie strictly inside the constraint index, and recovery and
+// removal points go with a clear pin
+TEST(BenchCells, ConstraintCheckPointsRead)
+{
+    CellSet set = read_cells(source_path("decks/cells.json"));
+    const CellDescription* dfrtp = set.find_cell("sky130_fd_sc_hd__dfrtp_2");
+    ASSERT_TRUE(dfrtp);
+    ASSERT_FALSE(dfrtp->constraint_checks.setup_hold.empty());
+    EXPECT_DOUBLE_EQ(dfrtp->constraint_checks.setup_hold[0].clock, 0.1e-9);
+    EXPECT_FALSE(dfrtp->constraint_checks.recovery_removal.empty());
+    EXPECT_TRUE(set.find_cell("sky130_fd_sc_hd__dfxtp_1")->constraint_checks.recovery_removal.empty());
+
+    auto message_with = [](const std::string& cell, const json& checks) {
+        json root = project_cells();
+        cell_entry(root, cell)["constraint_check_ns"] = checks;
+        return error_of([&] { read_cells_text(root.dump(), "checks.json"); });
+    };
+    std::string dfrtp_name = "sky130_fd_sc_hd__dfrtp_2";
+    std::string dfxtp_name = "sky130_fd_sc_hd__dfxtp_1";
+    json inside = {{"setup_hold", {{0.1, 0.1}}}, {"recovery_removal", {{0.4, 1.0}}}};
+    EXPECT_EQ(message_with(dfrtp_name, inside), "");
+
+    // just past each end of the index
+    json past = inside;
+    past["setup_hold"] = {{0.1, 1.5001}};
+    EXPECT_NE(message_with(dfrtp_name, past).find("lies outside the constraint index"), std::string::npos);
+    past["setup_hold"] = {{0.0099, 0.1}};
+    EXPECT_NE(message_with(dfrtp_name, past).find("lies outside the constraint index"), std::string::npos);
+
+    json missing = {{"setup_hold", {{0.1, 0.1}}}};
+    EXPECT_NE(message_with(dfrtp_name, missing).find("needs recovery_removal"), std::string::npos);
+    EXPECT_NE(message_with(dfxtp_name, inside).find("has recovery_removal, but the ff group has no clear"),
+              std::string::npos);
+    EXPECT_NE(message_with(dfxtp_name, json{{"setup_hold", json::array()}}).find("must be a non-empty array"),
+              std::string::npos);
+    EXPECT_NE(message_with(dfxtp_name, json{{"setup_hold", {{0.1}}}}).find("[CLK, pin] pairs"), std::string::npos);
+
+    json root = project_cells();
+    cell_entry(root, dfxtp_name).erase("constraint_check_ns");
+    std::string message = error_of([&] { read_cells_text(root.dump(), "checks.json"); });
+    EXPECT_NE(message.find("needs constraint_check_ns"), std::string::npos) << message;
+}
+
 TEST(BenchCells, ThreeStateDescriptionFaultsFail)
 {
     json root = project_cells();

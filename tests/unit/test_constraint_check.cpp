@@ -24,6 +24,10 @@ namespace {
 constexpr double ns = 1e-9;
 constexpr double ps = 1e-12;
 
+// off the 0.01, 0.2, 0.6, 1.5 ns grid in both axes, the second in the last
+// interval
+const std::vector<SlewPair> pairs = {{0.1 * ns, 0.4 * ns}, {1.1 * ns, 0.9 * ns}};
+
 bool has(const std::string& text, const std::string& part)
 {
     return text.find(part) != std::string::npos;
@@ -90,23 +94,49 @@ TEST(ConstraintCheck, WorstOfTwoInBothOrders)
     EXPECT_FALSE(error_of([] { worst_signed({}); }).empty());
 
     // two setup rise rows, worse first and then second
-    CheckRow small{"setup", "rise", check_slews[0], 101 * ps, 100 * ps};
-    CheckRow large{"setup", "rise", check_slews[1], 44 * ps, 50 * ps};
-    std::vector<CheckRow> others = {{"setup", "fall", check_slews[0], 10 * ps, 10 * ps},
-                                    {"hold", "rise", check_slews[0], -10 * ps, -10 * ps},
-                                    {"hold", "fall", check_slews[0], -10 * ps, -10 * ps}};
+    CheckRow small{"setup", "rise", pairs[0], 101 * ps, 100 * ps};
+    CheckRow large{"setup", "rise", pairs[1], 44 * ps, 50 * ps};
+    std::vector<CheckRow> others = {{"setup", "fall", pairs[0], 10 * ps, 10 * ps},
+                                    {"hold", "rise", pairs[0], -10 * ps, -10 * ps},
+                                    {"hold", "fall", pairs[0], -10 * ps, -10 * ps}};
     for (bool large_first : {true, false}) {
         std::vector<CheckRow> rows = others;
         rows.push_back(large_first ? large : small);
         rows.push_back(large_first ? small : large);
-        std::string figures = check_figures(rows);
+        std::string figures = check_figures(rows, false);
         EXPECT_TRUE(has(figures, "setup_rise_error_pct = -12.000\n")) << figures;
         EXPECT_TRUE(has(figures, "setup_rise_error_ps = -6.000\n")) << figures;
         EXPECT_TRUE(has(figures, "hold_fall_error_ps = 0.000\n")) << figures;
         EXPECT_TRUE(has(figures, "setup_hold_ratio = 2.4000\n")) << figures;
     }
 
-    EXPECT_TRUE(has(error_of([&] { check_figures({small, large}); }), "no setup fall rows"));
+    EXPECT_TRUE(has(error_of([&] { check_figures({small, large}, false); }), "no setup fall rows"));
+}
+
+// Recovery and removal go into their own ratio, never into setup and hold's
+TEST(ConstraintCheck, RecoveryAndRemovalRatioApart)
+{
+    std::vector<CheckRow> setup_hold = {{"setup", "rise", pairs[0], 100 * ps, 100 * ps},
+                                        {"setup", "fall", pairs[0], 101 * ps, 100 * ps},
+                                        {"hold", "rise", pairs[0], -10 * ps, -10 * ps},
+                                        {"hold", "fall", pairs[0], -10 * ps, -10 * ps}};
+    CheckRow recovery{"recovery", "rise", pairs[1], -30 * ps, -40 * ps};
+    CheckRow removal{"removal", "rise", pairs[1], 600 * ps, 610 * ps};
+    for (bool recovery_first : {true, false}) {
+        std::vector<CheckRow> rows = setup_hold;
+        rows.push_back(recovery_first ? recovery : removal);
+        rows.push_back(recovery_first ? removal : recovery);
+        std::string figures = check_figures(rows, true);
+        EXPECT_TRUE(has(figures, "setup_hold_ratio = 0.2000\n")) << figures;
+        EXPECT_TRUE(has(figures, "recovery_removal_ratio = 5.0000\n")) << figures;
+        EXPECT_TRUE(has(figures, "recovery_rise_error_ps = 10.000\n")) << figures;
+        EXPECT_TRUE(has(figures, "removal_rise_error_pct = -1.639\n")) << figures;
+    }
+
+    std::vector<CheckRow> without_removal = setup_hold;
+    without_removal.push_back(recovery);
+    EXPECT_TRUE(has(error_of([&] { check_figures(without_removal, true); }), "no removal rise rows"));
+    EXPECT_TRUE(has(error_of([&] { check_figures(without_removal, false); }), "no figure to go into"));
 }
 
 TEST(ConstraintCheck, SweepConvergesOnTheBoundary)
@@ -120,8 +150,9 @@ TEST(ConstraintCheck, SweepConvergesOnTheBoundary)
     ASSERT_TRUE(search.value()) << search.failure();
     EXPECT_GE(*search.value(), boundary);
     EXPECT_LT(*search.value() - boundary, 0.5 * ps);
-    EXPECT_EQ(search.steps(), 3);
-    EXPECT_EQ(search.trials(), 3 * settings.count);
+    // 2.5 ns in six trials: 500 ps, 71.4, 10.2, 1.46 and 0.21 ps
+    EXPECT_EQ(search.steps(), 5);
+    EXPECT_EQ(search.trials(), 5 * settings.count);
     EXPECT_TRUE(search.offsets().empty());
 }
 
@@ -184,10 +215,11 @@ TEST(ConstraintCheck, SweepTakesTheFirstPassAfterAFail)
 TEST(ConstraintCheck, GarbledOrMissingMeasureFails)
 {
     std::map<std::string, double> values = {
-        {"q_start_3", 0.01}, {"q_end_3", 1.79}, {"crossed_3", 1.0}, {"delay_3", 350e-12}};
+        {"q_start_3", 0.01}, {"q_end_3", 1.79}, {"q_peak_3", 1.8}, {"crossed_3", 1.0}, {"delay_3", 350e-12}};
     TrialOutcome outcome = read_trial(values, 3, "deck");
     EXPECT_TRUE(outcome.crossed);
     EXPECT_DOUBLE_EQ(outcome.delay, 350e-12);
+    EXPECT_DOUBLE_EQ(outcome.peak, 1.8);
 
     std::map<std::string, double> missing = values;
     missing.erase("delay_3");
@@ -219,7 +251,7 @@ TEST(ConstraintCheck, GarbledOrMissingMeasureFails)
 TEST(ConstraintCheck, TrialJudgedByDegradeAndRail)
 {
     double vdd = 1.8;
-    TrialOutcome outcome{0.01, 1.75, true, 329.9 * ps};
+    TrialOutcome outcome{0.01, 1.75, 1.76, true, 329.9 * ps};
     EXPECT_TRUE(trial_passes(outcome, true, 300 * ps, 0.1, vdd));
     outcome.delay = 330.1 * ps;
     EXPECT_FALSE(trial_passes(outcome, true, 300 * ps, 0.1, vdd));
@@ -233,12 +265,27 @@ TEST(ConstraintCheck, TrialJudgedByDegradeAndRail)
     outcome.crossed = false;
     EXPECT_FALSE(trial_passes(outcome, true, 300 * ps, 0.1, vdd));
 
-    TrialOutcome falling{1.79, 0.05, true, 250 * ps};
+    TrialOutcome falling{1.79, 0.05, 1.79, true, 250 * ps};
     EXPECT_TRUE(trial_passes(falling, false, 300 * ps, 0.1, vdd));
     EXPECT_FALSE(trial_passes(falling, true, 300 * ps, 0.1, vdd));
 
     EXPECT_EQ(error_of([&] { check_start(falling, false, vdd, "trial 1"); }), "");
     EXPECT_TRUE(has(error_of([&] { check_start(falling, true, vdd, "trial 1"); }), "known state"));
+}
+
+// Removal passes while Q stays within 0.18 V of ground, peak and end alike
+TEST(ConstraintCheck, RemovalJudgedByPeakAndEnd)
+{
+    double vdd = 1.8;
+    TrialOutcome held{0.0, 0.01, 0.179, false, 0.0};
+    EXPECT_TRUE(trial_ignored(held, vdd));
+    held.peak = 0.181;
+    EXPECT_FALSE(trial_ignored(held, vdd));
+    held.peak = 0.17;
+    held.end = 0.181;
+    EXPECT_FALSE(trial_ignored(held, vdd));
+    TrialOutcome captured{0.0, 1.79, 1.8, true, 400 * ps};
+    EXPECT_FALSE(trial_ignored(captured, vdd));
 }
 
 // Hand values: at CLK 0.1, D 0.4 ns the shares are 9/19 and 1/2 between
@@ -248,8 +295,8 @@ TEST(ConstraintCheck, BilinearOffTheGridInBothAxes)
 {
     for (bool related_first : {true, false}) {
         liberty::Table table = grid_table(related_first);
-        EXPECT_NEAR(written_constraint(table, check_slews[0], "t"), 2.535 / 19 * ns, 1e-18);
-        EXPECT_NEAR(written_constraint(table, check_slews[1], "t"), 3.88 / 27 * ns, 1e-18);
+        EXPECT_NEAR(written_constraint(table, pairs[0], "t"), 2.535 / 19 * ns, 1e-18);
+        EXPECT_NEAR(written_constraint(table, pairs[1], "t"), 3.88 / 27 * ns, 1e-18);
     }
 
     liberty::Table table = grid_table(true);
@@ -258,13 +305,13 @@ TEST(ConstraintCheck, BilinearOffTheGridInBothAxes)
 
     liberty::Table delay = table;
     delay.variables = {"input_net_transition", "total_output_net_capacitance"};
-    EXPECT_TRUE(has(error_of([&] { written_constraint(delay, check_slews[0], "t"); }), "not related_pin_transition"));
+    EXPECT_TRUE(has(error_of([&] { written_constraint(delay, pairs[0], "t"); }), "not related_pin_transition"));
 
     liberty::Table pulse;
     pulse.variables = {"related_pin_transition"};
     pulse.index_1 = {0.01 * ns, 1.5 * ns};
     pulse.values = {{0.2 * ns}, {0.4 * ns}};
-    EXPECT_TRUE(has(error_of([&] { written_constraint(pulse, check_slews[0], "t"); }), "not two-dimensional"));
+    EXPECT_TRUE(has(error_of([&] { written_constraint(pulse, pairs[0], "t"); }), "not two-dimensional"));
 }
 
 // The first pwl point at or after from, by time
@@ -291,15 +338,15 @@ TEST(ConstraintCheck, TrialWavesPlaceTheOffset)
     setup.data_pin = "D";
     setup.clear_pin = "RESET_B";
     setup.output_pin = "Q";
-    setup.slews = check_slews;
+    setup.slews = pairs;
     setup.vdd = 1.8;
     setup.load = 5e-15;
     setup.settle = 1.2 * ns;
     setup.header = ".include \"header.spice\"";
     setup.netlists = {"/cells/dfrtp_2.spice"};
 
-    for (std::size_t pair = 0; pair < check_slews.size(); ++pair) {
-        auto [low, high] = first_bracket(check_slews[pair], setup.thresholds);
+    for (std::size_t pair = 0; pair < pairs.size(); ++pair) {
+        auto [low, high] = first_bracket(pairs[pair], setup.thresholds);
         for (CheckKind kind : {CheckKind::setup, CheckKind::hold}) {
             for (bool rising : {true, false}) {
                 for (double offset : {low, 0.123 * ns, high}) {
@@ -322,7 +369,59 @@ TEST(ConstraintCheck, TrialWavesPlaceTheOffset)
     }
 }
 
-TEST(ConstraintCheck, DeckNamesFourResultsPerTrial)
+// recovery = t(CLK) - t(RESET_B) and removal = t(RESET_B) - t(CLK), with D
+// high and RESET_B low from time 0 and one clock edge
+TEST(ConstraintCheck, ClearTrialsPlaceTheOffset)
+{
+    CellSet cells = read_cells(source_path("decks/cells.json"));
+    CheckSetup setup;
+    setup.cell = cells.find_cell("sky130_fd_sc_hd__dfrtp_2");
+    ASSERT_NE(setup.cell, nullptr);
+    setup.clock_pin = "CLK";
+    setup.data_pin = "D";
+    setup.clear_pin = "RESET_B";
+    setup.output_pin = "Q";
+    setup.slews = {{0.4 * ns, 1.0 * ns}, {0.1 * ns, 1.0 * ns}};
+    setup.vdd = 1.8;
+    setup.load = 5e-15;
+    setup.settle = 1.2 * ns;
+
+    for (std::size_t pair = 0; pair < setup.slews.size(); ++pair) {
+        auto [low, high] = first_bracket(setup.slews[pair], setup.thresholds);
+        for (CheckKind kind : {CheckKind::recovery, CheckKind::removal}) {
+            for (double offset : {low, -0.041 * ns, high}) {
+                Trial trial{kind, true, pair, offset, low, high};
+                TrialWaves waves = trial_waves(trial, setup);
+                ASSERT_EQ(waves.clock.size(), 3u);
+                ASSERT_EQ(waves.clear.size(), 3u);
+                EXPECT_EQ(waves.clear.front().second, 0.0);
+                EXPECT_EQ(waves.clear.back().second, 1.8);
+                EXPECT_EQ(waves.data.front().second, 1.8);
+                EXPECT_EQ(waves.data.back().second, 1.8);
+                double clock = crossing_time(waves.clock, 0.0, 0.9);
+                double clear = crossing_time(waves.clear, 0.0, 0.9);
+                EXPECT_NEAR(clock, waves.clock_middle, 1e-18);
+                EXPECT_NEAR(kind == CheckKind::recovery ? clock - clear : clear - clock, offset, 1e-18);
+                EXPECT_GE(waves.clear[1].first, 0.2 * ns * (1 - 1e-9));
+                EXPECT_LE(waves.watch, std::min(waves.clear[1].first, waves.edge_start));
+                EXPECT_GT(waves.end, std::max(waves.clear[2].first, waves.clock[2].first) +
+                                         (kind == CheckKind::removal ? 4 * ns : 0.0));
+            }
+        }
+    }
+
+    // past the bracket, and a cell without a clear
+    auto [low, high] = first_bracket(setup.slews[0], setup.thresholds);
+    EXPECT_TRUE(has(error_of([&] { trial_waves({CheckKind::recovery, true, 0, high + 1 * ps, low, high}, setup); }),
+                    "beyond its bracket"));
+    EXPECT_TRUE(has(error_of([&] { trial_waves({CheckKind::removal, true, 0, low - 1 * ps, low, high}, setup); }),
+                    "beyond its bracket"));
+    setup.clear_pin.clear();
+    EXPECT_TRUE(has(error_of([&] { trial_waves({CheckKind::recovery, true, 0, 0.0, low, high}, setup); }),
+                    "without a clear pin"));
+}
+
+TEST(ConstraintCheck, DeckNamesFiveResultsPerTrial)
 {
     CellSet cells = read_cells(source_path("decks/cells.json"));
     CheckSetup setup;
@@ -331,21 +430,21 @@ TEST(ConstraintCheck, DeckNamesFourResultsPerTrial)
     setup.clock_pin = "CLK";
     setup.data_pin = "D";
     setup.output_pin = "Q";
-    setup.slews = check_slews;
+    setup.slews = pairs;
     setup.vdd = 1.8;
     setup.load = 5e-15;
     setup.settle = 1.3 * ns;
     setup.header = ".include \"header.spice\"";
     setup.netlists = {"/cells/dfxtp_1.spice"};
 
-    auto [low, high] = first_bracket(check_slews[1], setup.thresholds);
+    auto [low, high] = first_bracket(pairs[1], setup.thresholds);
     std::vector<Trial> trials = {{CheckKind::reference, true, 1, 0.0, 0.0, 0.0},
                                  {CheckKind::setup, false, 1, 0.1 * ns, low, high},
                                  {CheckKind::hold, true, 1, -0.1 * ns, low, high}};
     std::string template_text = read_file_text(source_path("decks/constraint_check.spice"));
     Deck deck = check_deck(template_text, setup, trials, 2);
     EXPECT_EQ(deck.name, "constraints.dfxtp_1.step2");
-    EXPECT_EQ(deck.expected.size(), 12u);
+    EXPECT_EQ(deck.expected.size(), 15u);
     EXPECT_EQ(deck.expected.back(), "delay_2");
 
     std::istringstream lines(deck.text);
@@ -359,13 +458,28 @@ TEST(ConstraintCheck, DeckNamesFourResultsPerTrial)
     EXPECT_TRUE(has(deck.text, "xcell CLK D VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfxtp_1"));
     EXPECT_FALSE(has(deck.text, "v_reset_b"));
     EXPECT_FALSE(has(deck.text, "{{"));
+
+    // a cell with a clear sets it in every trial
+    setup.cell = cells.find_cell("sky130_fd_sc_hd__dfrtp_2");
+    setup.clear_pin = "RESET_B";
+    std::vector<Trial> clear_trials = {{CheckKind::setup, true, 1, 0.1 * ns, low, high},
+                                       {CheckKind::removal, true, 1, 0.3 * ns, low, high}};
+    Deck clear_deck = check_deck(template_text, setup, clear_trials, 1);
+    std::istringstream clear_lines(clear_deck.text);
+    int clear_alters = 0;
+    for (std::string line; std::getline(clear_lines, line);)
+        clear_alters += line.rfind("alter @v_reset_b[pwl]", 0) == 0;
+    EXPECT_EQ(clear_alters, 2);
+    EXPECT_TRUE(has(clear_deck.text, "removal, RESET_B rising"));
 }
 
 namespace {
 
-// A Liberty of dfxtp_1 with only the groups given
-std::string flop_liberty(const std::string& groups)
+// A Liberty of dfxtp_1, or of dfrtp_2 with RESET_B's groups, with only the
+// groups given
+std::string flop_liberty(const std::string& groups, const std::string& clear_groups = "")
 {
+    bool clear = !clear_groups.empty();
     return "library (partial) {\n"
            "  delay_model : table_lookup;\n"
            "  time_unit : \"1ns\";\n"
@@ -377,12 +491,16 @@ std::string flop_liberty(const std::string& groups)
            "    index_1 (\"0.01, 1.5\");\n"
            "    index_2 (\"0.01, 1.5\");\n"
            "  }\n"
-           "  cell (sky130_fd_sc_hd__dfxtp_1) {\n"
+           "  cell (sky130_fd_sc_hd__" +
+           std::string(clear ? "dfrtp_2" : "dfxtp_1") +
+           ") {\n"
            "    pin (CLK) { direction : input; clock : true; capacitance : 0.002; }\n"
            "    pin (D) {\n"
            "      direction : input; capacitance : 0.002;\n" +
            groups +
-           "    }\n"
+           "    }\n" +
+           (clear ? "    pin (RESET_B) {\n      direction : input; capacitance : 0.002;\n" + clear_groups + "    }\n"
+                  : std::string()) +
            "    pin (Q) { direction : output; function : \"IQ\"; }\n"
            "  }\n"
            "}\n";
@@ -398,17 +516,18 @@ std::string group(const std::string& timing_type, bool with_fall)
 }
 
 // Fails before any ngspice session, on the Liberty alone
-std::string check_with(const std::string& liberty_text)
+std::string check_with(const std::string& liberty_text, const std::string& cell = "dfxtp_1")
 {
     std::filesystem::path folder =
         std::filesystem::path(::testing::TempDir()) / "constraint_check_liberty";
     std::filesystem::create_directories(folder);
     std::ofstream((folder / "partial.lib").string()) << liberty_text;
     std::ofstream((folder / "header.spice").string()) << "* models\n";
-    std::ofstream((folder / "cell.spice").string()) << ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n";
+    std::string ports = cell == "dfxtp_1" ? "CLK D VGND VNB VPB VPWR Q" : "CLK D RESET_B VGND VNB VPB VPWR Q";
+    std::ofstream((folder / "cell.spice").string()) << ".subckt sky130_fd_sc_hd__" + cell + " " + ports + "\n.ends\n";
 
     ConstraintOptions options;
-    options.cell = "dfxtp_1";
+    options.cell = cell;
     options.decks = source_path("decks");
     options.liberty = (folder / "partial.lib").string();
     options.header = (folder / "header.spice").string();
@@ -441,4 +560,11 @@ TEST(ConstraintCheck, LibraryWithoutTheGroupFails)
     renamed.replace(renamed.find("cell (sky130_fd_sc_hd__dfxtp_1)"), 31, "cell (sky130_fd_sc_hd__dfxtp_2)");
     message = check_with(renamed);
     EXPECT_TRUE(has(message, "no cell sky130_fd_sc_hd__dfxtp_1")) << message;
+
+    // dfrtp_2 needs recovery and removal of RESET_B, rise_constraint only
+    std::string both = group("setup_rising", true) + group("hold_rising", true);
+    message = check_with(flop_liberty(both, group("removal_rising", false)), "dfrtp_2");
+    EXPECT_TRUE(has(message, "has no recovery_rising group of RESET_B against CLK")) << message;
+    message = check_with(flop_liberty(both, group("recovery_rising", false)), "dfrtp_2");
+    EXPECT_TRUE(has(message, "has no removal_rising group of RESET_B against CLK")) << message;
 }

@@ -22,7 +22,7 @@ apart unnoticed.
 | `pin_capacitance.spice` | every input of a cell, by charge over swing on each edge; for a three-state cell also its output, swung with the driver off |
 | `arc_sequence.spice` | a flip-flop's CLK to Q and clear arcs from reset, or a three-state enable arc from the opposite rail, at every point of the cell's grid |
 | `constraint_search.spice` | one step of the lockstep setup, hold, recovery, removal and pulse-width searches of one flip-flop |
-| `constraint_check.spice` | one step of our own setup and hold check (`acbench constraints`) |
+| `constraint_check.spice` | one step of our own check of the constraints (`acbench constraints`) |
 | `bench.json` | the reference bench: drivers, receiver, the slew of a points line without one, segment and stub lengths, layers, the tuning, unseen and review points with their input slews (and a receiver layout where it is not the far half), the allowance, the steps per edge and the step check |
 | `bench_nets.spice` | the four nets of one driver, layer and set, every input of the driver switched in turn, or dfrtp_2 clocked from reset (`acbench nets`) |
 
@@ -44,6 +44,7 @@ by the kit's slew derate.
 | `timing_type` | `combinational` unless given; `rising_edge`, `clear` and `three_state_enable` arcs take no side states, their decks set the inputs |
 | `ff` | a flip-flop's `clocked_on`, `next_state` and active-low `clear`, as Liberty's ff group |
 | `constraint_slew_ns` | the index of both pins of every constraint table of a flip-flop |
+| `constraint_check_ns` | the `[CLK, constrained pin]` slew pairs at which `acbench constraints` searches setup and hold (`setup_hold`) and recovery and removal (`recovery_removal`, cells with a clear only) again; each lies strictly inside the index |
 | `capacitance_states` | side states of the capacitance measurement for pins that start no combinational arc, and for a three-state output with its driver off |
 | `constraints` | the load on Q (5 fF), the push-out that fails a trial (10%), the resolution (0.5 ps) and the count limit (16 steps) of every constraint search |
 | `slew_ns`, `load_pf` | the index grid of every table of the cell |

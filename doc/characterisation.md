@@ -303,31 +303,22 @@ advance in lockstep: each step is one session per cell, holding one
 transient per open search, and every step of every cell finishes before the
 next begins, so the two workers stay busy and each step is cached.
 
-**Our check of setup and hold.** signoff only simulates each constraint at
+**Our check of the constraints.** signoff only simulates each constraint at
 one grid point, and only checks that the cell works at the value and fails
-30% short of it. Our own check (`acbench constraints`) searches setup and
-hold again in ngspice for both D edges at two pairs of slews off the grid
-(CLK 0.1 ns with D 0.4 ns, and CLK 1.1 ns with D 0.9 ns, the second in the
-last interval of both indexes), with its own decks and its own method, a
-sweep of evenly spaced offsets refined until the interval is under 0.5 ps.
-Each written value, interpolated bilinearly from our Liberty, must lie within
-5% or 2 ps, whichever is larger, of the value found. It runs as a `[[bench]]`
-of signoff per flip-flop with a `[[spec]]` row on the worst ratio, so it
-gates CI. A cell whose constraints miss is left out of the Liberty and listed
-by name with its error. In the `.ci/run` of commit e0981e6 every written
-value held, with the worst error of each cell and D edge:
-
-| Cell | setup, D rising | setup, D falling | hold, D rising | hold, D falling | worst ratio |
-|---|---|---|---|---|---|
-| dfrtp_2 | −1.56 ps (−1.25%) | −2.68 ps (−0.85%) | +2.07 ps (+2.22%) | +4.35 ps (+2.63%) | 0.525 |
-| dfxtp_1 | −1.56 ps (−1.38%) | −2.47 ps (−0.78%) | +1.62 ps (+2.01%) | +3.68 ps (+2.07%) | 0.414 |
-
-The error is the written value less the searched one, at the pair of slews
-with the larger ratio to the larger of 5% and 2 ps. The check took 82.7 and
-70.1 ngspice CPU seconds in three sessions per cell. The 4-point index does
-not hold this bound everywhere off the grid: the design review's bisections
-of dfxtp_1 (finding Q2) put 21 of 80 points off the grid outside it, so a
-denser index is still owed.
+30% short of it. Our own check (`acbench constraints`) searches the
+constraints again in ngspice off the grid, at the pairs of CLK and
+constrained-pin slews that `constraint_check_ns` in `decks/cells.json` names:
+setup and hold of both flip-flops for both D edges, and dfrtp_2's recovery
+and removal. It has its own decks and its own method, a sweep of six evenly
+spaced offsets a step, refined until the interval is under 0.5 ps, with the
+criterion above; its recovery and removal trials start, as the
+characterisation's do, from RESET_B low and D high at time 0 with no clock
+edge before the trial's own. Each written value, interpolated bilinearly from
+our Liberty, must lie within 5% or 2 ps, whichever is larger, of the value
+found. It runs as a `[[bench]]` of signoff per flip-flop with `[[spec]]`
+rows on the worst ratio of setup and hold and of recovery and removal, so it
+gates CI. A table that misses stands on signoff/pending by name with its
+error.
 
 ## Three-state cells
 
