@@ -570,12 +570,11 @@ before the design was changed.
        near zero values and in the first D interval. Both pairs of our
        check pass there (worst 1.9%), so the check cannot see this.
      - serious
-     - Open. A denser index (about 7 points per axis) triples the search
-       time at every corner, which the CI budget does not hold with ss and
-       ff to come. The check keeps its two pairs, chosen before these
-       figures. We name the weakness here and in the closing note of the
-       sequential-cell issue.
-     - not covered
+     - A 12-point index (0.01 to 1.5 ns). A second review's bisections at
+       185 fresh points, weighted to small slews and recovery's zero
+       crossing, found none outside (worst ratio 0.62) and one boundary
+       per sweep.
+     - the spec rows of ``acbench constraints``
    * - Q3
      - A full-swing pulse cannot be narrower than its own ramp (slew/0.6),
        so at 0.5 and 1.5 ns there is no failing end for a pulse width;

@@ -67,7 +67,7 @@ public:
         bool constraints = root.contains("constraints");
         if (constraints) {
             const json& node = root["constraints"];
-            expect_keys(node, {"load_pf", "degrade", "resolution_ps", "count_limit"});
+            expect_keys(node, {"load_pf", "degrade", "resolution_ps", "count_limit", "predicted_half_width_ps"});
             set.constraints.load = positive(member(node, "load_pf"), "constraints.load_pf") * 1e-12;
             set.constraints.degrade = positive(member(node, "degrade"), "constraints.degrade");
             set.constraints.resolution = positive(member(node, "resolution_ps"), "constraints.resolution_ps") * 1e-12;
@@ -75,6 +75,8 @@ public:
             if (!limit.is_number_integer() || limit.get<int>() < 1)
                 fail("constraints.count_limit must be a positive whole number");
             set.constraints.count_limit = limit.get<int>();
+            set.constraints.predicted_half_width =
+                positive(member(node, "predicted_half_width_ps"), "constraints.predicted_half_width_ps") * 1e-12;
         }
 
         std::map<std::string, std::string> power_types;
@@ -112,8 +114,8 @@ private:
         cell.name = string(member(node, "name"), "name");
         where_ = "cell " + cell.name + ": ";
         expect_keys(node, {"name", "ports", "pins", "arcs", "output_resistance_ohm", "slew_ns", "load_pf",
-                           "slew_reach_ns", "settle_margin_ns", "ff", "constraint_slew_ns", "constraint_check_ns",
-                           "capacitance_states"});
+                           "slew_reach_ns", "settle_margin_ns", "ff", "constraint_slew_ns", "constraint_first_ns",
+                           "constraint_check_ns", "capacitance_states"});
 
         // ports and pins
         const json& ports = member(node, "ports");
@@ -184,6 +186,18 @@ private:
             cell.constraint_slew_index = index(node["constraint_slew_ns"], "constraint_slew_ns", 1e-9);
         } else if (cell.sequential()) {
             fail("a cell with an ff group needs constraint_slew_ns");
+        }
+        if (node.contains("constraint_first_ns")) {
+            if (!cell.sequential())
+                fail("constraint_first_ns needs an ff group");
+            cell.constraint_first_index = index(node["constraint_first_ns"], "constraint_first_ns", 1e-9);
+            const std::vector<double>& grid = cell.constraint_slew_index;
+            for (double slew : cell.constraint_first_index) {
+                if (std::find(grid.begin(), grid.end(), slew) == grid.end())
+                    fail("constraint_first_ns: " + nanoseconds(slew) + " is not a point of constraint_slew_ns");
+            }
+            if (cell.constraint_first_index.front() != grid.front() || cell.constraint_first_index.back() != grid.back())
+                fail("constraint_first_ns must hold both ends of constraint_slew_ns");
         }
         if (node.contains("constraint_check_ns")) {
             if (!cell.sequential())

@@ -84,6 +84,11 @@ struct CellDescription {
     std::vector<double> constraint_slew_index;
     ConstraintChecks constraint_checks;
 
+    // The part of the constraint index searched first with the outer
+    // bracket, both ends included; every other point is searched around
+    // the value interpolated from these. Empty: every point first.
+    std::vector<double> constraint_first_index;
+
     // Side states of the pin capacitance measurement for pins that start no
     // combinational arc (a flip-flop's inputs, a three-state output with its
     // driver off); the greatest over the states is taken
@@ -105,6 +110,7 @@ struct ConstraintSetup {
     double degrade = 0.0;                        // clock-to-output push-out that counts as failing, a share
     double resolution = 0.0;                     // seconds: the bracket width at which a search ends
     int count_limit = 0;                         // bisection steps before a search fails
+    double predicted_half_width = 0.0;           // seconds: the first bracket either side of a prediction
 };
 
 struct CellSet {

@@ -18,6 +18,7 @@
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
+#include <future>
 
 namespace arrivalcalc::bench {
 
@@ -201,8 +202,28 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
         }
     }
 
+    // The delay sessions and the constraint searches run at once, sharing
+    // the workers, so that the searches' short steps fill the workers that
+    // the long delay sessions leave idle
     Cache cache(options.cache);
-    std::vector<RunResult> results = run_pool(decks, cache, options.jobs, options.runs, progress);
+    Slots slots(options.jobs);
+    std::future<std::vector<RunResult>> delay_run = std::async(std::launch::async, [&] {
+        return run_pool(decks, cache, options.jobs, (fs::path(options.runs) / "delays").string(), progress, &slots);
+    });
+    SearchRun constraint_run;
+    std::string search_failure;
+    if (!sequential.empty()) {
+        try {
+            constraint_run = run_searches(sequential, set.constraints, sequential_setups, constraint_template, cache,
+                                          options.jobs, (fs::path(options.runs) / "constraints").string(), progress,
+                                          &slots);
+        } catch (const std::exception& error) {
+            search_failure = error.what();
+        }
+    }
+    std::vector<RunResult> results = delay_run.get();
+    if (!search_failure.empty())
+        throw Error(search_failure);
 
     // tables, the slowest side state of each arc
     std::vector<CellResult> characterised(cells.size());
@@ -249,14 +270,10 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
             characterised[index].arcs.push_back(slowest_side_state(states));
     }
 
-    // constraints of the flip-flops, every search in lockstep
+    // constraints of the flip-flops
     std::vector<std::vector<ConstraintTable>> constraints;
-    SearchRun constraint_run;
-    if (!sequential.empty()) {
-        constraint_run = run_searches(sequential, set.constraints, sequential_setups, constraint_template, cache,
-                                      options.jobs, options.runs, progress);
+    if (!sequential.empty())
         constraints = constraint_tables(sequential, constraint_run.searches);
-    }
     for (std::size_t number = 0; number < sequential.size(); ++number) {
         for (CellResult& result : characterised) {
             if (result.cell == sequential[number])

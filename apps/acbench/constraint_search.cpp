@@ -7,7 +7,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <iterator>
 #include <limits>
+#include <map>
+#include <set>
+#include <tuple>
 
 namespace arrivalcalc::bench {
 
@@ -172,15 +176,38 @@ Bisection::Bisection(double fail_end, double pass_end, double resolution, int co
                     in_nanoseconds(pass_end));
 }
 
+Bisection Bisection::around(double predicted, double half_width, double outer_fail, double outer_pass,
+                            double resolution, int count_limit)
+{
+    if (!(outer_fail < outer_pass))
+        throw Error("a bracket around a prediction needs its outer fail end below its outer pass end");
+    if (!(half_width > 0.0) || !std::isfinite(predicted))
+        throw Error("a bracket around a prediction needs a finite prediction and a positive half width");
+    double low = std::clamp(predicted - half_width, outer_fail, outer_pass);
+    double high = std::clamp(predicted + half_width, outer_fail, outer_pass);
+    if (high - low < resolution) {
+        low = std::max(outer_fail, high - 2.0 * half_width);
+        high = std::min(outer_pass, low + 2.0 * half_width);
+    }
+    Bisection search(low, high, resolution, count_limit);
+    search.moving_ = true;
+    search.outer_fail_ = outer_fail;
+    search.outer_pass_ = outer_pass;
+    search.width_ = high - low;
+    return search;
+}
+
 bool Bisection::done() const
 {
-    return steps_ > 0 && std::abs(pass_end_ - fail_end_) <= resolution_;
+    return steps_ > 0 && !probe_ && std::abs(pass_end_ - fail_end_) <= resolution_;
 }
 
 std::vector<double> Bisection::offsets() const
 {
     if (steps_ == 0)
         return {fail_end_, pass_end_};
+    if (probe_)
+        return {*probe_};
     if (done())
         return {};
     return {0.5 * (fail_end_ + pass_end_)};
@@ -193,11 +220,56 @@ void Bisection::record(const std::vector<bool>& passed)
         throw Error("a search step was given " + std::to_string(passed.size()) + " verdicts for " +
                     std::to_string(tried.size()) + " trials");
 
+    auto fail_end_passes = [](double end) { return Error("the fail end " + in_nanoseconds(end) + " passes"); };
+    auto pass_end_fails = [](double end) { return Error("the pass end " + in_nanoseconds(end) + " fails"); };
+    auto seek_below = [&] {
+        width_ *= 2.0;
+        probe_ = std::max(outer_fail_, pass_end_ - width_);
+    };
+    auto seek_above = [&] {
+        width_ *= 2.0;
+        probe_ = std::min(outer_pass_, fail_end_ + width_);
+    };
+
     if (steps_ == 0) {
-        if (passed[0])
-            throw Error("the fail end " + in_nanoseconds(fail_end_) + " passes");
-        if (!passed[1])
-            throw Error("the pass end " + in_nanoseconds(pass_end_) + " fails");
+        bool low = passed[0];
+        bool high = passed[1];
+        if (moving_ && low && high) {
+            if (fail_end_ <= outer_fail_)
+                throw fail_end_passes(fail_end_);
+            pass_end_ = fail_end_;
+            seek_below();
+        } else if (moving_ && !low && !high) {
+            if (pass_end_ >= outer_pass_)
+                throw pass_end_fails(pass_end_);
+            fail_end_ = pass_end_;
+            seek_above();
+        } else if (low) {
+            throw fail_end_passes(fail_end_);
+        } else if (!high) {
+            throw pass_end_fails(pass_end_);
+        }
+    } else if (probe_) {
+        double probe = *probe_;
+        probe_.reset();
+        if (probe < pass_end_) {
+            // a fail sought below the pass end
+            if (!passed[0]) {
+                fail_end_ = probe;
+            } else if (probe <= outer_fail_) {
+                throw fail_end_passes(probe);
+            } else {
+                pass_end_ = probe;
+                seek_below();
+            }
+        } else if (passed[0]) {
+            pass_end_ = probe;
+        } else if (probe >= outer_pass_) {
+            throw pass_end_fails(probe);
+        } else {
+            fail_end_ = probe;
+            seek_above();
+        }
     } else if (passed[0]) {
         pass_end_ = tried[0];
     } else {
@@ -416,10 +488,17 @@ std::vector<PointSearch> plan_searches(const CellDescription& cell, std::size_t 
     // both pins) is 7 ns, which 14 halvings bring to 0.5 ps, so a search
     // takes at most 15 steps against the count limit of 16.
     std::vector<PointSearch> searches;
+    const std::vector<double>& first = cell.constraint_first_index;
+    auto in_first = [&](double slew) {
+        return first.empty() || std::find(first.begin(), first.end(), slew) != first.end();
+    };
     auto add = [&](PointSearch search, double fail_end, double pass_end, const std::string& label) {
         search.cell = cell_number;
         search.label = cell.name + " " + label;
         search.bisection = Bisection(fail_end, pass_end, setup.resolution, setup.count_limit);
+        search.first = in_first(search.related_slew) && in_first(search.constrained_slew);
+        search.outer_fail = fail_end;
+        search.outer_pass = pass_end;
         searches.push_back(std::move(search));
     };
 
@@ -504,6 +583,50 @@ std::vector<PointSearch> plan_searches(const CellDescription& cell, std::size_t 
         }
     }
     return searches;
+}
+
+double predicted_value(const PointSearch& search, const std::vector<PointSearch>& searches,
+                       const std::vector<double>& slews)
+{
+    // the first searches of the same table and Q level, by row and column
+    std::map<std::pair<std::size_t, std::size_t>, double> known;
+    std::set<std::size_t> rows, columns;
+    for (const PointSearch& other : searches) {
+        if (!other.first || other.cell != search.cell || other.group != search.group || other.rise != search.rise ||
+            other.value != search.value || other.kind != search.kind)
+            continue;
+        if (!other.bisection.done())
+            throw Error(search.label + ": the first search " + other.label + " has not finished");
+        known[{other.row, other.column}] = other.bisection.value();
+        rows.insert(other.row);
+        columns.insert(other.column);
+    }
+    if (known.empty())
+        throw Error(search.label + ": no first search to predict from");
+
+    // the nearest known rows and columns either side, and the share between
+    auto around = [&](const std::set<std::size_t>& known_lines, std::size_t line) {
+        auto above = known_lines.lower_bound(line);
+        if (above == known_lines.end())
+            throw Error(search.label + ": no first search at or past its point");
+        if (*above == line)
+            return std::tuple{line, line, 0.0};
+        if (above == known_lines.begin())
+            throw Error(search.label + ": no first search before its point");
+        std::size_t below = *std::prev(above);
+        double share = (slews.at(line) - slews.at(below)) / (slews.at(*above) - slews.at(below));
+        return std::tuple{below, *above, share};
+    };
+    auto [row_low, row_high, u] = around(rows, search.row);
+    auto [column_low, column_high, v] = around(columns, search.column);
+    auto at = [&](std::size_t row, std::size_t column) {
+        auto found = known.find({row, column});
+        if (found == known.end())
+            throw Error(search.label + ": the first searches leave a hole in the grid");
+        return found->second;
+    };
+    return (1 - u) * (1 - v) * at(row_low, column_low) + u * (1 - v) * at(row_high, column_low) +
+           (1 - u) * v * at(row_low, column_high) + u * v * at(row_high, column_high);
 }
 
 namespace {
@@ -768,7 +891,7 @@ double wider(double first, double second)
 
 SearchRun run_searches(const std::vector<const CellDescription*>& cells, const ConstraintSetup& setup,
                        const std::vector<DeckSetup>& deck_setups, const std::string& template_text, Cache& cache,
-                       int jobs, const std::string& runs_folder, std::ostream& progress)
+                       int jobs, const std::string& runs_folder, std::ostream& progress, Slots* slots)
 {
     if (deck_setups.size() != cells.size())
         throw Error("constraint search: " + std::to_string(cells.size()) + " cells but " +
@@ -793,14 +916,20 @@ SearchRun run_searches(const std::vector<const CellDescription*>& cells, const C
         run.fall_references.emplace_back(cell.constraint_slew_index.size(), not_found);
     }
 
-    auto open = [](const PointSearch& search) { return search.failure.empty() && !search.bisection.done(); };
-
-    for (int step = 1;; ++step) {
+    // the first searches, then the others around their predictions
+    bool later = false;
+    auto open = [&](const PointSearch& search) {
+        return search.first != later && search.failure.empty() && !search.bisection.done();
+    };
+    int step = 0;
+    for (;;) {
+        ++step;
         // every open search's trials, references ahead of them in step one
         std::vector<std::vector<SearchTrial>> trials(cells.size());
         std::vector<Deck> decks;
         std::vector<std::size_t> deck_cell;
         std::size_t open_count = 0;
+        std::size_t total = 0;
         for (std::size_t index = 0; index < cells.size(); ++index) {
             const CellDescription& cell = *cells[index];
             if (step == 1)
@@ -813,17 +942,24 @@ SearchRun run_searches(const std::vector<const CellDescription*>& cells, const C
                 for (double offset : search.bisection.offsets())
                     trials[index].push_back(plan_trial(cell, search, offset, timings[index]));
             }
-            if (trials[index].empty())
-                continue;
             for (std::size_t k = 0; k < trials[index].size(); ++k)
                 trials[index][k].name = "t" + std::to_string(k);
+            total += trials[index].size();
+        }
 
-            // Two sessions per cell keep both workers busy when the cells differ in size
-            std::size_t parts = std::min<std::size_t>(jobs > 1 ? 2 : 1, trials[index].size());
-            std::size_t size = (trials[index].size() + parts - 1) / parts;
+        // sessions of about equal size, one per worker, none shared by two cells
+        std::size_t size = (total + std::max(jobs, 1) - 1) / std::max(jobs, 1);
+        for (std::size_t index = 0; index < cells.size(); ++index) {
+            if (trials[index].empty())
+                continue;
+            const CellDescription& cell = *cells[index];
+            std::size_t parts = (trials[index].size() + size - 1) / size;
+            std::size_t share = (trials[index].size() + parts - 1) / parts;
             for (std::size_t part = 0; part < parts; ++part) {
-                auto first = trials[index].begin() + part * size;
-                auto last = trials[index].begin() + std::min(trials[index].size(), (part + 1) * size);
+                auto first = trials[index].begin() + part * share;
+                auto last = trials[index].begin() + std::min(trials[index].size(), (part + 1) * share);
+                if (first >= last)
+                    break;
                 std::string name = cell.name + ".constraints.step" + std::to_string(step) +
                                    (parts > 1 ? ".part" + std::to_string(part + 1) : "");
                 decks.push_back(constraint_deck(template_text, cell, std::vector<SearchTrial>(first, last),
@@ -831,12 +967,34 @@ SearchRun run_searches(const std::vector<const CellDescription*>& cells, const C
                 deck_cell.push_back(index);
             }
         }
-        if (decks.empty())
-            break;
+        if (decks.empty()) {
+            if (later)
+                break;
+            later = true;
+            for (PointSearch& search : run.searches) {
+                if (search.first)
+                    continue;
+                try {
+                    double predicted =
+                        predicted_value(search, run.searches, cells[search.cell]->constraint_slew_index);
+                    search.bisection = Bisection::around(predicted, setup.predicted_half_width, search.outer_fail,
+                                                         search.outer_pass, setup.resolution, setup.count_limit);
+                } catch (const Error& error) {
+                    search.failure = search.label + ": " + error.what();
+                }
+            }
+            --step;
+            continue;
+        }
 
-        progress << "acbench: constraint step " << step << ", " << open_count << " searches open, "
-                 << decks.size() << " sessions" << std::endl;
-        std::vector<RunResult> results = run_pool(decks, cache, jobs, runs_folder, progress);
+        {
+            std::unique_lock<std::mutex> lock;
+            if (slots)
+                lock = std::unique_lock<std::mutex>(slots->output());
+            progress << "acbench: constraint step " << step << ", " << open_count << " searches open, "
+                     << decks.size() << " sessions" << std::endl;
+        }
+        std::vector<RunResult> results = run_pool(decks, cache, jobs, runs_folder, progress, slots);
         run.steps = step;
         std::vector<Results> values(cells.size());
         for (std::size_t number = 0; number < decks.size(); ++number) {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "cache.h"
+#include "pool.h"
 #include "cells.h"
 #include "deck.h"
 #include "tables.h"
@@ -31,9 +32,18 @@ struct ConstraintTable {
 // Bracket of one search on its offset. Step one judges both ends, every later
 // step the midpoint; the search ends when the bracket is no wider than the
 // resolution, and its value is the pass end.
+//
+// A bracket around a prediction (around()) starts half_width either side of
+// it, inside the outer bracket. When both ends pass, the passing low end
+// becomes the pass end and a fail end is sought below it, and when both
+// fail above it, each try twice the last width away and never past the outer
+// end; an outer end that gives the wrong verdict fails the search, as it
+// would in an outer bracket.
 class Bisection {
 public:
     Bisection(double fail_end, double pass_end, double resolution, int count_limit);
+    static Bisection around(double predicted, double half_width, double outer_fail, double outer_pass,
+                            double resolution, int count_limit);
 
     // offsets to simulate in the next step, none once done
     std::vector<double> offsets() const;
@@ -54,6 +64,13 @@ private:
     double resolution_;
     int count_limit_;
     int steps_ = 0;
+
+    // moving bracket: the outer ends, the next end to try and the last width
+    bool moving_ = false;
+    double outer_fail_ = 0.0;
+    double outer_pass_ = 0.0;
+    std::optional<double> probe_;
+    double width_ = 0.0;
 };
 
 // How a trial is judged
@@ -112,6 +129,12 @@ struct PointSearch {
     std::string label;                           // cell, group, edge and slews
     Bisection bisection{0.0, 1.0, 1.0, 1};
     std::string failure;                         // set once the search has failed
+
+    // searched in the first pass, with the outer bracket; else around the
+    // value predicted from the first pass
+    bool first = true;
+    double outer_fail = 0.0;
+    double outer_pass = 0.0;
 };
 
 // Timing every trial of one cell shares
@@ -127,10 +150,17 @@ struct SearchTiming {
 SearchTiming search_timing(const CellDescription& cell, const ConstraintSetup& setup, const Conditions& conditions);
 
 // The cell's groups with empty tables of the right shape, and one search per
-// table point (two for each clock pulse width point, one per Q level)
+// table point (two for each clock pulse width point, one per Q level). A
+// point whose slews all lie in the cell's first index is searched first.
 std::vector<ConstraintTable> constraint_groups(const CellDescription& cell);
 std::vector<PointSearch> plan_searches(const CellDescription& cell, std::size_t cell_number,
                                        const ConstraintSetup& setup, const SearchTiming& timing);
+
+// A later search's value, bilinear (linear for a pulse width) in the slews
+// between the finished first searches of its cell, group, edge and Q level
+// around it. Throws when one of them has not finished.
+double predicted_value(const PointSearch& search, const std::vector<PointSearch>& searches,
+                       const std::vector<double>& slews);
 
 SearchTrial plan_trial(const CellDescription& cell, const PointSearch& search, double offset,
                        const SearchTiming& timing);
@@ -163,10 +193,10 @@ struct SearchRun {
 };
 
 // Runs every search of every given sequential cell in lockstep: step k of
-// every cell before step k+1 of any
+// every cell before step k+1 of any, the first searches before the others
 SearchRun run_searches(const std::vector<const CellDescription*>& cells, const ConstraintSetup& setup,
                        const std::vector<DeckSetup>& deck_setups, const std::string& template_text, Cache& cache,
-                       int jobs, const std::string& runs_folder, std::ostream& progress);
+                       int jobs, const std::string& runs_folder, std::ostream& progress, Slots* slots = nullptr);
 
 // Each cell's groups from finished searches; an Error listing every failed search
 std::vector<std::vector<ConstraintTable>> constraint_tables(const std::vector<const CellDescription*>& cells,

@@ -10,8 +10,30 @@
 
 namespace arrivalcalc::bench {
 
+Slots::Slots(int count) : free_(count)
+{
+    if (count < 1)
+        throw Error("--jobs must be at least 1");
+}
+
+void Slots::acquire()
+{
+    std::unique_lock<std::mutex> lock(mutex_);
+    freed_.wait(lock, [&] { return free_ > 0; });
+    --free_;
+}
+
+void Slots::release()
+{
+    {
+        std::lock_guard<std::mutex> lock(mutex_);
+        ++free_;
+    }
+    freed_.notify_one();
+}
+
 std::vector<RunResult> run_pool(const std::vector<Deck>& decks, Cache& cache, int jobs,
-                                const std::string& runs_folder, std::ostream& progress)
+                                const std::string& runs_folder, std::ostream& progress, Slots* slots)
 {
     if (jobs < 1)
         throw Error("--jobs must be at least 1");
@@ -26,13 +48,17 @@ std::vector<RunResult> run_pool(const std::vector<Deck>& decks, Cache& cache, in
     auto work = [&](int worker) {
         std::string folder = (std::filesystem::path(runs_folder) / ("worker-" + std::to_string(worker))).string();
         for (std::size_t index = next++; index < decks.size(); index = next++) {
+            if (slots)
+                slots->acquire();
             try {
                 results[index] = run_session(decks[index], cache, folder);
             } catch (const std::exception& error) {
                 failures[index] = error.what();
             }
+            if (slots)
+                slots->release();
 
-            std::lock_guard<std::mutex> lock(mutex);
+            std::lock_guard<std::mutex> lock(slots ? slots->output() : mutex);
             ++done;
             if (results[index].cached)
                 ++hits;

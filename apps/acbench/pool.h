@@ -3,16 +3,35 @@
 #include "cache.h"
 #include "deck.h"
 
+#include <condition_variable>
+#include <mutex>
 #include <ostream>
 #include <string>
 #include <vector>
 
 namespace arrivalcalc::bench {
 
+// Ngspice runs that two pools running at once may hold between them, and
+// the lock of their shared progress stream
+class Slots {
+public:
+    explicit Slots(int count);
+    void acquire();
+    void release();
+    std::mutex& output() { return output_; }
+
+private:
+    int free_;
+    std::mutex mutex_;
+    std::condition_variable freed_;
+    std::mutex output_;
+};
+
 // Runs the decks on jobs workers, worker N in runs_folder/worker-N, with a
-// progress line on progress after each session. Every deck is tried; any
-// failures are then thrown together as one Error.
+// progress line on progress after each session; with slots, each run also
+// holds one of them. Every deck is tried; any failures are then thrown
+// together as one Error.
 std::vector<RunResult> run_pool(const std::vector<Deck>& decks, Cache& cache, int jobs,
-                                const std::string& runs_folder, std::ostream& progress);
+                                const std::string& runs_folder, std::ostream& progress, Slots* slots = nullptr);
 
 }  // namespace arrivalcalc::bench

@@ -98,7 +98,8 @@ TEST(BenchCells, SequentialAndThreeStateCellsRead)
     EXPECT_EQ(dfrtp->arcs[0].timing_type, "rising_edge");
     EXPECT_TRUE(dfrtp->find_pin("CLK")->clock);
     EXPECT_FALSE(dfrtp->find_pin("D")->clock);
-    EXPECT_EQ(dfrtp->constraint_slew_index.size(), 4u);
+    EXPECT_EQ(dfrtp->constraint_slew_index.size(), 12u);
+    EXPECT_EQ(dfrtp->constraint_first_index.size(), 4u);
 
     const CellDescription* dfxtp = set.find_cell("sky130_fd_sc_hd__dfxtp_1");
     ASSERT_TRUE(dfxtp && dfxtp->sequential());

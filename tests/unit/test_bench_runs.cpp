@@ -1,6 +1,7 @@
 #include "cache.h"
 #include "cells.h"
 #include "deck.h"
+#include "pool.h"
 #include "runner.h"
 #include "tables.h"
 #include "util/text.h"
@@ -11,7 +12,10 @@
 
 #include <cmath>
 #include <filesystem>
+#include <atomic>
 #include <fstream>
+#include <thread>
+#include <vector>
 #include <unistd.h>
 
 using namespace arrivalcalc;
@@ -397,4 +401,32 @@ TEST(BenchMeasure, PinCapacitanceOfCapacitors)
     // 8 fF to VGND and 4 fF to VPWR both swing by the full supply
     EXPECT_NEAR(capacitance.at("A").rise, 12e-15, 0.05e-15);
     EXPECT_NEAR(capacitance.at("A").fall, 12e-15, 0.05e-15);
+}
+
+// Eight threads sharing two slots never hold more than two at once
+TEST(BenchPool, SlotsHoldTheirCount)
+{
+    Slots slots(2);
+    std::atomic<int> held{0};
+    std::atomic<int> most{0};
+    std::vector<std::thread> threads;
+    for (int thread = 0; thread < 8; ++thread) {
+        threads.emplace_back([&] {
+            for (int round = 0; round < 50; ++round) {
+                slots.acquire();
+                int now = ++held;
+                int seen = most.load();
+                while (now > seen && !most.compare_exchange_weak(seen, now)) {
+                }
+                std::this_thread::yield();
+                --held;
+                slots.release();
+            }
+        });
+    }
+    for (std::thread& thread : threads)
+        thread.join();
+    EXPECT_LE(most.load(), 2);
+    EXPECT_GE(most.load(), 1);
+    EXPECT_NE(error_of([] { Slots none(0); }), "");
 }

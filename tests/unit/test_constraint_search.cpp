@@ -137,6 +137,142 @@ TEST(ConstraintSearch, BracketWhoseEndsAgreeFails)
     EXPECT_NE(error_of([] { Bisection(0.0, 1e-9, picosecond, 0); }), "");
 }
 
+namespace {
+
+// Runs a search against a boundary: an offset passes at and above it
+Bisection run_to(Bisection search, double boundary)
+{
+    while (!search.done()) {
+        std::vector<bool> passed;
+        for (double offset : search.offsets())
+            passed.push_back(offset >= boundary);
+        search.record(passed);
+    }
+    return search;
+}
+
+}  // namespace
+
+// 2 ps either side of 10 ps: 8 and 12 ps, then halvings to 0.5 ps
+TEST(ConstraintSearch, BracketAroundAPredictionHoldingTheAnswer)
+{
+    Bisection search = run_to(Bisection::around(10 * picosecond, 2 * picosecond, -1e-9, 1e-9, 0.5 * picosecond, 16),
+                              10.7 * picosecond);
+    EXPECT_EQ(search.steps(), 4);
+    EXPECT_GE(search.value(), 10.7 * picosecond);
+    EXPECT_LE(search.value() - 10.7 * picosecond, 0.5 * picosecond);
+}
+
+// Both ends pass: the low end becomes the pass end and fails are sought 8,
+// then 16 ps below it; both fail: passes sought above, in the other order
+TEST(ConstraintSearch, BracketAroundAPredictionMovesOutward)
+{
+    Bisection below = Bisection::around(10 * picosecond, 2 * picosecond, -1e-9, 1e-9, 0.5 * picosecond, 16);
+    below.record({true, true});
+    ASSERT_EQ(below.offsets().size(), 1u);
+    EXPECT_NEAR(below.offsets()[0], 0.0, 1e-18);
+    below.record({true});
+    EXPECT_NEAR(below.offsets()[0], -16 * picosecond, 1e-18);
+    below.record({false});
+    EXPECT_NEAR(below.fail_end(), -16 * picosecond, 1e-18);
+    EXPECT_NEAR(below.pass_end(), 0.0, 1e-18);
+    EXPECT_NEAR(run_to(below, -9.3 * picosecond).value(), -9.3 * picosecond, 0.5 * picosecond);
+
+    Bisection above = Bisection::around(10 * picosecond, 2 * picosecond, -1e-9, 1e-9, 0.5 * picosecond, 16);
+    above.record({false, false});
+    EXPECT_NEAR(above.offsets()[0], 20 * picosecond, 1e-18);
+    above.record({false});
+    EXPECT_NEAR(above.offsets()[0], 36 * picosecond, 1e-18);
+    above.record({true});
+    EXPECT_NEAR(above.fail_end(), 20 * picosecond, 1e-18);
+    EXPECT_NEAR(run_to(above, 27.1 * picosecond).value(), 27.1 * picosecond, 0.5 * picosecond);
+
+    // far off: found all the same, within the count limit
+    for (double boundary : {-0.8e-9, 0.9e-9}) {
+        Bisection far = run_to(
+            Bisection::around(10 * picosecond, 2 * picosecond, -1e-9, 1e-9, 0.5 * picosecond, 30), boundary);
+        EXPECT_GE(far.value(), boundary);
+        EXPECT_LE(far.value() - boundary, 0.5 * picosecond);
+    }
+}
+
+// An outer end with the wrong verdict fails the search, as in an outer bracket
+TEST(ConstraintSearch, BracketAroundAPredictionStopsAtTheOuterEnds)
+{
+    Bisection low = Bisection::around(-0.99e-9, 20 * picosecond, -1e-9, 1e-9, 0.5 * picosecond, 16);
+    EXPECT_NEAR(low.offsets()[0], -1e-9, 1e-18);
+    EXPECT_TRUE(mentions(error_of([&] { low.record({true, true}); }), "fail end"));
+
+    Bisection high = Bisection::around(0.5e-9, 200 * picosecond, -1e-9, 1e-9, 0.5 * picosecond, 16);
+    high.record({false, false});
+    EXPECT_NEAR(high.offsets()[0], 1e-9, 1e-18);
+    EXPECT_TRUE(mentions(error_of([&] { high.record({false}); }), "pass end"));
+
+    Bisection inverted = Bisection::around(0.0, 2 * picosecond, -1e-9, 1e-9, 0.5 * picosecond, 16);
+    EXPECT_NE(error_of([&] { inverted.record({true, false}); }), "");
+    EXPECT_NE(error_of([] { Bisection::around(0.0, 2 * picosecond, 1e-9, -1e-9, picosecond, 16); }), "");
+    EXPECT_NE(error_of([] { Bisection::around(0.0, 0.0, -1e-9, 1e-9, picosecond, 16); }), "");
+}
+
+// Hand values on a 3 by 3 first grid (rows 0, 2, 4 and columns 0, 2, 4 of a
+// 5-point index), every corner different: at row 1, column 3 the shares are
+// 0.25 and 0.3, at row 3, column 4 (the last interval) 0.3 and 1
+TEST(ConstraintSearch, PredictionBilinearBetweenTheFirstSearches)
+{
+    std::vector<double> slews = {0.1e-9, 0.2e-9, 0.5e-9, 0.8e-9, 1.5e-9};
+    double values[3][3] = {{10, 20, 40}, {5, 12, 30}, {-8, 3, 19}};
+    std::vector<PointSearch> searches;
+    for (std::size_t row = 0; row < 3; ++row) {
+        for (std::size_t column = 0; column < 3; ++column) {
+            PointSearch search;
+            search.row = 2 * row;
+            search.column = 2 * column;
+            search.label = "first";
+            double value = values[row][column] * picosecond;
+            search.bisection = Bisection(value - 0.25 * picosecond, value, 0.5 * picosecond, 4);
+            search.bisection.record({false, true});
+            searches.push_back(search);
+        }
+    }
+    PointSearch later;
+    later.first = false;
+    later.label = "later";
+    later.row = 1;
+    later.column = 3;
+    // 0.75 (0.7 * 20 + 0.3 * 40) + 0.25 (0.7 * 12 + 0.3 * 30)
+    EXPECT_NEAR(predicted_value(later, searches, slews), 23.85 * picosecond, 1e-18);
+    later.row = 3;
+    later.column = 4;
+    EXPECT_NEAR(predicted_value(later, searches, slews), (0.7 * 30 + 0.3 * 19) * picosecond, 1e-18);
+    later.row = 2;
+    later.column = 2;
+    EXPECT_NEAR(predicted_value(later, searches, slews), 12 * picosecond, 1e-18);
+
+    // another group, or an unfinished first search, gives no prediction
+    later.group = 1;
+    EXPECT_TRUE(mentions(error_of([&] { predicted_value(later, searches, slews); }), "no first search"));
+    later.group = 0;
+    searches[4].bisection = Bisection(0.0, 1 * picosecond, 0.5 * picosecond, 4);
+    EXPECT_TRUE(mentions(error_of([&] { predicted_value(later, searches, slews); }), "has not finished"));
+}
+
+// The corners of the first index are searched first, the rest later
+TEST(ConstraintSearch, FirstSearchesAreTheFirstIndexPoints)
+{
+    Flop flop;
+    std::size_t first = 0, later = 0;
+    for (const PointSearch& search : plan_searches(*flop.cell, 0, flop.set.constraints, flop.timing)) {
+        (search.first ? first : later) += 1;
+        EXPECT_DOUBLE_EQ(search.bisection.fail_end(), search.outer_fail);
+        EXPECT_DOUBLE_EQ(search.bisection.pass_end(), search.outer_pass);
+    }
+    std::size_t n = flop.cell->constraint_slew_index.size();
+    std::size_t m = flop.cell->constraint_first_index.size();
+    // six 2-D tables and five pulse-width rows (CLK high and low at two Q levels, RESET_B low)
+    EXPECT_EQ(first, 6 * m * m + 5 * m);
+    EXPECT_EQ(later, 6 * (n * n - m * m) + 5 * (n - m));
+}
+
 TEST(ConstraintSearch, MissingOrGarbledMeasureFails)
 {
     SearchTrial trial = rising_trial();
@@ -282,7 +418,8 @@ TEST(ConstraintSearch, RecoveryAndRemovalStartFromResetAlone)
         EXPECT_EQ(clear.front().second, 0.0) << trial.title;
         ++checked;
     }
-    EXPECT_EQ(checked, 32);
+    std::size_t points = flop.cell->constraint_slew_index.size() * flop.cell->constraint_slew_index.size();
+    EXPECT_EQ(checked, static_cast<int>(2 * points));
 }
 
 TEST(ConstraintSearch, ClearPulseComesWithTheClockHigh)

@@ -44,9 +44,10 @@ by the kit's slew derate.
 | `timing_type` | `combinational` unless given; `rising_edge`, `clear` and `three_state_enable` arcs take no side states, their decks set the inputs |
 | `ff` | a flip-flop's `clocked_on`, `next_state` and active-low `clear`, as Liberty's ff group |
 | `constraint_slew_ns` | the index of both pins of every constraint table of a flip-flop |
+| `constraint_first_ns` | the points of the index searched first from the outer bracket, both ends included; every other point is searched around the value interpolated from them |
 | `constraint_check_ns` | the `[CLK, constrained pin]` slew pairs at which `acbench constraints` searches setup and hold (`setup_hold`) and recovery and removal (`recovery_removal`, cells with a clear only) again; each lies strictly inside the index |
 | `capacitance_states` | side states of the capacitance measurement for pins that start no combinational arc, and for a three-state output with its driver off |
-| `constraints` | the load on Q (5 fF), the push-out that fails a trial (10%), the resolution (0.5 ps) and the count limit (16 steps) of every constraint search |
+| `constraints` | the load on Q (5 fF), the push-out that fails a trial (10%), the resolution (0.5 ps), the count limit (16 steps) of every constraint search and the half width (2 ps) of the first bracket around a prediction |
 | `slew_ns`, `load_pf` | the index grid of every table of the cell |
 
 The transient after each ramp lasts `settle_margin_ns` plus eight time

@@ -23,7 +23,7 @@ and signoff's `rebuilt` check holds it equal to the one just built.
 | Side states | every state is simulated and the slowest is written per table point |
 | Pin capacitance | charge over swing on each edge, 0.1 ns ramp, 1 fF load |
 | Grids | our own, geometric, every load index to 0.5 pF (mux2_4's to 2 pF) and buf_1's slew index to 10.24 ns, with extra slews and loads for the four bench drivers (see `decks/README.md`) |
-| Workers | two, each in its own run folder under `build/runs/`, one thread per ngspice run |
+| Workers | two unless `--jobs` says otherwise (`.ci/run` gives one fewer than the machine's cores), each in its own run folder under `build/runs/delays/` or `build/runs/constraints/`, one thread per ngspice run; the delay sessions and the constraint searches run at once and share the workers |
 | Cache | `build/cache/`, keyed on the SHA-256 of the deck text with every `.include` and `.lib` replaced by the SHA-256 of its content |
 
 A failed run, a missing named result or a non-finite one is an error that
@@ -294,14 +294,24 @@ from the delay decks' settings, in a quarter of the CPU time.
 | resolution | 0.5 ps | a quarter of the 2 ps floor of our check below |
 | bracket | the settled lead (1 ns) plus the longer part of each ramp, on both sides of the clock edge; pulses from a triangle reaching 50% to a full-swing pulse 1 ns wider | no sign is assumed (hold and recovery are often negative) |
 | count limit | 16 steps | the widest bracket (7 ns, both pins at 1.5 ns) needs 14 halvings to reach 0.5 ps, one more step simulates both ends; a search still open after 16 fails with no value |
-| index | 0.01, 0.2, 0.6, 1.5 ns for both pins | reaches the kit's 1.5 ns; the two middle points keep bilinear interpolation within our check's 5% |
+| index | 0.01, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5 ns for both pins | reaches the kit's 1.5 ns; the tables bend most at small CLK slews and cross zero along a diagonal (recovery), where 2 ps is the whole allowance |
+| first points | 0.01, 0.2, 0.6, 1.5 ns for both pins | searched first from the outer bracket |
+| later points | 2 ps either side of the value interpolated from the first points | the interpolated value lies within 4 ps of the one found at half the points |
 
-Each search starts with both ends of its bracket simulated: an end that does
-not give the expected verdict fails the search, and so does one still open at
-the count limit. Nothing is defaulted. The searches of all cells at a corner
-advance in lockstep: each step is one session per cell, holding one
-transient per open search, and every step of every cell finishes before the
-next begins, so the two workers stay busy and each step is cached.
+Each search starts with both ends of its bracket simulated: an end of the
+outer bracket that does not give the expected verdict fails the search, and
+so does one still open at the count limit. Nothing is defaulted. The points
+whose slews both lie in the first points are searched first; every other
+point then starts 2 ps either side of the value interpolated bilinearly
+(linearly for a pulse width) from them. When both ends of that bracket give
+the same verdict, the bracket moves outward, each new end twice the last
+width away and never past the outer bracket, until it holds a fail below a
+pass; then it is halved as before. On the 12-point index this takes about
+6.5 trials a point where the outer bracket takes 14 to 15. The searches of
+all cells at a corner advance in lockstep: each step is a few sessions per
+cell, about one per worker, holding one transient per open search, and every
+step of every cell finishes before the next begins, so the workers stay busy
+and each step is cached.
 
 **Our check of the constraints.** signoff only simulates each constraint at
 one grid point, and only checks that the cell works at the value and fails
