@@ -202,13 +202,24 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
         }
     }
 
-    // The delay sessions and the constraint searches run at once, sharing
-    // the workers, so that the searches' short steps fill the workers that
-    // the long delay sessions leave idle
+    // The delay sessions run beside the constraint searches on at most
+    // three workers, and the searches' steps on the rest until they end:
+    // on a shared queue the searches' short steps waited behind the long
+    // delay sessions
     Cache cache(options.cache);
     Slots slots(options.jobs);
+    int delay_workers = sequential.empty() ? options.jobs : std::max(1, std::min(3, options.jobs / 2));
+    slots.reserve(delay_workers);
     std::future<std::vector<RunResult>> delay_run = std::async(std::launch::async, [&] {
-        return run_pool(decks, cache, options.jobs, (fs::path(options.runs) / "delays").string(), progress, &slots);
+        try {
+            std::vector<RunResult> done = run_pool(decks, cache, delay_workers,
+                                                   (fs::path(options.runs) / "delays").string(), progress, &slots);
+            slots.reserve(0);
+            return done;
+        } catch (...) {
+            slots.reserve(0);
+            throw;
+        }
     });
     SearchRun constraint_run;
     std::string search_failure;

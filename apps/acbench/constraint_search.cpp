@@ -947,8 +947,10 @@ SearchRun run_searches(const std::vector<const CellDescription*>& cells, const C
             total += trials[index].size();
         }
 
-        // sessions of about equal size, one per worker, none shared by two cells
-        std::size_t size = (total + std::max(jobs, 1) - 1) / std::max(jobs, 1);
+        // sessions of about equal size, one per worker left to the searches,
+        // none shared by two cells
+        int workers = std::max(1, jobs - (slots ? slots->reserved() : 0));
+        std::size_t size = (total + workers - 1) / workers;
         for (std::size_t index = 0; index < cells.size(); ++index) {
             if (trials[index].empty())
                 continue;

@@ -3,6 +3,7 @@
 #include "cache.h"
 #include "deck.h"
 
+#include <atomic>
 #include <condition_variable>
 #include <mutex>
 #include <ostream>
@@ -20,8 +21,14 @@ public:
     void release();
     std::mutex& output() { return output_; }
 
+    // slots that the other pool keeps, so that this one sizes its sessions
+    // to the rest
+    void reserve(int count) { reserved_ = count; }
+    int reserved() const { return reserved_; }
+
 private:
     int free_;
+    std::atomic<int> reserved_{0};
     std::mutex mutex_;
     std::condition_variable freed_;
     std::mutex output_;

@@ -98,12 +98,14 @@ a signal port, stops the script with the cell's name. `EXTRACT_MODE=rc` keeps
 Magic's resistors for comparison runs, and `tools/compare-extraction` runs the
 whole comparison of plain, capacitance-only and RC netlists against the kit.
 
-`acbench` runs one ngspice session per cell, arc and side state, and one per
-cell for pin capacitance, with two workers. It caches each result under
+`acbench` runs one ngspice session per cell, arc and side state, one per
+cell for pin capacitance, and the flip-flops' constraint searches in
+lockstep, on two workers unless `--jobs` says otherwise (`.ci/run` gives it
+one fewer than the machine's cores). It caches each result under
 `build/cache/` and writes `build/lib/tt/arrivalcalc_tt.lib` with a short
-report beside it. From a cold cache that is 20 sessions and 574 ngspice CPU
-seconds, 293 s on two workers (`.ci/run` on a clean clone of commit f13981f,
-pinned to two cores).
+report beside it. From a cold cache that is 28 sessions and 1720.2 ngspice
+CPU seconds, and 190 search sessions and 9483.3 CPU seconds, 2315.0 s on
+seven workers (`.ci/run` on a clean clone of commit 25c7afe, eight cores).
 
 ## Sign-off
 

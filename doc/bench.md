@@ -320,6 +320,7 @@ measured.
 | cold `.ci/run` on a clean clone of e0981e6, pinned to two cores | 2751 s (characterisation 956.2 CPU s for the delay and capacitance sessions and 1424.9 CPU s for the constraint searches, 1245.3 s wall; signoff's spec rows 417 s, its faults 344 s) |
 | cold `.ci/run` on a clean clone of b67c78a, eight cores, every step in turn | 3673 s (characterisation 1554.6 and 2203.3 CPU s, 1942.3 s wall; signoff's spec rows 799 s, its faults 217 s) |
 | cold `.ci/run` on a clean clone of 77c6796, eight cores, the sanitizer step beside the characterisation | 3222 s (characterisation 1250.4 and 2118.3 CPU s, 1779.4 s wall; signoff's spec rows 1012 s with the bench's 1943.0 CPU s and 1011.8 s wall, its faults 208 s) |
+| cold `.ci/run` on a clean clone of 25c7afe, eight cores, the 12-point constraint index, the bench on four workers | 3328 s (characterisation 1720.2 and 9483.3 CPU s, 2315.0 s wall on seven workers; signoff's spec rows 569 s, its faults 219 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
 ## Run time beside OpenSTA

@@ -23,7 +23,7 @@ and signoff's `rebuilt` check holds it equal to the one just built.
 | Side states | every state is simulated and the slowest is written per table point |
 | Pin capacitance | charge over swing on each edge, 0.1 ns ramp, 1 fF load |
 | Grids | our own, geometric, every load index to 0.5 pF (mux2_4's to 2 pF) and buf_1's slew index to 10.24 ns, with extra slews and loads for the four bench drivers (see `decks/README.md`) |
-| Workers | two unless `--jobs` says otherwise (`.ci/run` gives one fewer than the machine's cores), each in its own run folder under `build/runs/delays/` or `build/runs/constraints/`, one thread per ngspice run; the delay sessions and the constraint searches run at once and share the workers |
+| Workers | two unless `--jobs` says otherwise (`.ci/run` gives one fewer than the machine's cores), each in its own run folder under `build/runs/delays/` or `build/runs/constraints/`, one thread per ngspice run; the delay sessions run beside the constraint searches on at most three of the workers, and the searches' steps on the rest until they end |
 | Cache | `build/cache/`, keyed on the SHA-256 of the deck text with every `.include` and `.lib` replaced by the SHA-256 of its content |
 
 A failed run, a missing named result or a non-finite one is an error that
@@ -177,20 +177,20 @@ in the extraction.
 
 ## Results at tt
 
-The figures come from `.ci/run` on a clean clone of commit e0981e6 with CI
-set, an empty HOME and a cold cache, pinned to two cores of this machine,
-with the denser grids of the four combinational bench drivers
-(decks/README.md, Grids).
+The figures come from `.ci/run` on a clean clone of commit 25c7afe with CI
+set, an empty HOME and a cold cache, on this machine's eight cores, with the
+denser grids of the four combinational bench drivers (decks/README.md,
+Grids) and the 12-point constraint index.
 
 | Figure | Value |
 |---|---|
-| ngspice sessions | 28 (14 combinational delay, 2 flip-flop, 1 enable, 11 pin capacitance) and 60 of the constraint searches (15 steps of four) |
-| ngspice CPU seconds | 956.2, and 1424.9 for the 2980 constraint trials |
-| characterisation wall time | 1245.3 s on two workers |
-| whole `.ci/run` | 2751 s, unit tests, their sanitizer build and signoff included |
+| ngspice sessions | 28 (14 combinational delay, 2 flip-flop, 1 enable, 11 pin capacitance) and 190 of the constraint searches (24 steps) |
+| ngspice CPU seconds | 1720.2, and 9483.3 for the 12140 constraint trials of 1548 searches |
+| characterisation wall time | 2315.0 s on seven workers, the delay sessions beside the searches on one queue |
+| whole `.ci/run` | 3328 s, unit tests, their sanitizer build and signoff included |
 | signoff verdict | SIGNOFF PASS |
 | kit median error at tt (signoff's figure) | 5.56% (limit 10%) |
-| kit median error of the constraints at tt (signoff's figure, for the record) | 11.53% |
+| kit median error of the constraints at tt (signoff's figure, for the record) | 10% |
 | signoff `arcs` | 165 of 165 items within 5% or 2 ps, on and between grid points, and every setup, hold, recovery, removal and pulse width |
 
 Every cell is written into the tt Liberty. The per-cell medians of the same
@@ -204,8 +204,8 @@ run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
 | nand2_1 | +9.7% | 9.7% |
 | nand3_2 | +3.0% | 5.4% |
 | mux2_4 | +1.5% | 5.0% |
-| dfrtp_2 | +3.9% | 5.7% |
-| dfxtp_1 | +4.8% | 5.7% |
+| dfrtp_2 | +2.3% | 6.4% |
+| dfxtp_1 | +5.4% | 8.8% |
 | ebufn_2 | +5.6% | 6.0% |
 
 The bound is on the library median, one figure for the corner, and per-cell
@@ -296,7 +296,7 @@ from the delay decks' settings, in a quarter of the CPU time.
 | count limit | 16 steps | the widest bracket (7 ns, both pins at 1.5 ns) needs 14 halvings to reach 0.5 ps, one more step simulates both ends; a search still open after 16 fails with no value |
 | index | 0.01, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5 ns for both pins | reaches the kit's 1.5 ns; the tables bend most at small CLK slews and cross zero along a diagonal (recovery), where 2 ps is the whole allowance |
 | first points | 0.01, 0.2, 0.6, 1.5 ns for both pins | searched first from the outer bracket |
-| later points | 2 ps either side of the value interpolated from the first points | the interpolated value lies within 4 ps of the one found at half the points |
+| later points | 2 ps either side of the value interpolated from the first points | in a local run of every point from the outer bracket, the interpolated value lay within 3.8 ps of the one found at half the later points and within 16.4 ps at all |
 
 Each search starts with both ends of its bracket simulated: an end of the
 outer bracket that does not give the expected verdict fails the search, and
@@ -306,8 +306,10 @@ point then starts 2 ps either side of the value interpolated bilinearly
 (linearly for a pulse width) from them. When both ends of that bracket give
 the same verdict, the bracket moves outward, each new end twice the last
 width away and never past the outer bracket, until it holds a fail below a
-pass; then it is halved as before. On the 12-point index this takes about
-6.5 trials a point where the outer bracket takes 14 to 15. The searches of
+pass; then it is halved as before. On the 12-point index the 1548 searches
+took 12140 transients, where searching every point from the outer bracket
+took 23737 in a local run, and the two Liberty files differ by at most
+0.49 ps at any point. The searches of
 all cells at a corner advance in lockstep: each step is a few sessions per
 cell, about one per worker, holding one transient per open search, and every
 step of every cell finishes before the next begins, so the workers stay busy
@@ -328,7 +330,24 @@ our Liberty, must lie within 5% or 2 ps, whichever is larger, of the value
 found. It runs as a `[[bench]]` of signoff per flip-flop with `[[spec]]`
 rows on the worst ratio of setup and hold and of recovery and removal, so it
 gates CI. A table that misses stands on signoff/pending by name with its
-error.
+error. The pairs are the four of the failing cases in issue order (0.1 /
+0.1 and 1.0 / 0.3 ns for setup and hold, which are now grid points; 0.4 /
+1.0 and 0.1 / 1.0 ns for recovery and removal), the middle of the widest
+interval in both axes (1.375 / 1.375 ns), and small slews off the grid
+(0.02 / 1.125 and 0.13 / 0.02 ns; 1.125 / 0.02 ns for recovery and
+removal). In the `.ci/run` of commit 25c7afe every written value held, with
+the worst error of each cell and group:
+
+| Cell | setup, D rising | setup, D falling | hold, D rising | hold, D falling | recovery | removal | worst ratio |
+|---|---|---|---|---|---|---|---|
+| dfrtp_2 | +1.44 ps (+3.68%) at 0.13 / 0.02 | +0.98 ps (+1.27%) at 0.13 / 0.02 | −0.78 ps (−6.09%) at 0.13 / 0.02 | −0.97 ps (−25.98%) at 0.13 / 0.02 | −0.86 ps (−1.29%) at 0.1 / 1.0 | −0.49 ps (−0.07%) at 0.4 / 1.0 | 0.720 |
+| dfxtp_1 | +1.49 ps (+4.17%) at 0.13 / 0.02 | +1.06 ps (+1.35%) at 0.13 / 0.02 | −0.74 ps (−10.29%) at 0.13 / 0.02 | −0.64 ps (−12.30%) at 0.13 / 0.02 | | | 0.746 |
+
+The error is the written value less the searched one, at the pair with the
+largest ratio to the larger of 5% and 2 ps. The check took 417.4 and
+273.5 ngspice CPU seconds in 12 sessions per cell. The design review's
+185 fresh points of its own (Design review, Q2) came to a worst ratio of
+0.62.
 
 ## Three-state cells
 
