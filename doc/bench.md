@@ -321,6 +321,7 @@ measured.
 | cold `.ci/run` on a clean clone of b67c78a, eight cores, every step in turn | 3673 s (characterisation 1554.6 and 2203.3 CPU s, 1942.3 s wall; signoff's spec rows 799 s, its faults 217 s) |
 | cold `.ci/run` on a clean clone of 77c6796, eight cores, the sanitizer step beside the characterisation | 3222 s (characterisation 1250.4 and 2118.3 CPU s, 1779.4 s wall; signoff's spec rows 1012 s with the bench's 1943.0 CPU s and 1011.8 s wall, its faults 208 s) |
 | cold `.ci/run` on a clean clone of 25c7afe, eight cores, the 12-point constraint index, the bench on four workers | 3328 s (characterisation 1720.2 and 9483.3 CPU s, 2315.0 s wall on seven workers; signoff's spec rows 569 s, its faults 219 s) |
+| cold `.ci/run` on a clean clone of 38d23af, eight cores, the delay sessions on three workers beside the searches, the bench on six | 3228 s (characterisation 1791.0 and 8647.8 CPU s, 2164.2 s wall on seven workers; signoff's spec rows 612 s, the bench 610.6 s wall, its faults 228 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
 ## Run time beside OpenSTA
