@@ -194,6 +194,20 @@ TEST(BenchCells, ConstraintCheckPointsRead)
     EXPECT_NE(message.find("needs constraint_check_ns"), std::string::npos) << message;
 }
 
+// The first index is part of the constraint index and holds both its ends
+TEST(BenchCells, ConstraintFirstIndexFaultsFail)
+{
+    auto message_with = [](const json& first) {
+        json root = project_cells();
+        cell_entry(root, "sky130_fd_sc_hd__dfxtp_1")["constraint_first_ns"] = first;
+        return error_of([&] { read_cells_text(root.dump(), "first.json"); });
+    };
+    EXPECT_EQ(message_with(json{0.01, 0.2, 1.5}), "");
+    EXPECT_NE(message_with(json{0.01, 0.25, 1.5}).find("is not a point of constraint_slew_ns"), std::string::npos);
+    EXPECT_NE(message_with(json{0.03, 0.2, 1.5}).find("must hold both ends"), std::string::npos);
+    EXPECT_NE(message_with(json{0.01, 0.2, 1.25}).find("must hold both ends"), std::string::npos);
+}
+
 TEST(BenchCells, ThreeStateDescriptionFaultsFail)
 {
     json root = project_cells();
