@@ -1,9 +1,7 @@
 * acbench {{TITLE}} {{CELL}}
 * {{SPICEINIT}}
 
-.lib {{MODELS}} {{MODELS_SECTION}}
-.include {{NETLIST}}
-.temp {{TEMPERATURE}}
+{{HEADER}}
 
 * Same step control as the combinational delay decks
 .option reltol=1e-5 chgtol=1e-18

@@ -1,9 +1,7 @@
 * acbench delay arc {{CELL}} {{RELATED_PIN}} to {{OUTPUT_PIN}}, {{SIDE_STATE}}
 * {{SPICEINIT}}
 
-.lib {{MODELS}} {{MODELS_SECTION}}
-.include {{NETLIST}}
-.temp {{TEMPERATURE}}
+{{HEADER}}
 
 * The default chgtol (1e-14 C) is above the charge on the smallest loads, so
 * the step control is tightened. Table points then agree to 0.5%, or 0.2 ps

@@ -1,9 +1,7 @@
 * acbench pin capacitance {{CELL}}
 * {{SPICEINIT}}
 
-.lib {{MODELS}} {{MODELS_SECTION}}
-.include {{NETLIST}}
-.temp {{TEMPERATURE}}
+{{HEADER}}
 .option reltol=1e-5 chgtol=1e-18
 
 * supplies

@@ -487,4 +487,52 @@ ArcTables enable_tables(const Deck& deck, const CellDescription& cell, const Con
     return tables;
 }
 
+std::vector<DelaySession> delay_sessions(const CellDescription& cell, const DeckSetup& setup,
+                                         const std::string& delay_template, const std::string& sequence_template)
+{
+    std::vector<DelaySession> sessions;
+    for (std::size_t arc = 0; arc < cell.arcs.size(); ++arc) {
+        for (const SideState& side : cell.arcs[arc].side_states)
+            sessions.push_back(
+                {DelayKind::combinational, arc, delay_deck(delay_template, cell, cell.arcs[arc], side, setup)});
+        if (cell.arcs[arc].timing_type == "three_state_enable")
+            sessions.push_back({DelayKind::enable, arc, enable_deck(sequence_template, cell, cell.arcs[arc], setup)});
+    }
+    if (cell.sequential())
+        sessions.push_back({DelayKind::registered, 0, register_deck(sequence_template, cell, setup)});
+    return sessions;
+}
+
+std::vector<ArcTables> cell_tables(const std::vector<DelaySession>& sessions, const std::vector<const Results*>& results,
+                                   const CellDescription& cell, const Conditions& conditions)
+{
+    if (results.size() != sessions.size())
+        throw Error(cell.name + ": " + std::to_string(results.size()) + " results for " +
+                    std::to_string(sessions.size()) + " delay sessions");
+    std::vector<std::vector<ArcTables>> states(cell.arcs.size());
+    for (std::size_t number = 0; number < sessions.size(); ++number) {
+        const DelaySession& session = sessions[number];
+        const Results& values = *results[number];
+        switch (session.kind) {
+        case DelayKind::combinational:
+            states.at(session.arc).push_back(
+                delay_tables(session.deck, cell, cell.arcs[session.arc], conditions, values));
+            break;
+        case DelayKind::enable:
+            states.at(session.arc).push_back(enable_tables(session.deck, cell, conditions, values));
+            break;
+        case DelayKind::registered: {
+            std::vector<ArcTables> tables = register_tables(session.deck, cell, conditions, values);
+            for (std::size_t arc = 0; arc < tables.size(); ++arc)
+                states.at(arc).push_back(tables[arc]);
+            break;
+        }
+        }
+    }
+    std::vector<ArcTables> tables;
+    for (const std::vector<ArcTables>& arc_states : states)
+        tables.push_back(slowest_side_state(arc_states));
+    return tables;
+}
+
 }  // namespace arrivalcalc::bench

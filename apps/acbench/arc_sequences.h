@@ -49,4 +49,22 @@ Deck enable_deck(const std::string& template_text, const CellDescription& cell, 
 ArcTables enable_tables(const Deck& deck, const CellDescription& cell, const Conditions& conditions,
                         const Results& results);
 
+// The delay sessions of one cell: one per combinational arc and side
+// state, one per enable arc, and one for a flip-flop's arcs
+enum class DelayKind { combinational, enable, registered };
+
+struct DelaySession {
+    DelayKind kind = DelayKind::combinational;
+    std::size_t arc = 0;                         // in cell.arcs; 0 for registered
+    Deck deck;
+};
+
+std::vector<DelaySession> delay_sessions(const CellDescription& cell, const DeckSetup& setup,
+                                         const std::string& delay_template, const std::string& sequence_template);
+
+// Each arc's tables in the order of cell.arcs, the slowest side state of a
+// combinational arc; results in the order of the sessions
+std::vector<ArcTables> cell_tables(const std::vector<DelaySession>& sessions, const std::vector<const Results*>& results,
+                                   const CellDescription& cell, const Conditions& conditions);
+
 }  // namespace arrivalcalc::bench

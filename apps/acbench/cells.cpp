@@ -115,7 +115,7 @@ private:
         where_ = "cell " + cell.name + ": ";
         expect_keys(node, {"name", "ports", "pins", "arcs", "output_resistance_ohm", "slew_ns", "load_pf",
                            "slew_reach_ns", "settle_margin_ns", "ff", "constraint_slew_ns", "constraint_first_ns",
-                           "constraint_check_ns", "capacitance_states"});
+                           "constraint_check_ns", "capacitance_states", "table_check"});
 
         // ports and pins
         const json& ports = member(node, "ports");
@@ -250,7 +250,38 @@ private:
         if (cell.load_index.back() < load_reach_ * (1.0 - 1e-9))
             fail("load index ends at " + picofarads(cell.load_index.back()) + ", short of the " +
                  picofarads(load_reach_) + " it must reach");
+
+        const json& check = member(node, "table_check");
+        expect_keys(check, {"slew_ns", "load_pf"});
+        cell.check_slew_index =
+            check_index(member(check, "slew_ns"), "table_check.slew_ns", 1e-9, cell.slew_index, nanoseconds);
+        cell.check_load_index =
+            check_index(member(check, "load_pf"), "table_check.load_pf", 1e-12, cell.load_index, picofarads);
         return cell;
+    }
+
+    // Strictly increasing, and each strictly between two grid points. Two
+    // values at least, because ngspice composes one value into a scalar,
+    // which the delay deck cannot index.
+    std::vector<double> check_index(const json& node, const std::string& key, double scale,
+                                    const std::vector<double>& grid, std::string (*text)(double))
+    {
+        if (!node.is_array() || node.size() < 2)
+            fail(key + " must hold at least two values");
+        std::vector<double> values;
+        for (const json& value : node) {
+            double number = positive(value, key) * scale;
+            if (!values.empty() && !(number > values.back()))
+                fail(key + " must increase strictly");
+            if (!(number > grid.front() && number < grid.back()))
+                fail(key + ": " + text(number) + " lies outside the grid");
+            for (double point : grid) {
+                if (std::abs(number - point) <= 1e-9 * point)
+                    fail(key + ": " + text(number) + " is a grid point");
+            }
+            values.push_back(number);
+        }
+        return values;
     }
 
     // [CLK, constrained pin] pairs strictly inside the constraint index

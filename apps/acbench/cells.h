@@ -70,6 +70,11 @@ struct CellDescription {
     std::vector<double> slew_index;              // seconds
     std::vector<double> load_index;              // farads
 
+    // Points between grid points at which acbench tables simulates every
+    // delay and slew table again: each check slew with each check load
+    std::vector<double> check_slew_index;        // seconds
+    std::vector<double> check_load_index;        // farads
+
     // An upper bound on the output's pull resistance, used only to size the
     // transient so that the output settles between the two edges
     double output_resistance = 0.0;

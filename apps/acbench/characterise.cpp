@@ -26,12 +26,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// One ngspice session and the cell and arc that its results belong to
-enum class SessionKind { delay, registered, enable, capacitance, capacitance_driver_off };
+// One ngspice session and the cell that its results belong to
+enum class SessionKind { delay, capacitance, capacitance_driver_off };
 
 struct Session {
     std::size_t cell = 0;
-    std::size_t arc = 0;
     SessionKind kind = SessionKind::delay;
 };
 
@@ -161,9 +160,11 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
     if (!(conditions.vdd > 0.0))
         throw Error(kit.liberty + ": nom_voltage is not positive");
 
-    // one session per arc and side state, and one for the pin capacitances
+    // the delay sessions of each cell, and one for the pin capacitances
     std::vector<Deck> decks;
     std::vector<Session> sessions;
+    std::vector<std::vector<DelaySession>> delay_decks(cells.size());
+    std::vector<std::size_t> delay_first(cells.size(), 0);
     std::vector<const CellDescription*> sequential;
     std::vector<DeckSetup> sequential_setups;
     for (std::size_t index = 0; index < cells.size(); ++index) {
@@ -178,27 +179,21 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
         setup.netlist = fs::absolute(netlist).lexically_normal().string();
         setup.conditions = conditions;
 
-        for (std::size_t arc = 0; arc < cell.arcs.size(); ++arc) {
-            for (const SideState& side : cell.arcs[arc].side_states) {
-                decks.push_back(delay_deck(delay_template, cell, cell.arcs[arc], side, setup));
-                sessions.push_back({index, arc, SessionKind::delay});
-            }
-            if (cell.arcs[arc].timing_type == "three_state_enable") {
-                decks.push_back(enable_deck(sequence_template, cell, cell.arcs[arc], setup));
-                sessions.push_back({index, arc, SessionKind::enable});
-            }
+        delay_first[index] = decks.size();
+        delay_decks[index] = delay_sessions(cell, setup, delay_template, sequence_template);
+        for (const DelaySession& session : delay_decks[index]) {
+            decks.push_back(session.deck);
+            sessions.push_back({index, SessionKind::delay});
         }
         if (cell.sequential()) {
-            decks.push_back(register_deck(sequence_template, cell, setup));
-            sessions.push_back({index, 0, SessionKind::registered});
             sequential.push_back(&cell);
             sequential_setups.push_back(setup);
         }
         decks.push_back(capacitance_deck(capacitance_template, cell, set.pin_capacitance, setup));
-        sessions.push_back({index, 0, SessionKind::capacitance});
+        sessions.push_back({index, SessionKind::capacitance});
         if (cell.three_state()) {
             decks.push_back(capacitance_deck(capacitance_template, cell, set.pin_capacitance, setup, true));
-            sessions.push_back({index, 0, SessionKind::capacitance_driver_off});
+            sessions.push_back({index, SessionKind::capacitance_driver_off});
         }
     }
 
@@ -238,47 +233,27 @@ void characterise(const CharacteriseOptions& options, std::ostream& progress)
 
     // tables, the slowest side state of each arc
     std::vector<CellResult> characterised(cells.size());
-    std::vector<std::vector<std::vector<ArcTables>>> side_tables(cells.size());
     for (std::size_t index = 0; index < cells.size(); ++index) {
         auto area = areas.find(cells[index]->name);
         if (area == areas.end())
             throw Error(kit.lef + ": no macro " + cells[index]->name);
         characterised[index].cell = cells[index];
         characterised[index].area = area->second;
-        side_tables[index].resize(cells[index]->arcs.size());
+
+        std::vector<const Results*> values;
+        for (std::size_t k = 0; k < delay_decks[index].size(); ++k)
+            values.push_back(&results.at(delay_first[index] + k).values);
+        characterised[index].arcs = cell_tables(delay_decks[index], values, *cells[index], conditions);
     }
 
     for (std::size_t number = 0; number < sessions.size(); ++number) {
         const Session& session = sessions[number];
-        const CellDescription& cell = *cells[session.cell];
-        const Results& values = results[number].values;
-        std::map<std::string, PinCapacitance>& capacitance = characterised[session.cell].capacitance;
-        switch (session.kind) {
-        case SessionKind::delay:
-            side_tables[session.cell][session.arc].push_back(
-                delay_tables(decks[number], cell, cell.arcs[session.arc], conditions, values));
-            break;
-        case SessionKind::enable:
-            side_tables[session.cell][session.arc].push_back(enable_tables(decks[number], cell, conditions, values));
-            break;
-        case SessionKind::registered: {
-            std::vector<ArcTables> tables = register_tables(decks[number], cell, conditions, values);
-            for (std::size_t arc = 0; arc < tables.size(); ++arc)
-                side_tables[session.cell][arc].push_back(tables[arc]);
-            break;
-        }
-        case SessionKind::capacitance:
-        case SessionKind::capacitance_driver_off:
-            for (const auto& [pin, value] : pin_capacitances(decks[number], cell, conditions, values,
-                                                             session.kind == SessionKind::capacitance_driver_off))
-                capacitance[pin] = value;
-            break;
-        }
-    }
-
-    for (std::size_t index = 0; index < cells.size(); ++index) {
-        for (const std::vector<ArcTables>& states : side_tables[index])
-            characterised[index].arcs.push_back(slowest_side_state(states));
+        if (session.kind == SessionKind::delay)
+            continue;
+        for (const auto& [pin, value] :
+             pin_capacitances(decks[number], *cells[session.cell], conditions, results[number].values,
+                              session.kind == SessionKind::capacitance_driver_off))
+            characterised[session.cell].capacitance[pin] = value;
     }
 
     // constraints of the flip-flops

@@ -73,10 +73,10 @@ std::map<std::string, std::string> deck_values(const CellDescription& cell, cons
         {"CELL", cell.name},
         {"SPICEINIT", "run with a .spiceinit of: " + join_words({std::begin(spiceinit_lines),
                                                              std::end(spiceinit_lines)}, "; ")},
-        {"MODELS", setup.models},
-        {"MODELS_SECTION", setup.models_section},
-        {"NETLIST", setup.netlist},
-        {"TEMPERATURE", spice_number(setup.conditions.temperature)},
+        {"HEADER", setup.header.empty() ? ".lib " + setup.models + " " + setup.models_section + "\n.include " +
+                                              setup.netlist + "\n.temp " +
+                                              spice_number(setup.conditions.temperature)
+                                        : setup.header},
         {"PORTS", join_words(cell.ports, " ")},
         {"START", spice_number(ramp_start)},
     };

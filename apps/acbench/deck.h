@@ -24,6 +24,10 @@ struct DeckSetup {
     std::string models_section;
     std::string netlist;                         // file for .include, holding the cell
     Conditions conditions;
+
+    // Model, netlist and temperature lines in place of the three above, as
+    // a sign-off header and its netlists
+    std::string header;
 };
 
 struct Deck {
@@ -53,8 +57,8 @@ PointTiming point_timing(double slew, double load, const CellDescription& cell,
                          const liberty::Thresholds& thresholds);
 
 // Shared pieces of every deck: %.9g numbers, v_PIN sources, the supply
-// sources, and the values of CELL, SPICEINIT, MODELS, MODELS_SECTION,
-// NETLIST, TEMPERATURE, PORTS and START
+// sources, and the values of CELL, SPICEINIT, HEADER, PORTS and START.
+// HEADER is the setup's header, else .lib, .include and .temp lines.
 std::string spice_number(double value);
 std::string source_name(const std::string& pin);
 std::string supply_sources(const CellDescription& cell, double vdd);

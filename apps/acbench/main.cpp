@@ -3,6 +3,7 @@
 #include "characteristics.h"
 #include "constraint_check.h"
 #include "design_writer.h"
+#include "table_check.h"
 #include "write/ladder.h"
 
 #include <CLI/CLI.hpp>
@@ -97,6 +98,25 @@ int main(int argc, char** argv)
         ->capture_default_str()
         ->check(CLI::PositiveNumber);
 
+    TableCheckOptions tables;
+    CLI::App* tables_command = app.add_subcommand(
+        "tables", "simulate every delay and slew table between grid points in ngspice and compare the Liberty's");
+    tables_command->add_option("--corner", tables.corner, "corner in decks/kit.json")->required();
+    tables_command->add_option("--cells", tables.cells, "cells, full or short names (default: every cell)")
+        ->delimiter(',');
+    tables_command->add_option("--header", tables.header, "SPICE header with the models and conditions");
+    tables_command->add_option("--netlist", tables.netlists, "netlist file defining some of the cells");
+    tables_command->add_option("--netlists", tables.netlist_folder, "folder of CELL.spice netlists for the others")
+        ->capture_default_str();
+    tables_command->add_option("--liberty", tables.liberty, "Liberty (default: build/lib/CORNER/arrivalcalc_CORNER.lib)");
+    tables_command->add_option("--slews", tables.slews, "input slews, ns, with --loads in place of the check points: a score")
+        ->delimiter(',');
+    tables_command->add_option("--loads", tables.loads, "loads, pF, with --slews")->delimiter(',');
+    tables_command->add_option("--runs", tables.runs, "folder of the workers' run folders")->capture_default_str();
+    tables_command->add_option("--cache", tables.cache, "folder of cached results")->capture_default_str();
+    tables_command->add_option("--output", tables.output, "report (default: build/tables/CORNER/tables.txt)");
+    tables_command->add_option("--jobs", tables.jobs, "ngspice workers")->capture_default_str()->check(CLI::PositiveNumber);
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -114,6 +134,9 @@ int main(int argc, char** argv)
 
         if (constraints_command->parsed())
             check_constraints(constraints, std::cout, std::cerr);
+
+        if (tables_command->parsed())
+            check_tables(tables, std::cout, std::cerr);
 
         if (ladder_command->parsed()) {
             for (const std::string& load : loads)

@@ -21,28 +21,13 @@
 using namespace arrivalcalc;
 using namespace arrivalcalc::bench;
 using arrivalcalc::testing::error_of;
+using arrivalcalc::testing::ramp_crossing;
 using arrivalcalc::testing::source_path;
+using arrivalcalc::testing::TemporaryFolder;
 
 namespace fs = std::filesystem;
 
 namespace {
-
-class TemporaryFolder {
-public:
-    explicit TemporaryFolder(const std::string& name)
-        : path_(fs::temp_directory_path() / ("acbench-" + name + "-" + std::to_string(getpid())))
-    {
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~TemporaryFolder() { fs::remove_all(path_); }
-
-    std::string operator/(const std::string& name) const { return (path_ / name).string(); }
-    std::string path() const { return path_.string(); }
-
-private:
-    fs::path path_;
-};
 
 void write(const std::string& path, const std::string& text)
 {
@@ -302,25 +287,6 @@ TEST(BenchRunner, EchoAndPrintAgreeToTheirLastDigit)
 
 namespace {
 
-// Unit ramp lasting ramp into an RC of time constant tau, from the ramp's start
-double ramp_response(double time, double ramp, double tau)
-{
-    if (time <= ramp)
-        return (time - tau * (1.0 - std::exp(-time / tau))) / ramp;
-    return 1.0 - tau / ramp * (std::exp(ramp / tau) - 1.0) * std::exp(-time / tau);
-}
-
-double crossing(double level, double ramp, double tau)
-{
-    double low = 0.0;
-    double high = ramp + 60.0 * tau;
-    for (int step = 0; step < 200; ++step) {
-        double middle = (low + high) / 2.0;
-        (ramp_response(middle, ramp, tau) < level ? low : high) = middle;
-    }
-    return (low + high) / 2.0;
-}
-
 DeckSetup stand_in_setup()
 {
     DeckSetup setup;
@@ -367,10 +333,10 @@ TEST(BenchMeasure, DelayAndTransitionOfAnRcStandIn)
             double rise_ramp = slew * 0.8 / (0.9 - 0.1);
             double fall_ramp = slew * 0.8 / (0.7 - 0.3);
 
-            double cell_rise = crossing(0.5, rise_ramp, rise_tau) - 0.4 * rise_ramp;
-            double cell_fall = crossing(0.5, fall_ramp, fall_tau) - 0.4 * fall_ramp;
-            double rise_transition = (crossing(0.9, rise_ramp, rise_tau) - crossing(0.1, rise_ramp, rise_tau)) / 0.8;
-            double fall_transition = (crossing(0.7, fall_ramp, fall_tau) - crossing(0.3, fall_ramp, fall_tau)) / 0.8;
+            double cell_rise = ramp_crossing(0.5, rise_ramp, rise_tau) - 0.4 * rise_ramp;
+            double cell_fall = ramp_crossing(0.5, fall_ramp, fall_tau) - 0.4 * fall_ramp;
+            double rise_transition = (ramp_crossing(0.9, rise_ramp, rise_tau) - ramp_crossing(0.1, rise_ramp, rise_tau)) / 0.8;
+            double fall_transition = (ramp_crossing(0.7, fall_ramp, fall_tau) - ramp_crossing(0.3, fall_ramp, fall_tau)) / 0.8;
 
             SCOPED_TRACE("slew " + std::to_string(i) + ", load " + std::to_string(j));
             EXPECT_NEAR(tables.cell_rise[i][j], cell_rise, 0.005 * cell_rise);

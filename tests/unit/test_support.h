@@ -2,11 +2,15 @@
 
 #include "liberty/liberty.h"
 
+#include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <functional>
 #include <string>
 #include <utility>
 #include <vector>
+
+#include <unistd.h>
 
 namespace arrivalcalc::testing {
 
@@ -45,6 +49,44 @@ inline liberty::Table slew_load_table(std::vector<double> slews, std::vector<dou
     result.index_2 = std::move(loads);
     result.values = std::move(values);
     return result;
+}
+
+// A folder of its own under the temporary directory, removed with its contents
+class TemporaryFolder {
+public:
+    explicit TemporaryFolder(const std::string& name)
+        : path_(std::filesystem::temp_directory_path() / ("acbench-" + name + "-" + std::to_string(getpid())))
+    {
+        std::filesystem::remove_all(path_);
+        std::filesystem::create_directories(path_);
+    }
+    ~TemporaryFolder() { std::filesystem::remove_all(path_); }
+
+    std::string operator/(const std::string& name) const { return (path_ / name).string(); }
+    std::string path() const { return path_.string(); }
+
+private:
+    std::filesystem::path path_;
+};
+
+// Unit ramp lasting ramp into an RC of time constant tau, from the ramp's start
+inline double ramp_response(double time, double ramp, double tau)
+{
+    if (time <= ramp)
+        return (time - tau * (1.0 - std::exp(-time / tau))) / ramp;
+    return 1.0 - tau / ramp * (std::exp(ramp / tau) - 1.0) * std::exp(-time / tau);
+}
+
+// Time from the ramp's start at which the response reaches level
+inline double ramp_crossing(double level, double ramp, double tau)
+{
+    double low = 0.0;
+    double high = ramp + 60.0 * tau;
+    for (int step = 0; step < 200; ++step) {
+        double middle = (low + high) / 2.0;
+        (ramp_response(middle, ramp, tau) < level ? low : high) = middle;
+    }
+    return (low + high) / 2.0;
 }
 
 }  // namespace arrivalcalc::testing

@@ -18,9 +18,9 @@ apart unnoticed.
 |---|---|
 | `cells.json` | the cells, their ports in the kit netlist's order, pins, arcs, side states and index grids |
 | `kit.json` | paths under `$PDK_ROOT` to the models, the LEF and each corner's kit Liberty, and the corner's model section |
-| `delay_arc.spice` | one arc under one side state, at every point of the cell's grid |
+| `delay_arc.spice` | one arc under one side state, at every point of the cell's grid, or of its check points (`acbench tables`) |
 | `pin_capacitance.spice` | every input of a cell, by charge over swing on each edge; for a three-state cell also its output, swung with the driver off |
-| `arc_sequence.spice` | a flip-flop's CLK to Q and clear arcs from reset, or a three-state enable arc from the opposite rail, at every point of the cell's grid |
+| `arc_sequence.spice` | a flip-flop's CLK to Q and clear arcs from reset, or a three-state enable arc from the opposite rail, at every point of the cell's grid or of its check points |
 | `constraint_search.spice` | one step of the lockstep setup, hold, recovery, removal and pulse-width searches of one flip-flop |
 | `constraint_check.spice` | one step of our own check of the constraints (`acbench constraints`) |
 | `bench.json` | the reference bench: drivers, receiver, the slew of a points line without one, segment and stub lengths, layers, the tuning, unseen and review points with their input slews (and a receiver layout where it is not the far half), the allowance, the steps per edge and the step check |
@@ -49,6 +49,7 @@ by the kit's slew derate.
 | `capacitance_states` | side states of the capacitance measurement for pins that start no combinational arc, and for a three-state output with its driver off |
 | `constraints` | the load on Q (5 fF), the push-out that fails a trial (10%), the resolution (0.5 ps), the count limit (16 steps) of every constraint search and the half width (2 ps) of the first bracket around a prediction |
 | `slew_ns`, `load_pf` | the index grid of every table of the cell |
+| `table_check` | the slews (`slew_ns`) and loads (`load_pf`) at which `acbench tables` simulates every delay and slew table of the cell again, each slew with each load; two values at least on each axis, each strictly between two grid points |
 
 The transient after each ramp lasts `settle_margin_ns` plus eight time
 constants of `output_resistance_ohm` and the load. The deck measures the
