@@ -717,3 +717,23 @@ read no project source. The first row is the fault that led to the change.
      - none
      - Kept.
      - the review set and the reviewer's runs
+
+Review of the table grids
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - inv_6 falling 6.4% fast at 1.4 ns and 32 fF; buf_1 rising 2.3 ps
+       fast at 4.4 ns and 1.4 fF.
+     - serious
+     - Points where tables bend. A reviewer's 1180 fresh points: worst
+       ratio 0.53.
+     - the ``tables_*`` spec rows

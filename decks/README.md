@@ -66,12 +66,27 @@ of the rise and fall values.
 
 ## Grids
 
-The grids are geometric from 0.01 ns and 0.5 fF. buf_1 has extra points
-between 1.28 and 10.24 ns and between 2 and 50 fF, where its rising delay
-bends sharply and passes through zero, because under a slow ramp the cell
-switches before its input reaches 50%. Points were added wherever the curvature of a table, estimated from
-neighbouring points, would put linear interpolation between them more than 5%
-or 2 ps off.
+The grids are geometric from 0.01 ns and 0.5 fF, with points added wherever
+linear interpolation between neighbours would be more than 5% or 2 ps off.
+We find those places by simulating the middle of every grid cell
+(`acbench tables --slews ... --loads ...` with the middles of the index).
+Where a middle comes above 0.7 of the bound, we simulate a dense grid of
+points over the cell's index and choose added points that bring every dense
+point off the new grid within about half of the bound.
+
+| Cell | Added points | Where the tables bend |
+|---|---|---|
+| buf_1 | slews 1.81, 3.0, 3.62, 4.1, 4.6, 5.6, 6.09, 6.65, 7.24, 7.9, 8.61 and 9.4 ns; loads 3.5, 7.5, 12.5, 15, 27.5 and 35 fF | under a slow ramp the cell switches before its input reaches 50%, so its rising delay passes through zero between 2.56 and 10.24 ns, where the 2 ps floor is the bound |
+| inv_6 | slew 1.3 ns; loads 15 and 30 fF | the falling delay bends in load between 10 and 50 fF, most under inputs slower than 1 ns |
+| nand3_2 | slew 1.3 ns; load 30 fF | the same bend of the falling delay |
+| nand2_1 | slews 0.48 and 1.3 ns; loads 3.5 and 30 fF | the same bend of the falling delay, and between 2 and 5 fF |
+
+The `table_check` points of each cell are the middles of the widest interval
+of each axis, by width and by ratio, the points of a reported miss (inv_6
+at 1.4 ns and 32 fF, buf_1 at 4.4 ns and 1.4 fF), and, for the four cells
+that gained points, the places where the middles and the design review's
+fresh points came closest to the bound. They stay off the grid, so the check
+keeps testing the interpolation.
 
 The four bench drivers (clkbuf_4, inv_6, nand3_2 and mux2_4) have slews at
 0.24, 0.48 and 0.8 ns and loads at 0.15 and 0.3 pF as well, where the bench's

@@ -22,7 +22,7 @@ and signoff's `rebuilt` check holds it equal to the one just built.
 | Delay and slew | 50% to 50%, and 20 to 80% divided by the slew derate, on both output edges of one transient |
 | Side states | every state is simulated and the slowest is written per table point |
 | Pin capacitance | charge over swing on each edge, 0.1 ns ramp, 1 fF load |
-| Grids | our own, geometric, every load index to 0.5 pF (mux2_4's to 2 pF) and buf_1's slew index to 10.24 ns, with extra slews and loads for the four bench drivers (see `decks/README.md`) |
+| Grids | our own, geometric, every load index to 0.5 pF (mux2_4's to 2 pF) and buf_1's slew index to 10.24 ns, with extra points where a table bends between its neighbours and for the four bench drivers (see `decks/README.md`, Grids) |
 | Workers | two unless `--jobs` says otherwise (`.ci/run` gives one fewer than the machine's cores), each in its own run folder under `build/runs/delays/` or `build/runs/constraints/`, one thread per ngspice run; the delay sessions run beside the constraint searches on at most three of the workers, and the searches' steps on the rest until they end |
 | Cache | `build/cache/`, keyed on the SHA-256 of the deck text with every `.include` and `.lib` replaced by the SHA-256 of its content |
 
@@ -191,7 +191,7 @@ Grids) and the 12-point constraint index.
 | signoff verdict | SIGNOFF PASS |
 | kit median error at tt (signoff's figure) | 5.56% (limit 10%) |
 | kit median error of the constraints at tt (signoff's figure, for the record) | 10% |
-| signoff `arcs` | 165 of 165 items within 5% or 2 ps, on and between grid points, and every setup, hold, recovery, removal and pulse width |
+| signoff `arcs` | 165 of 165 items within 5% or 2 ps: each delay and slew table at one grid point and at the middle of one grid cell that signoff picks, and every setup, hold, recovery, removal and pulse width |
 
 Every cell is written into the tt Liberty. The per-cell medians of the same
 run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
@@ -228,6 +228,52 @@ interpolated there (the index column of its `models/reference.tt.csv` holds
 our table's indices). Its library median is the figure that the `[[goal]]` in
 `signoff/arrivalcalc.toml` holds to 10%. The goal fails when the figure is
 missing, which is what a run would show if the netlists were judged as plain.
+
+## Tables between grid points
+
+Each table is read by bilinear interpolation, so the grid must be fine
+enough that the table between its points is within 5% or 2 ps of ngspice,
+as on them. signoff's `arcs` check runs each table at one grid point and at
+the middle of one grid cell of its own choice. Our own check (`acbench
+tables`) runs every table of every cell again at the `table_check` points
+of `decks/cells.json`, each check slew with each check load, with the
+characterisation's own decks, and compares the Liberty read bilinearly. It
+runs as the `[[bench]]` "tables" of signoff, with one `[[spec]]` row per
+cell on the worst ratio of the error to the larger of 5% and 2 ps, so it
+gates CI.
+
+| Cell | Check slews (ns) | Check loads (fF) |
+|---|---|---|
+| inv_6 | 0.015, 0.12, 1.15, 1.4 | 3.5, 7.5, 32, 400 |
+| buf_1 | 0.015, 0.96, 4.4, 6.9, 7.6, 9.82 | 0.75, 1.4, 6, 350 |
+| nand2_1 | 0.015, 0.24, 0.82 | 0.75, 7.5, 350 |
+| nand3_2 | 0.015, 0.12, 1.15 | 3.5, 7.5, 400 |
+| mux2_4 | 0.015, 1.3 | 3.5, 1500 |
+| clkbuf_4, dfrtp_2, dfxtp_1, ebufn_2 | 0.015, 1.3 | 3.5, 400 |
+
+The grids gained points where the middle of a grid cell missed, or came
+close (decks/README.md, Grids). In a local run of the middle of every grid
+cell of every table against the Liberty of this commit's characterisation
+(9502 table entries), the worst ratio per cell was:
+
+| Cell | Entries | Worst ratio | Where |
+|---|---|---|---|
+| inv_6 | 624 | 0.511 | cell_fall at 1.15 ns and 7.5 fF, 11.23 against 12.25 ps |
+| clkbuf_4 | 484 | 0.254 | |
+| buf_1 | 1320 | 0.502 | cell_rise at 0.96 ns and 0.75 fF, 138.57 against 142.14 ps |
+| nand2_1 | 880 | 0.553 | A to Y cell_fall at 0.24 ns and 7.5 fF, 126.48 against 130.07 ps |
+| nand3_2 | 1728 | 0.462 | |
+| mux2_4 | 2288 | 0.268 | |
+| dfrtp_2 | 726 | 0.423 | |
+| dfxtp_1 | 484 | 0.125 | |
+| ebufn_2 | 968 | 0.399 | |
+
+The design review's 1180 fresh points of its own (7984 table entries,
+Design review, G1) came to a worst ratio of 0.53 (buf_1 rising at 6.9 ns
+and 6 fF). On those points, where the ratio was above 0.3, every written
+delay was faster than ngspice and most written slews were slower, as
+linear interpolation gives on a delay that bends downward between its
+points.
 
 ## Sequential cells
 
