@@ -86,15 +86,6 @@ double positive(const json& node, const std::string& key, const std::string& lab
     return value.get<double>();
 }
 
-const CellDescription& find_described(const CellSet& cells, const std::string& name)
-{
-    for (const CellDescription& cell : cells.cells) {
-        if (cell.name == name || short_name(cell.name) == name)
-            return cell;
-    }
-    throw Error("no cell " + name + " in the cell description");
-}
-
 
 
 std::string instance_name(std::size_t net)
@@ -811,8 +802,8 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
 
     std::vector<const CellDescription*> drivers;
     for (const std::string& name : options.drivers.empty() ? bench.drivers : options.drivers)
-        drivers.push_back(&find_described(cells, name));
-    const CellDescription& receiver = find_described(cells, bench.receiver);
+        drivers.push_back(&described_cell(cells, name));
+    const CellDescription& receiver = described_cell(cells, bench.receiver);
     const liberty::Cell* receiver_cell = library.find_cell(receiver.name);
     if (!receiver_cell || !receiver_cell->find_pin("A"))
         throw Error(liberty_path + ": no receiver " + receiver.name + " with pin A");
@@ -1112,20 +1103,10 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     std::string csv_name = options.points.empty() ? "nets.csv" : "points.csv";
     write_file((corner_folder / csv_name).string(), bench_csv(rows, bench.allowance));
 
-    std::size_t hits = 0;
-    double run_now = 0.0, in_all = 0.0;
-    for (const RunResult& result : results) {
-        hits += result.cached ? 1 : 0;
-        run_now += result.cached ? 0.0 : result.cpu_seconds;
-        in_all += result.cpu_seconds;
-    }
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     std::string report = "acbench nets --corner " + options.corner + "\n\n";
-    report += "ngspice sessions: " + std::to_string(results.size()) + ", " + std::to_string(hits) +
-              " of them from the cache\n";
-    report += "ngspice CPU seconds: " + seconds_text(run_now) + " in this run, " + seconds_text(in_all) +
-              " with each cached session at the cost of the run that made it\n";
+    report += session_lines(results);
     report += "wall seconds: " + seconds_text(wall) + " on " + std::to_string(options.jobs) + " workers\n\n";
     for (const auto& [name, change] : step_changes)
         report += "step check: " + name + ", first case, against its run at 1/" +

@@ -40,6 +40,15 @@ const CellDescription* CellSet::find_cell(const std::string& cell_name) const
     return nullptr;
 }
 
+const CellDescription& described_cell(const CellSet& set, const std::string& name)
+{
+    for (const CellDescription& cell : set.cells) {
+        if (cell.name == name || short_name(cell.name) == name)
+            return cell;
+    }
+    throw Error("no cell " + name + " in the cell description");
+}
+
 namespace {
 
 const std::set<std::string> known_power_types = {"primary_power", "primary_ground", "nwell", "pwell"};
@@ -260,26 +269,20 @@ private:
         return cell;
     }
 
-    // Strictly increasing, and each strictly between two grid points. Two
-    // values at least, because ngspice composes one value into a scalar,
-    // which the delay deck cannot index.
+    // An index of its own, each point strictly between two grid points. As
+    // for every index, one value is not enough: ngspice composes it into a
+    // scalar, which the delay deck cannot index.
     std::vector<double> check_index(const json& node, const std::string& key, double scale,
                                     const std::vector<double>& grid, std::string (*text)(double))
     {
-        if (!node.is_array() || node.size() < 2)
-            fail(key + " must hold at least two values");
-        std::vector<double> values;
-        for (const json& value : node) {
-            double number = positive(value, key) * scale;
-            if (!values.empty() && !(number > values.back()))
-                fail(key + " must increase strictly");
+        std::vector<double> values = index(node, key, scale);
+        for (double number : values) {
             if (!(number > grid.front() && number < grid.back()))
                 fail(key + ": " + text(number) + " lies outside the grid");
             for (double point : grid) {
                 if (std::abs(number - point) <= 1e-9 * point)
                     fail(key + ": " + text(number) + " is a grid point");
             }
-            values.push_back(number);
         }
         return values;
     }

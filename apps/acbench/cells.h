@@ -141,4 +141,7 @@ std::vector<std::string> input_pins(const CellDescription& cell);
 // The part after the library prefix, as inv_6 of sky130_fd_sc_hd__inv_6
 std::string short_name(const std::string& name);
 
+// The cell of a full or short name; none throws
+const CellDescription& described_cell(const CellSet& set, const std::string& name);
+
 }  // namespace arrivalcalc::bench

@@ -43,17 +43,8 @@ std::vector<const CellDescription*> selected_cells(const CellSet& set, const std
         return cells;
     }
 
-    // a short name is the part after the library prefix, as inv_6
-    for (const std::string& name : names) {
-        const CellDescription* found = set.find_cell(name);
-        for (const CellDescription& cell : set.cells) {
-            if (!found && short_name(cell.name) == name)
-                found = &cell;
-        }
-        if (!found)
-            throw Error("no cell " + name + " in the cell description");
-        cells.push_back(found);
-    }
+    for (const std::string& name : names)
+        cells.push_back(&described_cell(set, name));
     return cells;
 }
 
@@ -87,20 +78,8 @@ std::string report_text(const std::string& command, const std::vector<const Cell
                         const SearchRun& constraint_run, double wall, int jobs,
                         const std::map<std::string, std::string>& left_out)
 {
-    std::size_t hits = 0;
-    double run_now = 0.0;
-    double in_all = 0.0;
-    for (const RunResult& result : results) {
-        hits += result.cached ? 1 : 0;
-        run_now += result.cached ? 0.0 : result.cpu_seconds;
-        in_all += result.cpu_seconds;
-    }
-
     std::string text = command + "\n\n";
-    text += "ngspice sessions: " + std::to_string(results.size()) + ", " + std::to_string(hits) +
-            " of them from the cache\n";
-    text += "ngspice CPU seconds: " + seconds(run_now) + " in this run, " + seconds(in_all) +
-            " with each cached session at the cost of the run that made it\n";
+    text += session_lines(results);
     text += "constraint searches: " + std::to_string(constraint_run.searches.size()) + " in " +
             std::to_string(constraint_run.steps) + " steps, " + std::to_string(constraint_run.sessions) +
             " sessions (" + std::to_string(constraint_run.cached_sessions) + " of them from the cache), " +

@@ -62,15 +62,6 @@ double crossing_share(const liberty::Thresholds& thresholds, bool rising)
     return rising ? thresholds.input_rise : 1.0 - thresholds.input_fall;
 }
 
-const CellDescription& described_cell(const CellSet& cells, const std::string& name)
-{
-    for (const CellDescription& cell : cells.cells) {
-        if (cell.name == name || short_name(cell.name) == name)
-            return cell;
-    }
-    throw Error("no cell " + name + " in the cell description");
-}
-
 // The one group of pin against the clock with this timing_type
 const liberty::TimingArc& constraint_group(const liberty::Cell& cell, const std::string& pin_name,
                                            const std::string& clock, const std::string& timing_type,
@@ -570,15 +561,6 @@ std::string report_text(const ConstraintOptions& options, const std::string& lib
                         const std::vector<Search>& searches, const std::vector<RunResult>& sessions,
                         const std::vector<std::vector<double>>& references, const SweepSettings& settings)
 {
-    std::size_t hits = 0;
-    double run_now = 0.0;
-    double in_all = 0.0;
-    for (const RunResult& result : sessions) {
-        hits += result.cached ? 1 : 0;
-        run_now += result.cached ? 0.0 : result.cpu_seconds;
-        in_all += result.cpu_seconds;
-    }
-
     std::string text = "acbench constraints --corner " + options.corner + " --cell " + setup.cell->name + "\n\n";
     text += "Liberty: " + liberty_path + "\n";
     std::string models = setup.header;
@@ -586,10 +568,7 @@ std::string report_text(const ConstraintOptions& options, const std::string& lib
     text += "models: " + models + "\n";
     for (const std::string& netlist : setup.netlists)
         text += "netlist: " + netlist + "\n";
-    text += "ngspice sessions: " + std::to_string(sessions.size()) + ", " + std::to_string(hits) +
-            " of them from the cache\n";
-    text += "ngspice CPU seconds: " + fixed(run_now, 1) + " in this run, " + fixed(in_all, 1) +
-            " with each cached session at the cost of the run that made it\n";
+    text += session_lines(sessions);
     text += "sweep: " + std::to_string(settings.count) + " trials a step, at most " +
             std::to_string(settings.step_limit) + " steps, done under " + fixed(settings.resolution * 1e12, 2) +
             " ps\n\n";

@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -194,6 +195,25 @@ RunResult run_session(const Deck& deck, Cache& cache, const std::string& folder)
     RunResult result = run_ngspice(deck, folder);
     cache.store(key, deck.name, result);
     return result;
+}
+
+std::string session_lines(const std::vector<RunResult>& results)
+{
+    std::size_t hits = 0;
+    double run_now = 0.0;
+    double in_all = 0.0;
+    for (const RunResult& result : results) {
+        hits += result.cached ? 1 : 0;
+        run_now += result.cached ? 0.0 : result.cpu_seconds;
+        in_all += result.cpu_seconds;
+    }
+    char line[200];
+    std::snprintf(line, sizeof line,
+                  "ngspice sessions: %zu, %zu of them from the cache\n"
+                  "ngspice CPU seconds: %.1f in this run, %.1f with each cached session at the cost of the run "
+                  "that made it\n",
+                  results.size(), hits, run_now, in_all);
+    return line;
 }
 
 }  // namespace arrivalcalc::bench

@@ -5,6 +5,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace arrivalcalc::bench {
 
@@ -20,5 +21,9 @@ RunResult run_ngspice(const Deck& deck, const std::string& folder);
 
 // From the cache, else run and store; a failed run throws and stores nothing
 RunResult run_session(const Deck& deck, Cache& cache, const std::string& folder);
+
+// The report lines of the sessions' count, cache hits and ngspice CPU
+// seconds, this run's and with each cached session at its first cost
+std::string session_lines(const std::vector<RunResult>& results);
 
 }  // namespace arrivalcalc::bench

@@ -67,15 +67,6 @@ std::string format(const char* pattern, double value)
     return buffer;
 }
 
-const CellDescription& described_cell(const CellSet& set, const std::string& name)
-{
-    for (const CellDescription& cell : set.cells) {
-        if (cell.name == name || short_name(cell.name) == name)
-            return cell;
-    }
-    throw Error("no cell " + name + " in the cell description");
-}
-
 // A score's index: none, or two values at least (one is a scalar to
 // ngspice), each positive and strictly increasing
 std::vector<double> score_index(const std::vector<double>& values, double scale, const std::string& option)
@@ -97,23 +88,11 @@ std::string report_text(const std::string& command, const std::string& liberty_p
                         const std::vector<std::string>& headers, const std::vector<RunResult>& results,
                         const std::vector<TableRow>& rows)
 {
-    std::size_t hits = 0;
-    double run_now = 0.0;
-    double in_all = 0.0;
-    for (const RunResult& result : results) {
-        hits += result.cached ? 1 : 0;
-        run_now += result.cached ? 0.0 : result.cpu_seconds;
-        in_all += result.cpu_seconds;
-    }
-
     std::string text = command + "\n\n";
     text += "Liberty: " + liberty_path + "\n";
     for (const std::string& header : headers)
         text += header + "\n";
-    text += "ngspice sessions: " + std::to_string(results.size()) + ", " + std::to_string(hits) +
-            " of them from the cache\n";
-    text += "ngspice CPU seconds: " + format("%.1f", run_now) + " in this run, " + format("%.1f", in_all) +
-            " with each cached session at the cost of the run that made it\n";
+    text += session_lines(results);
     text += "bound: the larger of 5% of ngspice and 2 ps\n\n";
 
     char line[320];
