@@ -26,6 +26,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <numeric>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -949,12 +950,28 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
         }
     }
 
-    // ngspice
+    // ngspice, the longest sessions first: a step check costs about as many
+    // cases as its divisor, and a deck one per case
     Cache cache(options.cache);
     std::vector<Deck> every_deck = decks;
-    for (const auto& [index, deck] : step_checks)
+    std::vector<double> weights;
+    for (const DeckPlan& plan : plans)
+        weights.push_back(static_cast<double>(plan.cases.size()));
+    for (const auto& [index, deck] : step_checks) {
         every_deck.push_back(deck);
-    std::vector<RunResult> results = run_pool(every_deck, cache, options.jobs, options.runs, progress);
+        weights.push_back(bench.step_check_divisor);
+    }
+    std::vector<std::size_t> order(every_deck.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(),
+                     [&](std::size_t first, std::size_t second) { return weights[first] > weights[second]; });
+    std::vector<Deck> queue;
+    for (std::size_t index : order)
+        queue.push_back(every_deck[index]);
+    std::vector<RunResult> ran = run_pool(queue, cache, options.jobs, options.runs, progress);
+    std::vector<RunResult> results(every_deck.size());
+    for (std::size_t k = 0; k < order.size(); ++k)
+        results[order[k]] = ran[k];
 
     // step checks
     std::vector<std::pair<std::string, double>> step_changes;

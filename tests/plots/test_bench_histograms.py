@@ -6,6 +6,7 @@ import re
 import subprocess
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 SCRIPT = os.path.join(ROOT, "plots", "bench_histograms.py")
@@ -22,6 +23,13 @@ def run(csv_path, output):
         capture_output=True, text=True)
 
 
+# The script takes seconds to start and draw, so the runs of one test go
+# side by side
+def run_all(jobs):
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
 def listed_misses(text):
     lines = text.splitlines()
     start = next(index for index, line in enumerate(lines) if line.startswith("driver "))
@@ -34,10 +42,10 @@ class GoodBench(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        cls.runs = {}
-        for name in ("good.csv", "good_reversed.csv"):
-            output = os.path.join(cls.folder.name, name)
-            cls.runs[name] = (output, run(os.path.join(CASES, name), output))
+        names = ("good.csv", "good_reversed.csv")
+        outputs = [os.path.join(cls.folder.name, name) for name in names]
+        results = run_all([(os.path.join(CASES, name), output) for name, output in zip(names, outputs)])
+        cls.runs = {name: (output, result) for name, output, result in zip(names, outputs, results)}
 
     @classmethod
     def tearDownClass(cls):
@@ -122,17 +130,23 @@ class GoodBench(unittest.TestCase):
 class NoMisses(unittest.TestCase):
     def test_says_so(self):
         # the same rows, the second with its unseen rows in the review set
-        for name in ("no_misses.csv", "review_set.csv"):
-            with self.subTest(csv=name), tempfile.TemporaryDirectory() as folder:
-                result = run(os.path.join(CASES, name), folder)
-                self.assertEqual(result.returncode, 0, result.stderr)
-                self.assertIn("No misses", result.stdout)
-                self.assertIn("1 arcs", result.stdout)
-                with open(os.path.join(folder, "misses.txt")) as handle:
-                    self.assertEqual(handle.read(), result.stdout)
-                self.assertTrue(os.path.isfile(os.path.join(folder, "errors_mux2_4.png")))
-                self.assertTrue(os.path.isfile(os.path.join(folder, "slew_mux2_4.png")))
-                self.assertTrue(os.path.isfile(os.path.join(folder, "worst_ratio.png")))
+        names = ("no_misses.csv", "review_set.csv")
+        with tempfile.TemporaryDirectory() as top:
+            folders = [os.path.join(top, name) for name in names]
+            results = run_all([(os.path.join(CASES, name), folder) for name, folder in zip(names, folders)])
+            for name, folder, result in zip(names, folders, results):
+                self.check_says_so(name, folder, result)
+
+    def check_says_so(self, name, folder, result):
+        with self.subTest(csv=name):
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("No misses", result.stdout)
+            self.assertIn("1 arcs", result.stdout)
+            with open(os.path.join(folder, "misses.txt")) as handle:
+                self.assertEqual(handle.read(), result.stdout)
+            self.assertTrue(os.path.isfile(os.path.join(folder, "errors_mux2_4.png")))
+            self.assertTrue(os.path.isfile(os.path.join(folder, "slew_mux2_4.png")))
+            self.assertTrue(os.path.isfile(os.path.join(folder, "worst_ratio.png")))
 
 
 class Refusals(unittest.TestCase):
@@ -161,25 +175,27 @@ class Refusals(unittest.TestCase):
         ("empty.csv", 1, "no header"),
     ]
 
-    def refused(self, path):
+    def refused(self, paths):
         with tempfile.TemporaryDirectory() as folder:
-            output = os.path.join(folder, "out")
-            result = run(path, output)
-            self.assertNotEqual(result.returncode, 0)
-            self.assertEqual(result.stdout, "")
-            self.assertFalse(os.path.exists(output))
-            return result.stderr
+            outputs = [os.path.join(folder, f"out{number}") for number in range(len(paths))]
+            results = run_all(list(zip(paths, outputs)))
+            for path, output, result in zip(paths, outputs, results):
+                with self.subTest(csv=path):
+                    self.assertNotEqual(result.returncode, 0)
+                    self.assertEqual(result.stdout, "")
+                    self.assertFalse(os.path.exists(output))
+            return [result.stderr for result in results]
 
     def test_garbled(self):
-        for name, line, message in self.CASES:
+        paths = [os.path.join(CASES, "bad", name) for name, _, _ in self.CASES]
+        for path, (name, line, message), stderr in zip(paths, self.CASES, self.refused(paths)):
             with self.subTest(csv=name):
-                path = os.path.join(CASES, "bad", name)
-                self.assertIn(f"{path}:{line}: {message}", self.refused(path))
+                self.assertIn(f"{path}:{line}: {message}", stderr)
 
     def test_missing_file(self):
         path = os.path.join(CASES, "bad", "absent.csv")
         self.assertFalse(os.path.exists(path))
-        self.assertIn(f"{path}: no such file", self.refused(path))
+        self.assertIn(f"{path}: no such file", self.refused([path])[0])
 
 
 if __name__ == "__main__":

@@ -324,6 +324,12 @@ measured.
 | cold `.ci/run` on a clean clone of 38d23af, eight cores, the delay sessions on three workers beside the searches, the bench on six | 3228 s (characterisation 1791.0 and 8647.8 CPU s, 2164.2 s wall on seven workers; signoff's spec rows 612 s, the bench 610.6 s wall, its faults 228 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
+The bench queues its sessions longest first, so that no long one starts
+last: the decks by their count of cases (mux2_4's six, nand3_2's three), with
+each step check counted as four, the divisor of its step. On the session
+times of the `.ci/run` of f183b80 this order would end the bench's six
+workers after 552 s where the order of the drivers took 611 s.
+
 ## Run time beside OpenSTA
 
 `tools/benchmark-sta` times `arrivalcalc` and OpenSTA's `dmp_ceff_elmore`
