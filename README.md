@@ -104,9 +104,9 @@ cell for pin capacitance, and the flip-flops' constraint searches in
 lockstep, on two workers unless `--jobs` says otherwise (`.ci/run` gives it
 one fewer than the machine's cores). It caches each result under
 `build/cache/` and writes `build/lib/tt/arrivalcalc_tt.lib` with a short
-report beside it. From a cold cache that is 28 sessions and 1720.2 ngspice
-CPU seconds, and 190 search sessions and 9483.3 CPU seconds, 2315.0 s on
-seven workers (`.ci/run` on a clean clone of commit 25c7afe, eight cores).
+report beside it. From a cold cache that is 28 sessions and 1114.6 ngspice
+CPU seconds, and 142 search sessions and 5253.7 CPU seconds, 1300.3 s on
+seven workers (`.ci/run` on a clean clone of commit 2fe320d, eight cores).
 
 ## Sign-off
 
@@ -114,8 +114,9 @@ The project needs `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/arrivalcalc.toml` reads our Liberty in OpenSTA and Yosys,
 simulates its arcs again in ngspice on the very netlists we characterised,
 compares it with the kit's tables, checks that the committed Liberty equals the
-one just built, runs the reference bench against its twelve `[[spec]]` rows,
-and plants our faults, each of which must fail its bench row. Only a last line of `SIGNOFF PASS` is
+one just built, runs the reference bench and our own checks of the tables and
+the constraints against their `[[spec]]` rows, and plants our faults, each of
+which must fail its bench row. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`.
 

@@ -322,13 +322,18 @@ measured.
 | cold `.ci/run` on a clean clone of 77c6796, eight cores, the sanitizer step beside the characterisation | 3222 s (characterisation 1250.4 and 2118.3 CPU s, 1779.4 s wall; signoff's spec rows 1012 s with the bench's 1943.0 CPU s and 1011.8 s wall, its faults 208 s) |
 | cold `.ci/run` on a clean clone of 25c7afe, eight cores, the 12-point constraint index, the bench on four workers | 3328 s (characterisation 1720.2 and 9483.3 CPU s, 2315.0 s wall on seven workers; signoff's spec rows 569 s, its faults 219 s) |
 | cold `.ci/run` on a clean clone of 38d23af, eight cores, the delay sessions on three workers beside the searches, the bench on six | 3228 s (characterisation 1791.0 and 8647.8 CPU s, 2164.2 s wall on seven workers; signoff's spec rows 612 s, the bench 610.6 s wall, its faults 228 s) |
+| cold `.ci/run` on a clean clone of f183b80, eight cores, the table check beside the bench | 3534 s (characterisation 1873.7 and 9460.6 CPU s, 2374.5 s wall on seven workers; signoff's spec rows 637 s, its faults 276 s) |
+| cold `.ci/run` on a clean clone of 2fe320d, eight cores, the bench's longest sessions first | 1712 s (characterisation 1114.6 and 5253.7 CPU s, 1300.3 s wall on seven workers; signoff's spec rows 179 s, the bench 835.0 CPU s and 177.7 s wall, the table check 36.9 CPU s, its faults 106 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
 The bench queues its sessions longest first, so that no long one starts
 last: the decks by their count of cases (mux2_4's six, nand3_2's three), with
 each step check counted as four, the divisor of its step. On the session
 times of the `.ci/run` of f183b80 this order would end the bench's six
-workers after 552 s where the order of the drivers took 611 s.
+workers after 552 s where the order of the drivers took 611 s. The `.ci/run` of 2fe320d, in this order, took 0.59 times the
+ngspice CPU seconds of f183b80's for the same characterisation decks
+(1114.6 against 1873.7), so the two runs' times differ by the machine as
+well.
 
 ## Run time beside OpenSTA
 

@@ -177,20 +177,19 @@ in the extraction.
 
 ## Results at tt
 
-The figures come from `.ci/run` on a clean clone of commit 25c7afe with CI
+The figures come from `.ci/run` on a clean clone of commit 2fe320d with CI
 set, an empty HOME and a cold cache, on this machine's eight cores, with the
-denser grids of the four combinational bench drivers (decks/README.md,
-Grids) and the 12-point constraint index.
+grids of decks/README.md (Grids) and the 12-point constraint index.
 
 | Figure | Value |
 |---|---|
-| ngspice sessions | 28 (14 combinational delay, 2 flip-flop, 1 enable, 11 pin capacitance) and 190 of the constraint searches (24 steps) |
-| ngspice CPU seconds | 1720.2, and 9483.3 for the 12140 constraint trials of 1548 searches |
-| characterisation wall time | 2315.0 s on seven workers, the delay sessions beside the searches on one queue |
-| whole `.ci/run` | 3328 s, unit tests, their sanitizer build and signoff included |
+| ngspice sessions | 28 (14 combinational delay, 2 flip-flop, 1 enable, 11 pin capacitance) and 142 of the constraint searches (24 steps) |
+| ngspice CPU seconds | 1114.6, and 5253.7 for the 12140 constraint trials of 1548 searches |
+| characterisation wall time | 1300.3 s on seven workers, the delay sessions beside the searches on one queue |
+| whole `.ci/run` | 1712 s, unit tests, their sanitizer build and signoff included |
 | signoff verdict | SIGNOFF PASS |
-| kit median error at tt (signoff's figure) | 5.56% (limit 10%) |
-| kit median error of the constraints at tt (signoff's figure, for the record) | 10% |
+| kit median error at tt (signoff's figure) | 5.59% (limit 10%) |
+| kit median error of the constraints at tt (signoff's figure, for the record) | 9.8% |
 | signoff `arcs` | 165 of 165 items within 5% or 2 ps: each delay and slew table at one grid point and at the middle of one grid cell that signoff picks, and every setup, hold, recovery, removal and pulse width |
 
 Every cell is written into the tt Liberty. The per-cell medians of the same
@@ -198,11 +197,11 @@ run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
 
 | Cell | Signed median | Absolute median |
 |---|---|---|
-| inv_6 | −2.4% | 4.8% |
+| inv_6 | −1.4% | 4.3% |
 | clkbuf_4 | −3.5% | 5.8% |
-| buf_1 | +10.5% | 10.5% |
-| nand2_1 | +9.7% | 9.7% |
-| nand3_2 | +3.0% | 5.4% |
+| buf_1 | +10.6% | 10.6% |
+| nand2_1 | +8.9% | 9.0% |
+| nand3_2 | +2.9% | 5.3% |
 | mux2_4 | +1.5% | 5.0% |
 | dfrtp_2 | +2.3% | 6.4% |
 | dfxtp_1 | +5.4% | 8.8% |
@@ -210,9 +209,10 @@ run, from `tools/kit_medians.tcl` on its `models/reference.tt.csv`:
 
 The bound is on the library median, one figure for the corner, and per-cell
 medians are printed for the record. buf_1's tables are slower than the kit's
-at 343 of its 384 compared points, and those from the kit's plain netlist at
-99 (comparison run above), so its extracted capacitance turns it from faster
-than the kit into slower, by about the same median distance.
+at 394 of its 448 compared points in this run, and those from the kit's
+plain netlist at 99 of 384 on buf_1's grid of then (comparison run above),
+so its extracted capacitance turns it from faster than the kit into slower,
+by about the same median distance.
 
 ext2spice writes a cell's capacitors in another order on each run, and
 ngspice's roundoff follows the element order, so two extractions used to give
@@ -242,31 +242,41 @@ runs as the `[[bench]]` "tables" of signoff, with one `[[spec]]` row per
 cell on the worst ratio of the error to the larger of 5% and 2 ps, so it
 gates CI.
 
-| Cell | Check slews (ns) | Check loads (fF) |
-|---|---|---|
-| inv_6 | 0.015, 0.12, 1.15, 1.4 | 3.5, 7.5, 32, 400 |
-| buf_1 | 0.015, 0.96, 4.4, 6.9, 7.6, 9.82 | 0.75, 1.4, 6, 350 |
-| nand2_1 | 0.015, 0.24, 0.82 | 0.75, 7.5, 350 |
-| nand3_2 | 0.015, 0.12, 1.15 | 3.5, 7.5, 400 |
-| mux2_4 | 0.015, 1.3 | 3.5, 1500 |
-| clkbuf_4, dfrtp_2, dfxtp_1, ebufn_2 | 0.015, 1.3 | 3.5, 400 |
+The check's worst ratio per cell in the CI run of commit 2fe320d (18
+sessions, 36.9 ngspice CPU seconds):
+
+| Cell | Check slews (ns) | Check loads (fF) | Worst ratio | Where |
+|---|---|---|---|---|
+| inv_6 | 0.015, 0.12, 1.15, 1.4 | 3.5, 7.5, 32, 400 | 0.511 | cell_fall at 1.15 ns and 7.5 fF, 11.23 against 12.25 ps |
+| clkbuf_4 | 0.015, 1.3 | 3.5, 400 | 0.224 | cell_rise at 1.3 ns and 3.5 fF |
+| buf_1 | 0.015, 0.96, 4.4, 6.9, 7.6, 9.82 | 0.75, 1.4, 6, 350 | 0.502 | cell_rise at 0.96 ns and 0.75 fF, 138.57 against 142.14 ps |
+| nand2_1 | 0.015, 0.24, 0.82 | 0.75, 7.5, 350 | 0.553 | A to Y cell_fall at 0.24 ns and 7.5 fF, 126.48 against 130.07 ps |
+| nand3_2 | 0.015, 0.12, 1.15 | 3.5, 7.5, 400 | 0.446 | A to Y rise_transition at 0.12 ns and 7.5 fF |
+| mux2_4 | 0.015, 1.3 | 3.5, 1500 | 0.217 | A1 to X cell_rise at 1.3 ns and 3.5 fF |
+| dfrtp_2 | 0.015, 1.3 | 3.5, 400 | 0.226 | RESET_B to Q fall_transition at 1.3 ns and 3.5 fF |
+| dfxtp_1 | 0.015, 1.3 | 3.5, 400 | 0.125 | CLK to Q cell_fall at 1.3 ns and 3.5 fF |
+| ebufn_2 | 0.015, 1.3 | 3.5, 400 | 0.330 | TE_B to Z cell_rise at 1.3 ns and 3.5 fF |
 
 The grids gained points where the middle of a grid cell missed, or came
 close (decks/README.md, Grids). In a local run of the middle of every grid
-cell of every table against the Liberty of this commit's characterisation
-(9502 table entries), the worst ratio per cell was:
+cell of every table against the Liberty of commit b3cd0a4, which the CI
+run of commit 2fe320d rebuilt byte for byte (9502 table entries), the worst ratio per
+cell was:
 
-| Cell | Entries | Worst ratio | Where |
-|---|---|---|---|
-| inv_6 | 624 | 0.511 | cell_fall at 1.15 ns and 7.5 fF, 11.23 against 12.25 ps |
-| clkbuf_4 | 484 | 0.254 | |
-| buf_1 | 1320 | 0.502 | cell_rise at 0.96 ns and 0.75 fF, 138.57 against 142.14 ps |
-| nand2_1 | 880 | 0.553 | A to Y cell_fall at 0.24 ns and 7.5 fF, 126.48 against 130.07 ps |
-| nand3_2 | 1728 | 0.462 | |
-| mux2_4 | 2288 | 0.268 | |
-| dfrtp_2 | 726 | 0.423 | |
-| dfxtp_1 | 484 | 0.125 | |
-| ebufn_2 | 968 | 0.399 | |
+| Cell | Entries | Worst ratio |
+|---|---|---|
+| inv_6 | 624 | 0.511 |
+| clkbuf_4 | 484 | 0.254 |
+| buf_1 | 1320 | 0.502 |
+| nand2_1 | 880 | 0.553 |
+| nand3_2 | 1728 | 0.462 |
+| mux2_4 | 2288 | 0.268 |
+| dfrtp_2 | 726 | 0.423 |
+| dfxtp_1 | 484 | 0.125 |
+| ebufn_2 | 968 | 0.399 |
+
+The worst middles of inv_6, buf_1 and nand2_1 are among the check points
+above.
 
 The design review's 1180 fresh points of its own (7984 table entries,
 Design review, G1) came to a worst ratio of 0.53 (buf_1 rising at 6.9 ns
