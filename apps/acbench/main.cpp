@@ -13,6 +13,21 @@
 
 using namespace arrivalcalc::bench;
 
+namespace {
+
+// Models, netlists and Liberty of a command that simulates cells
+template <typename Options>
+void add_cell_inputs(CLI::App* command, Options& options)
+{
+    command->add_option("--header", options.header, "SPICE header with the models and conditions");
+    command->add_option("--netlist", options.netlists, "netlist file defining some of the cells");
+    command->add_option("--netlists", options.netlist_folder, "folder of CELL.spice netlists for the others")
+        ->capture_default_str();
+    command->add_option("--liberty", options.liberty, "Liberty (default: build/lib/CORNER/arrivalcalc_CORNER.lib)");
+}
+
+}  // namespace
+
 int main(int argc, char** argv)
 {
     CLI::App app{"acbench: characterises cells into Liberty from ngspice runs"};
@@ -57,11 +72,7 @@ int main(int argc, char** argv)
     nets_command->add_option("--points", nets.points, "file of 'length_um fanout layer [slew_ns] [layout]' lines, run as a score");
     nets_command->add_option("--drivers", nets.drivers, "driver cells (default: those of decks/bench.json)")
         ->delimiter(',');
-    nets_command->add_option("--header", nets.header, "SPICE header with the models and conditions");
-    nets_command->add_option("--netlist", nets.netlists, "netlist file defining some of the cells");
-    nets_command->add_option("--netlists", nets.netlist_folder, "folder of CELL.spice netlists for the others")
-        ->capture_default_str();
-    nets_command->add_option("--liberty", nets.liberty, "Liberty (default: build/lib/CORNER/arrivalcalc_CORNER.lib)");
+    add_cell_inputs(nets_command, nets);
     nets_command->add_option("--claimed", nets.claimed, "claimed arcs")->capture_default_str();
     nets_command->add_option("--pending", nets.pending, "list of open items")->capture_default_str();
     nets_command->add_option("--output", nets.output, "folder of the CORNER/ result folders")->capture_default_str();
@@ -104,11 +115,7 @@ int main(int argc, char** argv)
     tables_command->add_option("--corner", tables.corner, "corner in decks/kit.json")->required();
     tables_command->add_option("--cells", tables.cells, "cells, full or short names (default: every cell)")
         ->delimiter(',');
-    tables_command->add_option("--header", tables.header, "SPICE header with the models and conditions");
-    tables_command->add_option("--netlist", tables.netlists, "netlist file defining some of the cells");
-    tables_command->add_option("--netlists", tables.netlist_folder, "folder of CELL.spice netlists for the others")
-        ->capture_default_str();
-    tables_command->add_option("--liberty", tables.liberty, "Liberty (default: build/lib/CORNER/arrivalcalc_CORNER.lib)");
+    add_cell_inputs(tables_command, tables);
     tables_command->add_option("--slews", tables.slews, "input slews, ns, with --loads in place of the check points: a score")
         ->delimiter(',');
     tables_command->add_option("--loads", tables.loads, "loads, pF, with --slews")->delimiter(',');

@@ -24,33 +24,12 @@ namespace {
 
 const char* const table_names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
-const std::optional<liberty::Table>& written_table(const liberty::TimingArc& group, int kind)
-{
-    switch (kind) {
-    case 0:
-        return group.cell_rise;
-    case 1:
-        return group.cell_fall;
-    case 2:
-        return group.rise_transition;
-    default:
-        return group.fall_transition;
-    }
-}
-
-const Table& simulated_table(const ArcTables& tables, int kind)
-{
-    switch (kind) {
-    case 0:
-        return tables.cell_rise;
-    case 1:
-        return tables.cell_fall;
-    case 2:
-        return tables.rise_transition;
-    default:
-        return tables.fall_transition;
-    }
-}
+// Same order as table_names
+const std::optional<liberty::Table> liberty::TimingArc::* const written_tables[] = {
+    &liberty::TimingArc::cell_rise, &liberty::TimingArc::cell_fall, &liberty::TimingArc::rise_transition,
+    &liberty::TimingArc::fall_transition};
+const Table ArcTables::* const simulated_tables[] = {&ArcTables::cell_rise, &ArcTables::cell_fall,
+                                                     &ArcTables::rise_transition, &ArcTables::fall_transition};
 
 std::string arc_label(const Arc& arc)
 {
@@ -139,8 +118,8 @@ std::vector<TableRow> compare_arc(const liberty::TimingArc& group, const ArcTabl
 {
     std::vector<TableRow> rows;
     for (int kind = 0; kind < 4; ++kind) {
-        const std::optional<liberty::Table>& written = written_table(group, kind);
-        const Table& values = simulated_table(simulated, kind);
+        const std::optional<liberty::Table>& written = group.*written_tables[kind];
+        const Table& values = simulated.*simulated_tables[kind];
         if (!written && values.empty())
             continue;
         std::string label = cell + " " + arc + " " + table_names[kind];

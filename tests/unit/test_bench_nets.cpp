@@ -29,6 +29,7 @@
 
 using namespace arrivalcalc;
 using namespace arrivalcalc::bench;
+using arrivalcalc::testing::contains;
 using arrivalcalc::testing::error_of;
 using arrivalcalc::testing::slew_load_table;
 using arrivalcalc::testing::source_path;
@@ -37,11 +38,6 @@ using nlohmann::json;
 namespace {
 
 constexpr double ps = 1e-12;
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 std::string flow_home()
 {

@@ -16,6 +16,7 @@
 
 using namespace arrivalcalc;
 using namespace arrivalcalc::bench;
+using arrivalcalc::testing::contains;
 using arrivalcalc::testing::error_of;
 using arrivalcalc::testing::source_path;
 
@@ -27,11 +28,6 @@ constexpr double ps = 1e-12;
 // off the 0.01, 0.2, 0.6, 1.5 ns grid in both axes, the second in the last
 // interval
 const std::vector<SlewPair> pairs = {{0.1 * ns, 0.4 * ns}, {1.1 * ns, 0.9 * ns}};
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // CLK down the rows, D across, every corner of every cell different
 liberty::Table grid_table(bool related_first)
@@ -104,13 +100,13 @@ TEST(ConstraintCheck, WorstOfTwoInBothOrders)
         rows.push_back(large_first ? large : small);
         rows.push_back(large_first ? small : large);
         std::string figures = check_figures(rows, false);
-        EXPECT_TRUE(has(figures, "setup_rise_error_pct = -12.000\n")) << figures;
-        EXPECT_TRUE(has(figures, "setup_rise_error_ps = -6.000\n")) << figures;
-        EXPECT_TRUE(has(figures, "hold_fall_error_ps = 0.000\n")) << figures;
-        EXPECT_TRUE(has(figures, "setup_hold_ratio = 2.4000\n")) << figures;
+        EXPECT_TRUE(contains(figures, "setup_rise_error_pct = -12.000\n")) << figures;
+        EXPECT_TRUE(contains(figures, "setup_rise_error_ps = -6.000\n")) << figures;
+        EXPECT_TRUE(contains(figures, "hold_fall_error_ps = 0.000\n")) << figures;
+        EXPECT_TRUE(contains(figures, "setup_hold_ratio = 2.4000\n")) << figures;
     }
 
-    EXPECT_TRUE(has(error_of([&] { check_figures({small, large}, false); }), "no setup fall rows"));
+    EXPECT_TRUE(contains(error_of([&] { check_figures({small, large}, false); }), "no setup fall rows"));
 }
 
 // Recovery and removal go into their own ratio, never into setup and hold's
@@ -127,16 +123,16 @@ TEST(ConstraintCheck, RecoveryAndRemovalRatioApart)
         rows.push_back(recovery_first ? recovery : removal);
         rows.push_back(recovery_first ? removal : recovery);
         std::string figures = check_figures(rows, true);
-        EXPECT_TRUE(has(figures, "setup_hold_ratio = 0.2000\n")) << figures;
-        EXPECT_TRUE(has(figures, "recovery_removal_ratio = 5.0000\n")) << figures;
-        EXPECT_TRUE(has(figures, "recovery_rise_error_ps = 10.000\n")) << figures;
-        EXPECT_TRUE(has(figures, "removal_rise_error_pct = -1.639\n")) << figures;
+        EXPECT_TRUE(contains(figures, "setup_hold_ratio = 0.2000\n")) << figures;
+        EXPECT_TRUE(contains(figures, "recovery_removal_ratio = 5.0000\n")) << figures;
+        EXPECT_TRUE(contains(figures, "recovery_rise_error_ps = 10.000\n")) << figures;
+        EXPECT_TRUE(contains(figures, "removal_rise_error_pct = -1.639\n")) << figures;
     }
 
     std::vector<CheckRow> without_removal = setup_hold;
     without_removal.push_back(recovery);
-    EXPECT_TRUE(has(error_of([&] { check_figures(without_removal, true); }), "no removal rise rows"));
-    EXPECT_TRUE(has(error_of([&] { check_figures(without_removal, false); }), "no figure to go into"));
+    EXPECT_TRUE(contains(error_of([&] { check_figures(without_removal, true); }), "no removal rise rows"));
+    EXPECT_TRUE(contains(error_of([&] { check_figures(without_removal, false); }), "no figure to go into"));
 }
 
 TEST(ConstraintCheck, SweepConvergesOnTheBoundary)
@@ -168,7 +164,7 @@ TEST(ConstraintCheck, SweepStopsAtItsStepLimitWithoutAValue)
     }
     EXPECT_FALSE(search.open());
     EXPECT_FALSE(search.value());
-    EXPECT_TRUE(has(search.failure(), "after 2 steps")) << search.failure();
+    EXPECT_TRUE(contains(search.failure(), "after 2 steps")) << search.failure();
     EXPECT_FALSE(error_of([&] { search.record({true}); }).empty());
 }
 
@@ -180,7 +176,7 @@ TEST(ConstraintCheck, SweepWithoutAFailThenPassFails)
         search.record(outcomes(search.offsets(), boundary));
         EXPECT_FALSE(search.open());
         EXPECT_FALSE(search.value());
-        EXPECT_TRUE(has(search.failure(), "no fail followed by a pass")) << search.failure();
+        EXPECT_TRUE(contains(search.failure(), "no fail followed by a pass")) << search.failure();
     }
 
     // passes below, fails above
@@ -223,15 +219,15 @@ TEST(ConstraintCheck, GarbledOrMissingMeasureFails)
 
     std::map<std::string, double> missing = values;
     missing.erase("delay_3");
-    EXPECT_TRUE(has(error_of([&] { read_trial(missing, 3, "deck"); }), "no result delay_3"));
+    EXPECT_TRUE(contains(error_of([&] { read_trial(missing, 3, "deck"); }), "no result delay_3"));
 
     std::map<std::string, double> half = values;
     half["crossed_3"] = 0.5;
-    EXPECT_TRUE(has(error_of([&] { read_trial(half, 3, "deck"); }), "not 0 or 1"));
+    EXPECT_TRUE(contains(error_of([&] { read_trial(half, 3, "deck"); }), "not 0 or 1"));
 
     std::map<std::string, double> infinite = values;
     infinite["q_end_3"] = std::numeric_limits<double>::infinity();
-    EXPECT_TRUE(has(error_of([&] { read_trial(infinite, 3, "deck"); }), "not a finite number"));
+    EXPECT_TRUE(contains(error_of([&] { read_trial(infinite, 3, "deck"); }), "not a finite number"));
 
     // ngspice output that lacks a result, or prints one as text
     Deck deck;
@@ -239,9 +235,9 @@ TEST(ConstraintCheck, GarbledOrMissingMeasureFails)
     deck.expected = {"q_start_0", "q_end_0", "crossed_0", "delay_0"};
     std::string complete = "q_start_0 = 1.0e-03\nq_end_0 = 1.79\ncrossed_0 = 1\ndelay_0 = 3.5e-10\n";
     EXPECT_EQ(parse_results(complete, deck).size(), 4u);
-    EXPECT_TRUE(has(error_of([&] { parse_results("q_start_0 = 1.0e-03\nq_end_0 = 1.79\ncrossed_0 = 1\n", deck); }),
+    EXPECT_TRUE(contains(error_of([&] { parse_results("q_start_0 = 1.0e-03\nq_end_0 = 1.79\ncrossed_0 = 1\n", deck); }),
                     "delay_0"));
-    EXPECT_TRUE(has(error_of([&] { parse_results(complete + "delay_0 = nan\n", deck); }), "delay_0"));
+    EXPECT_TRUE(contains(error_of([&] { parse_results(complete + "delay_0 = nan\n", deck); }), "delay_0"));
     EXPECT_FALSE(error_of([&] {
                      parse_results("Error: measure  q_cross_0  when(WHEN) : out of interval\n" + complete, deck);
                  }).empty());
@@ -270,7 +266,7 @@ TEST(ConstraintCheck, TrialJudgedByDegradeAndRail)
     EXPECT_FALSE(trial_passes(falling, true, 300 * ps, 0.1, vdd));
 
     EXPECT_EQ(error_of([&] { check_start(falling, false, vdd, "trial 1"); }), "");
-    EXPECT_TRUE(has(error_of([&] { check_start(falling, true, vdd, "trial 1"); }), "known state"));
+    EXPECT_TRUE(contains(error_of([&] { check_start(falling, true, vdd, "trial 1"); }), "known state"));
 }
 
 // Removal passes while Q stays within 0.18 V of ground, peak and end alike
@@ -300,18 +296,18 @@ TEST(ConstraintCheck, BilinearOffTheGridInBothAxes)
     }
 
     liberty::Table table = grid_table(true);
-    EXPECT_TRUE(has(error_of([&] { written_constraint(table, {1.6 * ns, 0.4 * ns}, "t"); }), "outside"));
-    EXPECT_TRUE(has(error_of([&] { written_constraint(table, {0.1 * ns, 0.005 * ns}, "t"); }), "outside"));
+    EXPECT_TRUE(contains(error_of([&] { written_constraint(table, {1.6 * ns, 0.4 * ns}, "t"); }), "outside"));
+    EXPECT_TRUE(contains(error_of([&] { written_constraint(table, {0.1 * ns, 0.005 * ns}, "t"); }), "outside"));
 
     liberty::Table delay = table;
     delay.variables = {"input_net_transition", "total_output_net_capacitance"};
-    EXPECT_TRUE(has(error_of([&] { written_constraint(delay, pairs[0], "t"); }), "not related_pin_transition"));
+    EXPECT_TRUE(contains(error_of([&] { written_constraint(delay, pairs[0], "t"); }), "not related_pin_transition"));
 
     liberty::Table pulse;
     pulse.variables = {"related_pin_transition"};
     pulse.index_1 = {0.01 * ns, 1.5 * ns};
     pulse.values = {{0.2 * ns}, {0.4 * ns}};
-    EXPECT_TRUE(has(error_of([&] { written_constraint(pulse, pairs[0], "t"); }), "not two-dimensional"));
+    EXPECT_TRUE(contains(error_of([&] { written_constraint(pulse, pairs[0], "t"); }), "not two-dimensional"));
 }
 
 // The first pwl point at or after from, by time
@@ -412,12 +408,12 @@ TEST(ConstraintCheck, ClearTrialsPlaceTheOffset)
 
     // past the bracket, and a cell without a clear
     auto [low, high] = first_bracket(setup.slews[0], setup.thresholds);
-    EXPECT_TRUE(has(error_of([&] { trial_waves({CheckKind::recovery, true, 0, high + 1 * ps, low, high}, setup); }),
+    EXPECT_TRUE(contains(error_of([&] { trial_waves({CheckKind::recovery, true, 0, high + 1 * ps, low, high}, setup); }),
                     "beyond its bracket"));
-    EXPECT_TRUE(has(error_of([&] { trial_waves({CheckKind::removal, true, 0, low - 1 * ps, low, high}, setup); }),
+    EXPECT_TRUE(contains(error_of([&] { trial_waves({CheckKind::removal, true, 0, low - 1 * ps, low, high}, setup); }),
                     "beyond its bracket"));
     setup.clear_pin.clear();
-    EXPECT_TRUE(has(error_of([&] { trial_waves({CheckKind::recovery, true, 0, 0.0, low, high}, setup); }),
+    EXPECT_TRUE(contains(error_of([&] { trial_waves({CheckKind::recovery, true, 0, 0.0, low, high}, setup); }),
                     "without a clear pin"));
 }
 
@@ -455,9 +451,9 @@ TEST(ConstraintCheck, DeckNamesFiveResultsPerTrial)
     }
     EXPECT_EQ(transients, 3);
     EXPECT_EQ(alters, 6);
-    EXPECT_TRUE(has(deck.text, "xcell CLK D VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfxtp_1"));
-    EXPECT_FALSE(has(deck.text, "v_reset_b"));
-    EXPECT_FALSE(has(deck.text, "{{"));
+    EXPECT_TRUE(contains(deck.text, "xcell CLK D VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfxtp_1"));
+    EXPECT_FALSE(contains(deck.text, "v_reset_b"));
+    EXPECT_FALSE(contains(deck.text, "{{"));
 
     // a cell with a clear sets it in every trial
     setup.cell = cells.find_cell("sky130_fd_sc_hd__dfrtp_2");
@@ -470,7 +466,7 @@ TEST(ConstraintCheck, DeckNamesFiveResultsPerTrial)
     for (std::string line; std::getline(clear_lines, line);)
         clear_alters += line.rfind("alter @v_reset_b[pwl]", 0) == 0;
     EXPECT_EQ(clear_alters, 2);
-    EXPECT_TRUE(has(clear_deck.text, "removal, RESET_B rising"));
+    EXPECT_TRUE(contains(clear_deck.text, "removal, RESET_B rising"));
 }
 
 namespace {
@@ -547,24 +543,24 @@ std::string check_with(const std::string& liberty_text, const std::string& cell 
 TEST(ConstraintCheck, LibraryWithoutTheGroupFails)
 {
     std::string message = check_with(flop_liberty(group("hold_rising", true)));
-    EXPECT_TRUE(has(message, "partial.lib:14: cell sky130_fd_sc_hd__dfxtp_1 has no setup_rising group of D against CLK"))
+    EXPECT_TRUE(contains(message, "partial.lib:14: cell sky130_fd_sc_hd__dfxtp_1 has no setup_rising group of D against CLK"))
         << message;
 
     message = check_with(flop_liberty(group("setup_rising", true)));
-    EXPECT_TRUE(has(message, "has no hold_rising group")) << message;
+    EXPECT_TRUE(contains(message, "has no hold_rising group")) << message;
 
     message = check_with(flop_liberty(group("setup_rising", true) + group("hold_rising", false)));
-    EXPECT_TRUE(has(message, "has no fall_constraint")) << message;
+    EXPECT_TRUE(contains(message, "has no fall_constraint")) << message;
 
     std::string renamed = flop_liberty(group("setup_rising", true) + group("hold_rising", true));
     renamed.replace(renamed.find("cell (sky130_fd_sc_hd__dfxtp_1)"), 31, "cell (sky130_fd_sc_hd__dfxtp_2)");
     message = check_with(renamed);
-    EXPECT_TRUE(has(message, "no cell sky130_fd_sc_hd__dfxtp_1")) << message;
+    EXPECT_TRUE(contains(message, "no cell sky130_fd_sc_hd__dfxtp_1")) << message;
 
     // dfrtp_2 needs recovery and removal of RESET_B, rise_constraint only
     std::string both = group("setup_rising", true) + group("hold_rising", true);
     message = check_with(flop_liberty(both, group("removal_rising", false)), "dfrtp_2");
-    EXPECT_TRUE(has(message, "has no recovery_rising group of RESET_B against CLK")) << message;
+    EXPECT_TRUE(contains(message, "has no recovery_rising group of RESET_B against CLK")) << message;
     message = check_with(flop_liberty(both, group("recovery_rising", false)), "dfrtp_2");
-    EXPECT_TRUE(has(message, "has no removal_rising group of RESET_B against CLK")) << message;
+    EXPECT_TRUE(contains(message, "has no removal_rising group of RESET_B against CLK")) << message;
 }

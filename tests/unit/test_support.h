@@ -25,6 +25,11 @@ inline std::string error_of(const std::function<void()>& action)
     return "";
 }
 
+inline bool contains(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
 inline std::string source_path(const std::string& relative)
 {
     return std::string(ARRIVALCALC_SOURCE_DIR) + "/" + relative;

@@ -15,6 +15,7 @@
 
 using namespace arrivalcalc;
 using namespace arrivalcalc::bench;
+using arrivalcalc::testing::contains;
 using arrivalcalc::testing::error_of;
 using arrivalcalc::testing::slew_load_table;
 using arrivalcalc::testing::source_path;
@@ -25,11 +26,6 @@ namespace {
 constexpr double ns = 1e-9;
 constexpr double ps = 1e-12;
 constexpr double ff = 1e-15;
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // 3 x 3, every corner of every cell different
 liberty::Table grid_table(double scale)
@@ -91,22 +87,22 @@ TEST(TableCheck, TableOnOneSideOnlyOrPointOffTheGridFails)
     ArcTables simulated;
     simulated.cell_fall = column(20 * ps, 110 * ps);
     simulated.cell_rise = column(20 * ps, 110 * ps);
-    EXPECT_TRUE(has(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {5 * ff}, "lib"); }),
+    EXPECT_TRUE(contains(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {5 * ff}, "lib"); }),
                     "cell_rise was simulated but not written"));
 
     simulated.cell_rise.clear();
     written.rise_transition = grid_table(1.0);
-    EXPECT_TRUE(has(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {5 * ff}, "lib"); }),
+    EXPECT_TRUE(contains(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {5 * ff}, "lib"); }),
                     "rise_transition was written but not simulated"));
-    EXPECT_TRUE(has(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns}, {5 * ff}, "lib"); }),
+    EXPECT_TRUE(contains(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns}, {5 * ff}, "lib"); }),
                     "2 simulated slews for 1 check slews"));
 
     written.rise_transition.reset();
-    EXPECT_TRUE(has(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.6 * ns}, {5 * ff}, "lib"); }),
+    EXPECT_TRUE(contains(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.6 * ns}, {5 * ff}, "lib"); }),
                     "outside the table's grid"));
-    EXPECT_TRUE(has(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {51 * ff}, "lib"); }),
+    EXPECT_TRUE(contains(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {51 * ff}, "lib"); }),
                     "outside the table's grid"));
-    EXPECT_TRUE(has(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {5 * ff, 6 * ff}, "lib"); }),
+    EXPECT_TRUE(contains(error_of([&] { compare_arc(written, simulated, "c", "A to Y", {0.3 * ns, 1.0 * ns}, {5 * ff, 6 * ff}, "lib"); }),
                     "simulated loads"));
 }
 
@@ -127,14 +123,14 @@ TEST(TableCheck, TimingGroupMatchesPinTypeAndSense)
     EXPECT_EQ(timing_group(cell, arc, "lib").line, 42);
 
     arc.timing_type = "three_state_enable";
-    EXPECT_TRUE(has(error_of([&] { timing_group(cell, arc, "lib"); }), "has no S to X negative_unate three_state_enable group"));
+    EXPECT_TRUE(contains(error_of([&] { timing_group(cell, arc, "lib"); }), "has no S to X negative_unate three_state_enable group"));
 
     arc.timing_type = "combinational";
     cell.pins[0].timing.push_back(cell.pins[0].timing[1]);
-    EXPECT_TRUE(has(error_of([&] { timing_group(cell, arc, "lib"); }), "a second"));
+    EXPECT_TRUE(contains(error_of([&] { timing_group(cell, arc, "lib"); }), "a second"));
 
     arc.output_pin = "Y";
-    EXPECT_TRUE(has(error_of([&] { timing_group(cell, arc, "lib"); }), "has no pin Y"));
+    EXPECT_TRUE(contains(error_of([&] { timing_group(cell, arc, "lib"); }), "has no pin Y"));
 }
 
 TEST(TableCheck, FiguresTakeTheWorstRatioInEitherOrder)
@@ -148,20 +144,20 @@ TEST(TableCheck, FiguresTakeTheWorstRatioInEitherOrder)
     for (const std::vector<TableRow>& rows : {std::vector<TableRow>{larger, smaller, other},
                                               std::vector<TableRow>{other, smaller, larger}}) {
         std::string text = table_figures(rows, cells);
-        EXPECT_TRUE(has(text, "inv_6_ratio = 0.7692\n")) << text;
-        EXPECT_TRUE(has(text, "inv_6_error_ps = -4.000\n")) << text;
-        EXPECT_TRUE(has(text, "inv_6_error_pct = -3.846\n")) << text;
-        EXPECT_TRUE(has(text, "buf_1_ratio = 1.1750\n")) << text;
+        EXPECT_TRUE(contains(text, "inv_6_ratio = 0.7692\n")) << text;
+        EXPECT_TRUE(contains(text, "inv_6_error_ps = -4.000\n")) << text;
+        EXPECT_TRUE(contains(text, "inv_6_error_pct = -3.846\n")) << text;
+        EXPECT_TRUE(contains(text, "buf_1_ratio = 1.1750\n")) << text;
     }
 
     // just past the bound: 5.01% of 200 ps, and 2.01 ps under 40 ps
     std::string past = table_figures({{"a__x", "A to X", "cell_rise", ns, ff, 210.02 * ps, 200 * ps},
                                       {"b__y", "A to Y", "cell_fall", ns, ff, 7.99 * ps, 10 * ps}},
                                      {"a__x", "b__y"});
-    EXPECT_TRUE(has(past, "x_ratio = 1.0020\n")) << past;
-    EXPECT_TRUE(has(past, "y_ratio = 1.0050\n")) << past;
+    EXPECT_TRUE(contains(past, "x_ratio = 1.0020\n")) << past;
+    EXPECT_TRUE(contains(past, "y_ratio = 1.0050\n")) << past;
 
-    EXPECT_TRUE(has(error_of([&] { table_figures({larger}, cells); }), "no table rows of sky130_fd_sc_hd__buf_1"));
+    EXPECT_TRUE(contains(error_of([&] { table_figures({larger}, cells); }), "no table rows of sky130_fd_sc_hd__buf_1"));
 }
 
 TEST(TableCheck, CheckPointsReadAndLieBetweenGridPoints)
@@ -190,15 +186,15 @@ TEST(TableCheck, CheckPointsReadAndLieBetweenGridPoints)
     };
     // nand2_1: slews 0.01 to 1.6 ns, loads 0.0005 to 0.5 pF
     EXPECT_EQ(message_with({{"slew_ns", {0.011, 1.59}}, {"load_pf", {0.0006, 0.49}}}), "");
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3, 1.6001}}, {"load_pf", {0.003, 0.004}}}), "lies outside the grid"));
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3, 0.4}}, {"load_pf", {0.0004999, 0.003}}}), "lies outside the grid"));
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3, 0.32}}, {"load_pf", {0.003, 0.004}}}), "0.32 ns is a grid point"));
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3, 0.4}}, {"load_pf", {0.003, 0.05}}}), "0.05 pF is a grid point"));
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3, 0.2}}, {"load_pf", {0.003, 0.004}}}), "must increase strictly"));
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3}}, {"load_pf", {0.003, 0.004}}}), "must hold at least two values"));
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3, "fast"}}, {"load_pf", {0.003, 0.004}}}), "must be a positive number"));
-    EXPECT_TRUE(has(message_with({{"slew_ns", {0.3, 0.4}}}), "missing load_pf"));
-    EXPECT_TRUE(has(message_with(json()), "missing table_check"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3, 1.6001}}, {"load_pf", {0.003, 0.004}}}), "lies outside the grid"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3, 0.4}}, {"load_pf", {0.0004999, 0.003}}}), "lies outside the grid"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3, 0.32}}, {"load_pf", {0.003, 0.004}}}), "0.32 ns is a grid point"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3, 0.4}}, {"load_pf", {0.003, 0.05}}}), "0.05 pF is a grid point"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3, 0.2}}, {"load_pf", {0.003, 0.004}}}), "must increase strictly"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3}}, {"load_pf", {0.003, 0.004}}}), "must hold at least two values"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3, "fast"}}, {"load_pf", {0.003, 0.004}}}), "must be a positive number"));
+    EXPECT_TRUE(contains(message_with({{"slew_ns", {0.3, 0.4}}}), "missing load_pf"));
+    EXPECT_TRUE(contains(message_with(json()), "missing table_check"));
 }
 
 TEST(TableCheck, CellTablesNeedOneResultPerSession)
@@ -212,11 +208,11 @@ TEST(TableCheck, CellTablesNeedOneResultPerSession)
         delay_sessions(nand, setup, read_file_text(source_path("decks/delay_arc.spice")),
                        read_file_text(source_path("decks/arc_sequence.spice")));
     ASSERT_EQ(sessions.size(), 2u);
-    EXPECT_TRUE(has(sessions[0].deck.text, "\n.include \"header.spice\"\n.include \"nand2_1.spice\"\n"));
-    EXPECT_FALSE(has(sessions[0].deck.text, ".lib "));
+    EXPECT_TRUE(contains(sessions[0].deck.text, "\n.include \"header.spice\"\n.include \"nand2_1.spice\"\n"));
+    EXPECT_FALSE(contains(sessions[0].deck.text, ".lib "));
 
     Results empty;
-    EXPECT_TRUE(has(error_of([&] { cell_tables(sessions, {&empty}, nand, setup.conditions); }),
+    EXPECT_TRUE(contains(error_of([&] { cell_tables(sessions, {&empty}, nand, setup.conditions); }),
                     "1 results for 2 delay sessions"));
 }
 
@@ -332,8 +328,8 @@ TEST(TableCheck, StandInAgainstAHandCalculation)
     }
     char figure[64];
     std::snprintf(figure, sizeof figure, "test_buffer_ratio = %.4f\n", worst);
-    EXPECT_TRUE(has(out.str(), figure)) << out.str();
-    EXPECT_TRUE(has(read_file_text(folder / "tables.txt"), "test_buffer "));
+    EXPECT_TRUE(contains(out.str(), figure)) << out.str();
+    EXPECT_TRUE(contains(read_file_text(folder / "tables.txt"), "test_buffer "));
 }
 
 TEST(TableCheck, ScoreNeedsTwoIncreasingValuesOnBothAxes)
@@ -348,10 +344,10 @@ TEST(TableCheck, ScoreNeedsTwoIncreasingValuesOnBothAxes)
         options.loads = loads;
         return error_of([&] { check_tables(options, out, progress); });
     };
-    EXPECT_TRUE(has(message_with({1.4}, {0.03, 0.04}), "--slews needs two values at least"));
-    EXPECT_TRUE(has(message_with({1.3, 1.4}, {0.04}), "--loads needs two values at least"));
-    EXPECT_TRUE(has(message_with({1.4, 1.3}, {0.03, 0.04}), "--slews must increase strictly"));
-    EXPECT_TRUE(has(message_with({1.3, 1.4}, {0.03, -0.04}), "is not a positive number"));
-    EXPECT_TRUE(has(message_with({1.3, 1.4}, {}), "--slews and --loads go together"));
-    EXPECT_TRUE(has(message_with({1.3, 1.4}, {0.03, 0.04}), "nokit.lib"));
+    EXPECT_TRUE(contains(message_with({1.4}, {0.03, 0.04}), "--slews needs two values at least"));
+    EXPECT_TRUE(contains(message_with({1.3, 1.4}, {0.04}), "--loads needs two values at least"));
+    EXPECT_TRUE(contains(message_with({1.4, 1.3}, {0.03, 0.04}), "--slews must increase strictly"));
+    EXPECT_TRUE(contains(message_with({1.3, 1.4}, {0.03, -0.04}), "is not a positive number"));
+    EXPECT_TRUE(contains(message_with({1.3, 1.4}, {}), "--slews and --loads go together"));
+    EXPECT_TRUE(contains(message_with({1.3, 1.4}, {0.03, 0.04}), "nokit.lib"));
 }
