@@ -45,9 +45,10 @@ table in `doc/calculation.md`).
 
 ## The reference bench
 
-`acbench nets --corner tt` times clkbuf_4, inv_6, nand3_2 and mux2_4 on met1
-and met3 nets with buf_1 receivers, in ngspice, in the calculator and in
-OpenSTA, from one description of each net. Every point carries its own
+`acbench nets --corner tt` times clkbuf_4, inv_6, nand3_2, mux2_4, dfrtp_2
+(CLK to Q) and ebufn_2 (A to Z) on met1 and met3 nets with buf_1 receivers,
+in ngspice, in the calculator and in OpenSTA, from one description of each
+net. Every point carries its own
 input slew, from 0.05 to 1.0 ns. It writes `build/bench/tt/nets.csv` and
 `nets.txt`, and prints the worst error of each figure and set as a ratio to
 its allowance, the larger of 5% and 2 ps. `--points FILE` runs other points
@@ -56,8 +57,10 @@ its allowance, the larger of 5% and 2 ps. `--points FILE` runs other points
 draws the error histograms and the errors against input slew, and lists the
 misses by arc. `signoff/claimed` is the list of driver arcs the bench gates,
 and every other arc stands on `signoff/pending` with its measured error. The
-method and the figures of the last run are in `doc/bench.md`: fourteen of
-eighteen arc edges are claimed at tt.
+bound is claimed with buf_1 receivers. A receiver that draws more charge up
+to its threshold than its Liberty capacitance, such as a lightly loaded
+inv_6, gets a rising wire delay that is short beyond the bound. The method,
+the claimed arcs and the figures of the last run are in `doc/bench.md`.
 
 `acbench characteristics LIB...` prints the output characteristic that the
 calculator fits for every arc and edge of a Liberty file, and counts the arcs

@@ -31,9 +31,14 @@ nearest segment boundary. Every SPEF is written in the
 lesson's units (`*T_UNIT 1 NS`, `*C_UNIT 1 PF`, `*R_UNIT 1 KOHM`).
 
 Each point is a length, a fanout and the input slew of the driver, and
-every point is run on both layers. The input slews span the far-end slews
-that the bench's own long nets give the next stage (0.3 to 0.5 ns), because
-a bench held at 0.1 ns hid a 6 to 9% driver-delay miss and a 10 to 14%
+every point is run on both layers. Each stage is held to the bound with a
+straight ramp at the driver's input. Behind a real cell and a long net the
+input's shape moves delay between the two stages, and a stage's figures can
+then miss the bound while their sum holds the path bound of 10%. Whole paths
+carry that bound; their bench is not built yet (`bench:paths:tt` on
+`signoff/pending`). The input slews span the far-end slews that the bench's
+own long nets give the next stage (0.3 to 0.5 ns), because a bench held at
+0.1 ns hid a 6 to 9% driver-delay miss and a 10 to 14%
 far-end slew miss on inv_6 into 2 mm of met1 (W1 in doc/design_review.rst).
 
 | Set | (length, fanout, input slew) |
@@ -126,8 +131,11 @@ grid. That delay is not a bench figure and is not compared.
 
 The bench prints, per figure and set, the worst ratio over the claimed arcs
 (`driver_delay_tuning_ratio` and so on) with the largest error in % and in ps
-for reading, and OpenSTA's worst ratio as `sta_..._ratio`. The eight ratios
-are the `[[spec]]` rows, each at most 1.
+for reading, and OpenSTA's worst ratio as `sta_..._ratio`. The twelve ratios
+are the `[[spec]]` rows, each at most 1. The bound is claimed with buf_1
+receivers. A receiver that draws more charge up to its threshold than its
+Liberty capacitance, such as a lightly loaded inv_6, gets a rising wire
+delay that is short beyond the bound.
 
 ## Claimed arcs
 

@@ -146,6 +146,13 @@ last values and `arrivalcalc` exits with status 2. The driver delay is the
 table delay at the last Ceff, and a lookup past the table's grid is flagged
 in the report.
 
+The tables, and so the driver delay and the drive, are those of a straight
+ramp at the driver's input. Each stage is held to the bound with such a
+ramp. Behind a real cell and a long net the input's shape moves delay
+between the two stages, and a stage's figures can then miss the bound while
+their sum holds the path bound of 10%. Whole paths carry that bound; their
+bench is not built yet (`bench:paths:tt` on `signoff/pending`).
+
 ### Why a drive
 
 With the linear driver, the inv_6 falling arc into 2 mm of met1 (fanout 1,
