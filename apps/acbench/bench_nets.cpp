@@ -4,7 +4,6 @@
 #include "cache.h"
 #include "claimed.h"
 #include "deck.h"
-#include "kit.h"
 #include "liberty/liberty.h"
 #include "liberty/nldm.h"
 #include "netlist/verilog.h"
@@ -816,13 +815,10 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     conditions.thresholds = library.thresholds;
     conditions.power_pins = receiver.power_pins;
     conditions.receiver_capacitance = std::max(receiver_pin.capacitance_for(true), receiver_pin.capacitance_for(false));
-    if (!options.header.empty()) {
-        conditions.header = ".include \"" + fs::absolute(options.header).lexically_normal().string() + "\"";
-    } else {
-        Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
-        conditions.header = ".lib \"" + kit.models + "\" " + kit.models_section + "\n.temp " +
-                            number(library.nominal_temperature) + "\n.param vdd=" + number(conditions.vdd);
-    }
+    conditions.header = models_header(options.header, (decks_folder / "kit.json").string(), options.corner,
+                                      library.nominal_temperature);
+    if (options.header.empty())
+        conditions.header += "\n.param vdd=" + number(conditions.vdd);
     std::set<std::string> defined;
     for (const std::string& netlist : options.netlists) {
         defined_subcircuits(netlist, defined);
@@ -833,10 +829,7 @@ void bench_nets(const NetsOptions& options, std::ostream& out, std::ostream& pro
     for (const CellDescription* cell : simulated) {
         if (defined.count(cell->name))
             continue;
-        fs::path netlist = fs::path(options.netlist_folder) / (cell->name + ".spice");
-        if (!fs::exists(netlist))
-            throw Error("no netlist " + netlist.string() + " for cell " + cell->name);
-        conditions.netlists.push_back(fs::absolute(netlist).lexically_normal().string());
+        conditions.netlists.push_back(folder_netlist(options.netlist_folder, cell->name));
         defined.insert(cell->name);
     }
 

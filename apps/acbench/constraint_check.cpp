@@ -1,7 +1,6 @@
 #include "constraint_check.h"
 
 #include "cache.h"
-#include "kit.h"
 #include "liberty/nldm.h"
 #include "pool.h"
 #include "runner.h"
@@ -648,24 +647,15 @@ void check_constraints(const ConstraintOptions& options, std::ostream& out, std:
     setup.thresholds = library.thresholds;
     setup.load = cells.constraints.load;
     setup.settle = cell.settle_margin + settle_time_constants * cell.output_resistance * setup.load;
-    if (!options.header.empty()) {
-        setup.header = ".include \"" + fs::absolute(options.header).lexically_normal().string() + "\"";
-    } else {
-        Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
-        setup.header = ".lib \"" + kit.models + "\" " + kit.models_section + "\n.temp " +
-                       spice_number(library.nominal_temperature);
-    }
+    setup.header = models_header(options.header, (decks_folder / "kit.json").string(), options.corner,
+                                 library.nominal_temperature);
     std::set<std::string> defined;
     for (const std::string& netlist : options.netlists) {
         defined_subcircuits(netlist, defined);
         setup.netlists.push_back(fs::absolute(netlist).lexically_normal().string());
     }
-    if (!defined.count(cell.name)) {
-        fs::path netlist = fs::path(options.netlist_folder) / (cell.name + ".spice");
-        if (!fs::exists(netlist))
-            throw Error("no netlist " + netlist.string() + " for cell " + cell.name);
-        setup.netlists.push_back(fs::absolute(netlist).lexically_normal().string());
-    }
+    if (!defined.count(cell.name))
+        setup.netlists.push_back(folder_netlist(options.netlist_folder, cell.name));
 
     // searches from the written tables: setup and hold of both D edges at
     // the setup_hold pairs, recovery and removal at the recovery_removal pairs

@@ -1,4 +1,5 @@
 #include "deck.h"
+#include "kit.h"
 
 #include "util/error.h"
 #include "util/text.h"
@@ -52,6 +53,23 @@ std::string spice_number(double value)
     char buffer[48];
     std::snprintf(buffer, sizeof buffer, "%.9g", value);
     return buffer;
+}
+
+std::string models_header(const std::string& header_file, const std::string& kit_description,
+                          const std::string& corner, double temperature)
+{
+    if (!header_file.empty())
+        return ".include \"" + fs::absolute(header_file).lexically_normal().string() + "\"";
+    Kit kit = kit_for_corner(kit_description, corner);
+    return ".lib \"" + kit.models + "\" " + kit.models_section + "\n.temp " + spice_number(temperature);
+}
+
+std::string folder_netlist(const std::string& folder, const std::string& cell)
+{
+    fs::path netlist = fs::path(folder) / (cell + ".spice");
+    if (!fs::exists(netlist))
+        throw Error("no netlist " + netlist.string() + " for cell " + cell);
+    return fs::absolute(netlist).lexically_normal().string();
 }
 
 std::string source_name(const std::string& pin)

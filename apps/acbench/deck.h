@@ -64,6 +64,14 @@ std::string source_name(const std::string& pin);
 std::string supply_sources(const CellDescription& cell, double vdd);
 std::map<std::string, std::string> deck_values(const CellDescription& cell, const DeckSetup& setup);
 
+// The models of a run: an .include of the header file when one is given,
+// else the corner's .lib section from the kit description and a .temp line
+std::string models_header(const std::string& header_file, const std::string& kit_description,
+                          const std::string& corner, double temperature);
+
+// FOLDER/CELL.spice as an absolute path; fails when it is missing
+std::string folder_netlist(const std::string& folder, const std::string& cell);
+
 // .subckt names defined in a netlist file and the files it includes, at
 // most eight deep
 void defined_subcircuits(const std::string& path, std::set<std::string>& names, int depth = 0);

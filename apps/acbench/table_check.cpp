@@ -3,7 +3,6 @@
 #include "arc_sequences.h"
 #include "compare.h"
 #include "deck.h"
-#include "kit.h"
 #include "liberty/nldm.h"
 #include "pool.h"
 #include "runner.h"
@@ -197,14 +196,8 @@ std::vector<TableRow> check_tables(const TableCheckOptions& options, std::ostrea
 
     std::string delay_template = read_file_text((decks_folder / "delay_arc.spice").string());
     std::string sequence_template = read_file_text((decks_folder / "arc_sequence.spice").string());
-    std::string models;
-    if (!options.header.empty()) {
-        models = ".include \"" + fs::absolute(options.header).lexically_normal().string() + "\"";
-    } else {
-        Kit kit = kit_for_corner((decks_folder / "kit.json").string(), options.corner);
-        models = ".lib \"" + kit.models + "\" " + kit.models_section + "\n.temp " +
-                 spice_number(conditions.temperature);
-    }
+    std::string models = models_header(options.header, (decks_folder / "kit.json").string(), options.corner,
+                                       conditions.temperature);
     std::vector<std::pair<std::string, std::set<std::string>>> given;
     for (const std::string& netlist : options.netlists) {
         std::set<std::string> defined;
@@ -227,12 +220,8 @@ std::vector<TableRow> check_tables(const TableCheckOptions& options, std::ostrea
             if (netlist.empty() && defined.count(cell->name))
                 netlist = path;
         }
-        if (netlist.empty()) {
-            fs::path path = fs::path(options.netlist_folder) / (cell->name + ".spice");
-            if (!fs::exists(path))
-                throw Error("no netlist " + path.string() + " for cell " + cell->name);
-            netlist = fs::absolute(path).lexically_normal().string();
-        }
+        if (netlist.empty())
+            netlist = folder_netlist(options.netlist_folder, cell->name);
         headers.push_back("netlist: " + netlist);
 
         DeckSetup setup;
