@@ -86,8 +86,6 @@ double positive(const json& node, const std::string& key, const std::string& lab
     return value.get<double>();
 }
 
-
-
 std::string instance_name(std::size_t net)
 {
     return "d" + std::to_string(net);
