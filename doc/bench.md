@@ -45,14 +45,16 @@ far-end slew miss on inv_6 into 2 mm of met1 (W1 in doc/design_review.rst).
 |---|---|
 | tuning | (250 µm, 8, 0.05 ns), (500 µm, 2, 1.0 ns), (1000 µm, 4, 0.55 ns), (2000 µm, 1, 0.3 ns) |
 | unseen | (375 µm, 3, 0.95 ns), (750 µm, 5, 0.25 ns), (1500 µm, 6, 0.06 ns), (1750 µm, 7, 0.4 ns) |
-| review | (1545 µm, 2, 0.589 ns), (1580 µm, 2, 0.9 ns), (1500 µm, 8, 0.5 ns) with its receivers over the whole line |
+| review | (1545 µm, 2, 0.589 ns), (1580 µm, 2, 0.9 ns), and with their receivers over the whole line (1500 µm, 8, 0.5 ns) and (2000 µm, 8, 0.2 ns) |
 
 The tuning and unseen sets share no length, fanout or slew. The tuning
 points are what we look at while designing. The unseen points were written
 once with the input slews, and no design choice is made on them. The review
 set holds nets where a review found mux2_4's falling wire delay short of
 ngspice, past the other two sets: with every receiver in the far half, no
-net of theirs had a receiver near the driver. It gates like the others. The eight pins of the (250 µm,
+net of theirs had a receiver near the driver. Its last point is the far
+corner of the required range, 2 mm with eight receivers. It gates like the
+others. The eight pins of the (250 µm,
 8) net are a quarter of its load, so it carries the fast 0.05 ns edge, where
 the planted `pins_dropped_eight` fault moves the driver delay most.
 
@@ -66,8 +68,8 @@ is an example.
 
 ## Decks and designs
 
-One deck holds the nets of one driver, layer and set (four, or the review
-set's three), so a corner takes 36 decks and six step checks. Each deck's folder under `build/bench/CORNER/` also gets the
+One deck holds the nets of one driver, layer and set (four), so a corner
+takes 36 decks and six step checks. Each deck's folder under `build/bench/CORNER/` also gets the
 design's structural Verilog (`design.v`, one input port per driver input of
 each net), its SPEF, its SDC and OpenSTA's cases. Every input of the driver
 is switched in turn under each of its side states (nand3_2's A, B and C;
