@@ -305,7 +305,7 @@ TEST(Characteristics, CountsShapedDrives)
     write_characteristics(result, false, out);
     std::string listing = squeezed(out.str());
     EXPECT_NE(listing.find("stages A -> Y positive_unate rise 1.400"), std::string::npos) << listing;
-    EXPECT_NE(listing.find(" 10.00 4.53 2 saturating, not settled\nstages B"), std::string::npos) << listing;
+    EXPECT_NE(listing.find(" 10.00 4.53 3 saturating, not settled\nstages B"), std::string::npos) << listing;
     EXPECT_NE(listing.find(" 10.00 1.05 1 saturating, not settled\n"), std::string::npos) << listing;
     EXPECT_NE(listing.find("saturating, shaped drive 1 50.0%"), std::string::npos) << listing;
 }

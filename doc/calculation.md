@@ -121,8 +121,9 @@ characteristic saturates, the driver is a drive: a rise from 0 to 1 that
 scales the characteristic's current, as a gate turning on over the input
 edge, so the current is drive(t) · I(1 − v) with v the driver pin's share of
 the swing. Over the drive's ramp, whose share of its duration is s, the drive
-is s itself where the input pin drives the output stage, and 1 − (1 − s)²
-where the output stage follows an internal node (Drive shape, below). At a trial Ceff we look up the table delay and slew, and fit the
+is s itself where the input pin drives the output stage, and 1 − (1 − s)³
+where the output stage follows an internal node (Drive shape, below). At a
+trial Ceff we look up the table delay and slew, and fit the
 drive's start and duration so that one capacitor Ceff crosses the lower and
 upper levels the table's slew apart, with its middle crossing at the table
 delay. The same drive then charges the pi model (trapezoidal steps on its
@@ -195,23 +196,11 @@ figures above.
 The gate of an output stage that follows an internal node approaches its
 rail as an RC edge does, so the stage's current rises steeply and then levels
 off. A straight ramp fitted to the same table delay and slew keeps rising
-until its end, and on a long net it was still rising when the driver pin
-crossed its middle. The pin's slope there came out too steep, and the wire
-delay to the receivers near the driver short. We split that miss on mux2_4
-A0 falling (A1 and S low, 0.5 ns input, 1500 µm of met1 with eight buf_1
-receivers spread over the whole line) by driving the same net and receivers
-in ngspice with our fitted drive as a B source, beside the extracted cell.
-
-| Run | Wire delay to the first receiver (188 µm) | to the last (1500 µm) | Driver-pin slew |
-|---|---|---|---|
-| extracted mux2_4 | 39.99 ps | 185.25 ps | 348.4 ps |
-| our drive, straight ramp, as a B source | 35.77 ps | 179.60 ps | 326.4 ps |
-| our drive, 1 − (1 − s)², as a B source | 38.52 ps | 185.05 ps | 331.7 ps |
-
-The cell's output current there, as a share of its peak, was 0.23, 0.49,
-0.66, 0.80, 0.90 and 0.97 at 50 ps steps from its start, where 1 − (1 − s)²
-over 375 ps gives 0.25, 0.46, 0.64, 0.78, 0.89 and 0.96. These are scratch
-runs of the build of that change, not committed tests.
+until its end, and on a long net it is still rising when the driver pin
+crosses its middle. The pin's slope there comes out too steep, and the wire
+delay to the receivers near the driver short: with the straight ramp,
+mux2_4 A0 falling into 1500 µm of met1 with eight receivers over the whole
+line was 10.9% short at the nearest one (D0 in doc/design_review.rst).
 
 The tables tell which stages follow an internal node. At the smallest input
 slew we extrapolate the delay and the slew to zero load from the two
@@ -219,29 +208,43 @@ smallest loads. A stage driven by the input pin starts to move as soon as
 the input passes its threshold, so its zero-load delay is comparable with
 its own edge, while a stage behind an internal node first waits for that
 node. Where the zero-load delay is more than three times the zero-load slew,
-the drive takes the power 2.
+the drive rises as 1 − (1 − s)³.
 
 | Arc edges (our tt Liberty) | Zero-load delay over slew | Drive |
 |---|---|---|
 | inv_6 A, nand2_1 A and B, nand3_2 A, B and C, ebufn_2 TE_B rising | 1.08 to 2.48 | straight |
 | buf_1 A rising, ebufn_2 A rising | 2.77, 2.56 | straight |
-| buf_1 A falling, clkbuf_4 A, ebufn_2 A falling and TE_B falling | 4.01 to 4.96 | 1 − (1 − s)² |
-| mux2_4, every arc edge | 4.50 to 6.52 | 1 − (1 − s)² |
-| dfrtp_2 CLK to Q, RESET_B to Q | 5.68 to 11.92 | 1 − (1 − s)² |
+| buf_1 A falling, clkbuf_4 A, ebufn_2 A falling and TE_B falling | 4.01 to 4.96 | 1 − (1 − s)³ |
+| mux2_4, every arc edge | 4.50 to 6.52 | 1 − (1 − s)³ |
+| dfrtp_2 CLK to Q, RESET_B to Q | 5.68 to 11.92 | 1 − (1 − s)³ |
 
-We tried the power 2 on every drive first. mux2_4 falling then held, but
-inv_6 rising missed on the review set and nand3_2 A falling on the tuning
-set, both single-stage cells whose gate is the input ramp itself. With the
-rule above, we chose the power on the tuning points, over the rows of the
-arc edges that it changes:
+The power comes from the cell's own current on the tuning points. On the
+two long tuning nets of mux2_4 A0 falling (A1 high, S low, met1: 1000 µm
+with four receivers at 0.55 ns and 2000 µm with one at 0.3 ns) we ran the
+extracted cell with a current probe at its output, divided its current by
+our characteristic at the pin's voltage, and set that drive beside the one
+the calculator fits on the same net, from the drive's start until the pin
+crosses its upper level. The bench's tuning rows of the arc edges that the
+power changes are in the last two rows.
 
-| Power | 1 | 1.5 | 2 | 3 | 4 | 6 |
-|---|---|---|---|---|---|---|
-| worst ratio | 0.793 | 0.772 | 0.763 | 0.753 | 0.748 | 0.789 |
-| mean ratio | 0.195 | 0.181 | 0.179 | 0.185 | 0.190 | 0.195 |
+| Power | 1 | 1.5 | 2 | 2.5 | 3 | 3.5 | 4 | 6 |
+|---|---|---|---|---|---|---|---|---|
+| RMS difference, 1000 µm | 0.0577 | 0.0323 | 0.0239 | 0.0216 | 0.0213 | 0.0214 | 0.0218 | 0.0233 |
+| RMS difference, 2000 µm | 0.0623 | 0.0401 | 0.0278 | 0.0226 | 0.0208 | 0.0205 | 0.0208 | 0.0225 |
+| worst ratio, tuning rows | 0.793 | 0.772 | 0.763 | 0.758 | 0.753 | 0.750 | 0.748 | 0.789 |
+| mean ratio, tuning rows | 0.195 | 0.181 | 0.179 | 0.182 | 0.185 | 0.188 | 0.190 | 0.195 |
 
-Power 2 has the lowest mean and lies within 0.015 of the lowest worst. The
-unseen and review figures of these runs were printed and not used.
+The difference is nearly flat from power 3 to 4 (mean over the two nets
+0.0211, 0.0210 and 0.0213), and there power 3 has the lowest mean ratio on the
+tuning rows. At the pin's middle the drive of power 3 still rises 1.21 and
+1.25 times as fast as the cell's current (1.77 and 1.51 per ns against 1.46
+and 1.21), and that of power 2 1.34 and 1.41 times. The cell's current
+starts more slowly than any power gives and ends in a longer tail. Divided
+by our characteristic, the currents of clkbuf_4 and of the rising edges
+depart from every power by 0.05 to 0.16 RMS on the same nets, so they did not
+choose it. These are scratch ngspice runs of the tuning decks' nets and bench
+runs on cached ngspice results, on the tree of commit 5c975b6 with the power
+changed, not committed tests.
 
 ## Output characteristic
 
