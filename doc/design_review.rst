@@ -718,6 +718,30 @@ read no project source. The first row is the fault that led to the change.
      - Kept.
      - the review set and the reviewer's runs
 
+Review of the drive's power
+---------------------------
+
+The power 3 of doc/calculation.md (Drive shape) was reviewed by one reviewer
+with the requirements and the changed design, reading no project source, on
+60 points of their own (24 drawn with seed 4343) and the review set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - mux2_4 A1 falling driver-pin slew +5.3% (2 mm met1, fanout 7,
+       1.5 ns). inv_6 A rising wire delay −8.2% (1.5 mm, eight receivers
+       over the line, 0.6 ns).
+     - serious
+     - Both arc edges on ``signoff/pending``.
+     - the review set
+
 Review of the table grids
 -------------------------
 

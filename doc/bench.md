@@ -45,16 +45,17 @@ far-end slew miss on inv_6 into 2 mm of met1 (W1 in doc/design_review.rst).
 |---|---|
 | tuning | (250 µm, 8, 0.05 ns), (500 µm, 2, 1.0 ns), (1000 µm, 4, 0.55 ns), (2000 µm, 1, 0.3 ns) |
 | unseen | (375 µm, 3, 0.95 ns), (750 µm, 5, 0.25 ns), (1500 µm, 6, 0.06 ns), (1750 µm, 7, 0.4 ns) |
-| review | (1545 µm, 2, 0.589 ns), (1580 µm, 2, 0.9 ns), and with their receivers over the whole line (1500 µm, 8, 0.5 ns) and (2000 µm, 8, 0.2 ns) |
+| review | (1545 µm, 2, 0.589 ns), (1580 µm, 2, 0.9 ns), (2000 µm, 7, 1.5 ns), and with their receivers over the whole line (1500 µm, 8, 0.5 ns), (2000 µm, 8, 0.2 ns) and (1500 µm, 8, 0.6 ns) |
 
 The tuning and unseen sets share no length, fanout or slew. The tuning
 points are what we look at while designing. The unseen points were written
 once with the input slews, and no design choice is made on them. The review
-set holds nets where a review found mux2_4's falling wire delay short of
-ngspice, past the other two sets: with every receiver in the far half, no
-net of theirs had a receiver near the driver. Its last point is the far
-corner of the required range, 2 mm with eight receivers. It gates like the
-others. The eight pins of the (250 µm,
+set holds nets where reviews found misses past the other two sets. With
+every receiver in the far half, no net of theirs has a receiver near the
+driver, where mux2_4's falling and inv_6's rising wire delay came out short.
+(2000 µm, 8) is the far corner of the required range, and at 1.5 ns on
+2 mm of met1 mux2_4's falling driver-pin slew comes out slow. It gates like
+the others. The eight pins of the (250 µm,
 8) net are a quarter of its load, so it carries the fast 0.05 ns edge, where
 the planted `pins_dropped_eight` fault moves the driver delay most.
 
