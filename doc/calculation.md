@@ -425,30 +425,30 @@ and the slope ratio in the columns `characteristic` and `slope_ratio`.
 `tools/compare-lesson` runs `arrivalcalc` and OpenSTA 3.1.0 with
 `dmp_ceff_elmore` (`sta/lesson.tcl`) on the lesson's netlist, SPEF and
 constraints with the kit's tt Liberty. The figures below are its output on
-the build of this change, with the drive behind the fourth-power
-characteristic in the Ceff search and the tree response; ctest runs it as `lesson_sta_compare`. They are compared figures
-only, and no test holds our figures to OpenSTA's.
+the build of commit a72b489, whose drives take the power 3 (buf_2 follows
+an internal node on both edges). ctest runs it as `lesson_sta_compare`. They
+are compared figures only, and no test holds our figures to OpenSTA's.
 
 | Figure | Edge | ArrivalCalc | OpenSTA | Difference |
 |---|---|---|---|---|
 | input slew at drv/A (ps) | rise | 34.016 | 34.015 | 0.0% |
 | pi C2, R, C1 | rise | 29.808 fF, 590.38 Ω, 144.783 fF | the same | 0.0% |
 | Ceff (fF) | rise | 154.945 | 157.928 | −1.9% |
-| driver delay (ps) | rise | 590.612 | 600.423 | −1.6% |
-| driver-pin slew (ps) | rise | 875.103 | 840.592 | +4.1% |
-| wire delay (ps) | rise | 109.169 | 104.318 | +4.7% |
-| far-end slew (ps) | rise | 888.580 | 861.035 | +3.2% |
-| rcv delay (ps) | rise | 140.724 | 140.482 | +0.2% |
-| Ceff (fF) | fall | 132.260 | 136.948 | −3.4% |
-| driver delay (ps) | fall | 331.021 | 338.553 | −2.2% |
-| driver-pin slew (ps) | fall | 404.148 | 397.486 | +1.7% |
-| wire delay (ps) | fall | 110.222 | 100.298 | +9.9% |
-| far-end slew (ps) | fall | 432.707 | 440.337 | −1.7% |
-| rcv delay (ps) | fall | 198.951 | 200.587 | −0.8% |
+| driver delay (ps) | rise | 590.613 | 600.423 | −1.6% |
+| driver-pin slew (ps) | rise | 879.282 | 840.592 | +4.6% |
+| wire delay (ps) | rise | 109.163 | 104.318 | +4.6% |
+| far-end slew (ps) | rise | 889.978 | 861.035 | +3.4% |
+| rcv delay (ps) | rise | 140.737 | 140.482 | +0.2% |
+| Ceff (fF) | fall | 132.563 | 136.948 | −3.2% |
+| driver delay (ps) | fall | 331.507 | 338.553 | −2.1% |
+| driver-pin slew (ps) | fall | 408.479 | 397.486 | +2.8% |
+| wire delay (ps) | fall | 109.749 | 100.298 | +9.4% |
+| far-end slew (ps) | fall | 434.013 | 440.337 | −1.4% |
+| rcv delay (ps) | fall | 199.231 | 200.587 | −0.7% |
 
 The hand Elmore delay at rcv/A is 106.564 ps. OpenSTA's driver-pin slew is
 also a tree response (its "driver waveform slew"), and its table slew at Ceff
-is 758.6 ps against our 742.2 ps. Which of the two is nearer ngspice is the
+is 758.6 ps against our 744.5 ps. Which of the two is nearer ngspice is the
 reference bench's question (`doc/bench.md`), not this comparison's. On the
 bench's own cells and nets, over the 16 driver, edge and set cells of each
 figure, ours is nearer ngspice in wire delay in 14, in driver-pin slew in 12
