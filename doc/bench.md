@@ -69,7 +69,8 @@ is an example.
 
 ## Decks and designs
 
-One deck holds the nets of one driver, layer and set (four), so a corner
+One deck holds the nets of one driver, layer and set (four, and six for the
+review set), so a corner
 takes 36 decks and six step checks. Each deck's folder under `build/bench/CORNER/` also gets the
 design's structural Verilog (`design.v`, one input port per driver input of
 each net), its SPEF, its SDC and OpenSTA's cases. Every input of the driver
@@ -189,26 +190,26 @@ ours beside OpenSTA's, and the worst ratio per driver and figure, into
 
 ## Results at tt
 
-From the cold `.ci/run` of commit 31a824e on a clean clone, on this
-machine's eight cores with other work beside it (the bench itself runs two
-workers). Worst error of each driver, edge, figure and set in %, ours /
-OpenSTA 3.1.0's, both against ngspice. A figure is the row with the largest
-ratio to its allowance.
+From the cold `.ci/run` of commit cf5aad7 on a clean clone, on eight cores
+(the bench runs six workers). Worst error of each driver, edge, figure and
+set in %, ours / OpenSTA 3.1.0's, both against ngspice. A figure is the row
+with the largest ratio to its allowance, over every arc of the driver and
+edge, claimed or not.
 
 | Driver, edge | driver delay tuning | driver delay unseen | wire delay tuning | wire delay unseen | driver-pin slew tuning | driver-pin slew unseen | far-end slew tuning | far-end slew unseen |
 |---|---|---|---|---|---|---|---|---|
-| clkbuf_4 rise | −2.7 / +1.9 | −2.3 / +0.8 | −4.1 / −11.2 | −3.2 / −11.7 | −3.8 / −8.5 | −2.4 / −8.9 | −3.8 / −6.3 | −1.4 / −7.3 |
-| clkbuf_4 fall | −2.1 / +2.2 | −1.8 / +1.0 | +4.2 / −6.6 | +1.7 / −6.5 | +2.6 / +2.5 | +1.7 / +2.6 | +2.0 / +11.2 | −1.4 / +7.8 |
+| clkbuf_4 rise | −2.6 / +1.9 | −2.2 / +0.8 | −1.2 / −11.2 | −3.2 / −11.7 | −3.7 / −8.5 | −2.2 / −8.9 | −3.8 / −6.3 | −1.3 / −7.3 |
+| clkbuf_4 fall | +1.9 / +2.2 | −1.6 / +1.0 | +4.3 / −6.6 | +1.3 / −6.5 | +2.8 / +2.5 | +2.0 / +2.6 | +2.2 / +11.2 | +1.6 / +7.8 |
 | inv_6 rise | −3.3 / +3.1 | −3.4 / +2.7 | −2.2 / −12.4 | −1.8 / −12.7 | −3.7 / −6.6 | −2.7 / −9.5 | −4.5 / −7.1 | −1.4 / −8.1 |
 | inv_6 fall | +3.0 / +4.1 | −2.1 / +6.7 | +3.8 / −5.9 | +6.1 / +11.1 | +5.5 / +9.3 | +7.4 / +14.3 | +4.3 / +22.8 | +2.1 / +20.1 |
-| nand3_2 rise | −1.8 / +2.2 | −1.2 / +0.9 | −3.2 / −6.3 | −6.6 / −9.0 | −3.4 / −5.9 | −2.0 / −5.7 | −3.3 / −5.8 | −1.2 / −4.6 |
-| nand3_2 fall | +4.9 / +5.5 | +1.2 / +2.0 | +1.3 / −4.5 | +1.8 / −3.3 | −2.3 / −2.7 | −2.7 / −3.1 | −2.4 / −3.1 | −2.1 / −2.4 |
-| mux2_4 rise | −2.6 / +1.6 | −2.1 / +0.9 | −1.2 / −11.2 | −3.2 / −11.7 | −3.6 / −8.3 | −2.2 / −8.9 | −3.7 / −6.4 | −1.4 / −7.2 |
-| mux2_4 fall | −0.9 / +0.9 | −0.8 / +0.7 | +4.7 / −4.4 | +1.2 / −3.4 | +2.1 / +5.3 | +2.0 / +5.4 | +1.7 / +17.6 | −2.1 / +13.3 |
-| dfrtp_2 rise | −1.3 / +1.1 | −0.9 / +0.7 | −3.2 / −6.3 | −6.6 / −9.0 | −3.2 / −5.7 | −1.4 / −5.8 | −3.2 / −5.2 | −1.2 / −4.7 |
-| dfrtp_2 fall | −1.5 / +1.1 | −1.2 / +0.6 | +4.2 / −6.7 | +1.5 / −6.0 | +1.7 / +1.8 | +0.8 / +1.8 | +1.1 / +8.6 | −1.4 / +5.8 |
-| ebufn_2 rise | +1.0 / +7.2 | −0.5 / +5.2 | −7.4 / −8.4 | −10.0 / −10.8 | −2.9 / +4.3 | −1.2 / +4.9 | −2.8 / +4.3 | −1.1 / +4.9 |
-| ebufn_2 fall | +3.0 / +7.5 | +0.8 / +3.7 | +1.5 / −6.7 | +2.1 / −5.4 | −2.1 / +6.2 | −2.2 / +5.1 | −1.6 / +5.6 | −2.0 / +5.0 |
+| nand3_2 rise | −1.8 / +2.2 | −1.2 / +0.9 | −3.2 / −6.2 | −6.6 / −9.0 | −3.4 / −5.8 | −2.0 / −5.7 | −3.3 / −5.8 | −1.2 / −4.6 |
+| nand3_2 fall | +5.0 / +5.5 | +1.2 / +2.0 | +1.3 / −4.5 | +1.8 / −3.3 | −2.3 / −2.7 | −2.7 / −3.0 | −2.4 / −3.1 | −2.0 / −2.4 |
+| mux2_4 rise | −2.4 / +1.6 | −2.0 / +0.9 | −1.4 / −11.2 | −3.2 / −11.7 | −3.6 / −8.3 | −2.0 / −8.9 | −3.6 / −6.4 | −1.4 / −7.2 |
+| mux2_4 fall | −1.0 / +0.9 | −0.9 / +0.7 | +4.8 / −4.4 | +1.6 / −3.4 | +2.3 / +5.3 | +2.8 / +5.4 | +2.0 / +17.6 | +1.9 / +13.3 |
+| dfrtp_2 rise | −1.3 / +1.1 | −0.9 / +0.7 | −3.2 / −6.3 | −6.6 / −9.0 | −3.2 / −5.7 | −1.3 / −5.8 | −3.1 / −5.2 | −1.2 / −4.7 |
+| dfrtp_2 fall | −1.3 / +1.1 | −1.0 / +0.6 | +4.3 / −6.7 | +1.1 / −6.0 | +1.9 / +1.8 | +1.0 / +1.8 | +1.3 / +8.6 | −1.3 / +5.8 |
+| ebufn_2 rise | +1.1 / +7.2 | −0.5 / +5.2 | −7.4 / −8.4 | −10.0 / −10.8 | −2.9 / +4.3 | −1.2 / +4.9 | −2.8 / +4.3 | −1.1 / +4.9 |
+| ebufn_2 fall | +3.0 / +7.5 | +0.8 / +3.7 | +1.2 / −6.7 | +2.0 / −5.4 | −1.9 / +6.2 | −1.9 / +5.1 | −1.5 / +5.7 | −1.9 / +5.0 |
 
 OpenSTA's ebufn_2 delays run high because it adds Z's own 5.00 fF (driver
 off) to each net's load, while our load index is the external load, as
@@ -220,39 +221,42 @@ The review set, from the same run:
 
 | Driver, edge | driver delay review | wire delay review | driver-pin slew review | far-end slew review |
 |---|---|---|---|---|
-| clkbuf_4 rise | −1.9 / +0.9 | −3.2 / −10.9 | −2.2 / −8.1 | −1.8 / −9.4 |
-| clkbuf_4 fall | −1.4 / +0.7 | +1.3 / −7.2 | +1.0 / +1.5 | −1.5 / +7.2 |
-| inv_6 rise | −1.2 / +2.4 | −3.4 / −12.6 | +1.6 / −6.7 | +1.1 / −10.9 |
-| inv_6 fall | −1.9 / +0.9 | +6.6 / +31.3 | +7.8 / +13.7 | +5.3 / +22.1 |
-| nand3_2 rise | −1.1 / +0.7 | −6.4 / −8.6 | −1.7 / −4.9 | −1.4 / −5.0 |
-| nand3_2 fall | +0.9 / +2.1 | +1.8 / −3.1 | −2.4 / −2.5 | −2.2 / −2.8 |
-| mux2_4 rise | −1.8 / +0.9 | −3.2 / −10.8 | −2.3 / −8.2 | −1.9 / −9.5 |
-| mux2_4 fall | −0.7 / +0.5 | −3.9 / +9.5 | +1.5 / +5.4 | −2.1 / +14.0 |
-| dfrtp_2 rise | −0.9 / +0.6 | −6.4 / −8.6 | −1.3 / −4.8 | −1.0 / −4.9 |
-| dfrtp_2 fall | −1.0 / +0.6 | +1.1 / −6.8 | −0.7 / +0.9 | −1.5 / +5.6 |
+| clkbuf_4 rise | −2.5 / +0.9 | −3.2 / −12.5 | −2.0 / −9.2 | −1.6 / −12.1 |
+| clkbuf_4 fall | −1.7 / +1.2 | −3.3 / −7.2 | +3.0 / +4.3 | −1.4 / +10.1 |
+| inv_6 rise | −3.5 / +3.7 | −8.2 / −13.7 | +2.2 / −7.7 | −1.4 / −15.6 |
+| inv_6 fall | −2.2 / +2.2 | +6.6 / +80.3 | +9.7 / +14.4 | +6.4 / +22.2 |
+| nand3_2 rise | −1.6 / +0.8 | −6.4 / −9.4 | −2.1 / −6.0 | −1.5 / −6.3 |
+| nand3_2 fall | +0.9 / +2.1 | +2.0 / −4.2 | −2.9 / −3.3 | −2.4 / −3.7 |
+| mux2_4 rise | −2.2 / +1.1 | −3.2 / −12.5 | −2.1 / −9.1 | −1.7 / −11.9 |
+| mux2_4 fall | −1.0 / +1.0 | −2.7 / +19.9 | +5.3 / +6.8 | −2.4 / +16.6 |
+| dfrtp_2 rise | −1.2 / +0.6 | −6.4 / −9.4 | −1.4 / −6.4 | −0.9 / −6.2 |
+| dfrtp_2 fall | −1.2 / +0.6 | −2.1 / −6.8 | +1.3 / +2.6 | −1.4 / +7.7 |
 | ebufn_2 rise | −0.5 / +2.3 | −8.6 / −10.1 | −1.1 / +1.6 | −1.0 / +1.6 |
-| ebufn_2 fall | −0.7 / +2.9 | +2.0 / −5.1 | −2.2 / +1.7 | −2.0 / −2.2 |
+| ebufn_2 fall | −0.7 / +3.0 | +2.1 / −6.3 | −2.3 / −2.5 | −2.0 / −4.0 |
 
-Sixteen of the twenty-two arc edges are claimed. The twelve spec rows, the
+Fourteen of the twenty-two arc edges are claimed. The twelve spec rows, the
 worst ratio over the claimed arc edges, each at most 1:
 
 | Figure | tuning | unseen | review |
 |---|---|---|---|
-| driver delay | 0.989 (nand3_2 A falling, 250 µm met1, fanout 8, 0.05 ns, +4.95%) | 0.678 | 0.380 |
-| wire delay | 0.445 | 0.646 | 0.786 (mux2_4 A0 falling, to r2_0/A of 1500 µm met1, fanout 8 over the whole line, 0.5 ns, −3.93%, −1.60 ps) |
-| driver-pin slew | 0.754 | 0.538 | 0.484 |
-| far-end slew | 0.901 (inv_6 A rising, 250 µm met1, fanout 8, 0.05 ns, −4.50%) | 0.429 | 0.437 |
+| driver delay | 0.989 (nand3_2 A falling, 250 µm met1, fanout 8, 0.05 ns, +4.95%) | 0.434 | 0.502 |
+| wire delay | 0.279 | 0.650 | 0.651 |
+| driver-pin slew | 0.742 | 0.549 | 0.987 (mux2_4 A0 falling, 2000 µm met1, fanout 7, 1.5 ns, +4.94%, +19.15 ps) |
+| far-end slew | 0.753 | 0.411 | 0.482 |
 
-mux2_4's falling wire delay to the receiver nearest the driver is the
-review row nearest its bound. Under the straight drive the same row was
-−10.93% (ratio 2.186) and the unseen wire delay 0.996. The other four arc
-edges miss, and so do dfrtp_2's and ebufn_2's rising edges, and all six
-stand on `signoff/pending`:
+mux2_4's falling arc edges take the drive of power 3 (doc/calculation.md,
+Drive shape). It holds their wire delay to the receiver nearest the driver
+on 2 mm of met1 with eight receivers at 0.2 ns (A0 −2.94%, ratio 0.588),
+and makes their driver-pin slew slow at slow inputs on long met1, where A1
+misses and A0 reaches 0.987. The eight arc edges that miss stand on
+`signoff/pending`:
 
 | Arc edge | Worst error | Where | Cause |
 |---|---|---|---|
-| inv_6 A falling | driver-pin slew +7.80% (+27.55 ps, ratio 1.56) | 1580 µm met1, fanout 2, 0.9 ns, review; 1.49 at 1750 µm met1, fanout 7, 0.4 ns, unseen; 1.11 at 1000 µm met1, fanout 4, 0.55 ns, tuning | the characteristic fitted from the tables is 3 to 7% under the cell's own current below 0.4 V, so the pin's tail on long met1 is slow |
+| inv_6 A falling | driver-pin slew +9.65% (+50.85 ps, ratio 1.93) | 2000 µm met1, fanout 7, 1.5 ns, review; 1.49 at 1750 µm met1, fanout 7, 0.4 ns, unseen; 1.11 at 1000 µm met1, fanout 4, 0.55 ns, tuning | the characteristic fitted from the tables is 3 to 7% under the cell's own current below 0.4 V, so the pin's tail on long met1 is slow |
+| inv_6 A rising | wire delay −8.21% (−3.89 ps, ratio 1.64) | to r5_0/A of 1500 µm met1, fanout 8 over the whole line, 0.6 ns, review; 0.69 on the same net at 0.5 ns | the straight drive's ramp ends 12 ps after the pin crosses its middle, so its current stops rising there and the nearest receiver's delay comes out short |
 | nand3_2 A, B, C rising | wire delay −6.63 to −6.64% (−4.09 to −4.10 ps, ratio 1.33) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | buf_1's input capacitance rises as it switches; with seven linear 2.23 fF receivers ngspice gives 57.50 to 57.52 ps, where we give 57.56 ps |
+| mux2_4 A1 falling | driver-pin slew +5.34% (+20.76 ps, ratio 1.07) | 2000 µm met1, fanout 7, 1.5 ns, review | the drive of power 3 rises faster at its start than the cell's current, and at this slow input the pin's edge comes out slow; power 2 gave 0.66 here but missed S positive falling's wire delay at 2000 µm, fanout 8, 0.2 ns (1.003) |
 | dfrtp_2 CLK rising | wire delay −6.62% (−4.08 ps, ratio 1.32) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | as nand3_2's: with seven linear 2.23 fF receivers ngspice gives 57.52 ps, where we give 57.56 ps (single ngspice runs of the net with the decks of commit 9110893) |
 | ebufn_2 A rising | wire delay −10.01% (−5.82 ps, ratio 2.00) | to r1_4/A of 750 µm met1, fanout 5, 0.25 ns, unseen; 1.48 at 1000 µm met1, fanout 4, 0.55 ns, tuning | as nand3_2's, under a 1.65 ns driver-pin rise: with five linear 2.23 fF receivers ngspice gives 52.25 ps, where we give 52.30 ps |
 
@@ -335,6 +339,7 @@ measured.
 | cold `.ci/run` on a clean clone of 38d23af, eight cores, the delay sessions on three workers beside the searches, the bench on six | 3228 s (characterisation 1791.0 and 8647.8 CPU s, 2164.2 s wall on seven workers; signoff's spec rows 612 s, the bench 610.6 s wall, its faults 228 s) |
 | cold `.ci/run` on a clean clone of f183b80, eight cores, the table check beside the bench | 3534 s (characterisation 1873.7 and 9460.6 CPU s, 2374.5 s wall on seven workers; signoff's spec rows 637 s, its faults 276 s) |
 | cold `.ci/run` on a clean clone of 2fe320d, eight cores, the bench's longest sessions first | 1712 s (characterisation 1114.6 and 5253.7 CPU s, 1300.3 s wall on seven workers; signoff's spec rows 179 s, the bench 835.0 CPU s and 177.7 s wall, the table check 36.9 CPU s, its faults 106 s) |
+| cold `.ci/run` on a clean clone of cf5aad7, eight cores, the review set of six points | 1956 s (characterisation 1118.9 and 5572.7 CPU s, 1389.5 s wall on seven workers; signoff's spec rows 323 s, the bench 1617.9 CPU s and 321.8 s wall, its faults 124 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
 The bench queues its sessions longest first, so that no long one starts
@@ -344,7 +349,8 @@ times of the `.ci/run` of f183b80 this order would end the bench's six
 workers after 552 s where the order of the drivers took 611 s. The `.ci/run` of 2fe320d, in this order, took 0.59 times the
 ngspice CPU seconds of f183b80's for the same characterisation decks
 (1114.6 against 1873.7), so the two runs' times differ by the machine as
-well.
+well. With six review points against three, the bench took 1617.9 CPU
+seconds in the run of cf5aad7 against 835.0 in that of 2fe320d.
 
 ## Run time beside OpenSTA
 

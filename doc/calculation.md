@@ -235,16 +235,20 @@ power changes are in the last two rows.
 | mean ratio, tuning rows | 0.195 | 0.181 | 0.179 | 0.182 | 0.185 | 0.188 | 0.190 | 0.195 |
 
 The difference is nearly flat from power 3 to 4 (mean over the two nets
-0.0211, 0.0210 and 0.0213), and there power 3 has the lowest mean ratio on the
-tuning rows. At the pin's middle the drive of power 3 still rises 1.21 and
-1.25 times as fast as the cell's current (1.77 and 1.51 per ns against 1.46
-and 1.21), and that of power 2 1.34 and 1.41 times. The cell's current
-starts more slowly than any power gives and ends in a longer tail. Divided
-by our characteristic, the currents of clkbuf_4 and of the rising edges
-depart from every power by 0.05 to 0.16 RMS on the same nets, so they did not
-choose it. These are scratch ngspice runs of the tuning decks' nets and bench
-runs on cached ngspice results, on the tree of commit 5c975b6 with the power
-changed, not committed tests.
+0.0211, 0.0210 and 0.0213), and there power 3 has the lowest mean ratio on
+the tuning rows. At the pin's middle the drive of power 3 still rises 1.21
+and 1.25 times as fast as the cell's current (1.77 and 1.51 per ns against
+1.46 and 1.21), and that of power 2 1.34 and 1.41 times. The cell's current
+starts more slowly than any power gives and ends in a longer tail, and at
+slow inputs on long met1 the drive of power 3 makes the driver-pin slew slow
+(mux2_4 A1 falling +5.3% at 1.5 ns on 2 mm, which stands on
+`signoff/pending`).
+
+Divided by our characteristic, the currents of clkbuf_4 and of the rising
+edges depart from every power by 0.05 to 0.16 RMS on the same nets, so they
+did not choose it. These are scratch ngspice runs of the tuning decks' nets
+and bench runs on cached ngspice results, on the tree of commit 5c975b6 with
+the power changed, not committed tests.
 
 ## Output characteristic
 
