@@ -99,9 +99,9 @@ constexpr double settling_share = 0.03;
 // times its own slew there switches behind an internal node, whose edge
 // approaches its rail as an RC edge does. Its drive then rises as
 // 1 - (1 - s)^internal_drive_shape over the ramp's share s, and a stage
-// driven by the input pin itself keeps the straight ramp. The power is the
-// one nearest mux2_4 falling's own current on two long tuning nets
-// (doc/calculation.md, Drive shape).
+// driven by the input pin itself keeps the straight ramp. The power was
+// chosen on mux2_4 falling's own current on two long tuning nets and on the
+// bench's tuning rows (doc/calculation.md, Drive shape).
 constexpr double internal_stage_ratio = 3.0;
 constexpr double internal_drive_shape = 3.0;
 
