@@ -246,7 +246,8 @@ worst ratio over the claimed arc edges, each at most 1:
 
 mux2_4's falling arc edges take the drive of power 3 (doc/calculation.md,
 Drive shape). It holds their wire delay to the receiver nearest the driver
-on 2 mm of met1 with eight receivers at 0.2 ns (A0 −2.94%, ratio 0.588),
+on 2 mm of met1 with eight receivers at 0.2 ns (worst S positive, −2.74%,
+ratio 0.548),
 and makes their driver-pin slew slow at slow inputs on long met1, where A1
 misses and A0 reaches 0.987. The eight arc edges that miss stand on
 `signoff/pending`:
