@@ -458,9 +458,10 @@ and the slope ratio in the columns `characteristic` and `slope_ratio`.
 `tools/compare-lesson` runs `arrivalcalc` and OpenSTA 3.1.0 with
 `dmp_ceff_elmore` (`sta/lesson.tcl`) on the lesson's netlist, SPEF and
 constraints with the kit's tt Liberty. The figures below are its output on
-the build of commit a72b489, whose drives take the power 3 (buf_2 follows
-an internal node on both edges). ctest runs it as `lesson_sta_compare`. They
-are compared figures only, and no test holds our figures to OpenSTA's.
+the build of commit a988e32 (buf_2 follows an internal node on both edges,
+and its rising drive takes the power 2.91 at the input slew of 34 ps). ctest
+runs it as `lesson_sta_compare`. They are compared figures only, and no test
+holds our figures to OpenSTA's.
 
 | Figure | Edge | ArrivalCalc | OpenSTA | Difference |
 |---|---|---|---|---|
@@ -468,16 +469,16 @@ are compared figures only, and no test holds our figures to OpenSTA's.
 | pi C2, R, C1 | rise | 29.808 fF, 590.38 Ω, 144.783 fF | the same | 0.0% |
 | Ceff (fF) | rise | 154.945 | 157.928 | −1.9% |
 | driver delay (ps) | rise | 590.613 | 600.423 | −1.6% |
-| driver-pin slew (ps) | rise | 879.282 | 840.592 | +4.6% |
-| wire delay (ps) | rise | 109.163 | 104.318 | +4.6% |
-| far-end slew (ps) | rise | 889.978 | 861.035 | +3.4% |
+| driver-pin slew (ps) | rise | 879.246 | 840.592 | +4.6% |
+| wire delay (ps) | rise | 109.165 | 104.318 | +4.6% |
+| far-end slew (ps) | rise | 889.990 | 861.035 | +3.4% |
 | rcv delay (ps) | rise | 140.737 | 140.482 | +0.2% |
-| Ceff (fF) | fall | 132.563 | 136.948 | −3.2% |
-| driver delay (ps) | fall | 331.507 | 338.553 | −2.1% |
-| driver-pin slew (ps) | fall | 408.479 | 397.486 | +2.8% |
-| wire delay (ps) | fall | 109.749 | 100.298 | +9.4% |
-| far-end slew (ps) | fall | 434.013 | 440.337 | −1.4% |
-| rcv delay (ps) | fall | 199.231 | 200.587 | −0.7% |
+| Ceff (fF) | fall | 132.561 | 136.948 | −3.2% |
+| driver delay (ps) | fall | 331.503 | 338.553 | −2.1% |
+| driver-pin slew (ps) | fall | 408.474 | 397.486 | +2.8% |
+| wire delay (ps) | fall | 109.751 | 100.298 | +9.4% |
+| far-end slew (ps) | fall | 434.020 | 440.337 | −1.4% |
+| rcv delay (ps) | fall | 199.232 | 200.587 | −0.7% |
 
 The hand Elmore delay at rcv/A is 106.564 ps. OpenSTA's driver-pin slew is
 also a tree response (its "driver waveform slew"), and its table slew at Ceff
