@@ -387,7 +387,6 @@ OutputCharacteristic output_characteristic(const DriverTables& tables, const Edg
     // not formed where either extrapolates to zero or below
     double zero_load_delay = at_zero_load(delay);
     double zero_load_slew = edge.derate * at_zero_load(slew);
-    result.zero_load_delay = zero_load_delay;
     if (zero_load_delay > 0.0 && zero_load_slew > 0.0)
         result.internal_ratio = zero_load_delay / zero_load_slew;
 
@@ -446,16 +445,6 @@ OutputCharacteristic output_characteristic(const DriverTables& tables, const Edg
     result.resistance = result.knee * swing_per_current / rc::characteristic_power;
     result.drive_shape = result.internal_ratio > internal_stage_ratio ? internal_drive_shape : 1.0;
     return result;
-}
-
-double drive_power(const OutputCharacteristic& characteristic, double input_slew)
-{
-    if (characteristic.drive_shape == 1.0)
-        return 1.0;
-    if (!(characteristic.zero_load_delay > 0.0) || !(input_slew >= 0.0) || !std::isfinite(input_slew))
-        throw Error("drive power: needs a positive zero-load delay and a finite input slew not below zero");
-    double share = input_slew / (drive_straightening * characteristic.zero_load_delay);
-    return 1.0 + (characteristic.drive_shape - 1.0) / (1.0 + share * share);
 }
 
 namespace {
@@ -686,16 +675,11 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
     // the tree response's driver at the last Ceff: the drive where the
     // characteristic saturates, the linear ramp otherwise
     bool saturating_search = characteristic && characteristic->saturating();
-    OutputCharacteristic at_slew;
-    if (saturating_search) {
-        at_slew = *characteristic;
-        at_slew.drive_shape = drive_power(*characteristic, input_slew);
-    }
     auto respond = [&]() {
         if (characteristic)
             result.characteristic = *characteristic;
         if (saturating_search && options.response_driver && result.ceff > 0.0)
-            result.driver = fit_saturating(result.delay, result.table_slew, at_slew, result.ceff, edge);
+            result.driver = fit_saturating(result.delay, result.table_slew, *characteristic, result.ceff, edge);
         else
             fit_linear(FitSpan::lower_upper);
     };
@@ -715,7 +699,7 @@ CeffResult effective_capacitance(const DriverTables& tables, double input_slew, 
         double next = 0.0;
         look_up(ceff);
         if (saturating_search) {
-            DriverFit fit = fit_saturating(result.delay, result.table_slew, at_slew, ceff, edge);
+            DriverFit fit = fit_saturating(result.delay, result.table_slew, *characteristic, ceff, edge);
             next = saturating_pi_middle(pi, fit.source, edge.levels.middle).charge / edge.levels.middle;
         } else {
             fit_linear(FitSpan::lower_middle);

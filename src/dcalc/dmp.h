@@ -77,10 +77,9 @@ struct OutputCharacteristic {
     double large_load = 0.0;
     double previous_ratio = 0.0;                // over the load interval below, 0 without one
     bool settled = false;                       // the two ratios agree to settling_share
-    double zero_load_delay = 0.0;               // s, at the fitted slew
     double internal_ratio = 0.0;                // delay over slew at zero load and the fitted slew, 0 when
                                                 // either is not positive
-    double drive_shape = 1.0;                   // power of the drive's ramp at a step input
+    double drive_shape = 1.0;                   // power of the drive's ramp
 
     bool saturating() const { return kind == CharacteristicKind::saturating; }
     bool fallback() const;
@@ -99,19 +98,12 @@ constexpr double settling_share = 0.03;
 // A stage whose delay at zero load and the smallest slew exceeds this many
 // times its own slew there switches behind an internal node, whose edge
 // approaches its rail as an RC edge does. Its drive then rises as
-// 1 - (1 - s)^p over the ramp's share s, and a stage driven by the input
-// pin itself keeps the straight ramp. Behind a slow input the internal node
-// follows the input instead, so p falls from internal_drive_shape toward 1,
-// halfway at an input slew of drive_straightening times the zero-load
-// delay. Both numbers were chosen on mux2_4 falling's own current on the
-// tuning nets and on the bench's tuning rows (doc/calculation.md, Drive shape).
+// 1 - (1 - s)^internal_drive_shape over the ramp's share s, and a stage
+// driven by the input pin itself keeps the straight ramp. The power was
+// chosen on mux2_4 falling's own current on two long tuning nets and on the
+// bench's tuning rows (doc/calculation.md, Drive shape).
 constexpr double internal_stage_ratio = 3.0;
 constexpr double internal_drive_shape = 3.0;
-constexpr double drive_straightening = 2.5;
-
-// The drive's power at an input slew: 1 + (p0 - 1) / (1 + (slew / T)^2),
-// with p0 the power at a step input and T drive_straightening zero-load delays
-double drive_power(const OutputCharacteristic& characteristic, double input_slew);
 
 // Slope ratios of the two ends of the characteristic at these levels
 double current_source_ratio(const EdgeLevels& edge);

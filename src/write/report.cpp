@@ -139,7 +139,7 @@ void edge_block(const timing::ArcResult& arc, const timing::EdgeResult& edge, st
         if (ceff.driver.source.knee > 0.0)
             out << ", saturating above " << format("%.3f", ceff.driver.source.knee) << " of the swing";
         if (ceff.driver.source.shape != 1.0)
-            out << ", drive 1 - (1 - s)^" << format("%.2f", ceff.driver.source.shape)
+            out << ", drive 1 - (1 - s)^" << format("%g", ceff.driver.source.shape)
                 << " (zero-load delay " << format("%.2f", ceff.characteristic.internal_ratio)
                 << " times its slew: behind an internal node)";
         out << "\n";

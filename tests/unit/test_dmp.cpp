@@ -323,11 +323,8 @@ TEST(Dmp, DriveSearchConvergesOnTheLessonDriver)
     EXPECT_LT(result.ceff, pi.total());
     EXPECT_FALSE(result.outside);
 
-    // fixed point, with the drive's power at this input slew
-    dcalc::OutputCharacteristic at_slew = characteristic;
-    at_slew.drive_shape = dcalc::drive_power(characteristic, 34.015 * pico);
-    EXPECT_LT(at_slew.drive_shape, characteristic.drive_shape);
-    dcalc::DriverFit fit = dcalc::fit_saturating(result.delay, result.table_slew, at_slew, result.ceff, edge);
+    // fixed point
+    dcalc::DriverFit fit = dcalc::fit_saturating(result.delay, result.table_slew, characteristic, result.ceff, edge);
     double again = dcalc::saturating_pi_middle(pi, fit.source, edge.levels.middle).charge / edge.levels.middle;
     EXPECT_NEAR(again / result.ceff, 1.0, 1e-3);
 
@@ -336,7 +333,6 @@ TEST(Dmp, DriveSearchConvergesOnTheLessonDriver)
     EXPECT_DOUBLE_EQ(result.driver.source.start, fit.source.start);
     EXPECT_DOUBLE_EQ(result.driver.source.duration, fit.source.duration);
     EXPECT_DOUBLE_EQ(result.driver.source.resistance, fit.source.resistance);
-    EXPECT_DOUBLE_EQ(result.driver.source.shape, at_slew.drive_shape);
 
     // the same answer from the lowest table load
     dcalc::CeffOptions from_low;

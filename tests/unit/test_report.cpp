@@ -107,19 +107,19 @@ TEST(Report, ShapedDrivePrintsItsPowerAndRatio)
     characteristic.knee = 0.865;
     characteristic.resistance = 345.9;
     characteristic.internal_ratio = 5.51;
-    characteristic.drive_shape = 3.0;
+    characteristic.drive_shape = 2.0;
     timing::Analysis analysis = one_edge(characteristic);
     dcalc::DriverFit& driver = analysis.nets[0].arcs[0].edges[0].ceff.driver;
-    driver.source = {342e-12, 394e-12, 345.9, 0.865, 1.52};
+    driver.source = {342e-12, 394e-12, 345.9, 0.865, 2.0};
 
     std::string text = report_of(analysis);
     EXPECT_NE(text.find("driver model     ramp 394.000 ps from 342.000 ps behind 345.9 ohm, saturating above 0.865 "
-                        "of the swing, drive 1 - (1 - s)^1.52 (zero-load delay 5.51 times its slew: behind an "
+                        "of the swing, drive 1 - (1 - s)^2 (zero-load delay 5.51 times its slew: behind an "
                         "internal node)"),
               std::string::npos)
         << text;
 
-    EXPECT_EQ(csv_field(analysis, "drive_power"), "1.52");
+    EXPECT_EQ(csv_field(analysis, "drive_power"), "2");
 
     // the straight ramp says nothing of it in the text
     driver.source.shape = 1.0;

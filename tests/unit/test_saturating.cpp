@@ -971,7 +971,6 @@ TEST(Saturating, InternalRatioSetsTheDrivePower)
     EXPECT_NEAR(below.internal_ratio, 3.0 * (1.0 - 1e-6), 1e-9);
     EXPECT_EQ(above.drive_shape, dcalc::internal_drive_shape);
     EXPECT_EQ(below.drive_shape, 1.0);
-    EXPECT_NEAR(above.zero_load_delay, 45 * pico * (1.0 + 1e-6), 1e-6 * pico);
 
     // a zero-load delay or slew at or below zero forms no ratio: the straight ramp
     dcalc::OutputCharacteristic no_delay = characteristic(-1 * pico);
@@ -1006,34 +1005,4 @@ TEST(Saturating, InternalRatioSetsTheDrivePower)
         EXPECT_NEAR(crossings.middle, 300 * pico, 0.05 * pico) << fit.source.shape;
         EXPECT_NEAR(crossings.upper - crossings.lower, 120 * pico, 0.05 * pico) << fit.source.shape;
     }
-}
-
-// Hand values of 1 + 2 / (1 + (slew / 500 ps)^2) for a zero-load delay of 200 ps
-TEST(Saturating, DrivePowerFallsWithTheInputSlew)
-{
-    dcalc::OutputCharacteristic shaped;
-    shaped.kind = dcalc::CharacteristicKind::saturating;
-    shaped.drive_shape = 3.0;
-    shaped.zero_load_delay = 200 * pico;
-    ASSERT_EQ(dcalc::drive_straightening, 2.5);
-
-    EXPECT_DOUBLE_EQ(dcalc::drive_power(shaped, 0.0), 3.0);
-    EXPECT_DOUBLE_EQ(dcalc::drive_power(shaped, 250 * pico), 2.6);
-    EXPECT_DOUBLE_EQ(dcalc::drive_power(shaped, 500 * pico), 2.0);
-    EXPECT_DOUBLE_EQ(dcalc::drive_power(shaped, 1000 * pico), 1.4);
-    EXPECT_GT(dcalc::drive_power(shaped, 1 * pico), dcalc::drive_power(shaped, 2 * pico));
-
-    // a straight ramp stays straight, with or without a zero-load delay
-    dcalc::OutputCharacteristic straight = shaped;
-    straight.drive_shape = 1.0;
-    EXPECT_EQ(dcalc::drive_power(straight, 800 * pico), 1.0);
-    straight.zero_load_delay = 0.0;
-    EXPECT_EQ(dcalc::drive_power(straight, 800 * pico), 1.0);
-
-    // a shaped drive without its delay, or a slew below zero or not a number
-    dcalc::OutputCharacteristic no_delay = shaped;
-    no_delay.zero_load_delay = 0.0;
-    EXPECT_THROW(dcalc::drive_power(no_delay, 100 * pico), Error);
-    EXPECT_THROW(dcalc::drive_power(shaped, -1 * pico), Error);
-    EXPECT_THROW(dcalc::drive_power(shaped, std::nan("")), Error);
 }

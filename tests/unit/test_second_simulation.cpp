@@ -721,10 +721,8 @@ TEST(SecondSimulation, LessonDriveCeffMatchesNgspice)
     ASSERT_GT(rise.source.duration, 0.0);
     ASSERT_TRUE(rise.pi.reduced);
 
-    // buf_2 switches behind an internal node, so this is the shaped drive,
-    // and at the lesson's fast input its power is within 5% of a step's
-    EXPECT_LT(rise.source.shape, dcalc::internal_drive_shape);
-    EXPECT_GT(rise.source.shape, 0.95 * dcalc::internal_drive_shape);
+    // buf_2 switches behind an internal node, so this is the shaped drive
+    EXPECT_EQ(rise.source.shape, dcalc::internal_drive_shape);
     std::cout << "  drive start " << picoseconds(rise.source.start) << ", ramp " << picoseconds(rise.source.duration)
               << ", power " << rise.source.shape << ", " << rise.source.resistance << " ohm, knee "
               << rise.source.knee << ", " << rise.iterations << " iterations\n";

@@ -78,7 +78,7 @@ that fall back to a linear driver resistance.
 | Characterisation (`acbench characterise`) at tt | the same nine cells with the flip-flops' setup, hold, recovery, removal and pulse widths and ebufn_2's enable arc, written to `build/lib/tt/` and committed under `lib/tt/` (see `doc/characterisation.md`) |
 | Our own check of the delay and slew tables (`acbench tables`) | every table of the nine cells at the `table_check` slews and loads between grid points in `decks/cells.json`, one `[[spec]]` row per cell |
 | Our own check of the constraints (`acbench constraints`) | setup and hold of dfrtp_2 and dfxtp_1 and recovery and removal of dfrtp_2, at the pairs of slews off the grid in `decks/cells.json`, three `[[spec]]` rows |
-| Reference bench on nets (`acbench nets`) over length, fanout and input slew, OpenSTA beside it (`sta/bench.tcl`), histograms (`plots/`) | six drivers at tt (dfrtp_2 from CLK to Q, ebufn_2 from A to Z); seven arc edges miss and stand on `signoff/pending` (`doc/bench.md`) |
+| Reference bench on nets (`acbench nets`) over length, fanout and input slew, OpenSTA beside it (`sta/bench.tcl`), histograms (`plots/`) | six drivers at tt (dfrtp_2 from CLK to Q, ebufn_2 from A to Z); nine arc edges miss and stand on `signoff/pending` (`doc/bench.md`) |
 | ebufn_2's `three_state_disable` arc | left out of the Liberty, with its reason on `signoff/pending` |
 | Path report, bench paths, SDF, other corners | not built yet, each a row of `signoff/pending` |
 

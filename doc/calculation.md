@@ -208,76 +208,51 @@ smallest loads. A stage driven by the input pin starts to move as soon as
 the input passes its threshold, so its zero-load delay is comparable with
 its own edge, while a stage behind an internal node first waits for that
 node. Where the zero-load delay is more than three times the zero-load slew,
-the drive rises as 1 − (1 − s)^p.
+the drive rises as 1 − (1 − s)³.
 
 | Arc edges (our tt Liberty) | Zero-load delay over slew | Drive |
 |---|---|---|
 | inv_6 A, nand2_1 A and B, nand3_2 A, B and C, ebufn_2 TE_B rising | 1.08 to 2.48 | straight |
 | buf_1 A rising, ebufn_2 A rising | 2.77, 2.56 | straight |
-| buf_1 A falling, clkbuf_4 A, ebufn_2 A falling and TE_B falling | 4.01 to 4.96 | 1 − (1 − s)^p |
-| mux2_4, every arc edge | 4.50 to 6.52 | 1 − (1 − s)^p |
-| dfrtp_2 CLK to Q, RESET_B to Q | 5.68 to 11.92 | 1 − (1 − s)^p |
+| buf_1 A falling, clkbuf_4 A, ebufn_2 A falling and TE_B falling | 4.01 to 4.96 | 1 − (1 − s)³ |
+| mux2_4, every arc edge | 4.50 to 6.52 | 1 − (1 − s)³ |
+| dfrtp_2 CLK to Q, RESET_B to Q | 5.68 to 11.92 | 1 − (1 − s)³ |
 
-Behind a fast input the internal node makes its own RC edge, and p is 3.
-Behind a slow input the node follows the input instead, and the output
-stage's gate rises nearly as straight as the input does. The power then
-falls toward 1 with the input slew t:
+The power comes from the cell's own current on the tuning points. On the
+two long tuning nets of mux2_4 A0 falling (A1 high, S low, met1: 1000 µm
+with four receivers at 0.55 ns and 2000 µm with one at 0.3 ns) we ran the
+extracted cell with a current probe at its output, divided its current by
+our characteristic at the pin's voltage, and set that drive beside the one
+the calculator fits on the same net, from the drive's start until the pin
+crosses its upper level. The bench's tuning rows of the arc edges that the
+power changes are in the last two rows.
 
-p = 1 + 2 / (1 + (t / T)²), with T 2.5 times the zero-load delay.
-
-For mux2_4 A0 falling (zero-load delay 242.5 ps) T is 0.61 ns, so p is 2.8
-at 0.2 ns, 2.0 at 0.6 ns and 1.3 at 1.5 ns. T scales with the zero-load
-delay, so an output stage behind a longer internal path keeps more of its
-power: at 1 ns dfrtp_2 CLK to Q falling (zero-load delay 377 ps) takes 1.9
-where mux2_4 A0 falling takes 1.5.
-
-Both numbers come from the cell's own current on the tuning points. On the
-four tuning nets of mux2_4 A0 and A1 falling (met1, side states A1 high with
-S low and A0 high with S high) we ran the extracted cell with a current
-probe at its output, divided its current by our characteristic at the
-pin's voltage, and set that drive beside the one the calculator fits on the
-same net, from the drive's start until the pin crosses its upper level. The
-RMS difference for A0 falling, in shares of the full drive, is:
-
-| Tuning net | 1 | 1.5 | 2 | 2.5 | 3 | 3.5 | 4 | p of the rule |
+| Power | 1 | 1.5 | 2 | 2.5 | 3 | 3.5 | 4 | 6 |
 |---|---|---|---|---|---|---|---|---|
-| 250 µm, 8 receivers, 0.05 ns | 0.0198 | **0.0160** | 0.0168 | 0.0180 | 0.0189 | 0.0196 | 0.0202 | 2.99 |
-| 500 µm, 2 receivers, 1.0 ns | **0.0153** | 0.0190 | 0.0231 | 0.0256 | 0.0274 | 0.0286 | 0.0295 | 1.54 |
-| 1000 µm, 4 receivers, 0.55 ns | 0.0558 | 0.0315 | 0.0232 | 0.0207 | **0.0202** | 0.0203 | 0.0207 | 2.10 |
-| 2000 µm, 1 receiver, 0.3 ns | 0.0610 | 0.0390 | 0.0275 | 0.0228 | 0.0212 | **0.0209** | 0.0211 | 2.61 |
+| RMS difference, 1000 µm | 0.0577 | 0.0323 | 0.0239 | 0.0216 | 0.0213 | 0.0214 | 0.0218 | 0.0233 |
+| RMS difference, 2000 µm | 0.0623 | 0.0401 | 0.0278 | 0.0226 | 0.0208 | 0.0205 | 0.0208 | 0.0225 |
+| worst ratio, tuning rows | 0.793 | 0.772 | 0.763 | 0.758 | 0.753 | 0.750 | 0.748 | 0.789 |
+| mean ratio, tuning rows | 0.195 | 0.181 | 0.179 | 0.182 | 0.185 | 0.188 | 0.190 | 0.195 |
 
-A1 falling gives the same picture to within 0.002. On the long nets the
-cell's current wants a power of 3 or more, and on the 1.0 ns net a straight
-ramp. On the 250 µm net the pin finishes while the drive is still starting,
-where the cell's current rises more slowly than any power gives, so a low
-power fits there at any slew. The rule does not follow that net. We chose T
-on the mean RMS over the eight net and arc edge pairs, and on the mean ratio
-of the bench's tuning rows of every arc edge with a shaped drive:
-
-| Drive | Mean RMS | Mean ratio, tuning rows |
-|---|---|---|
-| p = 3 at every slew | 0.0221 | 0.1922 |
-| T = 2 zero-load delays | 0.0211 | 0.1887 |
-| T = 2.5 zero-load delays | 0.0208 | 0.1886 |
-| T = 2.75 zero-load delays | 0.0208 | 0.1887 |
-| T = 3 zero-load delays | 0.0208 | 0.1890 |
-| T = 4 zero-load delays | 0.0211 | 0.1902 |
-| T = 5 zero-load delays | 0.0214 | 0.1909 |
-| p = 1 + 2 T / (T + t), T = 4 zero-load delays | 0.0215 | 0.1887 |
-
-The RMS is flat from 2.5 to 3 zero-load delays, and there the tuning rows'
-mean is lowest at 2.5. The last row, whose power falls as soon as the input
-slows, lowers p to 2.5 at 0.3 ns, where the long tuning net wants 3 or more.
-The cell's current still starts more slowly than any power gives and ends in
-a longer tail.
+The difference is nearly flat from power 3 to 4 (mean over the two nets
+0.0211, 0.0210 and 0.0213), and there power 3 has the lowest mean ratio on
+the tuning rows. At the pin's middle the drive of power 3 still rises 1.21
+and 1.25 times as fast as the cell's current (1.77 and 1.51 per ns against
+1.46 and 1.21), and that of power 2 1.34 and 1.41 times. The cell's current
+starts more slowly than any power gives and ends in a longer tail, and at
+slow inputs on long met1 the drive of power 3 makes the driver-pin slew slow
+(mux2_4 A0 and A1 falling +5.0% and +5.4% at 1.5 ns on 2 mm with eight
+receivers, both on `signoff/pending`). A power that falls toward 1 with the
+input slew mends that slew, but it makes the wire delay to a receiver near
+the driver short at the same slews (mux2_4 S negative falling −8.0% at
+1900 µm with eight receivers over the line, 1.4 ns), so the power is 3 at
+every slew.
 
 Divided by our characteristic, the currents of clkbuf_4 and of the rising
-edges departed from every power by 0.05 to 0.16 RMS on the two long tuning
-nets (scratch runs on the tree of commit 5c975b6), so they chose neither
-the power nor T. The RMS figures above are scratch ngspice runs of the
-tuning decks' nets with the power set by hand, on the tree of commit
-33776a2, and the tuning rows are bench runs on cached ngspice results of
-that tree; neither is a committed test.
+edges depart from every power by 0.05 to 0.16 RMS on the same nets, so they
+did not choose it. These are scratch ngspice runs of the tuning decks' nets
+and bench runs on cached ngspice results, on the tree of commit 5c975b6 with
+the power changed, not committed tests.
 
 ## Output characteristic
 
@@ -458,10 +433,9 @@ and the slope ratio in the columns `characteristic` and `slope_ratio`.
 `tools/compare-lesson` runs `arrivalcalc` and OpenSTA 3.1.0 with
 `dmp_ceff_elmore` (`sta/lesson.tcl`) on the lesson's netlist, SPEF and
 constraints with the kit's tt Liberty. The figures below are its output on
-the build of commit a988e32 (buf_2 follows an internal node on both edges,
-and its rising drive takes the power 2.91 at the input slew of 34 ps). ctest
-runs it as `lesson_sta_compare`. They are compared figures only, and no test
-holds our figures to OpenSTA's.
+the build of commit a72b489, whose drives take the power 3 (buf_2 follows
+an internal node on both edges). ctest runs it as `lesson_sta_compare`. They
+are compared figures only, and no test holds our figures to OpenSTA's.
 
 | Figure | Edge | ArrivalCalc | OpenSTA | Difference |
 |---|---|---|---|---|
@@ -469,16 +443,16 @@ holds our figures to OpenSTA's.
 | pi C2, R, C1 | rise | 29.808 fF, 590.38 Ω, 144.783 fF | the same | 0.0% |
 | Ceff (fF) | rise | 154.945 | 157.928 | −1.9% |
 | driver delay (ps) | rise | 590.613 | 600.423 | −1.6% |
-| driver-pin slew (ps) | rise | 879.246 | 840.592 | +4.6% |
-| wire delay (ps) | rise | 109.165 | 104.318 | +4.6% |
-| far-end slew (ps) | rise | 889.990 | 861.035 | +3.4% |
+| driver-pin slew (ps) | rise | 879.282 | 840.592 | +4.6% |
+| wire delay (ps) | rise | 109.163 | 104.318 | +4.6% |
+| far-end slew (ps) | rise | 889.978 | 861.035 | +3.4% |
 | rcv delay (ps) | rise | 140.737 | 140.482 | +0.2% |
-| Ceff (fF) | fall | 132.561 | 136.948 | −3.2% |
-| driver delay (ps) | fall | 331.503 | 338.553 | −2.1% |
-| driver-pin slew (ps) | fall | 408.474 | 397.486 | +2.8% |
-| wire delay (ps) | fall | 109.751 | 100.298 | +9.4% |
-| far-end slew (ps) | fall | 434.020 | 440.337 | −1.4% |
-| rcv delay (ps) | fall | 199.232 | 200.587 | −0.7% |
+| Ceff (fF) | fall | 132.563 | 136.948 | −3.2% |
+| driver delay (ps) | fall | 331.507 | 338.553 | −2.1% |
+| driver-pin slew (ps) | fall | 408.479 | 397.486 | +2.8% |
+| wire delay (ps) | fall | 109.749 | 100.298 | +9.4% |
+| far-end slew (ps) | fall | 434.013 | 440.337 | −1.4% |
+| rcv delay (ps) | fall | 199.231 | 200.587 | −0.7% |
 
 The hand Elmore delay at rcv/A is 106.564 ps. OpenSTA's driver-pin slew is
 also a tree response (its "driver waveform slew"), and its table slew at Ceff
