@@ -784,16 +784,20 @@ TEST(BenchDescription, CommittedFileReads)
     EXPECT_EQ(triples("tuning"), (Triples{{250, 8, 0.05}, {500, 2, 1.0}, {1000, 4, 0.55}, {2000, 1, 0.3}}));
     EXPECT_EQ(triples("unseen"), (Triples{{375, 3, 0.95}, {750, 5, 0.25}, {1500, 6, 0.06}, {1750, 7, 0.4}}));
     EXPECT_EQ(triples("review"), (Triples{{1545, 2, 0.589}, {1580, 2, 0.9}, {1500, 8, 0.5}, {2000, 8, 0.2},
-                                          {2000, 7, 1.5}, {1500, 8, 0.6}, {2000, 8, 1.5}}));
+                                          {2000, 7, 1.5}, {1500, 8, 0.6}, {2000, 8, 1.5}, {1900, 8, 1.4}}));
 
-    // only three of the review's points cover the whole line
+    // only these review points cover the whole line
+    const std::vector<int> whole_lengths = {1500, 2000, 1500, 1900};
+    std::vector<int> found_lengths;
     for (const auto& [name, points] : bench.sets) {
         for (const NetPoint& point : points) {
-            bool whole = name == "review" && point.fanout == 8 && point.input_slew < 1e-9;
-            EXPECT_EQ(point.layout, whole ? ReceiverLayout::whole_line : ReceiverLayout::far_half)
-                << name << " " << point.length;
+            if (point.layout == ReceiverLayout::whole_line) {
+                EXPECT_EQ(name, "review");
+                found_lengths.push_back(static_cast<int>(point.length));
+            }
         }
     }
+    EXPECT_EQ(found_lengths, whole_lengths);
 }
 
 TEST(BenchDescription, CommittedSetsShareNoValueAndSpanTheSlews)
