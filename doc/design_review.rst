@@ -742,6 +742,29 @@ with the requirements and the changed design, reading no project source, on
      - Both arc edges on ``signoff/pending``.
      - the review set
 
+Review of the slew-dependent power
+----------------------------------
+
+A drive power falling with the input slew was reviewed by one reviewer with
+the requirements and the changed design, reading no project source, on 48
+points of their own (24 drawn with seed 4646).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - mux2_4 falling wire delay to the nearest receiver −8.0% (1.9 mm
+       met1, eight receivers over the line, 1.4 ns).
+     - serious
+     - Power 3 kept. mux2_4 A0 and A1 falling on ``signoff/pending``.
+     - the review set
+
 Review of the table grids
 -------------------------
 

@@ -45,7 +45,7 @@ far-end slew miss on inv_6 into 2 mm of met1 (W1 in doc/design_review.rst).
 |---|---|
 | tuning | (250 µm, 8, 0.05 ns), (500 µm, 2, 1.0 ns), (1000 µm, 4, 0.55 ns), (2000 µm, 1, 0.3 ns) |
 | unseen | (375 µm, 3, 0.95 ns), (750 µm, 5, 0.25 ns), (1500 µm, 6, 0.06 ns), (1750 µm, 7, 0.4 ns) |
-| review | (1545 µm, 2, 0.589 ns), (1580 µm, 2, 0.9 ns), (2000 µm, 7, 1.5 ns), and with their receivers over the whole line (1500 µm, 8, 0.5 ns), (2000 µm, 8, 0.2 ns) and (1500 µm, 8, 0.6 ns) |
+| review | (1545 µm, 2, 0.589 ns), (1580 µm, 2, 0.9 ns), (2000 µm, 7, 1.5 ns), (2000 µm, 8, 1.5 ns), and with their receivers over the whole line (1500 µm, 8, 0.5 ns), (2000 µm, 8, 0.2 ns), (1500 µm, 8, 0.6 ns) and (1900 µm, 8, 1.4 ns) |
 
 The tuning and unseen sets share no length, fanout or slew. The tuning
 points are what we look at while designing. The unseen points were written
@@ -53,9 +53,11 @@ once with the input slews, and no design choice is made on them. The review
 set holds nets where reviews found misses past the other two sets. With
 every receiver in the far half, no net of theirs has a receiver near the
 driver, where mux2_4's falling and inv_6's rising wire delay came out short.
-(2000 µm, 8) is the far corner of the required range, and at 1.5 ns on
-2 mm of met1 mux2_4's falling driver-pin slew comes out slow. It gates like
-the others. The eight pins of the (250 µm,
+(2000 µm, 8) is the far corner of the required range, run over the whole
+line at 0.2 ns and in the far half at 1.5 ns, where mux2_4's falling
+driver-pin slew comes out slow. At 1.4 ns over the whole line (1900 µm, 8)
+a drive that straightens at slow inputs makes the nearest receiver's wire
+delay short. They gate like the others. The eight pins of the (250 µm,
 8) net are a quarter of its load, so it carries the fast 0.05 ns edge, where
 the planted `pins_dropped_eight` fault moves the driver delay most.
 
@@ -69,8 +71,8 @@ is an example.
 
 ## Decks and designs
 
-One deck holds the nets of one driver, layer and set (four, and six for the
-review set), so a corner
+One deck holds the nets of one driver, layer and set (four, and eight for
+the review set), so a corner
 takes 36 decks and six step checks. Each deck's folder under `build/bench/CORNER/` also gets the
 design's structural Verilog (`design.v`, one input port per driver input of
 each net), its SPEF, its SDC and OpenSTA's cases. Every input of the driver
@@ -190,7 +192,7 @@ ours beside OpenSTA's, and the worst ratio per driver and figure, into
 
 ## Results at tt
 
-From the cold `.ci/run` of commit cf5aad7 on a clean clone, on eight cores
+From the cold `.ci/run` of commit deb064b on a clean clone, on eight cores
 (the bench runs six workers). Worst error of each driver, edge, figure and
 set in %, ours / OpenSTA 3.1.0's, both against ngspice. A figure is the row
 with the largest ratio to its allowance, over every arc of the driver and
@@ -202,14 +204,14 @@ edge, claimed or not.
 | clkbuf_4 fall | +1.9 / +2.2 | −1.6 / +1.0 | +4.3 / −6.6 | +1.3 / −6.5 | +2.8 / +2.5 | +2.0 / +2.6 | +2.2 / +11.2 | +1.6 / +7.8 |
 | inv_6 rise | −3.3 / +3.1 | −3.4 / +2.7 | −2.2 / −12.4 | −1.8 / −12.7 | −3.7 / −6.6 | −2.7 / −9.5 | −4.5 / −7.1 | −1.4 / −8.1 |
 | inv_6 fall | +3.0 / +4.1 | −2.1 / +6.7 | +3.8 / −5.9 | +6.1 / +11.1 | +5.5 / +9.3 | +7.4 / +14.3 | +4.3 / +22.8 | +2.1 / +20.1 |
-| nand3_2 rise | −1.8 / +2.2 | −1.2 / +0.9 | −3.2 / −6.2 | −6.6 / −9.0 | −3.4 / −5.8 | −2.0 / −5.7 | −3.3 / −5.8 | −1.2 / −4.6 |
-| nand3_2 fall | +5.0 / +5.5 | +1.2 / +2.0 | +1.3 / −4.5 | +1.8 / −3.3 | −2.3 / −2.7 | −2.7 / −3.0 | −2.4 / −3.1 | −2.0 / −2.4 |
+| nand3_2 rise | −1.8 / +2.2 | −1.2 / +0.9 | −3.2 / −6.3 | −6.6 / −9.0 | −3.4 / −5.9 | −2.0 / −5.7 | −3.3 / −5.8 | −1.2 / −4.6 |
+| nand3_2 fall | +4.9 / +5.5 | +1.2 / +2.0 | +1.3 / −4.5 | +1.8 / −3.3 | −2.3 / −2.7 | −2.7 / −3.1 | −2.4 / −3.1 | −2.1 / −2.4 |
 | mux2_4 rise | −2.4 / +1.6 | −2.0 / +0.9 | −1.4 / −11.2 | −3.2 / −11.7 | −3.6 / −8.3 | −2.0 / −8.9 | −3.6 / −6.4 | −1.4 / −7.2 |
 | mux2_4 fall | −1.0 / +0.9 | −0.9 / +0.7 | +4.8 / −4.4 | +1.6 / −3.4 | +2.3 / +5.3 | +2.8 / +5.4 | +2.0 / +17.6 | +1.9 / +13.3 |
 | dfrtp_2 rise | −1.3 / +1.1 | −0.9 / +0.7 | −3.2 / −6.3 | −6.6 / −9.0 | −3.2 / −5.7 | −1.3 / −5.8 | −3.1 / −5.2 | −1.2 / −4.7 |
 | dfrtp_2 fall | −1.3 / +1.1 | −1.0 / +0.6 | +4.3 / −6.7 | +1.1 / −6.0 | +1.9 / +1.8 | +1.0 / +1.8 | +1.3 / +8.6 | −1.3 / +5.8 |
-| ebufn_2 rise | +1.1 / +7.2 | −0.5 / +5.2 | −7.4 / −8.4 | −10.0 / −10.8 | −2.9 / +4.3 | −1.2 / +4.9 | −2.8 / +4.3 | −1.1 / +4.9 |
-| ebufn_2 fall | +3.0 / +7.5 | +0.8 / +3.7 | +1.2 / −6.7 | +2.0 / −5.4 | −1.9 / +6.2 | −1.9 / +5.1 | −1.5 / +5.7 | −1.9 / +5.0 |
+| ebufn_2 rise | +1.0 / +7.2 | −0.5 / +5.2 | −7.4 / −8.4 | −10.0 / −10.8 | −2.9 / +4.3 | −1.2 / +4.9 | −2.8 / +4.3 | −1.1 / +4.9 |
+| ebufn_2 fall | +3.0 / +7.5 | +0.8 / +3.7 | +1.2 / −6.7 | +2.0 / −5.4 | −1.9 / +6.2 | −1.9 / +5.1 | −1.5 / +5.6 | −1.9 / +5.0 |
 
 OpenSTA's ebufn_2 delays run high because it adds Z's own 5.00 fF (driver
 off) to each net's load, while our load index is the external load, as
@@ -221,45 +223,46 @@ The review set, from the same run:
 
 | Driver, edge | driver delay review | wire delay review | driver-pin slew review | far-end slew review |
 |---|---|---|---|---|
-| clkbuf_4 rise | −2.5 / +0.9 | −3.2 / −12.5 | −2.0 / −9.2 | −1.6 / −12.1 |
-| clkbuf_4 fall | −1.7 / +1.2 | −3.3 / −7.2 | +3.0 / +4.3 | −1.4 / +10.1 |
-| inv_6 rise | −3.5 / +3.7 | −8.2 / −13.7 | +2.2 / −7.7 | −1.4 / −15.6 |
-| inv_6 fall | −2.2 / +2.2 | +6.6 / +80.3 | +9.7 / +14.4 | +6.4 / +22.2 |
-| nand3_2 rise | −1.6 / +0.8 | −6.4 / −9.4 | −2.1 / −6.0 | −1.5 / −6.3 |
+| clkbuf_4 rise | −2.5 / +0.9 | −3.5 / −12.5 | −2.0 / −9.2 | −1.6 / −12.1 |
+| clkbuf_4 fall | −1.7 / +1.2 | −3.7 / −7.2 | +3.2 / +4.5 | −1.4 / +10.1 |
+| inv_6 rise | −3.6 / +3.7 | −8.2 / −13.7 | +2.2 / −7.7 | −1.4 / −15.6 |
+| inv_6 fall | −2.2 / +2.3 | +6.7 / +80.3 | +9.8 / +14.4 | +9.3 / +22.2 |
+| nand3_2 rise | −1.6 / +0.8 | −7.1 / −9.9 | −2.1 / −6.0 | −1.5 / −6.3 |
 | nand3_2 fall | +0.9 / +2.1 | +2.0 / −4.2 | −2.9 / −3.3 | −2.4 / −3.7 |
-| mux2_4 rise | −2.2 / +1.1 | −3.2 / −12.5 | −2.1 / −9.1 | −1.7 / −11.9 |
-| mux2_4 fall | −1.0 / +1.0 | −2.7 / +19.9 | +5.3 / +6.8 | −2.4 / +16.6 |
-| dfrtp_2 rise | −1.2 / +0.6 | −6.4 / −9.4 | −1.4 / −6.4 | −0.9 / −6.2 |
-| dfrtp_2 fall | −1.2 / +0.6 | −2.1 / −6.8 | +1.3 / +2.6 | −1.4 / +7.7 |
-| ebufn_2 rise | −0.5 / +2.3 | −8.6 / −10.1 | −1.1 / +1.6 | −1.0 / +1.6 |
-| ebufn_2 fall | −0.7 / +3.0 | +2.1 / −6.3 | −2.3 / −2.5 | −2.0 / −4.0 |
+| mux2_4 rise | −2.2 / +1.1 | −3.5 / −12.5 | −2.1 / −9.2 | −1.7 / −11.9 |
+| mux2_4 fall | −1.0 / +1.0 | +2.9 / +19.9 | +5.5 / +7.0 | +2.6 / +16.6 |
+| dfrtp_2 rise | −1.2 / +0.6 | −7.1 / −9.9 | −1.5 / −6.5 | −0.9 / −6.2 |
+| dfrtp_2 fall | −1.2 / +0.6 | −2.1 / −6.8 | +1.5 / +2.7 | −1.4 / +7.7 |
+| ebufn_2 rise | −0.6 / +2.3 | −8.6 / −10.3 | −1.2 / +1.6 | −1.0 / +1.6 |
+| ebufn_2 fall | −0.7 / +3.0 | +2.2 / −6.3 | −2.3 / −2.5 | −2.0 / −4.0 |
 
-Fourteen of the twenty-two arc edges are claimed. The twelve spec rows, the
+Thirteen of the twenty-two arc edges are claimed. The twelve spec rows, the
 worst ratio over the claimed arc edges, each at most 1:
 
 | Figure | tuning | unseen | review |
 |---|---|---|---|
 | driver delay | 0.989 (nand3_2 A falling, 250 µm met1, fanout 8, 0.05 ns, +4.95%) | 0.434 | 0.502 |
-| wire delay | 0.279 | 0.650 | 0.651 |
-| driver-pin slew | 0.742 | 0.549 | 0.987 (mux2_4 A0 falling, 2000 µm met1, fanout 7, 1.5 ns, +4.94%, +19.15 ps) |
+| wire delay | 0.279 | 0.650 | 0.732 |
+| driver-pin slew | 0.742 | 0.549 | 0.905 (mux2_4 S positive falling, 2000 µm met1, fanout 8, 1.5 ns, +4.53%, +17.65 ps) |
 | far-end slew | 0.753 | 0.411 | 0.482 |
 
 mux2_4's falling arc edges take the drive of power 3 (doc/calculation.md,
 Drive shape). It holds their wire delay to the receiver nearest the driver
-on 2 mm of met1 with eight receivers at 0.2 ns (worst S positive, −2.74%,
-ratio 0.548),
-and makes their driver-pin slew slow at slow inputs on long met1, where A1
-misses and A0 reaches 0.987. The eight arc edges that miss stand on
-`signoff/pending`:
+on long met1 with eight receivers over the whole line, at 0.2 ns on 2 mm and
+at 1.4 ns on 1.9 mm, and makes their driver-pin slew slow at slow inputs on
+long met1, where A0 and A1 miss and S positive reaches 0.905. The drive has
+had its last attempt under that fault, so A0 and A1 falling stand on
+`signoff/pending`. The nine arc edges that miss:
 
 | Arc edge | Worst error | Where | Cause |
 |---|---|---|---|
-| inv_6 A falling | driver-pin slew +9.65% (+50.85 ps, ratio 1.93) | 2000 µm met1, fanout 7, 1.5 ns, review; 1.49 at 1750 µm met1, fanout 7, 0.4 ns, unseen; 1.11 at 1000 µm met1, fanout 4, 0.55 ns, tuning | the characteristic fitted from the tables is 3 to 7% under the cell's own current below 0.4 V, so the pin's tail on long met1 is slow |
+| inv_6 A falling | driver-pin slew +9.77% (+51.67 ps, ratio 1.95) | 2000 µm met1, fanout 8, 1.5 ns, review; 1.49 at 1750 µm met1, fanout 7, 0.4 ns, unseen; 1.11 at 1000 µm met1, fanout 4, 0.55 ns, tuning | the characteristic fitted from the tables is 3 to 7% under the cell's own current below 0.4 V, so the pin's tail on long met1 is slow |
 | inv_6 A rising | wire delay −8.21% (−3.89 ps, ratio 1.64) | to r5_0/A of 1500 µm met1, fanout 8 over the whole line, 0.6 ns, review; 0.69 on the same net at 0.5 ns | the straight drive's ramp ends 12 ps after the pin crosses its middle, so its current stops rising there and the nearest receiver's delay comes out short |
-| nand3_2 A, B, C rising | wire delay −6.63 to −6.64% (−4.09 to −4.10 ps, ratio 1.33) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | buf_1's input capacitance rises as it switches; with seven linear 2.23 fF receivers ngspice gives 57.50 to 57.52 ps, where we give 57.56 ps |
-| mux2_4 A1 falling | driver-pin slew +5.34% (+20.76 ps, ratio 1.07) | 2000 µm met1, fanout 7, 1.5 ns, review | the drive of power 3 rises faster at its start than the cell's current, and at this slow input the pin's edge comes out slow; power 2 gave 0.66 here but missed S positive falling's wire delay at 2000 µm, fanout 8, 0.2 ns (1.003) |
-| dfrtp_2 CLK rising | wire delay −6.62% (−4.08 ps, ratio 1.32) | to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen | as nand3_2's: with seven linear 2.23 fF receivers ngspice gives 57.52 ps, where we give 57.56 ps (single ngspice runs of the net with the decks of commit 9110893) |
-| ebufn_2 A rising | wire delay −10.01% (−5.82 ps, ratio 2.00) | to r1_4/A of 750 µm met1, fanout 5, 0.25 ns, unseen; 1.48 at 1000 µm met1, fanout 4, 0.55 ns, tuning | as nand3_2's, under a 1.65 ns driver-pin rise: with five linear 2.23 fF receivers ngspice gives 52.25 ps, where we give 52.30 ps |
+| nand3_2 A, B, C rising | wire delay −7.08 to −7.09% (−5.74 ps, ratio 1.42) | to r6_7/A of 2000 µm met3, fanout 8, 1.5 ns, review; 1.33 to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen; 1.62 to 1.63 at 1390 µm met3, fanout 8, 0.0714 ns, a review's point outside the bench | buf_1's input capacitance rises as it switches; on the 1750 µm net with seven linear 2.23 fF receivers ngspice gives 57.50 to 57.52 ps, where we give 57.56 ps |
+| mux2_4 A0 falling | driver-pin slew +5.04% (+19.67 ps, ratio 1.01) | 2000 µm met1, fanout 8, 1.5 ns, review; 0.99 at fanout 7 | the drive of power 3 rises faster at its start than the cell's current, and at this slow input the pin's edge comes out slow; a power falling with the input slew gave 0.46 here but missed the nearest receiver's wire delay at 1900 µm, fanout 8 over the whole line, 1.4 ns (1.12), where power 3 holds |
+| mux2_4 A1 falling | driver-pin slew +5.46% (+21.32 ps, ratio 1.09) | 2000 µm met1, fanout 8, 1.5 ns, review; 1.07 at fanout 7 | as A0's; the power falling with the input slew gave 0.55 here and 1.07 at 1900 µm, fanout 8 over the whole line, 1.4 ns |
+| dfrtp_2 CLK rising | wire delay −7.07% (−5.73 ps, ratio 1.41) | to r6_7/A of 2000 µm met3, fanout 8, 1.5 ns, review; 1.32 to r3_6/A of 1750 µm met3, fanout 7, 0.4 ns, unseen; 1.62 at 1390 µm met3, fanout 8, 0.0714 ns, a review's point outside the bench | as nand3_2's: on the 1750 µm net with seven linear 2.23 fF receivers ngspice gives 57.52 ps, where we give 57.56 ps (single ngspice runs of the net with the decks of commit 9110893) |
+| ebufn_2 A rising | wire delay −10.01% (−5.82 ps, ratio 2.00) | to r1_4/A of 750 µm met1, fanout 5, 0.25 ns, unseen; 1.48 at 1000 µm met1, fanout 4, 0.55 ns, tuning; 2.77 (−13.83%) at 945 µm met1, fanout 8, 1.04 ns, a review's point outside the bench | as nand3_2's, under a 1.65 ns driver-pin rise: with five linear 2.23 fF receivers ngspice gives 52.25 ps, where we give 52.30 ps |
 
 The output characteristic of mux2_4's falling arcs comes from loads of 1
 and 2 pF, past the internal node, and their drive has the shape of a stage

@@ -241,7 +241,7 @@ and 1.25 times as fast as the cell's current (1.77 and 1.51 per ns against
 1.46 and 1.21), and that of power 2 1.34 and 1.41 times. The cell's current
 starts more slowly than any power gives and ends in a longer tail, and at
 slow inputs on long met1 the drive of power 3 makes the driver-pin slew slow
-(mux2_4 A0 and A1 falling +5.0% and +5.4% at 1.5 ns on 2 mm with eight
+(mux2_4 A0 and A1 falling +5.0% and +5.5% at 1.5 ns on 2 mm with eight
 receivers, both on `signoff/pending`). A power that falls toward 1 with the
 input slew mends that slew, but it makes the wire delay to a receiver near
 the driver short at the same slews (mux2_4 S negative falling −8.0% at
