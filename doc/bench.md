@@ -344,6 +344,7 @@ measured.
 | cold `.ci/run` on a clean clone of f183b80, eight cores, the table check beside the bench | 3534 s (characterisation 1873.7 and 9460.6 CPU s, 2374.5 s wall on seven workers; signoff's spec rows 637 s, its faults 276 s) |
 | cold `.ci/run` on a clean clone of 2fe320d, eight cores, the bench's longest sessions first | 1712 s (characterisation 1114.6 and 5253.7 CPU s, 1300.3 s wall on seven workers; signoff's spec rows 179 s, the bench 835.0 CPU s and 177.7 s wall, the table check 36.9 CPU s, its faults 106 s) |
 | cold `.ci/run` on a clean clone of cf5aad7, eight cores, the review set of six points | 1956 s (characterisation 1118.9 and 5572.7 CPU s, 1389.5 s wall on seven workers; signoff's spec rows 323 s, the bench 1617.9 CPU s and 321.8 s wall, its faults 124 s) |
+| cold `.ci/run` on a clean clone of 2a548ef, eight cores, the review set of eight points | 3422 s (characterisation 1694.3 and 8347.4 CPU s, 2157.7 s wall on seven workers; signoff's spec rows 854 s, the bench 4153.5 CPU s and 851.2 s wall, its faults 215 s) |
 | planted faults | four CMake configurations and builds of `acbench`, every ngspice result from the cache |
 
 The bench queues its sessions longest first, so that no long one starts
@@ -354,7 +355,11 @@ workers after 552 s where the order of the drivers took 611 s. The `.ci/run` of 
 ngspice CPU seconds of f183b80's for the same characterisation decks
 (1114.6 against 1873.7), so the two runs' times differ by the machine as
 well. With six review points against three, the bench took 1617.9 CPU
-seconds in the run of cf5aad7 against 835.0 in that of 2fe320d.
+seconds in the run of cf5aad7 against 835.0 in that of 2fe320d. The run of
+2a548ef took 1.50 times cf5aad7's ngspice CPU seconds for the same
+characterisation decks (10041.7 against 6691.6), and its bench, with eight
+review points, 4153.5. Its 3422 s leave 178 s of CI's hour, so a slower
+machine or a longer bench can take CI past the hour.
 
 ## Run time beside OpenSTA
 
